@@ -1,0 +1,181 @@
+#!/bin/bash
+set -euo pipefail
+
+root=$PWD
+dir=$SIGNOFF_DIR
+vdd=$SIGNOFF_VDD
+measure=$root/build/model/measure
+cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+target=800e6
+short_cycles=24
+long_cycles=200
+settle_cycles=8
+
+fail() { echo "dco: $*" >&2; exit 1; }
+[ -x "$measure" ] || fail "$measure is missing, build model/ first"
+[ -f "$cells" ] || fail "$cells is missing"
+for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD; do
+    [ -n "${!name:-}" ] || fail "$name is not set"
+done
+
+inputs=(pd)
+for i in $(seq 0 10); do inputs+=(fine$i); done
+for i in $(seq 0 4); do inputs+=(band$i); done
+
+deck=$dir/dco.sp
+{
+    echo "dco tuning"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $root/netlist/magvane.spice"
+    echo ".include $cells"
+    echo ".options method=trap"
+    echo
+    echo "vdd vdd 0 {vdd}"
+    echo
+    echo "* code inputs through kit buffers"
+    for name in "${inputs[@]}"; do
+        echo "vlevel_$name level_$name 0 0"
+        echo "xdrive_$name level_$name 0 0 vdd vdd $name sky130_fd_sc_hd__buf_2"
+    done
+    echo
+    echo "xdco vdd 0 pd fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10"
+    echo "+ band0 band1 band2 band3 band4 out0 out1 out2 out3 out4 out5 out6 out7 dco"
+    echo
+    echo "* 100 fF loads"
+    for i in $(seq 0 7); do
+        echo "xload$i out$i 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92"
+    done
+    echo
+    echo "* a simulator without noise keeps a symmetric ring at its metastable point, so one pair starts apart"
+    echo ".ic v(xdco.p0)=$vdd v(xdco.p4)=0"
+    echo
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo ".endc"
+    echo ".end"
+} > "$deck"
+
+log=$dir/dco.log
+: > "$log"
+coproc SIM { cd "$dir" && stdbuf -oL -eL ngspice -p "$deck" 2>&1; }
+
+# send commands and wait for their marker, failing on any simulator error
+send() {
+    local line
+    printf '%s\n' "$@" "echo @@ready@@" >&"${SIM[1]}"
+    while IFS= read -r line <&"${SIM[0]}"; do
+        echo "$line" >> "$log"
+        [ "$line" = "@@ready@@" ] && return 0
+        if echo "$line" | grep -Eqi '^(error|fatal)|timestep too small|simulation\(s\) aborted|singular matrix|no such vector'; then
+            fail "ngspice: $line (see $log)"
+        fi
+    done
+    fail "ngspice ended early (see $log)"
+}
+
+# band and fine code to dc levels
+apply() {
+    local band=$1 fine=$2 commands=() i
+    for i in $(seq 0 10); do commands+=("alter vlevel_fine$i dc=$(( (fine >> i) & 1 ? 1 : 0 ))*$vdd"); done
+    for i in $(seq 0 4); do commands+=("alter vlevel_band$i dc=$(( (band >> i) & 1 ? 1 : 0 ))*$vdd"); done
+    send "${commands[@]}"
+}
+
+# one transient of settle plus cycles at a guessed frequency, measured by the tool
+declare -A frequency
+run() {
+    local band=$1 fine=$2 cycles=$3 guess=$4 file period step start stop result
+    file=$dir/run_${band}_${fine}_${cycles}.txt
+    period=$(awk -v f="$guess" 'BEGIN { printf "%.6e", 1 / f }')
+    step=$(awk -v p="$period" 'BEGIN { printf "%.4e", p / 50 }')
+    start=$(awk -v p="$period" -v n=$settle_cycles 'BEGIN { printf "%.6e", p * n }')
+    stop=$(awk -v p="$period" -v n=$settle_cycles -v m="$cycles" 'BEGIN { printf "%.6e", p * (n + m * 1.15 + 1) }')
+    apply "$band" "$fine"
+    send "tran $step $stop 0 $step" "wrdata $file v(out0)" "destroy all"
+    [ -s "$file" ] || fail "no waveform for band $band fine $fine"
+    result=$("$measure" freq "$file" --signal "v(out0)" --threshold "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" --from "$start") \
+        || fail "measure failed for band $band fine $fine"
+    local hertz count
+    hertz=$(echo "$result" | awk '$1 == "frequency_hz" { print $3 }')
+    count=$(echo "$result" | awk '$1 == "cycles" { print $3 }')
+    [ -n "$hertz" ] && [ -n "$count" ] || fail "no frequency for band $band fine $fine"
+    [ "$count" -ge "$cycles" ] || fail "band $band fine $fine ran $count cycles, fewer than $cycles"
+    frequency[$band,$fine,$cycles]=$hertz
+    printf '%d %d %d %s\n' "$band" "$fine" "$count" "$hertz" >> "$dir/runs.txt"
+    echo "band $band fine $fine cycles $count frequency $hertz" >&2
+    rm -f "$file"
+}
+
+: > "$dir/runs.txt"
+
+# probe for the first guess
+apply 0 0
+send "tran 10p 20n 0 10p" "wrdata $dir/probe.txt v(out0)" "destroy all"
+probe=$("$measure" freq "$dir/probe.txt" --signal "v(out0)" --from 5n | awk '$1 == "frequency_hz" { print $3 }') \
+    || fail "the ring does not start at band 0"
+[ -n "$probe" ] || fail "the ring does not start at band 0"
+
+# every band at both fine extremes
+guess_low=$probe
+guess_high=$(awk -v f="$probe" 'BEGIN { print f * 1.3 }')
+for band in $(seq 0 31); do
+    run "$band" 0 $short_cycles "$guess_low"
+    run "$band" 2047 $short_cycles "$guess_high"
+    guess_low=${frequency[$band,0,$short_cycles]}
+    guess_high=${frequency[$band,2047,$short_cycles]}
+done
+
+table=$dir/bands.txt
+echo "band low_hz high_hz" > "$table"
+for band in $(seq 0 31); do
+    echo "$band ${frequency[$band,0,$short_cycles]} ${frequency[$band,2047,$short_cycles]}" >> "$table"
+done
+column -t "$table" >&2
+
+# fastest band whose span holds the target
+chosen=$(awk -v t=$target 'NR > 1 && $2 <= t && $3 >= t { print $1; exit }' "$table")
+[ -n "$chosen" ] || fail "no band spans $(awk -v t=$target 'BEGIN { print t / 1e6 }') MHz"
+
+# major carries of the 9-bit binary part and the unary segments, and the ends
+carries=(255 511 1023 1535)
+guess=$target
+run "$chosen" 0 $long_cycles "${frequency[$chosen,0,$short_cycles]}"
+run "$chosen" 2047 $long_cycles "${frequency[$chosen,2047,$short_cycles]}"
+for code in "${carries[@]}"; do
+    run "$chosen" "$code" $long_cycles "$guess"
+    guess=${frequency[$chosen,$code,$long_cycles]}
+    run "$chosen" $((code + 1)) $long_cycles "$guess"
+done
+send "quit" || true
+wait "$SIM_PID" 2>/dev/null || true
+
+steps=$dir/steps.txt
+echo "band from to step_hz" > "$steps"
+for code in "${carries[@]}"; do
+    echo "$chosen $code $((code + 1)) $(awk -v a="${frequency[$chosen,$code,$long_cycles]}" -v b="${frequency[$chosen,$((code + 1)),$long_cycles]}" 'BEGIN { printf "%.1f", b - a }')" >> "$steps"
+done
+echo "$chosen 0 2047 $(awk -v a="${frequency[$chosen,0,$long_cycles]}" -v b="${frequency[$chosen,2047,$long_cycles]}" 'BEGIN { printf "%.1f", (b - a) / 2047 }')" >> "$steps"
+column -t "$steps" >&2
+
+# figures
+awk 'NR > 1 {
+        low[$1] = $2; high[$1] = $3; n = $1 + 1
+        if (min == "" || $2 < min) min = $2
+        if (max == "" || $3 > max) max = $3
+    }
+    END {
+        worst = ""
+        for (b = 0; b + 1 < n; b++) {
+            span = high[b] - low[b]; next_span = high[b + 1] - low[b + 1]
+            smaller = span < next_span ? span : next_span
+            if (smaller <= 0) { print "dco: band " b " or " b + 1 " does not tune" > "/dev/stderr"; exit 1 }
+            pct = 100 * (high[b + 1] - low[b]) / smaller
+            if (worst == "" || pct < worst) worst = pct
+        }
+        printf "fmin_mhz = %.3f\nfmax_mhz = %.3f\noverlap_pct = %.2f\n", min / 1e6, max / 1e6, worst
+    }' "$table"
+awk 'NR > 1 { step = $4 < 0 ? -$4 : $4; if (worst == "" || step > worst) worst = step; if ($4 <= 0) print "dco: no rise from fine " $2 " to " $3 > "/dev/stderr" }
+    END { printf "fine_step_khz = %.2f\n", worst / 1e3 }' "$steps"

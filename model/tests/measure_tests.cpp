@@ -1,0 +1,280 @@
+#define DOCTEST_CONFIG_IMPLEMENT_WITH_MAIN
+#include <doctest/doctest.h>
+
+#include "edges.hpp"
+#include "measures.hpp"
+#include "waveform.hpp"
+
+#include <cmath>
+#include <random>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace magvane;
+
+namespace {
+
+// compare times in ps or ns, because doctest::Approx adds an absolute margin of about epsilon
+// and passes any two values given in seconds
+const std::string cases = MAGVANE_CASES_DIR;
+const double pi = 3.14159265358979323846;
+
+struct Trace {
+    std::vector<double> time;
+    std::vector<double> value;
+};
+
+// a 0 to 1.8 V pulse train with linear edges, one pulse starting at each of starts
+struct Pulses {
+    std::vector<double> starts;
+    double rise;
+    double high;
+    double fall;
+
+    double operator()(double t) const
+    {
+        const double* start = nullptr;
+        for (const auto& s : starts)
+            if (s <= t)
+                start = &s;
+        if (!start)
+            return 0;
+
+        double tau = t - *start;
+        if (tau < rise)
+            return 1.8 * tau / rise;
+        if (tau < rise + high)
+            return 1.8;
+        if (tau < rise + high + fall)
+            return 1.8 * (1 - (tau - rise - high) / fall);
+        return 0;
+    }
+};
+
+// steps drawn between 0.3 and 1.7 of nominal, with a fixed seed
+std::vector<double> uneven_times(double stop, double nominal, unsigned seed)
+{
+    std::mt19937 generator(seed);
+    std::uniform_real_distribution<double> spread(0.3, 1.7);
+    std::vector<double> times{0};
+    while (times.back() < stop)
+        times.push_back(times.back() + nominal * spread(generator));
+    return times;
+}
+
+template <typename Signal>
+Trace sample(const Signal& signal, const std::vector<double>& times)
+{
+    Trace trace{times, {}};
+    for (double t : times)
+        trace.value.push_back(signal(t));
+    return trace;
+}
+
+std::vector<double> periodic_starts(double first, double period, int count)
+{
+    std::vector<double> starts;
+    for (int k = 0; k < count; ++k)
+        starts.push_back(first + k * period);
+    return starts;
+}
+
+}
+
+TEST_CASE("reads an ngspice wrdata file")
+{
+    auto waveform = read_wrdata(cases + "/divided_lag.txt");
+    CHECK(waveform.names() == std::vector<std::string>{"time", "v(ref)", "v(div)"});
+    CHECK(waveform.rows() == 67);
+    CHECK(waveform.time()[3] * 1e9 == doctest::Approx(5.1));
+    CHECK(waveform.column("v(ref)")[3] == doctest::Approx(0.9));
+    CHECK(waveform.column("v(div)")[4] == doctest::Approx(0.9));
+}
+
+TEST_CASE("bad input fails")
+{
+    CHECK_THROWS_WITH(read_wrdata(cases + "/does_not_exist.txt"), doctest::Contains("cannot open"));
+    CHECK_THROWS_WITH(read_wrdata(cases + "/garbled_value.txt"), doctest::Contains("line 7"));
+    CHECK_THROWS_WITH(read_wrdata(cases + "/short_row.txt"), doctest::Contains("expected 2 values"));
+    CHECK_THROWS_WITH(read_wrdata(cases + "/no_header.txt"), doctest::Contains("no header"));
+
+    auto waveform = read_wrdata(cases + "/clock_800mhz.txt");
+    CHECK_THROWS_WITH(waveform.column("v(p1)"), doctest::Contains("no column 'v(p1)'"));
+    CHECK_THROWS(waveform.column("V(P0)"));
+
+    std::istringstream backwards(" time v(a)\n 0 0\n 2e-9 1\n 1e-9 0\n");
+    CHECK_THROWS_WITH(read_wrdata(backwards, "backwards"), doctest::Contains("backwards"));
+
+    std::istringstream long_row(" time v(a)\n 0 0\n 1e-9 1 2\n");
+    CHECK_THROWS_WITH(read_wrdata(long_row, "long_row"), doctest::Contains("expected 2 values, found 3"));
+
+    std::istringstream not_finite(" time v(a)\n 0 0\n 1e-9 nan\n");
+    CHECK_THROWS(read_wrdata(not_finite, "not_finite"));
+
+    std::istringstream empty("");
+    CHECK_THROWS(read_wrdata(empty, "empty"));
+
+    std::istringstream header_only(" time v(a)\n");
+    CHECK_THROWS(read_wrdata(header_only, "header_only"));
+}
+
+TEST_CASE("rising and falling crossings are interpolated on the right edge")
+{
+    // falling crossings lie 400 ps after rising ones, which exposes a swapped edge
+    Pulses clock{periodic_starts(100e-12, 1250e-12, 4), 100e-12, 300e-12, 100e-12};
+    auto trace = sample(clock, uneven_times(5e-9, 25e-12, 3));
+
+    auto rising = find_crossings(trace.time, trace.value, 0.9, Edge::rising);
+    auto falling = find_crossings(trace.time, trace.value, 0.9, Edge::falling);
+    REQUIRE(rising.size() == 4);
+    REQUIRE(falling.size() == 4);
+    for (int k = 0; k < 4; ++k) {
+        CHECK(rising[k] * 1e12 == doctest::Approx(150 + k * 1250));
+        CHECK(falling[k] * 1e12 == doctest::Approx(550 + k * 1250));
+    }
+
+    auto low = find_crossings(trace.time, trace.value, 0.36, Edge::rising);
+    CHECK(low[0] * 1e12 == doctest::Approx(120));
+}
+
+TEST_CASE("a sample on the threshold gives one crossing")
+{
+    std::vector<double> time{0, 1, 2, 3, 4, 5};
+    std::vector<double> value{0, 0.9, 0.9, 1.8, 0.9, 0};
+    CHECK(find_crossings(time, value, 0.9, Edge::rising) == std::vector<double>{1});
+    CHECK(find_crossings(time, value, 0.9, Edge::falling) == std::vector<double>{4});
+}
+
+TEST_CASE("the detector fed one sample at a time matches the stored search")
+{
+    auto trace = sample([](double t) { return 0.9 + 0.9 * std::sin(2 * pi * 800e6 * t); },
+                        uneven_times(10e-9, 20e-12, 5));
+
+    CrossingDetector detector(0.9, Edge::falling);
+    std::vector<double> streamed;
+    for (std::size_t i = 0; i < trace.time.size(); ++i)
+        if (auto crossing = detector.add(trace.time[i], trace.value[i]))
+            streamed.push_back(*crossing);
+    CHECK(streamed == find_crossings(trace.time, trace.value, 0.9, Edge::falling));
+    CHECK(streamed.size() == 8);
+}
+
+TEST_CASE("800 MHz sine sampled unevenly")
+{
+    auto trace = sample([](double t) { return 0.9 + 0.9 * std::sin(2 * pi * 800e6 * (t - 0.3e-9)); },
+                        uneven_times(251e-9, 25e-12, 11));
+
+    double threshold = half_max(trace.time, trace.value);
+    CHECK(threshold == doctest::Approx(0.9).epsilon(1e-4));
+
+    auto result = frequency(find_crossings(trace.time, trace.value, threshold, Edge::rising));
+    CHECK(result.cycles == 200);
+    CHECK(std::abs(result.hertz / 800e6 - 1) < 10e-6);
+}
+
+TEST_CASE("800 MHz trapezoid sampled unevenly")
+{
+    Pulses clock{periodic_starts(40e-12, 1250e-12, 101), 100e-12, 525e-12, 100e-12};
+    auto trace = sample(clock, uneven_times(126.5e-9, 25e-12, 13));
+
+    auto result = frequency(find_crossings(trace.time, trace.value, 0.9, Edge::rising));
+    CHECK(result.cycles == 100);
+    CHECK(std::abs(result.hertz / 800e6 - 1) < 10e-6);
+}
+
+TEST_CASE("frequency window")
+{
+    std::vector<double> crossings{0, 1e-9, 2.1e-9, 3.3e-9, 4.6e-9, 6e-9};
+
+    auto whole = frequency(crossings);
+    CHECK(whole.cycles == 5);
+    CHECK(whole.hertz == doctest::Approx(5 / 6e-9));
+
+    auto window = frequency(crossings, 2e-9, 5e-9);
+    CHECK(window.cycles == 2);
+    CHECK(window.hertz == doctest::Approx(2 / 2.5e-9));
+
+}
+
+TEST_CASE("too few edges fail")
+{
+    auto one_edge = read_wrdata(cases + "/one_edge.txt");
+    const auto& value = one_edge.column("v(p0)");
+    auto crossings = find_crossings(one_edge.time(), value, half_max(one_edge.time(), value), Edge::rising);
+    CHECK(crossings.size() == 1);
+    CHECK_THROWS_WITH(frequency(crossings), doctest::Contains("too few edges"));
+
+    CHECK_THROWS(frequency({}));
+    CHECK_THROWS(frequency({1e-9, 2e-9, 3e-9}, 1.5e-9, 2.5e-9));
+    CHECK_THROWS(half_max({0, 1e-9}, {0, 1}, 2e-9, 3e-9));
+}
+
+TEST_CASE("phase error sign follows the divided clock")
+{
+    auto times = uneven_times(201e-9, 40e-12, 17);
+    Pulses reference{periodic_starts(3e-9, 20e-9, 10), 200e-12, 9.8e-9, 200e-12};
+    auto ref = sample(reference, times);
+
+    for (double lag : {100.0, -100.0}) {
+        CAPTURE(lag);
+        Pulses divided{periodic_starts(3e-9 + lag * 1e-12, 20e-9, 10), 200e-12, 4.8e-9, 200e-12};
+        auto div = sample(divided, times);
+
+        auto errors = phase_errors(find_crossings(ref.time, ref.value, 0.9, Edge::rising),
+                                   find_crossings(div.time, div.value, 0.9, Edge::rising));
+        REQUIRE(errors.size() >= 9);
+        for (const auto& error : errors)
+            CHECK(error.error * 1e12 == doctest::Approx(lag));
+    }
+}
+
+TEST_CASE("phase error takes the nearest divided edge")
+{
+    std::vector<double> reference{20e-9, 40e-9, 60e-9, 80e-9};
+
+    auto late = phase_errors(reference, {9e-9, 29e-9, 49e-9, 69e-9, 89e-9});
+    REQUIRE(late.size() == 4);
+    CHECK(late[0].error * 1e9 == doctest::Approx(9));
+
+    auto early = phase_errors(reference, {11e-9, 31e-9, 51e-9, 71e-9, 91e-9});
+    REQUIRE(early.size() == 4);
+    CHECK(early[0].error * 1e9 == doctest::Approx(-9));
+}
+
+TEST_CASE("reference edges outside the divided edges are skipped")
+{
+    std::vector<double> reference{0, 20e-9, 40e-9, 60e-9, 80e-9};
+    std::vector<double> divided{20.1e-9, 40.2e-9, 60.3e-9};
+
+    auto errors = phase_errors(reference, divided);
+    REQUIRE(errors.size() == 2);
+    CHECK(errors[0].cycle == 2);
+    CHECK(errors[0].time == 40e-9);
+    CHECK(errors[0].error * 1e9 == doctest::Approx(0.2));
+    CHECK(errors[1].cycle == 3);
+    CHECK(errors[1].error * 1e9 == doctest::Approx(0.3));
+
+    CHECK(phase_errors(reference, {}).empty());
+}
+
+TEST_CASE("peak-to-peak over the last values in either order")
+{
+    CHECK(peak_to_peak({1, 9, 4, -3, 2}, 4) == 12);
+    CHECK(peak_to_peak({1, -3, 4, 9, 2}, 4) == 12);
+    CHECK(peak_to_peak({-50, 80, 2, 5, 3}, 3) == 3);
+    CHECK(peak_to_peak({80, -50, 5, 3, 2}, 3) == 3);
+    CHECK(peak_to_peak({-7.5, -2.5}, 2) == 5);
+
+    CHECK_THROWS_WITH(peak_to_peak({1, 2, 3}, 4), doctest::Contains("too few cycles"));
+    CHECK_THROWS(peak_to_peak({1, 2, 3}, 1));
+}
+
+TEST_CASE("phase table")
+{
+    std::ostringstream table;
+    write_phase_table(table, {{1, 25.1e-9, 100e-12}, {2, 45.1e-9, -3.25e-12}});
+    CHECK(table.str() == "cycle time_s error_ps\n"
+                         "1 2.510000000000e-08 100.000000\n"
+                         "2 4.510000000000e-08 -3.250000\n");
+}

@@ -1,0 +1,67 @@
+.subckt ring_core vdd vss vn vp band0 band1 band2 band3 band4 p0 p1 p2 p3 p4 p5 p6 p7
+
+* four stages, twist at stage 0
+xstage0 vdd vss vn vp p7 p3 p0 p4 ring_stage
+xstage1 vdd vss vn vp p0 p4 p1 p5 ring_stage
+xstage2 vdd vss vn vp p1 p5 p2 p6 ring_stage
+xstage3 vdd vss vn vp p2 p6 p3 p7 ring_stage
+
+* band capacitors
+xbank0 vss p0 band0 band1 band2 band3 band4 ring_bank
+xbank1 vss p1 band0 band1 band2 band3 band4 ring_bank
+xbank2 vss p2 band0 band1 band2 band3 band4 ring_bank
+xbank3 vss p3 band0 band1 band2 band3 band4 ring_bank
+xbank4 vss p4 band0 band1 band2 band3 band4 ring_bank
+xbank5 vss p5 band0 band1 band2 band3 band4 ring_bank
+xbank6 vss p6 band0 band1 band2 band3 band4 ring_bank
+xbank7 vss p7 band0 band1 band2 band3 band4 ring_bank
+
+* wiring estimate until the ring is drawn
+* about 45 um of met1 and met2 a node (stage to stage, latch, buffer tap, via stack to the bank)
+cwire0 p0 vss 15f
+cwire1 p1 vss 15f
+cwire2 p2 vss 15f
+cwire3 p3 vss 15f
+cwire4 p4 vss 15f
+cwire5 p5 vss 15f
+cwire6 p6 vss 15f
+cwire7 p7 vss 15f
+cwiren vn vss 20f
+cwirep vp vss 20f
+.ends ring_core
+
+.subckt ring_stage vdd vss vn vp inp inn outp outn
+
+* starving devices, twice minimum length for flicker
+xsp railp vp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsn railn vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* main inverters
+xmp1 outn inp railp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn1 outn inp railn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp2 outp inn railp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn2 outp inn railn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* latch, a quarter of the main pair so that the ring cannot hold
+xlp1 outn outp railp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xln1 outn outp railn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xlp2 outp outn railp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xln2 outp outn railn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+.ends ring_stage
+
+.subckt ring_bank vss node band0 band1 band2 band3 band4
+
+* binary mim capacitors, unit 4.5 fF
+xc0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xc1 node bottom1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=2.85
+xc2 node bottom2 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
+xc3 node bottom3 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=5.85
+xc4 node bottom4 sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+
+* switches scaled with their capacitors
+xs0 bottom0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1 bottom1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xs2 bottom2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xs3 bottom3 band3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30
+xs4 bottom4 band4 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 m=2 ad=0.97 as=0.97 pd=7.30 ps=7.30
+.ends ring_bank

@@ -1,0 +1,144 @@
+module filter #(
+  parameter int INTEGRATOR_WIDTH = 16
+) (
+  input  logic        clock,
+  input  logic        reset_n,
+  input  logic        load,
+  input  logic [10:0] preset,
+  input  logic        update,
+  input  logic        early,
+  input  logic [2:0]  start_gear,
+  input  logic        hold,
+  input  logic [1:0]  track_kp_shift,
+  input  logic [1:0]  track_ki_shift,
+  input  logic [5:0]  min_dwell,
+  input  logic [5:0]  max_dwell,
+  output logic [10:0] fine,
+  output logic [2:0]  gear,
+  output logic        tracking
+);
+
+  localparam logic [2:0] TRACK_GEAR = 3'd4;
+  localparam int WIDE = (INTEGRATOR_WIDTH > 14 ? INTEGRATOR_WIDTH : 14) + 2;
+  localparam logic signed [WIDE-1:0] INTEGRATOR_MAX = WIDE'((1 << (INTEGRATOR_WIDTH - 1)) - 1);
+  localparam logic signed [WIDE-1:0] INTEGRATOR_MIN = -WIDE'(1 << (INTEGRATOR_WIDTH - 1));
+  localparam logic signed [WIDE-1:0] FINE_MAX = WIDE'(2047);
+
+  logic [10:0] base;
+  logic signed [INTEGRATOR_WIDTH-1:0] integral;
+  logic [5:0] dwell;
+  logic [1:0] changes;
+  logic       previous;
+  logic       have_previous;
+  logic       hold_active;
+
+  // gains as powers of two, the integral step in eighths of an lsb
+  logic [2:0] kp_exponent;
+  logic [2:0] ki_exponent;
+
+  always_comb begin
+    case (gear)
+      3'd0:    kp_exponent = 3'd7;
+      3'd1:    kp_exponent = 3'd5;
+      3'd2:    kp_exponent = 3'd3;
+      3'd3:    kp_exponent = 3'd1;
+      default: kp_exponent = {1'b0, track_kp_shift};
+    endcase
+    if (gear == TRACK_GEAR)
+      ki_exponent = 3'd3 - {1'b0, track_ki_shift};
+    else
+      ki_exponent = kp_exponent;
+  end
+
+  // proportional and integral paths
+  logic signed [WIDE-1:0] proportional;
+  logic signed [WIDE-1:0] integral_step;
+  logic signed [WIDE-1:0] integral_sum;
+  logic signed [WIDE-1:0] integral_next;
+  logic signed [WIDE-1:0] code_sum;
+  logic                   clamped;
+  logic [10:0]            code_next;
+
+  always_comb begin
+    proportional  = WIDE'(1) <<< kp_exponent;
+    integral_step = WIDE'(1) <<< ki_exponent;
+    if (early) begin
+      proportional  = -proportional;
+      integral_step = -integral_step;
+    end
+
+    integral_sum = WIDE'(integral) + integral_step;
+    if (integral_sum > INTEGRATOR_MAX)
+      integral_next = INTEGRATOR_MAX;
+    else if (integral_sum < INTEGRATOR_MIN)
+      integral_next = INTEGRATOR_MIN;
+    else
+      integral_next = integral_sum;
+
+    code_sum = $signed({{(WIDE - 11){1'b0}}, base}) + (integral_next >>> 3) + proportional;
+    clamped  = code_sum < 0 || code_sum > FINE_MAX;
+  end
+
+  assign code_next = code_sum < 0 ? 11'd0 : clamped ? 11'd2047 : code_sum[10:0];
+
+  // gear shift
+  logic [5:0] dwell_next;
+  logic       sign_change;
+  logic [1:0] changes_next;
+  logic       shift;
+
+  always_comb begin
+    dwell_next   = dwell + 6'd1;
+    sign_change  = have_previous && early != previous;
+    changes_next = (changes == 2'd3) ? changes : changes + {1'b0, sign_change};
+    if (gear == TRACK_GEAR)
+      shift = 1'b0;
+    else if (hold_active)
+      shift = dwell_next >= max_dwell;
+    else
+      shift = dwell_next >= max_dwell || (changes_next == 2'd3 && dwell_next >= min_dwell);
+  end
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      base          <= 11'd1024;
+      fine          <= 11'd1024;
+      integral      <= '0;
+      gear          <= 3'd0;
+      dwell         <= 6'd0;
+      changes       <= 2'd0;
+      previous      <= 1'b0;
+      have_previous <= 1'b0;
+      hold_active   <= 1'b0;
+    end else if (load) begin
+      base          <= preset;
+      fine          <= preset;
+      integral      <= '0;
+      gear          <= start_gear;
+      dwell         <= 6'd0;
+      changes       <= 2'd0;
+      have_previous <= 1'b0;
+      hold_active   <= hold;
+    end else if (update) begin
+      fine          <= code_next;
+      previous      <= early;
+      have_previous <= 1'b1;
+
+      // integrator holds while clamped
+      if (!clamped)
+        integral <= integral_next[INTEGRATOR_WIDTH-1:0];
+
+      if (shift) begin
+        gear        <= hold_active ? TRACK_GEAR : gear + 3'd1;
+        dwell       <= 6'd0;
+        changes     <= 2'd0;
+        hold_active <= 1'b0;
+      end else if (gear != TRACK_GEAR) begin
+        dwell   <= dwell_next;
+        changes <= changes_next;
+      end
+    end
+
+  assign tracking = gear == TRACK_GEAR;
+
+endmodule

@@ -1,0 +1,132 @@
+module registers (
+  input  logic        clock,
+  input  logic        reset_n,
+  input  logic [2:0]  address,
+  input  logic [15:0] write_data,
+  input  logic        write,
+  output logic [15:0] read_data,
+
+  input  logic        lock,
+  input  logic        lol,
+  input  logic        cal_fail,
+  input  logic [2:0]  state,
+  input  logic [10:0] fine_in_use,
+  input  logic [4:0]  band_in_use,
+  input  logic [10:0] count,
+
+  output logic [4:0]  ratio,
+  output logic        enable,
+  output logic        auto_relock,
+  output logic        manual,
+  output logic [2:0]  start_gear,
+  output logic        hold,
+  output logic [1:0]  track_kp_shift,
+  output logic [1:0]  track_ki_shift,
+  output logic [5:0]  min_dwell,
+  output logic [5:0]  max_dwell,
+  output logic [5:0]  window,
+  output logic [5:0]  timeout,
+  output logic [4:0]  manual_band,
+  output logic [10:0] manual_fine,
+  output logic        cfg_error,
+  output logic        restart
+);
+
+  localparam logic [2:0] CONTROL = 3'd0;
+  localparam logic [2:0] GEARS   = 3'd1;
+  localparam logic [2:0] TIMING  = 3'd2;
+  localparam logic [2:0] CODE    = 3'd3;
+  localparam logic [2:0] STATUS  = 3'd4;
+
+  logic [15:0] control;
+  logic [15:0] gears;
+  logic [15:0] timing;
+  logic [15:0] code;
+
+  // field checks
+  logic [4:0] new_ratio;
+  logic [2:0] new_start_gear;
+  logic [3:0] new_min_dwell;
+  logic [3:0] new_max_dwell;
+  logic [5:0] new_window;
+  logic [5:0] new_timeout;
+  logic       reserved_clear;
+  logic       accepted;
+
+  assign new_ratio      = write_data[4:0];
+  assign new_start_gear = write_data[2:0];
+  assign new_min_dwell  = write_data[11:8];
+  assign new_max_dwell  = write_data[15:12];
+  assign new_window     = write_data[5:0];
+  assign new_timeout    = write_data[13:8];
+
+  always_comb
+    case (address)
+      CONTROL: reserved_clear = (write_data & 16'hff00) == 16'd0;
+      TIMING:  reserved_clear = (write_data & 16'hc0c0) == 16'd0;
+      STATUS:  reserved_clear = (write_data & 16'hfff7) == 16'd0;
+      default: reserved_clear = 1'b1;
+    endcase
+
+  always_comb
+    case (address)
+      CONTROL: accepted = reserved_clear && new_ratio >= 5'd10 && new_ratio <= 5'd16;
+      GEARS:   accepted = new_start_gear <= 3'd4 && new_min_dwell != 4'd0
+                          && new_max_dwell != 4'd0 && new_min_dwell <= new_max_dwell;
+      TIMING:  accepted = reserved_clear && new_window != 6'd0 && new_timeout != 6'd0;
+      CODE:    accepted = 1'b1;
+      STATUS:  accepted = reserved_clear;
+      default: accepted = 1'b0;
+    endcase
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      control   <= 16'h0010;
+      gears     <= 16'hc4c0;
+      timing    <= 16'h1008;
+      code      <= 16'h8400;
+      cfg_error <= 1'b0;
+      restart   <= 1'b0;
+    end else begin
+      restart <= write && accepted && address == CONTROL;
+      if (write && !accepted)
+        cfg_error <= 1'b1;
+      else if (write) begin
+        case (address)
+          CONTROL: control <= write_data;
+          GEARS:   gears   <= write_data;
+          TIMING:  timing  <= write_data;
+          CODE:    code    <= write_data;
+          default: if (write_data == 16'h0008) cfg_error <= 1'b0;
+        endcase
+      end
+    end
+
+  assign ratio          = control[4:0];
+  assign enable         = control[5];
+  assign auto_relock    = control[6];
+  assign manual         = control[7];
+  assign start_gear     = gears[2:0];
+  assign hold           = gears[3];
+  assign track_kp_shift = gears[5:4];
+  assign track_ki_shift = gears[7:6];
+  assign min_dwell      = {gears[11:8], 2'b00};
+  assign max_dwell      = {gears[15:12], 2'b00};
+  assign window         = timing[5:0];
+  assign timeout        = timing[13:8];
+  assign manual_band    = code[15:11];
+  assign manual_fine    = code[10:0];
+
+  always_comb
+    case (address)
+      CONTROL: read_data = control;
+      GEARS:   read_data = gears;
+      TIMING:  read_data = timing;
+      CODE:    read_data = code;
+      STATUS:  read_data = {9'd0, state, cfg_error, cal_fail, lol, lock};
+      3'd5:    read_data = {band_in_use, fine_in_use};
+      3'd6:    read_data = {5'd0, count};
+      default: read_data = 16'd0;
+    endcase
+
+endmodule

@@ -1,0 +1,467 @@
+`timescale 1ns / 1ps
+
+module filter_test;
+
+  logic        clock = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        early = 1'b0;
+  logic [2:0]  reg_addr  = 3'd0;
+  logic [15:0] reg_wdata = 16'd0;
+  logic        reg_write = 1'b0;
+  logic [15:0] reg_rdata;
+  logic [10:0] fine;
+  logic [4:0]  band;
+  logic [4:0]  ratio;
+  logic        pd;
+  logic        div_rst;
+  logic        lock;
+  logic        lol;
+  logic        cal_fail;
+
+  magvane_logic dut (
+    .\ref      (clock),
+    .rst_n     (rst_n),
+    .early     (early),
+    .div       (1'b0),
+    .reg_addr  (reg_addr),
+    .reg_wdata (reg_wdata),
+    .reg_write (reg_write),
+    .reg_rdata (reg_rdata),
+    .fine      (fine),
+    .band      (band),
+    .ratio     (ratio),
+    .pd        (pd),
+    .div_rst   (div_rst),
+    .lock      (lock),
+    .lol       (lol),
+    .cal_fail  (cal_fail)
+  );
+
+  always #10 clock = !clock;
+
+  int passed = 0;
+  int failed = 0;
+
+  task automatic check(input string name, input int value, input int expected);
+    if (value == expected)
+      passed++;
+    else begin
+      failed++;
+      $display("FAIL %s: %0d, expected %0d at %0t", name, value, expected, $time);
+    end
+  endtask
+
+  // register access between edges
+  task automatic write_register(input logic [2:0] address, input logic [15:0] data);
+    @(negedge clock);
+    reg_addr  = address;
+    reg_wdata = data;
+    reg_write = 1'b1;
+    @(negedge clock);
+    reg_write = 1'b0;
+  endtask
+
+  logic [15:0] read_value;
+
+  task automatic read_register(input logic [2:0] address);
+    reg_addr = address;
+    #0.1 read_value = reg_rdata;
+  endtask
+
+  function automatic logic [15:0] gears_word(input int start, input int held, input int kp_shift,
+                                             input int ki_shift, input int min_dwell, input int max_dwell);
+    return 16'((max_dwell / 4) << 12 | (min_dwell / 4) << 8 | ki_shift << 6 | kp_shift << 4
+               | held << 3 | start);
+  endfunction
+
+  task automatic refuse(input logic [2:0] address, input logic [15:0] data, input string name);
+    logic [15:0] kept;
+    read_register(address);
+    kept = read_value;
+    write_register(address, data);
+    read_register(address);
+    if (address == 3'd4)
+      check({"refused ", name, " keeps value"}, read_value & 16'hfff7, kept & 16'hfff7);
+    else
+      check({"refused ", name, " keeps value"}, read_value, kept);
+    read_register(3'd4);
+    check({"refused ", name, " sets cfg_error"}, read_value >> 3 & 1, 1);
+    write_register(3'd4, 16'h0008);
+    read_register(3'd4);
+    check({"cfg_error cleared after ", name}, read_value >> 3 & 1, 0);
+  endtask
+
+  // reference model of the filter, in eighths of an lsb
+  int model_base;
+  int model_integral;
+  int model_gear;
+  int model_dwell;
+  int model_changes;
+  int model_previous;
+  int model_have_previous;
+  int model_hold;
+  int model_fine;
+  int model_kp_shift;
+  int model_ki_shift;
+  int model_min_dwell;
+  int model_max_dwell;
+
+  task automatic model_load(input int preset, input logic [15:0] gears);
+    model_base          = preset;
+    model_fine          = preset;
+    model_integral      = 0;
+    model_gear          = gears[2:0];
+    model_hold          = gears[3];
+    model_kp_shift      = gears[5:4];
+    model_ki_shift      = gears[7:6];
+    model_min_dwell     = 4 * gears[11:8];
+    model_max_dwell     = 4 * gears[15:12];
+    model_dwell         = 0;
+    model_changes       = 0;
+    model_have_previous = 0;
+  endtask
+
+  task automatic model_update(input int decision);
+    int kp, ki, direction, integral, sum, shift;
+    case (model_gear)
+      0: kp = 128;
+      1: kp = 32;
+      2: kp = 8;
+      3: kp = 2;
+      default: kp = 1 << model_kp_shift;
+    endcase
+    ki = (model_gear == 4) ? 8 >> model_ki_shift : kp;
+    direction = decision ? -1 : 1;
+    integral = model_integral + direction * ki;
+    if (integral > 32767) integral = 32767;
+    if (integral < -32768) integral = -32768;
+    sum = model_base + (integral >>> 3) + direction * kp;
+    if (sum < 0)
+      model_fine = 0;
+    else if (sum > 2047)
+      model_fine = 2047;
+    else begin
+      model_fine = sum;
+      model_integral = integral;
+    end
+
+    if (model_have_previous && decision != model_previous && model_changes < 3)
+      model_changes++;
+    model_previous = decision;
+    model_have_previous = 1;
+    if (model_gear != 4) begin
+      model_dwell++;
+      if (model_hold)
+        shift = model_dwell >= model_max_dwell;
+      else
+        shift = model_dwell >= model_max_dwell
+                || (model_changes == 3 && model_dwell >= model_min_dwell);
+      if (shift) begin
+        model_gear    = model_hold ? 4 : model_gear + 1;
+        model_hold    = 0;
+        model_dwell   = 0;
+        model_changes = 0;
+      end
+    end
+  endtask
+
+  // acquisition run against the model
+  int decisions[$];
+  int gear_after[$];
+  int fine_after[$];
+  logic scramble = 1'b0;
+
+  task automatic start(input int preset_band, input int preset_fine, input logic [15:0] gears);
+    write_register(3'd1, gears);
+    write_register(3'd3, 16'(preset_band << 11 | preset_fine));
+    @(negedge clock);
+    reg_addr  = 3'd0;
+    reg_wdata = 16'h00b0;
+    reg_write = 1'b1;
+    @(negedge clock);
+    reg_write = 1'b0;
+    model_load(preset_fine, gears);
+  endtask
+
+  task automatic run(input string name, input int preset_fine, input logic [15:0] gears);
+    int n;
+    start(9, preset_fine, gears);
+
+    @(posedge clock);
+    #1 check({name, " preset one edge after the write"}, fine, preset_fine);
+    check({name, " band preset"}, band, 9);
+    check({name, " divider held in preset"}, div_rst, 1);
+    @(posedge clock);
+    #1 check({name, " div_rst falls two edges after the write"}, div_rst, 0);
+
+    gear_after.delete();
+    fine_after.delete();
+    n = decisions.size();
+    for (int k = 0; k < n + 2; k++) begin
+      @(posedge clock);
+      #0.3 early = (k < n) ? 1'(decisions[k]) : 1'b0;
+      #0.7;
+      if (k >= 2) begin
+        model_update(decisions[k - 2]);
+        gear_after.push_back(model_gear);
+        fine_after.push_back(model_fine);
+      end
+      if (fine != model_fine || dut.filter.gear != model_gear) begin
+        failed++;
+        $display("FAIL %s: update %0d fine %0d gear %0d, model %0d gear %0d",
+                 name, k - 2, fine, dut.filter.gear, model_fine, model_gear);
+      end else
+        passed++;
+
+      // a wrong level outside the falling-edge window catches a capture on the wrong edge
+      if (scramble)
+        #14 early = !early;
+    end
+  endtask
+
+  function automatic int first_update_in_gear(input int gear);
+    for (int i = 0; i < gear_after.size(); i++)
+      if (gear_after[i] == gear)
+        return i;
+    return -1;
+  endfunction
+
+  // saturation in a narrow integrator
+  logic        narrow_load = 1'b0;
+  logic        narrow_update = 1'b0;
+  logic        narrow_early = 1'b0;
+  logic [10:0] narrow_fine;
+
+  filter #(.INTEGRATOR_WIDTH(8)) narrow (
+    .clock          (clock),
+    .reset_n        (rst_n),
+    .load           (narrow_load),
+    .preset         (11'd1024),
+    .update         (narrow_update),
+    .early          (narrow_early),
+    .start_gear     (3'd4),
+    .hold           (1'b0),
+    .track_kp_shift (2'd0),
+    .track_ki_shift (2'd0),
+    .min_dwell      (6'd16),
+    .max_dwell      (6'd48),
+    .fine           (narrow_fine),
+    .gear           (),
+    .tracking       ()
+  );
+
+  logic [15:0] value;
+
+  initial begin
+    repeat (2) @(posedge clock);
+    #3 rst_n = 1'b1;
+    repeat (3) @(posedge clock);
+
+    // reset values
+    read_register(3'd0);
+    check("control reset", read_value, 16'h0010);
+    read_register(3'd1);
+    check("gears reset", read_value, 16'hc4c0);
+    read_register(3'd2);
+    check("timing reset", read_value, 16'h1008);
+    read_register(3'd3);
+    check("code reset", read_value, 16'h8400);
+    read_register(3'd4);
+    check("status reset", read_value, 16'h0000);
+    read_register(3'd5);
+    check("code in use reset", read_value, 16'h8400);
+    read_register(3'd6);
+    check("count reset", read_value, 16'h0000);
+
+    // refused writes
+    refuse(3'd0, 16'h0009, "ratio 9");
+    refuse(3'd0, 16'h0011, "ratio 17");
+    refuse(3'd0, 16'h0000, "ratio 0");
+    refuse(3'd0, 16'h01b0, "control reserved bit");
+    refuse(3'd1, gears_word(5, 0, 0, 3, 16, 48), "start gear 5");
+    refuse(3'd1, gears_word(7, 0, 0, 3, 16, 48), "start gear 7");
+    refuse(3'd1, gears_word(0, 0, 0, 3, 0, 48), "zero min dwell");
+    refuse(3'd1, gears_word(0, 0, 0, 3, 16, 0), "zero max dwell");
+    refuse(3'd1, gears_word(0, 0, 0, 3, 32, 16), "min dwell above max");
+    refuse(3'd2, 16'h1000, "zero window");
+    refuse(3'd2, 16'h0008, "zero time-out");
+    refuse(3'd2, 16'h1048, "timing reserved bits");
+    refuse(3'd2, 16'h5008, "timing top bits");
+    refuse(3'd4, 16'h0018, "status other bit");
+    refuse(3'd5, 16'h1234, "code in use");
+    refuse(3'd6, 16'h0001, "count");
+    refuse(3'd7, 16'h0001, "address 7");
+
+    // accepted writes and a sticky cfg_error
+    write_register(3'd0, 16'h0004);
+    read_register(3'd4);
+    check("sticky cfg_error", read_value >> 3 & 1, 1);
+    write_register(3'd2, 16'h3f3f);
+    read_register(3'd2);
+    check("timing at its top", read_value, 16'h3f3f);
+    write_register(3'd1, gears_word(4, 1, 3, 0, 60, 60));
+    read_register(3'd1);
+    check("gears equal dwells", read_value, gears_word(4, 1, 3, 0, 60, 60));
+    write_register(3'd0, 16'h000a);
+    check("ratio 10", ratio, 10);
+    read_register(3'd4);
+    check("cfg_error survives accepted writes", read_value >> 3 & 1, 1);
+    write_register(3'd4, 16'h0000);
+    read_register(3'd4);
+    check("status write of zero leaves cfg_error", read_value >> 3 & 1, 1);
+    write_register(3'd4, 16'h0008);
+    read_register(3'd4);
+    check("cfg_error clear", read_value >> 3 & 1, 0);
+    check("idle keeps divider in reset", div_rst, 1);
+    write_register(3'd2, 16'h1008);
+
+    // first step, sign and latency in gear 0
+    decisions = '{1, 1, 0, 0};
+    run("first steps", 1000, gears_word(0, 0, 0, 3, 16, 48));
+    check("early lowers fine by kp + ki", fine_after[0], 1000 - 128 - 16);
+    check("late raises fine", fine_after[2], 1000 - 16 + 128);
+    read_register(3'd4);
+    check("status acquire", read_value >> 4 & 7, 2);
+    read_register(3'd5);
+    check("code in use", read_value, 16'(9 << 11 | fine));
+
+    // latency: the reversal at sample n shows first after edge n + 2
+    decisions.delete();
+    for (int k = 0; k < 60; k++)
+      decisions.push_back(k < 30 ? 0 : 1);
+    start(16, 1000, gears_word(3, 0, 0, 3, 60, 60));
+    repeat (2) @(posedge clock);
+    for (int k = 0; k < 34; k++) begin
+      @(posedge clock);
+      #0.3 early = 1'(decisions[k]);
+      #0.7;
+      if (k == 31)
+        check("no reversal one edge after the sample", fine, 1000 + 2 * 30 / 8 + 2);
+      if (k == 32)
+        check("reversal two edges after the sample", fine, 1000 + 2 * 29 / 8 - 2);
+    end
+
+    // capture on the falling edge
+    decisions.delete();
+    for (int k = 0; k < 40; k++)
+      decisions.push_back((k / 3) % 2);
+    scramble = 1'b1;
+    run("falling-edge capture", 1024, gears_word(1, 0, 0, 3, 16, 48));
+    scramble = 1'b0;
+
+    // constant decisions shift at the maximum dwell
+    decisions.delete();
+    for (int k = 0; k < 220; k++)
+      decisions.push_back(0);
+    run("constant", 100, gears_word(0, 0, 0, 3, 16, 48));
+    check("gear 1 after 48 updates", first_update_in_gear(1), 47);
+    check("gear 2 after 96 updates", first_update_in_gear(2), 95);
+    check("gear 4 after 192 updates", first_update_in_gear(4), 191);
+    check("gear 0 step", fine_after[1] - fine_after[0], 16);
+    check("gear 1 step", fine_after[49] - fine_after[48], 4);
+    check("gear 2 step", fine_after[97] - fine_after[96], 1);
+    check("gear 0 to 1", fine_after[48] - fine_after[47], 32 - 128 + 4);
+    read_register(3'd4);
+    check("status track", read_value >> 4 & 7, 3);
+
+    // three sign changes shift at the minimum dwell
+    decisions.delete();
+    for (int k = 0; k < 40; k++)
+      decisions.push_back(k % 2);
+    run("alternating", 1024, gears_word(0, 0, 0, 3, 16, 48));
+    check("gear 1 after 16 updates", first_update_in_gear(1), 15);
+    check("gear 2 after 32 updates", first_update_in_gear(2), 31);
+
+    // three sign changes between the dwells
+    decisions.delete();
+    for (int k = 0; k < 60; k++)
+      decisions.push_back((k / 10) % 2);
+    run("slow alternation", 1024, gears_word(1, 0, 0, 3, 16, 48));
+    check("gear 2 on the third change", first_update_in_gear(2), 30);
+    decisions.delete();
+    for (int k = 0; k < 60; k++)
+      decisions.push_back(k == 20 || k == 22 || k == 24);
+    run("late changes", 1024, gears_word(1, 0, 0, 3, 8, 48));
+    check("gear 2 after the third change", first_update_in_gear(2), 22);
+
+    // held start, as the transistor loop runs it
+    decisions.delete();
+    for (int k = 0; k < 88; k++)
+      decisions.push_back(k % 2);
+    run("held", 1040, gears_word(2, 1, 0, 3, 16, 48));
+    check("held gear 2 for 48 updates", first_update_in_gear(4), 47);
+    check("held gear never 3", first_update_in_gear(3), -1);
+    check("held kp 8 ki 1", fine_after[0], 1040 + 8 + 1);
+
+    // tracking gear from its register shifts
+    decisions = '{0, 0, 0, 0, 1, 1, 1};
+    run("tracking shifts", 500, gears_word(4, 0, 2, 1, 16, 48));
+    check("tracking first", fine_after[0], 500 + 4);
+    check("tracking second", fine_after[1], 500 + 1 + 4);
+    check("tracking reversal", fine_after[4], 500 + 1 - 4);
+
+    // clamp at the top rail holds the integrator
+    decisions.delete();
+    for (int k = 0; k < 30; k++)
+      decisions.push_back(k < 20 ? 0 : 1);
+    run("top rail", 2000, gears_word(0, 0, 0, 3, 16, 48));
+    check("clamped at 2047", fine_after[19], 2047);
+    check("no wind-up at the top", fine_after[20], 2000 - 16 - 128);
+    check("integrator held at the top", dut.filter.integral, -10 * 128);
+
+    decisions.delete();
+    for (int k = 0; k < 30; k++)
+      decisions.push_back(k < 20 ? 1 : 0);
+    run("bottom rail", 50, gears_word(0, 0, 0, 3, 16, 48));
+    check("clamped at 0", fine_after[19], 0);
+    check("no wind-up at the bottom", fine_after[20], 50 + 16 + 128);
+
+    // restart on a ratio write, none on a refused one
+    write_register(3'd0, 16'h00ac);
+    @(posedge clock);
+    #1 check("accepted ratio write restarts", div_rst, 1);
+    check("restart reloads the preset", fine, 50);
+    check("new ratio", ratio, 12);
+    repeat (3) @(posedge clock);
+    #1 check("released after the restart", div_rst, 0);
+    write_register(3'd0, 16'h00a9);
+    repeat (2) @(posedge clock);
+    #1 check("refused ratio write does not restart", div_rst, 0);
+    check("ratio kept", ratio, 12);
+    write_register(3'd4, 16'h0008);
+
+    // disable holds the code
+    write_register(3'd0, 16'h008c);
+    #11 check("disable resets the divider", div_rst, 1);
+    value = 16'(fine);
+    repeat (5) @(posedge clock);
+    #1 check("disable holds the code", fine, value);
+    read_register(3'd4);
+    check("status idle", read_value >> 4 & 7, 0);
+
+    // integrator saturation in an 8-bit instance
+    @(negedge clock) narrow_load = 1'b1;
+    @(negedge clock) narrow_load = 1'b0;
+    narrow_update = 1'b1;
+    narrow_early  = 1'b0;
+    repeat (15) @(negedge clock);
+    check("narrow below its limit", narrow_fine, 1024 + 15 + 1);
+    check("narrow integral 120", narrow.integral, 120);
+    repeat (5) @(negedge clock);
+    check("narrow saturates high", narrow.integral, 127);
+    check("narrow holds its code", narrow_fine, 1024 + 15 + 1);
+    narrow_early = 1'b1;
+    @(negedge clock);
+    check("narrow leaves saturation", narrow_fine, 1024 + 14 - 1);
+    repeat (40) @(negedge clock);
+    check("narrow saturates low", narrow.integral, -128);
+    check("narrow low code", narrow_fine, 1024 - 16 - 1);
+    narrow_update = 1'b0;
+
+    $display("filter_test: %0d passed, %0d failed", passed, failed);
+    if (failed != 0)
+      $fatal(1, "filter test failed");
+    $finish;
+  end
+
+endmodule

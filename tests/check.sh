@@ -1,0 +1,35 @@
+#!/usr/bin/env bash
+set -u
+cd "$(dirname "$0")/.."
+
+passed=0
+failed=0
+
+step() {
+  local name=$1
+  shift
+  echo "== $name"
+  if "$@"; then
+    passed=$((passed + 1))
+    echo "ok: $name"
+  else
+    failed=$((failed + 1))
+    echo "failed: $name"
+  fi
+}
+
+step build make all
+step unit-tests ctest --test-dir build/model --output-on-failure
+step logic-tests make rtl-tests
+
+# every configuration, whole
+for config in signoff/*.toml; do
+  case $config in *.limits.toml) continue ;; esac
+  step "signoff run $config" signoff run "$config"
+done
+
+echo "== open items (signoff/pending)"
+cat signoff/pending
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]
