@@ -21,6 +21,8 @@ vsense iref diode 0
 xload diode diode 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwire iref 0 100f
 
+.csparam vdd={vdd}
+
 .control
 set num_threads=1
 option method=trap
@@ -30,9 +32,10 @@ meas tran ion avg i(vsense) from=2.7u to=2.95u
 meas tran idd avg i(vdd) from=2.7u to=2.95u
 meas tran ion2 avg i(vsense) from=5.7u to=5.95u
 let target = 0.9*ion
-meas tran tpd1 when v(pd)=0.9 fall=1
+let half = 0.5*vdd
+meas tran tpd1 when v(pd)=half fall=1
 meas tran ton1 when i(vsense)=target rise=1 from=1u
-meas tran tpd2 when v(pd)=0.9 fall=2
+meas tran tpd2 when v(pd)=half fall=2
 meas tran ton2 when i(vsense)=target rise=1 from=4u
 let iref_ua = ion*1e6
 let iref2_ua = ion2*1e6

@@ -7,9 +7,9 @@ vdd=$SIGNOFF_VDD
 measure=$root/build/model/measure
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 target=800e6
-short_cycles=24
+short_cycles=6
 long_cycles=200
-settle_cycles=8
+settle_cycles=3
 
 fail() { echo "dco: $*" >&2; exit 1; }
 [ -x "$measure" ] || fail "$measure is missing, build model/ first"
@@ -90,9 +90,9 @@ run() {
     local band=$1 fine=$2 cycles=$3 guess=$4 file period step start stop result
     file=$dir/run_${band}_${fine}_${cycles}.txt
     period=$(awk -v f="$guess" 'BEGIN { printf "%.6e", 1 / f }')
-    step=$(awk -v p="$period" 'BEGIN { printf "%.4e", p / 50 }')
+    step=$(awk -v p="$period" 'BEGIN { printf "%.4e", p / 51 }')
     start=$(awk -v p="$period" -v n=$settle_cycles 'BEGIN { printf "%.6e", p * n }')
-    stop=$(awk -v p="$period" -v n=$settle_cycles -v m="$cycles" 'BEGIN { printf "%.6e", p * (n + m * 1.15 + 1) }')
+    stop=$(awk -v p="$period" -v n=$settle_cycles -v m="$cycles" 'BEGIN { printf "%.6e", p * (n + m * (m > 50 ? 1.06 : 1.15) + 2) }')
     apply "$band" "$fine"
     send "tran $step $stop 0 $step" "wrdata $file v(out0)" "destroy all"
     [ -s "$file" ] || fail "no waveform for band $band fine $fine"
@@ -104,12 +104,12 @@ run() {
     [ -n "$hertz" ] && [ -n "$count" ] || fail "no frequency for band $band fine $fine"
     [ "$count" -ge "$cycles" ] || fail "band $band fine $fine ran $count cycles, fewer than $cycles"
     frequency[$band,$fine,$cycles]=$hertz
-    printf '%d %d %d %s\n' "$band" "$fine" "$count" "$hertz" >> "$dir/runs.txt"
+    printf '%d %d %d %s\n' "$band" "$fine" "$count" "$hertz" >> "$dir/tuning.txt"
     echo "band $band fine $fine cycles $count frequency $hertz" >&2
     rm -f "$file"
 }
 
-: > "$dir/runs.txt"
+echo "band fine cycles frequency_hz" > "$dir/tuning.txt"
 
 # probe for the first guess
 apply 0 0
@@ -135,32 +135,7 @@ for band in $(seq 0 31); do
 done
 column -t "$table" >&2
 
-# fastest band whose span holds the target
-chosen=$(awk -v t=$target 'NR > 1 && $2 <= t && $3 >= t { print $1; exit }' "$table")
-[ -n "$chosen" ] || fail "no band spans $(awk -v t=$target 'BEGIN { print t / 1e6 }') MHz"
-
-# major carries of the 9-bit binary part and the unary segments, and the ends
-carries=(255 511 1023 1535)
-guess=$target
-run "$chosen" 0 $long_cycles "${frequency[$chosen,0,$short_cycles]}"
-run "$chosen" 2047 $long_cycles "${frequency[$chosen,2047,$short_cycles]}"
-for code in "${carries[@]}"; do
-    run "$chosen" "$code" $long_cycles "$guess"
-    guess=${frequency[$chosen,$code,$long_cycles]}
-    run "$chosen" $((code + 1)) $long_cycles "$guess"
-done
-send "quit" || true
-wait "$SIM_PID" 2>/dev/null || true
-
-steps=$dir/steps.txt
-echo "band from to step_hz" > "$steps"
-for code in "${carries[@]}"; do
-    echo "$chosen $code $((code + 1)) $(awk -v a="${frequency[$chosen,$code,$long_cycles]}" -v b="${frequency[$chosen,$((code + 1)),$long_cycles]}" 'BEGIN { printf "%.1f", b - a }')" >> "$steps"
-done
-echo "$chosen 0 2047 $(awk -v a="${frequency[$chosen,0,$long_cycles]}" -v b="${frequency[$chosen,2047,$long_cycles]}" 'BEGIN { printf "%.1f", (b - a) / 2047 }')" >> "$steps"
-column -t "$steps" >&2
-
-# figures
+# range and overlap
 awk 'NR > 1 {
         low[$1] = $2; high[$1] = $3; n = $1 + 1
         if (min == "" || $2 < min) min = $2
@@ -177,5 +152,33 @@ awk 'NR > 1 {
         }
         printf "fmin_mhz = %.3f\nfmax_mhz = %.3f\noverlap_pct = %.2f\n", min / 1e6, max / 1e6, worst
     }' "$table"
+
+# fastest band whose span holds the target
+chosen=$(awk -v t=$target 'NR > 1 && $2 <= t && $3 >= t { print $1; exit }' "$table")
+[ -n "$chosen" ] || fail "no band spans $(awk -v t=$target 'BEGIN { print t / 1e6 }') MHz"
+
+# unary segment boundaries and the ends, 200 cycles each
+carries=(511 1023 1535)
+low=${frequency[$chosen,0,$short_cycles]}
+high=${frequency[$chosen,2047,$short_cycles]}
+for code in 0 2047 "${carries[@]}" $(for code in "${carries[@]}"; do echo $((code + 1)); done); do
+    run "$chosen" "$code" $long_cycles "$(awk -v a="$low" -v b="$high" -v c="$code" 'BEGIN { print a + (b - a) * c / 2047 }')"
+done
+echo quit >&"${SIM[1]}"
+wait "$SIM_PID" || true
+
+steps=$dir/steps.txt
+echo "band from to step_hz" > "$steps"
+for code in "${carries[@]}"; do
+    echo "$chosen $code $((code + 1)) $(awk -v a="${frequency[$chosen,$code,$long_cycles]}" -v b="${frequency[$chosen,$((code + 1)),$long_cycles]}" 'BEGIN { printf "%.1f", b - a }')" >> "$steps"
+done
+echo "$chosen 0 2047 $(awk -v a="${frequency[$chosen,0,$long_cycles]}" -v b="${frequency[$chosen,2047,$long_cycles]}" 'BEGIN { printf "%.1f", (b - a) / 2047 }')" >> "$steps"
+column -t "$steps" >&2
+
+# tuning curves for the plot, one block a band
+awk 'NR > 1 { print $1, $2, $4 / 1e6 }' "$dir/tuning.txt" | sort -k1,1n -k2,2n -u \
+    | awk 'BEGIN { print "# band fine frequency_mhz" } NR > 1 && $1 != band { print ""; print "" } { band = $1; print }' > "$dir/curves.txt"
+
+# fine step
 awk 'NR > 1 { step = $4 < 0 ? -$4 : $4; if (worst == "" || step > worst) worst = step; if ($4 <= 0) print "dco: no rise from fine " $2 " to " $3 > "/dev/stderr" }
     END { printf "fine_step_khz = %.2f\n", worst / 1e3 }' "$steps"

@@ -217,7 +217,7 @@ loop_deck() {
 
 error_at() {
     local table=$1 t
-    t=$(edge_time "$2")
+    t=$(awk -v t="$(edge_time "$2")" -v s="${3:-0}" 'BEGIN { printf "%.6e", t + s }')
     awk -v t="$t" 'NR > 1 { d = $2 - t; if (d < 0) d = -d; if (best == "" || d < best) { best = d; e = $3 } }
         END { if (best == "" || best > 1e-9) exit 1; print e }' "$table"
 }
@@ -233,17 +233,17 @@ shift_s=$(awk -v e="$start_error" -v s=$start_error_ps 'BEGIN { printf "%.6e", (
 echo "start run: error $start_error ps at edge $compare_edge; reference shifted by $shift_s s" >&2
 
 # the whole run
-loop_deck "$shift_s" "$(edge_time $((last_edge + 1)))" "$dir/loop.sp"
+loop_deck "$shift_s" "$(awk -v t="$(edge_time $((last_edge + 1)))" -v s="$shift_s" 'BEGIN { printf "%.6e", t + s }')" "$dir/loop.sp"
 (cd "$dir" && ngspice -b loop.sp > loop.log 2>&1) || fail "ngspice failed on the loop run (see $dir/loop.log)"
 grep -Eqi '^(error|fatal)|timestep too small|aborted' "$dir/loop.log" && fail "ngspice error in $dir/loop.log"
 "$measure" phase "$dir/loop.txt" --ref "v(ref)" --div "v(div)" --threshold "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
     --last $locked_cycles --table "$dir/loop_phase.txt" > "$dir/loop_measure.txt" || fail "phase measurement failed"
 cat "$dir/loop_phase.txt" >&2
 
-first=$(error_at "$dir/loop_phase.txt" $compare_edge) || fail "no phase error at edge $compare_edge"
+first=$(error_at "$dir/loop_phase.txt" $compare_edge "$shift_s") || fail "no phase error at edge $compare_edge"
 echo "first compared error $first ps" >&2
-last_time=$(edge_time $last_edge)
-from_time=$(edge_time $((last_edge - locked_cycles + 1)))
+last_time=$(awk -v t="$(edge_time $last_edge)" -v s="$shift_s" 'BEGIN { printf "%.6e", t + s }')
+from_time=$(awk -v t="$(edge_time $((last_edge - locked_cycles + 1)))" -v s="$shift_s" 'BEGIN { printf "%.6e", t + s }')
 awk -v a="$from_time" -v b="$last_time" 'NR > 1 && $2 > a - 1e-9 && $2 < b + 1e-9 { n++ } END { exit !(n == '$locked_cycles') }' \
     "$dir/loop_phase.txt" || fail "the last $locked_cycles reference cycles do not all have a divided edge"
 lock_pp=$(awk -v a="$from_time" -v b="$last_time" 'NR > 1 && $2 > a - 1e-9 && $2 < b + 1e-9 {

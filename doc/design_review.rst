@@ -83,3 +83,41 @@ The minor findings (detector capture on the falling edge, a 16-bit saturating in
 only in tracking, range checks on every register field, a sequencer that waits for divided-clock edges, 20
 mismatch samples, the CI budget, the limit-cycle period of 10 to 12 cycles, and a divider duty of 45 to 55%)
 are built into the logic and the blocks where they exist, and listed in signoff/pending where they do not.
+
+Cases from the second review
+----------------------------
+
+A second review worked two further cases through the plan by reading, without simulation. Both
+concern parts that are not built yet, so neither could be simulated, and each is listed in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - The band search starts counting once the divided clock toggles, which happens long before the
+       bias settles. At N = 10 with band 16 settling at 650 MHz, a window that covers the bias ramp
+       reads 62 against a target of 80, the search takes the faster half, and later windows cannot
+       return. The target ends over 20% away, beyond the fine reach, without cal_fail.
+     - Serious
+     - After pd falls the sequencer waits the worst-case bias settling time (already inside the 1.3 us
+       budget) before the first count, and the model ramps the ring frequency from the measured bias
+       start-up waveform.
+     - Not yet built. The rule is written into the logic's description (Registers, Not yet built),
+       and the case is listed in signoff/pending under sequencer.
+   * - R2-2
+     - No row holds the extracted ring at the slow cold crossing. range_high_cold judges the
+       schematic ring, and core_fmax judges the extracted ring only at 110 C, so a layout 6% slower
+       than the schematic can pass both and miss 800 MHz cold.
+     - Serious
+     - Once ring_core is drawn, its extracted netlist replaces the schematic in the dco, model, loop
+       and phases benches, and the ring_core configuration gets a core_fmax row at the slow process,
+       1.71 V and -40 C.
+     - Not yet built, because ring_core is not drawn. Listed in signoff/pending under
+       ring_core_layout and core_fmax_cold.

@@ -157,3 +157,9 @@ The band search by frequency count, the wait for the divided clock, lock and los
 detection are not in the logic yet. lock, lol and cal_fail are tied low, count reads 0, and
 window, timeout and auto_relock are checked and stored but have no effect. A run with manual clear
 also starts from the manual code.
+
+When the band search is built, the first count window must not open until the worst-case bias
+settling time has passed after pd falls, whatever the divided clock does. The ring toggles well
+before the bias settles, and a count taken on that ramp reads low and sends the binary search to
+the wrong half, from which later windows cannot return. The loop model must then ramp the ring
+frequency from the measured bias start-up waveform, not treat the bias start as a delay.

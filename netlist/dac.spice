@@ -1,16 +1,25 @@
 .subckt dac vdd vss iref fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 vn vp
 
-* reference diode, 10 uA a finger
+* bias termination, 10 uA a finger
 xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* base current
-xbase vp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reference mix
+* The beta multiplier rises about 2.7 times from the slow cold to the fast hot crossing. A leg with its
+* gate at vdd falls over the same span, and taking 70% of the reference from it keeps the ring's range
+* within the band coverage. The leg is enabled by iref, so power-down still stops the ring.
+xmirror mix iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xself mix vdd enable vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xenable enable iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmix mix mix vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcurrent nref mix vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* unit bias, 1 uA shared by 33 units of about 30 nA
-xfine0 fold iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfold fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfmir unit fold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=33 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* base current, about 165 uA
+xbase vp nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* unit bias, 3 uA over 75 units of about 40 nA
+xfeed unit mix vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=75 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * binary bits
 xb0 d0 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -22,29 +31,58 @@ xb5 d5 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=32 ad=0.12 as=0.12 pd=1
 xb6 d6 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xb7 d7 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=128 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xb8 d8 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=256 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* switch fingers grow with the bit above 8 units, so that the source drains match
 xs0 vp fine0 d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs1 vp fine1 d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2 vp fine2 d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs3 vp fine3 d3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs4 vp fine4 d4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs5 vp fine5 d5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs6 vp fine6 d6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs7 vp fine7 d7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs8 vp fine8 d8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs4 vp fine4 d4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs5 vp fine5 d5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs6 vp fine6 d6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs7 vp fine7 d7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs8 vp fine8 d8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * unary segments of 512 units
 xu1 e1 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=512 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xu2 e2 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=512 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xu3 e3 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=512 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt1 vp therm1 e1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt2 vp fine10 e2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt3 vp therm3 e3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt1 vp therm1 e1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt2 vp fine10 e2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt3 vp therm3 e3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * thermometer decoder of fine9 and fine10
 xg1 vdd vss fine9 fine10 therm1 dac_or2
 xg3 vdd vss fine9 fine10 therm3 dac_and2
 
-* replica diodes, a quarter of one stage's starving pair
+* steering to a dump diode, so that every source conducts whatever the code
+* a source switched off into a floating drain kicks the shared unit gate, which recovers in microseconds
+xinvert0 vdd vss fine0 fineb0 dac_inv
+xdump0 dump fineb0 d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvert1 vdd vss fine1 fineb1 dac_inv
+xdump1 dump fineb1 d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvert2 vdd vss fine2 fineb2 dac_inv
+xdump2 dump fineb2 d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvert3 vdd vss fine3 fineb3 dac_inv
+xdump3 dump fineb3 d3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvert4 vdd vss fine4 fineb4 dac_inv
+xdump4 dump fineb4 d4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvert5 vdd vss fine5 fineb5 dac_inv
+xdump5 dump fineb5 d5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvert6 vdd vss fine6 fineb6 dac_inv
+xdump6 dump fineb6 d6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvert7 vdd vss fine7 fineb7 dac_inv
+xdump7 dump fineb7 d7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvert8 vdd vss fine8 fineb8 dac_inv
+xdump8 dump fineb8 d8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvert_therm1 vdd vss therm1 therm1b dac_inv
+xdump_therm1 dump therm1b e1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvert_fine10 vdd vss fine10 fine10b dac_inv
+xdump_fine10 dump fine10b e2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvert_therm3 vdd vss therm3 therm3b dac_inv
+xdump_therm3 dump therm3b e3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdumpdiode dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the replica, so the drains move little
+
+* replica diodes, 2/11 of one stage's starving pair
 xrepp vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcopy vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrepn vn vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -67,3 +105,8 @@ xn2 n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 xpo y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xno y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends dac_and2
+
+.subckt dac_inv vdd vss a y
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends dac_inv

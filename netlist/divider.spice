@@ -42,7 +42,7 @@ xpb mid b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp
 xpc out c mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 xna out a stack vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 xnb stack b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xnc out c vss vss sky130_fd_pr__nfet_01v8 w={0.5*wn} l=0.15 ad={0.145*wn} as={0.145*wn} pd={wn+0.58} ps={wn+0.58}
+xnc out c vss vss sky130_fd_pr__nfet_01v8 w={0.5*wn} l=0.15 ad={0.145*wn} as={0.145*wn} pd={wn+0.58} ps={wn+0.58} $ single device, half the pair
 .ends divider_aoi21
 
 * out = sel ? a : b
@@ -55,13 +55,13 @@ xpb out sel b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 
 
 * tspc flip-flop, rising edge, qb = ~d
 .subckt divider_tspc d clk qb vdd vss
-xp1 n1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xp1 n1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ series pair, three times xn1
 xp2 x clk n1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xn1 x d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp3 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn2 y x n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn2 y x n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair, fast evaluate
 xn3 n2 clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xp4 qb y vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xp4 qb y vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ one inverter of load
 xn4 qb clk n3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn5 n3 y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends divider_tspc
@@ -71,11 +71,11 @@ xn5 n3 y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 p
 xclkb clk clkb vdd vss divider_inv
 xmaster d clkb clk master vdd vss divider_tg
 xm1 master masterb vdd vss divider_inv
-xm2 masterb masterhold vdd vss divider_inv wn=0.42 wp=0.42
+xm2 masterb masterhold vdd vss divider_inv wn=0.42 wp=0.42 $ weak keeper
 xmhold masterhold clk clkb master vdd vss divider_tg
 xslave masterb clk clkb qb vdd vss divider_tg
 xs1 qb stored vdd vss divider_inv
-xs2 stored slavehold vdd vss divider_inv wn=0.42 wp=0.42
+xs2 stored slavehold vdd vss divider_inv wn=0.42 wp=0.42 $ weak keeper
 xshold slavehold clkb clk qb vdd vss divider_tg
 xout qb q vdd vss divider_inv wn=0.84 wp=1.68
 .ends divider_dff
@@ -89,10 +89,10 @@ xp a onb b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=
 .subckt divider vdd vss clk ratio0 ratio1 ratio2 ratio3 ratio4 rst div
 
 * clock input and buffer
-xclk1 clk clk1 vdd vss divider_inv wn=0.42 wp=0.84
-xclk2 clk1 clk2 vdd vss divider_inv wn=0.84 wp=1.68
+xclk1 clk clk1 vdd vss divider_inv wn=0.42 wp=0.84 $ minimum, the only load on out0
+xclk2 clk1 clk2 vdd vss divider_inv wn=0.84 wp=1.68 $ fanout of about 2.5 a stage
 xclk3 clk2 clk3 vdd vss divider_inv wn=2 wp=4
-xclk4 clk3 clock vdd vss divider_inv wn=4 wp=8
+xclk4 clk3 clock vdd vss divider_inv wn=4 wp=8 $ 9 flip-flops and wiring, about 50 ff
 * stands for clock wiring until the block is drawn
 cclock clock vss 10f
 
@@ -107,7 +107,7 @@ xr4 ratio4 ratiob4 vdd vss divider_inv
 xrstb rst rstb vdd vss divider_inv
 xsync rst clock rstlate rstlateb vdd vss divider_dff
 xhold rstb rstlateb hold vdd vss divider_nand2
-xholdb hold holdb vdd vss divider_inv wn=0.84 wp=1.68
+xholdb hold holdb vdd vss divider_inv wn=0.84 wp=1.68 $ drives the load mux selects
 xholdlate holdb holdlate vdd vss divider_inv wn=0.84 wp=1.68
 
 * load value, half the ratio while held and the ratio itself when running
@@ -122,7 +122,8 @@ xcount1 next1 clock stateb1 vdd vss divider_tspc
 xcount2 next2 clock stateb2 vdd vss divider_tspc
 xcount3 next3 clock stateb3 vdd vss divider_tspc
 
-* the tspc output floats while the clock is low, so only a gate may load it
+* a tspc output floats while the clock is low, so it drives gates only and never a pass gate,
+* which would share its charge away
 xc0 stateb0 count0 vdd vss divider_inv wn=0.84 wp=1.68
 xc1 stateb1 count1 vdd vss divider_inv wn=0.84 wp=1.68
 xc2 stateb2 count2 vdd vss divider_inv wn=0.84 wp=1.68
@@ -143,8 +144,8 @@ xdec3 zero210 nonzero210 countb3 count3 dec3 vdd vss divider_mux
 
 * reload after state 1, or every cycle while held
 xlast lastd clock lastb vdd vss divider_tspc
-xreload lastb rstb rstlateb reload vdd vss divider_nand3 wn=2.52 wp=1.68
-xreloadb reload reloadb vdd vss divider_inv wn=0.84 wp=1.68
+xreload lastb rstb rstlateb reload vdd vss divider_nand3 wn=2.52 wp=1.68 $ four mux selects, critical after release
+xreloadb reload reloadb vdd vss divider_inv wn=0.84 wp=1.68 $ four mux selects
 xnext0 reload reloadb load0 countb0 next0 vdd vss divider_mux
 xnext1 reload reloadb load1 dec1 next1 vdd vss divider_mux
 xnext2 reload reloadb load2 dec2 next2 vdd vss divider_mux
@@ -157,6 +158,7 @@ xtwo zero32 two10 holdb twob vdd vss divider_nand3
 xlastd twob lastd vdd vss divider_inv
 
 * compare with half the ratio, registered
+* both compares are registered to keep them off the output path, at the cost of one cycle on div
 xhalf0 ratio1 ratiob1 count0 countb0 half0 vdd vss divider_mux
 xhalf1 ratio2 ratiob2 count1 countb1 half1 vdd vss divider_mux
 xhalf2 ratio3 ratiob3 count2 countb2 half2 vdd vss divider_mux
@@ -184,6 +186,6 @@ xhigh highd clock high highslave vdd vss divider_dff
 xhighb high highb vdd vss divider_inv
 
 * output driver
-xdiv highb holdlate div vdd vss divider_nor2 wn=0.84 wp=3.36
+xdiv highb holdlate div vdd vss divider_nor2 wn=0.84 wp=3.36 $ detector, counter input and 10 ff of wiring
 
 .ends divider

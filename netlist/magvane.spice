@@ -24,4 +24,20 @@ xdco vdd vss pd fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine
 + band0 band1 band2 band3 band4 out0 out1 out2 out3 out4 out5 out6 out7 dco
 xdivider vdd vss out0 ratio0 ratio1 ratio2 ratio3 ratio4 div_rst div divider
 xsaff vdd vss ref div early saff
+
+* dummy loads equal to the divider's clock input, so that the eight phases see the same load
+xdummy1 out1 dummy1 vdd vss divider_inv wn=0.42 wp=0.84
+xdummyload1 dummy1 dummyload1 vdd vss divider_inv wn=0.84 wp=1.68
+xdummy2 out2 dummy2 vdd vss divider_inv wn=0.42 wp=0.84
+xdummyload2 dummy2 dummyload2 vdd vss divider_inv wn=0.84 wp=1.68
+xdummy3 out3 dummy3 vdd vss divider_inv wn=0.42 wp=0.84
+xdummyload3 dummy3 dummyload3 vdd vss divider_inv wn=0.84 wp=1.68
+xdummy4 out4 dummy4 vdd vss divider_inv wn=0.42 wp=0.84
+xdummyload4 dummy4 dummyload4 vdd vss divider_inv wn=0.84 wp=1.68
+xdummy5 out5 dummy5 vdd vss divider_inv wn=0.42 wp=0.84
+xdummyload5 dummy5 dummyload5 vdd vss divider_inv wn=0.84 wp=1.68
+xdummy6 out6 dummy6 vdd vss divider_inv wn=0.42 wp=0.84
+xdummyload6 dummy6 dummyload6 vdd vss divider_inv wn=0.84 wp=1.68
+xdummy7 out7 dummy7 vdd vss divider_inv wn=0.42 wp=0.84
+xdummyload7 dummy7 dummyload7 vdd vss divider_inv wn=0.84 wp=1.68
 .ends

@@ -33,8 +33,8 @@ cwirep vp vss 20f
 .subckt ring_stage vdd vss vn vp inp inn outp outn
 
 * starving devices, twice minimum length for flicker
-xsp railp vp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsn railn vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsp railp vp vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.3 m=10 ad=1.91 as=1.91 pd=13.78 ps=13.78
+xsn railn vn vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.3 m=5 ad=1.28 as=1.28 pd=9.38 ps=9.38
 
 * main inverters
 xmp1 outn inp railp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -42,21 +42,23 @@ xmn1 outn inp railn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12
 xmp2 outp inn railp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmn2 outp inn railn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* latch, a quarter of the main pair so that the ring cannot hold
-xlp1 outn outp railp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xln1 outn outp railn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xlp2 outp outn railp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xln2 outp outn railn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* latch, near 0.6 of the main pair
+* A weaker latch leaves a stable state with both outputs of each stage equal, from which the ring
+* never starts. A much stronger one holds the ring differentially.
+xlp1 outn outp railp vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xln1 outn outp railn vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58
+xlp2 outp outn railp vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xln2 outp outn railn vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58
 .ends ring_stage
 
 .subckt ring_bank vss node band0 band1 band2 band3 band4
 
-* binary mim capacitors, unit 4.5 fF
-xc0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
-xc1 node bottom1 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=2.85
-xc2 node bottom2 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
-xc3 node bottom3 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=5.85
-xc4 node bottom4 sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+* binary mim capacitors, unit 6.8 fF
+xc0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.69 l=1.69
+xc1 node bottom1 sky130_fd_pr__cap_mim_m3_1 w=1.69 l=3.54
+xc2 node bottom2 sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
+xc3 node bottom3 sky130_fd_pr__cap_mim_m3_1 w=3.54 l=7.23
+xc4 node bottom4 sky130_fd_pr__cap_mim_m3_1 w=7.23 l=7.23
 
 * switches scaled with their capacitors
 xs0 bottom0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
