@@ -85,24 +85,31 @@ apply() {
 }
 
 # one transient of settle plus cycles at a guessed frequency, measured by the tool
+# A wrong guess (a band far from its neighbour) is retried once at the measured frequency, so that
+# every run has its cycles and at least 50 steps a cycle.
 declare -A frequency
 run() {
-    local band=$1 fine=$2 cycles=$3 guess=$4 file period step start stop result
+    local band=$1 fine=$2 cycles=$3 guess=$4 attempt file period step start stop result hertz count
     file=$dir/run_${band}_${fine}_${cycles}.txt
-    period=$(awk -v f="$guess" 'BEGIN { printf "%.6e", 1 / f }')
-    step=$(awk -v p="$period" 'BEGIN { printf "%.4e", p / 51 }')
-    start=$(awk -v p="$period" -v n=$settle_cycles 'BEGIN { printf "%.6e", p * n }')
-    stop=$(awk -v p="$period" -v n=$settle_cycles -v m="$cycles" 'BEGIN { printf "%.6e", p * (n + m * (m > 50 ? 1.06 : 1.15) + 2) }')
     apply "$band" "$fine"
-    send "tran $step $stop 0 $step" "wrdata $file v(out0)" "destroy all"
-    [ -s "$file" ] || fail "no waveform for band $band fine $fine"
-    result=$("$measure" freq "$file" --signal "v(out0)" --threshold "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" --from "$start") \
-        || fail "measure failed for band $band fine $fine"
-    local hertz count
-    hertz=$(echo "$result" | awk '$1 == "frequency_hz" { print $3 }')
-    count=$(echo "$result" | awk '$1 == "cycles" { print $3 }')
-    [ -n "$hertz" ] && [ -n "$count" ] || fail "no frequency for band $band fine $fine"
-    [ "$count" -ge "$cycles" ] || fail "band $band fine $fine ran $count cycles, fewer than $cycles"
+    for attempt in 1 2; do
+        period=$(awk -v f="$guess" 'BEGIN { printf "%.6e", 1 / f }')
+        step=$(awk -v p="$period" 'BEGIN { printf "%.4e", p / 55 }')
+        start=$(awk -v p="$period" -v n=$settle_cycles 'BEGIN { printf "%.6e", p * n }')
+        stop=$(awk -v p="$period" -v n=$settle_cycles -v m="$cycles" 'BEGIN { printf "%.6e", p * (n + m * (m > 50 ? 1.06 : 1.15) + 2) }')
+        send "tran $step $stop 0 $step" "wrdata $file v(out0)" "destroy all"
+        [ -s "$file" ] || fail "no waveform for band $band fine $fine"
+        result=$("$measure" freq "$file" --signal "v(out0)" --threshold "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" --from "$start") \
+            || fail "measure failed for band $band fine $fine"
+        hertz=$(echo "$result" | awk '$1 == "frequency_hz" { print $3 }')
+        count=$(echo "$result" | awk '$1 == "cycles" { print $3 }')
+        [ -n "$hertz" ] && [ -n "$count" ] || fail "no frequency for band $band fine $fine"
+        if [ "$count" -ge "$cycles" ] && awk -v f="$hertz" -v g="$guess" 'BEGIN { exit !(f <= 1.1 * g) }'; then
+            break
+        fi
+        [ "$attempt" = 1 ] || fail "band $band fine $fine ran $count cycles at $hertz Hz against a guess of $guess Hz"
+        guess=$(awk -v f="$hertz" 'BEGIN { print f * 0.97 }')
+    done
     frequency[$band,$fine,$cycles]=$hertz
     printf '%d %d %d %s\n' "$band" "$fine" "$count" "$hertz" >> "$dir/tuning.txt"
     echo "band $band fine $fine cycles $count frequency $hertz" >&2
@@ -133,7 +140,7 @@ echo "band low_hz high_hz" > "$table"
 for band in $(seq 0 31); do
     echo "$band ${frequency[$band,0,$short_cycles]} ${frequency[$band,2047,$short_cycles]}" >> "$table"
 done
-column -t "$table" >&2
+cat "$table" >&2
 
 # range and overlap
 awk 'NR > 1 {
@@ -173,7 +180,7 @@ for code in "${carries[@]}"; do
     echo "$chosen $code $((code + 1)) $(awk -v a="${frequency[$chosen,$code,$long_cycles]}" -v b="${frequency[$chosen,$((code + 1)),$long_cycles]}" 'BEGIN { printf "%.1f", b - a }')" >> "$steps"
 done
 echo "$chosen 0 2047 $(awk -v a="${frequency[$chosen,0,$long_cycles]}" -v b="${frequency[$chosen,2047,$long_cycles]}" 'BEGIN { printf "%.1f", (b - a) / 2047 }')" >> "$steps"
-column -t "$steps" >&2
+cat "$steps" >&2
 
 # tuning curves for the plot, one block a band
 awk 'NR > 1 { print $1, $2, $4 / 1e6 }' "$dir/tuning.txt" | sort -k1,1n -k2,2n -u \

@@ -17,9 +17,11 @@ period=20e-9
 first_edge=5e-9
 reset_end=30e-9
 # counted from the first edge with rst_n high (edge 0 at 45 ns), div_rst falls after edge 6,
-# the held gear takes the decisions of edges 7 to 54 and tracking those of 55 to 94
+# the held gear takes the decisions of edges 7 to 54 and tracking those of 55 to 110.
+# tracking runs 56 cycles, not 40, because the tracking gear pulls in the held gear's
+# limit cycle (about 60 ps) at one fine step a cycle, and the locked window must follow it
 compare_edge=7
-last_edge=94
+last_edge=110
 locked_cycles=16
 
 fail() { echo "loop: $*" >&2; exit 1; }
@@ -233,7 +235,8 @@ shift_s=$(awk -v e="$start_error" -v s=$start_error_ps 'BEGIN { printf "%.6e", (
 echo "start run: error $start_error ps at edge $compare_edge; reference shifted by $shift_s s" >&2
 
 # the whole run
-loop_deck "$shift_s" "$(awk -v t="$(edge_time $((last_edge + 1)))" -v s="$shift_s" 'BEGIN { printf "%.6e", t + s }')" "$dir/loop.sp"
+# past the next reference edge, so that the last compared edge has divided edges on both sides
+loop_deck "$shift_s" "$(awk -v t="$(edge_time $((last_edge + 1)))" -v s="$shift_s" 'BEGIN { printf "%.6e", t + s + 2e-9 }')" "$dir/loop.sp"
 (cd "$dir" && ngspice -b loop.sp > loop.log 2>&1) || fail "ngspice failed on the loop run (see $dir/loop.log)"
 grep -Eqi '^(error|fatal)|timestep too small|aborted' "$dir/loop.log" && fail "ngspice error in $dir/loop.log"
 "$measure" phase "$dir/loop.txt" --ref "v(ref)" --div "v(div)" --threshold "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
@@ -250,12 +253,17 @@ lock_pp=$(awk -v a="$from_time" -v b="$last_time" 'NR > 1 && $2 > a - 1e-9 && $2
         if (lo == "" || $3 < lo) lo = $3; if (hi == "" || $3 > hi) hi = $3 } END { printf "%.3f", hi - lo }' "$dir/loop_phase.txt")
 
 # supply power over the locked cycles, with the logic at its budget until the flow gives it
-analog_mw=$(awk -v a="$from_time" -v b="$(edge_time $((last_edge + 1)))" -v v="$vdd" '
+end_time=$(awk -v t="$(edge_time $((last_edge + 1)))" -v s="$shift_s" 'BEGIN { printf "%.6e", t + s }')
+analog_mw=$(awk -v a="$from_time" -v b="$end_time" -v v="$vdd" '
     NR == 1 { for (i = 1; i <= NF; i++) if ($i == "i(vdd)") c = i; next }
     $1 >= a && $1 <= b { if (n++) { s += (last + $c) / 2 * ($1 - t) } t = $1; last = $c }
     END { if (!c || n < 2) exit 1; printf "%.3f", -s / (b - a) * v * 1e3 }' "$dir/loop.txt") || fail "no supply current"
+# power_mw waits for the logic's figure from OpenSTA. Until the flow exists the bench prints the
+# analog part and the total with the logic at its 1.0 mW budget under names of their own, so that
+# no estimate is judged as the power row.
 logic_mw=1.0
 echo "analog supply $analog_mw mW, logic estimate $logic_mw mW" >&2
 
 echo "lock_pp_ps = $lock_pp"
-echo "power_mw = $(awk -v a="$analog_mw" -v l=$logic_mw 'BEGIN { printf "%.3f", a + l }')"
+echo "analog_power_mw = $analog_mw"
+echo "estimated_power_mw = $(awk -v a="$analog_mw" -v l=$logic_mw 'BEGIN { printf "%.3f", a + l }')"

@@ -3,10 +3,15 @@
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
-runs=build/signoff/magvane/spec
-for bench in dco loop; do
-    [ -d "$runs/$bench/tt" ] || signoff sim signoff/magvane.toml "$bench" --corner tt
-done
+folder() {
+    local found
+    found=$(ls -d build/signoff/magvane.sim.$1/spec/$1/tt* 2>/dev/null | head -n 1)
+    if [ -z "$found" ]; then
+        signoff sim signoff/magvane.toml "$1" --corner tt >&2
+        found=$(ls -d build/signoff/magvane.sim.$1/spec/$1/tt* | head -n 1)
+    fi
+    echo "$found"
+}
 
-gnuplot -e "table='$runs/loop/tt/loop_phase.txt'; output='doc/plots/lock_tt.png'" doc/plots/lock.gp
-gnuplot -e "table='$runs/dco/tt/curves.txt'; output='doc/plots/tuning_tt.png'" doc/plots/tuning.gp
+loop=$(folder loop)
+gnuplot -e "table='$loop/loop_phase.txt'; output='doc/plots/lock_tt.png'" doc/plots/lock.gp

@@ -1,0 +1,104 @@
+Design failures
+===============
+
+Each failure below was met while the first cut of the blocks was designed and simulated. The
+figures are from the block's own design bench at the corner named, before and after the fix.
+
+Bias
+----
+
+First sizing gave 14.4 uA instead of 20 uA (tt)
+   Cause: the hand estimate used a long-channel kp and ignored the body effect of the degenerated
+   device, whose source sits about 0.15 V above vss.
+   Fix: the res_high_po resistor was shortened from 20 um to 16.5 um, which gives 20.1 uA.
+
+Detector
+--------
+
+The decision depended on the previous one by several ps
+   Cause: the NAND set-reset latch hung directly on the StrongARM outputs. Its input capacitance
+   depends on its own state, so set and reset were loaded unequally after a 1 and after a 0.
+   Fix: two equal inverters isolate the StrongARM outputs and drive a NOR set-reset latch. The two
+   bisections (after q = 1 and after q = 0) now agree to better than 5 fs at every corner.
+
+Clock-to-q of 5 to 6 ns for a skew of 0.1 ps
+   Cause: d is a full-swing clock, so its edge often finished during regeneration and turned off
+   the input device of the winning side. That side then floated at about 0.7 V with no path to the
+   tail, and the set-reset latch resolved slowly from a runt.
+   Fix: an always-on minimum NMOS joins the two input drains, so both sides keep a path to the tail
+   whatever d does after the decision. Clock-to-q at 0.1 ps is now 325 to 625 ps.
+
+Transients aborted with "timestep too small" in the detector bench
+   Cause: a PWL breakpoint landed a fraction of a femtosecond from a step of the 5 ps maximum-step
+   grid. This is ngspice's breakpoint handling, not the circuit.
+   Fix: the bench repeats an aborted run once with a 4.7 ps maximum step and stops with an error if
+   that also aborts, and the d edges no longer coincide with reference edges.
+
+Divider
+-------
+
+A Johnson counter with a selectable tap was dropped before simulation
+   Cause: a search over every 2- and 3-input correction function for ratios 4 to 16 found none that
+   removes all illegal cycles, so a ratio change or an upset could leave it dividing wrongly.
+   Fix: a 4-bit down counter with a registered reload, which returns to its sequence from any state
+   within 16 cycles.
+
+At ratios 12 to 15 the counter looped 6, 5, 4, 7 and div stayed high
+   Cause: the TSPC outputs went straight into pass-gate muxes. A TSPC output floats while the clock
+   is low, and charge sharing with the mux nodes pulled it to about 0.85 V.
+   Fix: every TSPC output drives only one inverter gate, and the muxes take static copies.
+
+At ss above 1.2 GHz div never fell, or fell a cycle late
+   Cause: both compares of the count fed the output flip-flop in the same cycle through two
+   inverters, a pass gate, four gates and a static flip-flop setup, more than the 714 ps period at
+   1.4 GHz.
+   Fix: both compares are registered in TSPC flip-flops, and the output flip-flop sets and clears
+   from the registered bits. div moves one cycle later with its duty unchanged.
+
+After release at ss and 1.4 GHz the counter loaded 15 instead of counting down from 8
+   Cause: the reload select passed an inverter, a heavily loaded NAND, another inverter and a
+   second NAND, about 600 ps after the clock edge, so the next state was caught half way.
+   Fix: the reload select is one NAND3, and the slow loads hang on a separate copy of hold. The
+   release now works to 1.5 GHz at ss.
+
+DAC
+---
+
+The fine code was not monotonic across the major carries
+   Cause: every bit had one minimum switch, so a 512-unit segment dropped tens of millivolts more
+   than a small bit, and its long-channel sources lost current through their output conductance.
+   The step was -84 kHz from 255 to 256 at tt and -0.8 MHz from 511 to 512 at 110 C.
+   Fix: the switch fingers grow with the bit (one finger for 8 units), so every source sits at the
+   same drain voltage.
+
+The closed loop ran 2.4% fast for hundreds of nanoseconds after a code change
+   Cause: a bit that was off left its sources' drains floating. A source whose drain collapsed
+   kicked the shared unit gate (about 14 pF of long-channel gates on a 1 to 3 uA diode), which
+   recovers with a time constant of several hundred nanoseconds. The tuning runs start from an
+   operating point and never showed it. The loop bench did, as a start error that the held gear
+   could not follow.
+   Fix: every bit steers its current either to vp or to a dump diode sized as the replica, so
+   every source conducts whatever the code. After a step from 1024 to 823 at band 5 (tt) the
+   frequency now moves 0.07% between 25 ns and 250 ns, where it moved 0.6% before. The
+   architecture's settling target (half an LSB in 5 ns) is still not met.
+
+Oscillator
+----------
+
+The range was lost at the crossings
+   Cause: with the whole DAC current mirrored from the beta multiplier, the ring tracked iref,
+   which runs from 12.5 uA (ss, -40 C, 1.71 V) to 34 uA (ff, 110 C, 1.89 V). Band 0 at the slow
+   cold crossing reached only 729 MHz and band 31 at the fast hot crossing stayed at 579 MHz. A more
+   lightly starved ring kept the range but bent the fine curve, so the step at fine 0 was 1.8 times
+   the average.
+   Fix: the DAC takes about 70% of its reference from a leg with its gate at vdd, whose current
+   falls with temperature, and the ring stays starved enough for a nearly straight fine curve. The
+   spread between the two crossings fell from 2.96 to 2.1 times.
+
+The ring held in a common-mode state
+   Cause: with the latch pair at a quarter of the main pair, a ring started with both outputs of
+   each stage equal stayed there at every corner, and a 60 mV differential kick decayed. Power-up
+   from a supply ramp started only because the simulator breaks the symmetry.
+   Fix: the latch is 3.5/7 um, from which the kick grows into oscillation at every corner and at
+   both band and fine extremes. The lost speed (about 20%) was taken back by wider starving devices
+   and a larger band unit.
