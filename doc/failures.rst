@@ -102,3 +102,18 @@ The ring held in a common-mode state
    Fix: the latch is 3.5/7 um, from which the kick grows into oscillation at every corner and at
    both band and fine extremes. The lost speed (about 20%) was taken back by wider starving devices
    and a larger band unit.
+
+Closed loop
+-----------
+
+The tracking gear had not settled after 40 cycles (tt)
+   Cause: the held gear (Kp = 8, Ki = 1) ends in a limit cycle of about 140 ps peak to peak, during
+   which the integrator swings by several LSB. The tracking gear takes that offset over and removes
+   it at 1/8 LSB a cycle, while its proportional step of one LSB (about 2 ps a cycle) cannot hold the
+   phase against it. The phase then swings by tens of picoseconds over about 70 cycles. With 40
+   tracking cycles the last 16 still lay on that swing at tt (29 ps in the first run, and 42 ps
+   over the same cycles of the later 56-cycle run).
+   Fix, partial: the loop bench runs 56 tracking cycles, which gives 25.6 ps at tt. At ss (117 ps)
+   and ff (87.7 ps) the swing is still in the locked window, so the row lock stays open. The shift
+   from the held gear straight to tracking comes from the bench's start (the plan's DR9), and the
+   model must show how long the tracking gear needs after it.
