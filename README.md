@@ -32,9 +32,31 @@ Each figure comes from one bench of `signoff run signoff/magvane.toml` or `signo
 the Source column, on the schematic netlists with estimated wire loads (no block is drawn yet).
 Rows not met, and rows whose bench is not built, stand in signoff/pending, which CI prints.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| range_low, lowest output frequency | at most 500 MHz | 286.9 | 203.8 | 437.8 | dco bench, schematic |
+| range_high, highest output frequency | at least 800 MHz | 1219.0 | 934.7 | 1711.5 | dco bench, schematic |
+| range_high_cold (ss, 1.71 V, -40 C) | at least 800 MHz | | 924.5 | | dco bench, schematic |
+| range_low_hot (ff, 1.89 V, 110 C) | at most 500 MHz | | | 404.5 | dco bench, schematic |
+| band_overlap, worst adjacent pair | at least 10% | 64.9 | 59.6 | 69.7 | dco bench, schematic |
+| fine_step near 800 MHz | at most 150 kHz | 99.6 | 97.8 | 104.7 | dco bench, schematic |
+| lock_tt, peak-to-peak phase error in lock | at most 30 ps | 25.6 | | | loop bench, schematic |
+| lock, the same at every corner | at most 30 ps | 25.6 | 117.1 (missed) | 87.7 (missed) | loop bench, schematic |
+| power at 800 MHz | at most 20 mW | 7.19 analog, 8.19 with the logic's budget | | | loop bench, schematic, logic estimated |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench (Icarus) |
+| lock_time, jitter, limit_cycle, bandwidth | | not built | | | model bench |
+| phase_spacing | at most 12 ps | not built | | | phases bench |
+| model_settling, model_peak | at most 20% | not built | | | loop bench with the model |
+| logic_bench, flow_violations, flow slack | | not built | | | logic and flow benches |
 
-The datasheet (doc/datasheet.rst) gives every row with its corner figures.
+The dco figures come from `signoff run signoff/magvane.toml` on commit 34ede98 (the run that
+checked this commit before it landed), and the loop figures from `signoff sim signoff/magvane.toml
+loop --corner tt` (and `--corner ss`, `--corner ff`) on the same netlists. The power row stays open
+because the logic's share (1.0 mW, the architecture's budget) is an estimate until the flow gives
+it from OpenSTA. The lock row misses at ss and ff, where the tracking gear is still working off the
+integrator offset that the held gear leaves (Design failures, Closed loop).
+
+The Magvane datasheet gives every row with its corner figures.
 
 ## Commands
 
