@@ -117,3 +117,36 @@ The tracking gear had not settled after 40 cycles (tt)
    and ff (87.7 ps) the swing is still in the locked window, so the row lock stays open. The shift
    from the held gear straight to tracking comes from the bench's start (the plan's DR9), and the
    model must show how long the tracking gear needs after it.
+
+Logic
+-----
+
+The Verilated outputs read 0 until the first rising edge of ref
+   Cause: Verilator starts every flop at 0, and an rst_n that is low from time 0 gives no falling
+   edge, so pd, div_rst and the codes came out as 0 in ngspice.
+   Fix: vlnggen gets --x-initial-edge, and the reset values appear 0.15 ns after time 0.
+
+vlnggen reported success on a failed Verilator build
+   Cause: vlnggen exits with 0 when Verilator fails, and names the library after the first
+   argument ending in .v, so an all-.sv build left a hidden ".so".
+   Fix: the harness is passed through a link ending in .v, and the make rule deletes the old
+   library first and fails when no new one appears.
+
+The first filter test passed with the detector captured on the wrong edge
+   Cause: the test held early for whole cycles.
+   Fix: one case inverts early outside the half cycle after each rising edge, and a rising-edge
+   capture now fails 38 checks.
+
+Measurement
+-----------
+
+The first unit tests passed with the phase error's sign flipped
+   Cause: doctest::Approx adds an absolute margin near its epsilon, so any two times given in
+   seconds compared equal.
+   Fix: the tests compare times in ps or ns, and every mutation of edge, sign, factor, window and
+   peak-to-peak now fails at least one test.
+
+Crossing times were off by up to 11 ps on a generated trapezoid
+   Cause: time steps of up to 170 ps against a 200 ps ramp, so the two samples around the threshold
+   could straddle a corner of the ramp.
+   Fix: the test signal uses steps below half the ramp time. Benches must keep the same limit.
