@@ -103,6 +103,19 @@ The ring held in a common-mode state
    both band and fine extremes. The lost speed (about 20%) was taken back by wider starving devices
    and a larger band unit.
 
+The wire estimate was too light for extraction
+   Cause: with 15 fF a node the ring ran at 0.86 of its bare schematic (810 against 924 MHz, band 4,
+   tt), faster than any extracted ring is expected to run (0.45 to 0.8).
+   Fix, not yet taken: 25 fF a node with starving devices of 26 and 79 um a stage gives 0.78 and
+   still reaches about 905 MHz at the slow cold crossing. It met every dco row at every corner and
+   crossing, but has had no loop run, so the netlist keeps 15 fF until it has.
+
+The planted band fault stopped the dco bench instead of failing a row
+   Cause: with the band capacitors on the wrong bits, band 8 ran far slower than band 7, so its short
+   run, sized from band 7, held only 5 of the 6 cycles and the bench gave up without figures.
+   Fix: a run whose count falls short, or whose frequency is over 10% above the guess, is repeated
+   once at the measured frequency, and the fault reads as an overlap of -91% at tt.
+
 Closed loop
 -----------
 
