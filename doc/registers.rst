@@ -15,12 +15,12 @@ Address  Name         Access          Reset
 =======  ===========  ==============  =======
 0        control      read and write  0x0010
 1        gears        read and write  0xC4C0
-2        timing       read and write  0x1008
+2        timing       read and write  0x2208
 3        manual code  read and write  0x8400
 4        status       read, clear     0x0000
 5        code         read only       0x8400
 6        count        read only       0x0000
-7        none         none            0x0000
+7        integrator   read only       0x0000
 =======  ===========  ==============  =======
 
 Control (address 0)
@@ -29,9 +29,9 @@ Control (address 0)
 =====  ===========  ===========  =====  ===================================================
 Bits   Field        Range        Reset  Function
 =====  ===========  ===========  =====  ===================================================
-4:0    ratio        10 to 16     16     divider ratio N, driven on the ratio output
-5      enable       0 or 1       0      runs the loop while set
-6      auto_relock  0 or 1       0      restarts calibration after loss of lock
+4:0    ratio        10 to 16     16     divider ratio N in acquisition and tracking
+5      enable       0 or 1       0      runs the loop while set, powers it down while clear
+6      auto_relock  0 or 1       0      restarts the run after loss of lock
 7      manual       0 or 1       0      starts from the manual code and skips calibration
 15:8   reserved     0            0
 =====  ===========  ===========  =====  ===================================================
@@ -39,28 +39,37 @@ Bits   Field        Range        Reset  Function
 Gears (address 1)
 ~~~~~~~~~~~~~~~~~
 
-=====  ==========  ====================  =====  ============================================
-Bits   Field       Range                 Reset  Function
-=====  ==========  ====================  =====  ============================================
-2:0    start_gear  0 to 4                0      gear at the start of acquisition
-3      hold        0 or 1                0      holds the start gear, see below
-5:4    track_kp    0 to 3                0      tracking Kp is 2^track_kp LSB
-7:6    track_ki    0 to 3                3      tracking Ki is 2^-track_ki LSB
-11:8   min_dwell   1 to 15               4      fewest cycles in a gear, in units of 4
-15:12  max_dwell   min_dwell to 15       12     most cycles in a gear, in units of 4
-=====  ==========  ====================  =====  ============================================
+=====  ==========  =======  =====  ==================================================
+Bits   Field       Range    Reset  Function
+=====  ==========  =======  =====  ==================================================
+2:0    start_gear  0 to 4   0      gear at the start of a manual run
+3      hold        0 or 1   0      holds the start gear for max_dwell cycles
+5:4    track_kp    0 to 3   0      tracking Kp is 2^track_kp LSB
+7:6    track_ki    0 to 3   3      tracking Ki is 2^-track_ki LSB
+11:8   min_dwell   1 to 15  4      fewest cycles in a gear before it shifts, in units of 4
+15:12  max_dwell   1 to 15  12     length of a held start gear, in units of 4 (at most 60)
+=====  ==========  =======  =====  ==================================================
+
+A run after calibration always starts in gear 0 with no hold, so start_gear and hold act only on
+manual runs.
 
 Timing (address 2)
 ~~~~~~~~~~~~~~~~~~
 
-=====  ========  ========  =====  ===========================================================
-Bits   Field     Range     Reset  Function
-=====  ========  ========  =====  ===========================================================
-5:0    window    1 to 63   8      count window W, in units of 4 reference cycles
-7:6    reserved  0         0
-13:8   timeout   1 to 63   16     wait for the divided clock, in units of 8 reference cycles
-15:14  reserved  0         0
-=====  ========  ========  =====  ===========================================================
+=====  =========  ========  =====  =========================================================
+Bits   Field      Range     Reset  Function
+=====  =========  ========  =====  =========================================================
+4:0    window     1 to 31   8      count window W, in units of 4 reference cycles
+9:5    timeout    1 to 31   16     wait for the divided clock, in units of 8 reference cycles
+14:10  bias_wait  1 to 31   8      wait before the first count, in units of 8 reference cycles
+15     reserved   0         0
+=====  =========  ========  =====  =========================================================
+
+The reset values give W = 32 cycles, a time-out of 128 cycles (2.56 us) and a bias wait of 64
+cycles (1.28 us). The bias wait covers the bias start-up after pd falls, which the bias block must
+complete within 1 us at every corner, and the DAC and ring settling to the reset code after it.
+A count taken while the bias is still ramping reads low and sends the band search the wrong way,
+so the wait must not be shortened below the worst-case start-up measured by the bias bench.
 
 Manual code (address 3)
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -79,57 +88,145 @@ Status (address 4)
 Bits   Field      Function
 =====  =========  ===================================================================
 0      lock       lock detected
-1      lol        loss of lock detected
+1      lol        lock lost and not detected again since
 2      cal_fail   calibration failed
 3      cfg_error  a write was refused
-6:4    state      0 idle, 1 preset, 2 acquisition, 3 tracking
-15:7   reserved   read as 0
+6:4    state      sequencer state, see below
+9:7    gear       filter gear, 0 to 4
+15:10  reserved   read as 0
 =====  =========  ===================================================================
 
+=====  ===============================================================
+State  Meaning
+=====  ===============================================================
+0      idle (enable clear)
+1      preset, the divider held for one cycle before acquisition
+2      acquisition, gears 0 to 3
+3      tracking, gear 4
+4      bias wait and wait for the divided clock
+5      band search
+6      fine code from the oscillator gain
+7      calibration failed
+=====  ===============================================================
+
 Code (address 5) holds the codes in use, fine in bits 10:0 and band in bits 15:11. Count
-(address 6) holds the last frequency count in bits 10:0.
+(address 6) holds the last completed frequency count in bits 10:0, saturated at 2047.
+Integrator (address 7) holds the filter's integrator, 16 bits signed in eighths of an LSB.
 
 Refused writes
 --------------
 
 Every field of a write is checked against the range in its table. A write is refused when a field
-is out of range (for example ratio 9 or 17, start_gear above 4, a zero min_dwell, max_dwell,
-window or timeout, or min_dwell above max_dwell), when a reserved bit is set, or when it is
-addressed to 5, 6 or 7. A refused write changes no register, does not restart the loop, and sets
-cfg_error. cfg_error stays set through later writes until 0x0008 is written to status. Writing 0
-to status is accepted and has no effect, and any other value is refused. Reset clears cfg_error.
+is out of range (for example ratio 9 or 17, start_gear above 4, or a zero min_dwell, max_dwell,
+window, timeout or bias_wait), when a reserved bit is set, or when it is addressed to 5, 6 or 7.
+A refused write changes no register, does not restart the loop, and sets cfg_error. cfg_error
+stays set through later writes until 0x0008 is written to status. Writing 0 to status is accepted
+and has no effect, and any other value is refused. Reset clears cfg_error.
 
 Operation
 ---------
 
-Reset holds pd and div_rst high, fine at 1024, band at 16 and ratio at 16. pd falls on edge 2
-after rst_n rises, and the codes stay at mid-scale while enable is clear.
+Reset holds pd and div_rst high, fine at 1024, band at 16 and the ratio output at 16. While
+enable is clear the logic stays idle with pd and div_rst high and the codes held.
 
 Every accepted write to control with enable set starts a run, including a write of the ratio in
-use. One edge after the write, the manual code is loaded into fine and band, the integrator is
-cleared, the start gear is selected and div_rst is raised. On the next edge div_rst falls and
-acquisition begins, so the divider starts on a reference edge with a small phase error. A write
-to control with enable clear raises div_rst and holds the code.
+use, and so does loss of lock when auto_relock is set. A run with manual clear calibrates the band
+and fine code first. A run with manual set loads the manual code and goes straight to
+acquisition. A write to control with enable clear stops the loop, raises pd and div_rst, and holds
+the codes.
 
-==============  ====================================================
+Calibration
+~~~~~~~~~~~
+
+Calibration counts rising edges of div over a window of W reference cycles with the ratio output
+at 4, so at the target frequency N·f_ref the count is T = N·W/4 (8N with the reset window). Band
+0 is the fastest band and band 31 the slowest, and a higher fine code is faster.
+
+===============  =================================================================
+Edge             Event
+===============  =================================================================
+w                write to control accepted (or loss of lock with auto_relock)
+w + 1            pd low, div_rst high, ratio 4, band 16, fine 1024, state 4
+w + 2            div_rst falls
+w + 1 + 8·B      bias wait over (B is bias_wait)
+===============  =================================================================
+
+The first window starts once the bias wait is over and two rising edges of div have been seen
+since div_rst fell. If two edges have not been seen 8·timeout cycles after edge w + 1, cal_fail
+is set and the sequencer stops in state 7 with pd low, the divider running at ratio 4 and the
+codes held.
+
+Each window belongs to a code applied at an edge e. It counts the div edges that occur from
+edge e + 1 to edge e + 1 + W, and the next code is applied at edge e + 3 + W, so a window takes
+W + 3 cycles (35 with the reset window). The gap allows one cycle for the DAC to settle and two
+for the count to cross into the ref domain.
+
+==========  ==============  ===========  ========================================================
+Window      Band            Fine         Use
+==========  ==============  ===========  ========================================================
+1 to 5      b OR 2^k        1024         binary search, k = 4 down to 0, b starts at 0
+6           neighbour       1024         the band across the target from window 5
+7           chosen band     512          count C512
+8           chosen band     1536         count C1536
+9, 10       moved band      512, 1536    only after a move, as windows 7 and 8
+==========  ==============  ===========  ========================================================
+
+In windows 1 to 5 the trial band is kept (b takes its value) when its count is at least T, so b
+ends as the slowest band found at or above the target, or 0. Window 5 always tries an odd band c.
+If c was kept, window 6 counts c + 1, and otherwise c − 1. The band whose count is nearer T is
+chosen, and on a tie the faster band. When c is 31 and was kept, window 6 is still run at band 31
+and band 31 is chosen.
+
+The fine code is then set from the two gain windows, rounded to the nearest code:
+
+   fine = 512 + 1024·(T − C512) / (C1536 − C512)
+
+The division takes 13 cycles after window 8. The result is used as follows:
+
+1. A code from 512 to 1535 is used.
+2. Otherwise, at a band from 1 to 30 with no move yet, the band moves once toward the target
+   (band − 1 for a code above 1535, band + 1 below 512), and windows 9 and 10 set the code again.
+3. Otherwise a code from 0 to 2047 is used. At band 0 or 31 this is the only case in which the code
+   leaves 512 to 1535, and the band never moves from an end band.
+4. Otherwise, at band 0 or 31, cal_fail is set and the sequencer stops in state 7. After a move
+   to an inner band the code is clamped to 0 to 2047 and used.
+
+cal_fail is also set, in the same way, when C1536 is not above C512, because the fine code then
+has no measurable effect on the oscillator.
+
+Acquisition and tracking
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A manual run reaches acquisition one edge after its write. A calibrated run reaches it on the edge
+after its last window or division.
+
+==============  ====================================================================
 Edge            Event
-==============  ====================================================
-w               write to control accepted
-w + 1           manual code on fine and band, div_rst high
-w + 2           div_rst falls
-w + 3           first decision sampled
-w + 5           first change of fine
-==============  ====================================================
+==============  ====================================================================
+p               fine and band set, div_rst high, ratio N, filter loaded, state 1
+p + 1           div_rst falls, state 2
+p + 2           first decision sampled
+p + 4           first change of fine
+==============  ====================================================================
 
-A decision sampled by the detector at edge n is captured on the falling edge of ref half a cycle
-later, registered at edge n + 1, and reaches fine at edge n + 2. It first moves the phase sampled
-at edge n + 3. The detector's early output (the divided clock leads, so the oscillator is fast)
-lowers the fine code.
+For a manual run p = w + 1, and the codes loaded are the manual code with start_gear and hold.
+A calibrated run loads gear 0 with no hold. A decision sampled by the detector at edge n is
+captured on the falling edge of ref half a cycle later, registered at edge n + 1, and reaches fine
+at edge n + 2. It first moves the phase sampled at edge n + 3. The detector's early output (the
+divided clock leads, so the oscillator is fast) lowers the fine code.
+
+A manual run does not wait for the bias. pd falls at edge p, so a manual run started straight
+after reset runs while the bias is starting. The benches that use manual runs hold the bias's own
+pd low.
+
+The frequency count keeps running through acquisition and tracking, in back-to-back windows of W
+cycles at ratio N, so a locked loop counts W. A new window starts on the edge on which the filter
+enters tracking.
 
 Filter
 ------
 
-Each decision d (-1 for early, +1 otherwise) updates the integrator I by Ki·d, and fine becomes
+Each decision d (−1 for early, +1 otherwise) updates the integrator I by Ki·d, and fine becomes
 the loaded code plus the integer part of I (rounded toward minus infinity) plus Kp·d. I is 16 bits
 signed with 3 fraction bits and saturates. A sum outside 0 to 2047 is clamped, and I keeps its
 value on that cycle.
@@ -144,22 +241,47 @@ Gear  Kp (LSB)        Ki (LSB)
 4     2^track_kp      2^-track_ki
 ====  ==============  ===============
 
-Gear 4 is the tracking gear. A gear shifts to the next after the decisions change sign three
-times in it, but not before min_dwell cycles, and always after max_dwell cycles. With hold set,
-the start gear is kept for exactly max_dwell cycles whatever the decisions, and the filter then
-goes straight to gear 4. The transistor loop bench uses start gear 2 held for 48 cycles (register
-1 written with 0xC4CA).
+Gear 4 is the tracking gear. The filter only ever steps down one gear at a time, and a gear shifts
+only once it is in its own limit cycle. After each decision in gears 0 to 3 the filter counts:
 
-Not yet built
--------------
+* dwell, the decisions taken in the gear,
+* run, the decisions in the present run of equal decisions, this one included,
+* changes, the sign changes since entering the gear, reset to 0 whenever run exceeds 8 after a
+  sign change.
 
-The band search by frequency count, the wait for the divided clock, lock and loss-of-lock
-detection are not in the logic yet. lock, lol and cal_fail are tied low, count reads 0, and
-window, timeout and auto_relock are checked and stored but have no effect. A run with manual clear
-also starts from the manual code.
+The gear shifts to the next on the decision at which changes reaches 3 or more, run is at most 8
+and dwell is at least 4·min_dwell. There is no shift on dwell alone, so a gear that is still
+slewing or wound up stays in its gear. A sign change is counted on the first decision of a gear
+when it differs from the last decision of the gear before.
 
-When the band search is built, the first count window must not open until the worst-case bias
-settling time has passed after pd falls, whatever the divided clock does. The ring toggles well
-before the bias settles, and a count taken on that ramp reads low and sends the binary search to
-the wrong half, from which later windows cannot return. The loop model must then ramp the ring
-frequency from the measured bias start-up waveform, not treat the bias start as a delay.
+With hold set, a manual run keeps its start gear for exactly 4·max_dwell decisions whatever the
+decisions are, then steps to the next gear and continues by the rule above. A held gear 4 stays in
+tracking. For example, register 1 written with 0xC4CA holds gear 2 for 48 decisions and then runs
+gear 3 until its limit cycle before tracking. Before this rule the same value went from the held
+gear straight to tracking, and loop benches that relied on that now spend at least 16 more
+cycles in gear 3. Written with 0xF4CB, gear 3 is held for 60 decisions and then tracks.
+
+The model starts a run from a given state by writing the filter's registers in the Verilated
+logic. The filter instance (filter) marks base (the loaded code, 11 bits), integral (16 bits
+signed, eighths of an LSB), gear (3 bits) and fine (11 bits) as public.
+
+Lock and loss of lock
+---------------------
+
+Lock is declared in tracking when both of these hold:
+
+* the last lock window, 32 consecutive tracking decisions, had at least four sign changes and no
+  run longer than eight decisions (a run that began before the window counts whole),
+* the last count window that started in tracking counted within one of W.
+
+lock then stays set until loss of lock, a new run or a disable. Each of the following, armed only
+in tracking, is a loss of lock:
+
+* 16 equal decisions in a row in tracking,
+* fine at 0 or 2047 for 8 consecutive tracking decisions,
+* a count window started in tracking that counts more than one away from W.
+
+Loss of lock clears lock and sets lol, and with auto_relock set it starts a new run. A run started
+while lock is set also clears lock and sets lol, so a ratio write to a locked loop shows as loss of
+lock. lol stays set until lock is declared again, and a disable or reset clears both. Without
+auto_relock the filter keeps tracking after a loss of lock, and lock can be declared again.
