@@ -2,7 +2,11 @@
 set -euo pipefail
 
 dir=${SIGNOFF_DIR:?}
-sources=(rtl/reset_synchronizer.sv rtl/registers.sv rtl/sequencer.sv rtl/decision_capture.sv rtl/filter.sv rtl/magvane_logic.sv)
+read -r -a sources <<< "$(make -s -f rtl/rtl.mk print-sources)"
+if [ "${#sources[@]}" -eq 0 ]; then
+    echo "logic: rtl/rtl.mk lists no sources" >&2
+    exit 1
+fi
 
 iverilog -g2012 -o "$dir/reset_test.vvp" tb/reset_test.sv "${sources[@]}" >&2
 
@@ -16,3 +20,9 @@ if [ -z "$count" ]; then
     exit 1
 fi
 echo "reset_unknowns = $count"
+
+# a failed check of the reset values fails the bench even with no unknown output
+if [ "$status" -ne 0 ] && [ "$count" = 0 ]; then
+    echo "logic: the reset test failed (exit $status)" >&2
+    exit 1
+fi

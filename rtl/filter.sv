@@ -5,16 +5,17 @@ module filter #(
   input  logic        reset_n,
   input  logic        load,
   input  logic [10:0] preset,
+  input  logic [2:0]  load_gear,
+  input  logic        load_hold,
   input  logic        update,
   input  logic        early,
-  input  logic [2:0]  start_gear,
-  input  logic        hold,
   input  logic [1:0]  track_kp_shift,
   input  logic [1:0]  track_ki_shift,
   input  logic [5:0]  min_dwell,
   input  logic [5:0]  max_dwell,
-  output logic [10:0] fine,
-  output logic [2:0]  gear,
+  output logic [10:0] fine /*verilator public_flat_rw*/,
+  output logic [2:0]  gear /*verilator public_flat_rw*/,
+  output logic signed [INTEGRATOR_WIDTH-1:0] integral /*verilator public_flat_rw*/,
   output logic        tracking
 );
 
@@ -24,13 +25,13 @@ module filter #(
   localparam logic signed [WIDE-1:0] INTEGRATOR_MIN = -WIDE'(1 << (INTEGRATOR_WIDTH - 1));
   localparam logic signed [WIDE-1:0] FINE_MAX = WIDE'(2047);
 
-  logic [10:0] base;
-  logic signed [INTEGRATOR_WIDTH-1:0] integral;
-  logic [5:0] dwell;
-  logic [1:0] changes;
-  logic       previous;
-  logic       have_previous;
-  logic       hold_active;
+  logic [10:0] base /*verilator public_flat_rw*/;
+  logic [5:0]  dwell;
+  logic [3:0]  run;
+  logic [1:0]  changes;
+  logic        previous;
+  logic        have_previous;
+  logic        hold_active;
 
   // gains as powers of two, the integral step in eighths of an lsb
   logic [2:0] kp_exponent;
@@ -81,22 +82,35 @@ module filter #(
 
   assign code_next = code_sum < 0 ? 11'd0 : clamped ? 11'd2047 : code_sum[10:0];
 
-  // gear shift
-  logic [5:0] dwell_next;
+  // limit cycle detection
   logic       sign_change;
+  logic [3:0] run_next;
   logic [1:0] changes_next;
+  logic [5:0] dwell_next;
   logic       shift;
 
   always_comb begin
-    dwell_next   = dwell + 6'd1;
-    sign_change  = have_previous && early != previous;
-    changes_next = (changes == 2'd3) ? changes : changes + {1'b0, sign_change};
+    sign_change = have_previous && early != previous;
+    if (sign_change || !have_previous)
+      run_next = 4'd1;
+    else
+      run_next = run == 4'd15 ? run : run + 4'd1;
+
+    // a run over eight after a sign change means the gear is slewing again
+    if (sign_change)
+      changes_next = changes == 2'd3 ? changes : changes + 2'd1;
+    else if (run_next > 4'd8)
+      changes_next = 2'd0;
+    else
+      changes_next = changes;
+
+    dwell_next = dwell == 6'd63 ? dwell : dwell + 6'd1;
     if (gear == TRACK_GEAR)
       shift = 1'b0;
     else if (hold_active)
       shift = dwell_next >= max_dwell;
     else
-      shift = dwell_next >= max_dwell || (changes_next == 2'd3 && dwell_next >= min_dwell);
+      shift = changes_next == 2'd3 && dwell_next >= min_dwell;
   end
 
   always_ff @(posedge clock or negedge reset_n)
@@ -106,6 +120,7 @@ module filter #(
       integral      <= '0;
       gear          <= 3'd0;
       dwell         <= 6'd0;
+      run           <= 4'd0;
       changes       <= 2'd0;
       previous      <= 1'b0;
       have_previous <= 1'b0;
@@ -114,28 +129,30 @@ module filter #(
       base          <= preset;
       fine          <= preset;
       integral      <= '0;
-      gear          <= start_gear;
+      gear          <= load_gear;
       dwell         <= 6'd0;
+      run           <= 4'd0;
       changes       <= 2'd0;
       have_previous <= 1'b0;
-      hold_active   <= hold;
+      hold_active   <= load_hold && load_gear != TRACK_GEAR;
     end else if (update) begin
       fine          <= code_next;
       previous      <= early;
       have_previous <= 1'b1;
+      run           <= run_next;
 
       // integrator holds while clamped
       if (!clamped)
         integral <= integral_next[INTEGRATOR_WIDTH-1:0];
 
       if (shift) begin
-        gear        <= hold_active ? TRACK_GEAR : gear + 3'd1;
+        gear        <= gear + 3'd1;
         dwell       <= 6'd0;
         changes     <= 2'd0;
         hold_active <= 1'b0;
       end else if (gear != TRACK_GEAR) begin
         dwell   <= dwell_next;
-        changes <= changes_next;
+        changes <= hold_active ? 2'd0 : changes_next;
       end
     end
 

@@ -26,17 +26,26 @@ module magvane_logic (
   );
 
   // registers
+  logic [4:0]  control_ratio;
   logic        enable;
+  logic        auto_relock;
+  logic        manual;
   logic [2:0]  start_gear;
   logic        hold;
   logic [1:0]  track_kp_shift;
   logic [1:0]  track_ki_shift;
   logic [5:0]  min_dwell;
   logic [5:0]  max_dwell;
+  logic [4:0]  window;
+  logic [4:0]  timeout;
+  logic [4:0]  bias_wait;
   logic [4:0]  manual_band;
   logic [10:0] manual_fine;
   logic        restart;
   logic [2:0]  state;
+  logic [2:0]  gear;
+  logic [10:0] count;
+  logic signed [15:0] integral;
 
   registers registers (
     .clock          (\ref ),
@@ -49,57 +58,147 @@ module magvane_logic (
     .lol            (lol),
     .cal_fail       (cal_fail),
     .state          (state),
+    .gear           (gear),
     .fine_in_use    (fine),
     .band_in_use    (band),
-    .count          (11'd0),
-    .ratio          (ratio),
+    .count          (count),
+    .integral       (integral),
+    .ratio          (control_ratio),
     .enable         (enable),
-    .auto_relock    (),
-    .manual         (),
+    .auto_relock    (auto_relock),
+    .manual         (manual),
     .start_gear     (start_gear),
     .hold           (hold),
     .track_kp_shift (track_kp_shift),
     .track_ki_shift (track_ki_shift),
     .min_dwell      (min_dwell),
     .max_dwell      (max_dwell),
-    .window         (),
-    .timeout        (),
+    .window         (window),
+    .timeout        (timeout),
+    .bias_wait      (bias_wait),
     .manual_band    (manual_band),
     .manual_fine    (manual_fine),
-    .cfg_error      (),
     .restart        (restart)
   );
 
-  // sequencer
-  logic start;
-  logic running;
-  logic tracking;
+  // a run starts on an accepted control write, or on loss of lock with auto_relock
+  logic loss;
+  logic begin_run;
+
+  assign begin_run = enable && (restart || (loss && auto_relock));
+
+  // frequency count
+  logic [6:0]  window_cycles;
+  logic        count_start;
+  logic        count_settle;
+  logic        count_continuous;
+  logic [3:0]  edges;
+  logic        count_done;
+  logic [10:0] count_total;
+  logic        sequence_start;
+  logic        sequence_settle;
+  logic        entering;
+
+  assign window_cycles = {window, 2'b00};
+  assign count_start   = sequence_start || entering;
+  assign count_settle  = sequence_settle || entering;
+
+  frequency_counter frequency_counter (
+    .clock      (\ref ),
+    .reset_n    (reset_n),
+    .div        (div),
+    .start      (count_start),
+    .settle     (count_settle),
+    .continuous (count_continuous),
+    .length     (window_cycles),
+    .edges      (edges),
+    .done       (count_done),
+    .total      (count_total),
+    .count      (count)
+  );
+
+  // sequencer and calibration
+  logic               load;
+  logic [10:0]        preset;
+  logic [2:0]         load_gear;
+  logic               load_hold;
+  logic               solver_start;
+  logic               solver_done;
+  logic               solver_no_gain;
+  logic signed [13:0] solver_code;
+  logic [10:0]        target;
+  logic [10:0]        low_count;
+  logic               running;
+  logic               filter_tracking;
+  logic               tracking;
+
+  assign tracking = filter_tracking && running;
 
   sequencer sequencer (
-    .clock       (\ref ),
-    .reset_n     (reset_n),
-    .enable      (enable),
-    .restart     (restart),
-    .manual_band (manual_band),
-    .tracking    (tracking),
-    .start       (start),
-    .running     (running),
-    .state       (state),
-    .pd          (pd),
-    .div_rst     (div_rst),
-    .band        (band)
+    .clock            (\ref ),
+    .reset_n          (reset_n),
+    .enable           (enable),
+    .manual           (manual),
+    .begin_run        (begin_run),
+    .ratio            (control_ratio),
+    .window           (window),
+    .timeout          (timeout),
+    .bias_wait        (bias_wait),
+    .manual_band      (manual_band),
+    .manual_fine      (manual_fine),
+    .start_gear       (start_gear),
+    .hold             (hold),
+    .tracking         (filter_tracking),
+    .edges            (edges),
+    .count_done       (count_done),
+    .count_total      (count_total),
+    .solver_done      (solver_done),
+    .solver_no_gain   (solver_no_gain),
+    .solver_code      (solver_code),
+    .load             (load),
+    .preset           (preset),
+    .load_gear        (load_gear),
+    .load_hold        (load_hold),
+    .count_start      (sequence_start),
+    .count_settle     (sequence_settle),
+    .count_continuous (count_continuous),
+    .solver_start     (solver_start),
+    .target           (target),
+    .low_count        (low_count),
+    .running          (running),
+    .state            (state),
+    .pd               (pd),
+    .div_rst          (div_rst),
+    .ratio_out        (ratio),
+    .band             (band),
+    .cal_fail         (cal_fail)
+  );
+
+  fine_solver fine_solver (
+    .clock      (\ref ),
+    .reset_n    (reset_n),
+    .start      (solver_start),
+    .target     (target),
+    .low_count  (low_count),
+    .high_count (count_total),
+    .done       (solver_done),
+    .no_gain    (solver_no_gain),
+    .code       (solver_code)
   );
 
   // detector and filter
-  logic       decision;
-  logic       decision_valid;
+  logic decision;
+  logic decision_valid;
+  logic update;
+
+  assign update = decision_valid && running;
 
   decision_capture decision_capture (
     .clock          (\ref ),
     .reset_n        (reset_n),
     .early          (early),
     .armed          (!div_rst),
-    .flush          (start),
+    .flush          (load),
     .decision       (decision),
     .decision_valid (decision_valid)
   );
@@ -107,24 +206,39 @@ module magvane_logic (
   filter filter (
     .clock          (\ref ),
     .reset_n        (reset_n),
-    .load           (start),
-    .preset         (manual_fine),
-    .update         (decision_valid && running),
+    .load           (load),
+    .preset         (preset),
+    .load_gear      (load_gear),
+    .load_hold      (load_hold),
+    .update         (update),
     .early          (decision),
-    .start_gear     (start_gear),
-    .hold           (hold),
     .track_kp_shift (track_kp_shift),
     .track_ki_shift (track_ki_shift),
     .min_dwell      (min_dwell),
     .max_dwell      (max_dwell),
     .fine           (fine),
-    .gear           (),
-    .tracking       (tracking)
+    .gear           (gear),
+    .integral       (integral),
+    .tracking       (filter_tracking)
   );
 
-  // calibration, lock and loss of lock are not built yet
-  assign lock     = 1'b0;
-  assign lol      = 1'b0;
-  assign cal_fail = 1'b0;
+  // lock and loss of lock
+  lock_detector lock_detector (
+    .clock         (\ref ),
+    .reset_n       (reset_n),
+    .enable        (enable),
+    .begin_run     (begin_run),
+    .tracking      (tracking),
+    .update        (update),
+    .early         (decision),
+    .fine          (fine),
+    .count_done    (count_done),
+    .count_total   (count_total),
+    .window_cycles (window_cycles),
+    .entering      (entering),
+    .lock          (lock),
+    .lol           (lol),
+    .loss          (loss)
+  );
 
 endmodule

@@ -10,9 +10,11 @@ module registers (
   input  logic        lol,
   input  logic        cal_fail,
   input  logic [2:0]  state,
+  input  logic [2:0]  gear,
   input  logic [10:0] fine_in_use,
   input  logic [4:0]  band_in_use,
   input  logic [10:0] count,
+  input  logic [15:0] integral,
 
   output logic [4:0]  ratio,
   output logic        enable,
@@ -24,11 +26,11 @@ module registers (
   output logic [1:0]  track_ki_shift,
   output logic [5:0]  min_dwell,
   output logic [5:0]  max_dwell,
-  output logic [5:0]  window,
-  output logic [5:0]  timeout,
+  output logic [4:0]  window,
+  output logic [4:0]  timeout,
+  output logic [4:0]  bias_wait,
   output logic [4:0]  manual_band,
   output logic [10:0] manual_fine,
-  output logic        cfg_error,
   output logic        restart
 );
 
@@ -42,14 +44,16 @@ module registers (
   logic [15:0] gears;
   logic [15:0] timing;
   logic [15:0] code;
+  logic        cfg_error;
 
   // field checks
   logic [4:0] new_ratio;
   logic [2:0] new_start_gear;
   logic [3:0] new_min_dwell;
   logic [3:0] new_max_dwell;
-  logic [5:0] new_window;
-  logic [5:0] new_timeout;
+  logic [4:0] new_window;
+  logic [4:0] new_timeout;
+  logic [4:0] new_bias_wait;
   logic       reserved_clear;
   logic       accepted;
 
@@ -57,13 +61,14 @@ module registers (
   assign new_start_gear = write_data[2:0];
   assign new_min_dwell  = write_data[11:8];
   assign new_max_dwell  = write_data[15:12];
-  assign new_window     = write_data[5:0];
-  assign new_timeout    = write_data[13:8];
+  assign new_window     = write_data[4:0];
+  assign new_timeout    = write_data[9:5];
+  assign new_bias_wait  = write_data[14:10];
 
   always_comb
     case (address)
       CONTROL: reserved_clear = (write_data & 16'hff00) == 16'd0;
-      TIMING:  reserved_clear = (write_data & 16'hc0c0) == 16'd0;
+      TIMING:  reserved_clear = (write_data & 16'h8000) == 16'd0;
       STATUS:  reserved_clear = (write_data & 16'hfff7) == 16'd0;
       default: reserved_clear = 1'b1;
     endcase
@@ -71,9 +76,9 @@ module registers (
   always_comb
     case (address)
       CONTROL: accepted = reserved_clear && new_ratio >= 5'd10 && new_ratio <= 5'd16;
-      GEARS:   accepted = new_start_gear <= 3'd4 && new_min_dwell != 4'd0
-                          && new_max_dwell != 4'd0 && new_min_dwell <= new_max_dwell;
-      TIMING:  accepted = reserved_clear && new_window != 6'd0 && new_timeout != 6'd0;
+      GEARS:   accepted = new_start_gear <= 3'd4 && new_min_dwell != 4'd0 && new_max_dwell != 4'd0;
+      TIMING:  accepted = reserved_clear && new_window != 5'd0 && new_timeout != 5'd0
+                          && new_bias_wait != 5'd0;
       CODE:    accepted = 1'b1;
       STATUS:  accepted = reserved_clear;
       default: accepted = 1'b0;
@@ -83,7 +88,7 @@ module registers (
     if (!reset_n) begin
       control   <= 16'h0010;
       gears     <= 16'hc4c0;
-      timing    <= 16'h1008;
+      timing    <= 16'h2208;
       code      <= 16'h8400;
       cfg_error <= 1'b0;
       restart   <= 1'b0;
@@ -112,8 +117,9 @@ module registers (
   assign track_ki_shift = gears[7:6];
   assign min_dwell      = {gears[11:8], 2'b00};
   assign max_dwell      = {gears[15:12], 2'b00};
-  assign window         = timing[5:0];
-  assign timeout        = timing[13:8];
+  assign window         = timing[4:0];
+  assign timeout        = timing[9:5];
+  assign bias_wait      = timing[14:10];
   assign manual_band    = code[15:11];
   assign manual_fine    = code[10:0];
 
@@ -123,10 +129,10 @@ module registers (
       GEARS:   read_data = gears;
       TIMING:  read_data = timing;
       CODE:    read_data = code;
-      STATUS:  read_data = {9'd0, state, cfg_error, cal_fail, lol, lock};
+      STATUS:  read_data = {6'd0, gear, state, cfg_error, cal_fail, lol, lock};
       3'd5:    read_data = {band_in_use, fine_in_use};
       3'd6:    read_data = {5'd0, count};
-      default: read_data = 16'd0;
+      default: read_data = integral;
     endcase
 
 endmodule

@@ -1,9 +1,12 @@
 RTL_SOURCES := \
 	rtl/reset_synchronizer.sv \
 	rtl/registers.sv \
+	rtl/frequency_counter.sv \
+	rtl/fine_solver.sv \
 	rtl/sequencer.sv \
 	rtl/decision_capture.sv \
 	rtl/filter.sv \
+	rtl/lock_detector.sv \
 	rtl/magvane_logic.sv
 
 RTL_TESTS := reset_test filter_test
@@ -40,3 +43,7 @@ build/rtl/%.vvp: tb/%.sv $(RTL_SOURCES) rtl/rtl.mk
 build/rtl/%.log: build/rtl/%.vvp
 	$(VVP) -n $< > $@.run 2>&1; status=$$?; cat $@.run; \
 		if [ $$status -ne 0 ]; then rm -f $@.run; exit 1; fi; mv $@.run $@
+
+.PHONY: print-sources
+print-sources:
+	@echo $(RTL_SOURCES)

@@ -97,6 +97,7 @@ module filter_test;
   int model_gear;
   int model_dwell;
   int model_changes;
+  int model_run;
   int model_previous;
   int model_have_previous;
   int model_hold;
@@ -118,6 +119,7 @@ module filter_test;
     model_max_dwell     = 4 * gears[15:12];
     model_dwell         = 0;
     model_changes       = 0;
+    model_run           = 0;
     model_have_previous = 0;
   endtask
 
@@ -145,8 +147,15 @@ module filter_test;
       model_integral = integral;
     end
 
-    if (model_have_previous && decision != model_previous && model_changes < 3)
-      model_changes++;
+    if (model_have_previous && decision != model_previous) begin
+      model_run = 1;
+      if (!model_hold)
+        model_changes++;
+    end else begin
+      model_run++;
+      if (model_run > 8)
+        model_changes = 0;
+    end
     model_previous = decision;
     model_have_previous = 1;
     if (model_gear != 4) begin
@@ -154,10 +163,9 @@ module filter_test;
       if (model_hold)
         shift = model_dwell >= model_max_dwell;
       else
-        shift = model_dwell >= model_max_dwell
-                || (model_changes == 3 && model_dwell >= model_min_dwell);
+        shift = model_changes >= 3 && model_dwell >= model_min_dwell;
       if (shift) begin
-        model_gear    = model_hold ? 4 : model_gear + 1;
+        model_gear++;
         model_hold    = 0;
         model_dwell   = 0;
         model_changes = 0;
@@ -237,16 +245,17 @@ module filter_test;
     .reset_n        (rst_n),
     .load           (narrow_load),
     .preset         (11'd1024),
+    .load_gear      (3'd4),
+    .load_hold      (1'b0),
     .update         (narrow_update),
     .early          (narrow_early),
-    .start_gear     (3'd4),
-    .hold           (1'b0),
     .track_kp_shift (2'd0),
     .track_ki_shift (2'd0),
     .min_dwell      (6'd16),
     .max_dwell      (6'd48),
     .fine           (narrow_fine),
     .gear           (),
+    .integral       (),
     .tracking       ()
   );
 
@@ -263,7 +272,7 @@ module filter_test;
     read_register(3'd1);
     check("gears reset", read_value, 16'hc4c0);
     read_register(3'd2);
-    check("timing reset", read_value, 16'h1008);
+    check("timing reset", read_value, 16'h2208);
     read_register(3'd3);
     check("code reset", read_value, 16'h8400);
     read_register(3'd4);
@@ -272,6 +281,9 @@ module filter_test;
     check("code in use reset", read_value, 16'h8400);
     read_register(3'd6);
     check("count reset", read_value, 16'h0000);
+    read_register(3'd7);
+    check("integrator reset", read_value, 16'h0000);
+    check("idle holds pd high", pd, 1);
 
     // refused writes
     refuse(3'd0, 16'h0009, "ratio 9");
@@ -282,28 +294,31 @@ module filter_test;
     refuse(3'd1, gears_word(7, 0, 0, 3, 16, 48), "start gear 7");
     refuse(3'd1, gears_word(0, 0, 0, 3, 0, 48), "zero min dwell");
     refuse(3'd1, gears_word(0, 0, 0, 3, 16, 0), "zero max dwell");
-    refuse(3'd1, gears_word(0, 0, 0, 3, 32, 16), "min dwell above max");
-    refuse(3'd2, 16'h1000, "zero window");
-    refuse(3'd2, 16'h0008, "zero time-out");
-    refuse(3'd2, 16'h1048, "timing reserved bits");
-    refuse(3'd2, 16'h5008, "timing top bits");
+    refuse(3'd2, 16'h2200, "zero window");
+    refuse(3'd2, 16'h2008, "zero time-out");
+    refuse(3'd2, 16'h0208, "zero bias wait");
+    refuse(3'd2, 16'ha208, "timing reserved bit");
     refuse(3'd4, 16'h0018, "status other bit");
     refuse(3'd5, 16'h1234, "code in use");
     refuse(3'd6, 16'h0001, "count");
-    refuse(3'd7, 16'h0001, "address 7");
+    refuse(3'd7, 16'h0001, "integrator");
 
     // accepted writes and a sticky cfg_error
     write_register(3'd0, 16'h0004);
     read_register(3'd4);
     check("sticky cfg_error", read_value >> 3 & 1, 1);
-    write_register(3'd2, 16'h3f3f);
+    write_register(3'd2, 16'h7fff);
     read_register(3'd2);
-    check("timing at its top", read_value, 16'h3f3f);
+    check("timing at its top", read_value, 16'h7fff);
     write_register(3'd1, gears_word(4, 1, 3, 0, 60, 60));
     read_register(3'd1);
     check("gears equal dwells", read_value, gears_word(4, 1, 3, 0, 60, 60));
+    write_register(3'd1, gears_word(0, 0, 0, 3, 32, 16));
+    read_register(3'd1);
+    check("min dwell above max accepted", read_value, gears_word(0, 0, 0, 3, 32, 16));
     write_register(3'd0, 16'h000a);
-    check("ratio 10", ratio, 10);
+    @(posedge clock);
+    #1 check("ratio 10", ratio, 10);
     read_register(3'd4);
     check("cfg_error survives accepted writes", read_value >> 3 & 1, 1);
     write_register(3'd4, 16'h0000);
@@ -313,7 +328,8 @@ module filter_test;
     read_register(3'd4);
     check("cfg_error clear", read_value >> 3 & 1, 0);
     check("idle keeps divider in reset", div_rst, 1);
-    write_register(3'd2, 16'h1008);
+    check("idle keeps pd high", pd, 1);
+    write_register(3'd2, 16'h2208);
 
     // first step, sign and latency in gear 0
     decisions = '{1, 1, 0, 0};
@@ -322,6 +338,11 @@ module filter_test;
     check("late raises fine", fine_after[2], 1000 - 16 + 128);
     read_register(3'd4);
     check("status acquire", read_value >> 4 & 7, 2);
+    check("status gear 0", read_value >> 7 & 7, 0);
+    check("pd low in a run", pd, 0);
+    read_register(3'd7);
+    check("integrator read", 16'(read_value), 16'(dut.filter.integral));
+    check("integrator after early late early late", $signed(read_value), 0);
     read_register(3'd5);
     check("code in use", read_value, 16'(9 << 11 | fine));
 
@@ -349,20 +370,33 @@ module filter_test;
     run("falling-edge capture", 1024, gears_word(1, 0, 0, 3, 16, 48));
     scramble = 1'b0;
 
-    // constant decisions shift at the maximum dwell
+    // a slewing gear never shifts on its dwell alone
     decisions.delete();
-    for (int k = 0; k < 220; k++)
+    for (int k = 0; k < 100; k++)
       decisions.push_back(0);
     run("constant", 100, gears_word(0, 0, 0, 3, 16, 48));
-    check("gear 1 after 48 updates", first_update_in_gear(1), 47);
-    check("gear 2 after 96 updates", first_update_in_gear(2), 95);
-    check("gear 4 after 192 updates", first_update_in_gear(4), 191);
+    check("gear 0 kept while slewing", first_update_in_gear(1), -1);
     check("gear 0 step", fine_after[1] - fine_after[0], 16);
-    check("gear 1 step", fine_after[49] - fine_after[48], 4);
-    check("gear 2 step", fine_after[97] - fine_after[96], 1);
-    check("gear 0 to 1", fine_after[48] - fine_after[47], 32 - 128 + 4);
+    run("constant gear 1", 100, gears_word(1, 0, 0, 3, 16, 48));
+    check("gear 1 kept while slewing", first_update_in_gear(2), -1);
+    check("gear 1 step", fine_after[1] - fine_after[0], 4);
+    run("constant gear 2", 100, gears_word(2, 0, 0, 3, 16, 48));
+    check("gear 2 step", fine_after[1] - fine_after[0], 1);
+    check("gear 2 kept while slewing", first_update_in_gear(3), -1);
+
+    // one gear at a time down to tracking
+    decisions.delete();
+    for (int k = 0; k < 80; k++)
+      decisions.push_back(k % 2);
+    run("steps down", 1024, gears_word(0, 0, 0, 3, 16, 48));
+    check("gear 1 after 16 updates", first_update_in_gear(1), 15);
+    check("gear 2 after 32", first_update_in_gear(2), 31);
+    check("gear 3 after 48", first_update_in_gear(3), 47);
+    check("gear 4 after 64", first_update_in_gear(4), 63);
+    check("gear 0 to 1", fine_after[16] - fine_after[15], 32 + 4 + 128);
     read_register(3'd4);
     check("status track", read_value >> 4 & 7, 3);
+    check("status gear 4", read_value >> 7 & 7, 4);
 
     // three sign changes shift at the minimum dwell
     decisions.delete();
@@ -372,12 +406,24 @@ module filter_test;
     check("gear 1 after 16 updates", first_update_in_gear(1), 15);
     check("gear 2 after 32 updates", first_update_in_gear(2), 31);
 
-    // three sign changes between the dwells
+    // runs of eight are a limit cycle, runs of nine are not
     decisions.delete();
     for (int k = 0; k < 60; k++)
-      decisions.push_back((k / 10) % 2);
-    run("slow alternation", 1024, gears_word(1, 0, 0, 3, 16, 48));
-    check("gear 2 on the third change", first_update_in_gear(2), 30);
+      decisions.push_back((k / 8) % 2);
+    run("runs of eight", 1024, gears_word(1, 0, 0, 3, 16, 48));
+    check("gear 2 on the third change", first_update_in_gear(2), 24);
+    decisions.delete();
+    for (int k = 0; k < 60; k++)
+      decisions.push_back((k / 9) % 2);
+    run("runs of nine", 1024, gears_word(1, 0, 0, 3, 16, 48));
+    check("gear 1 kept with runs of nine", first_update_in_gear(2), -1);
+
+    // a long run after the first change starts the count again
+    decisions.delete();
+    for (int k = 0; k < 60; k++)
+      decisions.push_back(k == 1 || k == 3 || (k >= 4 && k < 14) || k == 15 || k == 17);
+    run("long run between changes", 1024, gears_word(1, 0, 0, 3, 16, 48));
+    check("no shift on changes before a long run", first_update_in_gear(2), 16);
     decisions.delete();
     for (int k = 0; k < 60; k++)
       decisions.push_back(k == 20 || k == 22 || k == 24);
@@ -386,12 +432,19 @@ module filter_test;
 
     // held start, as the transistor loop runs it
     decisions.delete();
-    for (int k = 0; k < 88; k++)
+    for (int k = 0; k < 100; k++)
       decisions.push_back(k % 2);
     run("held", 1040, gears_word(2, 1, 0, 3, 16, 48));
-    check("held gear 2 for 48 updates", first_update_in_gear(4), 47);
-    check("held gear never 3", first_update_in_gear(3), -1);
+    check("held gear 2 for 48 updates", first_update_in_gear(3), 47);
+    check("then gear 3 to its limit cycle", first_update_in_gear(4), 63);
     check("held kp 8 ki 1", fine_after[0], 1040 + 8 + 1);
+    decisions.delete();
+    for (int k = 0; k < 80; k++)
+      decisions.push_back(0);
+    run("held while slewing", 1040, gears_word(3, 1, 0, 3, 16, 60));
+    check("held gear 3 for 60 updates", first_update_in_gear(4), 59);
+    run("held tracking", 1040, gears_word(4, 1, 0, 3, 16, 16));
+    check("held tracking stays", first_update_in_gear(4), 0);
 
     // tracking gear from its register shifts
     decisions = '{0, 0, 0, 0, 1, 1, 1};

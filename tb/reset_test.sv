@@ -126,7 +126,7 @@ module reset_test;
       @(posedge clock);
       #1 edges_after_release++;
     end
-    check("pd falls on edge", 16'(edges_after_release - 1), 16'd2);
+    check("pd held while idle", 16'(pd), 16'd1);
     check("div_rst idle", 16'(div_rst), 16'd1);
     check("fine idle", 16'(fine), 16'd1024);
     repeat (20) @(posedge clock);
@@ -136,9 +136,22 @@ module reset_test;
     detector_running = 1'b1;
     repeat (2) @(posedge clock);
     write_register(3'd0, 16'h00b0);
-    repeat (8) @(posedge clock);
+    @(posedge clock);
+    #1 check("pd falls on the run's first edge", 16'(pd), 16'd0);
+    repeat (7) @(posedge clock);
     #1 check("div_rst running", 16'(div_rst), 16'd0);
     repeat (200) @(posedge clock);
+    read_all();
+
+    // calibration and relock on a random divided clock
+    write_register(3'd0, 16'h0070);
+    repeat (2) @(posedge clock);
+    #1 check("ratio 4 while calibrating", 16'(ratio), 16'd4);
+    repeat (1200) @(posedge clock);
+    read_all();
+    write_register(3'd0, 16'h0010);
+    repeat (3) @(posedge clock);
+    #1 check("disable raises pd", 16'(pd), 16'd1);
     read_all();
 
     // reset again in mid cycle

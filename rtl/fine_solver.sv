@@ -1,0 +1,76 @@
+module fine_solver (
+  input  logic               clock,
+  input  logic               reset_n,
+  input  logic               start,
+  input  logic [10:0]        target,
+  input  logic [10:0]        low_count,
+  input  logic [10:0]        high_count,
+  output logic               done,
+  output logic               no_gain,
+  output logic signed [13:0] code
+);
+
+  // fine = 512 + 1024 (target - low_count) / (high_count - low_count), rounded,
+  // by restoring division on magnitudes, one quotient bit a cycle
+  logic signed [11:0] error;
+  logic signed [11:0] gain;
+  logic [10:0]        magnitude;
+  logic [21:0]        numerator;
+
+  assign error     = $signed({1'b0, target}) - $signed({1'b0, low_count});
+  assign gain      = $signed({1'b0, high_count}) - $signed({1'b0, low_count});
+  assign magnitude = error < 0 ? 11'(-error) : 11'(error);
+  assign numerator = {1'b0, magnitude, 10'd0} + 22'(gain[10:1]);
+
+  logic [22:0] remainder;
+  logic [10:0] divisor;
+  logic [11:0] quotient;
+  logic [3:0]  bit_index;
+  logic        negative;
+  logic        busy;
+  logic [22:0] trial;
+
+  assign trial = 23'(divisor) << bit_index;
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      remainder <= '0;
+      divisor   <= '0;
+      quotient  <= '0;
+      bit_index <= '0;
+      negative  <= 1'b0;
+      busy      <= 1'b0;
+      no_gain   <= 1'b0;
+      done      <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      if (start) begin
+        no_gain   <= gain <= 0;
+        negative  <= error < 0;
+        divisor   <= gain[10:0];
+        remainder <= {1'b0, numerator};
+        bit_index <= 4'd11;
+        quotient  <= '0;
+        // a quotient beyond 12 bits saturates
+        if (gain <= 0 || {1'b0, numerator} >= (23'(gain[10:0]) << 12)) begin
+          quotient <= 12'hfff;
+          busy     <= 1'b0;
+          done     <= 1'b1;
+        end else
+          busy <= 1'b1;
+      end else if (busy) begin
+        if (remainder >= trial) begin
+          remainder           <= remainder - trial;
+          quotient[bit_index] <= 1'b1;
+        end
+        if (bit_index == 4'd0) begin
+          busy <= 1'b0;
+          done <= 1'b1;
+        end else
+          bit_index <= bit_index - 4'd1;
+      end
+    end
+
+  assign code = negative ? 14'sd512 - $signed({2'b00, quotient}) : 14'sd512 + $signed({2'b00, quotient});
+
+endmodule

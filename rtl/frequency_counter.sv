@@ -1,0 +1,91 @@
+module frequency_counter (
+  input  logic        clock,
+  input  logic        reset_n,
+  input  logic        div,
+  input  logic        start,
+  input  logic        settle,
+  input  logic        continuous,
+  input  logic [6:0]  length,
+  output logic [3:0]  edges,
+  output logic        done,
+  output logic [10:0] total,
+  output logic [10:0] count
+);
+
+  // divided-clock domain: a 4-bit gray count of rising edges of div. the
+  // divider is held in reset while reset_n is low, so the release of reset_n
+  // sees no edge of div.
+  logic [3:0] binary;
+  logic [3:0] binary_next;
+  logic [3:0] gray;
+
+  assign binary_next = binary + 4'd1;
+
+  always_ff @(posedge div or negedge reset_n)
+    if (!reset_n) begin
+      binary <= 4'd0;
+      gray   <= 4'd0;
+    end else begin
+      binary <= binary_next;
+      gray   <= binary_next ^ (binary_next >> 1);
+    end
+
+  // two-flop synchronizer into the ref domain. a gray count changes one bit
+  // an edge, so a sample taken during a change reads the old or the new count.
+  logic [3:0] gray_meta;
+  logic [3:0] gray_sync;
+  logic [3:0] position;
+  logic [3:0] previous;
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      gray_meta <= 4'd0;
+      gray_sync <= 4'd0;
+      previous  <= 4'd0;
+    end else begin
+      gray_meta <= gray;
+      gray_sync <= gray_meta;
+      previous  <= position;
+    end
+
+  assign position = gray_sync ^ (gray_sync >> 1) ^ (gray_sync >> 2) ^ (gray_sync >> 3);
+
+  // edges in one reference cycle, two cycles back; at most 15 a cycle
+  assign edges = position - previous;
+
+  // window of length cycles, after a gap of three cycles when settle is set
+  logic [1:0]  gap;
+  logic [6:0]  remaining;
+  logic [10:0] accumulated;
+  logic [11:0] sum;
+
+  assign sum   = {1'b0, accumulated} + {8'd0, edges};
+  assign total = sum[11] ? 11'd2047 : sum[10:0];
+  assign done  = gap == 2'd0 && remaining == 7'd1;
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      gap         <= 2'd0;
+      remaining   <= 7'd0;
+      accumulated <= 11'd0;
+      count       <= 11'd0;
+    end else begin
+      if (done)
+        count <= total;
+
+      if (start) begin
+        gap         <= settle ? 2'd3 : 2'd0;
+        remaining   <= length;
+        accumulated <= 11'd0;
+      end else if (gap != 2'd0)
+        gap <= gap - 2'd1;
+      else if (done) begin
+        accumulated <= 11'd0;
+        remaining   <= continuous ? length : 7'd0;
+      end else if (remaining != 7'd0) begin
+        accumulated <= total;
+        remaining   <= remaining - 7'd1;
+      end
+    end
+
+endmodule
