@@ -81,7 +81,7 @@ rows=$(awk -v stimulus="$dir/stimulus.txt" -v from="$from" -v minimum=$window_mi
     }' "$activity") || fail "unreadable activity file $activity"
 
 # synthesis at tt
-sources=$(make -s --no-print-directory -C "$root" -f rtl/rtl.mk -f <(printf 'print-sources:\n\t@echo $(RTL_SOURCES)\n') print-sources) \
+sources=$(make -s --no-print-directory -C "$root" -f rtl/rtl.mk -f <(printf 'logic-power-sources:\n\t@echo $(RTL_SOURCES)\n') logic-power-sources) \
     || fail "no RTL_SOURCES in rtl/rtl.mk"
 [ -n "$sources" ] || fail "RTL_SOURCES in rtl/rtl.mk is empty"
 (cd "$root" && TMPDIR=/tmp LOGIC_POWER_LIBERTY=$liberty LOGIC_POWER_SOURCES="$sources" LOGIC_POWER_DIR=$dir \
