@@ -1,25 +1,26 @@
 #!/bin/bash
 # usage: bash bench/logic_power.sh ACTIVITY [--from CYCLE] [--dir DIR]
 #
-# ACTIVITY holds the inputs of magvane_logic, one row per reference cycle under the header
+# the activity file holds the inputs of magvane_logic, one row per reference cycle, under the header
 #   cycle rst_n early reg_write reg_addr reg_wdata div_edges
-# Row k gives the levels driven from just after rising edge k of ref until edge k + 1:
-# rst_n, the saff's decision (early), the register write (reg_write 0 or 1, reg_addr 0 to 7,
-# reg_wdata as four hex digits) and the number of rising edges of div in that cycle (0 to 4).
-# Cycles count from 0 without gaps, the first row holds rst_n low, and lines starting with #
-# are comments. Power is averaged over the cycles from CYCLE (default 0) to the last row,
-# at least 16 of them.
+# row k gives the levels driven from just after rising edge k of ref until edge k + 1: rst_n,
+# the saff's decision (early, sampled by the logic at the falling edge), the register write
+# (reg_write 0 or 1, reg_addr 0 to 7, reg_wdata as four hex digits) and the number of rising
+# edges of div in the cycle (0 to 4). cycles count from 0 without gaps, the first row holds
+# rst_n low, and lines starting with # are comments. power is averaged over the rows from
+# CYCLE (default 0) to the last, at least 16 of them.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 scripts=$root/bench/logic_power
-kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
-liberty=$kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-models=$kit/verilog
 period_ns=20
 window_minimum=16
 
 fail() { echo "logic_power: $*" >&2; exit 1; }
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
+kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
+liberty=$kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+models=$kit/verilog
 
 activity=""
 from=0

@@ -1,5 +1,3 @@
-# reads the output of power.tcl and prints the logic's power in mW
-
 function number(text) {
     return text ~ /^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$/
 }

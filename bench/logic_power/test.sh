@@ -145,6 +145,8 @@ must_fail "decision not a bit" "early 2" bench "$(edited decision '$1 == "30" { 
 must_fail "run starting out of reset" "rst_n low" bench "$(edited reset '$1 == "0" { $2 = 1 } 1')"
 must_fail "window too short" "fewer than 16" bench "$activity" --from 60
 must_fail "window not a number" "not a cycle number" bench "$activity" --from x
+must_fail "no kit" "PDK_ROOT is not set" env -u PDK_ROOT bash "$root/bench/logic_power.sh" "$activity" --dir "$work/bad"
+must_fail "kit not installed" "is missing" env PDK_ROOT="$work/nokit" bash "$root/bench/logic_power.sh" "$activity" --dir "$work/bad"
 
 echo "$failures failed"
 [ "$failures" -eq 0 ]
