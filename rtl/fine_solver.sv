@@ -22,55 +22,57 @@ module fine_solver (
   assign magnitude = error < 0 ? 11'(-error) : 11'(error);
   assign numerator = {1'b0, magnitude, 10'd0} + 22'(gain[10:1]);
 
-  logic [22:0] remainder;
+  // the partial remainder stays below the divisor, and the quotient bits
+  // shift in behind the numerator's low bits
+  logic [11:0] partial;
+  logic [11:0] shifter;
   logic [10:0] divisor;
-  logic [11:0] quotient;
-  logic [3:0]  bit_index;
+  logic [3:0]  steps;
   logic        negative;
   logic        busy;
-  logic [22:0] trial;
+  logic [12:0] shifted;
+  logic        subtract;
 
-  assign trial = 23'(divisor) << bit_index;
+  assign shifted  = {partial, shifter[11]};
+  assign subtract = shifted >= {2'b00, divisor};
 
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
-      remainder <= '0;
-      divisor   <= '0;
-      quotient  <= '0;
-      bit_index <= '0;
-      negative  <= 1'b0;
-      busy      <= 1'b0;
-      no_gain   <= 1'b0;
-      done      <= 1'b0;
+      partial  <= '0;
+      shifter  <= '0;
+      divisor  <= '0;
+      steps    <= '0;
+      negative <= 1'b0;
+      busy     <= 1'b0;
+      no_gain  <= 1'b0;
+      done     <= 1'b0;
     end else begin
       done <= 1'b0;
       if (start) begin
-        no_gain   <= gain <= 0;
-        negative  <= error < 0;
-        divisor   <= gain[10:0];
-        remainder <= {1'b0, numerator};
-        bit_index <= 4'd11;
-        quotient  <= '0;
+        no_gain  <= gain <= 0;
+        negative <= error < 0;
+        divisor  <= gain[10:0];
+        partial  <= {2'b00, numerator[21:12]};
+        shifter  <= numerator[11:0];
+        steps    <= 4'd0;
         // a quotient beyond 12 bits saturates
-        if (gain <= 0 || {1'b0, numerator} >= (23'(gain[10:0]) << 12)) begin
-          quotient <= 12'hfff;
-          busy     <= 1'b0;
-          done     <= 1'b1;
+        if (gain <= 0 || {2'b00, numerator[21:12]} >= 12'(gain)) begin
+          shifter <= 12'hfff;
+          busy    <= 1'b0;
+          done    <= 1'b1;
         end else
           busy <= 1'b1;
       end else if (busy) begin
-        if (remainder >= trial) begin
-          remainder           <= remainder - trial;
-          quotient[bit_index] <= 1'b1;
-        end
-        if (bit_index == 4'd0) begin
+        partial <= subtract ? 12'(shifted - {2'b00, divisor}) : shifted[11:0];
+        shifter <= {shifter[10:0], subtract};
+        if (steps == 4'd11) begin
           busy <= 1'b0;
           done <= 1'b1;
         end else
-          bit_index <= bit_index - 4'd1;
+          steps <= steps + 4'd1;
       end
     end
 
-  assign code = negative ? 14'sd512 - $signed({2'b00, quotient}) : 14'sd512 + $signed({2'b00, quotient});
+  assign code = negative ? 14'sd512 - $signed({2'b00, shifter}) : 14'sd512 + $signed({2'b00, shifter});
 
 endmodule
