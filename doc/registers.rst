@@ -148,13 +148,15 @@ Edge             Event
 w                write to control accepted (or loss of lock with auto_relock)
 w + 1            pd low, div_rst high, ratio 4, band 16, fine 1024, state 4
 w + 2            div_rst falls
-w + 1 + 8·B      bias wait over (B is bias_wait)
+w + 2 + 8·B      code edge of the first window at the earliest (B is bias_wait)
+w + 2 + 8·T      time-out (T is timeout)
 ===============  =================================================================
 
-The first window starts once the bias wait is over and two rising edges of div have been seen
-since div_rst fell. If two edges have not been seen 8·timeout cycles after edge w + 1, cal_fail
-is set and the sequencer stops in state 7 with pd low, the divider running at ratio 4 and the
-codes held.
+The first window starts at the first edge from w + 2 + 8·B on at which two rising edges of div
+have been counted since div_rst fell, so with the reset values it starts at w + 66 and counts from
+edge w + 67, 66 cycles after pd fell. If two edges have not been counted by edge w + 2 + 8·T,
+cal_fail is set and the sequencer stops in state 7 with pd low, the divider running at ratio 4
+and the codes held.
 
 Each window belongs to a code applied at an edge e. It counts the div edges that occur from
 edge e + 1 to edge e + 1 + W, and the next code is applied at edge e + 3 + W, so a window takes
@@ -181,7 +183,8 @@ The fine code is then set from the two gain windows, rounded to the nearest code
 
    fine = 512 + 1024·(T − C512) / (C1536 − C512)
 
-The division takes 13 cycles after window 8. The result is used as follows:
+The division takes 13 cycles from the edge that ends window 8 (or window 10), one when the
+quotient exceeds 12 bits. The result is used as follows:
 
 1. A code from 512 to 1535 is used.
 2. Otherwise, at a band from 1 to 30 with no move yet, the band moves once toward the target
@@ -193,6 +196,14 @@ The division takes 13 cycles after window 8. The result is used as follows:
 
 cal_fail is also set, in the same way, when C1536 is not above C512, because the fine code then
 has no measurable effect on the oscillator.
+
+With the reset values a calibration without a move reaches edge p of the next table at w + 359
+(7.2 us), and one with a move at w + 442 (8.8 us).
+
+The count crosses from div to ref as a 4-bit Gray count of rising edges of div, clocked by div and
+sampled by two flops on ref. Each reference cycle adds the difference between successive samples,
+which is exact for up to 15 edges a cycle (a ring up to 3 GHz at ratio 4). The divided-clock flops
+are reset with the rest of the logic while the divider is held, so they see no edge at release.
 
 Acquisition and tracking
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -210,18 +221,22 @@ p + 4           first change of fine
 ==============  ====================================================================
 
 For a manual run p = w + 1, and the codes loaded are the manual code with start_gear and hold.
-A calibrated run loads gear 0 with no hold. A decision sampled by the detector at edge n is
-captured on the falling edge of ref half a cycle later, registered at edge n + 1, and reaches fine
-at edge n + 2. It first moves the phase sampled at edge n + 3. The detector's early output (the
-divided clock leads, so the oscillator is fast) lowers the fine code.
+A calibrated run loads gear 0 with no hold. While idle, the ratio output follows the control
+register one edge later.
+
+A decision sampled by the detector at edge n is captured on the falling edge of ref half a cycle
+later, registered at edge n + 1, and reaches fine at edge n + 2. It first moves the phase sampled
+at edge n + 3. The decision sampled at edge p + 1, against a divider just released, is discarded.
+The detector's early output (the divided clock leads, so the oscillator is fast) lowers the fine
+code.
 
 A manual run does not wait for the bias. pd falls at edge p, so a manual run started straight
 after reset runs while the bias is starting. The benches that use manual runs hold the bias's own
 pd low.
 
 The frequency count keeps running through acquisition and tracking, in back-to-back windows of W
-cycles at ratio N, so a locked loop counts W. A new window starts on the edge on which the filter
-enters tracking.
+cycles at ratio N, so a locked loop counts W. When the filter enters tracking the count restarts
+with the three-cycle gap of calibration, and back-to-back windows follow.
 
 Filter
 ------
@@ -257,27 +272,43 @@ when it differs from the last decision of the gear before.
 With hold set, a manual run keeps its start gear for exactly 4·max_dwell decisions whatever the
 decisions are, then steps to the next gear and continues by the rule above. A held gear 4 stays in
 tracking. For example, register 1 written with 0xC4CA holds gear 2 for 48 decisions and then runs
-gear 3 until its limit cycle before tracking. Before this rule the same value went from the held
-gear straight to tracking, and loop benches that relied on that now spend at least 16 more
-cycles in gear 3. Written with 0xF4CB, gear 3 is held for 60 decisions and then tracks.
+gear 3 until its limit cycle, so tracking starts at least 16 decisions after the hold ends, not
+at once. Written with 0xF4CB, gear 3 is held for 60 decisions and then tracks, and written with
+0xF4C2 gear 2 runs free from the start.
 
-The model starts a run from a given state by writing the filter's registers in the Verilated
-logic. The filter instance (filter) marks base (the loaded code, 11 bits), integral (16 bits
-signed, eighths of an LSB), gear (3 bits) and fine (11 bits) as public.
+A model can start a run from a given state by writing the filter's registers in the Verilated
+logic after a manual run has loaded it. The filter instance (filter, under magvane_logic) marks
+these as public:
+
+========  ====  ============================================================
+Signal    Bits  Meaning
+========  ====  ============================================================
+base      11    loaded code, to which the integrator and Kp·d are added
+integral  16    integrator, signed, in eighths of an LSB (also register 7)
+gear      3     gear, 0 to 4
+fine      11    code on the fine output, until the next decision
+========  ====  ============================================================
 
 Lock and loss of lock
 ---------------------
 
-Lock is declared in tracking when both of these hold:
+Lock and loss of lock are judged only in tracking (state 3). Lock is declared when both of these
+hold:
 
 * the last lock window, 32 consecutive tracking decisions, had at least four sign changes and no
   run longer than eight decisions (a run that began before the window counts whole),
 * the last count window that started in tracking counted within one of W.
 
+Counting from the edge x at which the filter enters tracking (the edge of the shift from gear 3,
+or p + 1 for a run that starts in gear 4), the first lock window holds the decisions applied at
+edges x + 1 to x + 32, and the first count window in tracking ends at edge x + 4 + W. With the
+reset window, lock is therefore asserted at edge x + 37 at the earliest.
+
 lock then stays set until loss of lock, a new run or a disable. Each of the following, armed only
 in tracking, is a loss of lock:
 
-* 16 equal decisions in a row in tracking,
+* 16 equal decisions in a row, the last of them in tracking (a run that began before tracking
+  counts whole),
 * fine at 0 or 2047 for 8 consecutive tracking decisions,
 * a count window started in tracking that counts more than one away from W.
 
