@@ -2,48 +2,111 @@
 set -euo pipefail
 
 root=$PWD
-dir=$SIGNOFF_DIR
-vdd=$SIGNOFF_VDD
+dir=${SIGNOFF_DIR:-}
+vdd=${SIGNOFF_VDD:-}
 measure=$root/build/model/measure
+model=$root/build/model/magvane_model
 cosim=$root/build/cosim/loop_harness.so
-cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-ratio=16
-target=$((50 * ratio))e6
-start_error_ps=-100
-fast_codes=16
-
-# reference edges: the first at 5 ns, then every 20 ns; rst_n rises at 30 ns
-period=20e-9
-first_edge=5e-9
-reset_end=30e-9
-# counted from the first edge with rst_n high (edge 0 at 45 ns), div_rst falls after edge 6,
-# the held gear takes the decisions of edges 7 to 54 and tracking those of 55 to 110.
-# tracking runs 56 cycles, not 40, because the tracking gear pulls in the held gear's
-# limit cycle (about 60 ps) at one fine step a cycle, and the locked window must follow it
-compare_edge=7
-last_edge=110
-locked_cycles=16
+cells=${PDK_ROOT:-}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+figures=$root/bench/loop_figures.awk
+params=$dir/params.toml
 
 fail() { echo "loop: $*" >&2; exit 1; }
-for file in "$measure" "$cosim" "$cells"; do
-    [ -f "$file" ] || fail "$file is missing, run make all first"
-done
-for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD; do
+for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER PDK_ROOT; do
     [ -n "${!name:-}" ] || fail "$name is not set"
 done
+for file in "$measure" "$cosim" "$cells" "$figures" "$root/bench/ngspice.sh" "$root/bench/characterise.sh"; do
+    [ -f "$file" ] || fail "$file is missing, run make all first"
+done
+source "$root/bench/ngspice.sh"
+
+# waveforms stay only while a run is read
+cleanup() {
+    [ -n "${ngspice_pid:-}" ] && kill "$ngspice_pid" 2> /dev/null
+    rm -f "$dir"/*_wave.txt
+}
+trap cleanup EXIT
+
+# reference edges: edge k at first_edge + k * period, rst_n rises before edge 0. the logic
+# loads the preset on edge 6, releases div_rst on edge 7 and samples its first decision
+# at edge 8. the divided clock's phase is set from edge 9 on, after that decision.
+ratio=16
+period=20e-9
+first_edge=5e-9
+first_decision=8
+threshold=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+
+# settling run: sized from settled reads of this run at every corner
+settling_start_error_ps=-100
+settling_fast_codes=16
+settling_last_edge=300
+
+# transistor run: in lock from edge 8, a reference step at step_edge, read to last_edge
+transistor_step_edge=12
+transistor_step_ps=160
+transistor_last_edge=50
+transistor_gear=3
+
+window=16
 
 edge_time() {
-    awk -v k="$1" -v p=$period -v f=$first_edge -v r=$reset_end 'BEGIN {
-        zero = f + p * (int((r - f) / p) + 1)
-        printf "%.6e", zero + k * p }'
+    awk -v k="$1" -v p=$period -v f=$first_edge -v s="${2:-0}" 'BEGIN { printf "%.6e", f + k * p + s }'
 }
 
-bit() { echo $(( ($1 >> $2) & 1 )); }
-level() { if [ "$1" = 1 ]; then echo "{vdd}"; else echo 0; fi; }
+# ---------------------------------------------------------------- parameters
 
-# common part of every deck: models, cells, supplies
-preamble() {
-    echo "$1"
+bash "$root/bench/characterise.sh" "$params" || fail "characterisation failed"
+
+read_params() {
+    python3 - "$params" << 'EOF' || fail "unreadable parameter file $params"
+import sys, tomllib
+with open(sys.argv[1], "rb") as handle:
+    p = tomllib.load(handle)
+def show(name, value):
+    if isinstance(value, list):
+        value = " ".join(repr(float(v)) for v in value)
+    elif isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SystemExit(f"{name} is not a number")
+    print(f"{name}='{value}'")
+target, dac, divider, detector = p["target"], p["dac"], p["divider"], p["detector"]
+if len(target["fine"]) != len(target["hz"]) or len(dac["time_ns"]) != len(dac["remaining"]):
+    raise SystemExit("rows of unequal length in [target] or [dac]")
+for name, value in [("band", target["band"]), ("target_hz", target["frequency_hz"]),
+                    ("target_fine", target["fine"]), ("target_frequency", target["hz"]),
+                    ("dac_delay_ns", dac["delay_ns"]), ("dac_time_ns", dac["time_ns"]),
+                    ("dac_remaining", dac["remaining"]), ("divider_delay_ps", divider["delay_ps"]),
+                    ("divider_high", divider["high_fraction"]), ("offset_ps", detector["offset_ps"]),
+                    ("aperture_ps", detector["aperture_ps"])]:
+    show(name, value)
+EOF
+}
+eval "$(read_params)"
+band=${band%.*}
+awk -v t="$target_hz" -v n=$ratio 'BEGIN { exit !(t == 50e6 * n) }' || fail "[target] is at $target_hz Hz, not at ratio $ratio"
+
+# the 800 MHz code, by linear interpolation in the target band
+lock_code=$(awk -v codes="$target_fine" -v hertz="$target_frequency" -v t="$target_hz" 'BEGIN {
+    n = split(codes, c, " "); split(hertz, f, " ")
+    for (i = 1; i < n; i++)
+        if ((f[i] - t) * (f[i + 1] - t) <= 0 && f[i + 1] != f[i]) {
+            printf "%d", c[i] + (t - f[i]) * (c[i + 1] - c[i]) / (f[i + 1] - f[i]) + 0.5; exit
+        }
+    exit 1 }') || fail "band $band does not reach $target_hz Hz"
+echo "lock code: band $band fine $lock_code" >&2
+
+read -r settle_weight settle_fast_ns settle_slow_ns < <(paste -d ' ' \
+    <(tr ' ' '\n' <<< "$dac_time_ns") <(tr ' ' '\n' <<< "$dac_remaining") | awk -v figure=settle -f "$figures") \
+    || fail "no fit to the dac settling"
+echo "dac settling: $settle_weight with $settle_fast_ns ns, the rest with $settle_slow_ns ns" >&2
+
+# ---------------------------------------------------------------- decks
+
+level() { awk -v b=$(( ($1 >> $2) & 1 )) -v v="$vdd" 'BEGIN { print b * v }'; }
+
+# models, cells, supplies, the reference and the logic with its boundary
+deck_common() {
+    local title=$1 preset=$2 held=$3 bits i analog_in digital_in outputs name
+    echo "$title"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $root/netlist/magvane.spice"
@@ -53,217 +116,249 @@ preamble() {
     echo "vdd vdd 0 {vdd}"
     echo "vlogic vdd_logic 0 {vdd}"
     echo
+    echo "* reference, 100 ps edges behind 50 ohm and a kit clock buffer. vshift (in ns) delays"
+    echo "* every later edge when it is altered in the low half of a cycle."
+    echo "vshift shift 0 0"
+    local x="(time - $first_edge - 1e-9 * v(shift) + 50p)"
+    local w="($x - $period * floor($x / $period))"
+    echo "bref ref_source 0 v = {vdd} * max(0, min(1, min($w / 100p, ($period / 2 + 100p - $w) / 100p)))"
+    echo "rref ref_source ref_in 50"
+    echo "xref_buffer ref_in 0 0 vdd_logic vdd_logic ref sky130_fd_sc_hd__clkbuf_4"
+    echo "vrst rst_n 0 pwl(0 0 1n 0 1.1n {vdd})"
+    echo "vheld held 0 $( [ "$held" = 1 ] && echo "{vdd}" || echo 0)"
+    echo
+    echo "* preset code"
+    for i in $(seq 0 4); do echo "vpreset_band$i preset_band$i 0 $(level "$band" "$i")"; done
+    for i in $(seq 0 10); do echo "vpreset_fine$i preset_fine$i 0 $(level "$preset" "$i")"; done
+    echo
+    echo "* logic in verilator, the decision and divided clock through kit buffers"
+    echo ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p"
+    echo ".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p"
+    echo ".model magvane_cosim d_cosim simulation=\"$cosim\" delay=${4:-100p}"
+    echo "xearly_buffer early 0 0 vdd_logic vdd_logic early_logic sky130_fd_sc_hd__buf_2"
+    echo "xdiv_buffer div 0 0 vdd_logic vdd_logic div_logic sky130_fd_sc_hd__buf_2"
+    analog_in="ref rst_n early_logic div_logic held"
+    for i in 4 3 2 1 0; do analog_in+=" preset_band$i"; done
+    for i in 10 9 8 7 6 5 4 3 2 1 0; do analog_in+=" preset_fine$i"; done
+    digital_in=$(for name in $analog_in; do printf ' d_%s' "$name"; done)
+    outputs=""
+    for i in 10 9 8 7 6 5 4 3 2 1 0; do outputs+=" code_fine$i"; done
+    for i in 4 3 2 1 0; do outputs+=" code_band$i"; done
+    for i in 4 3 2 1 0; do outputs+=" ratio$i"; done
+    outputs+=" pd_logic div_rst lock lol cal_fail"
+    echo "abridge_in [$analog_in ] [$digital_in ] logic_in"
+    echo "alogic [$digital_in ] [$(for name in $outputs; do printf ' d_%s' "$name"; done) ] magvane_cosim"
+    echo
+    echo "* the logic sends each code bit as its difference from the preset"
+    for i in $(seq 0 10); do
+        echo "abridge_fine$i [d_code_fine$i] [logic_fine$i] logic_out"
+        echo "xcode_fine$i logic_fine$i preset_fine$i 0 0 vdd_logic vdd_logic fine$i sky130_fd_sc_hd__xor2_1"
+    done
+}
+
+deck_end() {
+    echo
+    echo ".save $1"
+    echo ".end"
+}
+
+# oscillator and divider behavioural, fitted to the parameter file. phase counts
+# oscillator cycles beyond the target frequency, and frequency is in MHz from it.
+settling_deck() {
+    local preset=$1 bits="" i codes="" delay_s
+    deck_common "magvane loop bench, settling run" "$preset" 0 "$(awk -v d="$dac_delay_ns" 'BEGIN { printf "%.4gn", d }')"
+    echo
+    echo "* oscillator"
+    for i in $(seq 0 10); do bits+=" + $((1 << i)) * v(fine$i)"; done
+    echo "bcode code 0 v = (0$bits) / {vdd}"
+    codes=$(paste -d ' ' <(tr ' ' '\n' <<< "$target_fine") <(tr ' ' '\n' <<< "$target_frequency") \
+        | awk -v t="$target_hz" '{ printf "%s, %.6f, ", $1, ($2 - t) / 1e6 }')
+    echo "bfinal final 0 v = pwl(v(code), ${codes%, })"
+    echo "bfast 0 fast i = 1e-9 * (v(final) - v(fast)) / ${settle_fast_ns}n"
+    echo "cfast fast 0 1n"
+    echo "bslow 0 slow i = 1e-9 * (v(final) - v(slow)) / ${settle_slow_ns}n"
+    echo "cslow slow 0 1n"
+    echo "bphase 0 phase i = 1e-9 * 1e6 * ($settle_weight * v(fast) + (1 - $settle_weight) * v(slow))"
+    echo "cphase phase 0 1n"
+    echo
+    echo "* divider, free running at ratio $ratio. its rising edge follows by delay_ps the"
+    echo "* oscillator edge that ends a count, and the oscillator's phase is placed so that"
+    echo "* the first decision sees about the start error."
+    delay_s=$(awk -v d="$divider_delay_ps" 'BEGIN { printf "%.6e", d * 1e-12 - 40e-12 }')
+    local start_cycles
+    start_cycles=$(awk -v f="$target_hz" -v n=$ratio -v t="$(edge_time $first_decision "${settling_start_error_ps}e-12")" -v d="$delay_s" \
+        'BEGIN { c = f * (t - d); printf "%.6f", c - n * int(c / n) }')
+    local u="((${target_hz} * (time - $delay_s) + v(phase) - $start_cycles) / $ratio)"
+    local w="($u - floor($u))"
+    echo "bdivider divider_out 0 v = {vdd} * max(0, min(1, min($w, $divider_high - $w) * $ratio / ($target_hz * 80p)))"
+    echo "xdivider_buffer divider_out 0 0 vdd_logic vdd_logic div sky130_fd_sc_hd__buf_2"
+    echo
+    echo "* detector on transistors"
+    echo "xsaff vdd 0 ref div early saff"
+    echo
+    echo "* the phase integrates a current into a capacitor, which has no operating point of its own"
+    echo ".ic v(phase)=0"
+    deck_end "v(ref) v(div)"
+}
+
+# every analog block on transistors
+transistor_deck() {
+    local preset=$1 i name
+    deck_common "magvane loop bench, transistor run" "$preset" 1
+    for i in $(seq 0 4); do
+        echo "abridge_band$i [d_code_band$i] [logic_band$i] logic_out"
+        echo "xcode_band$i logic_band$i preset_band$i 0 0 vdd_logic vdd_logic band$i sky130_fd_sc_hd__xor2_1"
+    done
+    for name in ratio4 ratio3 ratio2 ratio1 ratio0 div_rst; do
+        echo "abridge_$name [d_$name] [logic_$name] logic_out"
+        echo "xdrive_$name logic_$name 0 0 vdd_logic vdd_logic $name sky130_fd_sc_hd__buf_2"
+    done
+    echo "* the run starts from the preset's settled voltages with the bias running, so pd"
+    echo "* is held low. the bias start-up has its own bench."
+    echo "vlevel_pd level_pd 0 0"
+    echo "xdrive_pd level_pd 0 0 vdd_logic vdd_logic pd sky130_fd_sc_hd__buf_2"
+    echo
     echo "* 100 fF phase loads"
     for i in $(seq 0 7); do
         echo "xload$i out$i 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92"
     done
-}
-
-# a kit buffer from a constant level onto an input of the ip
-constant_input() {
-    echo "vlevel_$1 level_$1 0 $(awk -v b="$2" -v v="$vdd" 'BEGIN { print b * v }')"
-    echo "xdrive_$1 level_$1 0 0 vdd_logic vdd_logic $1 sky130_fd_sc_hd__buf_2"
-}
-
-frequency_of() {
-    "$measure" freq "$1" --signal "v(out0)" --threshold "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" --from "$2" \
-        | awk '$1 == "frequency_hz" { print $3 }'
-}
-
-# oscillator tuning: the lock code of this corner
-tune_deck=$dir/tune.sp
-{
-    preamble "magvane loop bench, oscillator tuning"
     echo
-    constant_input pd 0
-    for i in $(seq 0 10); do constant_input fine$i 0; done
-    for i in $(seq 0 4); do constant_input band$i 0; done
-    echo
-    echo "xdco vdd 0 pd fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10"
-    echo "+ band0 band1 band2 band3 band4 out0 out1 out2 out3 out4 out5 out6 out7 dco"
+    echo "xdut vdd 0 ref pd div_rst fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10"
+    echo "+ band0 band1 band2 band3 band4 ratio0 ratio1 ratio2 ratio3 ratio4 div early"
+    echo "+ out0 out1 out2 out3 out4 out5 out6 out7 magvane"
     echo
     echo "* a noiseless ring rests at its metastable point, so one pair starts apart"
-    echo ".ic v(xdco.p0)=$vdd v(xdco.p4)=0"
-    echo ".end"
-} > "$tune_deck"
-
-tune_log=$dir/tune.log
-: > "$tune_log"
-coproc TUNE { cd "$dir" && stdbuf -oL -eL ngspice -p "$tune_deck" 2>&1; }
-
-send() {
-    local line
-    printf '%s\n' "$@" "echo @@ready@@" >&"${TUNE[1]}"
-    while IFS= read -r line <&"${TUNE[0]}"; do
-        echo "$line" >> "$tune_log"
-        [ "$line" = "@@ready@@" ] && return 0
-        if echo "$line" | grep -Eqi '^(error|fatal)|timestep too small|simulation\(s\) aborted|singular matrix|no such vector'; then
-            fail "ngspice: $line (see $tune_log)"
-        fi
-    done
-    fail "ngspice ended early (see $tune_log)"
-}
-send "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
-
-tuned() {
-    local band=$1 fine=$2 commands=() i file=$dir/tune_$1_$2.txt hertz
-    for i in $(seq 0 10); do commands+=("alter vlevel_fine$i dc=$(awk -v b="$(bit "$fine" "$i")" -v v="$vdd" 'BEGIN { print b * v }')"); done
-    for i in $(seq 0 4); do commands+=("alter vlevel_band$i dc=$(awk -v b="$(bit "$band" "$i")" -v v="$vdd" 'BEGIN { print b * v }')"); done
-    send "${commands[@]}" "tran 20p 40n 0 20p" "wrdata $file v(out0)" "destroy all"
-    hertz=$(frequency_of "$file" 10n) || fail "no frequency at band $band fine $fine"
-    [ -n "$hertz" ] || fail "no frequency at band $band fine $fine"
-    echo "band $band fine $fine frequency $hertz" >&2
-    rm -f "$file"
-    echo "$hertz"
+    echo ".ic v(xdut.xdco.p0)=$vdd v(xdut.xdco.p4)=0"
+    echo
+    echo "* the loop's figures are tens of ps, and a tighter tolerance doubles the run"
+    echo ".options reltol=1e-3"
+    deck_end "v(ref) v(div) v(out0) i(vdd)"
 }
 
-# band search at mid code, then the fine code by the secant rule
-low=0
-high=31
-while [ $((high - low)) -gt 1 ]; do
-    middle=$(( (low + high) / 2 ))
-    if awk -v f="$(tuned $middle 1024)" -v t=$target 'BEGIN { exit !(f >= t) }'; then low=$middle; else high=$middle; fi
-done
-band=$low
-code_a=768
-code_b=1280
-f_a=$(tuned $band $code_a)
-f_b=$(tuned $band $code_b)
-for attempt in 1 2; do
-    code=$(awk -v a=$code_a -v b=$code_b -v fa="$f_a" -v fb="$f_b" -v t=$target 'BEGIN {
-        c = a + (t - fa) * (b - a) / (fb - fa); c = int(c + 0.5); if (c < 0) c = 0; if (c > 2047) c = 2047; print c }')
-    f_c=$(tuned $band "$code")
-    code_a=$code_b
-    f_a=$f_b
-    code_b=$code
-    f_b=$f_c
-done
-echo quit >&"${TUNE[1]}"
-wait "$TUNE_PID" 2>/dev/null || true
-lock_code=$code
-awk -v f="$f_c" -v t=$target 'BEGIN { exit !(f > 0.995 * t && f < 1.005 * t) }' \
-    || fail "band $band fine $lock_code gives $f_c Hz, not within 0.5% of $target"
-preset=$((lock_code + fast_codes))
-echo "lock code: band $band fine $lock_code ($f_c Hz); preset fine $preset" >&2
+# ---------------------------------------------------------------- runs
 
-# closed loop deck, the reference delayed by shift seconds from the compared edge on
-loop_deck() {
-    local shift=$1 stop=$2 deck=$3 k t rise fall
-    {
-        preamble "magvane closed loop on transistors"
-        echo
-        echo "* reference, 100 ps edges behind 50 ohm and a kit clock buffer"
-        printf "vref ref_source 0 pwl(0 0"
-        for k in $(seq -3 $((last_edge + 2))); do
-            t=$(edge_time "$k")
-            [ "$k" -ge $compare_edge ] && t=$(awk -v t="$t" -v s="$shift" 'BEGIN { printf "%.6e", t + s }')
-            rise=$(awk -v t="$t" 'BEGIN { printf "%.6e %.6e", t - 50e-12, t + 50e-12 }')
-            fall=$(awk -v t="$t" -v p=$period 'BEGIN { printf "%.6e %.6e", t + p / 2 - 50e-12, t + p / 2 + 50e-12 }')
-            [ "$(awk -v t="$t" 'BEGIN { print (t > 1e-10) }')" = 1 ] || continue
-            set -- $rise $fall
-            printf "\n+ %s 0 %s {vdd} %s {vdd} %s 0" "$1" "$2" "$3" "$4"
-        done
-        echo ")"
-        echo "rref ref_source ref_in 50"
-        echo "xref_buffer ref_in 0 0 vdd_logic vdd_logic ref sky130_fd_sc_hd__clkbuf_4"
-        echo "vrst rst_n 0 pwl(0 0 $reset_end 0 $(awk -v r=$reset_end 'BEGIN { print r + 1e-10 }') {vdd})"
-        echo
-        echo "* preset code as constant levels"
-        for i in $(seq 0 4); do echo "vpreset_band$i preset_band$i 0 $(level "$(bit $band "$i")")"; done
-        for i in $(seq 0 10); do echo "vpreset_fine$i preset_fine$i 0 $(level "$(bit $preset "$i")")"; done
-        echo
-        echo "* logic, with kit buffers at the boundary"
-        echo ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p"
-        echo ".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p"
-        echo ".model magvane_cosim d_cosim simulation=\"$cosim\" delay=100p"
-        local analog_in="ref rst_n early_logic div_logic" digital_in="d_ref d_rst_n d_early d_div"
-        for i in 4 3 2 1 0; do analog_in+=" preset_band$i"; digital_in+=" d_preset_band$i"; done
-        for i in 10 9 8 7 6 5 4 3 2 1 0; do analog_in+=" preset_fine$i"; digital_in+=" d_preset_fine$i"; done
-        local outputs="" i
-        for i in 10 9 8 7 6 5 4 3 2 1 0; do outputs+=" fine$i"; done
-        for i in 4 3 2 1 0; do outputs+=" band$i"; done
-        for i in 4 3 2 1 0; do outputs+=" ratio$i"; done
-        outputs+=" pd_logic div_rst lock lol cal_fail"
-        echo "abridge_in [$analog_in] [$digital_in] logic_in"
-        echo "alogic [$digital_in] [$(for name in $outputs; do printf ' d_%s' "$name"; done) ] magvane_cosim"
-        echo "abridge_out [$(for name in $outputs; do printf ' d_%s' "$name"; done) ] [$(for name in $outputs; do printf ' logic_%s' "$name"; done) ] logic_out"
-        for name in $outputs; do
-            case $name in pd_logic|lock|lol|cal_fail) echo "cprobe_$name logic_$name 0 1f" ;;
-                *) echo "xdrive_$name logic_$name 0 0 vdd_logic vdd_logic $name sky130_fd_sc_hd__buf_2" ;; esac
-        done
-        echo "xearly_buffer early 0 0 vdd_logic vdd_logic early_logic sky130_fd_sc_hd__buf_2"
-        echo "xdiv_buffer div 0 0 vdd_logic vdd_logic div_logic sky130_fd_sc_hd__buf_2"
-        echo "* the run starts from preset voltages with the bias running, so pd is held low here;"
-        echo "* the bias start-up has its own bench"
-        constant_input pd 0
-        echo
-        echo "xdut vdd 0 ref pd div_rst fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10"
-        echo "+ band0 band1 band2 band3 band4 ratio0 ratio1 ratio2 ratio3 ratio4 div early"
-        echo "+ out0 out1 out2 out3 out4 out5 out6 out7 magvane"
-        echo
-        echo ".ic v(xdut.xdco.p0)=$vdd v(xdut.xdco.p4)=0"
-        echo
-        echo "* the loop's figures are tens of ps over 90 cycles, and a tighter tolerance doubles the run"
-        echo ".options reltol=1e-3"
-        echo
-        echo ".control"
-        echo "set num_threads=1"
-        echo "set wr_singlescale"
-        echo "set wr_vecnames"
-        echo "tran 20p $stop 0 20p"
-        echo "wrdata $dir/$(basename "$deck" .sp).txt v(ref) v(div) i(vdd)"
-        echo ".endc"
-        echo ".end"
-    } > "$deck"
+# the time of the divided edge nearest reference edge k, as t_div - t_ref in ps
+divided_error() {
+    local k=$1 name=$2 t_ref t_div
+    ngspice_send "meas tran ${name}_ref when v(ref)=$threshold rise=1 td=$(edge_time "$k" -5e-9)" \
+        "meas tran ${name}_div when v(div)=$threshold rise=1 td=$(edge_time "$k" -10e-9)"
+    t_ref=$(ngspice_value "${name}_ref")
+    t_div=$(ngspice_value "${name}_div")
+    awk -v r="$t_ref" -v d="$t_div" -v e="$(edge_time "$k")" 'BEGIN {
+        if (r < e - 1e-9 || r > e + 1e-9 || d > r + 10e-9) exit 1
+        printf "%.3f", (d - r) * 1e12 }' || fail "no divided edge near reference edge $k"
 }
 
-error_at() {
-    local table=$1 t
-    t=$(awk -v t="$(edge_time "$2")" -v s="${3:-0}" 'BEGIN { printf "%.6e", t + s }')
-    awk -v t="$t" 'NR > 1 { d = $2 - t; if (d < 0) d = -d; if (best == "" || d < best) { best = d; e = $3 } }
-        END { if (best == "" || best > 1e-9) exit 1; print e }' "$table"
+ngspice_value() {
+    local value
+    ngspice_send "print $1"
+    value=$(grep -E "^$1 += " "$ngspice_log" | tail -n 1 | awk '{ print $3 }')
+    [ -n "$value" ] || fail "ngspice gave no value for $1"
+    echo "$value"
 }
 
-# short run to the first compared edge, to place the start error
-loop_deck 0 "$(edge_time $((compare_edge + 2)))" "$dir/start.sp"
-(cd "$dir" && ngspice -b start.sp > start.log 2>&1) || fail "ngspice failed on the start run (see $dir/start.log)"
-grep -Eqi '^(error|fatal)|timestep too small|aborted' "$dir/start.log" && fail "ngspice error in $dir/start.log"
-"$measure" phase "$dir/start.txt" --ref "v(ref)" --div "v(div)" --threshold "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
-    --last 2 --table "$dir/start_phase.txt" > /dev/null || fail "no divided edge in the start run"
-start_error=$(error_at "$dir/start_phase.txt" $compare_edge) || fail "no phase error at edge $compare_edge in the start run"
-shift_s=$(awk -v e="$start_error" -v s=$start_error_ps 'BEGIN { printf "%.6e", (e - s) * 1e-12 }')
-echo "start run: error $start_error ps at edge $compare_edge; reference shifted by $shift_s s" >&2
+# pause in the low half of the cycle after edge k, where neither shift puts an edge
+pause_after() {
+    local k=$1 shift_ns=$2
+    ngspice_send "delete all" "stop when time > $(edge_time "$k" "$(awk -v s="$shift_ns" 'BEGIN { print (s > 0 ? s : 0) * 1e-9 + 11e-9 }')")"
+}
 
-# the whole run
-# past the next reference edge, so that the last compared edge has divided edges on both sides
-loop_deck "$shift_s" "$(awk -v t="$(edge_time $((last_edge + 1)))" -v s="$shift_s" 'BEGIN { printf "%.6e", t + s + 2e-9 }')" "$dir/loop.sp"
-(cd "$dir" && ngspice -b loop.sp > loop.log 2>&1) || fail "ngspice failed on the loop run (see $dir/loop.log)"
-grep -Eqi '^(error|fatal)|timestep too small|aborted' "$dir/loop.log" && fail "ngspice error in $dir/loop.log"
-"$measure" phase "$dir/loop.txt" --ref "v(ref)" --div "v(div)" --threshold "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
-    --last $locked_cycles --table "$dir/loop_phase.txt" > "$dir/loop_measure.txt" || fail "phase measurement failed"
-cat "$dir/loop_phase.txt" >&2
+# run to edge last + 1, with the reference shifted after the first decision so that the
+# error from edge first_decision + 1 on is target_ps, and by step_ps more after step_edge
+run_loop() {
+    local deck=$1 target_ps=$2 step_edge=$3 step_ps=$4 last=$5 vectors=$6 start shift_ns
+    ngspice_start "$deck" "${deck%.sp}.log"
+    ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    pause_after $first_decision 0
+    ngspice_send "tran 20p $(edge_time $((last + 1)) 2e-9) 0 20p"
+    start=$(divided_error $first_decision first)
+    shift_ns=$(awk -v e="$start" -v t="$target_ps" 'BEGIN { printf "%.6f", (e - t) / 1000 }')
+    awk -v s="$shift_ns" 'BEGIN { exit !(s > -8 && s < 8) }' || fail "start error $start ps is out of reach"
+    echo "$(basename "$deck"): $start ps at edge $first_decision, the reference shifted by $shift_ns ns" >&2
+    pause_after $first_decision "$shift_ns"
+    ngspice_send "resume" "alter vshift dc=$shift_ns"
+    if [ "$step_edge" -gt 0 ]; then
+        pause_after $((step_edge - 1)) "$(awk -v s="$shift_ns" -v d="$step_ps" 'BEGIN { print s + d / 1000 }')"
+        ngspice_send "resume"
+        shift_ns=$(awk -v s="$shift_ns" -v d="$step_ps" 'BEGIN { printf "%.6f", s + d / 1000 }')
+        ngspice_send "alter vshift dc=$shift_ns"
+    fi
+    ngspice_send "delete all" "resume"
+    ngspice_send "wrdata ${deck%.sp}_wave.txt $vectors"
+    ngspice_stop
+    { echo "edge early fine band integral lock lol div_rst"
+      grep -ao 'logic_cycle [-0-9 ]*' "${deck%.sp}.log" | cut -d ' ' -f 2-; } > "${deck%.sp}_logic.txt"
+    [ "$(wc -l < "${deck%.sp}_logic.txt")" -gt $last ] || fail "the logic printed too few cycles in $deck"
+    "$measure" phase "${deck%.sp}_wave.txt" --ref "v(ref)" --div "v(div)" --threshold "$threshold" \
+        --last $window --table "${deck%.sp}_phase.txt" > /dev/null || fail "phase measurement failed on $deck"
+}
 
-first=$(error_at "$dir/loop_phase.txt" $compare_edge "$shift_s") || fail "no phase error at edge $compare_edge"
-echo "first compared error $first ps" >&2
-last_time=$(awk -v t="$(edge_time $last_edge)" -v s="$shift_s" 'BEGIN { printf "%.6e", t + s }')
-from_time=$(awk -v t="$(edge_time $((last_edge - locked_cycles + 1)))" -v s="$shift_s" 'BEGIN { printf "%.6e", t + s }')
-awk -v a="$from_time" -v b="$last_time" 'NR > 1 && $2 > a - 1e-9 && $2 < b + 1e-9 { n++ } END { exit !(n == '$locked_cycles') }' \
-    "$dir/loop_phase.txt" || fail "the last $locked_cycles reference cycles do not all have a divided edge"
-lock_pp=$(awk -v a="$from_time" -v b="$last_time" 'NR > 1 && $2 > a - 1e-9 && $2 < b + 1e-9 {
-        if (lo == "" || $3 < lo) lo = $3; if (hi == "" || $3 > hi) hi = $3 } END { printf "%.3f", hi - lo }' "$dir/loop_phase.txt")
+# one line a cycle: error, code and lock, for the log and the plot
+cycle_table() {
+    awk 'NR == FNR { if (FNR > 1) error[$1] = $3; next }
+        FNR == 1 { print "cycle error_ps fine integral lock"; next }
+        $1 in error { printf "%d %.3f %d %d %d\n", $1, error[$1], $3, $5, $6 }' "$1_phase.txt" "$1_logic.txt" > "$1_cycles.txt"
+}
 
-# supply power over the locked cycles, with the logic at its budget until the flow gives it
-end_time=$(awk -v t="$(edge_time $((last_edge + 1)))" -v s="$shift_s" 'BEGIN { printf "%.6e", t + s }')
-analog_mw=$(awk -v a="$from_time" -v b="$end_time" -v v="$vdd" '
-    NR == 1 { for (i = 1; i <= NF; i++) if ($i == "i(vdd)") c = i; next }
-    $1 >= a && $1 <= b { if (n++) { s += (last + $c) / 2 * ($1 - t) } t = $1; last = $c }
-    END { if (!c || n < 2) exit 1; printf "%.3f", -s / (b - a) * v * 1e3 }' "$dir/loop.txt") || fail "no supply current"
-# power_mw waits for the logic's figure from OpenSTA. Until the flow exists the bench prints the
-# analog part and the total with the logic at its 1.0 mW budget under names of their own, so that
-# no estimate is judged as the power row.
-logic_mw=1.0
-echo "analog supply $analog_mw mW, logic estimate $logic_mw mW" >&2
-
+# settling run
+settling=$dir/settling
+settling_deck $((lock_code + settling_fast_codes)) > "$settling.sp"
+start_minutes=$SECONDS
+run_loop "$settling.sp" $settling_start_error_ps 0 0 $settling_last_edge "v(ref) v(div)"
+cycle_table "$settling"
+cat "${settling}_cycles.txt" >&2
+first=$((settling_last_edge - window + 1))
+lock_pp=$(awk -v figure=window -v first=$first -v last=$settling_last_edge -f "$figures" "${settling}_phase.txt") \
+    || fail "no settled window in the settling run"
+locked=$(awk -v figure=locked -v first=$first -v last=$settling_last_edge -f "$figures" "${settling}_logic.txt") \
+    || fail "no lock readout in the settling run"
+read -r state drift pp pp_before < <(awk -v figure=state -v last=$window -f "$figures" "${settling}_phase.txt") \
+    || fail "no settled read of the settling run"
+echo "settling run: $state over its last $window cycles (mean moved $drift ps, $pp ps peak to peak, $pp_before ps before); lock high in $locked of them; $(( (SECONDS - start_minutes) / 60 )) minutes" >&2
+[ "$state" = drifting ] && echo "settling run: not locked, the error drifts" >&2
 echo "lock_pp_ps = $lock_pp"
-echo "analog_power_mw = $analog_mw"
-echo "estimated_power_mw = $(awk -v a="$analog_mw" -v l=$logic_mw 'BEGIN { printf "%.3f", a + l }')"
+echo "locked_cycles = $locked"
+
+# transistor run
+transistor=$dir/transistor
+transistor_deck "$lock_code" > "$transistor.sp"
+start_minutes=$SECONDS
+run_loop "$transistor.sp" "$offset_ps" $transistor_step_edge $transistor_step_ps $transistor_last_edge \
+    "v(ref) v(div) v(out0) i(vdd)"
+cycle_table "$transistor"
+cat "${transistor}_cycles.txt" >&2
+count_errors=$(awk -v figure=count -v threshold="$threshold" -v ratio=$ratio -v first=$((first_decision + 1)) \
+    -v last=$transistor_last_edge -f "$figures" "${transistor}_wave.txt") || fail "no count readout"
+wrong_signs=$(awk -v figure=signs -v offset="$offset_ps" -v aperture="$aperture_ps" -v first=$first_decision \
+    -v last=$((transistor_last_edge - 2)) -f "$figures" "${transistor}_phase.txt" "${transistor}_logic.txt") \
+    || fail "no sign readout"
+echo "transistor run: $(( (SECONDS - start_minutes) / 60 )) minutes" >&2
+echo "count_errors = $count_errors"
+echo "wrong_signs = $wrong_signs"
+
+# supply power over the last cycles, every analog block and the phase buffers with their loads
+if [ "$SIGNOFF_CORNER" = tt ]; then
+    from=$(awk -v k=$((transistor_last_edge - window)) '$1 == k { print $2 }' "${transistor}_phase.txt")
+    to=$(awk -v k=$transistor_last_edge '$1 == k { print $2 }' "${transistor}_phase.txt")
+    [ -n "$from" ] && [ -n "$to" ] || fail "no reference edges for the power window"
+    analog_mw=$(awk -v a="$from" -v b="$to" -v v="$vdd" '
+        NR == 1 { for (i = 1; i <= NF; i++) if ($i == "i(vdd)") c = i; next }
+        c && $1 >= a && $1 <= b { if (n++) s += (previous + $c) / 2 * ($1 - t); t = $1; previous = $c }
+        END { if (!c || n < 2) exit 1; printf "%.3f", -s / (b - a) * v * 1e3 }' "${transistor}_wave.txt") \
+        || fail "no supply current"
+    echo "analog_power_mw = $analog_mw"
+fi
+
+# comparison with the model from the logic state before the step
+if [ ! -x "$model" ]; then
+    echo "loop: $model is missing, so settling_error_pct and peak_error_pct are not printed" >&2
+    exit 0
+fi
+read -r step_fine step_integral < <(awk -v k=$((transistor_step_edge - 1)) '$1 == k { print $3, $5 }' "${transistor}_logic.txt")
+[ -n "${step_integral:-}" ] || fail "no logic state before the step"
+awk -v k=$transistor_step_edge 'NR > 1 && $1 >= k { print $1 - k, $2, $3 }' "${transistor}_cycles.txt" > "$dir/transistor_step.txt"
+"$model" step "$params" --fine "$step_fine" --integral "$step_integral" --gear $transistor_gear --band "$band" \
+    --ratio $ratio --step-ps $transistor_step_ps --cycles $((transistor_last_edge - transistor_step_edge + 1)) \
+    --table "$dir/model_step.txt" > "$dir/model_step.log" 2>&1 || fail "the model's step run failed (see $dir/model_step.log)"
+"$model" compare "$dir/model_step.txt" "$dir/transistor_step.txt" --step-ps $transistor_step_ps \
+    | grep -E '^(settling_error_pct|peak_error_pct) = ' || fail "the model's comparison failed"

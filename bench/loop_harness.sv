@@ -1,5 +1,5 @@
 module loop_harness (
-  input  logic [19:0] inputs,
+  input  logic [20:0] inputs,
   output logic [25:0] outputs
 );
 
@@ -7,16 +7,18 @@ module loop_harness (
   logic        rst_n;
   logic        early;
   logic        div;
+  logic        held;
   logic [4:0]  preset_band;
   logic [10:0] preset_fine;
 
   // vlnggen reorders the ports of the top module, hence one vector each way.
   // the d_cosim instance lists their bits most significant first.
-  assign {clock, rst_n, early, div, preset_band, preset_fine} = inputs;
+  assign {clock, rst_n, early, div, held, preset_band, preset_fine} = inputs;
 
   logic [2:0]  reg_addr;
   logic [15:0] reg_wdata;
   logic        reg_write;
+  logic [15:0] reg_rdata;
   logic [10:0] fine;
   logic [4:0]  band;
   logic [4:0]  ratio;
@@ -34,7 +36,7 @@ module loop_harness (
     .reg_addr  (reg_addr),
     .reg_wdata (reg_wdata),
     .reg_write (reg_write),
-    .reg_rdata (),
+    .reg_rdata (reg_rdata),
     .fine      (fine),
     .band      (band),
     .ratio     (ratio),
@@ -45,24 +47,45 @@ module loop_harness (
     .cal_fail  (cal_fail)
   );
 
-  assign outputs = {fine, band, ratio, pd, div_rst, lock, lol, cal_fail};
+  // the codes leave as their difference from the preset, and kit xor gates in the
+  // deck add the preset back. the outputs read zero at the operating point, so the
+  // dac starts settled at the preset code, and they stay zero until the logic has
+  // loaded it, so no reset code ever reaches the dac.
+  logic written;
+  logic loaded;
+  logic at_preset;
+
+  assign at_preset = written && fine == preset_fine && band == preset_band;
+
+  assign outputs = (loaded || at_preset)
+                 ? {fine ^ preset_fine, band ^ preset_band, ratio, pd, div_rst, lock, lol, cal_fail}
+                 : {16'd0, ratio, pd, div_rst, lock, lol, cal_fail};
 
   // register writes, one a cycle once the reset synchronizer has let go
   logic [2:0] step;
 
   always_ff @(posedge clock or negedge rst_n)
-    if (!rst_n)
-      step <= 3'd0;
-    else if (step != 3'd7)
-      step <= step + 3'd1;
+    if (!rst_n) begin
+      step    <= 3'd0;
+      written <= 1'b0;
+      loaded  <= 1'b0;
+    end else begin
+      if (step != 3'd7)
+        step <= step + 3'd1;
+      if (step == 3'd4)
+        written <= 1'b1;
+      if (at_preset)
+        loaded <= 1'b1;
+    end
 
   always_comb begin
     reg_write = 1'b1;
     case (step)
       3'd2: begin
-        // start gear 2 (kp 8, ki 1) held for 48 cycles, tracking kp 1 and ki 1/8
+        // held: start gear 3 held for 60 cycles. otherwise start gear 2, free to shift.
+        // both track with kp 1 and ki 1/8.
         reg_addr  = 3'd1;
-        reg_wdata = 16'hc4ca;
+        reg_wdata = held ? 16'hf4cb : 16'hf4c2;
       end
       3'd3: begin
         reg_addr  = 3'd3;
@@ -74,16 +97,30 @@ module loop_harness (
         reg_wdata = 16'h00b0;
       end
       default: begin
+        // the integrator, read on every later cycle
         reg_write = 1'b0;
-        reg_addr  = 3'd0;
+        reg_addr  = 3'd7;
         reg_wdata = 16'h0000;
       end
     endcase
   end
 
-  // counting the first rising edge of ref with rst_n high as edge 0, the preset
-  // code appears after edge 5 and div_rst falls after edge 6. the first decision
-  // is sampled at edge 7 and first moves fine after edge 9. the held gear takes
-  // the decisions of edges 7 to 54 and tracking starts with that of edge 55.
+  // one line a reference edge on the simulator's output, counted from the first edge of
+  // the run: the decision captured half a cycle after it, then the state that the edge
+  // left. the line is printed at the next edge. a file written from here crashes ngspice.
+  integer edge_count;
+  logic   decision;
+
+  initial edge_count = -1;
+
+  always @(negedge clock)
+    decision <= early;
+
+  always @(posedge clock) begin
+    if (edge_count >= 0)
+      $display("logic_cycle %0d %0d %0d %0d %0d %0d %0d %0d", edge_count, decision, fine, band,
+               $signed(reg_rdata), lock, lol, div_rst);
+    edge_count <= edge_count + 1;
+  end
 
 endmodule
