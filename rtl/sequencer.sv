@@ -99,7 +99,7 @@ module sequencer (
   logic [10:0] solved;
 
   always_comb begin
-    centred   = solver_code >= 14'sd512 && solver_code <= 14'sd1535;
+    centred  = solver_code >= 14'sd512 && solver_code <= 14'sd1535;
     in_reach = solver_code >= 14'sd0 && solver_code <= 14'sd2047;
     end_band = band == 5'd0 || band == 5'd31;
     move     = !centred && !end_band && !moved;
