@@ -150,6 +150,20 @@ The first filter test passed with the detector captured on the wrong edge
    Fix: one case inverts early outside the half cycle after each rising edge, and a rising-edge
    capture now fails 38 checks.
 
+The closed-loop logic test stuck in gear 3 with a noiseless oscillator
+   Cause: the Icarus testbench scheduled each oscillator period as a delay rounded to its 1 ps
+   step, while one LSB moves an 800 MHz period by only 0.14 ps. Code steps under about 4 LSB were
+   lost, and the loop fell into a 42-cycle swing with runs of 21, which the gear rule rightly never
+   accepts.
+   Fix: the testbench divider accumulates its edge times in real arithmetic. The cold start then
+   locks 566 cycles after the control write, and manual starts up to 0.45 of a period off lock in
+   177 to 252 cycles (tb/closed_loop_test.sv, behavioural, noiseless).
+
+A combinational loop between the frequency counter and the sequencer
+   Cause: the counter's done depended on start, and the sequencer's start on done. verilator -Wall
+   reported it as UNOPTFLAT.
+   Fix: done no longer depends on start, and the count is stored on done in every case.
+
 Measurement
 -----------
 
