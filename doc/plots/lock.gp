@@ -1,9 +1,13 @@
-# usage: gnuplot -e "table='loop_phase.txt'; output='lock_tt.png'" doc/plots/lock.gp
-set terminal pngcairo size 720,400 font ",10"
+# usage: gnuplot -e "table='settling_cycles.txt'; output='lock_tt.png'" doc/plots/lock.gp
+set terminal pngcairo size 760,420 font ",10"
 set output output
-set title "Transistor loop at tt: phase error at the detector"
-set xlabel "time (us)"
-set ylabel "phase error, divided clock after reference (ps)"
+set title "Settling run at tt: SAFF on transistors, logic in Verilator, oscillator and divider behavioural"
+set xlabel "reference cycle"
+set ylabel "phase error at the detector, t_{div} - t_{ref} (ps)"
+set y2label "fine code"
+set ytics nomirror
+set y2tics
 set grid
-set key off
-plot table every ::1 using ($2*1e6):3 with linespoints pointtype 7 pointsize 0.5 linewidth 1.5
+set key top right
+plot table every ::1 using 1:2 axes x1y1 with linespoints pointtype 7 pointsize 0.4 linewidth 1.2 title "phase error", \
+     table every ::1 using 1:3 axes x1y2 with steps linewidth 1.2 title "fine code"

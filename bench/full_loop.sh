@@ -1,0 +1,16 @@
+#!/bin/bash
+set -euo pipefail
+
+# gears 2, 3 and tracking of at least 16 cycles each, then the 32-cycle lock window and
+# the 16 cycles read
+start_error_ps=-100
+fast_codes=4
+last_edge=120
+
+source bench/loop_common.sh
+
+full=$dir/full_loop
+transistor_deck $((lock_code + fast_codes)) 0 > "$full.sp"
+run_loop "$full.sp" $start_error_ps 0 0 $last_edge "v(ref) v(div)" 20p
+cycle_table "$full"
+lock_readout "$full" $last_edge "whole transistor loop"
