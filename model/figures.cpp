@@ -1,0 +1,297 @@
+#include "figures.hpp"
+
+#include "loop_model.hpp"
+#include "oscillator.hpp"
+#include "phase_noise.hpp"
+#include "spectrum.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <stdexcept>
+
+namespace magvane {
+
+namespace {
+
+constexpr double reference_hz = 50e6;
+constexpr double carrier_hz = 800e6;
+constexpr int carrier_ratio = 16;
+
+int state_of(const CycleRecord& record)
+{
+    return (record.status >> 4) & 7;
+}
+
+int gear_of(const CycleRecord& record)
+{
+    return (record.status >> 7) & 7;
+}
+
+// tuning scale that puts the carrier at (band, fine), fine continuous
+double scale_for(const Params& params, int band, double fine)
+{
+    Tuning tuning(params);
+    return carrier_hz / tuning.hz(band, fine);
+}
+
+struct TrackingRun {
+    std::vector<double> errors_ps;     // from the shift to tracking on
+    std::vector<double> outputs_ps;    // divided edge against the unmodulated reference
+    long shift_cycle = 0;
+};
+
+// manual run from the integer code below the lock point, the bias and oscillator settled as a bench
+// holding the bias's own pd low would have them
+TrackingRun track(const Params& params, int band, double lock_fine, const LoopOptions& base_options,
+                  long cycles)
+{
+    LoopOptions options = base_options;
+    options.tuning_scale = scale_for(params, band, lock_fine);
+    LoopModel model(params, options);
+    model.reset(4);
+    model.run(4);
+    int fine = static_cast<int>(std::floor(lock_fine));
+    model.write_register(Register::manual_code, static_cast<std::uint16_t>(band << 11 | fine));
+    model.write_register(Register::control, static_cast<std::uint16_t>(carrier_ratio | 1 << 5 | 1 << 7));
+    if (!model.run_until([](const CycleRecord& record) { return state_of(record) == 1; }, 16))
+        throw std::runtime_error("tracking run: the manual code was not loaded");
+    model.settle_oscillator();
+    auto shift = model.run_until([](const CycleRecord& record) { return state_of(record) == 3; }, 3000);
+    if (!shift)
+        throw std::runtime_error("tracking run: no shift to tracking within 3000 cycles at fine " +
+                                 std::to_string(lock_fine));
+    TrackingRun run;
+    run.shift_cycle = model.last().cycle;
+    model.run(cycles);
+    double period = 1 / options.reference_hz;
+    for (const auto& record : model.records()) {
+        if (record.cycle < run.shift_cycle)
+            continue;
+        if (std::isnan(record.error_ps))
+            throw std::runtime_error("tracking run: no divided edge near reference edge " + std::to_string(record.cycle));
+        if (state_of(record) != 3)
+            throw std::runtime_error("tracking run: left tracking at cycle " + std::to_string(record.cycle));
+        double modulation = options.modulation_s *
+                            std::sin(2 * M_PI * options.modulation_hz * static_cast<double>(record.cycle) * period);
+        run.errors_ps.push_back(record.error_ps);
+        run.outputs_ps.push_back(record.error_ps + modulation * 1e12);
+    }
+    return run;
+}
+
+double range_of(const std::vector<double>& values, std::size_t last)
+{
+    if (values.size() < last)
+        throw std::runtime_error("range: fewer values than the window");
+    auto [low, high] = std::minmax_element(values.end() - static_cast<std::ptrdiff_t>(last), values.end());
+    return *high - *low;
+}
+
+// the fine code in [512, 1535] of the target band with the largest step at the carrier
+int widest_step_code(const Params& params)
+{
+    Tuning tuning(params);
+    int band = params.target.band;
+    int worst = 512;
+    double widest = -1;
+    for (int fine = 512; fine < 1535; ++fine) {
+        double step = (tuning.hz(band, fine + 1) - tuning.hz(band, fine)) / tuning.hz(band, fine);
+        if (step > widest) {
+            widest = step;
+            worst = fine;
+        }
+    }
+    return worst;
+}
+
+}
+
+LockResult cold_start(const Params& params, int ratio, double scale, double release_phase, bool noise,
+                      std::uint64_t seed, long limit_cycles)
+{
+    LoopOptions options;
+    options.noise = noise;
+    options.seed = seed;
+    options.tuning_scale = scale;
+    options.release_phase = release_phase;
+    LoopModel model(params, options);
+    model.reset(4);
+    double released = model.time();
+    model.write_register(Register::control, static_cast<std::uint16_t>(ratio | 1 << 5));
+    auto cycles = model.run_until([](const CycleRecord& record) { return record.lock || record.cal_fail; }, limit_cycles);
+    LockResult result;
+    if (!cycles || model.last().cal_fail)
+        return result;
+    result.locked = true;
+    result.time_us = (model.last().time - released) * 1e6;
+    result.band = model.last().band;
+    double target = ratio * options.reference_hz;
+    result.residual_pct = 100 * (model.tuning().hz(result.band, 1024) / target - 1);
+    return result;
+}
+
+double transfer_corner(const std::vector<double>& frequency_hz, const std::vector<double>& gain)
+{
+    if (frequency_hz.size() != gain.size() || frequency_hz.size() < 2)
+        throw std::runtime_error("transfer: needs at least two points");
+    const double limit = 1 / std::sqrt(2.0);
+    if (gain.front() < limit)
+        throw std::runtime_error("transfer: already below -3 dB at the lowest frequency");
+    std::size_t last = 0;
+    for (std::size_t i = 0; i < gain.size(); ++i)
+        if (gain[i] >= limit)
+            last = i;
+    if (last + 1 == gain.size())
+        throw std::runtime_error("transfer: still above -3 dB at the highest frequency");
+    double a = std::log(frequency_hz[last]), b = std::log(frequency_hz[last + 1]);
+    double fraction = (gain[last] - limit) / (gain[last] - gain[last + 1]);
+    return std::exp(a + fraction * (b - a));
+}
+
+long settle_cycles(const std::vector<double>& errors, long window)
+{
+    if (window < 1 || errors.size() < static_cast<std::size_t>(2 * window))
+        throw std::runtime_error("settling: the run is shorter than two windows");
+    auto [low, high] = std::minmax_element(errors.end() - window, errors.end());
+    double margin = std::max(0.1 * (*high - *low), 0.5);
+    long settled = 0;
+    for (std::size_t i = 0; i < errors.size(); ++i)
+        if (errors[i] < *low - margin || errors[i] > *high + margin)
+            settled = static_cast<long>(i) + 1;
+    if (settled > static_cast<long>(errors.size()) - 2 * window)
+        throw std::runtime_error("settling: still outside the final range within the last two windows");
+    return settled;
+}
+
+NoiseCode worst_noise_code(const Params& params, bool ring_only)
+{
+    PhaseNoise noise(params);
+    NoiseCode worst;
+    worst.dbc = -std::numeric_limits<double>::infinity();
+    worst.band = params.target.band;
+    for (int fine = 512; fine <= 1535; fine += 16) {
+        Tuning tuning(params);
+        tuning.scale = scale_for(params, worst.band, fine);
+        auto level = noise.level(worst.band, fine, tuning);
+        double dbc = noise.dbc(level, 1e6, ring_only);
+        if (dbc > worst.dbc) {
+            worst.dbc = dbc;
+            worst.fine = fine;
+        }
+    }
+    return worst;
+}
+
+Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ostream& log)
+{
+    Figures figures;
+
+    // phase noise at the worst code, an estimate
+    figures.worst_code = worst_noise_code(params, false);
+    figures.oscillator_pn_dbc = figures.worst_code.dbc;
+    figures.ring_pn_dbc = worst_noise_code(params, true).dbc;
+    log << "worst noise code: band " << figures.worst_code.band << " fine " << figures.worst_code.fine << '\n';
+
+    // limit cycle, noise off, over the lock code's fraction
+    int step_code = widest_step_code(params);
+    figures.limit_cycle_fine = step_code;
+    figures.limit_cycle_pp_ps = -1;
+    LoopOptions quiet;
+    quiet.seed = sizes.seed;
+    for (int k = 0; k < sizes.fractions; ++k) {
+        double fraction = static_cast<double>(k) / sizes.fractions;
+        auto run = track(params, params.target.band, step_code + fraction, quiet, sizes.tracking_cycles);
+        double pp = range_of(run.errors_ps, static_cast<std::size_t>(sizes.limit_cycle_window));
+        long settle = settle_cycles(run.errors_ps, sizes.limit_cycle_window);
+        log << "limit cycle: fine " << step_code << " + " << fraction << ": " << pp << " ps, settled after "
+            << settle << " cycles\n";
+        if (pp > figures.limit_cycle_pp_ps) {
+            figures.limit_cycle_pp_ps = pp;
+            figures.limit_cycle_fraction = fraction;
+        }
+        figures.tracking_settle_cycles = std::max(figures.tracking_settle_cycles, settle);
+    }
+
+    // jitter at the worst noise code and the worst fraction, noise on
+    double jitter_fine = figures.worst_code.fine + figures.limit_cycle_fraction;
+    LoopOptions noisy;
+    noisy.noise = true;
+    noisy.seed = sizes.seed;
+    const std::size_t segment = 1 << 15;
+    long settle = 256;
+    long samples = static_cast<long>(segment / 2) * (sizes.jitter_segments + 1);
+    auto jitter_run = track(params, figures.worst_code.band, jitter_fine, noisy, settle + samples);
+    std::vector<double> phase_s(jitter_run.outputs_ps.begin() + settle, jitter_run.outputs_ps.end());
+    for (auto& x : phase_s)
+        x *= 1e-12;
+    auto spectrum = welch(phase_s, reference_hz, segment);
+    figures.jitter_rms_ps = std::sqrt(integrate(spectrum, 10e3, 25e6)) * 1e12;
+    double mean = 0, square = 0;
+    for (double x : phase_s)
+        mean += x;
+    mean /= static_cast<double>(phase_s.size());
+    for (double x : phase_s)
+        square += (x - mean) * (x - mean);
+    figures.input_jitter_ps = std::sqrt(square / static_cast<double>(phase_s.size())) * 1e12;
+    log << "jitter: fine " << jitter_fine << ", " << phase_s.size() << " cycles\n";
+
+    // jitter transfer for a 1 ps reference modulation, noise on and off
+    for (bool noise : {true, false}) {
+        std::vector<double> gains;
+        for (double hz : sizes.transfer_hz) {
+            LoopOptions options = noise ? noisy : quiet;
+            options.modulation_s = 1e-12;
+            options.modulation_hz = hz;
+            auto run = track(params, figures.worst_code.band, jitter_fine, options, settle + sizes.transfer_cycles);
+            std::vector<double> output(run.outputs_ps.begin() + settle, run.outputs_ps.end());
+            double gain = tone_amplitude(output, reference_hz, hz) / 1.0;
+            gains.push_back(gain);
+            log << "transfer " << (noise ? "noise on" : "noise off") << ": " << hz * 1e-6 << " MHz gain "
+                << gain << '\n';
+        }
+        double corner = transfer_corner(sizes.transfer_hz, gains);
+        if (noise) {
+            figures.bandwidth_mhz = corner * 1e-6;
+            figures.transfer_peak_db = 20 * std::log10(*std::max_element(gains.begin(), gains.end()));
+        } else {
+            figures.bandwidth_noiseless_mhz = corner * 1e-6;
+        }
+    }
+
+    // cold starts over every ratio, band residual and release phase, noise off
+    figures.lock_time_us = -1;
+    double worst_scale = 1, worst_phase = 0;
+    for (int ratio = 10; ratio <= 16; ++ratio)
+        for (int r = 0; r < sizes.residual_steps; ++r) {
+            double shift = -0.06 + 0.12 * r / (sizes.residual_steps - 1);
+            for (int p = 0; p < sizes.start_phases; ++p) {
+                double phase = static_cast<double>(p) / sizes.start_phases;
+                auto result = cold_start(params, ratio, 1 + shift, phase, false, sizes.seed, sizes.lock_limit_cycles);
+                if (!result.locked)
+                    throw std::runtime_error("lock: ratio " + std::to_string(ratio) + ", table shifted " +
+                                             std::to_string(100 * shift) + "%, release phase " + std::to_string(phase) +
+                                             " did not lock within " + std::to_string(sizes.lock_limit_cycles) + " cycles");
+                if (result.time_us > figures.lock_time_us) {
+                    figures.lock_time_us = result.time_us;
+                    figures.lock_time_ratio = ratio;
+                    figures.lock_time_residual_pct = result.residual_pct;
+                    figures.lock_time_shift_pct = 100 * shift;
+                    figures.lock_time_phase = phase;
+                    worst_scale = 1 + shift;
+                    worst_phase = phase;
+                }
+            }
+        }
+    for (int seed = 1; seed <= sizes.noisy_lock_seeds; ++seed) {
+        auto result = cold_start(params, figures.lock_time_ratio, worst_scale, worst_phase, true,
+                                 sizes.seed + static_cast<std::uint64_t>(seed), sizes.lock_limit_cycles);
+        if (!result.locked)
+            throw std::runtime_error("lock: the worst start with noise (seed " + std::to_string(seed) + ") did not lock");
+        log << "worst start with noise, seed " << seed << ": " << result.time_us << " us\n";
+        figures.lock_time_us = std::max(figures.lock_time_us, result.time_us);
+    }
+    return figures;
+}
+
+}

@@ -1,0 +1,74 @@
+#pragma once
+
+#include "params.hpp"
+
+#include <cstdint>
+#include <ostream>
+#include <vector>
+
+namespace magvane {
+
+// run counts, fixed so that a corner takes a known share of the bench's time
+struct FigureSizes {
+    int residual_steps = 13;           // band residuals from -6% to +6%
+    int start_phases = 4;              // oscillator phase at the div_rst release
+    long lock_limit_cycles = 3000;     // a cold start not locked by then fails
+    int noisy_lock_seeds = 3;          // the worst start again with the noise on
+    int fractions = 32;                // lock code fraction in 1/32 LSB
+    long limit_cycle_window = 128;
+    long tracking_cycles = 400;        // after the shift to tracking, noise off
+    int jitter_segments = 5;           // half-overlapped segments of 2^15 cycles
+    long transfer_cycles = 16384;      // per modulation frequency
+    std::vector<double> transfer_hz = {1e6, 2e6, 3e6, 3.5e6, 4e6, 4.5e6, 5e6, 5.5e6, 6e6, 7e6, 8e6, 10e6, 12.5e6, 16e6, 20e6};
+    std::uint64_t seed = 1;
+};
+
+struct NoiseCode {
+    int band = 0;
+    int fine = 0;
+    double dbc = 0;                    // at 1 MHz, 800 MHz carrier
+};
+
+struct Figures {
+    double lock_time_us = 0;
+    int lock_time_ratio = 0;
+    double lock_time_residual_pct = 0;
+    double lock_time_shift_pct = 0;
+    double lock_time_phase = 0;
+    double jitter_rms_ps = 0;
+    double input_jitter_ps = 0;
+    double limit_cycle_pp_ps = 0;
+    double limit_cycle_fraction = 0;
+    int limit_cycle_fine = 0;
+    long tracking_settle_cycles = 0;
+    double bandwidth_mhz = 0;
+    double bandwidth_noiseless_mhz = 0;
+    double transfer_peak_db = 0;
+    double ring_pn_dbc = 0;
+    double oscillator_pn_dbc = 0;
+    NoiseCode worst_code;
+};
+
+struct LockResult {
+    bool locked = false;
+    double time_us = 0;
+    int band = 0;
+    double residual_pct = 0;
+};
+
+// cold start from reset with auto calibration, the tuning table multiplied by scale
+LockResult cold_start(const Params& params, int ratio, double scale, double release_phase, bool noise,
+                      std::uint64_t seed, long limit_cycles);
+
+// corner of the jitter transfer, the highest frequency at which |H| is at least -3 dB
+double transfer_corner(const std::vector<double>& frequency_hz, const std::vector<double>& gain);
+
+// settling of a tracking run: the first cycle from which every error stays within the final
+// window's range widened by a tenth of it (at least 0.5 ps)
+long settle_cycles(const std::vector<double>& errors, long window);
+
+NoiseCode worst_noise_code(const Params& params, bool ring_only);
+
+Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ostream& log);
+
+}

@@ -1,0 +1,192 @@
+#include "figures.hpp"
+#include "params.hpp"
+#include "step_response.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <set>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace {
+
+const char* usage =
+    "usage:\n"
+    "  magvane_model figures PARAMS\n"
+    "  magvane_model step PARAMS --fine F --integral I --gear G --band B --ratio N --step-ps S --cycles K\n"
+    "                --table OUT [--early 0|1] [--before P]\n"
+    "  magvane_model compare MODEL_TABLE TRANSISTOR_TABLE --step-ps S\n";
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct Arguments {
+    std::vector<std::string> positional;
+    std::map<std::string, std::string> options;
+};
+
+Arguments parse(int argc, char** argv, const std::set<std::string>& known)
+{
+    Arguments arguments;
+    for (int i = 2; i < argc; ++i) {
+        std::string word = argv[i];
+        if (word.rfind("--", 0) == 0) {
+            std::string name = word.substr(2);
+            if (!known.count(name))
+                throw UsageError("unknown option " + word);
+            if (i + 1 >= argc)
+                throw UsageError(word + " needs a value");
+            if (arguments.options.count(name))
+                throw UsageError(word + " given twice");
+            arguments.options[name] = argv[++i];
+        } else {
+            arguments.positional.push_back(word);
+        }
+    }
+    return arguments;
+}
+
+const std::string& required(const Arguments& arguments, const std::string& name)
+{
+    auto it = arguments.options.find(name);
+    if (it == arguments.options.end())
+        throw UsageError("--" + name + " is required");
+    return it->second;
+}
+
+double number(const std::string& name, const std::string& text)
+{
+    errno = 0;
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0' || errno != 0 || !std::isfinite(value))
+        throw UsageError("--" + name + " '" + text + "' is not a number");
+    return value;
+}
+
+long whole(const std::string& name, const std::string& text)
+{
+    double value = number(name, text);
+    if (value != std::floor(value))
+        throw UsageError("--" + name + " '" + text + "' is not a whole number");
+    return static_cast<long>(value);
+}
+
+void print(const std::string& name, double value)
+{
+    std::cout << name << " = " << value << '\n';
+}
+
+int run_figures(const Arguments& arguments)
+{
+    if (arguments.positional.size() != 1)
+        throw UsageError("figures takes one parameter file");
+    auto params = magvane::load_params(arguments.positional[0]);
+    magvane::FigureSizes sizes;
+    auto figures = magvane::compute_figures(params, sizes, std::cerr);
+
+    std::cout.precision(6);
+    print("lock_time_us", figures.lock_time_us);
+    print("lock_time_ratio", figures.lock_time_ratio);
+    print("lock_time_residual_pct", figures.lock_time_residual_pct);
+    print("lock_time_shift_pct", figures.lock_time_shift_pct);
+    print("lock_time_release_phase", figures.lock_time_phase);
+    print("jitter_rms_ps", figures.jitter_rms_ps);
+    print("input_jitter_ps", figures.input_jitter_ps);
+    print("limit_cycle_pp_ps", figures.limit_cycle_pp_ps);
+    print("limit_cycle_fraction", figures.limit_cycle_fraction);
+    print("limit_cycle_fine", figures.limit_cycle_fine);
+    print("tracking_settle_cycles", static_cast<double>(figures.tracking_settle_cycles));
+    print("bandwidth_mhz", figures.bandwidth_mhz);
+    print("bandwidth_noiseless_mhz", figures.bandwidth_noiseless_mhz);
+    print("transfer_peak_db", figures.transfer_peak_db);
+    print("ring_pn_dbc", figures.ring_pn_dbc);
+    print("oscillator_pn_dbc", figures.oscillator_pn_dbc);
+    print("noise_band", figures.worst_code.band);
+    print("noise_fine", figures.worst_code.fine);
+    std::cerr << "jitter_rms_ps, input_jitter_ps, bandwidth_mhz, transfer_peak_db, ring_pn_dbc and oscillator_pn_dbc "
+                 "are estimates from simulated device noise (" << params.corner << ", " << params.netlist << ")\n";
+    return 0;
+}
+
+int run_step(const Arguments& arguments)
+{
+    if (arguments.positional.size() != 1)
+        throw UsageError("step takes one parameter file");
+    auto params = magvane::load_params(arguments.positional[0]);
+    magvane::StepStart start;
+    start.fine = static_cast<int>(whole("fine", required(arguments, "fine")));
+    start.integral = static_cast<int>(whole("integral", required(arguments, "integral")));
+    start.gear = static_cast<int>(whole("gear", required(arguments, "gear")));
+    start.band = static_cast<int>(whole("band", required(arguments, "band")));
+    start.ratio = static_cast<int>(whole("ratio", required(arguments, "ratio")));
+    start.step_ps = number("step-ps", required(arguments, "step-ps"));
+    start.cycles = whole("cycles", required(arguments, "cycles"));
+    if (arguments.options.count("early")) {
+        long early = whole("early", arguments.options.at("early"));
+        if (early != 0 && early != 1)
+            throw UsageError("--early must be 0 or 1");
+        start.early = early == 1;
+    }
+    if (arguments.options.count("before"))
+        start.before = whole("before", arguments.options.at("before"));
+    const auto& path = required(arguments, "table");
+
+    auto rows = magvane::step_response(params, start);
+    std::ofstream table(path);
+    if (!table)
+        throw std::runtime_error(path + ": cannot be written");
+    magvane::write_step_table(table, rows);
+    if (!table.flush())
+        throw std::runtime_error(path + ": write failed");
+    return 0;
+}
+
+int run_compare(const Arguments& arguments)
+{
+    if (arguments.positional.size() != 2)
+        throw UsageError("compare takes a model table and a transistor table");
+    double step_ps = number("step-ps", required(arguments, "step-ps"));
+    auto model = magvane::read_step_table(arguments.positional[0]);
+    auto transistor = magvane::read_step_table(arguments.positional[1]);
+    auto result = magvane::compare(model, transistor, step_ps);
+    std::cout.precision(6);
+    print("settling_error_pct", result.settling_error_pct);
+    print("peak_error_pct", result.peak_error_pct);
+    print("model_settling_cycles", static_cast<double>(result.model.settling_cycles));
+    print("transistor_settling_cycles", static_cast<double>(result.transistor.settling_cycles));
+    print("model_peak_ps", result.model.peak_ps);
+    print("transistor_peak_ps", result.transistor.peak_ps);
+    return 0;
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    try {
+        if (argc < 2)
+            throw UsageError("no command");
+        std::string command = argv[1];
+        if (command == "figures")
+            return run_figures(parse(argc, argv, {}));
+        if (command == "step")
+            return run_step(parse(argc, argv, {"fine", "integral", "gear", "band", "ratio", "step-ps", "cycles", "table",
+                                               "early", "before"}));
+        if (command == "compare")
+            return run_compare(parse(argc, argv, {"step-ps"}));
+        throw UsageError("unknown command " + command);
+    } catch (const UsageError& error) {
+        std::cerr << "magvane_model: " << error.what() << '\n' << usage;
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "magvane_model: " << error.what() << '\n';
+        return 1;
+    }
+}
