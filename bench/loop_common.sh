@@ -277,7 +277,7 @@ run_loop() {
     stop_number=
     ngspice_send "wrdata ${deck%.sp}_wave.txt $vectors"
     ngspice_stop
-    { echo "edge early fine band integral lock lol div_rst"
+    { echo "edge early fine band integral lock lol div_rst reg_write reg_addr reg_wdata"
       grep -ao 'logic_cycle [-0-9 ]*' "${deck%.sp}.log" | cut -d ' ' -f 2-; } > "${deck%.sp}_logic.txt"
     [ "$(wc -l < "${deck%.sp}_logic.txt")" -gt $last ] || fail "the logic printed too few cycles in $deck"
     "$measure" phase "${deck%.sp}_wave.txt" --ref "v(ref)" --div "v(div)" --threshold "$threshold" \

@@ -7,6 +7,8 @@
 #   count    wrdata of v(ref) v(div) v(out0); threshold, ratio, first, last: reference
 #            cycles without exactly one divided edge after ratio oscillator edges, with
 #            cycles numbered from 0 by reference edge
+#   edges    wrdata of v(ref) v(div); threshold, first, last: one line a reference cycle,
+#            the cycle and the rising edges of div from its reference edge to the next
 #   signs    phase table, then logic table; offset, aperture, first, last: decisions
 #            outside the aperture whose code change two edges later enlarges the error
 #   settle   remaining fraction against time_ns, one pair a line: weight, fast and slow
@@ -41,9 +43,9 @@ function column(name,    i) {
 }
 
 BEGIN {
-    if (figure !~ /^(window|locked|state|count|signs|settle)$/)
+    if (figure !~ /^(window|locked|state|count|edges|signs|settle)$/)
         stop("unknown figure '" figure "'")
-    if (figure == "window" || figure == "locked" || figure == "count" || figure == "signs") {
+    if (figure == "window" || figure == "locked" || figure == "count" || figure == "edges" || figure == "signs") {
         first = need("first", first)
         last = need("last", last)
         if (last < first)
@@ -51,10 +53,10 @@ BEGIN {
     }
     if (figure == "state")
         last = need("last", last)
-    if (figure == "count") {
+    if (figure == "count" || figure == "edges")
         threshold = need("threshold", threshold)
+    if (figure == "count")
         ratio = need("ratio", ratio)
-    }
     if (figure == "signs") {
         offset = need("offset", offset)
         aperture = need("aperture", aperture)
@@ -76,7 +78,7 @@ FNR == 1 && figure != "settle" {
         time_column = column("time")
         ref_column = column("v(ref)")
         div_column = column("v(div)")
-        out_column = column("v(out0)")
+        out_column = figure == "count" ? column("v(out0)") : 0
     }
     next
 }
@@ -105,11 +107,11 @@ figure == "signs" {
 }
 
 # rising crossings, linearly interpolated
-figure == "count" {
+figure == "count" || figure == "edges" {
     t = number($time_column, "time")
     r = number($ref_column, "v(ref)")
     d = number($div_column, "v(div)")
-    o = number($out_column, "v(out0)")
+    o = out_column ? number($out_column, "v(out0)") : 0
     if (samples++) {
         if (last_r < threshold && r >= threshold)
             ref_edge[++ref_count] = last_t + (threshold - last_r) / (r - last_r) * (t - last_t)
@@ -223,6 +225,17 @@ END {
             errors += !good
         }
         print errors
+    }
+
+    else if (figure == "edges") {
+        if (ref_count < last + 2)
+            stop("only " ref_count " reference edges, cycle " last " needs " last + 2)
+        for (k = first; k <= last; k++) {
+            edges = 0
+            for (i = 1; i <= div_count; i++)
+                edges += div_edge[i] >= ref_edge[k + 1] && div_edge[i] < ref_edge[k + 2]
+            print k, edges
+        }
     }
 
     # error_ps is t_div - t_ref, so a late divided edge (positive error beyond the offset)

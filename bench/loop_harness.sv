@@ -106,8 +106,9 @@ module loop_harness (
   end
 
   // one line a reference edge on the simulator's output, counted from the first edge of
-  // the run: the decision captured half a cycle after it, then the state that the edge
-  // left. the line is printed at the next edge. a file written from here crashes ngspice.
+  // the run: the decision captured half a cycle after it, the state that the edge left
+  // and the register access driven until the next edge, where the line is printed. a
+  // file written from here crashes ngspice.
   integer edge_count;
   logic   decision;
 
@@ -118,8 +119,8 @@ module loop_harness (
 
   always @(posedge clock) begin
     if (edge_count >= 0)
-      $display("logic_cycle %0d %0d %0d %0d %0d %0d %0d %0d", edge_count, decision, fine, band,
-               $signed(reg_rdata), lock, lol, div_rst);
+      $display("logic_cycle %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", edge_count, decision, fine, band,
+               $signed(reg_rdata), lock, lol, div_rst, reg_write, reg_addr, reg_wdata);
     edge_count <= edge_count + 1;
   end
 

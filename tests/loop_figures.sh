@@ -85,7 +85,7 @@ waves() {
                 t = i * 0.05
                 r = t >= 1 ? square(t, 1, 8) : 0
                 d = t >= 1.1 ? square(t, 1.1, 8) : 0
-                if (skip_div != "" && t >= 8 * skip_div && t < 8 * skip_div + 5) d = 0
+                if (skip_div != "" && t >= 8 * skip_div && t < 8 * skip_div + 6) d = 0
                 o = square(t, 0.1, 2)
                 if (glitch != "" && t > 8 * glitch + 5.3 && t < 8 * glitch + 5.6) o = 1
                 printf "%.9e %g %g %g\n", t * 1e-9, r, d, o } }'
@@ -98,6 +98,9 @@ expect 7 -v figure=count -v threshold=0.5 -v ratio=8 -v first=1 -v last=7 "$work
 expect 2 -v figure=count -v threshold=0.5 -v ratio=4 -v first=1 -v last=7 "$work/no_div.txt"
 expect 1 -v figure=count -v threshold=0.5 -v ratio=4 -v first=1 -v last=7 "$work/glitch.txt"
 refuse -v figure=count -v threshold=0.5 -v ratio=4 -v first=1 -v last=12 "$work/good.txt"
+expect "$(printf '2 1\n3 1\n4 0\n5 1')" -v figure=edges -v threshold=0.5 -v first=2 -v last=5 "$work/no_div.txt"
+expect "$(printf '0 1\n1 1')" -v figure=edges -v threshold=0.5 -v first=0 -v last=1 "$work/good.txt"
+refuse -v figure=edges -v threshold=0.5 -v first=0 -v last=12 "$work/good.txt"
 refuse -v figure=count -v threshold=0.5 -v ratio=4 -v first=1 -v last=7 $cases/loop_phase.txt
 
 # two-exponential fit of the dac settling
