@@ -6,6 +6,7 @@
 #include "spectrum.hpp"
 
 #include <algorithm>
+#include <ctime>
 #include <cmath>
 #include <limits>
 #include <stdexcept>
@@ -18,14 +19,14 @@ constexpr double reference_hz = 50e6;
 constexpr double carrier_hz = 800e6;
 constexpr int carrier_ratio = 16;
 
+double cpu_seconds()
+{
+    return static_cast<double>(std::clock()) / CLOCKS_PER_SEC;
+}
+
 int state_of(const CycleRecord& record)
 {
     return (record.status >> 4) & 7;
-}
-
-int gear_of(const CycleRecord& record)
-{
-    return (record.status >> 7) & 7;
 }
 
 // tuning scale that puts the carrier at (band, fine), fine continuous
@@ -131,6 +132,13 @@ LockResult cold_start(const Params& params, int ratio, double scale, double rele
     return result;
 }
 
+std::size_t worst_index(const std::vector<double>& values)
+{
+    if (values.empty())
+        throw std::runtime_error("worst: no values");
+    return static_cast<std::size_t>(std::max_element(values.begin(), values.end()) - values.begin());
+}
+
 double transfer_corner(const std::vector<double>& frequency_hz, const std::vector<double>& gain)
 {
     if (frequency_hz.size() != gain.size() || frequency_hz.size() < 2)
@@ -153,34 +161,29 @@ long settle_cycles(const std::vector<double>& errors, long window)
 {
     if (window < 1 || errors.size() < static_cast<std::size_t>(2 * window))
         throw std::runtime_error("settling: the run is shorter than two windows");
-    auto [low, high] = std::minmax_element(errors.end() - window, errors.end());
+    auto [low, high] = std::minmax_element(errors.end() - 2 * window, errors.end());
     double margin = std::max(0.1 * (*high - *low), 0.5);
     long settled = 0;
     for (std::size_t i = 0; i < errors.size(); ++i)
         if (errors[i] < *low - margin || errors[i] > *high + margin)
             settled = static_cast<long>(i) + 1;
-    if (settled > static_cast<long>(errors.size()) - 2 * window)
-        throw std::runtime_error("settling: still outside the final range within the last two windows");
     return settled;
 }
 
 NoiseCode worst_noise_code(const Params& params, bool ring_only)
 {
     PhaseNoise noise(params);
-    NoiseCode worst;
-    worst.dbc = -std::numeric_limits<double>::infinity();
-    worst.band = params.target.band;
+    int band = params.target.band;
+    std::vector<int> codes;
+    std::vector<double> dbc;
     for (int fine = 512; fine <= 1535; fine += 16) {
         Tuning tuning(params);
-        tuning.scale = scale_for(params, worst.band, fine);
-        auto level = noise.level(worst.band, fine, tuning);
-        double dbc = noise.dbc(level, 1e6, ring_only);
-        if (dbc > worst.dbc) {
-            worst.dbc = dbc;
-            worst.fine = fine;
-        }
+        tuning.scale = scale_for(params, band, fine);
+        codes.push_back(fine);
+        dbc.push_back(noise.dbc(noise.level(band, fine, tuning), 1e6, ring_only));
     }
-    return worst;
+    std::size_t worst = worst_index(dbc);
+    return {band, codes[worst], dbc[worst]};
 }
 
 Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ostream& log)
@@ -196,22 +199,23 @@ Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ost
     // limit cycle, noise off, over the lock code's fraction
     int step_code = widest_step_code(params);
     figures.limit_cycle_fine = step_code;
-    figures.limit_cycle_pp_ps = -1;
     LoopOptions quiet;
     quiet.seed = sizes.seed;
+    std::vector<double> swings, settles;
     for (int k = 0; k < sizes.fractions; ++k) {
         double fraction = static_cast<double>(k) / sizes.fractions;
         auto run = track(params, params.target.band, step_code + fraction, quiet, sizes.tracking_cycles);
-        double pp = range_of(run.errors_ps, static_cast<std::size_t>(sizes.limit_cycle_window));
+        double pp = range_of(run.errors_ps, static_cast<std::size_t>(2 * sizes.limit_cycle_window));
         long settle = settle_cycles(run.errors_ps, sizes.limit_cycle_window);
         log << "limit cycle: fine " << step_code << " + " << fraction << ": " << pp << " ps, settled after "
-            << settle << " cycles\n";
-        if (pp > figures.limit_cycle_pp_ps) {
-            figures.limit_cycle_pp_ps = pp;
-            figures.limit_cycle_fraction = fraction;
-        }
-        figures.tracking_settle_cycles = std::max(figures.tracking_settle_cycles, settle);
+            << settle << " cycles, cpu " << cpu_seconds() << " s\n";
+        swings.push_back(pp);
+        settles.push_back(static_cast<double>(settle));
     }
+    std::size_t worst_fraction = worst_index(swings);
+    figures.limit_cycle_pp_ps = swings[worst_fraction];
+    figures.limit_cycle_fraction = static_cast<double>(worst_fraction) / sizes.fractions;
+    figures.tracking_settle_cycles = static_cast<long>(settles[worst_index(settles)]);
 
     // jitter at the worst noise code and the worst fraction, noise on
     double jitter_fine = figures.worst_code.fine + figures.limit_cycle_fraction;
@@ -234,7 +238,7 @@ Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ost
     for (double x : phase_s)
         square += (x - mean) * (x - mean);
     figures.input_jitter_ps = std::sqrt(square / static_cast<double>(phase_s.size())) * 1e12;
-    log << "jitter: fine " << jitter_fine << ", " << phase_s.size() << " cycles\n";
+    log << "jitter: fine " << jitter_fine << ", " << phase_s.size() << " cycles, cpu " << cpu_seconds() << " s\n";
 
     // jitter transfer for a 1 ps reference modulation, noise on and off
     for (bool noise : {true, false}) {
@@ -248,7 +252,7 @@ Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ost
             double gain = tone_amplitude(output, reference_hz, hz) / 1.0;
             gains.push_back(gain);
             log << "transfer " << (noise ? "noise on" : "noise off") << ": " << hz * 1e-6 << " MHz gain "
-                << gain << '\n';
+                << gain << ", cpu " << cpu_seconds() << " s\n";
         }
         double corner = transfer_corner(sizes.transfer_hz, gains);
         if (noise) {
@@ -260,8 +264,14 @@ Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ost
     }
 
     // cold starts over every ratio, band residual and release phase, noise off
-    figures.lock_time_us = -1;
-    double worst_scale = 1, worst_phase = 0;
+    struct Start {
+        int ratio;
+        double shift;
+        double phase;
+        LockResult result;
+    };
+    std::vector<Start> starts;
+    std::vector<double> lock_times;
     for (int ratio = 10; ratio <= 16; ++ratio)
         for (int r = 0; r < sizes.residual_steps; ++r) {
             double shift = -0.06 + 0.12 * r / (sizes.residual_steps - 1);
@@ -272,17 +282,18 @@ Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ost
                     throw std::runtime_error("lock: ratio " + std::to_string(ratio) + ", table shifted " +
                                              std::to_string(100 * shift) + "%, release phase " + std::to_string(phase) +
                                              " did not lock within " + std::to_string(sizes.lock_limit_cycles) + " cycles");
-                if (result.time_us > figures.lock_time_us) {
-                    figures.lock_time_us = result.time_us;
-                    figures.lock_time_ratio = ratio;
-                    figures.lock_time_residual_pct = result.residual_pct;
-                    figures.lock_time_shift_pct = 100 * shift;
-                    figures.lock_time_phase = phase;
-                    worst_scale = 1 + shift;
-                    worst_phase = phase;
-                }
+                starts.push_back({ratio, shift, phase, result});
+                lock_times.push_back(result.time_us);
             }
         }
+    log << "cold starts: " << starts.size() << ", cpu " << cpu_seconds() << " s\n";
+    const auto& worst_start = starts[worst_index(lock_times)];
+    figures.lock_time_us = worst_start.result.time_us;
+    figures.lock_time_ratio = worst_start.ratio;
+    figures.lock_time_residual_pct = worst_start.result.residual_pct;
+    figures.lock_time_shift_pct = 100 * worst_start.shift;
+    figures.lock_time_phase = worst_start.phase;
+    double worst_scale = 1 + worst_start.shift, worst_phase = worst_start.phase;
     for (int seed = 1; seed <= sizes.noisy_lock_seeds; ++seed) {
         auto result = cold_start(params, figures.lock_time_ratio, worst_scale, worst_phase, true,
                                  sizes.seed + static_cast<std::uint64_t>(seed), sizes.lock_limit_cycles);

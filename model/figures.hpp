@@ -16,7 +16,7 @@ struct FigureSizes {
     int noisy_lock_seeds = 3;          // the worst start again with the noise on
     int fractions = 32;                // lock code fraction in 1/32 LSB
     long limit_cycle_window = 128;
-    long tracking_cycles = 400;        // after the shift to tracking, noise off
+    long tracking_cycles = 640;        // after the shift to tracking, noise off
     int jitter_segments = 5;           // half-overlapped segments of 2^15 cycles
     long transfer_cycles = 16384;      // per modulation frequency
     std::vector<double> transfer_hz = {1e6, 2e6, 3e6, 3.5e6, 4e6, 4.5e6, 5e6, 5.5e6, 6e6, 7e6, 8e6, 10e6, 12.5e6, 16e6, 20e6};
@@ -60,11 +60,14 @@ struct LockResult {
 LockResult cold_start(const Params& params, int ratio, double scale, double release_phase, bool noise,
                       std::uint64_t seed, long limit_cycles);
 
+// index of the largest value, the first of equal ones
+std::size_t worst_index(const std::vector<double>& values);
+
 // corner of the jitter transfer, the highest frequency at which |H| is at least -3 dB
 double transfer_corner(const std::vector<double>& frequency_hz, const std::vector<double>& gain);
 
-// settling of a tracking run: the first cycle from which every error stays within the final
-// window's range widened by a tenth of it (at least 0.5 ps)
+// settling of a tracking run: the first cycle from which every error stays within the range of the
+// last two windows, widened by a tenth of it (at least 0.5 ps)
 long settle_cycles(const std::vector<double>& errors, long window);
 
 NoiseCode worst_noise_code(const Params& params, bool ring_only);

@@ -364,6 +364,7 @@ void LoopModel::reset(int cycles)
     s.run_cycles(cycles);
     s.top->rst_n = 1;
     s.top->eval();
+    s.run_cycles(2);
 }
 
 void LoopModel::write_register(int address, std::uint16_t value)

@@ -63,7 +63,8 @@ public:
     LoopModel(const LoopModel&) = delete;
     LoopModel& operator=(const LoopModel&) = delete;
 
-    // rst_n low for cycles reference cycles, then high
+    // rst_n low for cycles reference cycles, then high for the two that the synchronizer takes, so
+    // that the next write is accepted
     void reset(int cycles = 4);
     // taken on the next rising edge of ref; several writes go on successive edges
     void write_register(int address, std::uint16_t value);

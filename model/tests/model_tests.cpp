@@ -1,10 +1,320 @@
 #define DOCTEST_CONFIG_IMPLEMENT_WITH_MAIN
 #include <doctest/doctest.h>
 
+#include "figures.hpp"
+#include "loop_model.hpp"
+#include "oscillator.hpp"
 #include "params.hpp"
+#include "phase_noise.hpp"
+#include "spectrum.hpp"
+#include "step_response.hpp"
 
-TEST_CASE("synthetic parameters are valid")
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <random>
+#include <sstream>
+#include <string>
+
+namespace {
+
+const std::string synthetic = std::string(MAGVANE_CASES_DIR) + "/params_synthetic.toml";
+
+std::string read_text(const std::string& path)
 {
-    auto params = magvane::synthetic_params(800e6, 12, 0.24, 0.09);
+    std::ifstream input(path);
+    std::stringstream text;
+    text << input.rdbuf();
+    return text.str();
+}
+
+// the synthetic file with one line replaced, written where the test runs
+std::string edited(const std::string& from, const std::string& to, const std::string& name)
+{
+    std::string text = read_text(synthetic);
+    auto at = text.find(from);
+    REQUIRE(at != std::string::npos);
+    text.replace(at, from.size(), to);
+    std::string path = name + ".toml";
+    std::ofstream(path) << text;
+    return path;
+}
+
+std::string load_error(const std::string& path)
+{
+    try {
+        magvane::load_params(path);
+    } catch (const magvane::ParamsError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+}
+
+TEST_CASE("parameter file: the synthetic case loads")
+{
+    auto params = magvane::load_params(synthetic);
     CHECK(params.tuning.hz.size() == 32);
+    CHECK(params.target.band == 12);
+    CHECK(params.detector.offset_ps == doctest::Approx(20));
+    CHECK(params.noise.sources.size() == 6);
+}
+
+TEST_CASE("parameter file: a missing file, key, table or row entry fails and names it")
+{
+    CHECK(load_error("does_not_exist.toml").find("does_not_exist.toml") != std::string::npos);
+    CHECK(load_error(edited("offset_ps = 20.0\n", "", "missing_key")).find("detector.offset_ps: missing key") != std::string::npos);
+    CHECK(load_error(edited("[divider]\n", "[divide]\n", "missing_table")).find("[divider]") != std::string::npos);
+    CHECK(load_error(edited("offset_ps = 20.0", "offset_ps = \"twenty\"", "garbled")).find("detector.offset_ps: not a number") !=
+          std::string::npos);
+    CHECK(load_error(edited("delay_ps = 300.0", "delay_ps = 300.0.0", "unparsed")).find("line") != std::string::npos);
+    CHECK(load_error(edited("fine = [0, 1024, 2047]", "fine = [0, 2047]", "short_row")).find("tuning.hz[0]") != std::string::npos);
+    CHECK(load_error(edited("band = 12", "band = 12.5", "not_integer")).find("target.band: not an integer") != std::string::npos);
+}
+
+TEST_CASE("tuning: the target band's shape between the table's points")
+{
+    auto params = magvane::load_params(synthetic);
+    magvane::Tuning tuning(params);
+    for (std::size_t i = 0; i < params.target.fine.size(); ++i)
+        CHECK(tuning.hz(12, params.target.fine[i]) == doctest::Approx(params.target.hz[i]).epsilon(1e-9));
+
+    // a bowed target band bends every band alike between 0 and 1024
+    params.target.hz[2] += 10e6;
+    magvane::Tuning bowed(params);
+    double lift = (bowed.hz(20, 512) - tuning.hz(20, 512)) / (tuning.hz(20, 1024) - tuning.hz(20, 0));
+    CHECK(lift == doctest::Approx(10e6 / (params.target.hz[4] - params.target.hz[0])).epsilon(1e-6));
+    CHECK(bowed.hz(20, 1024) == doctest::Approx(tuning.hz(20, 1024)));
+    CHECK(tuning.hz(11, 1024) > tuning.hz(12, 1024));
+    CHECK(tuning.fine_for(12, tuning.hz(12, 700.25)) == doctest::Approx(700.25).epsilon(1e-6));
+}
+
+TEST_CASE("divider: period N, high for N/2, first rising edge on the third clock after release")
+{
+    for (int ratio : {4, 10, 13, 16}) {
+        magvane::DividerCounter divider;
+        for (int i = 0; i < 5; ++i)
+            CHECK_FALSE(divider.clock(true, ratio));
+        std::vector<int> rises, falls;
+        bool level = false;
+        for (int edge = 1; edge <= 3 * ratio + 3; ++edge) {
+            bool next = divider.clock(false, ratio);
+            if (next && !level)
+                rises.push_back(edge);
+            if (!next && level)
+                falls.push_back(edge);
+            level = next;
+        }
+        REQUIRE(rises.size() >= 3);
+        CHECK(rises[0] == 3);
+        CHECK(rises[1] - rises[0] == ratio);
+        CHECK(rises[2] - rises[1] == ratio);
+        CHECK(falls[0] - rises[0] == ratio / 2);
+    }
+}
+
+TEST_CASE("oscillator: phase from a settled code, a dac step and the bias start")
+{
+    auto params = magvane::load_params(synthetic);
+    magvane::Oscillator oscillator(params);
+    oscillator.settle(800e6);
+    oscillator.settle_bias();
+    oscillator.advance(100e-9);
+    CHECK(oscillator.phase() == doctest::Approx(80).epsilon(1e-12));
+
+    // a step of 8 MHz: nothing during the delay, then 1 - remaining of it
+    oscillator.change_code(808e6);
+    auto edge = oscillator.time_of_phase(81, 1e-6);
+    REQUIRE(edge);
+    CHECK(*edge == doctest::Approx(100e-9 + 1 / 800e6).epsilon(1e-12));
+    oscillator.advance(200e-9);
+    double taken = 0;
+    for (std::size_t i = 1; i < params.dac.time_ns.size(); ++i)
+        taken += 0.5 * (2 - params.dac.remaining[i] - params.dac.remaining[i - 1]) *
+                 (params.dac.time_ns[i] - params.dac.time_ns[i - 1]) * 1e-9;
+    double expected = 160 + 8e6 * (100e-9 - params.dac.delay_ns * 1e-9 - params.dac.time_ns.back() * 1e-9 + taken);
+    CHECK(oscillator.phase() == doctest::Approx(expected).epsilon(1e-9));
+
+    magvane::Oscillator starting(params);
+    starting.settle(800e6);
+    starting.set_power_down(false);
+    starting.advance(100e-9);
+    CHECK(starting.phase() == doctest::Approx(800e6 * 0.5 * 0.3 * 100e-9).epsilon(1e-9));
+}
+
+TEST_CASE("spectrum: white frequency noise gives its analytic integrated jitter")
+{
+    // L(f) = -96 dBc/Hz at 1 MHz on 800 MHz, all of it 1/f^2
+    magvane::NoiseLevel level;
+    double l = std::pow(10.0, -9.6);
+    level.white_fm = l * 1e12 / (800e6 * 800e6);
+    magvane::FrequencyNoise noise(20e-9, 7);
+    std::vector<double> timing;
+    double x = 0;
+    for (int i = 0; i < 1 << 19; ++i) {
+        x -= noise.next(level) * 20e-9;
+        timing.push_back(x);
+    }
+    auto spectrum = magvane::welch(timing, 50e6, 1 << 15);
+    double rms = std::sqrt(magvane::integrate(spectrum, 10e3, 25e6));
+    double expected = std::sqrt(level.white_fm / (2 * M_PI * M_PI) * (1 / 10e3 - 1 / 25e6));
+    CHECK(rms == doctest::Approx(expected).epsilon(0.05));
+}
+
+TEST_CASE("spectrum: the flicker source follows h / f")
+{
+    std::mt19937_64 random(3);
+    magvane::FlickerSource flicker(20e-9, 100, 25e6, 3);
+    std::vector<double> samples;
+    for (int i = 0; i < 1 << 19; ++i)
+        samples.push_back(flicker.next(random));
+    auto spectrum = magvane::welch(samples, 50e6, 1 << 14);
+    for (double low : {30e3, 300e3, 3e6}) {
+        double power = magvane::integrate(spectrum, low, 3 * low);
+        CHECK(power == doctest::Approx(std::log(3.0)).epsilon(0.15));
+    }
+}
+
+TEST_CASE("transfer: a first-order loop gives its analytic corner")
+{
+    const double k = 0.3, sample = 50e6;
+    std::vector<double> frequency, gain;
+    for (double f = 0.5e6; f <= 8e6; f += 0.25e6) {
+        std::vector<double> output;
+        double y = 0;
+        for (int n = 0; n < 8192; ++n) {
+            double input = std::sin(2 * M_PI * f * n / sample);
+            y += k * (input - y);
+            output.push_back(y);
+        }
+        frequency.push_back(f);
+        gain.push_back(magvane::tone_amplitude(output, sample, f));
+    }
+    double cosine = (1 + (1 - k) * (1 - k) - 2 * k * k) / (2 * (1 - k));
+    double expected = std::acos(cosine) / (2 * M_PI) * sample;
+    CHECK(magvane::transfer_corner(frequency, gain) == doctest::Approx(expected).epsilon(0.02));
+    CHECK_THROWS(magvane::transfer_corner({1e6, 2e6}, {0.9, 0.8}));
+    CHECK_THROWS(magvane::transfer_corner({1e6, 2e6}, {0.5, 0.4}));
+}
+
+TEST_CASE("worst: unequal values in both orders")
+{
+    CHECK(magvane::worst_index({1.0, 3.0, 2.0}) == 1);
+    CHECK(magvane::worst_index({2.0, 3.0, 1.0}) == 1);
+    CHECK(magvane::worst_index({5.0, 1.0}) == 0);
+    CHECK(magvane::worst_index({1.0, 5.0}) == 1);
+    CHECK_THROWS(magvane::worst_index({}));
+}
+
+TEST_CASE("settling: the first cycle inside the final range")
+{
+    std::vector<double> errors;
+    for (int i = 0; i < 300; ++i)
+        errors.push_back((i < 40 ? 100.0 - 2 * i : 0.0) + (i % 10 < 5 ? 10.0 : -10.0));
+    CHECK(magvane::settle_cycles(errors, 64) == 39);
+    CHECK_THROWS(magvane::settle_cycles(std::vector<double>(100, 0.0), 64));
+}
+
+TEST_CASE("phase noise: the fitted branch equation recovers the synthetic p Vt and picks the worst code")
+{
+    auto params = magvane::load_params(synthetic);
+    magvane::PhaseNoise noise(params);
+    CHECK(noise.vn_threshold() == doctest::Approx(0.45).epsilon(0.01));
+    CHECK(noise.vp_threshold() == doctest::Approx(0.45).epsilon(0.01));
+
+    magvane::Tuning tuning(params);
+    auto level = noise.level(12, 1024, tuning);
+    double thermal = 0, flicker = 0;
+    for (std::size_t s = 0; s < 6; ++s) {
+        thermal += std::pow(10.0, params.noise.thermal_dbc[1][s] / 10);
+        flicker += std::pow(10.0, params.noise.flicker_dbc[1][s] / 10);
+    }
+    CHECK(level.thermal == doctest::Approx(thermal).epsilon(0.01));
+    CHECK(level.flicker == doctest::Approx(flicker).epsilon(0.01));
+
+    // branch flicker rises as the drive falls, so the lowest code is the worst; reversed drives move it
+    CHECK(magvane::worst_noise_code(params, false).fine == 512);
+    for (std::size_t i = 0; i < params.noise.vn.size(); ++i) {
+        params.noise.vn[i] = 1.8 - params.noise.vn[i];
+        params.noise.vp[i] = 1.8 - params.noise.vp[i];
+        double f = params.noise.frequency_hz[i] / 800e6;
+        params.noise.flicker_dbc[i][0] = -110 + 20 * std::log10(f / (params.noise.vn[i] - 0.45));
+        params.noise.flicker_dbc[i][1] = -110 + 20 * std::log10(f / (1.8 - params.noise.vp[i] - 0.45));
+    }
+    CHECK(magvane::worst_noise_code(params, false).fine > 1400);
+
+    params.noise.vn = {0.9, 0.9, 0.9, 0.9};
+    CHECK_THROWS_AS(magvane::PhaseNoise{params}, magvane::ParamsError);
+}
+
+TEST_CASE("step: a later reference lowers the error by the step and the fine code follows")
+{
+    auto params = magvane::load_params(synthetic);
+    magvane::StepStart start;
+    start.fine = 1030;
+    start.integral = 21;
+    start.gear = 3;
+    start.band = 12;
+    start.ratio = 16;
+    start.step_ps = 100;
+    start.cycles = 40;
+    auto rows = magvane::step_response(params, start);
+    REQUIRE(rows.size() == 48);
+    CHECK(rows.front().cycle == -8);
+    double baseline = 0;
+    for (int i = 0; i < 8; ++i)
+        baseline += rows[static_cast<std::size_t>(i)].error_ps / 8;
+    CHECK(rows[8].error_ps - baseline == doctest::Approx(-100).epsilon(0.2));
+    CHECK(rows[8 + 12].fine < rows[8].fine);
+
+    start.gear = 5;
+    CHECK_THROWS(magvane::step_response(params, start));
+}
+
+TEST_CASE("compare: settling and peak against the step, in percent of the transistor")
+{
+    auto response = [](long settle, double peak) {
+        std::vector<magvane::StepRow> rows;
+        for (long c = -6; c < 40; ++c) {
+            double error = 20;
+            if (c >= 0 && c < settle)
+                error = 20 - 100 + 100.0 * c / settle;
+            else if (c == settle)
+                error = 20 + peak;
+            rows.push_back({c, error, 0});
+        }
+        return rows;
+    };
+    auto fast = response(20, 50);
+    auto slow = response(25, 40);
+    auto result = magvane::compare(fast, slow, 100);
+    CHECK(result.model.settling_cycles == 21);
+    CHECK(result.transistor.settling_cycles == 26);
+    CHECK(result.settling_error_pct == doctest::Approx(100.0 * 5 / 26));
+    CHECK(result.peak_error_pct == doctest::Approx(25));
+    auto swapped = magvane::compare(slow, fast, 100);
+    CHECK(swapped.settling_error_pct == doctest::Approx(100.0 * 5 / 21));
+    CHECK(swapped.peak_error_pct == doctest::Approx(20));
+
+    // a step of the other sign overshoots the other way
+    auto negative = slow;
+    for (auto& row : negative)
+        row.error_ps = 40 - row.error_ps;
+    CHECK(magvane::analyse(negative, -100, 39).peak_ps == doctest::Approx(40));
+
+    auto never = response(60, 10);
+    CHECK_THROWS(magvane::compare(fast, never, 100));
+    CHECK_THROWS(magvane::compare(fast, slow, 0));
+}
+
+TEST_CASE("compare: a garbled or short table fails")
+{
+    std::ofstream("garbled_table.txt") << "cycle error_ps fine\n-1 2.0 5\n0 abc 5\n";
+    CHECK_THROWS_WITH(magvane::read_step_table("garbled_table.txt"), doctest::Contains("error_ps 'abc'"));
+    std::ofstream("no_error_column.txt") << "cycle time_s\n0 1e-9\n";
+    CHECK_THROWS_WITH(magvane::read_step_table("no_error_column.txt"), doctest::Contains("no column error_ps"));
+    std::ofstream("gap_table.txt") << "cycle error_ps\n0 1\n2 1\n";
+    CHECK_THROWS_WITH(magvane::read_step_table("gap_table.txt"), doctest::Contains("not consecutive"));
+    CHECK_THROWS(magvane::read_step_table("no_such_table.txt"));
 }
