@@ -36,15 +36,16 @@ done
 [ -n "$activity" ] || fail "usage: bash bench/logic_power.sh ACTIVITY [--from CYCLE] [--dir DIR]"
 [[ $from =~ ^[0-9]+$ ]] || fail "--from $from is not a cycle number"
 [ -r "$activity" ] || fail "no activity file $activity"
-for tool in yosys iverilog vvp sta make; do
+for tool in yosys openroad iverilog vvp make; do
     command -v "$tool" > /dev/null || fail "$tool is not installed"
 done
-for file in "$liberty" "$models/primitives.v" "$models/sky130_fd_sc_hd.v"; do
+[ -n "${FLOW_HOME:-}" ] || fail "FLOW_HOME is not set"
+for file in "$liberty" "$models/primitives.v" "$models/sky130_fd_sc_hd.v" "$FLOW_HOME/Makefile"; do
     [ -f "$file" ] || fail "$file is missing"
 done
 
 mkdir -p "$dir"
-rm -f "$dir"/{stimulus.txt,netlist.v,synth_stat.txt,replay.vvp,activity.vcd,power.log}
+rm -f "$dir"/{stimulus.txt,netlist.v,netlist_2005.v,replay.vvp,activity.vcd,power.log}
 
 # activity file to the replay's stimulus, with the data in decimal
 rows=$(awk -v stimulus="$dir/stimulus.txt" -v from="$from" -v minimum=$window_minimum '
@@ -81,31 +82,40 @@ rows=$(awk -v stimulus="$dir/stimulus.txt" -v from="$from" -v minimum=$window_mi
         print rows
     }' "$activity") || fail "unreadable activity file $activity"
 
-# synthesis at tt
+# the kit's stock flow to the clock tree: synthesis, placement and the tree at tt
 sources=$(make -s --no-print-directory -C "$root" -f rtl/rtl.mk -f <(printf 'logic-power-sources:\n\t@echo $(RTL_SOURCES)\n') logic-power-sources) \
     || fail "no RTL_SOURCES in rtl/rtl.mk"
 [ -n "$sources" ] || fail "RTL_SOURCES in rtl/rtl.mk is empty"
-(cd "$root" && TMPDIR=/tmp LOGIC_POWER_LIBERTY=$liberty LOGIC_POWER_SOURCES="$sources" LOGIC_POWER_DIR=$dir \
-    yosys -q -l "$dir/synth.log" -c "$scripts/synth.tcl" > /dev/null 2>&1) || fail "synthesis failed (see $dir/synth.log)"
+flow=$dir/flow
+rm -rf "$flow"
+(cd "$root" && TMPDIR=/tmp WORK_HOME=$flow LOGIC_POWER_SOURCES="$(for file in $sources; do printf '%s ' "$root/$file"; done)" \
+    LOGIC_POWER_SDC=$scripts/constraint.sdc make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$scripts/flow.mk" cts > "$dir/flow.log" 2>&1) \
+    || fail "the flow stopped (see $dir/flow.log)"
+database=$flow/results/sky130hd/magvane_logic/base/4_cts.odb
+[ -f "$database" ] || fail "the flow wrote no $database"
 read -r cells area < <(awk '/ cells$/ && NF == 3 { cells = $1 } /^ *Chip area for module/ { area = $NF }
-    END { if (cells == "" || area == "") exit 1; print cells, area }' "$dir/synth_stat.txt") \
-    || fail "no cell count or area in $dir/synth_stat.txt"
+    END { if (cells == "" || area == "") exit 1; print cells, area }' "$flow/reports/sky130hd/magvane_logic/base/synth_stat.txt") \
+    || fail "no cell count or area in the flow's synthesis report"
 
-# gate-level replay, zero delay
-iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s replay -o "$dir/replay.vvp" "$scripts/replay.sv" "$dir/netlist.v" \
+# gate-level replay of the placed netlist, zero delay. the flow writes the port ref as a
+# plain name, which is a keyword of SystemVerilog, so the netlist is read as Verilog-2005.
+LOGIC_POWER_DB=$database LOGIC_POWER_NETLIST=$dir/netlist.v \
+    openroad -no_init -no_splash -exit "$scripts/netlist.tcl" > "$dir/netlist.log" 2>&1 || fail "no netlist from the flow (see $dir/netlist.log)"
+printf '`begin_keywords "1364-2005"\n`include "%s"\n`end_keywords\n' "$dir/netlist.v" > "$dir/netlist_2005.v"
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s replay -o "$dir/replay.vvp" "$scripts/replay.sv" "$dir/netlist_2005.v" \
     "$models/primitives.v" "$models/sky130_fd_sc_hd.v" > "$dir/replay.log" 2>&1 || fail "the replay did not compile (see $dir/replay.log)"
 (cd "$dir" && vvp -n replay.vvp +stimulus=stimulus.txt +vcd=activity.vcd +rows="$rows" +from="$from" >> replay.log 2>&1) \
     || fail "the replay failed (see $dir/replay.log)"
 grep -q "^replay: $rows cycles, window from cycle $from\$" "$dir/replay.log" || fail "the replay did not finish (see $dir/replay.log)"
 [ -s "$dir/activity.vcd" ] || fail "the replay wrote no vcd"
 
-# power at tt
-LOGIC_POWER_LIBERTY=$liberty LOGIC_POWER_NETLIST=$dir/netlist.v LOGIC_POWER_TOP=magvane_logic_boundary \
-    LOGIC_POWER_VCD=$dir/activity.vcd LOGIC_POWER_SCOPE=replay/dut LOGIC_POWER_CLOCK=ref_clock LOGIC_POWER_PERIOD=$period_ns \
-    sta -no_init -no_splash -exit "$scripts/power.tcl" > "$dir/power.log" 2>&1 || fail "OpenSTA failed (see $dir/power.log)"
+# power at tt with the placement's wires
+LOGIC_POWER_LIBERTY=$liberty LOGIC_POWER_DB=$database LOGIC_POWER_VCD=$dir/activity.vcd LOGIC_POWER_SCOPE=replay/dut \
+    LOGIC_POWER_CLOCK=ref LOGIC_POWER_PERIOD=$period_ns \
+    openroad -no_init -no_splash -exit "$scripts/power.tcl" > "$dir/power.log" 2>&1 || fail "OpenSTA failed (see $dir/power.log)"
 power=$(awk -f "$scripts/report.awk" "$dir/power.log") || fail "no power in $dir/power.log"
 
-echo "logic: $cells cells, $area um2, power over cycles $from to $((rows - 1))" >&2
+echo "logic: $cells cells, $area um2 after synthesis, power over cycles $from to $((rows - 1))" >&2
 echo "$power"
 echo "logic_cells = $cells"
 echo "logic_area_um2 = $area"

@@ -21,8 +21,8 @@ module replay;
   wire         lol;
   wire         cal_fail;
 
-  magvane_logic_boundary dut (
-    .ref_clock (clock),
+  magvane_logic dut (
+    .\ref      (clock),
     .rst_n     (rst_n),
     .early     (early),
     .div       (div),

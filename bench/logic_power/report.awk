@@ -8,7 +8,7 @@ function fail(message) {
     exit 1
 }
 
-/^(Error|Warning)/ { fail("OpenSTA: " $0) }
+/^(Error|Warning)|^\[(ERROR|WARNING)/ { fail("OpenSTA: " $0) }
 
 $1 == "vcd" && NF == 2 { annotated = $2; next }
 $1 == "unannotated" && NF == 2 { unannotated = $2; next }

@@ -72,6 +72,7 @@ flops_vcd() {
     }'
 }
 
+# the netlist alone, in OpenSTA, so no wire is added
 flops_power() {
     LOGIC_POWER_LIBERTY=$liberty LOGIC_POWER_NETLIST=$cases/logic_power_flops.v LOGIC_POWER_TOP=power_flops \
         LOGIC_POWER_VCD=$1 LOGIC_POWER_SCOPE=$2 LOGIC_POWER_CLOCK=clock LOGIC_POWER_PERIOD=20 \
@@ -79,15 +80,15 @@ flops_power() {
     awk -f "$scripts/report.awk" "$work/flops.log"
 }
 
-# known answer, worked from the tt Liberty at 0.053 ns edges (the tables move under 2%
-# between 0.02 and 0.12 ns). per flop: clk 5e7 * (0.017412 + 0.022339) pJ = 1.9876 uW,
-# d 2.5e7 * (0.005298 - 0.000653) pJ = 0.1161 uW, q 2.5e7 * (0.027367 + 0.011785) pJ
-# = 0.9788 uW at its 5.819 fF (buf_2 input 1.807 fF and 23.27 um of wire at 0.172 fF/um),
-# and 0.5 * 5.819 fF * 1.8 V^2 * 5e7 = 0.4713 uW switching. the clock and data nets are
-# driven from ports and count nothing. four flops: 14.215 uW.
+# known answer, worked from the tt Liberty at 0.023 ns edges (the tables move under 2%
+# between 0.01 and 0.12 ns). per flop: clk 5e7 * (0.017696 + 0.022602) pJ = 2.0149 uW,
+# d 2.5e7 * (0.005419 - 0.000495) pJ = 0.1231 uW, q 2.5e7 * (0.020225 + 0.017449) pJ
+# = 0.9418 uW into the 1.807 fF of a buf_2 input, and 0.5 * 1.807 fF * 1.8 V^2 * 5e7
+# = 0.1464 uW switching. the clock and data nets are driven from ports and count nothing.
+# four flops: 12.905 uW.
 flops_vcd 20000 > "$work/flops.vcd"
 power=$(flops_power "$work/flops.vcd" bench/flops 2> /dev/null | figure logic_power_mw /dev/stdin)
-if within "$power" 0.014215 0.05; then pass "flops at 50 MHz: $power mW"; else miss "flops at 50 MHz: '$power' mW, not 0.014215"; fi
+if within "$power" 0.012905 0.05; then pass "flops at 50 MHz: $power mW"; else miss "flops at 50 MHz: '$power' mW, not 0.012905"; fi
 
 flops_vcd 40000 > "$work/flops_slow.vcd"
 must_fail "vcd clock at half the constrained rate" "vcd period" flops_power "$work/flops_slow.vcd" bench/flops
@@ -96,14 +97,15 @@ must_fail "vcd under another scope" "annotat" flops_power "$work/flops.vcd" benc
 # report reading, on the power of a run of the locked example
 report=$cases/logic_power_report.txt
 power=$(awk -f "$scripts/report.awk" "$report" 2> /dev/null | figure logic_power_mw /dev/stdin)
-if [ "$power" = 0.502319 ]; then pass "report total"; else miss "report total '$power', not 0.502319"; fi
+if [ "$power" = 0.733450 ]; then pass "report total"; else miss "report total '$power', not 0.733450"; fi
 must_fail "report without the total" "no total line" awk -f "$scripts/report.awk" <(grep -v '^Total' "$report")
 must_fail "report without the clock group" "no Clock line" awk -f "$scripts/report.awk" <(grep -v '^Clock' "$report")
 must_fail "report with a garbled number" "unparsed line" awk -f "$scripts/report.awk" <(awk '$1 == "Combinational" { $2 = "3.8211x0e-05" } 1' "$report")
 must_fail "report whose total is not its sum" "not the sum" awk -f "$scripts/report.awk" <(awk '$1 == "Total" { $2 = 2 * $2 } 1' "$report")
 must_fail "report with unannotated pins" "pins annotated from the vcd" awk -f "$scripts/report.awk" <(awk '$1 == "unannotated" { $2 = 7 } 1' "$report")
 must_fail "report without the annotation" "no activity annotation" awk -f "$scripts/report.awk" <(grep -v '^vcd\|^unannotated' "$report")
-must_fail "report with a warning" "OpenSTA: Warning" awk -f "$scripts/report.awk" <(sed '1i Warning: clock ref_clock vcd period 40.000 differs from SDC clock period 20.000' "$report")
+must_fail "report with a warning" "OpenSTA: Warning" awk -f "$scripts/report.awk" <(sed '1i Warning: clock ref vcd period 40.000 differs from SDC clock period 20.000' "$report")
+must_fail "report with a flow warning" "OpenSTA: .WARNING" awk -f "$scripts/report.awk" <(sed '1i [WARNING EST-0027] no estimated parasitics. Using wire load models.' "$report")
 must_fail "empty report" "no activity annotation" awk -f "$scripts/report.awk" /dev/null
 
 # the whole bench on the locked example, and the replay's own edges against the file
@@ -119,12 +121,12 @@ if bash "$root/bench/logic_power.sh" "$activity" --from 16 --dir "$work/run" > "
     counted=$(awk '
         $1 == "$scope" { depth++; scope[depth] = $3 }
         $1 == "$upscope" { depth-- }
-        $1 == "$var" && depth == 2 && scope[2] == "dut" && ($5 == "ref_clock" || $5 == "early" || $5 == "div") { id[$4] = $5 }
+        $1 == "$var" && depth == 2 && scope[2] == "dut" && ($5 == "ref" || $5 == "early" || $5 == "div") { id[$4] = $5 }
         /^\$enddefinitions/ { body = 1; next }
         body && /^[01]/ { code = substr($0, 2); if (code in id) { if (seen[code]++) count[id[code]]++ } }
-        END { print count["ref_clock"] + 0, count["early"] + 0, count["div"] + 0 }' "$work/run/activity.vcd")
-    if [ "$counted" = "$expected" ]; then pass "replay edges (ref_clock, early, div): $counted"
-    else miss "replay edges (ref_clock, early, div): $counted, not $expected"; fi
+        END { print count["ref"] + 0, count["early"] + 0, count["div"] + 0 }' "$work/run/activity.vcd")
+    if [ "$counted" = "$expected" ]; then pass "replay edges (ref, early, div): $counted"
+    else miss "replay edges (ref, early, div): $counted, not $expected"; fi
 else
     miss "locked example: $(tail -n 1 "$work/run_err.txt")"
 fi
@@ -146,6 +148,7 @@ must_fail "run starting out of reset" "rst_n low" bench "$(edited reset '$1 == "
 must_fail "window too short" "fewer than 16" bench "$activity" --from 60
 must_fail "window not a number" "not a cycle number" bench "$activity" --from x
 must_fail "no kit" "PDK_ROOT is not set" env -u PDK_ROOT bash "$root/bench/logic_power.sh" "$activity" --dir "$work/bad"
+must_fail "no flow" "FLOW_HOME is not set" env -u FLOW_HOME bash "$root/bench/logic_power.sh" "$activity" --dir "$work/bad"
 must_fail "kit not installed" "is missing" env PDK_ROOT="$work/nokit" bash "$root/bench/logic_power.sh" "$activity" --dir "$work/bad"
 
 echo "$failures failed"
