@@ -118,14 +118,13 @@ LockResult cold_start(const Params& params, int ratio, double scale, double rele
     options.release_phase = release_phase;
     LoopModel model(params, options);
     model.reset(4);
-    double released = model.time();
     model.write_register(Register::control, static_cast<std::uint16_t>(ratio | 1 << 5));
     auto cycles = model.run_until([](const CycleRecord& record) { return record.lock || record.cal_fail; }, limit_cycles);
     LockResult result;
     if (!cycles || model.last().cal_fail)
         return result;
     result.locked = true;
-    result.time_us = (model.last().time - released) * 1e6;
+    result.time_us = (model.last().time - model.reset_time()) * 1e6;
     result.band = model.last().band;
     double target = ratio * options.reference_hz;
     result.residual_pct = 100 * (model.tuning().hz(result.band, 1024) / target - 1);
@@ -268,40 +267,45 @@ Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ost
         int ratio;
         double shift;
         double phase;
+        bool noise;
         LockResult result;
     };
     std::vector<Start> starts;
     std::vector<double> lock_times;
-    for (int ratio = 10; ratio <= 16; ++ratio)
-        for (int r = 0; r < sizes.residual_steps; ++r) {
-            double shift = -0.06 + 0.12 * r / (sizes.residual_steps - 1);
-            for (int p = 0; p < sizes.start_phases; ++p) {
-                double phase = static_cast<double>(p) / sizes.start_phases;
-                auto result = cold_start(params, ratio, 1 + shift, phase, false, sizes.seed, sizes.lock_limit_cycles);
-                if (!result.locked)
-                    throw std::runtime_error("lock: ratio " + std::to_string(ratio) + ", table shifted " +
-                                             std::to_string(100 * shift) + "%, release phase " + std::to_string(phase) +
-                                             " did not lock within " + std::to_string(sizes.lock_limit_cycles) + " cycles");
-                starts.push_back({ratio, shift, phase, result});
-                lock_times.push_back(result.time_us);
+    std::uint64_t seed = sizes.seed;
+    for (bool noise : {false, true}) {
+        int residuals = noise ? sizes.noisy_residual_steps : sizes.residual_steps;
+        int phases = noise ? sizes.noisy_start_phases : sizes.start_phases;
+        for (int ratio = 10; ratio <= 16; ++ratio)
+            for (int r = 0; r < residuals; ++r) {
+                double shift = -0.06 + 0.12 * r / (residuals - 1);
+                for (int p = 0; p < phases; ++p) {
+                    double phase = static_cast<double>(p) / phases;
+                    auto result = cold_start(params, ratio, 1 + shift, phase, noise, ++seed, sizes.lock_limit_cycles);
+                    if (!result.locked)
+                        throw std::runtime_error("lock: ratio " + std::to_string(ratio) + ", table shifted " +
+                                                 std::to_string(100 * shift) + "%, release phase " +
+                                                 std::to_string(phase) + (noise ? ", noise on (seed " + std::to_string(seed) + ")" : ", noise off") +
+                                                 ": no lock within " + std::to_string(sizes.lock_limit_cycles) + " cycles");
+                    if (result.time_us > 15)
+                        log << "lock after " << result.time_us << " us: ratio " << ratio << ", table shifted "
+                            << 100 * shift << "%, release phase " << phase << ", band " << result.band
+                            << (noise ? ", noise on" : ", noise off") << '\n';
+                    starts.push_back({ratio, shift, phase, noise, result});
+                    lock_times.push_back(result.time_us);
+                }
             }
-        }
+        if (!noise)
+            figures.lock_time_noiseless_us = lock_times[worst_index(lock_times)];
+    }
     log << "cold starts: " << starts.size() << ", cpu " << cpu_seconds() << " s\n";
     const auto& worst_start = starts[worst_index(lock_times)];
     figures.lock_time_us = worst_start.result.time_us;
+    figures.lock_time_noise = worst_start.noise;
     figures.lock_time_ratio = worst_start.ratio;
     figures.lock_time_residual_pct = worst_start.result.residual_pct;
     figures.lock_time_shift_pct = 100 * worst_start.shift;
     figures.lock_time_phase = worst_start.phase;
-    double worst_scale = 1 + worst_start.shift, worst_phase = worst_start.phase;
-    for (int seed = 1; seed <= sizes.noisy_lock_seeds; ++seed) {
-        auto result = cold_start(params, figures.lock_time_ratio, worst_scale, worst_phase, true,
-                                 sizes.seed + static_cast<std::uint64_t>(seed), sizes.lock_limit_cycles);
-        if (!result.locked)
-            throw std::runtime_error("lock: the worst start with noise (seed " + std::to_string(seed) + ") did not lock");
-        log << "worst start with noise, seed " << seed << ": " << result.time_us << " us\n";
-        figures.lock_time_us = std::max(figures.lock_time_us, result.time_us);
-    }
     return figures;
 }
 

@@ -10,15 +10,16 @@ namespace magvane {
 
 // run counts, fixed so that a corner takes a known share of the bench's time
 struct FigureSizes {
-    int residual_steps = 13;           // band residuals from -6% to +6%
-    int start_phases = 4;              // oscillator phase at the div_rst release
+    int residual_steps = 25;           // band residuals from -6% to +6%
+    int start_phases = 8;              // oscillator phase at the div_rst release
+    int noisy_residual_steps = 7;      // the same with the noise on, one seed a start
+    int noisy_start_phases = 2;
     long lock_limit_cycles = 3000;     // a cold start not locked by then fails
-    int noisy_lock_seeds = 3;          // the worst start again with the noise on
     int fractions = 32;                // lock code fraction in 1/32 LSB
     long limit_cycle_window = 128;
     long tracking_cycles = 640;        // after the shift to tracking, noise off
-    int jitter_segments = 5;           // half-overlapped segments of 2^15 cycles
-    long transfer_cycles = 16384;      // per modulation frequency
+    int jitter_segments = 9;           // half-overlapped segments of 2^15 cycles
+    long transfer_cycles = 65536;      // per modulation frequency
     std::vector<double> transfer_hz = {1e6, 2e6, 3e6, 3.5e6, 4e6, 4.5e6, 5e6, 5.5e6, 6e6, 7e6, 8e6, 10e6, 12.5e6, 16e6, 20e6};
     std::uint64_t seed = 1;
 };
@@ -31,6 +32,8 @@ struct NoiseCode {
 
 struct Figures {
     double lock_time_us = 0;
+    double lock_time_noiseless_us = 0;
+    bool lock_time_noise = false;
     int lock_time_ratio = 0;
     double lock_time_residual_pct = 0;
     double lock_time_shift_pct = 0;

@@ -320,6 +320,7 @@ struct LoopModel::State {
     std::unique_ptr<Vmagvane_logic> top;
 
     double period = 0;
+    double reset_time = 0;
     double shift = 0;
     double step = 0;
     long step_cycle = std::numeric_limits<long>::max();
@@ -364,6 +365,7 @@ void LoopModel::reset(int cycles)
     s.run_cycles(cycles);
     s.top->rst_n = 1;
     s.top->eval();
+    s.reset_time = s.oscillator.time();
     s.run_cycles(2);
 }
 
@@ -408,6 +410,7 @@ const CycleRecord& LoopModel::last() const
 }
 
 double LoopModel::time() const { return state_->oscillator.time(); }
+double LoopModel::reset_time() const { return state_->reset_time; }
 int LoopModel::fine() const { return state_->fine; }
 int LoopModel::band() const { return state_->band; }
 int LoopModel::ratio() const { return state_->top->ratio; }

@@ -78,6 +78,8 @@ public:
     const std::vector<CycleRecord>& records() const;
     const CycleRecord& last() const;
     double time() const;
+    // time at which rst_n last rose
+    double reset_time() const;
 
     // logic outputs now
     int fine() const;

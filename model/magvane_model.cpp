@@ -93,6 +93,8 @@ int run_figures(const Arguments& arguments)
 
     std::cout.precision(6);
     print("lock_time_us", figures.lock_time_us);
+    print("lock_time_noiseless_us", figures.lock_time_noiseless_us);
+    print("lock_time_noise", figures.lock_time_noise ? 1 : 0);
     print("lock_time_ratio", figures.lock_time_ratio);
     print("lock_time_residual_pct", figures.lock_time_residual_pct);
     print("lock_time_shift_pct", figures.lock_time_shift_pct);

@@ -1,0 +1,266 @@
+Loop model
+==========
+
+The loop model (model/, C++17) is an event-driven simulator of the whole PLL around the logic. The
+logic is the RTL itself, built by Verilator from the file list RTL_SOURCES in rtl/rtl.mk, so a
+change to the RTL rebuilds the model. The analog blocks are replaced by their measured behaviour at
+one corner, read from a parameter file that the block benches write at that corner. The model runs
+cold starts, calibration and long tracking runs that would take hours on transistors, and prints
+the model rows of the specification.
+
+Every figure the model prints comes from the model. Figures that depend on device noise
+(jitter_rms_ps, input_jitter_ps, bandwidth_mhz, transfer_peak_db, ring_pn_dbc and
+oscillator_pn_dbc) are estimates, because the noise of the parameter file is itself an estimate
+from simulated sensitivities and device noise.
+
+Events
+------
+
+Time is kept in seconds as a double. The simulator always takes the earliest pending event:
+
+=====================  =======================================================================
+Event                  Action
+=====================  =======================================================================
+ref rising edge        the logic is clocked, its outputs are read, a register write (if queued)
+                       is applied on this edge, and the detector's decision is scheduled
+ref falling edge       the logic is clocked on the falling edge (decision capture)
+decision               the detector's output reaches the logic's early input, clk_to_q after
+                       the ref rising edge
+oscillator edge        the divider advances one state, and a change of div is scheduled
+                       delay_ps later
+div change             div is driven into the logic (its frequency counter)
+noise update           a new fractional frequency error is drawn, once a reference period
+=====================  =======================================================================
+
+The reference edge k lies at (k + 1)/f_ref plus an optional phase step, a sine phase modulation and
+any shift that a run applies. The logic is clocked through its ports only. The model writes the
+filter's base code and integrator through public signals (by VPI) when a run must start from a
+given state, and the RTL is therefore verilated with --public-flat-rw.
+
+The logic's output delays are not in the parameter file. The code is taken to change on the ref edge
+itself, which the DAC delay (measured from that edge) already covers, and div_rst is taken to change
+on the ref edge.
+
+Oscillator
+----------
+
+The oscillator phase φ (in cycles) is integrated from its frequency
+
+   f(t) = B(t) · [ f_0 + Σ_k Δf_k · (1 − r(t − t_k − d)) ] · (1 + y(t))
+
+where f_0 is the settled frequency before the first pending code change, Δf_k is the change of the
+code's settled frequency at the ref edge t_k, d is delay_ns of the [dac] table, r is its remaining
+fraction (1 before the step starts, linear between the table's points, held at its last value
+after them), B is the bias start-up fraction after pd falls, and y is the fractional frequency
+noise. Successive code changes superpose. Between breakpoints (table points of every pending step
+and of the bias, and noise updates) f is at most quadratic in t, so the phase is integrated exactly
+by Simpson's rule and an oscillator edge (φ crossing an integer) is found by Newton iteration on the
+cubic phase. B is zero while pd is high, so the ring does not run.
+
+The settled frequency of a code is the tuning table at (band, fine). The [tuning] table gives every
+band at a few fine codes, and the [target] band is measured finely. Between two tuning points x_i
+and x_(i+1) a band follows the target band's shape:
+
+   f(b, x) = f(b, x_i) + s(x) · (f(b, x_(i+1)) − f(b, x_i)),
+   s(x) = (T(x) − T(x_i)) / (T(x_(i+1)) − T(x_i))
+
+where T is the target band, linear between its points. The whole table can be multiplied by a
+scale, which moves the target between bands (cold-start sweeps) or puts the target at a chosen
+fractional code (tracking runs).
+
+Divider and detector
+--------------------
+
+The divider is the state machine of the divider netlist, clocked by oscillator rising edges: a
+4-bit down counter that reloads N after state 1 (N = 16 loads 0), registered compares with N/2
+and N, and an output flip-flop set one edge after the count N/2 and cleared one edge after the
+count N. While div_rst is high the counter reloads N/2 every edge and div is low. div_rst is
+synchronised by one flip-flop on the oscillator clock, so after div_rst falls the first rising
+edge of div comes on the third oscillator edge, and then every N edges, high for N/2 (rounded
+down). Each change of div follows its oscillator edge by delay_ps. The ratio is the logic's ratio
+output, so calibration windows count at 4.
+
+The detector samples div at t_ref + offset_ps. It decides early (div leads, the oscillator is
+fast) when div is high there. When a rising edge of div lies within aperture_ps/2 of that instant
+the decision is random, drawn from a generator seeded per run. The decision reaches the logic
+clk_to_q_ps after the ref edge, which must be later than the sampling instant.
+
+The phase error of a cycle is t_div − t_ref in ps for the rising edge of div nearest that reference
+edge (within half a period). It includes the detector offset, so a locked loop sits near offset_ps.
+
+Noise
+-----
+
+The [noise] table gives, at a few simulated codes, each source's 1/f² (thermal) and 1/f³ (flicker)
+part of L(f) at offset_hz. At the code in use the parts are carried from the simulated codes as
+follows.
+
+* Flicker of the Vn branch follows the tuning-dependent dual-inverter equation ("Improved phase
+  noise model for dual-inverter delay cell VCOs including the tuning voltage", section "Including
+  the voltage tuning mechanism in the model"), in which the branch's flicker scales as
+  ((V_DD − p·V_t)/(V_n − p·V_t))² · f_0², summed over the N stages. The constant factors are
+  absorbed in a gain, and p·V_t is fitted from the simulated codes as the straight line of
+  f_0/√L against V_n. The Vp branch is carried the same way with its drive V_DD − V_p. V_n and V_p
+  at the code in use are interpolated in the fine code between the simulated codes. A fit needs two
+  different drives and a noise that falls as the drive rises, otherwise the model fails.
+* Every other part (the thermal parts, and the flicker of the main and latch inverters, the dac and
+  the bias) is carried as L/f_0², interpolated in log against the fine code and held beyond the
+  simulated codes.
+
+The sum over sources sets two time-domain sources of fractional frequency noise y, drawn once a
+reference period (T = 20 ns):
+
+=================  ================================  ======================================
+Part               L(f)                              y over one period T
+=================  ================================  ======================================
+thermal            L_th · (f_off / f)²               white, variance c/T with
+                                                     c = L_th · f_off² / f_0²
+flicker            L_fl · (f_off / f)³               S_y(f) = h/f with h = 2 · L_fl · f_off³
+                                                     / f_0², from 17 first-order sections
+                                                     spaced 3 a decade from 100 Hz to 25 MHz
+=================  ================================  ======================================
+
+c is the timing variance that the free-running oscillator accumulates per second. The ring's own
+noise (ring_pn_dbc) leaves out the dac and bias sources.
+
+Figures
+-------
+
+``magvane_model figures PARAMS`` prints one ``name = number`` line for each of these, and logs
+each run to standard error.
+
+==========================  ======  ==================================================================
+Name                        Unit    Definition
+==========================  ======  ==================================================================
+lock_time_us                us      worst time from rst_n rising to the logic's lock output, over
+                                    cold starts with calibration at every ratio 10 to 16, the tuning
+                                    table scaled by −6% to +6% (25 steps, noise off, and 7 steps
+                                    with noise on), and the oscillator phase at the div_rst release
+                                    (8 phases, 2 with noise on). The bias ramps from the [bias]
+                                    table after pd falls. A start that does not lock within 3000
+                                    cycles (60 us) fails the command.
+lock_time_noiseless_us      us      the same over the noise-off starts
+lock_time_ratio,            N, %    ratio, band residual (f(band, 1024)/target − 1) and table shift
+lock_time_residual_pct,             of the worst start
+lock_time_shift_pct
+limit_cycle_pp_ps           ps      noise off, peak-to-peak phase error over the last 256 cycles of
+                                    640 in tracking, the worst over the lock code's fraction in
+                                    1/32 LSB steps at the fine code (512 to 1535, target band) with
+                                    the largest step
+tracking_settle_cycles      cycles  the worst, over the same runs, of the cycles after the shift to
+                                    tracking until every error stays within the range of the last
+                                    256 cycles widened by a tenth of it (at least 0.5 ps)
+jitter_rms_ps               ps      noise on, at the worst noise code and the worst fraction, the
+                                    phase of div against an ideal reference over 163840 tracking
+                                    cycles, integrated from 10 kHz to 25 MHz (Welch, Hann, 2^15
+                                    points, half overlap)
+input_jitter_ps             ps      rms phase error at the detector in the same run
+bandwidth_mhz               MHz     noise on, the highest frequency at which the jitter transfer of a
+                                    1 ps sine phase modulation of the reference is at least −3 dB,
+                                    interpolated in log frequency between 15 points from 1 to 20 MHz,
+                                    65536 cycles each
+bandwidth_noiseless_mhz     MHz     the same with the noise off
+transfer_peak_db            dB      largest gain of the noise-on transfer
+ring_pn_dbc                 dBc/Hz  ring sources at 1 MHz offset on 800 MHz, the worst fine code from
+                                    512 to 1535 of the target band
+oscillator_pn_dbc           dBc/Hz  the same with the dac and bias sources
+==========================  ======  ==================================================================
+
+A tracking run is a manual start at ratio 16 with the table scaled to put 800 MHz at the chosen
+code, the bias and oscillator settled at the load (as a bench that holds the bias's pd low), and it
+runs until the logic reports tracking. A whole figures run takes about 17 CPU-seconds on the
+synthetic parameters.
+
+Step response and comparison
+----------------------------
+
+``magvane_model step PARAMS --fine F --integral I --gear G --band B --ratio N --step-ps S --cycles K
+--table OUT [--early D] [--before P]`` repeats the transistor run's reference step from the logic
+state that the loop bench reads before the step. F is the fine code, I the integrator in eighths of
+an LSB, and D the decision that set F. The filter's base code is F − ⌊I/8⌋ ∓ Kp(G), and without D it
+is F − ⌊I/8⌋. The table is scaled so that base + I/8 gives exactly N·f_ref, which keeps the lock
+code's fraction of the transistor run. The model starts a manual run with gear G held (for 60
+decisions, so P + K must not exceed 60), writes base and integral, settles the oscillator, and
+shifts the reference so that the first compared edge sees the detector offset. After P cycles
+(default 8) the reference moves S ps later. The table has one row a cycle (cycle, error_ps, fine),
+with cycle 0 at the first edge after the step.
+
+``magvane_model compare MODEL_TABLE TRANSISTOR_TABLE --step-ps S`` reads two such tables (columns
+cycle and error_ps, consecutive cycles, at least four before the step) over their common cycles.
+For each, the baseline is the mean error before the step. The settling time is the first cycle
+from which the error stays within 30% of |S| of the baseline (it must settle at least four cycles
+before the end), and the peak is the largest excursion past the baseline against the step (a later
+reference lowers t_div − t_ref, so the overshoot has the sign of S). It prints settling_error_pct
+and peak_error_pct in percent of the transistor figures, with both responses' figures beside them.
+
+Parameter file
+--------------
+
+The parameter file is TOML, written at one corner by the characterisation bench, with the [noise]
+table appended by the phase-noise bench. Its first line is a comment naming the script that wrote
+it. Frequencies are in Hz, and times in the unit in the key's name. A missing table or key, a row of
+the wrong length or a value that is not a number makes the model fail with a message naming the
+key. Nothing has a default.
+
+===============  ================  ================================================================
+Table            Key               Content
+===============  ================  ================================================================
+(top)            corner            corner name
+                 netlist           "schematic" or "extracted"
+                 vdd, temp         supply (V) and temperature (°C)
+[tuning]         fine              ascending fine codes, at least 0, 1024 and 2047
+                 hz                32 rows (band 0 to 31), out0 frequency at each code of fine
+[target]         frequency_hz      the target (800 MHz)
+                 band              the band used at the target
+                 fine, hz          at least 9 ascending codes of that band, including the codes on
+                                   either side of the target, and their frequencies
+[dac]            delay_ns          from the ref edge on which the code changes to the start of the
+                                   oscillator's change
+                 time_ns,          fraction of the final frequency step not yet taken, 1 at 0 and 0
+                 remaining         when settled
+[detector]       offset_ps         skew t_div − t_ref of the rising edges at which the decision
+                                   flips from early to late
+                 aperture_ps       skew range, centred on the offset, with no repeatable decision
+                 clk_to_q_ps       ref rising edge to a settled output
+[divider]        delay_ps          out0 rising edge that ends a count to the rising edge of div
+                 high_fraction     div's duty
+[bias]           time_ns,          oscillator frequency as a fraction of its settled value after pd
+                 fraction          falls (0 while not oscillating)
+[noise]          offset_hz         offset of the tabulated L(f)
+                 sources           source names, including vn_branch and vp_branch (dac and bias are
+                                   not ring sources)
+                 band, fine        the simulated codes
+                 frequency_hz      carrier at each code
+                 vn, vp            DAC outputs at each code (V)
+                 thermal_dbc,      one row per code, one column per source, the 1/f² and 1/f³ parts
+                 flicker_dbc       of L(f) at offset_hz (dBc/Hz)
+===============  ================  ================================================================
+
+tests/cases/params_synthetic.toml is a synthetic file for the tests (a linear tuning table with a
+95 kHz step at 800 MHz, a 24% fine span and 9% band steps, and a ring near −96 dBc/Hz at 1 MHz),
+generated by model/tests/synthetic_params.py.
+
+Library
+-------
+
+model/loop_model.hpp declares magvane::LoopModel, the class that the self-checking logic bench
+drives. It is built from a Params (load_params for a file, synthetic_params for a linear band table
+whose rows a test may then change) and LoopOptions (noise, seed, table scale, release phase,
+reference modulation). reset, write_register and read_register use the register map in
+doc/registers.rst, run and run_until advance by reference cycles, and records() holds one
+CycleRecord a cycle (decision, phase error, codes, pd, div_rst, lock, lol, cal_fail, status,
+oscillator frequency). set_filter_state, settle_oscillator, shift_reference and step_reference
+start a run from a given state. The library is magvane_loop.
+
+Tests
+-----
+
+model_tests (doctest, in ctest) checks the model against known answers: the parameter file's
+failures (missing file, table and key, a garbled value, an unparsed line, a short row, a
+non-integer band), the tuning shape, the divider's first edge, period and duty at ratios 4, 10,
+13 and 16, the oscillator phase through a DAC step and the bias start, the integrated jitter of a
+white-FM source against c/(2π²)·(1/f_1 − 1/f_2) within 5%, the flicker source's 1/f spectrum within
+15%, the corner of a first-order loop against its analytic value within 2%, worst picks with
+unequal values in both orders, the fitted p·V_t of the synthetic noise, the sign of the step
+response, and the comparison's settling and peak in both orders. The command line fails with a
+message on a missing parameter file or table.
