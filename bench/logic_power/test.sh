@@ -108,14 +108,14 @@ must_fail "report with a warning" "OpenSTA: Warning" awk -f "$scripts/report.awk
 must_fail "report with a flow warning" "OpenSTA: .WARNING" awk -f "$scripts/report.awk" <(sed '1i [WARNING EST-0027] no estimated parasitics. Using wire load models.' "$report")
 must_fail "empty report" "no activity annotation" awk -f "$scripts/report.awk" /dev/null
 
-# the whole bench on the locked example, and the replay's own edges against the file
+# the whole bench on the example run, and the replay's own edges against the file
 activity=$cases/logic_activity_locked.txt
 if bash "$root/bench/logic_power.sh" "$activity" --from 16 --dir "$work/run" > "$work/run.txt" 2> "$work/run_err.txt"; then
     power=$(figure logic_power_mw "$work/run.txt")
     cells=$(figure logic_cells "$work/run.txt")
     # the logic changes, so only a unit slip of a factor of ten or more is caught here
-    if awk -v p="$power" 'BEGIN { exit !(p > 0.1 && p < 10) }' && [ "${cells:-0}" -gt 100 ]; then pass "locked example: $power mW, $cells cells"
-    else miss "locked example: '$power' mW, '$cells' cells"; fi
+    if awk -v p="$power" 'BEGIN { exit !(p > 0.1 && p < 10) }' && [ "${cells:-0}" -gt 100 ]; then pass "example run: $power mW, $cells cells"
+    else miss "example run: '$power' mW, '$cells' cells"; fi
     expected=$(awk '/^[0-9]/ { if ($1 >= 16) { early += ($3 != last_early); div += 2 * $7; clock += 2 } last_early = $3 }
         END { print clock, early, div }' "$activity")
     counted=$(awk '
@@ -128,7 +128,7 @@ if bash "$root/bench/logic_power.sh" "$activity" --from 16 --dir "$work/run" > "
     if [ "$counted" = "$expected" ]; then pass "replay edges (ref, early, div): $counted"
     else miss "replay edges (ref, early, div): $counted, not $expected"; fi
 else
-    miss "locked example: $(tail -n 1 "$work/run_err.txt")"
+    miss "example run: $(tail -n 1 "$work/run_err.txt")"
 fi
 
 # activity files that must fail, each an edit of the locked example
