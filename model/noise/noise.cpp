@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <limits>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -168,14 +169,29 @@ std::vector<IsfSample> impulse_sensitivity(const std::vector<Crossings>& edges, 
     return samples;
 }
 
+std::vector<IsfSample> fold_half(std::vector<IsfSample> samples, const std::string& group)
+{
+    std::vector<IsfSample> copies;
+    for (const auto& sample : samples)
+        if (sample.group == group)
+            copies.push_back({group, wrap(sample.phase + 0.5), sample.sensitivity});
+    if (copies.empty())
+        throw std::invalid_argument("no samples of '" + group + "' to fold");
+    samples.insert(samples.end(), copies.begin(), copies.end());
+    std::stable_sort(samples.begin(), samples.end(), [](const IsfSample& a, const IsfSample& b) {
+        return a.group != b.group ? a.group < b.group : a.phase < b.phase;
+    });
+    return samples;
+}
+
 Split split(double at_low, double at_high, const Frequencies& frequencies)
 {
     if (!(frequencies.low > 0 && frequencies.high > frequencies.low && frequencies.offset > 0))
         throw std::invalid_argument("frequencies must satisfy 0 < low < high and offset > 0");
     if (!(at_low > 0 && at_high > 0) || !std::isfinite(at_low) || !std::isfinite(at_high))
         throw std::invalid_argument("noise densities must be positive and finite");
-    if (at_high > at_low * (1 + 1e-9))
-        throw std::invalid_argument("noise density rises with frequency, so it is not flicker plus white");
+    if (at_high > at_low)
+        return {at_low, 0};
 
     double coefficient = std::max(0.0, (at_low - at_high) / (1 / frequencies.low - 1 / frequencies.high));
     double white = at_high - coefficient / frequencies.high;
@@ -238,33 +254,55 @@ Part through_frequency(const std::string& source, double at_low, double at_high,
     return {source, "", 0, parts.white / (2 * offset * offset), parts.flicker / (2 * offset * offset)};
 }
 
-double carry_factor(const std::string& polarity, double length_um, const Threshold& threshold, const Tuning& from,
-                    const Tuning& to)
+Gain control_gain(const Tuning& base, const Tuning& vn_step, const Tuning& vp_step)
 {
-    if (!(from.frequency > 0 && to.frequency > 0))
-        throw std::invalid_argument("carry needs positive frequencies");
-    if (!(threshold.minimum_length_um > 0 && length_um >= threshold.minimum_length_um))
-        throw std::invalid_argument("carry needs a device length at least the minimum");
+    double a = vn_step.vn - base.vn, b = vn_step.vp - base.vp;
+    double c = vp_step.vn - base.vn, d = vp_step.vp - base.vp;
+    double determinant = a * d - b * c;
+    if (!std::isfinite(determinant) || std::abs(determinant) < 1e-12)
+        throw std::invalid_argument("the two steps do not move vn and vp apart");
+    double first = vn_step.frequency - base.frequency, second = vp_step.frequency - base.frequency;
+    return {(first * d - second * b) / determinant, (a * second - c * first) / determinant};
+}
 
-    double p = (threshold.minimum_length_um + length_um) / (2 * threshold.minimum_length_um);
-    double from_drive, to_drive, vt;
-    if (polarity == "n") {
-        from_drive = from.vn;
-        to_drive = to.vn;
-        vt = threshold.vtn;
-    } else if (polarity == "p") {
-        from_drive = threshold.vdd - from.vp;
-        to_drive = threshold.vdd - to.vp;
-        vt = threshold.vtp;
-    } else {
-        throw std::invalid_argument("polarity must be n or p, not '" + polarity + "'");
+double carry(const CodePoint& reference, double threshold, double frequency, double drive)
+{
+    if (!(reference.frequency > 0 && frequency > 0 && reference.flicker > 0))
+        throw std::invalid_argument("carry needs positive frequencies and flicker");
+    if (reference.drive - threshold <= 0 || drive - threshold <= 0)
+        throw std::invalid_argument("a control voltage is at or below p Vt, where the tuning-dependent equation does not hold");
+    double ratio = frequency / reference.frequency;
+    double drive_ratio = (reference.drive - threshold) / (drive - threshold);
+    return reference.flicker * ratio * ratio * drive_ratio * drive_ratio;
+}
+
+double fit_threshold(const CodePoint& reference, const std::vector<CodePoint>& others)
+{
+    if (others.empty())
+        throw std::invalid_argument("the threshold fit needs a second simulated code");
+    double lowest = reference.drive;
+    for (const auto& point : others) {
+        if (!(point.flicker > 0) || !std::isfinite(point.flicker) || !std::isfinite(point.drive))
+            throw std::invalid_argument("the threshold fit needs positive flicker at every code");
+        lowest = std::min(lowest, point.drive);
     }
-    if (from_drive - p * vt <= 0 || to_drive - p * vt <= 0)
-        throw std::invalid_argument("a control voltage is below p Vt, where the tuning-dependent equation does not hold");
 
-    double ratio = to.frequency / from.frequency;
-    double drive = (from_drive - p * vt) / (to_drive - p * vt);
-    return ratio * ratio * drive * drive;
+    const double step = 0.5e-3;
+    double best = 0, best_error = std::numeric_limits<double>::infinity();
+    for (double threshold = 0; threshold < lowest - 10 * step; threshold += step) {
+        double error = 0;
+        for (const auto& point : others) {
+            double difference = std::log(carry(reference, threshold, point.frequency, point.drive) / point.flicker);
+            error += difference * difference;
+        }
+        if (error < best_error) {
+            best_error = error;
+            best = threshold;
+        }
+    }
+    if (!std::isfinite(best_error))
+        throw std::invalid_argument("no threshold below the lowest drive");
+    return best;
 }
 
 double dbc(double ratio)

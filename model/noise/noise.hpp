@@ -14,6 +14,7 @@ public:
     static Table parse(const std::string& text, const std::string& source);
 
     std::size_t rows() const { return rows_.size(); }
+    const std::vector<std::string>& names() const { return names_; }
     const std::string& text(std::size_t row, const std::string& column) const;
     double number(std::size_t row, const std::string& column) const;
 
@@ -50,7 +51,12 @@ struct Crossings {
 std::vector<IsfSample> impulse_sensitivity(const std::vector<Crossings>& edges, const std::vector<double>& reference,
                                            const std::vector<Kick>& kicks, double guard);
 
+// adds each sample of the group again half a cycle later, for a node that both halves of a stage drive alike
+std::vector<IsfSample> fold_half(std::vector<IsfSample> samples, const std::string& group);
+
 // a noise density given at two frequencies, split into white and 1/f parts, both taken at the offset
+// A density that rises toward the high frequency (an off device, whose gate resistance couples through its
+// capacitances) has no 1/f part, and its white part is the density at the low frequency.
 struct Split {
     double white;
     double flicker;
@@ -99,16 +105,27 @@ struct Tuning {
     double vp;
 };
 
-struct Threshold {
-    double vdd;
-    double vtn;
-    double vtp;
-    double minimum_length_um;
+// oscillator gain to each control, from a run with each control moved on its own (the other may follow)
+struct Gain {
+    double vn;
+    double vp;
 };
 
-// flicker scale from one code to another by the tuning-dependent dual-inverter equation
-double carry_factor(const std::string& polarity, double length_um, const Threshold& threshold, const Tuning& from,
-                    const Tuning& to);
+Gain control_gain(const Tuning& base, const Tuning& vn_step, const Tuning& vp_step);
+
+// one simulated code for the tuning-dependent equation; drive is vn where the NMOS part of a source leads and
+// vdd - vp where the PMOS part does
+struct CodePoint {
+    double frequency;
+    double drive;
+    double flicker;
+};
+
+// the equation's p Vt, fitted by least squares on the log of the flicker at the other simulated codes
+double fit_threshold(const CodePoint& reference, const std::vector<CodePoint>& others);
+
+// the dual-inverter equation: flicker scales with the carrier squared and with the inverse square of drive - p Vt
+double carry(const CodePoint& reference, double threshold, double frequency, double drive);
 
 double dbc(double ratio);
 

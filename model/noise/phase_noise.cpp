@@ -8,6 +8,7 @@
 #include <iomanip>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -23,11 +24,14 @@ namespace {
 const char* usage =
     "usage: phase_noise target PARAMS [--fine F]\n"
     "       phase_noise isf --kicked FILE --unkicked FILE --kicks FILE --signals A,B --threshold V --guard S --table OUT\n"
+    "                       [--fold GROUP,...]\n"
     "       phase_noise samples FILE --signal S --threshold V --points N --columns A,B\n"
     "       phase_noise cycle FILE --signal S --threshold V --from T --columns A,B\n"
-    "       phase_noise estimate --isf FILE --devices FILE --fm FILE --low HZ --high HZ --offset HZ [--parts OUT]\n"
-    "       phase_noise carry --parts FILE --from F,VN,VP --to F,VN,VP --vdd V --vtn V --vtp V --lmin UM\n"
-    "       phase_noise contributions FILE --group NAME=PATH...\n"
+    "       phase_noise estimate --isf FILE --devices FILE --fm FILE --low HZ --high HZ --fm-high HZ --offset HZ\n"
+    "                            [--parts OUT]\n"
+    "       phase_noise sensitivity --base F,VN,VP --vn-step F,VN,VP --vp-step F,VN,VP\n"
+    "       phase_noise carry --parts FILE --simulated FILE --reference FINE --to F,VN,VP --vdd V\n"
+    "       phase_noise contributions FILE (--group NAME=PATH... | --instances yes)\n"
     "       phase_noise worst RESULTS\n";
 
 struct Arguments {
@@ -194,6 +198,9 @@ int isf(const Arguments& arguments)
         kicks.push_back({table.text(r, "group"), table.number(r, "time"), table.number(r, "charge")});
 
     auto samples = impulse_sensitivity(edges, reference, kicks, arguments.number("guard"));
+    if (arguments.options.count("fold"))
+        for (const auto& group : list(arguments.text("fold")))
+            samples = fold_half(samples, group);
 
     std::ofstream output(arguments.text("table"));
     output << std::setprecision(8) << "group phase sensitivity\n";
@@ -286,6 +293,7 @@ int cycle(const Arguments& arguments)
 int estimate(const Arguments& arguments)
 {
     Frequencies frequencies{arguments.number("low"), arguments.number("high"), arguments.number("offset")};
+    Frequencies modulation{arguments.number("low"), arguments.number("fm-high"), arguments.number("offset")};
 
     Table isf_table = Table::read(arguments.text("isf"));
     std::vector<IsfSample> isf;
@@ -318,7 +326,7 @@ int estimate(const Arguments& arguments)
 
     Table fm = Table::read(arguments.text("fm"));
     for (std::size_t r = 0; r < fm.rows(); ++r)
-        parts.push_back(through_frequency(fm.text(r, "source"), fm.number(r, "low"), fm.number(r, "high"), frequencies));
+        parts.push_back(through_frequency(fm.text(r, "source"), fm.number(r, "low"), fm.number(r, "high"), modulation));
 
     if (arguments.options.count("parts")) {
         std::ofstream output(arguments.text("parts"));
@@ -344,37 +352,86 @@ int estimate(const Arguments& arguments)
     return 0;
 }
 
-int carry(const Arguments& arguments)
+// the simulated table has one row per code and source: fine source frequency_hz vn vp flicker_dbc
+int carry_to(const Arguments& arguments)
 {
-    auto from = numbers(arguments.text("from"), 3);
     auto to = numbers(arguments.text("to"), 3);
-    Threshold threshold{arguments.number("vdd"), arguments.number("vtn"), arguments.number("vtp"),
-                        arguments.number("lmin")};
+    double vdd = arguments.number("vdd");
+    std::string reference_fine = arguments.text("reference");
 
+    // each source follows the control of its larger flicker part at the reference code
     Table parts = Table::read(arguments.text("parts"));
     std::vector<std::string> sources;
-    std::map<std::string, double> sums;
+    std::map<std::string, std::pair<std::string, double>> leading;
     for (std::size_t r = 0; r < parts.rows(); ++r) {
         std::string polarity = parts.text(r, "polarity");
         if (polarity == "-")
             continue;
+        if (polarity != "n" && polarity != "p")
+            throw std::runtime_error("polarity must be n or p, not '" + polarity + "'");
         std::string source = parts.text(r, "source");
-        if (!sums.count(source))
+        double flicker = parts.number(r, "flicker");
+        if (!leading.count(source))
             sources.push_back(source);
-        sums[source] += parts.number(r, "flicker") *
-                        carry_factor(polarity, parts.number(r, "length_um"), threshold, {from[0], from[1], from[2]},
-                                     {to[0], to[1], to[2]});
+        if (!leading.count(source) || flicker > leading[source].second)
+            leading[source] = {polarity, flicker};
     }
     if (sources.empty())
         throw std::runtime_error("no ring parts to carry");
-    std::cout << std::fixed << std::setprecision(2) << "source flicker_dbc\n";
-    for (const auto& source : sources)
-        std::cout << source << " " << dbc(sums[source]) << "\n";
+
+    Table simulated = Table::read(arguments.text("simulated"));
+    std::cout << std::fixed << std::setprecision(3) << "source flicker_dbc threshold_v\n";
+    for (const auto& source : sources) {
+        bool nmos = leading[source].first == "n";
+        auto point = [&](std::size_t r) {
+            double drive = nmos ? simulated.number(r, "vn") : vdd - simulated.number(r, "vp");
+            return CodePoint{simulated.number(r, "frequency_hz"), drive, std::pow(10, simulated.number(r, "flicker_dbc") / 10)};
+        };
+        std::optional<CodePoint> reference;
+        std::vector<CodePoint> others;
+        for (std::size_t r = 0; r < simulated.rows(); ++r) {
+            if (simulated.text(r, "source") != source)
+                continue;
+            if (simulated.text(r, "fine") == reference_fine)
+                reference = point(r);
+            else
+                others.push_back(point(r));
+        }
+        if (!reference)
+            throw std::runtime_error("no simulated " + source + " at fine " + reference_fine);
+        double threshold = fit_threshold(*reference, others);
+        double flicker = carry(*reference, threshold, to[0], nmos ? to[1] : vdd - to[2]);
+        std::cout << source << " " << std::setprecision(2) << dbc(flicker) << " " << std::setprecision(4) << threshold << "\n";
+    }
+    return 0;
+}
+
+int sensitivity(const Arguments& arguments)
+{
+    auto base = numbers(arguments.text("base"), 3);
+    auto vn_step = numbers(arguments.text("vn-step"), 3);
+    auto vp_step = numbers(arguments.text("vp-step"), 3);
+    Gain gain = control_gain({base[0], base[1], base[2]}, {vn_step[0], vn_step[1], vn_step[2]},
+                             {vp_step[0], vp_step[1], vp_step[2]});
+    std::cout << std::setprecision(8) << "kvn_hz_per_v " << gain.vn << "\nkvp_hz_per_v " << gain.vp << "\n";
     return 0;
 }
 
 int contributions_of(const Arguments& arguments)
 {
+    // wrdata repeats the frequency scale as a vector, so the table is read by name and the repeat is ignored
+    Table table = Table::read(one_file(arguments));
+    if (table.rows() != 2)
+        throw std::runtime_error("the noise table must hold exactly two frequencies");
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> columns;
+    for (const auto& name : table.names()) {
+        if (std::find(names.begin(), names.end(), name) != names.end())
+            continue;
+        names.push_back(name);
+        columns.push_back({table.number(0, name), table.number(1, name)});
+    }
+
     std::map<std::string, std::string> groups;
     for (auto [begin, end] = arguments.options.equal_range("group"); begin != end; ++begin) {
         auto equal = begin->second.find('=');
@@ -382,17 +439,20 @@ int contributions_of(const Arguments& arguments)
             throw std::runtime_error("--group takes NAME=PATH");
         groups[begin->second.substr(0, equal)] = begin->second.substr(equal + 1);
     }
+    // one group for each top-level instance, named after it
+    if (arguments.options.count("instances"))
+        for (const auto& name : names) {
+            if (name.rfind("onoise.", 0) != 0)
+                continue;
+            auto first = name.find('.', 7);
+            auto second = first == std::string::npos ? first : name.find('.', first + 1);
+            if (second != std::string::npos)
+                groups[name.substr(first + 1, second - first - 1)] = name.substr(first + 1, second - first);
+        }
     if (groups.empty())
-        throw std::runtime_error("no --group given");
+        throw std::runtime_error("no --group given and no instances found");
 
-    Waveform table = read_wrdata(one_file(arguments));
-    if (table.rows() != 2)
-        throw std::runtime_error("the noise table must hold exactly two frequencies");
-    std::vector<std::vector<double>> columns;
-    for (const auto& name : table.names())
-        columns.push_back(table.column(name));
-    auto sums = contributions(table.names(), columns, groups);
-
+    auto sums = contributions(names, columns, groups);
     std::cout << std::setprecision(8) << "source low high\n";
     for (const auto& [group, path] : groups)
         std::cout << group << " " << sums[group][0] << " " << sums[group][1] << "\n";
@@ -435,7 +495,9 @@ int main(int argc, char** argv)
         if (command == "estimate")
             return estimate(arguments);
         if (command == "carry")
-            return carry(arguments);
+            return carry_to(arguments);
+        if (command == "sensitivity")
+            return sensitivity(arguments);
         if (command == "contributions")
             return contributions_of(arguments);
         if (command == "worst")

@@ -108,7 +108,9 @@ TEST_CASE("split separates flicker and white parts")
     CHECK(parts.white / white == doctest::Approx(1).epsilon(1e-9));
     CHECK(parts.flicker / (coefficient / 2e6) == doctest::Approx(1).epsilon(1e-9));
 
-    CHECK_THROWS(split(1e-22, 2e-22, frequencies));
+    Split rising = split(1e-22, 2e-22, frequencies);
+    CHECK(rising.white == doctest::Approx(1e-22).epsilon(1e-9));
+    CHECK(rising.flicker == 0);
     CHECK_THROWS(split(-1e-22, 1e-23, frequencies));
     CHECK_THROWS(split(std::nan(""), 1e-23, frequencies));
 }
@@ -162,6 +164,17 @@ TEST_CASE("kicks with mismatched edges or a short run fail")
     CHECK_THROWS(impulse_sensitivity(near.edges, near.reference, crowded, 0.05e-9));
 }
 
+TEST_CASE("folding repeats a group half a cycle later")
+{
+    std::vector<IsfSample> isf{{"railn", 0.1, -2}, {"railn", 0.7, 1}, {"output", 0.2, 5}, {"output", 0.6, 5}};
+    auto folded = fold_half(isf, "railn");
+    REQUIRE(folded.size() == 6);
+    CHECK(isf_at(folded, "railn", 0.6) == doctest::Approx(-2));
+    CHECK(isf_at(folded, "railn", 0.2) == doctest::Approx(1));
+    CHECK(isf_at(folded, "output", 0.9) == doctest::Approx(5));
+    CHECK_THROWS(fold_half(isf, "railp"));
+}
+
 TEST_CASE("isf_at interpolates across the end of the cycle")
 {
     std::vector<IsfSample> isf{{"railp", 0.25, 1}, {"railp", 0.75, 3}};
@@ -171,16 +184,40 @@ TEST_CASE("isf_at interpolates across the end of the cycle")
     CHECK_THROWS(isf_at(isf, "railn", 0.5));
 }
 
+TEST_CASE("control gains come apart when vp drags vn")
+{
+    // 2 GHz/V on vn and -1.5 GHz/V on vp; the vp step moves vn by a third of its own size
+    auto frequency = [](double vn, double vp) { return 800e6 + 2e9 * (vn - 0.9) - 1.5e9 * (vp - 0.6); };
+    Tuning base{frequency(0.9, 0.6), 0.9, 0.6};
+    Tuning vn_step{frequency(0.905, 0.6), 0.905, 0.6};
+    Tuning vp_step{frequency(0.9 - 0.002, 0.606), 0.9 - 0.002, 0.606};
+    Gain gain = control_gain(base, vn_step, vp_step);
+    CHECK(gain.vn / 2e9 == doctest::Approx(1).epsilon(1e-6));
+    CHECK(gain.vp / -1.5e9 == doctest::Approx(1).epsilon(1e-6));
+    CHECK_THROWS(control_gain(base, base, vp_step));
+}
+
 TEST_CASE("the tuning-dependent equation scales flicker")
 {
-    Threshold threshold{1.8, 0.4, 0.5, 0.15};
-    // p = 1.5 for a 0.3 um device, so the drives are 1.0 - 0.6 and 0.8 - 0.6, and the frequency doubles
-    CHECK(carry_factor("n", 0.3, threshold, {400e6, 1.0, 0.7}, {800e6, 0.8, 0.7}) == doctest::Approx(16));
-    // p = 1 for a minimum-length device: (1.8 - 0.9 - 0.5) / (1.8 - 1.1 - 0.5) = 2
-    CHECK(carry_factor("p", 0.15, threshold, {800e6, 1.0, 0.9}, {800e6, 1.0, 1.1}) == doctest::Approx(4));
-    CHECK(carry_factor("n", 0.15, threshold, {800e6, 1.0, 0.9}, {800e6, 1.0, 0.9}) == doctest::Approx(1));
-    CHECK_THROWS(carry_factor("n", 0.3, threshold, {800e6, 1.0, 0.7}, {800e6, 0.5, 0.7}));
-    CHECK_THROWS(carry_factor("x", 0.3, threshold, {800e6, 1.0, 0.7}, {800e6, 1.0, 0.7}));
+    // drives 1.0 - 0.6 and 0.8 - 0.6, and the carrier doubles: 2^2 * 2^2
+    CodePoint reference{400e6, 1.0, 1e-10};
+    CHECK(carry(reference, 0.6, 800e6, 0.8) / 1.6e-9 == doctest::Approx(1).epsilon(1e-9));
+    CHECK(carry(reference, 0.6, 400e6, 1.0) / 1e-10 == doctest::Approx(1).epsilon(1e-9));
+    CHECK_THROWS(carry(reference, 0.6, 800e6, 0.55));
+    CHECK_THROWS(carry(reference, 1.0, 800e6, 1.2));
+}
+
+TEST_CASE("the fitted threshold recovers the one that made the data")
+{
+    CodePoint reference{800e6, 0.98, 3e-11};
+    for (double threshold : {0.45, 0.69}) {
+        std::vector<CodePoint> others;
+        for (double drive : {0.95, 1.0, 1.02})
+            others.push_back({800e6 * drive / 0.98, drive, carry(reference, threshold, 800e6 * drive / 0.98, drive)});
+        CHECK(fit_threshold(reference, others) == doctest::Approx(threshold).epsilon(1e-3));
+    }
+    CHECK_THROWS(fit_threshold(reference, {}));
+    CHECK_THROWS(fit_threshold(reference, {{800e6, 1.0, -1e-11}}));
 }
 
 TEST_CASE("the worst code and source do not depend on the order")
