@@ -77,8 +77,9 @@ and N, and an output flip-flop set one edge after the count N/2 and cleared one 
 count N. While div_rst is high the counter reloads N/2 every edge and div is low. div_rst is
 synchronised by one flip-flop on the oscillator clock, so after div_rst falls the first rising
 edge of div comes on the third oscillator edge, and then every N edges, high for N/2 (rounded
-down). Each change of div follows its oscillator edge by delay_ps. The ratio is the logic's ratio
-output, so calibration windows count at 4.
+down). The measured duty then places the falling edge round(high_fraction · N) oscillator edges after
+the rising one. Each change of div follows its oscillator edge by delay_ps. The ratio is the
+logic's ratio output, so calibration windows count at 4.
 
 The detector samples div at t_ref + offset_ps. It decides early (div leads, the oscillator is
 fast) when div is high there. When a rising edge of div lies within aperture_ps/2 of that instant
@@ -168,8 +169,8 @@ oscillator_pn_dbc           dBc/Hz  the same with the dac and bias sources
 
 A tracking run is a manual start at ratio 16 with the table scaled to put 800 MHz at the chosen
 code, the bias and oscillator settled at the load (as a bench that holds the bias's pd low), and it
-runs until the logic reports tracking. A whole figures run takes about 17 CPU-seconds on the
-synthetic parameters.
+runs until the logic reports tracking. A whole figures run takes about 11 CPU-seconds on the
+synthetic parameters, and about 19 with a DAC table that settles over 1 us.
 
 Step response and comparison
 ----------------------------

@@ -251,11 +251,21 @@ struct LoopModel::State {
         read_outputs(now);
     }
 
+    // the divider netlist sets the rising edges, and the measured duty places the falling ones
     void oscillator_edge(double now)
     {
         next_edge += 1;
-        bool level = divider.clock(div_rst, top->ratio);
-        schedule_divided(now + params.divider.delay_ps * 1e-12, level);
+        ++edge_count;
+        bool was_high = counter_high;
+        counter_high = divider.clock(div_rst, top->ratio);
+        double at = now + params.divider.delay_ps * 1e-12;
+        if (counter_high && !was_high) {
+            schedule_divided(at, true);
+            long high_edges = std::lround(params.divider.high_fraction * top->ratio);
+            fall_edge = edge_count + std::max(1L, high_edges);
+        } else if (edge_count == fall_edge) {
+            schedule_divided(at, false);
+        }
     }
 
     void update_noise(double now)
@@ -332,6 +342,9 @@ struct LoopModel::State {
     bool pd = true;
     bool div_rst = true;
     double next_edge = 1;
+    long edge_count = 0;
+    long fall_edge = -1;
+    bool counter_high = false;
 
     bool divided_level = false;
     bool initial_level = false;

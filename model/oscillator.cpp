@@ -142,29 +142,37 @@ void Oscillator::fold_settled_steps()
         bias_settled_ = true;
 }
 
-namespace {
+Oscillator::Segment Oscillator::segment_from(double start) const
+{
+    // an open end is capped so that the fit stays well conditioned
+    double end = std::min(next_break(start), start + 1e-6);
+    double h = end - start;
+    double fa = frequency(start);
+    double fm = frequency(start + h / 2);
+    double fb = frequency(end);
+    return {start, end, fa, (4 * fm - 3 * fa - fb) / h, 2 * (fb - 2 * fm + fa) / (h * h)};
+}
 
-// f(a + u) = f0 + c1 u + c2 u^2 over one segment
-struct Segment {
-    double f0, c1, c2;
-
-    double integral(double u) const { return u * (f0 + u * (c1 / 2 + u * c2 / 3)); }
-    double rate(double u) const { return f0 + u * (c1 + u * c2); }
-};
-
+const Oscillator::Segment& Oscillator::segment() const
+{
+    if (!segment_valid_ || time_ >= segment_.end || time_ < segment_.start) {
+        segment_ = segment_from(time_);
+        segment_valid_ = true;
+    }
+    return segment_;
 }
 
 void Oscillator::advance(double to)
 {
     while (time_ < to) {
-        double end = std::min(next_break(time_), to);
-        double h = end - time_;
-        double fa = frequency(time_);
-        double fm = frequency(time_ + h / 2);
-        double fb = frequency(end);
-        phase_ += h * (fa + 4 * fm + fb) / 6;
+        const auto& piece = segment();
+        double end = std::min(piece.end, to);
+        phase_ += piece.integral(end - piece.start) - piece.integral(time_ - piece.start);
         time_ = end;
-        fold_settled_steps();
+        if (time_ >= piece.end) {
+            segment_valid_ = false;
+            fold_settled_steps();
+        }
     }
 }
 
@@ -174,34 +182,33 @@ std::optional<double> Oscillator::time_of_phase(double target, double limit) con
     double phase = phase_;
     if (target <= phase)
         return t;
+    Segment piece = segment();
     while (t < limit) {
-        double end = std::min(next_break(t), limit);
-        double h = end - t;
-        double fa = frequency(t);
-        double fm = frequency(t + h / 2);
-        double fb = frequency(end);
-        Segment segment{fa, (4 * fm - 3 * fa - fb) / h, 2 * (fb - 2 * fm + fa) / (h * h)};
-        double gain = segment.integral(h);
+        double end = std::min(piece.end, limit);
+        double from = piece.integral(t - piece.start);
+        double gain = piece.integral(end - piece.start) - from;
         if (phase + gain >= target) {
-            double need = target - phase;
-            double low = 0, high = h;
-            double u = gain > 0 ? h * need / gain : h / 2;
+            double need = target - phase + from;
+            double low = t - piece.start, high = end - piece.start;
+            double u = gain > 0 ? low + (high - low) * (target - phase) / gain : 0.5 * (low + high);
             for (int i = 0; i < 50; ++i) {
-                double error = segment.integral(u) - need;
+                double error = piece.integral(u) - need;
                 if (error > 0)
                     high = u;
                 else
                     low = u;
-                if (std::fabs(error) < 1e-13)
+                if (std::fabs(error) < 1e-12)
                     break;
-                double rate = segment.rate(u);
+                double rate = piece.rate(u);
                 double next = rate > 0 ? u - error / rate : 0.5 * (low + high);
                 u = (next > low && next < high) ? next : 0.5 * (low + high);
             }
-            return t + u;
+            return piece.start + u;
         }
         phase += gain;
         t = end;
+        if (t < limit)
+            piece = segment_from(t);
     }
     return std::nullopt;
 }
@@ -212,6 +219,7 @@ void Oscillator::change_code(double hertz)
         return;
     steps_.push_back({time_ + dac_delay_, hertz - target_hz_});
     target_hz_ = hertz;
+    segment_valid_ = false;
 }
 
 void Oscillator::settle(double hertz)
@@ -219,6 +227,7 @@ void Oscillator::settle(double hertz)
     steps_.clear();
     base_hz_ = hertz;
     target_hz_ = hertz;
+    segment_valid_ = false;
 }
 
 void Oscillator::set_power_down(bool power_down)
@@ -229,16 +238,19 @@ void Oscillator::set_power_down(bool power_down)
     } else if (!pd_fall_ && !bias_settled_) {
         pd_fall_ = time_;
     }
+    segment_valid_ = false;
 }
 
 void Oscillator::settle_bias()
 {
     bias_settled_ = true;
+    segment_valid_ = false;
 }
 
 void Oscillator::set_noise(double fractional)
 {
     noise_ = fractional;
+    segment_valid_ = false;
 }
 
 bool DividerCounter::clock(bool rst, int ratio)

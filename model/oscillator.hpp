@@ -63,6 +63,17 @@ private:
         double delta;
     };
 
+    // f(start + u) = f0 + c1 u + c2 u^2 up to end, with no breakpoint inside
+    struct Segment {
+        double start, end, f0, c1, c2;
+
+        double integral(double u) const { return u * (f0 + u * (c1 / 2 + u * c2 / 3)); }
+        double rate(double u) const { return f0 + u * (c1 + u * c2); }
+    };
+
+    Segment segment_from(double start) const;
+    const Segment& segment() const;
+
     double settled_part(double at) const;
     double bias_fraction(double at) const;
     double next_break(double after) const;
@@ -82,6 +93,8 @@ private:
     std::optional<double> pd_fall_;
     bool bias_settled_ = false;
     double noise_ = 0;
+    mutable Segment segment_{};
+    mutable bool segment_valid_ = false;
 };
 
 // the divider of the netlist, one call per rising edge of out0
