@@ -100,10 +100,10 @@ follows.
   noise model for dual-inverter delay cell VCOs including the tuning voltage", section "Including
   the voltage tuning mechanism in the model"), in which the branch's flicker scales as
   ((V_DD − p·V_t)/(V_n − p·V_t))² · f_0², summed over the N stages. The constant factors are
-  absorbed in a gain, and p·V_t is fitted from the simulated codes as the straight line of
-  f_0/√L against V_n. The Vp branch is carried the same way with its drive V_DD − V_p. V_n and V_p
-  at the code in use are interpolated in the fine code between the simulated codes. A fit needs two
-  different drives and a noise that falls as the drive rises, otherwise the model fails.
+  absorbed in a gain, and p·V_t is fitted to the simulated codes by least squares on log L, searched
+  in 0.5 mV steps from 0 to just below the lowest V_n. The Vp branch is carried the same way with
+  its drive V_DD − V_p. V_n and V_p at the code in use are interpolated in the fine code between
+  the simulated codes. A fit needs two different drives, otherwise the model fails.
 * Every other part (the thermal parts, and the flicker of the main and latch inverters, the dac and
   the bias) is carried as L/f_0², interpolated in log against the fine code and held beyond the
   simulated codes.

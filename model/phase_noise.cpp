@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <map>
 #include <numeric>
 
@@ -75,31 +76,35 @@ PhaseNoise::PhaseNoise(const Params& params)
     vp_fit_ = fit_branch(vp_source_, vp_drive_, "noise.vp");
 }
 
-// L = gain f0^2 / (drive - p Vt)^2 fitted as a straight line of f0 / sqrt(L) against the drive
+// L = gain f0^2 / (drive - p Vt)^2, with p Vt from 0 up to just below the lowest drive chosen by
+// least squares on log L and the gain solved for each trial
 PhaseNoise::BranchFit PhaseNoise::fit_branch(std::size_t source, const std::vector<double>& drive,
                                              const std::string& name) const
 {
     std::size_t n = drive.size();
-    std::vector<double> u(n);
-    for (std::size_t i = 0; i < n; ++i)
-        u[i] = frequency_[i] / std::sqrt(flicker_[i][source]);
-    double mean_v = std::accumulate(drive.begin(), drive.end(), 0.0) / static_cast<double>(n);
-    double mean_u = std::accumulate(u.begin(), u.end(), 0.0) / static_cast<double>(n);
-    double sxx = 0, sxy = 0;
-    for (std::size_t i = 0; i < n; ++i) {
-        sxx += (drive[i] - mean_v) * (drive[i] - mean_v);
-        sxy += (drive[i] - mean_v) * (u[i] - mean_u);
-    }
-    if (sxx < 1e-12)
+    auto [lowest, highest] = std::minmax_element(drive.begin(), drive.end());
+    if (*highest - *lowest < 1e-3)
         throw ParamsError(name + ": the flicker equation needs at least two different drives");
-    double slope = sxy / sxx;
-    if (!(slope > 0))
-        throw ParamsError(name + ": " + sources_[source] + " flicker does not fall as the drive rises, "
-                          "so the tuning-dependent equation does not fit");
-    BranchFit fit;
-    fit.threshold = mean_v - mean_u / slope;
-    fit.gain = 1 / (slope * slope);
-    return fit;
+    const double step = 0.5e-3;
+    BranchFit best;
+    double best_error = std::numeric_limits<double>::infinity();
+    for (double threshold = 0; threshold < *lowest - 10 * step; threshold += step) {
+        std::vector<double> residual(n);
+        for (std::size_t i = 0; i < n; ++i)
+            residual[i] = std::log(flicker_[i][source]) - 2 * std::log(frequency_[i]) +
+                          2 * std::log(drive[i] - threshold);
+        double log_gain = std::accumulate(residual.begin(), residual.end(), 0.0) / static_cast<double>(n);
+        double error = 0;
+        for (double r : residual)
+            error += (r - log_gain) * (r - log_gain);
+        if (error < best_error) {
+            best_error = error;
+            best = {threshold, std::exp(log_gain)};
+        }
+    }
+    if (!std::isfinite(best_error))
+        throw ParamsError(name + ": no drive above 5 mV for the flicker equation of " + sources_[source]);
+    return best;
 }
 
 double PhaseNoise::drive_at(const std::vector<double>& drive, double fine) const
