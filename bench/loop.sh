@@ -7,12 +7,14 @@ settling_fast_codes=16
 settling_last_edge=300
 
 # transistor run: in lock from edge 9, a reference step at step_edge, read to last_edge.
-# the model's comparison takes the mean error of the 4 cycles before the step as its baseline.
-transistor_step_edge=13
-transistor_step_ps=160
-transistor_last_edge=51
+# the model's comparison takes the mean error of the cycles before the step as its baseline.
+# a larger step overshoots by more than the 30% band in which settling is read, and a
+# smaller one is lost in the held gear's limit cycle of about 40 ps.
+transistor_step_edge=14
+transistor_step_ps=80
+transistor_last_edge=52
 transistor_gear=3
-baseline_cycles=4
+baseline_cycles=5
 
 source bench/loop_common.sh
 
@@ -30,6 +32,12 @@ run_loop "$transistor.sp" "$offset_ps" $transistor_step_edge $transistor_step_ps
     "v(ref) v(div) v(out0) i(vdd)" 20p
 cycle_table "$transistor"
 cat "${transistor}_cycles.txt" >&2
+awk -v a=$((first_decision + 1)) -v b=$((transistor_step_edge - 1)) '$1 == a { first = $2 } $1 == b { last = $2 }
+    END { printf "transistor run: the error moved %.1f ps a cycle before the step\n", (last - first) / (b - a) }' \
+    "${transistor}_cycles.txt" >&2
+read -r state drift pp pp_before < <(awk -v k=$transistor_last_edge 'NR == 1 || $1 <= k' "${transistor}_phase.txt" \
+    | awk -v figure=state -v last=$window -f "$figures") || fail "no settled read of the transistor run"
+echo "transistor run: $state over its last $window cycles (mean moved $drift ps, $pp ps peak to peak, $pp_before ps before)" >&2
 count_errors=$(awk -v figure=count -v threshold="$threshold" -v ratio=$ratio -v first=$((first_decision + 1)) \
     -v last=$transistor_last_edge -f "$figures" "${transistor}_wave.txt") || fail "no count readout"
 wrong_signs=$(awk -v figure=signs -v offset="$offset_ps" -v aperture="$aperture_ps" -v first=$first_decision \

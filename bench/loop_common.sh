@@ -251,7 +251,7 @@ pause_after() {
     [ -n "$stop_number" ] || fail "ngspice listed no breakpoint"
 }
 
-# run to edge last + 1, with the reference shifted after the first decision so that the
+# run past edge last + 1, with the reference shifted after the first decision so that the
 # error from edge first_decision + 1 on is target_ps, and by step_ps more after step_edge.
 # a deck with an oscillator on transistors needs a largest step of 20 ps.
 run_loop() {
@@ -260,7 +260,7 @@ run_loop() {
     ngspice_start "$deck" "${deck%.sp}.log"
     ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
     pause_after $first_decision 0
-    ngspice_send "tran $largest_step $(edge_time $((last + 1)) 2e-9) 0 $largest_step"
+    ngspice_send "tran $largest_step $(edge_time $((last + 1)) 10e-9) 0 $largest_step"
     start=$(divided_error $first_decision first)
     shift_ns=$(awk -v e="$start" -v t="$target_ps" 'BEGIN { printf "%.6f", (e - t) / 1000 }')
     awk -v s="$shift_ns" 'BEGIN { exit !(s > -8 && s < 8) }' || fail "start error $start ps is out of reach"
