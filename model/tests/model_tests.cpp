@@ -318,3 +318,18 @@ TEST_CASE("compare: a garbled or short table fails")
     CHECK_THROWS_WITH(magvane::read_step_table("gap_table.txt"), doctest::Contains("not consecutive"));
     CHECK_THROWS(magvane::read_step_table("no_such_table.txt"));
 }
+
+TEST_CASE("cold start: calibration finds the target band and the loop locks with the noise off")
+{
+    auto params = magvane::load_params(synthetic);
+    auto result = magvane::cold_start(params, 16, 1.0, 0.0, false, 1, 3000);
+    REQUIRE(result.locked);
+    CHECK(result.band == 12);
+    CHECK(std::fabs(result.residual_pct) < 1);
+    CHECK(result.time_us > 5);
+
+    // 6% slower: band 11, one band step faster, is nearer the target
+    auto slower = magvane::cold_start(params, 16, 1 / 1.06, 0.0, false, 1, 3000);
+    REQUIRE(slower.locked);
+    CHECK(slower.band == 11);
+}
