@@ -53,10 +53,7 @@ if [ "$SIGNOFF_CORNER" = tt ]; then
     from=$(awk -v k=$first '$1 == k { print $2 }' "${transistor}_phase.txt")
     to=$(awk -v k=$transistor_last_edge '$1 == k { print $2 }' "${transistor}_phase.txt")
     [ -n "$from" ] && [ -n "$to" ] || fail "no reference edges for the power window"
-    analog_mw=$(awk -v a="$from" -v b="$to" -v v="$vdd" '
-        NR == 1 { for (i = 1; i <= NF; i++) if ($i == "i(vdd)") c = i; next }
-        c && $1 >= a && $1 <= b { if (n++) s += (previous + $c) / 2 * ($1 - t); t = $1; previous = $c }
-        END { if (!c || n < 2) exit 1; printf "%.3f", -s / (b - a) * v * 1e3 }' "${transistor}_wave.txt") \
+    analog_mw=$(awk -v figure=power -v from="$from" -v to="$to" -v vdd="$vdd" -f "$figures" "${transistor}_wave.txt") \
         || fail "no supply current"
     echo "analog_power_mw = $analog_mw"
 

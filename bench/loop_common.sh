@@ -69,14 +69,9 @@ eval "$(read_params)"
 band=${band%.*}
 awk -v t="$target_hz" -v n=$ratio 'BEGIN { exit !(t == 50e6 * n) }' || fail "[target] is at $target_hz Hz, not at ratio $ratio"
 
-# the 800 MHz code, by linear interpolation in the target band
-lock_code=$(awk -v codes="$target_fine" -v hertz="$target_frequency" -v t="$target_hz" 'BEGIN {
-    n = split(codes, c, " "); split(hertz, f, " ")
-    for (i = 1; i < n; i++)
-        if ((f[i] - t) * (f[i + 1] - t) <= 0 && f[i + 1] != f[i]) {
-            printf "%d", c[i] + (t - f[i]) * (c[i + 1] - c[i]) / (f[i + 1] - f[i]) + 0.5; exit
-        }
-    exit 1 }') || fail "band $band does not reach $target_hz Hz"
+# the 800 MHz code in the target band
+lock_code=$(paste -d ' ' <(tr ' ' '\n' <<< "$target_fine") <(tr ' ' '\n' <<< "$target_frequency") \
+    | awk -v figure=code -v target="$target_hz" -f "$figures") || fail "band $band does not reach $target_hz Hz"
 echo "lock code: band $band fine $lock_code" >&2
 
 read -r settle_weight settle_fast_ns settle_slow_ns < <(paste -d ' ' \
@@ -84,12 +79,11 @@ read -r settle_weight settle_fast_ns settle_slow_ns < <(paste -d ' ' \
     || fail "no fit to the dac settling"
 echo "dac settling: $settle_weight with $settle_fast_ns ns, the rest with $settle_slow_ns ns" >&2
 
-
 level() { awk -v b=$(( ($1 >> $2) & 1 )) -v v="$vdd" 'BEGIN { print b * v }'; }
 
 # models, cells, supplies, the reference and the logic with its boundary
 deck_common() {
-    local title=$1 preset=$2 held=$3 bits i analog_in digital_in outputs name
+    local title=$1 preset=$2 held=$3 i analog_in digital_in outputs name
     echo "$title"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"

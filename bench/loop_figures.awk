@@ -13,6 +13,9 @@
 #            outside the aperture whose code change two edges later enlarges the error
 #   settle   remaining fraction against time_ns, one pair a line: weight, fast and slow
 #            time constants (ns) of the two-exponential fit
+#   code     fine code and frequency, one pair a line, codes ascending; target: the code
+#            nearest the target by linear interpolation between the codes either side
+#   power    wrdata of i(vdd); from, to, vdd: mean power drawn from vdd in mW
 #
 # every figure fails (exit 1, message on stderr) on a missing column, an unparsed
 # value or a missing cycle.
@@ -43,7 +46,7 @@ function column(name,    i) {
 }
 
 BEGIN {
-    if (figure !~ /^(window|locked|state|count|edges|signs|settle)$/)
+    if (figure !~ /^(window|locked|state|count|edges|signs|settle|code|power)$/)
         stop("unknown figure '" figure "'")
     if (figure == "window" || figure == "locked" || figure == "count" || figure == "edges" || figure == "signs") {
         first = need("first", first)
@@ -61,10 +64,19 @@ BEGIN {
         offset = need("offset", offset)
         aperture = need("aperture", aperture)
     }
+    if (figure == "code")
+        target = need("target", target)
+    if (figure == "power") {
+        from = need("from", from)
+        to = need("to", to)
+        supply = need("vdd", vdd)
+        if (!(to > from))
+            stop("to must lie after from")
+    }
 }
 
 # tables with a header line
-FNR == 1 && figure != "settle" {
+FNR == 1 && figure != "settle" && figure != "code" {
     file_index++
     if (figure == "window" || figure == "state" || (figure == "signs" && file_index == 1)) {
         cycle_column = column("cycle")
@@ -74,6 +86,9 @@ FNR == 1 && figure != "settle" {
         lock_column = figure == "locked" ? column("lock") : 0
         early_column = figure == "signs" ? column("early") : 0
         fine_column = figure == "signs" ? column("fine") : 0
+    } else if (figure == "power") {
+        time_column = column("time")
+        current_column = column("i(vdd)")
     } else {
         time_column = column("time")
         ref_column = column("v(ref)")
@@ -121,6 +136,33 @@ figure == "count" || figure == "edges" {
             out_edge[++out_count] = last_t + (threshold - last_o) / (o - last_o) * (t - last_t)
     }
     last_t = t; last_r = r; last_d = d; last_o = o
+    next
+}
+
+# trapezoidal mean over the window, with ngspice's sign for current into the source
+figure == "power" {
+    t = number($time_column, "time")
+    current = number($current_column, "i(vdd)")
+    if (t >= from && t <= to) {
+        if (inside++)
+            charge += (last_current + current) / 2 * (t - last_t)
+        else
+            window_start = t
+        window_end = t
+        last_t = t
+        last_current = current
+    }
+    next
+}
+
+figure == "code" {
+    if (NF != 2)
+        stop("code needs two values a line, got '" $0 "'")
+    codes++
+    code[codes] = number($1, "code")
+    hertz[codes] = number($2, "frequency")
+    if (codes > 1 && code[codes] <= code[codes - 1])
+        stop("codes are not ascending")
     next
 }
 
@@ -255,6 +297,22 @@ END {
                 wrong++
         }
         print wrong
+    }
+
+    else if (figure == "power") {
+        if (inside < 2 || window_start - from > (to - from) / 100 || to - window_end > (to - from) / 100)
+            stop("the waveform does not cover the window")
+        printf "%.3f\n", -charge / (window_end - window_start) * supply * 1e3
+    }
+
+    else if (figure == "code") {
+        for (i = 1; i < codes; i++)
+            if ((hertz[i] - target) * (hertz[i + 1] - target) <= 0 && hertz[i + 1] != hertz[i]) {
+                value = code[i] + (target - hertz[i]) * (code[i + 1] - code[i]) / (hertz[i + 1] - hertz[i])
+                printf "%d\n", int(value + 0.5)
+                exit
+            }
+        stop("no two codes bracket the target")
     }
 
     else if (figure == "settle") {

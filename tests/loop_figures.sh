@@ -120,5 +120,24 @@ refuse -v figure=settle <(printf '0 1\n5 0.3x\n10 0.1\n')
 refuse -v figure=settle <(printf '0 1\n5 0.3\n')
 refuse -v figure=settle <(printf '0 1 2\n5 0.3\n10 0.1\n')
 
+# the 800 MHz code between the codes either side of it
+printf '0 700e6\n256 750e6\n512 790e6\n768 820e6\n' > "$work/codes.txt"
+expect 597 -v figure=code -v target=800e6 "$work/codes.txt"
+expect 128 -v figure=code -v target=725e6 "$work/codes.txt"
+printf '0 820e6\n256 790e6\n512 750e6\n' > "$work/falling.txt"
+expect 85 -v figure=code -v target=810e6 "$work/falling.txt"
+refuse -v figure=code -v target=900e6 "$work/codes.txt"
+refuse -v figure=code -v target=800e6 <(printf '0 700e6\n512 790e6\n256 820e6\n')
+refuse -v figure=code -v target=800e6 <(printf '0 700e6\n256 7x0e6\n')
+
+# mean supply power: -1 mA for 10 ns, then -3 mA for 10 ns, at 1.8 V, with one 50 ps sample
+# across the change
+awk 'BEGIN { print "time i(vdd)"; for (i = 0; i <= 400; i++) { t = i * 5e-11; print t, (t < 10e-9 ? -1e-3 : -3e-3) } }' > "$work/supply.txt"
+expect 1.800 -v figure=power -v from=0 -v to=9e-9 -v vdd=1.8 "$work/supply.txt"
+expect 5.400 -v figure=power -v from=11e-9 -v to=20e-9 -v vdd=1.8 "$work/supply.txt"
+expect 3.605 -v figure=power -v from=0 -v to=20e-9 -v vdd=1.8 "$work/supply.txt"
+refuse -v figure=power -v from=0 -v to=30e-9 -v vdd=1.8 "$work/supply.txt"
+refuse -v figure=power -v from=0 -v to=9e-9 -v vdd=1.8 "$work/good.txt"
+
 echo "loop figures: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]
