@@ -2,6 +2,9 @@
 set -euo pipefail
 
 dir=${SIGNOFF_DIR:?}
+bench=build/model/logic_bench/logic_bench
+params=tests/cases/logic_params_hand.toml
+
 read -r -a sources <<< "$(make -s -f rtl/rtl.mk print-sources)"
 if [ "${#sources[@]}" -eq 0 ]; then
     echo "logic: rtl/rtl.mk lists no sources" >&2
@@ -26,3 +29,27 @@ if [ "$status" -ne 0 ] && [ "$count" = 0 ]; then
     echo "logic: the reset test failed (exit $status)" >&2
     exit 1
 fi
+
+# self-checking bench around the loop model
+if [ ! -x "$bench" ]; then
+    echo "logic: $bench is missing (make all builds it)" >&2
+    exit 1
+fi
+if [ ! -f "$params" ]; then
+    echo "logic: the parameter file $params is missing" >&2
+    exit 1
+fi
+
+status=0
+"$bench" "$params" > "$dir/logic_bench.log" 2>&1 || status=$?
+cat "$dir/logic_bench.log" >&2
+if [ "$status" -ne 0 ]; then
+    echo "logic: the self-checking bench did not run (exit $status)" >&2
+    exit 1
+fi
+failures=$(awk '$1 == "failures" && $2 == "=" { print $3 }' "$dir/logic_bench.log")
+if ! [[ "$failures" =~ ^[0-9]+$ ]]; then
+    echo "logic: the self-checking bench printed no failure count" >&2
+    exit 1
+fi
+echo "failures = $failures"

@@ -1,0 +1,574 @@
+#include "direct_logic.hpp"
+#include "loop_model.hpp"
+#include "oscillator.hpp"
+#include "params.hpp"
+#include "records.hpp"
+#include "tables.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdarg>
+#include <cstdio>
+#include <exception>
+#include <string>
+#include <vector>
+
+using namespace magvane;
+using namespace magvane::logic_bench;
+
+namespace {
+
+constexpr double reference_hz = 50e6;
+constexpr double period = 1 / reference_hz;
+constexpr double lock_limit_us = 15;
+constexpr long run_limit = 3000;
+constexpr long window = 32;
+constexpr std::uint64_t seed = 1;
+
+constexpr std::uint16_t enable = 1 << 5;
+constexpr std::uint16_t auto_relock = 1 << 6;
+constexpr std::uint16_t manual = 1 << 7;
+constexpr std::uint16_t cfg_error = 1 << 3;
+constexpr std::uint16_t reset_gears = 0xc4c0;
+
+std::string format(const char* pattern, ...)
+{
+    char text[256];
+    va_list arguments;
+    va_start(arguments, pattern);
+    std::vsnprintf(text, sizeof text, pattern, arguments);
+    va_end(arguments);
+    return text;
+}
+
+class Report {
+public:
+    void check(const std::string& name, bool pass, const std::string& figure, const std::string& bound)
+    {
+        tally(name, pass ? 0 : 1, figure, bound);
+    }
+
+    // a sweep counts each point that misses as a failed check
+    void tally(const std::string& name, int missed, const std::string& figure, const std::string& bound)
+    {
+        std::printf("%-36s %-4s  %s  (%s)\n", name.c_str(), missed == 0 ? "pass" : "MISS", figure.c_str(),
+                    bound.c_str());
+        failures_ += missed;
+    }
+
+    int failures() const { return failures_; }
+
+private:
+    int failures_ = 0;
+};
+
+LoopOptions options_for(std::uint64_t run_seed = seed)
+{
+    LoopOptions options;
+    options.seed = run_seed;
+    options.reference_hz = reference_hz;
+    return options;
+}
+
+// a write queued now is taken on the edge after the one in progress
+std::size_t write_edge(const LoopModel& model)
+{
+    return model.records().size() + 1;
+}
+
+struct Start {
+    bool locked = false;
+    bool cal_fail = false;
+    double lock_us = 0;
+    std::size_t write_index = 0;
+    std::size_t lock_index = 0;
+};
+
+// reset, one control write, then run to lock or cal_fail
+Start cold_start(LoopModel& model, std::uint16_t control)
+{
+    model.reset(4);
+    Start start;
+    start.write_index = write_edge(model);
+    model.write_register(Register::control, control);
+    auto cycles = model.run_until([](const CycleRecord& record) { return record.lock || record.cal_fail; }, run_limit);
+    start.cal_fail = model.last().cal_fail;
+    if (cycles && model.last().lock) {
+        start.locked = true;
+        start.lock_index = model.records().size() - 1;
+        start.lock_us = (model.last().time - model.reset_time()) * 1e6;
+    }
+    return start;
+}
+
+std::string lock_figure(const Start& start)
+{
+    if (start.locked)
+        return format("lock %.2f us after reset", start.lock_us);
+    return start.cal_fail ? "cal_fail, no lock" : format("no lock in %.0f us", run_limit * period * 1e6);
+}
+
+bool any_cal_fail(const std::vector<CycleRecord>& records, std::size_t from)
+{
+    return first_where(records, from, [](const CycleRecord& record) { return record.cal_fail; }).has_value();
+}
+
+void cold_starts(Report& report, const Params& params)
+{
+    for (int ratio = 10; ratio <= 16; ++ratio) {
+        std::string name = format("cold_start_n%d", ratio);
+        LoopModel model(params, options_for());
+        auto start = cold_start(model, static_cast<std::uint16_t>(ratio | enable));
+        report.check(name + ".lock_time", start.locked && start.lock_us <= lock_limit_us, lock_figure(start),
+                     "at most 15 us");
+        if (!start.locked) {
+            report.check(name + ".held", false, "no lock", "lock high all 100 cycles after lock");
+            report.check(name + ".codes", false, "no lock", "no cycle at a rail of fine");
+            report.check(name + ".cal_fail", !start.cal_fail, start.cal_fail ? "cal_fail set" : "not set", "never set");
+            continue;
+        }
+        model.run(100);
+        const auto& records = model.records();
+        int held = locked_cycles(records, start.lock_index + 1, 100);
+        int railed = railed_cycles(records, start.lock_index, 101);
+        const auto& locked = records[start.lock_index];
+        report.check(name + ".held", held == 100, format("lock high %d of 100 cycles", held),
+                     "lock high all 100 cycles after lock");
+        report.check(name + ".codes", railed == 0 && locked.band >= 0 && locked.band <= 31,
+                     format("band %d, fine %d at lock, %d cycles at a rail", locked.band, locked.fine, railed),
+                     "no cycle at a rail of fine");
+        bool failed = any_cal_fail(records, start.write_index);
+        report.check(name + ".cal_fail", !failed, failed ? "cal_fail set" : "not set", "never set");
+    }
+}
+
+// runs of run_length early decisions, then as many late
+bool pattern(long index, int run_length)
+{
+    return (index / run_length) % 2 == 0;
+}
+
+void decision_patterns(Report& report)
+{
+    const long lock_runs = 200;
+    for (bool tracking_start : {true, false}) {
+        for (int run_length : {5, 7, 8, 9}) {
+            std::string name = format("dr1_%s_runs_%d", tracking_start ? "tracking" : "gears", run_length);
+            long lock_limit = tracking_start ? 80 : 240;
+            bool expect_lock = run_length <= 8;
+
+            DirectLogic logic;
+            logic.reset();
+            logic.write(Register::gears, static_cast<std::uint16_t>(reset_gears | (tracking_start ? 4 : 0)));
+            logic.cycle(false);
+            logic.write(Register::control, 16 | enable | manual);
+
+            long first_lock = -1;
+            int locked_after = 0;
+            int highest_gear = 0;
+            long cycles = expect_lock ? lock_limit + lock_runs : 400;
+            for (long i = 0; i <= cycles; ++i) {
+                logic.cycle(pattern(i, run_length));
+                bool lock = logic.lock();
+                if (lock && first_lock < 0)
+                    first_lock = i;
+                else if (first_lock >= 0 && i <= first_lock + lock_runs)
+                    locked_after += lock ? 1 : 0;
+                if (logic.state() == 2 || logic.state() == 3)
+                    highest_gear = std::max(highest_gear, logic.gear());
+            }
+
+            if (expect_lock) {
+                report.check(name + ".lock", first_lock >= 0 && first_lock <= lock_limit,
+                             first_lock >= 0 ? format("lock %ld cycles after the write", first_lock) : "no lock",
+                             format("at most %ld cycles", lock_limit));
+                report.check(name + ".held", first_lock >= 0 && locked_after == lock_runs,
+                             format("lock high %d of %ld cycles", locked_after, lock_runs),
+                             format("all %ld cycles", lock_runs));
+            } else {
+                report.check(name + ".no_lock", first_lock < 0,
+                             first_lock < 0 ? "no lock in 400 cycles" : format("lock %ld cycles after the write", first_lock),
+                             "never, a run of nine is longer than eight");
+                if (!tracking_start)
+                    report.check(name + ".no_shift", highest_gear == 0, format("highest gear %d", highest_gear),
+                                 "gear 0 throughout");
+            }
+        }
+    }
+}
+
+void band_tables(Report& report, const Params& base)
+{
+    const double target = 16 * reference_hz;
+    const double reach = 1 + fine_span * 1023 / 2048;
+
+    {
+        auto params = geometric_bands(base, 1.064 * target, 1.064 / 0.997);
+        LoopModel model(params, options_for());
+        auto start = cold_start(model, 16 | enable);
+        const auto& records = model.records();
+        auto solving = first_where(records, start.write_index, [](const CycleRecord& record) { return state_of(record) == 6; });
+        int chosen = solving ? records[*solving].band : -1;
+        report.check("dr3_nearer_band.band", chosen == 1,
+                     format("band %d chosen, f(1) = 0.997 and f(0) = 1.064 of the target", chosen), "band 1");
+        report.check("dr3_nearer_band.lock_time", start.locked && start.lock_us <= lock_limit_us, lock_figure(start),
+                     "at most 15 us");
+    }
+
+    {
+        auto params = geometric_bands(base, target / 1.01, 1.07);
+        LoopModel model(params, options_for());
+        auto start = cold_start(model, 16 | enable);
+        report.check("dr3_above_band0.lock_time", start.locked && start.lock_us <= lock_limit_us && !start.cal_fail,
+                     lock_figure(start) + format(", band %d", model.last().band), "at most 15 us");
+    }
+
+    {
+        auto params = geometric_bands(base, target / (1.08 * reach), 1.07);
+        LoopModel model(params, options_for());
+        auto start = cold_start(model, 16 | enable);
+        double fail_us = (model.last().time - model.reset_time()) * 1e6;
+        report.check("dr3_out_of_reach.cal_fail", start.cal_fail && fail_us <= lock_limit_us,
+                     start.cal_fail ? format("cal_fail %.2f us after reset", fail_us) : "cal_fail never set",
+                     "set within 15 us");
+        model.run(run_limit - static_cast<long>(model.records().size() - start.write_index));
+        const auto& records = model.records();
+        int locked = locked_cycles(records, start.write_index, records.size() - start.write_index);
+        report.check("dr3_out_of_reach.no_lock", locked == 0,
+                     format("lock high %d of %zu cycles", locked, records.size() - start.write_index), "never");
+    }
+}
+
+void midpoint_sweeps(Report& report, const Params& base)
+{
+    const double target = 16 * reference_hz;
+    const double step = 1.09;
+    for (int band : {0, 1}) {
+        std::string name = format("dr4_midpoint_%d_%d", band, band + 1);
+        int move_misses = 0;
+        int lock_misses = 0;
+        Worst moves_worst;
+        Worst lock_worst;
+        int points = 0;
+        for (int k = -20; k <= 20; ++k, ++points) {
+            double offset = 0.001 * k;
+            auto params = geometric_bands(base, target * std::pow(step, band + 0.5) / (1 + offset), step);
+            LoopModel model(params, options_for());
+            auto start = cold_start(model, 16 | enable);
+            auto moves = band_moves(model.records(), start.write_index);
+            int counted = moves ? *moves : 99;
+            if (counted > 1)
+                ++move_misses;
+            moves_worst.offer(counted, offset);
+            double lock_us = start.locked ? start.lock_us : INFINITY;
+            if (!(lock_us <= lock_limit_us))
+                ++lock_misses;
+            lock_worst.offer(lock_us, offset);
+        }
+        report.tally(name + ".band_moves", move_misses,
+                     format("%d of %d points miss, at most %.0f moves (at %+.1f%%)", move_misses, points, moves_worst.value,
+                            100 * moves_worst.at),
+                     "at most one move at every point");
+        report.tally(name + ".lock_time", lock_misses,
+                     format("%d of %d points miss, worst %.2f us (at %+.1f%%)", lock_misses, points, lock_worst.value,
+                            100 * lock_worst.at),
+                     "at most 15 us at every point");
+    }
+}
+
+void ratio_change(Report& report, const Params& params)
+{
+    LoopModel model(params, options_for());
+    auto start = cold_start(model, 15 | enable);
+    if (!start.locked) {
+        report.check("dr5_ratio_change.start", false, lock_figure(start), "lock at N = 15");
+        return;
+    }
+    model.run(100);
+    std::size_t write_index = write_edge(model);
+    model.write_register(Register::control, 16 | enable);
+    model.run(2);
+    double write_time = model.records()[write_index].time;
+
+    model.run_until([](const CycleRecord& record) { return record.lol; }, 2 * window + 1);
+    const auto& records = model.records();
+    auto lol_index = first_where(records, write_index, [](const CycleRecord& record) { return record.lol; });
+    long lol_cycles = lol_index ? static_cast<long>(*lol_index - write_index) : -1;
+    report.check("dr5_ratio_change.lol", lol_index && lol_cycles <= 2 * window,
+                 lol_index ? format("lol %ld cycles after the write", lol_cycles) : "no lol",
+                 "within two windows (64 cycles)");
+
+    auto relock = model.run_until([](const CycleRecord& record) { return record.lock && record.ratio == 16; }, run_limit);
+    double relock_us = (model.last().time - write_time) * 1e6;
+    report.check("dr5_ratio_change.relock_time", relock && relock_us <= lock_limit_us,
+                 relock ? format("lock at N = 16 %.2f us after the write", relock_us) : "no relock",
+                 "at most 15 us");
+    if (!relock) {
+        report.check("dr5_ratio_change.frequency", false, "no relock", "800 MHz within 0.1%");
+        return;
+    }
+    std::vector<double> edges;
+    model.on_divided_edge([&edges](double time) { edges.push_back(time); });
+    model.run(100);
+    model.on_divided_edge(nullptr);
+    double hertz = divided_frequency(edges, 16);
+    report.check("dr5_ratio_change.frequency", std::abs(hertz / 800e6 - 1) <= 1e-3,
+                 format("%.3f MHz over 100 cycles after the relock", hertz / 1e6), "800 MHz within 0.1%");
+}
+
+void slow_bias_ramp(Report& report, const Params& base)
+{
+    double factor = 0;
+    auto params = stretch_bias(base, 1000, factor);
+    for (int ratio : {10, 16}) {
+        std::string name = format("r2_1_slow_bias_n%d", ratio);
+        LoopModel model(params, options_for());
+        model.reset(4);
+        std::size_t write_index = write_edge(model);
+        std::vector<std::uint16_t> counts(model.records().size() + 1, model.read_register(Register::count));
+        model.write_register(Register::control, static_cast<std::uint16_t>(ratio | enable));
+        bool locked = false;
+        for (long i = 0; i < run_limit && !locked; ++i) {
+            model.run(1);
+            counts.push_back(model.read_register(Register::count));
+            locked = model.last().lock;
+        }
+        const auto& records = model.records();
+
+        // counts[i] is register 6 after edge i. the first count ends where it first changes, and
+        // its window starts W + 2 edges before, since div is sampled two cycles late
+        std::size_t done = write_index;
+        while (done < records.size() && counts[done] == counts[write_index - 1])
+            ++done;
+        if (done == records.size() || done < write_index + window + 2) {
+            report.check(name + ".first_window", false, "no count window found", "bias at least 99% settled");
+        } else {
+            // the window's code is held until its last edge, where the next code is applied
+            std::size_t first = done - window - 2;
+            double settled = model.tuning().hz(records[first].band, records[first].fine);
+            double lowest = INFINITY;
+            for (std::size_t i = first; i < done; ++i)
+                lowest = std::min(lowest, records[i].frequency_hz / settled);
+            auto pd_fall = first_where(records, write_index, [](const CycleRecord& record) { return !record.pd; });
+            double start_us = (records[first].time - records[*pd_fall].time) * 1e6;
+            report.check(name + ".first_window", lowest >= 0.99,
+                         format("window from edge w + %zu, %.2f us after pd fell, oscillator at %.2f%% of settled (bias x%.2f, 99%% at 1 us)",
+                                first - write_index, start_us, 100 * lowest, factor),
+                         "at least 99% of settled");
+        }
+        double lock_us = (model.last().time - model.reset_time()) * 1e6;
+        report.check(name + ".lock_time", locked && lock_us <= lock_limit_us,
+                     locked ? format("lock %.2f us after reset", lock_us) : "no lock", "at most 15 us");
+    }
+}
+
+struct RefusedWrite {
+    const char* name;
+    int address;
+    std::uint16_t value;
+};
+
+void refused_writes(Report& report, const Params& params)
+{
+    LoopModel model(params, options_for());
+    const std::uint16_t control = 16 | enable;
+    auto start = cold_start(model, control);
+    if (!start.locked) {
+        report.check("refused_writes.start", false, lock_figure(start), "lock at N = 16");
+        return;
+    }
+    model.run(50);
+
+    auto registers = [&model] {
+        std::vector<std::uint16_t> values;
+        for (int address = 0; address <= 3; ++address)
+            values.push_back(model.read_register(address));
+        return values;
+    };
+
+    {
+        auto before = registers();
+        std::uint16_t manual_code = before[Register::manual_code];
+        model.write_register(Register::status, 0);
+        model.write_register(Register::manual_code, manual_code);
+        model.run(3);
+        bool error = model.read_register(Register::status) & cfg_error;
+        bool kept = registers() == before && model.last().lock;
+        report.check("accepted_writes", !error && kept,
+                     format("cfg_error %d, registers and lock %s", error ? 1 : 0, kept ? "kept" : "changed"),
+                     "cfg_error clear, registers and lock kept");
+    }
+
+    const std::uint16_t gears = reset_gears;
+    const std::uint16_t timing = 0x2208;
+    const RefusedWrite writes[] = {
+        {"control_ratio_9", Register::control, static_cast<std::uint16_t>((control & ~0x1f) | 9)},
+        {"control_ratio_17", Register::control, static_cast<std::uint16_t>((control & ~0x1f) | 17)},
+        {"control_ratio_0", Register::control, static_cast<std::uint16_t>(control & ~0x1f)},
+        {"control_ratio_31", Register::control, static_cast<std::uint16_t>(control | 0x1f)},
+        {"control_reserved_8", Register::control, static_cast<std::uint16_t>(control | 1 << 8)},
+        {"control_reserved_15", Register::control, static_cast<std::uint16_t>(control | 1 << 15)},
+        {"gears_start_gear_5", Register::gears, static_cast<std::uint16_t>((gears & ~7) | 5)},
+        {"gears_start_gear_7", Register::gears, static_cast<std::uint16_t>(gears | 7)},
+        {"gears_min_dwell_0", Register::gears, static_cast<std::uint16_t>(gears & ~0x0f00)},
+        {"gears_max_dwell_0", Register::gears, static_cast<std::uint16_t>(gears & ~0xf000)},
+        {"timing_window_0", Register::timing, static_cast<std::uint16_t>(timing & ~0x001f)},
+        {"timing_timeout_0", Register::timing, static_cast<std::uint16_t>(timing & ~0x03e0)},
+        {"timing_bias_wait_0", Register::timing, static_cast<std::uint16_t>(timing & ~0x7c00)},
+        {"timing_reserved_15", Register::timing, static_cast<std::uint16_t>(timing | 1 << 15)},
+        {"status_lock_bit", Register::status, 0x0001},
+        {"status_reserved_4", Register::status, 0x0010},
+        {"status_reserved_15", Register::status, 0x8000},
+        {"code_read_only", Register::code, 0x1234},
+        {"count_read_only", Register::count, 0x0001},
+        {"integrator_read_only", Register::integrator, 0x0040},
+    };
+
+    for (const auto& write : writes) {
+        auto before = registers();
+        int state = state_of(model.last());
+        model.write_register(write.address, write.value);
+        model.run(2);
+        std::string faults;
+        if (registers() != before)
+            faults += " registers changed,";
+        if (!(model.read_register(Register::status) & cfg_error))
+            faults += " cfg_error clear,";
+        if (!model.last().lock || state_of(model.last()) != state)
+            faults += " loop disturbed,";
+        model.write_register(Register::status, cfg_error);
+        model.run(2);
+        if (model.read_register(Register::status) & cfg_error)
+            faults += " cfg_error not cleared,";
+        if (!faults.empty())
+            faults.pop_back();
+        report.check(std::string("refused.") + write.name, faults.empty(),
+                     format("0x%04x to %d:%s", write.value, write.address, faults.empty() ? " refused, cfg_error set and cleared" : faults.c_str()),
+                     "no change, cfg_error set");
+    }
+}
+
+void relock_after_loss(Report& report, const Params& params)
+{
+    LoopModel model(params, options_for());
+    auto start = cold_start(model, 16 | enable | auto_relock);
+    if (!start.locked) {
+        report.check("auto_relock.start", false, lock_figure(start), "lock at N = 16");
+        return;
+    }
+    model.run(50);
+    model.tuning().scale *= 1.03;
+
+    auto lol = model.run_until([](const CycleRecord& record) { return record.lol; }, 400);
+    const auto& records = model.records();
+    std::size_t lol_index = records.size() - 1;
+    report.check("auto_relock.lol", lol && *lol <= 2 * window,
+                 lol ? format("lol %ld cycles after a 3%% frequency step", *lol) : "no lol in 400 cycles",
+                 "within two windows (64 cycles)");
+    if (!lol)
+        return;
+
+    auto restart = model.run_until([](const CycleRecord& record) { return state_of(record) >= 4 && state_of(record) <= 6; }, 4);
+    report.check("auto_relock.restart", restart.has_value(),
+                 restart ? format("calibration %ld cycles after lol", *restart) : "no restart",
+                 "within 4 cycles");
+
+    auto relock = model.run_until([](const CycleRecord& record) { return record.lock; }, run_limit);
+    double relock_us = (model.last().time - records[lol_index].time) * 1e6;
+    bool cleared = relock && !model.last().lol;
+    report.check("auto_relock.relock", relock && relock_us <= lock_limit_us && cleared,
+                 relock ? format("lock %.2f us after lol, lol %s", relock_us, cleared ? "cleared" : "still set") : "no relock",
+                 "at most 15 us, lol cleared");
+}
+
+void far_start(Report& report, const Params& params)
+{
+    int band = 0;
+    {
+        LoopModel model(params, options_for());
+        auto start = cold_start(model, 16 | enable);
+        if (!start.locked) {
+            report.check("r4_3_far_start.calibration", false, lock_figure(start), "lock at N = 16");
+            return;
+        }
+        band = model.last().band;
+    }
+
+    for (double side : {0.45, -0.45}) {
+        std::string name = format("r4_3_start_%s045", side > 0 ? "plus" : "minus");
+        LoopModel model(params, options_for());
+        int fine = static_cast<int>(std::lround(model.tuning().fine_for(band, 1.01 * 16 * reference_hz)));
+        model.reset(4);
+        model.write_register(Register::manual_code, static_cast<std::uint16_t>(band << 11 | fine));
+        model.write_register(Register::control, 16 | enable | manual);
+        auto running = model.run_until([](const CycleRecord& record) { return !record.pd; }, 10);
+        if (running)
+            model.settle_oscillator();
+        auto released = model.run_until([](const CycleRecord& record) { return !record.div_rst; }, 10);
+        if (!running || !released) {
+            report.check(name, false, "the manual run did not start", "lock within 80 us");
+            continue;
+        }
+        double release_time = model.last().time;
+        model.shift_reference(side * period);
+        auto lock = model.run_until([](const CycleRecord& record) { return record.lock; }, 4000);
+        double lock_us = (model.last().time - release_time) * 1e6;
+        report.check(name, lock.has_value(),
+                     lock ? format("lock %.2f us after the release, band %d, fine %d, +1%% residual", lock_us, band, fine)
+                          : "no lock in 80 us",
+                     "lock within 80 us, no 15 us bound");
+    }
+}
+
+void no_divided_clock(Report& report, const Params& base)
+{
+    Params params = base;
+    for (auto& fraction : params.bias.fraction)
+        fraction = 0;
+    LoopModel model(params, options_for());
+    model.reset(4);
+    std::size_t write_index = write_edge(model);
+    model.write_register(Register::control, 16 | enable);
+    auto failed = model.run_until([](const CycleRecord& record) { return record.cal_fail; }, 400);
+    long cycles = failed ? static_cast<long>(model.records().size() - 1 - write_index) : -1;
+    report.check("no_divided_clock.cal_fail", failed && cycles <= 130,
+                 failed ? format("cal_fail on edge w + %ld", cycles) : "cal_fail never set",
+                 "by the 128-cycle time-out, edge w + 130");
+    model.run(1000);
+    const auto& records = model.records();
+    int locked = locked_cycles(records, write_index, records.size() - write_index);
+    bool stopped = state_of(model.last()) == 7 && model.last().cal_fail;
+    report.check("no_divided_clock.no_lock", locked == 0 && stopped,
+                 format("lock high %d cycles, state %d", locked, state_of(model.last())), "never, state 7");
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: logic_bench PARAMS\n");
+        return 2;
+    }
+    try {
+        Params params = load_params(argv[1]);
+        std::printf("logic bench around the loop model, noise off, parameters %s (corner %s, %s)\n", argv[1],
+                    params.corner.c_str(), params.netlist.c_str());
+        Report report;
+        cold_starts(report, params);
+        decision_patterns(report);
+        band_tables(report, params);
+        midpoint_sweeps(report, params);
+        ratio_change(report, params);
+        slow_bias_ramp(report, params);
+        refused_writes(report, params);
+        relock_after_loss(report, params);
+        far_start(report, params);
+        no_divided_clock(report, params);
+        std::printf("failures = %d\n", report.failures());
+        return 0;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic_bench: %s\n", error.what());
+        return 1;
+    }
+}

@@ -1,0 +1,82 @@
+#include "records.hpp"
+
+#include <stdexcept>
+#include <string>
+
+namespace magvane::logic_bench {
+
+int state_of(const CycleRecord& record)
+{
+    return (record.status >> 4) & 7;
+}
+
+std::optional<std::size_t> first_where(const std::vector<CycleRecord>& records, std::size_t from,
+                                       const std::function<bool(const CycleRecord&)>& test)
+{
+    for (std::size_t i = from; i < records.size(); ++i)
+        if (test(records[i]))
+            return i;
+    return std::nullopt;
+}
+
+std::optional<int> band_moves(const std::vector<CycleRecord>& records, std::size_t from)
+{
+    auto solving = first_where(records, from, [](const CycleRecord& record) { return state_of(record) == 6; });
+    if (!solving)
+        return std::nullopt;
+    int moves = 0;
+    for (std::size_t i = *solving + 1; i < records.size(); ++i)
+        if (records[i].band != records[i - 1].band)
+            ++moves;
+    return moves;
+}
+
+namespace {
+
+void require_span(const std::vector<CycleRecord>& records, std::size_t from, std::size_t count)
+{
+    if (from + count > records.size())
+        throw std::runtime_error("records: " + std::to_string(count) + " cycles from " + std::to_string(from) +
+                                 " asked, " + std::to_string(records.size()) + " recorded");
+}
+
+}
+
+int locked_cycles(const std::vector<CycleRecord>& records, std::size_t from, std::size_t count)
+{
+    require_span(records, from, count);
+    int locked = 0;
+    for (std::size_t i = from; i < from + count; ++i)
+        locked += records[i].lock ? 1 : 0;
+    return locked;
+}
+
+int railed_cycles(const std::vector<CycleRecord>& records, std::size_t from, std::size_t count)
+{
+    require_span(records, from, count);
+    int railed = 0;
+    for (std::size_t i = from; i < from + count; ++i)
+        railed += (records[i].fine == 0 || records[i].fine == 2047) ? 1 : 0;
+    return railed;
+}
+
+void Worst::offer(double candidate, double where)
+{
+    if (candidate > value) {
+        value = candidate;
+        at = where;
+    }
+}
+
+double divided_frequency(const std::vector<double>& edges, int ratio)
+{
+    if (edges.size() < 2)
+        throw std::runtime_error("divided frequency: fewer than two edges of div");
+    for (std::size_t i = 1; i < edges.size(); ++i)
+        if (!(edges[i] > edges[i - 1]))
+            throw std::runtime_error("divided frequency: edges of div out of order");
+    double period = (edges.back() - edges.front()) / static_cast<double>(edges.size() - 1);
+    return ratio / period;
+}
+
+}

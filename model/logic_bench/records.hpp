@@ -1,0 +1,42 @@
+#pragma once
+
+#include "loop_model.hpp"
+
+#include <cmath>
+#include <cstddef>
+#include <functional>
+#include <optional>
+#include <vector>
+
+namespace magvane::logic_bench {
+
+// sequencer state of register 4
+int state_of(const CycleRecord& record);
+
+// the first record at or after from for which test holds
+std::optional<std::size_t> first_where(const std::vector<CycleRecord>& records, std::size_t from,
+                                       const std::function<bool(const CycleRecord&)>& test);
+
+// band changes between successive records from the first record in state 6 (fine code from the
+// gain) at or after from, or nothing when calibration never got there
+std::optional<int> band_moves(const std::vector<CycleRecord>& records, std::size_t from);
+
+// records with lock high among count records from from on; throws when fewer are recorded
+int locked_cycles(const std::vector<CycleRecord>& records, std::size_t from, std::size_t count);
+
+// records with fine at 0 or 2047 among count records from from on; throws when fewer are recorded
+int railed_cycles(const std::vector<CycleRecord>& records, std::size_t from, std::size_t count);
+
+// the largest value offered, and where it was taken (the first of equal values)
+struct Worst {
+    double value = -INFINITY;
+    double at = 0;
+
+    void offer(double candidate, double where);
+};
+
+// oscillator frequency from the rising edges of div, ratio over their mean period; throws with
+// fewer than two edges or edges out of order
+double divided_frequency(const std::vector<double>& edges, int ratio);
+
+}

@@ -1,0 +1,138 @@
+#define DOCTEST_CONFIG_IMPLEMENT_WITH_MAIN
+#include <doctest/doctest.h>
+
+#include "oscillator.hpp"
+#include "records.hpp"
+#include "tables.hpp"
+
+#include <string>
+
+using namespace magvane;
+using namespace magvane::logic_bench;
+
+namespace {
+
+CycleRecord record(int state, int band, int fine = 1024, bool lock = false)
+{
+    CycleRecord result;
+    result.status = static_cast<std::uint16_t>(state << 4 | (lock ? 1 : 0));
+    result.band = band;
+    result.fine = fine;
+    result.lock = lock;
+    return result;
+}
+
+std::vector<CycleRecord> run_of(const std::vector<int>& states, const std::vector<int>& bands)
+{
+    std::vector<CycleRecord> records;
+    for (std::size_t i = 0; i < states.size(); ++i)
+        records.push_back(record(states[i], bands[i]));
+    return records;
+}
+
+Params base()
+{
+    return load_params(std::string(MAGVANE_CASES_DIR) + "/logic_params_hand.toml");
+}
+
+}
+
+TEST_CASE("band moves count from the fine-code windows on")
+{
+    // the search's own band changes come before state 6
+    auto settled = run_of({4, 5, 5, 5, 6, 6, 2, 3}, {16, 16, 8, 12, 11, 11, 11, 11});
+    CHECK(band_moves(settled, 0) == 0);
+
+    auto moved_down = run_of({5, 6, 6, 6, 2}, {8, 11, 11, 10, 10});
+    auto moved_up = run_of({5, 6, 6, 6, 2}, {8, 11, 11, 12, 12});
+    CHECK(band_moves(moved_down, 0) == 1);
+    CHECK(band_moves(moved_up, 0) == 1);
+
+    auto bounced = run_of({6, 6, 2, 3, 3, 3}, {11, 12, 12, 11, 12, 11});
+    auto bounced_reverse = run_of({6, 6, 2, 3, 3, 3}, {11, 10, 10, 11, 10, 11});
+    CHECK(band_moves(bounced, 0) == 4);
+    CHECK(band_moves(bounced_reverse, 0) == 4);
+
+    CHECK_FALSE(band_moves(run_of({4, 4, 7}, {16, 16, 16}), 0).has_value());
+    CHECK_FALSE(band_moves(settled, 6).has_value());
+}
+
+TEST_CASE("locked and railed cycles over a span")
+{
+    std::vector<CycleRecord> records;
+    for (int i = 0; i < 10; ++i)
+        records.push_back(record(3, 9, i < 3 ? 0 : i < 5 ? 2047 : i < 7 ? 1 : 2046, i >= 4));
+    CHECK(locked_cycles(records, 0, 10) == 6);
+    CHECK(locked_cycles(records, 5, 5) == 5);
+    CHECK(railed_cycles(records, 0, 10) == 5);
+    CHECK(railed_cycles(records, 5, 5) == 0);
+    CHECK_THROWS(locked_cycles(records, 5, 6));
+    CHECK_THROWS(railed_cycles(records, 11, 0));
+}
+
+TEST_CASE("frequency from the divided edges")
+{
+    std::vector<double> edges;
+    for (int i = 0; i <= 100; ++i)
+        edges.push_back(1e-6 + 20e-9 * i);
+    CHECK(divided_frequency(edges, 16) == doctest::Approx(800e6).epsilon(1e-9));
+    CHECK(divided_frequency(edges, 10) == doctest::Approx(500e6).epsilon(1e-9));
+
+    std::vector<double> slow;
+    for (int i = 0; i <= 100; ++i)
+        slow.push_back(25e-9 * i);
+    CHECK(divided_frequency(slow, 16) == doctest::Approx(640e6).epsilon(1e-9));
+
+    CHECK_THROWS(divided_frequency({1e-6}, 16));
+    CHECK_THROWS(divided_frequency({}, 16));
+    CHECK_THROWS(divided_frequency({2e-6, 1e-6}, 16));
+}
+
+TEST_CASE("the worst value and where it was, in either order")
+{
+    Worst rising;
+    for (double value : {1.0, 3.0, 2.0})
+        rising.offer(value, value * 10);
+    CHECK(rising.value == 3.0);
+    CHECK(rising.at == 30.0);
+
+    Worst falling;
+    for (double value : {2.0, 3.0, 1.0})
+        falling.offer(value, value * 10);
+    CHECK(falling.value == 3.0);
+    CHECK(falling.at == 30.0);
+
+    Worst missed;
+    missed.offer(1.0, 1);
+    missed.offer(INFINITY, 2);
+    CHECK(missed.at == 2.0);
+}
+
+TEST_CASE("geometric band table")
+{
+    const double target = 800e6;
+    auto params = geometric_bands(base(), 1.064 * target, 1.064 / 0.997);
+    Tuning tuning(params);
+    CHECK(tuning.hz(0, 1024) == doctest::Approx(1.064 * target).epsilon(1e-9));
+    CHECK(tuning.hz(1, 1024) == doctest::Approx(0.997 * target).epsilon(1e-9));
+    CHECK(tuning.hz(1, 0) == doctest::Approx(0.997 * target * 0.88).epsilon(1e-9));
+    CHECK(tuning.hz(1, 2047) / tuning.hz(1, 0) == doctest::Approx((1 + 0.24 * 1023 / 2048) / 0.88).epsilon(1e-9));
+    CHECK(tuning.hz(2, 1024) == doctest::Approx(0.997 * target * 0.997 / 1.064).epsilon(1e-9));
+    CHECK(params.target.band == 1);
+    CHECK(tuning.hz(1, 1536) > tuning.hz(1, 512));
+}
+
+TEST_CASE("bias start stretched to a settling time")
+{
+    Params params = base();
+    params.bias.time_ns = {0, 100, 200};
+    params.bias.fraction = {0, 0.5, 1.0};
+    double factor = 0;
+    auto stretched = stretch_bias(params, 1000, factor);
+    CHECK(factor == doctest::Approx(1000.0 / 198).epsilon(1e-9));
+    CHECK(stretched.bias.time_ns[1] == doctest::Approx(100 * factor));
+    CHECK(stretched.bias.fraction == params.bias.fraction);
+
+    params.bias.fraction = {1.0, 1.0, 1.0};
+    CHECK_THROWS(stretch_bias(params, 1000, factor));
+}

@@ -1,0 +1,4 @@
+corner = "hand"
+netlist = "schematic"
+vdd = 1.8
+temp = "warm"
