@@ -246,33 +246,37 @@ void midpoint_sweeps(Report& report, const Params& base)
     for (int band : {0, 1}) {
         std::string name = format("dr4_midpoint_%d_%d", band, band + 1);
         int move_misses = 0;
+        int uncalibrated = 0;
         int lock_misses = 0;
         Worst moves_worst;
         Worst lock_worst;
         int points = 0;
-        for (int k = -20; k <= 20; ++k, ++points) {
+        // 0.1% steps between the two band centres, which lie 4.4% either side of the midpoint
+        for (int k = -43; k <= 43; ++k, ++points) {
             double offset = 0.001 * k;
             auto params = geometric_bands(base, target * std::pow(step, band + 0.5) / (1 + offset), step);
             LoopModel model(params, options_for());
             auto start = cold_start(model, 16 | enable);
             auto moves = band_moves(model.records(), start.write_index);
-            int counted = moves ? *moves : 99;
-            if (counted > 1)
+            if (!moves)
+                ++uncalibrated;
+            else
+                moves_worst.offer(*moves, offset);
+            if (!moves || *moves > 1)
                 ++move_misses;
-            moves_worst.offer(counted, offset);
             double lock_us = start.locked ? start.lock_us : INFINITY;
             if (!(lock_us <= lock_limit_us))
                 ++lock_misses;
             lock_worst.offer(lock_us, offset);
         }
         report.tally(name + ".band_moves", move_misses,
-                     format("%d of %d points miss, at most %.0f moves (at %+.1f%%)", move_misses, points, moves_worst.value,
-                            100 * moves_worst.at),
-                     "at most one move at every point");
+                     format("%d of %d points miss, %d without a fine-code window, at most %.0f moves (at %+.1f%%)",
+                            move_misses, points, uncalibrated, moves_worst.value, 100 * moves_worst.at),
+                     "at most one move at every point, 9% band steps");
         report.tally(name + ".lock_time", lock_misses,
                      format("%d of %d points miss, worst %.2f us (at %+.1f%%)", lock_misses, points, lock_worst.value,
                             100 * lock_worst.at),
-                     "at most 15 us at every point");
+                     "at most 15 us at every point, 9% band steps");
     }
 }
 
