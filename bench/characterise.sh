@@ -1,0 +1,579 @@
+#!/bin/bash
+set -euo pipefail
+
+root=$PWD
+fail() { echo "characterise: $*" >&2; exit 1; }
+
+params=""
+noise=0
+for argument in "$@"; do
+    case $argument in
+        --noise) noise=1 ;;
+        -*) fail "unknown option $argument" ;;
+        *) [ -z "$params" ] || fail "one parameter file only"; params=$argument ;;
+    esac
+done
+[ -n "$params" ] || fail "usage: bash bench/characterise.sh PARAMS_PATH [--noise]"
+
+for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER; do
+    [ -n "${!name:-}" ] || fail "$name is not set"
+done
+vdd=$SIGNOFF_VDD
+measure=$root/build/model/measure
+cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+response=$root/bench/response.awk
+for file in "$measure" "$cells" "$response" "$root/bench/ngspice.sh" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
+    [ -f "$file" ] || fail "$file is missing"
+done
+if [ "$noise" = 1 ]; then
+    [ -f "$root/bench/noise.sh" ] || fail "bench/noise.sh is missing, so the noise table can't be written"
+fi
+source "$root/bench/ngspice.sh"
+
+work=$SIGNOFF_DIR/characterise
+rm -rf "$work"
+mkdir -p "$work"
+
+target=800e6
+reference_period=20e-9
+clock_frequency=800e6
+step_codes=64
+reset_band=16
+reset_fine=1024
+target_codes="0 256 512 768 1024 1280 1536 1792 2047"
+tuning_codes="0 1024 2047"
+step_grid="0 1 2 5 10 20 50 100 200 500 1000"
+
+# cycles a point: the period is within 0.1% three cycles after the initial condition
+settle_cycles=3
+tuning_cycles=2
+target_cycles=8
+steps_per_cycle=50
+
+level() { awk -v b="$1" -v v="$vdd" 'BEGIN { print b * v }'; }
+bit() { echo $(( ($1 >> $2) & 1 )); }
+
+preamble() {
+    echo "$1"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $root/netlist/magvane.spice"
+    echo ".include $cells"
+    echo ".options method=trap"
+    echo
+    echo "vdd vdd 0 {vdd}"
+    echo "vlogic vdd_logic 0 {vdd}"
+}
+
+# kit buffer from an alterable level
+driven_input() {
+    echo "vlevel_$1 level_$1 0 $(level "$2")"
+    echo "xdrive_$1 level_$1 0 0 vdd_logic vdd_logic $1 sky130_fd_sc_hd__buf_2"
+}
+
+dco_instance() {
+    echo "xdco vdd 0 pd fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10"
+    echo "+ band0 band1 band2 band3 band4 out0 out1 out2 out3 out4 out5 out6 out7 dco"
+    echo
+    echo "* 100 fF phase loads, and out0 as the divider's clock input loads it"
+    for i in $(seq 0 7); do
+        echo "xload$i out$i 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92"
+    done
+    echo "xdivider_clock1 out0 clock1 vdd 0 divider_inv wn=0.42 wp=0.84"
+    echo "xdivider_clock2 clock1 clock2 vdd 0 divider_inv wn=0.84 wp=1.68"
+    echo
+    echo "* a noiseless ring rests at its metastable point, so one pair starts apart"
+    echo ".ic v(xdco.p0)=$vdd v(xdco.p4)=0"
+}
+
+# oscillator at constant codes
+static_deck() {
+    {
+        preamble "magvane characterisation, oscillator at constant codes"
+        echo
+        driven_input pd 0
+        for i in $(seq 0 10); do driven_input fine$i 0; done
+        for i in $(seq 0 4); do driven_input band$i 0; done
+        echo
+        dco_instance
+        echo ".save v(out0)"
+        echo ".end"
+    } > "$1"
+}
+
+set_codes() {
+    local band=$1 fine=$2 commands=() i
+    for i in $(seq 0 10); do commands+=("alter vlevel_fine$i dc=$(level "$(bit "$fine" "$i")")"); done
+    for i in $(seq 0 4); do commands+=("alter vlevel_band$i dc=$(level "$(bit "$band" "$i")")"); done
+    ngspice_send "${commands[@]}"
+}
+
+# frequency at one code, retried once at the measured frequency when the guess ran too few cycles
+frequency_at() {
+    local band=$1 fine=$2 cycles=$3 guess=$4 attempt period step stop file=$work/point_$1_$2.txt result hertz count
+    set_codes "$band" "$fine"
+    for attempt in 1 2; do
+        period=$(awk -v f="$guess" 'BEGIN { printf "%.6e", 1 / f }')
+        step=$(awk -v p="$period" -v n=$steps_per_cycle 'BEGIN { printf "%.4e", p / n }')
+        stop=$(awk -v p="$period" -v s=$settle_cycles -v c="$cycles" 'BEGIN { printf "%.6e", p * (s + c + 1.2) }')
+        ngspice_send "tran $step $stop 0 $step" "wrdata $file v(out0)" "destroy all"
+        result=$("$measure" freq "$file" --signal "v(out0)" --threshold "$(level 0.5)" \
+            --from "$(awk -v p="$period" -v s=$settle_cycles 'BEGIN { print p * s }')") \
+            || fail "no frequency at band $band fine $fine"
+        hertz=$(echo "$result" | awk '$1 == "frequency_hz" { print $3 }')
+        count=$(echo "$result" | awk '$1 == "cycles" { print $3 }')
+        [ -n "$hertz" ] && [ -n "$count" ] || fail "no frequency at band $band fine $fine"
+        [ "$count" -ge "$cycles" ] && break
+        [ "$attempt" = 1 ] || fail "band $band fine $fine ran $count cycles at $hertz Hz"
+        guess=$(awk -v f="$hertz" 'BEGIN { print 0.97 * f }')
+    done
+    rm -f "$file"
+    point="$band $fine $hertz"
+}
+
+# tuning of a range of bands
+tuning() {
+    local first=$1 last=$2 out=$3 deck=$work/static_$1.sp band fine guess
+    declare -A previous
+    static_deck "$deck"
+    ngspice_start "$deck" "$work/static_$first.log"
+    ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    : > "$out.part"
+    for band in $(seq "$first" "$last"); do
+        for fine in $tuning_codes; do
+            guess=${previous[$fine]:-600e6}
+            frequency_at "$band" "$fine" $tuning_cycles "$guess"
+            echo "$point" >> "$out.part"
+            # a higher band is slower by up to a band step, so the guess runs a little long
+            previous[$fine]=$(echo "$point" | awk '{ print 0.92 * $3 }')
+        done
+    done
+    ngspice_stop
+    mv "$out.part" "$out"
+}
+
+# the band that calibration keeps: nearest to the target at mid code, moved once toward the centre
+# when the target's code lies outside 512 to 1535
+choose_band() {
+    awk -v t=$target '
+        { f[$1, $2] = $3; if ($1 > bands) bands = $1 }
+        END {
+            best = ""
+            for (b = 0; b <= bands; b++) {
+                d = f[b, 1024] - t; d = d < 0 ? -d : d
+                if (best == "" || d < nearest) { best = b; nearest = d }
+            }
+            b = best
+            low = f[b, 0]; middle = f[b, 1024]; high = f[b, 2047]
+            code = t < middle ? 1024 * (t - low) / (middle - low) : 1024 + 1023 * (t - middle) / (high - middle)
+            if (code > 1535 && b > 0) b--
+            if (code < 512 && b < bands) b++
+            print b
+        }' "$1"
+}
+
+# target's fine code by interpolation
+target_code() {
+    awk -v t=$target '{ code[NR] = $2; f[NR] = $3 }
+        END {
+            for (i = 1; i < NR; i++)
+                if ((f[i] - t) * (f[i + 1] - t) <= 0) {
+                    c = code[i] + (t - f[i]) * (code[i + 1] - code[i]) / (f[i + 1] - f[i])
+                    printf "%d\n", c + 0.5; exit
+                }
+            exit 1
+        }' "$1"
+}
+
+target_table() {
+    local band=$1 out=$2 deck=$work/target.sp fine guess low high code codes
+    static_deck "$deck"
+    ngspice_start "$deck" "$work/target.log"
+    ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    low=$(awk -v b="$band" '$1 == b && $2 == 0 { print $3 }' "$work/tuning.txt")
+    high=$(awk -v b="$band" '$1 == b && $2 == 2047 { print $3 }' "$work/tuning.txt")
+    : > "$out.part"
+    for fine in $target_codes; do
+        guess=$(awk -v a="$low" -v b="$high" -v c="$fine" 'BEGIN { print 0.97 * (a + (b - a) * c / 2047) }')
+        frequency_at "$band" "$fine" $target_cycles "$guess"
+        echo "$point" >> "$out.part"
+    done
+
+    # the codes either side of the target's code
+    code=$(target_code "$out.part") || fail "band $band does not reach $target Hz"
+    for fine in $code $((code + 1)); do
+        guess=$(awk -v a="$low" -v b="$high" -v c="$fine" 'BEGIN { print 0.97 * (a + (b - a) * c / 2047) }')
+        frequency_at "$band" "$fine" $target_cycles "$guess"
+        echo "$point" >> "$out.part"
+    done
+    ngspice_stop
+    sort -k2,2n -u "$out.part" > "$out"
+    rm -f "$out.part"
+    echo "$code" > "$work/target_code.txt"
+}
+
+# fine code step on a reference edge
+# Kit flip-flops stand for the logic's code register, each started in its old state by its set or
+# reset. The run continues in 100 ns pieces until the last 50 ns move less than a tenth of an LSB,
+# or up to 1 us, and the grid stops where the run does.
+step_response() {
+    local band=$1 from=$2 to=$3 settled=$4 out=$5 deck=$work/step.sp i kind pin old new
+    local period edge stop step file=$work/step.txt piece end before_step latest earlier grid="" g
+    period=$(awk -v f="$settled" 'BEGIN { printf "%.6e", 1 / f }')
+    edge=$(awk -v p="$period" 'BEGIN { printf "%.6e", 16 * p }')
+    stop=$(awk -v e="$edge" 'BEGIN { printf "%.6e", e + 1.06e-6 }')
+    step=$(awk -v p="$period" -v n=$steps_per_cycle 'BEGIN { printf "%.4e", p / n }')
+    {
+        preamble "magvane characterisation, fine code step"
+        echo
+        echo "* reference, 100 ps edges behind 50 ohm and a kit clock buffer"
+        echo "vref ref_source 0 pwl(0 0 $(awk -v e="$edge" 'BEGIN { printf "%.6e 0 %.6e", e - 50e-12, e + 50e-12 }') {vdd})"
+        echo "rref ref_source ref_in 50"
+        echo "xref_buffer ref_in 0 0 vdd_logic vdd_logic ref sky130_fd_sc_hd__clkbuf_4"
+        echo "vinit init 0 pwl(0 0 1n 0 1.1n {vdd})"
+        echo
+        echo "* code register"
+        for i in $(seq 0 10); do
+            old=$(bit "$from" "$i")
+            new=$(bit "$to" "$i")
+            if [ "$old" = 1 ]; then kind=dfstp_1; else kind=dfrtp_1; fi
+            echo "vnext_fine$i next_fine$i 0 $(level "$new")"
+            echo "xregister_fine$i ref next_fine$i init 0 0 vdd_logic vdd_logic q_fine$i sky130_fd_sc_hd__$kind"
+            echo "xdrive_fine$i q_fine$i 0 0 vdd_logic vdd_logic fine$i sky130_fd_sc_hd__buf_2"
+        done
+        driven_input pd 0
+        for i in $(seq 0 4); do driven_input band$i "$(bit "$band" "$i")"; done
+        echo
+        dco_instance
+        echo ".save v(out0) v(ref)"
+        echo ".end"
+    } > "$deck"
+    ngspice_start "$deck" "$work/step.log"
+    ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    end=$(awk -v e="$edge" 'BEGIN { printf "%.6e", e + 250e-9 }')
+    ngspice_send "stop when time > $end" "tran $step $stop 0 $step"
+    ngspice_send "wrdata $file v(out0) v(ref)"
+    before_step=$("$measure" freq "$file" --signal "v(out0)" \
+        --threshold "$(level 0.5)" --from "$(awk -v e="$edge" -v p="$period" 'BEGIN { print e - 9 * p }')" --to "$edge" \
+        | awk '$1 == "frequency_hz" { print $3 }') || fail "no frequency before the step"
+    for piece in $(seq 1 8); do
+        latest=$("$measure" freq "$file" --signal "v(out0)" --threshold "$(level 0.5)" \
+            --from "$(awk -v t="$end" 'BEGIN { print t - 50e-9 }')" | awk '$1 == "frequency_hz" { print $3 }')
+        earlier=$("$measure" freq "$file" --signal "v(out0)" --threshold "$(level 0.5)" \
+            --from "$(awk -v t="$end" 'BEGIN { print t - 100e-9 }')" --to "$(awk -v t="$end" 'BEGIN { print t - 50e-9 }')" \
+            | awk '$1 == "frequency_hz" { print $3 }')
+        [ -n "$latest" ] && [ -n "$earlier" ] || fail "no frequency in the step response"
+        echo "step: $piece piece(s), $before_step Hz before, $earlier then $latest Hz" >&2
+        awk -v a="$earlier" -v b="$latest" -v f="$before_step" -v n=$step_codes 'BEGIN {
+            d = b - a; s = (b - f) / n; exit !(d * d < (0.1 * s) * (0.1 * s)) }' && break
+        [ "$piece" -lt 8 ] || break
+        end=$(awk -v t="$end" 'BEGIN { printf "%.6e", t + 100e-9 }')
+        ngspice_send "delete all" "stop when time > $end" "resume" "wrdata $file v(out0) v(ref)"
+    done
+    ngspice_stop
+    for g in $step_grid; do
+        awk -v g="$g" -v e="$edge" -v t="$end" 'BEGIN { exit !(e + g * 1e-9 <= t - 25e-9) }' && grid+=" $g"
+    done
+    awk -f "$response" -v mode=step -v vdd="$vdd" -v before=8 -v after=16 -v grid="$grid" "$file" > "$out" \
+        || fail "no step response (see $file)"
+    rm -f "$file"
+}
+
+# oscillator start after pd falls, at the reset codes
+# The fraction is taken against the frequency at the same codes from the operating point. The run
+# continues in 100 ns pieces until the last 50 ns move less than 0.1%, or up to 2 us.
+start_response() {
+    local settled=$1 out=$2 deck=$work/start.sp i piece step file=$work/start.txt end latest earlier
+    step=$(awk -v f="$settled" -v n=$steps_per_cycle 'BEGIN { printf "%.4e", 1 / f / n }')
+    {
+        preamble "magvane characterisation, oscillator start"
+        echo
+        echo "vpd_source pd_source 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)"
+        echo "xdrive_pd pd_source 0 0 vdd_logic vdd_logic pd sky130_fd_sc_hd__buf_2"
+        for i in $(seq 0 10); do driven_input fine$i "$(bit $reset_fine "$i")"; done
+        for i in $(seq 0 4); do driven_input band$i "$(bit $reset_band "$i")"; done
+        echo
+        dco_instance
+        echo ".save v(out0) v(pd)"
+        echo ".end"
+    } > "$deck"
+    ngspice_start "$deck" "$work/start.log"
+    ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    ngspice_send "stop when time > 200n" "tran $step 2.005u 0 $step"
+    end=200
+    for piece in $(seq 1 19); do
+        ngspice_send "wrdata $file v(out0) v(pd)"
+        latest=$("$measure" freq "$file" --signal "v(out0)" --threshold "$(level 0.5)" --from "$((end - 50))e-9" \
+            | awk '$1 == "frequency_hz" { print $3 }') || latest=""
+        earlier=$("$measure" freq "$file" --signal "v(out0)" --threshold "$(level 0.5)" --from "$((end - 100))e-9" \
+            --to "$((end - 50))e-9" | awk '$1 == "frequency_hz" { print $3 }') || earlier=""
+        echo "start: ${end} ns, $earlier then $latest Hz against $settled Hz" >&2
+        if [ -n "$latest" ] && [ -n "$earlier" ] \
+            && awk -v a="$earlier" -v b="$latest" 'BEGIN { d = (b - a) / b; exit !(d * d < 1e-6) }'; then
+            break
+        fi
+        end=$((end + 100))
+        [ "$end" -le 2000 ] || break
+        ngspice_send "delete all" "stop when time > ${end}n" "resume"
+    done
+    ngspice_stop
+    awk -f "$response" -v mode=start -v vdd="$vdd" -v settled="$settled" -v spacing=10 "$file" > "$out" \
+        || fail "no start-up response (see $file)"
+    awk -F ' = ' '$1 == "fraction" { gsub(/[][]/, "", $2); n = split($2, v, ", ")
+        printf "start: the oscillator ends at %s of its frequency from the operating point\n", v[n] }' "$out" >&2
+    rm -f "$file"
+}
+
+# divider and detector, the reference edges as parameters
+detector_deck() {
+    local deck=$1 period
+    period=$(awk -v f=$clock_frequency 'BEGIN { printf "%.6e", 1 / f }')
+    {
+        preamble "magvane characterisation, divider and detector"
+        echo ".param ratio=4 edge1=100n edge2=105n edge3=110n edge4=115n"
+        echo
+        echo "* a ring-like edge into a phase buffer with its 100 fF load"
+        echo "vclock clock_source 0 pulse(0 {vdd} 1n 150p 150p $(awk -v p="$period" 'BEGIN { printf "%.4e %.4e", p / 2 - 150e-12, p }'))"
+        echo "rclock clock_source phase 50"
+        echo "xphase vdd 0 phase out0 buffer"
+        echo "xload out0 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92"
+        echo
+        echo "vratio0 level_ratio0 0 {vdd*(ratio - 2*floor(ratio/2))}"
+        echo "vratio1 level_ratio1 0 {vdd*(floor(ratio/2) - 2*floor(ratio/4))}"
+        echo "vratio2 level_ratio2 0 {vdd*(floor(ratio/4) - 2*floor(ratio/8))}"
+        echo "vratio3 level_ratio3 0 {vdd*(floor(ratio/8) - 2*floor(ratio/16))}"
+        echo "vratio4 level_ratio4 0 {vdd*floor(ratio/16)}"
+        for i in $(seq 0 4); do
+            echo "xdrive_ratio$i level_ratio$i 0 0 vdd_logic vdd_logic ratio$i sky130_fd_sc_hd__buf_2"
+        done
+        echo "vrst rst_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)"
+        echo "xdrive_rst rst_source 0 0 vdd_logic vdd_logic div_rst sky130_fd_sc_hd__buf_2"
+        echo "xdivider vdd 0 out0 ratio0 ratio1 ratio2 ratio3 ratio4 div_rst div divider"
+        echo
+        echo "vref ref_source 0 pwl(0 0"
+        local k
+        for k in 1 2 3 4; do
+            echo "+ {edge$k-50p} 0 {edge$k+50p} {vdd} {edge$k+1.45n} {vdd} {edge$k+1.55n} 0"
+        done
+        echo "+ )"
+        echo "rref ref_source ref_in 50"
+        echo "xref_buffer ref_in 0 0 vdd_logic vdd_logic ref sky130_fd_sc_hd__clkbuf_4"
+        echo "xsaff vdd 0 ref div early saff"
+        echo
+        echo "* logic inputs and wiring"
+        echo "xearly_buffer early 0 0 vdd_logic vdd_logic early_logic sky130_fd_sc_hd__buf_2"
+        echo "xdiv_buffer div 0 0 vdd_logic vdd_logic div_logic sky130_fd_sc_hd__buf_2"
+        echo "cdiv_wire div 0 10f"
+        echo
+        echo "* the sr latch has a metastable point, so it starts at early=0"
+        echo ".nodeset v(early)=0"
+        echo ".save v(out0) v(div) v(ref) v(early)"
+        echo ".end"
+    } > "$deck"
+}
+
+# one run of the detector deck
+detector_run() {
+    local stop=$1
+    shift
+    ngspice_send "$@" "reset" "tran $detector_step $stop 0 $detector_step" "wrdata $work/detector.txt v(out0) v(div) v(ref) v(early)" "destroy all"
+}
+
+# crossings of a column at half vdd
+crossings() {
+    awk -v column="$2" -v h="$(level 0.5)" -v direction="${3:-rise}" 'NR > 1 {
+        t = $1; v = $column
+        if (NR > 2 && direction == "rise" && pv < h && v >= h) printf "%.9e\n", pt + (h - pv) * (t - pt) / (v - pv)
+        if (NR > 2 && direction == "fall" && pv >= h && v < h) printf "%.9e\n", pt + (h - pv) * (t - pt) / (v - pv)
+        pt = t; pv = v }' "$1"
+}
+
+value_at() {
+    awk -v column="$2" -v at="$3" 'NR > 1 && $1 >= at { print $column; found = 1; exit } END { exit !found }' "$1"
+}
+
+detector() {
+    local out=$1 deck=$work/detector.sp rises r low1 high1 low0 high0 middle1 middle0 iteration
+    local t1 t2 t3 t4 q2 q4 refs divs skew1 skew0 fall rise
+    detector_step=$(awk -v f=$clock_frequency -v n=$steps_per_cycle 'BEGIN { printf "%.4e", 1 / f / n }')
+    detector_deck "$deck"
+    ngspice_start "$deck" "$work/detector.log"
+    ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+
+    # divided edges, and the reference buffer's delay from an edge placed before them
+    detector_run 25n "alterparam edge1=3n" "alterparam edge2=70n" "alterparam edge3=80n" "alterparam edge4=90n"
+    mapfile -t rises < <(crossings "$work/detector.txt" 3)
+    [ "${#rises[@]}" -ge 4 ] || fail "the divider gives ${#rises[@]} edges in 25 ns at ratio 4"
+    r=("${rises[@]:0:4}")
+    ref_delay=$(crossings "$work/detector.txt" 4 | awk '{ printf "%.6e", $1 - 3e-9; exit }')
+    [ -n "$ref_delay" ] || fail "no reference edge"
+
+    # bisect the skew t_div - t_ref after an early and after a late decision, keeping the skews
+    # measured at the pins on either side of each flip
+    low1=-20e-12; high1=60e-12; low0=-20e-12; high0=60e-12
+    local pin_low1="" pin_high1="" pin_low0="" pin_high0=""
+    for iteration in $(seq 1 9); do
+        middle1=$(awk -v a=$low1 -v b=$high1 'BEGIN { printf "%.6e", (a + b) / 2 }')
+        middle0=$(awk -v a=$low0 -v b=$high0 'BEGIN { printf "%.6e", (a + b) / 2 }')
+        placed_run "$middle1" "$middle0"
+        if [ "$q2" = 1 ]; then low1=$middle1; pin_low1=$pin_skew1; else high1=$middle1; pin_high1=$pin_skew1; fi
+        if [ "$q4" = 1 ]; then low0=$middle0; pin_low0=$pin_skew0; else high0=$middle0; pin_high0=$pin_skew0; fi
+    done
+    [ -n "$pin_low1" ] && [ -n "$pin_high1" ] && [ -n "$pin_low0" ] && [ -n "$pin_high0" ] \
+        || fail "the detector's flip lies outside -20 to 60 ps"
+    middle1=$(awk -v a=$low1 -v b=$high1 'BEGIN { printf "%.6e", (a + b) / 2 }')
+    middle0=$(awk -v a=$low0 -v b=$high0 'BEGIN { printf "%.6e", (a + b) / 2 }')
+    skew1=$(awk -v a="$pin_low1" -v b="$pin_high1" 'BEGIN { printf "%.6e", (a + b) / 2 }')
+    skew0=$(awk -v a="$pin_low0" -v b="$pin_high0" 'BEGIN { printf "%.6e", (a + b) / 2 }')
+
+    # clock to q 50 ps either side: falling after early, rising after late
+    placed_run "$(awk -v m="$middle1" 'BEGIN { print m + 50e-12 }')" "$(awk -v m="$middle0" 'BEGIN { print m - 50e-12 }')"
+    [ "$q2" = 0 ] && [ "$q4" = 1 ] || fail "the detector decides wrongly 50 ps from its offset"
+    fall=$(crossings "$work/detector.txt" 5 fall | awk -v t="$t2" '$1 > t { print $1 - t; exit }')
+    rise=$(crossings "$work/detector.txt" 5 rise | awk -v t="$t4" '$1 > t { print $1 - t; exit }')
+    [ -n "$fall" ] && [ -n "$rise" ] || fail "no detector output edge"
+    ngspice_stop
+    {
+        echo "offset_ps = $(awk -v a="$skew1" -v b="$skew0" 'BEGIN { printf "%.3f", 1e12 * (a + b) / 2 }')"
+        echo "aperture_ps = $(awk -v a="$skew1" -v b="$skew0" 'BEGIN { d = a - b; printf "%.3f", 1e12 * (d < 0 ? -d : d) }')"
+        echo "clk_to_q_ps = $(awk -v a="$fall" -v b="$rise" 'BEGIN { printf "%.1f", 1e12 * (a > b ? a : b) }')"
+    } > "$out"
+    echo "detector: skew at the flip after early $skew1, after late $skew0; q falls $fall, rises $rise" >&2
+}
+
+# one run with the reference at skew s1 after an early decision and s0 after a late one
+placed_run() {
+    local s1=$1 s0=$2 refs divs
+    t1=$(awk -v r="${r[0]}" -v d="$ref_delay" 'BEGIN { printf "%.6e", r + 1.25e-9 - d }')
+    t2=$(awk -v r="${r[1]}" -v d="$ref_delay" -v s="$s1" 'BEGIN { printf "%.6e", r - s - d }')
+    t3=$(awk -v r="${r[2]}" -v d="$ref_delay" 'BEGIN { printf "%.6e", r - 1.25e-9 - d }')
+    t4=$(awk -v r="${r[3]}" -v d="$ref_delay" -v s="$s0" 'BEGIN { printf "%.6e", r - s - d }')
+    detector_run "$(awk -v t="$t4" 'BEGIN { printf "%.6e", t + 2.2e-9 }')" \
+        "alterparam edge1=$t1" "alterparam edge2=$t2" "alterparam edge3=$t3" "alterparam edge4=$t4"
+    mapfile -t refs < <(crossings "$work/detector.txt" 4)
+    [ "${#refs[@]}" = 4 ] || fail "the reference gives ${#refs[@]} edges, not 4"
+    t2=${refs[1]}
+    t4=${refs[3]}
+    q2=$(value_at "$work/detector.txt" 5 "$(awk -v t="$t2" 'BEGIN { print t + 1.2e-9 }')" | awk -v h="$(level 0.5)" '{ print ($1 > h) }')
+    q4=$(value_at "$work/detector.txt" 5 "$(awk -v t="$t4" 'BEGIN { print t + 1.2e-9 }')" | awk -v h="$(level 0.5)" '{ print ($1 > h) }')
+    q1=$(value_at "$work/detector.txt" 5 "$(awk -v t="${refs[0]}" 'BEGIN { print t + 1.2e-9 }')" | awk -v h="$(level 0.5)" '{ print ($1 > h) }')
+    q3=$(value_at "$work/detector.txt" 5 "$(awk -v t="${refs[2]}" 'BEGIN { print t + 1.2e-9 }')" | awk -v h="$(level 0.5)" '{ print ($1 > h) }')
+    [ "$q1" = 1 ] && [ "$q3" = 0 ] || fail "the detector misses a decision 1.25 ns from a divided edge"
+    mapfile -t divs < <(crossings "$work/detector.txt" 3)
+    pin_skew1=$(printf '%s\n' "${divs[@]}" | awk -v t="$t2" '{ d = $1 - t; if (best == "" || d * d < best * best) best = d } END { printf "%.6e", best }')
+    pin_skew0=$(printf '%s\n' "${divs[@]}" | awk -v t="$t4" '{ d = $1 - t; if (best == "" || d * d < best * best) best = d } END { printf "%.6e", best }')
+}
+
+# divider delay from the out0 edge that ends a count, and duty, at N = 16
+divider() {
+    local out=$1 deck=$work/divider.sp stop
+    detector_step=$(awk -v f=$clock_frequency -v n=$steps_per_cycle 'BEGIN { printf "%.4e", 1 / f / n }')
+    detector_deck "$deck"
+    ngspice_start "$deck" "$work/divider.log"
+    ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    stop=$(awk -v f=$clock_frequency 'BEGIN { printf "%.6e", 3e-9 + 26 / f }')
+    detector_run "$stop" "alterparam ratio=16" "alterparam edge1=200n" "alterparam edge2=210n" "alterparam edge3=220n" "alterparam edge4=230n"
+    ngspice_stop
+    crossings "$work/detector.txt" 2 > "$work/clock_edges.txt"
+    crossings "$work/detector.txt" 3 > "$work/div_rises.txt"
+    crossings "$work/detector.txt" 3 fall > "$work/div_falls.txt"
+    awk -v f=$clock_frequency -v n=16 '
+        FILENAME ~ /clock_edges/ { clock[c++] = $1; next }
+        FILENAME ~ /div_rises/ { rise[r++] = $1; next }
+        { fall[d++] = $1 }
+        END {
+            if (r < 2) { print "characterise: divider gives " r " rising edges at N = 16" > "/dev/stderr"; exit 1 }
+            count = 0
+            for (k = 0; k < c; k++) if (clock[k] > rise[0] - 0.5 / f && clock[k] <= rise[1] - 0.5 / f) count++
+            if (count != n) { print "characterise: a divided period holds " count " clock edges" > "/dev/stderr"; exit 1 }
+
+            # delay from the last out0 edge before the divided edge
+            last = ""
+            for (k = 0; k < c; k++) if (clock[k] < rise[1]) last = clock[k]
+            high = ""
+            for (k = 0; k < d; k++) if (fall[k] > rise[0] && high == "") high = fall[k] - rise[0]
+            if (high == "" || last == "") { print "characterise: no divided period" > "/dev/stderr"; exit 1 }
+            printf "delay_ps = %.1f\nhigh_fraction = %.4f\n", 1e12 * (rise[1] - last), high / (rise[1] - rise[0])
+        }' "$work/clock_edges.txt" "$work/div_rises.txt" "$work/div_falls.txt" > "$out" || fail "no divider figures"
+}
+
+# two workers, one core each
+worker_low() {
+    tuning 0 15 "$work/tuning_low.txt"
+    while [ ! -f "$work/tuning_high.txt" ]; do
+        [ ! -f "$work/failed" ] || exit 1
+        sleep 1
+    done
+    cat "$work/tuning_low.txt" "$work/tuning_high.txt" > "$work/tuning.txt"
+    band=$(choose_band "$work/tuning.txt")
+    echo "$band" > "$work/band.txt"
+    target_table "$band" "$work/target.txt"
+    code=$(cat "$work/target_code.txt")
+    [ $((code - step_codes / 2)) -ge 0 ] && [ $((code + step_codes / 2)) -le 2047 ] \
+        || fail "the step about code $code leaves the fine range"
+    step_response "$band" $((code - step_codes / 2)) $((code + step_codes / 2)) "$target" "$work/step.out"
+}
+
+worker_high() {
+    tuning 16 31 "$work/tuning_high.txt"
+    detector "$work/detector.out"
+    divider "$work/divider.out"
+    start_response "$(awk -v b=$reset_band -v c=$reset_fine '$1 == b && $2 == c { print $3 }' "$work/tuning_high.txt")" "$work/start.out"
+}
+
+( worker_low || { touch "$work/failed"; exit 1; } ) &
+low_pid=$!
+( worker_high || { touch "$work/failed"; exit 1; } ) &
+high_pid=$!
+status=0
+wait $low_pid || status=1
+wait $high_pid || status=1
+[ "$status" = 0 ] || fail "a measurement failed (see $work)"
+
+# parameter file
+row() { tr '\n' ' ' | sed 's/ *$//; s/ \+/, /g'; }
+if grep -q '^\* ring_core$' "$SIGNOFF_NETLIST"; then netlist=schematic; else netlist=extracted; fi
+band=$(cat "$work/band.txt")
+{
+    echo "# generated by bench/characterise.sh"
+    echo "corner = \"$SIGNOFF_CORNER\""
+    echo "netlist = \"$netlist\""
+    echo "vdd = $vdd"
+    echo "temp = $SIGNOFF_TEMP"
+    echo
+    echo "[tuning]"
+    echo "fine = [$(echo $tuning_codes | row)]"
+    echo "hz = ["
+    for b in $(seq 0 31); do
+        echo "  [$(for fine in $tuning_codes; do awk -v b="$b" -v c="$fine" '$1 == b && $2 == c { print $3 }' "$work/tuning.txt"; done | row)],"
+    done
+    echo "]"
+    echo
+    echo "[target]"
+    echo "frequency_hz = $target"
+    echo "band = $band"
+    echo "fine = [$(awk '{ print $2 }' "$work/target.txt" | row)]"
+    echo "hz = [$(awk '{ print $3 }' "$work/target.txt" | row)]"
+    echo
+    echo "[dac]"
+    cat "$work/step.out"
+    echo
+    echo "[detector]"
+    cat "$work/detector.out"
+    echo
+    echo "[divider]"
+    cat "$work/divider.out"
+    echo
+    echo "[bias]"
+    cat "$work/start.out"
+} > "$params.part"
+
+# every tuning row holds a value for each fine code
+awk -v n="$(echo $tuning_codes | wc -w)" '/^  \[/ { if (split($0, v, ",") != n + 1) exit 1; rows++ } END { exit rows != 32 }' "$params.part" \
+    || fail "the tuning table is incomplete"
+mv "$params.part" "$params"
+echo "characterise: wrote $params" >&2
+
+if [ "$noise" = 1 ]; then
+    bash "$root/bench/noise.sh" "$params" || fail "bench/noise.sh failed"
+fi
