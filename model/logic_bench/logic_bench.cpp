@@ -339,25 +339,20 @@ void slow_bias_ramp(Report& report, const Params& base)
         }
         const auto& records = model.records();
 
-        // counts[i] is register 6 after edge i. the first count ends where it first changes, and
-        // its window starts W + 2 edges before, since div is sampled two cycles late
-        std::size_t done = write_index;
-        while (done < records.size() && counts[done] == counts[write_index - 1])
-            ++done;
-        if (done == records.size() || done < write_index + window + 2) {
-            report.check(name + ".first_window", false, "no count window found", "bias at least 99% settled");
+        auto first = first_window_start(counts, write_index, window);
+        if (!first || *first + window + 2 >= records.size()) {
+            report.check(name + ".first_window", false, "no count window found", "at least 99% of settled");
         } else {
             // the window's code is held until its last edge, where the next code is applied
-            std::size_t first = done - window - 2;
-            double settled = model.tuning().hz(records[first].band, records[first].fine);
+            double settled = model.tuning().hz(records[*first].band, records[*first].fine);
             double lowest = INFINITY;
-            for (std::size_t i = first; i < done; ++i)
+            for (std::size_t i = *first; i < *first + window + 2; ++i)
                 lowest = std::min(lowest, records[i].frequency_hz / settled);
             auto pd_fall = first_where(records, write_index, [](const CycleRecord& record) { return !record.pd; });
-            double start_us = (records[first].time - records[*pd_fall].time) * 1e6;
+            double start_us = (records[*first].time - records[*pd_fall].time) * 1e6;
             report.check(name + ".first_window", lowest >= 0.99,
                          format("window from edge w + %zu, %.2f us after pd fell, oscillator at %.2f%% of settled (bias x%.2f, 99%% at 1 us)",
-                                first - write_index, start_us, 100 * lowest, factor),
+                                *first - write_index, start_us, 100 * lowest, factor),
                          "at least 99% of settled");
         }
         double lock_us = (model.last().time - model.reset_time()) * 1e6;

@@ -60,6 +60,19 @@ int railed_cycles(const std::vector<CycleRecord>& records, std::size_t from, std
     return railed;
 }
 
+std::optional<std::size_t> first_window_start(const std::vector<std::uint16_t>& counts, std::size_t from,
+                                              std::size_t window)
+{
+    if (from == 0 || from >= counts.size())
+        throw std::runtime_error("count window: no register value before the first edge");
+    std::size_t done = from;
+    while (done < counts.size() && counts[done] == counts[from - 1])
+        ++done;
+    if (done == counts.size() || done < from + window + 2)
+        return std::nullopt;
+    return done - window - 2;
+}
+
 void Worst::offer(double candidate, double where)
 {
     if (candidate > value) {

@@ -4,6 +4,7 @@
 
 #include <cmath>
 #include <cstddef>
+#include <cstdint>
 #include <functional>
 #include <optional>
 #include <vector>
@@ -26,6 +27,12 @@ int locked_cycles(const std::vector<CycleRecord>& records, std::size_t from, std
 
 // records with fine at 0 or 2047 among count records from from on; throws when fewer are recorded
 int railed_cycles(const std::vector<CycleRecord>& records, std::size_t from, std::size_t count);
+
+// counts[i] is register 6 after edge i. the first count window after from ends at the first edge
+// at which the register changes, and starts window + 2 edges before, since div is sampled two
+// cycles late. nothing when the register never changes, or changes too soon for a whole window
+std::optional<std::size_t> first_window_start(const std::vector<std::uint16_t>& counts, std::size_t from,
+                                              std::size_t window);
 
 // the largest value offered, and where it was taken (the first of equal values)
 struct Worst {

@@ -136,3 +136,26 @@ TEST_CASE("bias start stretched to a settling time")
     params.bias.fraction = {1.0, 1.0, 1.0};
     CHECK_THROWS(stretch_bias(params, 1000, factor));
 }
+
+TEST_CASE("start of the first count window from register 6")
+{
+    std::vector<std::uint16_t> counts(80, 0);
+    counts.resize(120, 97);
+    CHECK(first_window_start(counts, 10, 32) == std::optional<std::size_t>(46));
+    CHECK(first_window_start(counts, 10, 8) == std::optional<std::size_t>(70));
+
+    std::vector<std::uint16_t> earlier(60, 0);
+    earlier.resize(120, 97);
+    CHECK(first_window_start(earlier, 10, 32) == std::optional<std::size_t>(26));
+
+    std::vector<std::uint16_t> held(40, 55);
+    held.resize(90, 60);
+    CHECK(first_window_start(held, 5, 32) == std::optional<std::size_t>(6));
+
+    std::vector<std::uint16_t> too_soon(40, 0);
+    too_soon.resize(120, 97);
+    CHECK_FALSE(first_window_start(too_soon, 10, 32).has_value());
+    CHECK_FALSE(first_window_start(std::vector<std::uint16_t>(120, 0), 10, 32).has_value());
+    CHECK_THROWS(first_window_start(counts, 0, 32));
+    CHECK_THROWS(first_window_start(counts, 120, 32));
+}
