@@ -62,10 +62,10 @@ private:
     int failures_ = 0;
 };
 
-LoopOptions options_for(std::uint64_t run_seed = seed)
+LoopOptions options_for()
 {
     LoopOptions options;
-    options.seed = run_seed;
+    options.seed = seed;
     options.reference_hz = reference_hz;
     return options;
 }
