@@ -164,6 +164,23 @@ A combinational loop between the frequency counter and the sequencer
    reported it as UNOPTFLAT.
    Fix: done no longer depends on start, and the count is stored on done in every case.
 
+The logic's power read a third low with one clock buffer for the tree
+   Cause: the first power bench synthesised the logic with Yosys alone and put one clkbuf_16 in
+   place of the clock tree. The stock tree is built from tens of clkbuf_16 and clkbuf_8, whose
+   internal power was missing, and without propagated clocks the clock nets had no wire.
+   Fix: bench/logic_power.sh runs the stock flow to the clock tree and takes the wires from
+   placement with propagated clocks. On the calibration and lock logic before its last commit the
+   one-buffer estimate read 1.127 mW, the bench 1.667 mW and a routed run with its own parasitics
+   1.674 mW (tests/cases/logic_activity_locked.txt, OpenSTA at tt).
+
+The logic draws more than its budget
+   Cause: all 316 flip-flops are clocked on every reference edge, including the 159 of the
+   registers, frequency counter and fine solver that are idle in tracking, and the stock tree is
+   built from clkbuf_16. The logic reads 1.599 mW against the architecture's 1.0 mW budget
+   (bench/logic_power.sh on tests/cases/logic_activity_locked.txt, OpenSTA at tt).
+   Fix, not yet taken: clock gating of the idle blocks. The total still lies well inside the
+   power row's 20 mW.
+
 Measurement
 -----------
 

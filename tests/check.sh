@@ -21,6 +21,7 @@ step() {
 step build make all
 step unit-tests ctest --test-dir build/model --output-on-failure
 step logic-tests make rtl-tests
+step logic-power-tests bash bench/logic_power/test.sh
 
 # every configuration, whole
 for config in signoff/*.toml; do
