@@ -103,7 +103,7 @@ NF == 0 { next }
 (figure == "window" || figure == "state" || (figure == "signs" && file_index == 1)) {
     k = number($cycle_column, "cycle")
     error[k] = number($error_column, "error_ps")
-    if (k > largest || rows++ == 0)
+    if (rows++ == 0 || k > largest)
         largest = k
     next
 }

@@ -73,6 +73,8 @@ expect "settled 0.000 20.000 20.000" -v figure=state -v last=16 "$work/settled.t
 expect "drifting 48.000 45.000 45.000" -v figure=state -v last=16 "$work/drifting.txt"
 expect "swinging 0.000 20.000 60.000" -v figure=state -v last=16 "$work/swinging.txt"
 refuse -v figure=state -v last=32 "$work/settled.txt"
+awk 'NR == 1 || $1 >= 7' "$work/drifting.txt" > "$work/drifting_late.txt"
+expect "drifting 48.000 45.000 45.000" -v figure=state -v last=16 "$work/drifting_late.txt"
 
 # divided edges and oscillator edges per reference cycle, ratio 4: ref every 8 ns, out0 every
 # 2 ns, div 0.1 ns after the out0 edge that ends each count
