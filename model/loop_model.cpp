@@ -7,6 +7,7 @@
 #include "verilated.h"
 #include "verilated_vpi.h"
 
+#include <atomic>
 #include <cmath>
 #include <deque>
 #include <limits>
@@ -26,15 +27,12 @@ struct Transition {
     bool level;
 };
 
-// a signal below the top module, by its path in the rtl (filter.base)
-void put_signal(const std::string& path, int value)
+// a signal of one model's logic, by its path in the rtl (filter.base). vpi searches the scopes of
+// the thread's current context, which the last eval of any model set, so it is set here first.
+void put_signal(VerilatedContext& context, const std::string& instance, const std::string& path, int value)
 {
-    vpiHandle modules = vpi_iterate(vpiModule, nullptr);
-    vpiHandle top = modules ? vpi_scan(modules) : nullptr;
-    if (!top)
-        throw std::runtime_error("logic: no top module through vpi");
-    std::string name = std::string(vpi_get_str(vpiFullName, top)) + "." + path;
-    vpi_release_handle(modules);
+    Verilated::threadContextp(&context);
+    std::string name = instance + ".magvane_logic." + path;
     vpiHandle handle = vpi_handle_by_name(const_cast<PLI_BYTE8*>(name.c_str()), nullptr);
     if (!handle)
         throw std::runtime_error("logic has no public signal " + path);
@@ -42,6 +40,13 @@ void put_signal(const std::string& path, int value)
     data.format = vpiIntVal;
     data.value.integer = value;
     vpi_put_value(handle, &data, nullptr, vpiNoDelay);
+    vpi_release_handle(handle);
+}
+
+std::string next_instance()
+{
+    static std::atomic<int> count{0};
+    return "loop" + std::to_string(count++);
 }
 
 }
@@ -57,7 +62,8 @@ struct LoopModel::State {
             throw ParamsError("detector.clk_to_q_ps: shorter than the offset and half the aperture");
         context.debug(0);
         context.randReset(0);
-        top = std::make_unique<Vmagvane_logic>(&context, "magvane_logic");
+        context.threads(1);
+        top = std::make_unique<Vmagvane_logic>(&context, instance.c_str());
         top->ref = 0;
         top->rst_n = 1;
         top->early = 0;
@@ -73,6 +79,14 @@ struct LoopModel::State {
         oscillator.set_power_down(pd);
         if (o.noise)
             enable_noise();
+    }
+
+    // verilator erases a model's scopes through the thread's current context, so that must be the
+    // model's own when it is destroyed, or the erase deadlocks
+    ~State()
+    {
+        Verilated::threadContextp(&context);
+        top.reset();
     }
 
     void enable_noise()
@@ -327,6 +341,7 @@ struct LoopModel::State {
     double next_noise = infinity;
 
     VerilatedContext context;
+    std::string instance = next_instance();
     std::unique_ptr<Vmagvane_logic> top;
 
     double period = 0;
@@ -445,8 +460,8 @@ int LoopModel::integral()
 
 void LoopModel::set_filter_state(int base, int integral)
 {
-    put_signal("filter.base", base);
-    put_signal("filter.integral", integral & 0xffff);
+    put_signal(state_->context, state_->instance, "filter.base", base);
+    put_signal(state_->context, state_->instance, "filter.integral", integral & 0xffff);
     state_->top->eval();
 }
 

@@ -333,3 +333,17 @@ TEST_CASE("cold start: calibration finds the target band and the loop locks with
     REQUIRE(slower.locked);
     CHECK(slower.band == 11);
 }
+
+TEST_CASE("filter state: written into the right one of two models")
+{
+    auto params = magvane::load_params(synthetic);
+    magvane::LoopModel first(params), second(params);
+    for (auto* model : {&first, &second}) {
+        model->reset(4);
+        model->run(2);
+    }
+    first.set_filter_state(1000, 40);
+    second.set_filter_state(1100, -24);
+    CHECK(first.integral() == 40);
+    CHECK(second.integral() == -24);
+}
