@@ -263,5 +263,7 @@ non-integer band), the tuning shape, the divider's first edge, period and duty a
 white-FM source against c/(2π²)·(1/f_1 − 1/f_2) within 5%, the flicker source's 1/f spectrum within
 15%, the corner of a first-order loop against its analytic value within 2%, worst picks with
 unequal values in both orders, the fitted p·V_t of the synthetic noise, the sign of the step
-response, and the comparison's settling and peak in both orders. The command line fails with a
-message on a missing parameter file or table.
+response, the comparison's settling and peak in both orders, a noiseless cold start that finds the
+target band (and the faster neighbour when the table is 6% slow) and locks, and filter writes into
+the right one of two models. The command line fails with a message on a missing parameter file or
+table.
