@@ -30,6 +30,8 @@ fail() { echo "noise: $*" >&2; exit 1; }
 for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER; do
     [ -n "${!name:-}" ] || fail "$name is not set"
 done
+[ -f "$SIGNOFF_HEADER" ] || fail "no header $SIGNOFF_HEADER"
+[ -f "$SIGNOFF_NETLIST" ] || fail "no netlist $SIGNOFF_NETLIST"
 [ -x "$tool" ] || fail "$tool is missing, build model/ first"
 [ -f "$cells" ] || fail "$cells is missing"
 command -v ngspice > /dev/null || fail "ngspice is not installed"
