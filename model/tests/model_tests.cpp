@@ -9,6 +9,7 @@
 #include "spectrum.hpp"
 #include "step_response.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -160,6 +161,29 @@ TEST_CASE("spectrum: white frequency noise gives its analytic integrated jitter"
     double rms = std::sqrt(magvane::integrate(spectrum, 10e3, 25e6));
     double expected = std::sqrt(level.white_fm / (2 * M_PI * M_PI) * (1 / 10e3 - 1 / 25e6));
     CHECK(rms == doctest::Approx(expected).epsilon(0.05));
+}
+
+TEST_CASE("oscillator: white frequency noise through the phase integration gives the same jitter")
+{
+    auto params = magvane::load_params(synthetic);
+    magvane::Oscillator oscillator(params);
+    oscillator.settle(800e6);
+    oscillator.settle_bias();
+    magvane::NoiseLevel level;
+    level.white_fm = std::pow(10.0, -9.6) * 1e12 / (800e6 * 800e6);
+    magvane::FrequencyNoise noise(20e-9, 11);
+    std::vector<double> timing;
+    for (int k = 1; k <= 1 << 18; ++k) {
+        oscillator.set_noise(noise.next(level));
+        auto edge = oscillator.time_of_phase(16.0 * k, 1.0);
+        timing.push_back(edge ? *edge - k * 20e-9 : std::nan(""));
+        oscillator.advance(k * 20e-9);
+    }
+    REQUIRE(std::none_of(timing.begin(), timing.end(), [](double x) { return std::isnan(x); }));
+    auto spectrum = magvane::welch(timing, 50e6, 1 << 15);
+    double rms = std::sqrt(magvane::integrate(spectrum, 10e3, 25e6));
+    double expected = std::sqrt(level.white_fm / (2 * M_PI * M_PI) * (1 / 10e3 - 1 / 25e6));
+    CHECK(rms == doctest::Approx(expected).epsilon(0.07));
 }
 
 TEST_CASE("spectrum: the flicker source follows h / f")
