@@ -52,7 +52,8 @@ where f_0 is the settled frequency before the first pending code change, Δf_k i
 code's settled frequency at the ref edge t_k, d is delay_ns of the [dac] table, r is its remaining
 fraction (1 before the step starts, linear between the table's points, held at its last value
 after them), B is the bias start-up fraction after pd falls, and y is the fractional frequency
-noise. Successive code changes superpose. Between breakpoints (table points of every pending step
+noise. Successive code changes superpose, and a band change takes the same response as a fine
+code change. Between breakpoints (table points of every pending step
 and of the bias, and noise updates) f is at most quadratic in t, so the phase is integrated exactly
 by Simpson's rule and an oscillator edge (φ crossing an integer) is found by Newton iteration on the
 cubic phase. B is zero while pd is high, so the ring does not run.
