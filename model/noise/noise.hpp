@@ -55,8 +55,8 @@ std::vector<IsfSample> impulse_sensitivity(const std::vector<Crossings>& edges, 
 std::vector<IsfSample> fold_half(std::vector<IsfSample> samples, const std::string& group);
 
 // a noise density given at two frequencies, split into white and 1/f parts, both taken at the offset
-// A density that rises toward the high frequency (an off device, whose gate resistance couples through its
-// capacitances) has no 1/f part, and its white part is the density at the low frequency.
+// a density that rises toward the high frequency (an off device, whose gate resistance couples through its
+// capacitances) has no 1/f part, and its white part is the density at the low frequency
 struct Split {
     double white;
     double flicker;
@@ -113,8 +113,8 @@ struct Gain {
 
 Gain control_gain(const Tuning& base, const Tuning& vn_step, const Tuning& vp_step);
 
-// one simulated code for the tuning-dependent equation; drive is vn where the NMOS part of a source leads and
-// vdd - vp where the PMOS part does
+// one simulated code for the tuning-dependent equation, whose drive is vn where the NMOS part of a source
+// leads and vdd - vp where the PMOS part does
 struct CodePoint {
     double frequency;
     double drive;
