@@ -131,6 +131,36 @@ The tracking gear had not settled after 40 cycles (tt)
    from the held gear straight to tracking comes from the bench's start (the plan's DR9), and the
    model must show how long the tracking gear needs after it.
 
+Phase noise
+-----------
+
+The first phase-noise bench ran over its CPU budget
+   Cause: ngspice takes about 170 steps a cycle on this ring whatever the 50-step limit, so each
+   30-cycle gain run took 11 to 15 s, and six .noise runs a bias point took about 1 s more. The
+   run stopped after 5 min 18 s at tt before its .noise part.
+   Fix: 10-cycle gain runs, 24 kicks instead of 36, and every device copy in one deck, so one
+   .noise run gives every device's part. bench/noise.sh then took 3.4 to 4.2 CPU-minutes a corner.
+
+Device noise at 10 GHz read higher than at 1 MHz
+   Cause: in a device that is off, the gate resistance noise couples through the device
+   capacitances (1e-26 against 1e-31 A^2/Hz at tt), so the split into 1/f and white parts failed.
+   Fix: the white part is read at 1 GHz, and a density that rises with frequency is taken as white.
+
+The reference's p did not fit this kit
+   Cause: p = 1.5 with the kit's thresholds at the starving bias (0.655 V NMOS, 0.949 V PMOS at tt)
+   puts p Vt above the control voltages, where the tuning-dependent equation has no meaning.
+   Fix: p Vt is fitted to the simulated codes (0.693 V and 1.079 V at tt). The carried values then
+   match the simulated ones within 0.05 dB for the Vn branch, the Vp branch and the main pair, and
+   within 1.8 dB (4.2 dB at ff) for the latch, which lies 20 dB below the main pair.
+
+The DAC and bias noise on vn and vp lies 14 dB above the ring's own
+   Cause: the control voltages carry the flicker noise of the DAC's long-channel mirrors and of the
+   beta multiplier, multiplied by oscillator gains near 1.2 GHz/V (vn) and -1.0 GHz/V (vp). At tt
+   the DAC and bias give -83.0 dBc/Hz at 1 MHz against -98.6 dBc/Hz for the four ring sources, and at
+   ff -80.9 against -96.9 (bench/noise.sh on the schematic at b1219a9, estimates).
+   Fix, not yet taken: filtering of vn and vp, or larger mirror devices. The loop suppresses this
+   noise inside its bandwidth, and the model's jitter row gives the result.
+
 Logic
 -----
 
