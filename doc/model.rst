@@ -129,7 +129,10 @@ Figures
 -------
 
 ``magvane_model figures PARAMS`` prints one ``name = number`` line for each of these, and logs
-each run to standard error.
+each run to standard error. A group of figures that can't be measured (a tracking run that never
+reaches tracking, a transfer that never crosses −3 dB, a cold start that does not lock) is left
+out with a message naming its figures and the cause, the other groups still run, and the command
+exits with status 1.
 
 ==========================  ======  ==================================================================
 Name                        Unit    Definition
@@ -140,7 +143,7 @@ lock_time_us                us      worst time from rst_n rising to the logic's 
                                     with noise on), and the oscillator phase at the div_rst release
                                     (8 phases, 2 with noise on). The bias ramps from the [bias]
                                     table after pd falls. A start that does not lock within 3000
-                                    cycles (60 us) fails the command.
+                                    cycles (60 us) leaves lock_time_us out.
 lock_time_noiseless_us      us      the same over the noise-off starts
 lock_time_ratio,            N, %    ratio, band residual (f(band, 1024)/target − 1) and table shift
 lock_time_residual_pct,             of the worst start

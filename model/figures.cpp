@@ -7,6 +7,7 @@
 
 #include <algorithm>
 #include <ctime>
+#include <functional>
 #include <cmath>
 #include <limits>
 #include <stdexcept>
@@ -188,81 +189,110 @@ NoiseCode worst_noise_code(const Params& params, bool ring_only)
 Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ostream& log)
 {
     Figures figures;
+    auto put = [&](const std::string& name, double value) { figures.values.emplace_back(name, value); };
+    // a stage that can't run leaves its figures out and says why, and the others still run
+    auto stage = [&](const std::string& names, const std::function<void()>& body) {
+        try {
+            body();
+            return true;
+        } catch (const std::exception& error) {
+            figures.failures.push_back(names + " not measured: " + error.what());
+            return false;
+        }
+    };
 
     // phase noise at the worst code, an estimate
-    figures.worst_code = worst_noise_code(params, false);
-    figures.oscillator_pn_dbc = figures.worst_code.dbc;
-    figures.ring_pn_dbc = worst_noise_code(params, true).dbc;
-    log << "worst noise code: band " << figures.worst_code.band << " fine " << figures.worst_code.fine << '\n';
+    NoiseCode worst_code;
+    bool noise_known = stage("ring_pn_dbc, oscillator_pn_dbc", [&] {
+        worst_code = worst_noise_code(params, false);
+        double ring = worst_noise_code(params, true).dbc;
+        log << "worst noise code: band " << worst_code.band << " fine " << worst_code.fine << '\n';
+        put("ring_pn_dbc", ring);
+        put("oscillator_pn_dbc", worst_code.dbc);
+        put("noise_band", worst_code.band);
+        put("noise_fine", worst_code.fine);
+    });
 
     // limit cycle, noise off, over the lock code's fraction
-    int step_code = widest_step_code(params);
-    figures.limit_cycle_fine = step_code;
     LoopOptions quiet;
     quiet.seed = sizes.seed;
-    std::vector<double> swings, settles;
-    for (int k = 0; k < sizes.fractions; ++k) {
-        double fraction = static_cast<double>(k) / sizes.fractions;
-        auto run = track(params, params.target.band, step_code + fraction, quiet, sizes.tracking_cycles);
-        double pp = range_of(run.errors_ps, static_cast<std::size_t>(2 * sizes.limit_cycle_window));
-        long settle = settle_cycles(run.errors_ps, sizes.limit_cycle_window);
-        log << "limit cycle: fine " << step_code << " + " << fraction << ": " << pp << " ps, settled after "
-            << settle << " cycles, cpu " << cpu_seconds() << " s\n";
-        swings.push_back(pp);
-        settles.push_back(static_cast<double>(settle));
-    }
-    std::size_t worst_fraction = worst_index(swings);
-    figures.limit_cycle_pp_ps = swings[worst_fraction];
-    figures.limit_cycle_fraction = static_cast<double>(worst_fraction) / sizes.fractions;
-    figures.tracking_settle_cycles = static_cast<long>(settles[worst_index(settles)]);
+    double worst_fraction = 0;
+    bool fraction_known = stage("limit_cycle_pp_ps, tracking_settle_cycles", [&] {
+        int step_code = widest_step_code(params);
+        std::vector<double> swings, settles;
+        for (int k = 0; k < sizes.fractions; ++k) {
+            double fraction = static_cast<double>(k) / sizes.fractions;
+            auto run = track(params, params.target.band, step_code + fraction, quiet, sizes.tracking_cycles);
+            double pp = range_of(run.errors_ps, static_cast<std::size_t>(2 * sizes.limit_cycle_window));
+            long settle = settle_cycles(run.errors_ps, sizes.limit_cycle_window);
+            log << "limit cycle: fine " << step_code << " + " << fraction << ": " << pp << " ps, settled after "
+                << settle << " cycles, cpu " << cpu_seconds() << " s\n";
+            swings.push_back(pp);
+            settles.push_back(static_cast<double>(settle));
+        }
+        std::size_t worst = worst_index(swings);
+        worst_fraction = static_cast<double>(worst) / sizes.fractions;
+        put("limit_cycle_pp_ps", swings[worst]);
+        put("limit_cycle_fraction", worst_fraction);
+        put("limit_cycle_fine", step_code);
+        put("tracking_settle_cycles", settles[worst_index(settles)]);
+    });
 
     // jitter at the worst noise code and the worst fraction, noise on
-    double jitter_fine = figures.worst_code.fine + figures.limit_cycle_fraction;
+    double jitter_fine = worst_code.fine + worst_fraction;
     LoopOptions noisy;
     noisy.noise = true;
     noisy.seed = sizes.seed;
-    const std::size_t segment = 1 << 15;
-    long settle = 256;
-    long samples = static_cast<long>(segment / 2) * (sizes.jitter_segments + 1);
-    auto jitter_run = track(params, figures.worst_code.band, jitter_fine, noisy, settle + samples);
-    std::vector<double> phase_s(jitter_run.outputs_ps.begin() + settle, jitter_run.outputs_ps.end());
-    for (auto& x : phase_s)
-        x *= 1e-12;
-    auto spectrum = welch(phase_s, reference_hz, segment);
-    figures.jitter_rms_ps = std::sqrt(integrate(spectrum, 10e3, 25e6)) * 1e12;
-    double mean = 0, square = 0;
-    for (double x : phase_s)
-        mean += x;
-    mean /= static_cast<double>(phase_s.size());
-    for (double x : phase_s)
-        square += (x - mean) * (x - mean);
-    figures.input_jitter_ps = std::sqrt(square / static_cast<double>(phase_s.size())) * 1e12;
-    log << "jitter: fine " << jitter_fine << ", " << phase_s.size() << " cycles, cpu " << cpu_seconds() << " s\n";
+    const long settle = 256;
+    stage("jitter_rms_ps, input_jitter_ps", [&] {
+        if (!noise_known || !fraction_known)
+            throw std::runtime_error("needs the worst noise code and the worst fraction");
+        const std::size_t segment = 1 << 15;
+        long samples = static_cast<long>(segment / 2) * (sizes.jitter_segments + 1);
+        auto run = track(params, worst_code.band, jitter_fine, noisy, settle + samples);
+        std::vector<double> phase_s(run.outputs_ps.begin() + settle, run.outputs_ps.end());
+        for (auto& x : phase_s)
+            x *= 1e-12;
+        auto spectrum = welch(phase_s, reference_hz, segment);
+        double mean = 0, square = 0;
+        for (double x : phase_s)
+            mean += x;
+        mean /= static_cast<double>(phase_s.size());
+        for (double x : phase_s)
+            square += (x - mean) * (x - mean);
+        log << "jitter: fine " << jitter_fine << ", " << phase_s.size() << " cycles, cpu " << cpu_seconds() << " s\n";
+        put("jitter_rms_ps", std::sqrt(integrate(spectrum, 10e3, 25e6)) * 1e12);
+        put("input_jitter_ps", std::sqrt(square / static_cast<double>(phase_s.size())) * 1e12);
+    });
 
     // jitter transfer for a 1 ps reference modulation, noise on and off
     for (bool noise : {true, false}) {
-        std::vector<double> gains;
-        for (double hz : sizes.transfer_hz) {
-            LoopOptions options = noise ? noisy : quiet;
-            options.modulation_s = 1e-12;
-            options.modulation_hz = hz;
-            auto run = track(params, figures.worst_code.band, jitter_fine, options, settle + sizes.transfer_cycles);
-            std::vector<double> output(run.outputs_ps.begin() + settle, run.outputs_ps.end());
-            double gain = tone_amplitude(output, reference_hz, hz) / 1.0;
-            gains.push_back(gain);
-            log << "transfer " << (noise ? "noise on" : "noise off") << ": " << hz * 1e-6 << " MHz gain "
-                << gain << ", cpu " << cpu_seconds() << " s\n";
-        }
-        double corner = transfer_corner(sizes.transfer_hz, gains);
-        if (noise) {
-            figures.bandwidth_mhz = corner * 1e-6;
-            figures.transfer_peak_db = 20 * std::log10(*std::max_element(gains.begin(), gains.end()));
-        } else {
-            figures.bandwidth_noiseless_mhz = corner * 1e-6;
-        }
+        stage(noise ? "bandwidth_mhz" : "bandwidth_noiseless_mhz", [&] {
+            if (!noise_known || !fraction_known)
+                throw std::runtime_error("needs the worst noise code and the worst fraction");
+            std::vector<double> gains;
+            for (double hz : sizes.transfer_hz) {
+                LoopOptions options = noise ? noisy : quiet;
+                options.modulation_s = 1e-12;
+                options.modulation_hz = hz;
+                auto run = track(params, worst_code.band, jitter_fine, options, settle + sizes.transfer_cycles);
+                std::vector<double> output(run.outputs_ps.begin() + settle, run.outputs_ps.end());
+                double gain = tone_amplitude(output, reference_hz, hz) / 1.0;
+                gains.push_back(gain);
+                log << "transfer " << (noise ? "noise on" : "noise off") << ": " << hz * 1e-6 << " MHz gain "
+                    << gain << ", cpu " << cpu_seconds() << " s\n";
+            }
+            double corner = transfer_corner(sizes.transfer_hz, gains);
+            if (noise) {
+                put("bandwidth_mhz", corner * 1e-6);
+                put("transfer_peak_db", 20 * std::log10(*std::max_element(gains.begin(), gains.end())));
+            } else {
+                put("bandwidth_noiseless_mhz", corner * 1e-6);
+            }
+        });
     }
 
-    // cold starts over every ratio, band residual and release phase, noise off
+    // cold starts over every ratio, band residual and release phase, noise off and then on
     struct Start {
         int ratio;
         double shift;
@@ -273,39 +303,54 @@ Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ost
     std::vector<Start> starts;
     std::vector<double> lock_times;
     std::uint64_t seed = sizes.seed;
+    bool all_locked = true;
     for (bool noise : {false, true}) {
-        int residuals = noise ? sizes.noisy_residual_steps : sizes.residual_steps;
-        int phases = noise ? sizes.noisy_start_phases : sizes.start_phases;
-        for (int ratio = 10; ratio <= 16; ++ratio)
-            for (int r = 0; r < residuals; ++r) {
-                double shift = -0.06 + 0.12 * r / (residuals - 1);
-                for (int p = 0; p < phases; ++p) {
-                    double phase = static_cast<double>(p) / phases;
-                    auto result = cold_start(params, ratio, 1 + shift, phase, noise, ++seed, sizes.lock_limit_cycles);
-                    if (!result.locked)
-                        throw std::runtime_error("lock: ratio " + std::to_string(ratio) + ", table shifted " +
-                                                 std::to_string(100 * shift) + "%, release phase " +
-                                                 std::to_string(phase) + (noise ? ", noise on (seed " + std::to_string(seed) + ")" : ", noise off") +
-                                                 ": no lock within " + std::to_string(sizes.lock_limit_cycles) + " cycles");
-                    if (result.time_us > 15)
-                        log << "lock after " << result.time_us << " us: ratio " << ratio << ", table shifted "
-                            << 100 * shift << "%, release phase " << phase << ", band " << result.band
-                            << (noise ? ", noise on" : ", noise off") << '\n';
-                    starts.push_back({ratio, shift, phase, noise, result});
-                    lock_times.push_back(result.time_us);
+        bool locked = stage(noise ? "lock_time_us" : "lock_time_noiseless_us", [&] {
+            int residuals = noise ? sizes.noisy_residual_steps : sizes.residual_steps;
+            int phases = noise ? sizes.noisy_start_phases : sizes.start_phases;
+            int runs = 0, missed = 0;
+            std::string first_miss;
+            for (int ratio = 10; ratio <= 16; ++ratio)
+                for (int r = 0; r < residuals; ++r) {
+                    double shift = -0.06 + 0.12 * r / (residuals - 1);
+                    for (int p = 0; p < phases; ++p) {
+                        double phase = static_cast<double>(p) / phases;
+                        auto result = cold_start(params, ratio, 1 + shift, phase, noise, ++seed, sizes.lock_limit_cycles);
+                        ++runs;
+                        std::string start = "ratio " + std::to_string(ratio) + ", table shifted " +
+                                            std::to_string(100 * shift) + "%, release phase " + std::to_string(phase) +
+                                            (noise ? ", noise on" : ", noise off");
+                        if (!result.locked) {
+                            log << "no lock: " << start << '\n';
+                            if (missed++ == 0)
+                                first_miss = start;
+                            continue;
+                        }
+                        if (result.time_us > 15)
+                            log << "lock after " << result.time_us << " us: " << start << ", band " << result.band << '\n';
+                        starts.push_back({ratio, shift, phase, noise, result});
+                        lock_times.push_back(result.time_us);
+                    }
                 }
-            }
-        if (!noise)
-            figures.lock_time_noiseless_us = lock_times[worst_index(lock_times)];
+            log << "cold starts " << (noise ? "with" : "without") << " noise: " << runs << ", cpu " << cpu_seconds() << " s\n";
+            if (missed > 0)
+                throw std::runtime_error(std::to_string(missed) + " of " + std::to_string(runs) +
+                                         " cold starts did not lock within " + std::to_string(sizes.lock_limit_cycles) +
+                                         " cycles (the first: " + first_miss + ")");
+            if (!noise)
+                put("lock_time_noiseless_us", lock_times[worst_index(lock_times)]);
+        });
+        all_locked = all_locked && locked;
     }
-    log << "cold starts: " << starts.size() << ", cpu " << cpu_seconds() << " s\n";
-    const auto& worst_start = starts[worst_index(lock_times)];
-    figures.lock_time_us = worst_start.result.time_us;
-    figures.lock_time_noise = worst_start.noise;
-    figures.lock_time_ratio = worst_start.ratio;
-    figures.lock_time_residual_pct = worst_start.result.residual_pct;
-    figures.lock_time_shift_pct = 100 * worst_start.shift;
-    figures.lock_time_phase = worst_start.phase;
+    if (all_locked) {
+        const auto& worst_start = starts[worst_index(lock_times)];
+        put("lock_time_us", worst_start.result.time_us);
+        put("lock_time_noise", worst_start.noise ? 1 : 0);
+        put("lock_time_ratio", worst_start.ratio);
+        put("lock_time_residual_pct", worst_start.result.residual_pct);
+        put("lock_time_shift_pct", 100 * worst_start.shift);
+        put("lock_time_release_phase", worst_start.phase);
+    }
     return figures;
 }
 

@@ -4,6 +4,8 @@
 
 #include <cstdint>
 #include <ostream>
+#include <string>
+#include <utility>
 #include <vector>
 
 namespace magvane {
@@ -30,26 +32,10 @@ struct NoiseCode {
     double dbc = 0;                    // at 1 MHz, 800 MHz carrier
 };
 
+// name = value lines in print order, and the figures that could not be measured with the reason
 struct Figures {
-    double lock_time_us = 0;
-    double lock_time_noiseless_us = 0;
-    bool lock_time_noise = false;
-    int lock_time_ratio = 0;
-    double lock_time_residual_pct = 0;
-    double lock_time_shift_pct = 0;
-    double lock_time_phase = 0;
-    double jitter_rms_ps = 0;
-    double input_jitter_ps = 0;
-    double limit_cycle_pp_ps = 0;
-    double limit_cycle_fraction = 0;
-    int limit_cycle_fine = 0;
-    long tracking_settle_cycles = 0;
-    double bandwidth_mhz = 0;
-    double bandwidth_noiseless_mhz = 0;
-    double transfer_peak_db = 0;
-    double ring_pn_dbc = 0;
-    double oscillator_pn_dbc = 0;
-    NoiseCode worst_code;
+    std::vector<std::pair<std::string, double>> values;
+    std::vector<std::string> failures;
 };
 
 struct LockResult {

@@ -92,29 +92,13 @@ int run_figures(const Arguments& arguments)
     auto figures = magvane::compute_figures(params, sizes, std::cerr);
 
     std::cout.precision(6);
-    print("lock_time_us", figures.lock_time_us);
-    print("lock_time_noiseless_us", figures.lock_time_noiseless_us);
-    print("lock_time_noise", figures.lock_time_noise ? 1 : 0);
-    print("lock_time_ratio", figures.lock_time_ratio);
-    print("lock_time_residual_pct", figures.lock_time_residual_pct);
-    print("lock_time_shift_pct", figures.lock_time_shift_pct);
-    print("lock_time_release_phase", figures.lock_time_phase);
-    print("jitter_rms_ps", figures.jitter_rms_ps);
-    print("input_jitter_ps", figures.input_jitter_ps);
-    print("limit_cycle_pp_ps", figures.limit_cycle_pp_ps);
-    print("limit_cycle_fraction", figures.limit_cycle_fraction);
-    print("limit_cycle_fine", figures.limit_cycle_fine);
-    print("tracking_settle_cycles", static_cast<double>(figures.tracking_settle_cycles));
-    print("bandwidth_mhz", figures.bandwidth_mhz);
-    print("bandwidth_noiseless_mhz", figures.bandwidth_noiseless_mhz);
-    print("transfer_peak_db", figures.transfer_peak_db);
-    print("ring_pn_dbc", figures.ring_pn_dbc);
-    print("oscillator_pn_dbc", figures.oscillator_pn_dbc);
-    print("noise_band", figures.worst_code.band);
-    print("noise_fine", figures.worst_code.fine);
+    for (const auto& [name, value] : figures.values)
+        print(name, value);
     std::cerr << "jitter_rms_ps, input_jitter_ps, bandwidth_mhz, transfer_peak_db, ring_pn_dbc and oscillator_pn_dbc "
                  "are estimates from simulated device noise (" << params.corner << ", " << params.netlist << ")\n";
-    return 0;
+    for (const auto& failure : figures.failures)
+        std::cerr << "magvane_model: " << failure << '\n';
+    return figures.failures.empty() ? 0 : 1;
 }
 
 int run_step(const Arguments& arguments)
