@@ -3,7 +3,7 @@ set -euo pipefail
 
 dir=${SIGNOFF_DIR:?}
 bench=build/model/logic_bench/logic_bench
-params=tests/cases/logic_params_hand.toml
+params=tests/cases/params_tt.toml
 
 read -r -a sources <<< "$(make -s -f rtl/rtl.mk print-sources)"
 if [ "${#sources[@]}" -eq 0 ]; then
