@@ -2,22 +2,30 @@
 set -euo pipefail
 
 root=$PWD
-dir=$SIGNOFF_DIR
-vdd=$SIGNOFF_VDD
 measure=$root/build/model/measure
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 target=800e6
-short_cycles=6
-long_cycles=200
-settle_cycles=3
+short_cycles=4
+long_cycles=40
+settle_cycles=2
+window_cycles=20
+steps_per_cycle=55
+step_at=10e-9
+step_settle=20e-9
+step_span=65e-9
+final_skip=30e-9
+supply_delta=0.05
 
 fail() { echo "dco: $*" >&2; exit 1; }
-[ -x "$measure" ] || fail "$measure is missing, build model/ first"
-[ -f "$cells" ] || fail "$cells is missing"
 for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD; do
     [ -n "${!name:-}" ] || fail "$name is not set"
 done
+[ -x "$measure" ] || fail "$measure is missing, build model/ first"
+[ -f "$cells" ] || fail "$cells is missing"
+source "$root/bench/ngspice.sh"
 
+dir=$SIGNOFF_DIR
+vdd=$SIGNOFF_VDD
 inputs=(pd)
 for i in $(seq 0 10); do inputs+=(fine$i); done
 for i in $(seq 0 4); do inputs+=(band$i); done
@@ -33,10 +41,10 @@ deck=$dir/dco.sp
     echo
     echo "vdd vdd 0 {vdd}"
     echo
-    echo "* code inputs through kit buffers"
+    echo "* code inputs through kit inverters, each level source holding the complement"
     for name in "${inputs[@]}"; do
-        echo "vlevel_$name level_$name 0 0"
-        echo "xdrive_$name level_$name 0 0 vdd vdd $name sky130_fd_sc_hd__buf_2"
+        echo "vlevel_$name level_$name 0 pwl(0 0 1 0)"
+        echo "xdrive_$name level_$name 0 0 vdd vdd $name sky130_fd_sc_hd__inv_1"
     done
     echo
     echo "xdco vdd 0 pd fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10"
@@ -54,56 +62,68 @@ deck=$dir/dco.sp
     echo "set num_threads=1"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
+    echo "save v(out0)"
     echo ".endc"
     echo ".end"
 } > "$deck"
 
 log=$dir/dco.log
 : > "$log"
-coproc SIM { cd "$dir" && stdbuf -oL -eL ngspice -p "$deck" 2>&1; }
+ngspice_start "$deck" "$log"
 
-# send commands and wait for their marker, failing on any simulator error
-send() {
-    local line
-    printf '%s\n' "$@" "echo @@ready@@" >&"${SIM[1]}"
-    while IFS= read -r line <&"${SIM[0]}"; do
-        echo "$line" >> "$log"
-        [ "$line" = "@@ready@@" ] && return 0
-        if echo "$line" | grep -Eqi '^(error|fatal)|timestep too small|simulation\(s\) aborted|singular matrix|no such vector'; then
-            fail "ngspice: $line (see $log)"
-        fi
-    done
-    fail "ngspice ended early (see $log)"
-}
-
-# band and fine code to dc levels
+# code levels, held or stepped at a time
+# A bit that changes gets a 50 ps edge at its inverter input.
+supply=$vdd
 apply() {
-    local band=$1 fine=$2 commands=() i
-    for i in $(seq 0 10); do commands+=("alter vlevel_fine$i dc=$(( (fine >> i) & 1 ? 1 : 0 ))*$vdd"); done
-    for i in $(seq 0 4); do commands+=("alter vlevel_band$i dc=$(( (band >> i) & 1 ? 1 : 0 ))*$vdd"); done
-    send "${commands[@]}"
+    local first_band=$1 first_fine=$2 second_band=$3 second_fine=$4 at=$5 commands=() name bit a b level
+    commands+=("alter vdd dc=$supply")
+    for name in "${inputs[@]}"; do
+        case $name in
+            pd) a=0; b=0 ;;
+            fine*) bit=${name#fine}; a=$(( (first_fine >> bit) & 1 )); b=$(( (second_fine >> bit) & 1 )) ;;
+            band*) bit=${name#band}; a=$(( (first_band >> bit) & 1 )); b=$(( (second_band >> bit) & 1 )) ;;
+        esac
+        level=$(awk -v a="$a" -v b="$b" -v v="$supply" -v t="$at" \
+            'BEGIN { if (a == b) printf "0 %g 1 %g", (1 - a) * v, (1 - a) * v; else printf "0 %g %g %g %g %g", (1 - a) * v, t, (1 - a) * v, t + 50e-12, (1 - b) * v }')
+        commands+=("alter @vlevel_$name[pwl] = [ $level ]")
+    done
+    ngspice_send "${commands[@]}"
 }
 
-# one transient of settle plus cycles at a guessed frequency, measured by the tool
+# one transient, written for the measurement tool
+transient() {
+    local step=$1 stop=$2 file=$3
+    ngspice_send "tran $step $stop 0 $step" "wrdata $file v(out0)" "destroy all"
+    [ -s "$file" ] || fail "no waveform in $file"
+}
+
+# frequency between two times, with its cycle count
+frequency_of() {
+    local file=$1 from=$2 to=$3 result hertz count
+    result=$("$measure" freq "$file" --signal "v(out0)" --threshold "$(awk -v v="$supply" 'BEGIN { print v / 2 }')" --from "$from" --to "$to") \
+        || fail "measure failed on $file from $from to $to"
+    hertz=$(echo "$result" | awk '$1 == "frequency_hz" { print $3 }')
+    count=$(echo "$result" | awk '$1 == "cycles" { print $3 }')
+    [ -n "$hertz" ] && [ -n "$count" ] || fail "no frequency in $file from $from to $to"
+    echo "$hertz $count"
+}
+
+# held code, settle plus cycles at a guessed frequency
 # A wrong guess (a band far from its neighbour) is retried once at the measured frequency, so that
-# every run has its cycles and at least 50 steps a cycle.
+# every run has its cycles and at least 50 steps a cycle. A fixed step may be given instead.
 declare -A frequency
 run() {
-    local band=$1 fine=$2 cycles=$3 guess=$4 attempt file period step start stop result hertz count
+    local band=$1 fine=$2 cycles=$3 guess=$4 skip=${5:-} fixed=${6:-} attempt file period step start stop hertz count
     file=$dir/run_${band}_${fine}_${cycles}.txt
-    apply "$band" "$fine"
+    apply "$band" "$fine" "$band" "$fine" 1
     for attempt in 1 2; do
         period=$(awk -v f="$guess" 'BEGIN { printf "%.6e", 1 / f }')
-        step=$(awk -v p="$period" 'BEGIN { printf "%.4e", p / 55 }')
-        start=$(awk -v p="$period" -v n=$settle_cycles 'BEGIN { printf "%.6e", p * n }')
-        stop=$(awk -v p="$period" -v n=$settle_cycles -v m="$cycles" 'BEGIN { printf "%.6e", p * (n + m * (m > 50 ? 1.06 : 1.15) + 2) }')
-        send "tran $step $stop 0 $step" "wrdata $file v(out0)" "destroy all"
-        [ -s "$file" ] || fail "no waveform for band $band fine $fine"
-        result=$("$measure" freq "$file" --signal "v(out0)" --threshold "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" --from "$start") \
-            || fail "measure failed for band $band fine $fine"
-        hertz=$(echo "$result" | awk '$1 == "frequency_hz" { print $3 }')
-        count=$(echo "$result" | awk '$1 == "cycles" { print $3 }')
-        [ -n "$hertz" ] && [ -n "$count" ] || fail "no frequency for band $band fine $fine"
+        step=${fixed:-$(awk -v p="$period" -v n=$steps_per_cycle 'BEGIN { printf "%.4e", p / n }')}
+        start=${skip:-$(awk -v p="$period" -v n=$settle_cycles 'BEGIN { printf "%.6e", p * n }')}
+        stop=$(awk -v s="$start" -v p="$period" -v m="$cycles" 'BEGIN { printf "%.6e", s + p * (m * 1.1 + 1) }')
+        transient "$step" "$stop" "$file"
+        measured=$(frequency_of "$file" "$start" "$stop")
+        read -r hertz count <<< "$measured"
         if [ "$count" -ge "$cycles" ] && awk -v f="$hertz" -v g="$guess" 'BEGIN { exit !(f <= 1.1 * g) }'; then
             break
         fi
@@ -111,19 +131,23 @@ run() {
         guess=$(awk -v f="$hertz" 'BEGIN { print f * 0.97 }')
     done
     frequency[$band,$fine,$cycles]=$hertz
-    printf '%d %d %d %s\n' "$band" "$fine" "$count" "$hertz" >> "$dir/tuning.txt"
+    [ "$supply" != "$vdd" ] || printf '%d %d %d %s\n' "$band" "$fine" "$count" "$hertz" >> "$dir/tuning.txt"
     echo "band $band fine $fine cycles $count frequency $hertz" >&2
     rm -f "$file"
 }
 
 echo "band fine cycles frequency_hz" > "$dir/tuning.txt"
 
+# The band sweep runs at reltol 1e-3. Against 1e-4 it lowers a band's frequency by about 0.3%, far
+# inside the range and overlap margins, in a third of the time. Every run about the target keeps 1e-4.
+ngspice_send "option reltol=1e-3"
+
 # probe for the first guess
-apply 0 0
-send "tran 10p 20n 0 10p" "wrdata $dir/probe.txt v(out0)" "destroy all"
-probe=$("$measure" freq "$dir/probe.txt" --signal "v(out0)" --from 5n | awk '$1 == "frequency_hz" { print $3 }') \
-    || fail "the ring does not start at band 0"
-[ -n "$probe" ] || fail "the ring does not start at band 0"
+apply 0 0 0 0 1
+transient 10p 20n "$dir/probe.txt"
+measured=$(frequency_of "$dir/probe.txt" 5n 20n)
+read -r probe count <<< "$measured"
+rm -f "$dir/probe.txt"
 
 # every band at both fine extremes
 guess_low=$probe
@@ -160,32 +184,102 @@ awk 'NR > 1 {
         printf "fmin_mhz = %.3f\nfmax_mhz = %.3f\noverlap_pct = %.2f\n", min / 1e6, max / 1e6, worst
     }' "$table"
 
-# fastest band whose span holds the target
-chosen=$(awk -v t=$target 'NR > 1 && $2 <= t && $3 >= t { print $1; exit }' "$table")
-[ -n "$chosen" ] || fail "no band spans $(awk -v t=$target 'BEGIN { print t / 1e6 }') MHz"
+# band whose 800 MHz code lies nearest mid-scale, and that code by linear interpolation
+read -r chosen centre < <(awk -v t=$target 'NR > 1 && $2 <= t && $3 >= t {
+        code = int(2047 * (t - $2) / ($3 - $2) + 0.5); distance = code > 1024 ? code - 1024 : 1024 - code
+        if (best == "" || distance < best) { best = distance; band = $1; pick = code }
+    }
+    END { if (best != "") print band, pick }' "$table")
+[ -n "${chosen:-}" ] || fail "no band spans $(awk -v t=$target 'BEGIN { print t / 1e6 }') MHz"
+[ "$centre" -ge 512 ] && [ "$centre" -le 1535 ] || fail "the 800 MHz code $centre of band $chosen lies outside 512 to 1535"
+echo "band $chosen holds 800 MHz near fine $centre" >&2
 
-# unary segment boundaries and the ends, 200 cycles each
+ngspice_send "option reltol=1e-4"
+
+# one time step for every run about the target, so that the step error cancels
+fixed_step=$(awk -v f=$target -v n=$steps_per_cycle 'BEGIN { printf "%.4e", 1 / f / n }')
+
+# unary segment boundaries over 40 cycles
+# 512 and 1536 also end the 1024-code steps below, so they and their neighbours skip the start as
+# those finals do.
+guess() { awk -v a="${frequency[$chosen,0,$short_cycles]}" -v b="${frequency[$chosen,2047,$short_cycles]}" -v c="$1" 'BEGIN { print a + (b - a) * c / 2047 }'; }
 carries=(511 1023 1535)
-low=${frequency[$chosen,0,$short_cycles]}
-high=${frequency[$chosen,2047,$short_cycles]}
-for code in 0 2047 "${carries[@]}" $(for code in "${carries[@]}"; do echo $((code + 1)); done); do
-    run "$chosen" "$code" $long_cycles "$(awk -v a="$low" -v b="$high" -v c="$code" 'BEGIN { print a + (b - a) * c / 2047 }')"
+for code in 1023 1024; do
+    run "$chosen" "$code" $long_cycles "$(guess "$code")" "" "$fixed_step"
 done
-echo quit >&"${SIM[1]}"
-wait "$SIM_PID" || true
+for code in 511 512 1535 1536; do
+    run "$chosen" "$code" $long_cycles "$(guess "$code")" $final_skip "$fixed_step"
+done
 
 steps=$dir/steps.txt
 echo "band from to step_hz" > "$steps"
 for code in "${carries[@]}"; do
     echo "$chosen $code $((code + 1)) $(awk -v a="${frequency[$chosen,$code,$long_cycles]}" -v b="${frequency[$chosen,$((code + 1)),$long_cycles]}" 'BEGIN { printf "%.1f", b - a }')" >> "$steps"
 done
-echo "$chosen 0 2047 $(awk -v a="${frequency[$chosen,0,$long_cycles]}" -v b="${frequency[$chosen,2047,$long_cycles]}" 'BEGIN { printf "%.1f", (b - a) / 2047 }')" >> "$steps"
+echo "$chosen 0 2047 $(awk -v a="${frequency[$chosen,0,$short_cycles]}" -v b="${frequency[$chosen,2047,$short_cycles]}" 'BEGIN { printf "%.1f", (b - a) / 2047 }')" >> "$steps"
 cat "$steps" >&2
+
+awk 'NR > 1 { step = $4 < 0 ? -$4 : $4; if (worst == "" || step > worst) worst = step; if ($4 <= 0) print "dco: no rise from fine " $2 " to " $3 > "/dev/stderr" }
+    END { printf "fine_step_khz = %.2f\n", worst / 1e3 }' "$steps"
+
+# code steps about the 800 MHz code
+# Each step run holds its first code from time zero, so it starts from that code's settled voltages,
+# and is compared with a run held at its second code from time zero.
+low=$((centre - 4))
+high=$((centre + 4))
+for code in $low $high; do
+    run "$chosen" "$code" $long_cycles "$(guess "$code")" $final_skip "$fixed_step"
+done
+lsb=$(awk -v a="${frequency[$chosen,$low,$long_cycles]}" -v b="${frequency[$chosen,$high,$long_cycles]}" 'BEGIN { printf "%.6g", (b - a) / 8 }')
+span_lsb=$(awk -v a="${frequency[$chosen,512,$long_cycles]}" -v b="${frequency[$chosen,1536,$long_cycles]}" 'BEGIN { printf "%.6g", (b - a) / 1024 }')
+awk -v a="$lsb" -v b="$span_lsb" 'BEGIN { exit !(a > 0 && b > 0) }' || fail "the fine code does not raise the frequency about fine $centre"
+other=$((chosen + 16 <= 31 ? chosen + 16 : chosen - 16))
+
+settle=$dir/settle.txt
+echo "from_band from_fine to_band to_fine worst_lsb" > "$settle"
+step_stop=$(awk -v a=$step_at -v b=$step_settle -v c=$step_span 'BEGIN { printf "%.6e", a + b + c }')
+window_start=$(awk -v a=$step_at -v b=$step_settle 'BEGIN { printf "%.6e", a + b }')
+window=$(awk -v f=$target -v n=$window_cycles 'BEGIN { printf "%.6e", n / f }')
+while read -r first_band first_fine second_band second_fine final unit; do
+    file=$dir/step_${first_band}_${first_fine}_${second_band}_${second_fine}.txt
+    apply "$first_band" "$first_fine" "$second_band" "$second_fine" $step_at
+    transient "$fixed_step" "$step_stop" "$file"
+    worst=0
+    from=$window_start
+    while awk -v f="$from" -v w="$window" -v s="$step_stop" 'BEGIN { exit !(f + w <= s) }'; do
+        to=$(awk -v f="$from" -v w="$window" 'BEGIN { printf "%.6e", f + w }')
+        measured=$(frequency_of "$file" "$from" "$to")
+        read -r hertz count <<< "$measured"
+        [ "$count" -ge $((window_cycles - 2)) ] || fail "$count cycles in a window of $file"
+        deviation=$(awk -v h="$hertz" -v f="$final" -v u="$unit" 'BEGIN { printf "%.4f", (h - f) / u }')
+        echo "step $first_band,$first_fine to $second_band,$second_fine window from $from: $deviation LSB" >&2
+        worst=$(awk -v d="$deviation" -v w="$worst" 'BEGIN { d = d < 0 ? -d : d; printf "%.4f", (d > w ? d : w) }')
+        from=$(awk -v f="$from" -v w="$window" 'BEGIN { printf "%.6e", f + w / 2 }')
+    done
+    echo "$first_band $first_fine $second_band $second_fine $worst" >> "$settle"
+    rm -f "$file"
+done <<EOF
+$chosen $low $chosen $high ${frequency[$chosen,$high,$long_cycles]} $lsb
+$chosen $high $chosen $low ${frequency[$chosen,$low,$long_cycles]} $lsb
+$chosen 512 $chosen 1536 ${frequency[$chosen,1536,$long_cycles]} $span_lsb
+$chosen 1536 $chosen 512 ${frequency[$chosen,512,$long_cycles]} $span_lsb
+$other $high $chosen $high ${frequency[$chosen,$high,$long_cycles]} $lsb
+EOF
+cat "$settle" >&2
+awk 'NR > 1 && $5 > worst { worst = $5 } END { printf "dac_settle_lsb = %.3f\n", worst }' "$settle"
+
+# supply pushing at the 800 MHz code
+declare -A pushed
+for sign in 1 -1; do
+    supply=$(awk -v v="$vdd" -v d=$supply_delta -v s=$sign 'BEGIN { printf "%.4f", v + s * d }')
+    run "$chosen" "$centre" $short_cycles $target
+    pushed[$sign]=${frequency[$chosen,$centre,$short_cycles]}
+done
+supply=$vdd
+ngspice_stop
+awk -v up="${pushed[1]}" -v down="${pushed[-1]}" -v d=$supply_delta \
+    'BEGIN { printf "supply_pushing_pct_per_v = %.1f\n", 100 * (up - down) / ((up + down) / 2) / (2 * d) }'
 
 # tuning curves for the plot, one block a band
 awk 'NR > 1 { print $1, $2, $4 / 1e6 }' "$dir/tuning.txt" | sort -k1,1n -k2,2n -u \
     | awk 'BEGIN { print "# band fine frequency_mhz" } NR > 1 && $1 != band { print ""; print "" } { band = $1; print }' > "$dir/curves.txt"
-
-# fine step
-awk 'NR > 1 { step = $4 < 0 ? -$4 : $4; if (worst == "" || step > worst) worst = step; if ($4 <= 0) print "dco: no rise from fine " $2 " to " $3 > "/dev/stderr" }
-    END { printf "fine_step_khz = %.2f\n", worst / 1e3 }' "$steps"

@@ -17,37 +17,61 @@ xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4
 * base current, about 165 uA
 xbase vp nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* unit bias, 3 uA over 75 units of about 40 nA
-xfeed unit mix vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=75 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* unit bias, 48 uA over 1200 units of about 40 nA, cascoded as the units are
+* The unit gate carries about 25 pF of long-channel gates, and one LSB is under 20 uV on it. The
+* diode takes as much current as the whole fine range, so the gate recovers from a kick in about 10 ns.
+xfeed unit mix vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunitcas unit vc dref vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=150 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 8 units a finger, as every cascode
+xunit dref unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=1200 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* cascode bias, 36 uA at 14 times the cascodes' density, leaving the unit drains at 0.14 to 0.24 V
+* vc is driven stiffly rather than decoupled heavily, since a kick on it reaches the unit gate for as
+* long as vc takes to recover.
+xvcfeed vc mix vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvc vc vc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xvcdecap vss vc vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * binary bits
-xb0 d0 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb1 d1 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb2 d2 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb3 d3 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb4 d4 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb5 d5 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb6 d6 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb7 d7 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=128 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb8 d8 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=256 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* switch fingers grow with the bit above 8 units, so that the source drains match
+xb0 q0 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb1 q1 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb2 q2 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb3 q3 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb4 q4 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb5 q5 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb6 q6 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb7 q7 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=128 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb8 q8 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=256 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* cascodes and switches, one finger per 8 units above bit 3, so that the drains match
+* The cascodes keep every movement of vp, from steering or from a band change, off the unit gate.
+* Their length sets how little of a drain's swing between vp and the dump reaches it.
+xc0 d0 vc q0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs0 vp fine0 d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc1 d1 vc q1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs1 vp fine1 d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc2 d2 vc q2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2 vp fine2 d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc3 d3 vc q3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs3 vp fine3 d3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc4 d4 vc q4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs4 vp fine4 d4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc5 d5 vc q5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs5 vp fine5 d5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc6 d6 vc q6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs6 vp fine6 d6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc7 d7 vc q7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs7 vp fine7 d7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc8 d8 vc q8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs8 vp fine8 d8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * unary segments of 512 units
-xu1 e1 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=512 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xu2 e2 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=512 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xu3 e3 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=512 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu1 r1 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=512 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu2 r2 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=512 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xu3 r3 unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=512 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc_e1 e1 vc r1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt1 vp therm1 e1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc_e2 e2 vc r2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt2 vp fine10 e2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc_e3 e3 vc r3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt3 vp therm3 e3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * thermometer decoder of fine9 and fine10
@@ -55,7 +79,6 @@ xg1 vdd vss fine9 fine10 therm1 dac_or2
 xg3 vdd vss fine9 fine10 therm3 dac_and2
 
 * steering to a dump diode, so that every source conducts whatever the code
-* a source switched off into a floating drain kicks the shared unit gate, which recovers in microseconds
 xinvert0 vdd vss fine0 fineb0 dac_inv
 xdump0 dump fineb0 d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinvert1 vdd vss fine1 fineb1 dac_inv
@@ -80,7 +103,7 @@ xinvert_fine10 vdd vss fine10 fine10b dac_inv
 xdump_fine10 dump fine10b e2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinvert_therm3 vdd vss therm3 therm3b dac_inv
 xdump_therm3 dump therm3b e3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdumpdiode dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the replica, so the drains move little
+xdumpdiode dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near vp at mid-scale, and above the unit drains at code 0
 
 * replica diodes, 2/11 of one stage's starving pair
 xrepp vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
