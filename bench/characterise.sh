@@ -112,19 +112,24 @@ set_codes() {
 frequency_at() {
     local band=$1 fine=$2 cycles=$3 guess=$4 attempt period step stop file=$work/point_$1_$2.txt result hertz count
     set_codes "$band" "$fine"
-    for attempt in 1 2; do
+    for attempt in 1 2 3; do
         period=$(awk -v f="$guess" 'BEGIN { printf "%.6e", 1 / f }')
         step=$(awk -v p="$period" -v n=$steps_per_cycle 'BEGIN { printf "%.4e", p / n }')
         stop=$(awk -v p="$period" -v s=$settle_cycles -v c="$cycles" 'BEGIN { printf "%.6e", p * (s + c + 1.2) }')
         ngspice_send "tran $step $stop 0 $step" "wrdata $file v(out0)" "destroy all"
-        result=$("$measure" freq "$file" --signal "v(out0)" --threshold "$(level 0.5)" \
-            --from "$(awk -v p="$period" -v s=$settle_cycles 'BEGIN { print p * s }')") \
-            || fail "no frequency at band $band fine $fine"
+
+        # a guess far too high leaves too few edges to measure, so the next one is far lower
+        if ! result=$("$measure" freq "$file" --signal "v(out0)" --threshold "$(level 0.5)" \
+            --from "$(awk -v p="$period" -v s=$settle_cycles 'BEGIN { print p * s }')"); then
+            [ "$attempt" -lt 3 ] || fail "no frequency at band $band fine $fine"
+            guess=$(awk -v f="$guess" 'BEGIN { print 0.4 * f }')
+            continue
+        fi
         hertz=$(echo "$result" | awk '$1 == "frequency_hz" { print $3 }')
         count=$(echo "$result" | awk '$1 == "cycles" { print $3 }')
         [ -n "$hertz" ] && [ -n "$count" ] || fail "no frequency at band $band fine $fine"
         [ "$count" -ge "$cycles" ] && break
-        [ "$attempt" = 1 ] || fail "band $band fine $fine ran $count cycles at $hertz Hz"
+        [ "$attempt" -lt 3 ] || fail "band $band fine $fine ran $count cycles at $hertz Hz"
         guess=$(awk -v f="$hertz" 'BEGIN { print 0.97 * f }')
     done
     rm -f "$file"
