@@ -2,6 +2,8 @@
 
 ngspice_log=
 ngspice_pid=
+ngspice_in=
+ngspice_out=
 
 ngspice_start() {
     local deck=$1
@@ -12,14 +14,17 @@ ngspice_start() {
     : >> "$ngspice_log"
     coproc NGSPICE { cd "$(dirname "$deck")" && exec stdbuf -oL -eL ngspice -p "$(basename "$deck")" 2>&1; }
     ngspice_pid=$NGSPICE_PID
+
+    # bash drops NGSPICE once the process ends, which would fail a late read under set -u
+    exec {ngspice_in}>&"${NGSPICE[1]}" {ngspice_out}<&"${NGSPICE[0]}"
 }
 
 # send commands and wait for their marker, failing on any simulator error
 ngspice_send() {
     local line
     [ -n "$ngspice_pid" ] || fail "ngspice: not started"
-    printf '%s\n' "$@" "echo @@ready@@" >&"${NGSPICE[1]}" || fail "ngspice ended early (see $ngspice_log)"
-    while IFS= read -r line <&"${NGSPICE[0]}"; do
+    printf '%s\n' "$@" "echo @@ready@@" >&"$ngspice_in" || fail "ngspice ended early (see $ngspice_log)"
+    while IFS= read -r line <&"$ngspice_out"; do
         echo "$line" >> "$ngspice_log"
         [ "$line" = "@@ready@@" ] && return 0
         if echo "$line" | grep -Eqi '^(error|fatal)|timestep too small|aborted|singular matrix|no such vector|is not available'; then
@@ -32,11 +37,12 @@ ngspice_send() {
 ngspice_stop() {
     local status=0 line
     [ -n "$ngspice_pid" ] || fail "ngspice: not started"
-    printf 'quit\n' >&"${NGSPICE[1]}"
-    while IFS= read -r line <&"${NGSPICE[0]}"; do
+    printf 'quit\n' >&"$ngspice_in"
+    while IFS= read -r line <&"$ngspice_out"; do
         echo "$line" >> "$ngspice_log"
     done
     wait "$ngspice_pid" || status=$?
+    exec {ngspice_in}>&- {ngspice_out}<&-
     ngspice_pid=
     [ "$status" = 0 ] || fail "ngspice exited with status $status (see $ngspice_log)"
 }
