@@ -6,7 +6,11 @@ JOBS ?= $(shell nproc)
 
 all: model cosim
 
+# a build folder copied from another place keeps that place in its cache, and CMake refuses it
 model:
+	@cache=$(BUILD)/model/CMakeCache.txt; \
+	if [ -f $$cache ] && ! grep -qx "CMAKE_CACHEFILE_DIR:INTERNAL=$(abspath $(BUILD)/model)" $$cache; then \
+	    echo "removing $(BUILD)/model, built in another folder"; rm -rf $(BUILD)/model; fi
 	cmake -S model -B $(BUILD)/model -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(BUILD)/model -j $(JOBS)
 
