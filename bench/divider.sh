@@ -28,7 +28,7 @@ preamble() {
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $root/netlist/magvane.spice"
     echo ".include $cells"
-    echo ".options method=trap"
+    echo ".options method=$2"
     echo
     echo "vdd vdd 0 {vdd}"
     echo "vlogic vdd_logic 0 {vdd}"
@@ -37,7 +37,7 @@ preamble() {
 # the ring's top frequency at this corner: band 0, fine 2047
 deck=$dir/top.sp
 {
-    preamble "magvane divider bench, top of the ring"
+    preamble "magvane divider bench, top of the ring" trap
     echo
     for name in pd band0 band1 band2 band3 band4; do
         echo "vlevel_$name level_$name 0 0"
@@ -103,10 +103,12 @@ for i in 0 1 2 3 4; do ratio_source[$i]+=")"; done
 
 deck=$dir/divider.sp
 {
-    preamble "magvane divider bench, every ratio at the top of the ring"
+    # trapezoidal steps stalled on a clock edge at ss and ff (timestep too small), so this
+    # count run integrates with gear
+    preamble "magvane divider bench, every ratio at the top of the ring" gear
     echo
     echo "* a ring-like edge into a phase buffer with its 100 fF load"
-    echo "vclock clock_source 0 pulse(0 {vdd} 1n $(awk -v p="$period" 'BEGIN { printf "%.4e %.4e %.4e %.4e", p / 4, p / 4, p / 4, p }'))"
+    echo "vclock clock_source 0 pulse(0 {vdd} 1n $(awk -v p="$period" 'BEGIN { printf "%.6e %.6e %.6e %s", p / 4, p / 4, p / 4, p }'))"
     echo "rclock clock_source phase 50"
     echo "xphase vdd 0 phase out0 buffer"
     echo "xload out0 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92"
