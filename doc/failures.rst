@@ -82,6 +82,24 @@ The closed loop ran 2.4% fast for hundreds of nanoseconds after a code change
    frequency now moves 0.07% between 25 ns and 250 ns, where it moved 0.6% before. The
    architecture's settling target (half an LSB in 5 ns) is still not met.
 
+The oscillator was still 14 LSB slow 10 ns after a fine step (ss)
+   Cause: the unit gate carried about 14 pF of long-channel gates on a diode of 1 to 3 uA, so a
+   kick from a drain that collapsed recovered with a time constant near 400 ns. At ss a step from
+   fine 1024 to 314 left the oscillator 14.4 LSB slow after 10 ns and 1.5 LSB after 700 ns, and a
+   band step from 16 to 0 left it 31.5 and 1.9 LSB slow.
+   Fix: every unit is cascoded from a stiff gate vc, so no movement of vp or of a dump reaches the
+   unit gate, and the unit diode takes as much current as the whole fine range. The dco bench's
+   dac_settle_lsb (largest deviation from 20 ns to 1 us after steps of +8, -8, +1024 and -1024
+   codes and a band step of 16) then read 0.024 at tt, 0.119 at ss, 0.082 at ff, 0.155 at ss and
+   -40 C, and 0.129 at ff and 110 C (signoff sim dco at each corner, schematic, cc26fb8).
+
+A band step kicked the cascode gate for 27 ns
+   Cause: vc was first a lightly biased node with a large decoupling capacitor, and a band step
+   pulled it through the cascodes' gate capacitance. The unit gate followed vc until it recovered,
+   past the 20 ns from which the frequency must hold.
+   Fix: vc is driven by a 36 uA diode instead of being decoupled heavily, and the cascodes are 1 um
+   long, so less of a drain's swing reaches it.
+
 Oscillator
 ----------
 
@@ -106,9 +124,15 @@ The ring held in a common-mode state
 The wire estimate was too light for extraction
    Cause: with 15 fF a node the ring ran at 0.86 of its bare schematic (810 against 924 MHz, band 4,
    tt), faster than any extracted ring is expected to run (0.45 to 0.8).
-   Fix, not yet taken: 25 fF a node with starving devices of 26 and 79 um a stage gives 0.78 and
-   still reaches about 905 MHz at the slow cold crossing. It met every dco row at every corner and
-   crossing, but has had no loop run, so the netlist keeps 15 fF until it has.
+   Fix: 25 fF a node with wider starving devices. The ring now runs at 0.7875 of its bare
+   schematic (853.2 against 1083.5 MHz, band 4, fine 1024, tt) and met every dco row at every corner
+   and crossing (fmax 883.4 MHz at ss, 897.6 MHz at ss and -40 C; signoff sim dco, cc26fb8). The
+   extracted ring must keep at least 0.69 of the bare ring for the slow cold crossing.
+
+The off band capacitors drifted the frequency by 2500 ppm
+   Cause: a band switch that is off leaves its capacitor's bottom plate floating, and the plate
+   charged through the switch's leakage during the run, so the load and the frequency crept.
+   Fix: a small pfet keeper ties each off bottom plate to vdd, and ring_bank gained a vdd port.
 
 The planted band fault stopped the dco bench instead of failing a row
    Cause: with the band capacitors on the wrong bits, band 8 ran far slower than band 7, so its short
@@ -159,7 +183,31 @@ The DAC and bias noise on vn and vp lies 14 dB above the ring's own
    the DAC and bias give -83.0 dBc/Hz at 1 MHz against -98.6 dBc/Hz for the four ring sources, and at
    ff -80.9 against -96.9 (bench/noise.sh on the schematic at b1219a9, estimates).
    Fix, not yet taken: filtering of vn and vp, or larger mirror devices. The loop suppresses this
-   noise inside its bandwidth, and the model's jitter row gives the result.
+   noise inside its bandwidth, and the model's jitter row gives the result. On the first parameter
+   file characterised at tt the model gave 289 ps rms, and 93 of 98 noisy cold starts did not lock
+   within 60 us because the tracking gear's loss of lock on 16 equal decisions fired.
+
+Loop model
+----------
+
+Several loop models in one process wrote into the wrong logic
+   Cause: vpi searches the scopes of the thread's current Verilator context, which the last eval of
+   any model had set, so a filter write from one model reached another. Destroying a model with
+   Verilator threads running also deadlocked.
+   Fix: each model names its own instance and sets its context before every vpi write, and runs
+   its logic on one Verilator thread.
+
+The model's oscillator stalled short of an edge
+   Cause: the edge time was solved on a quadratic fitted from the current time, while the phase was
+   advanced by Simpson's rule over a different interval, so at the predicted edge the phase could
+   fall a rounding short and the same edge was scheduled again.
+   Fix: both use one segment of the frequency, kept between edges until a code changes.
+
+One group that could not be measured hid every model figure
+   Cause: the figures command stopped at the first group that failed (a cold start that never
+   locked), so the bench printed nothing.
+   Fix: a group that can't be measured is left out with its cause, the rest still run, and the
+   command fails.
 
 Logic
 -----
@@ -210,6 +258,34 @@ The logic draws more than its budget
    (bench/logic_power.sh on tests/cases/logic_activity_locked.txt, OpenSTA at tt).
    Fix, not yet taken: clock gating of the idle blocks. The total still lies well inside the
    power row's 20 mW.
+
+Benches
+-------
+
+The loop bench's transistor run wrote 1.33 GB of waveforms
+   Cause: a `delete all` meant to clear the run's breakpoints also cleared the deck's .save list,
+   so ngspice kept every node of the loop.
+   Fix: the breakpoints are deleted by number, and the run keeps only the vectors it reads.
+
+ngspice crashed when the logic harness opened a file
+   Cause: a $fopen in the Verilog harness loaded through d_cosim brought ngspice down.
+   Fix: the harness prints its state with $display, and the bench reads it from the log.
+
+The transistor run stopped before its last reference edge
+   Cause: the reference step shifts every later edge, and the stop time was set from the unshifted
+   edges.
+   Fix: the run is taken past the shifted last edge.
+
+The settled read counted the wrong cycles of the transistor run
+   Cause: its cycle table starts after cycle 0, and the read took row numbers for cycle numbers.
+   Fix: the read selects by cycle number, with a test on a table that starts late.
+
+The divider count stopped at ss and ff with "timestep too small"
+   Cause: after the ring gained its wire loads the bench's clock slowed, and the trapezoidal
+   integration stalled on a clock edge (133 ns at ss, 69 ns at ff). The bench had passed at every
+   corner on the faster ring.
+   Fix: the count run integrates with gear, and the clock source takes the period at full
+   precision. The frequency run that sets the clock stays on trap.
 
 Measurement
 -----------
