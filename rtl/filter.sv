@@ -32,6 +32,7 @@ module filter #(
   logic        previous;
   logic        have_previous;
   logic        hold_active;
+  logic [2:0]  residue;
 
   // gains as powers of two, the integral step in eighths of an lsb
   logic [2:0] kp_exponent;
@@ -56,6 +57,7 @@ module filter #(
   logic signed [WIDE-1:0] integral_step;
   logic signed [WIDE-1:0] integral_sum;
   logic signed [WIDE-1:0] integral_next;
+  logic signed [WIDE-1:0] shaped;
   logic signed [WIDE-1:0] code_sum;
   logic                   clamped;
   logic [10:0]            code_next;
@@ -76,7 +78,9 @@ module filter #(
     else
       integral_next = integral_sum;
 
-    code_sum = $signed({{(WIDE - 11){1'b0}}, base}) + (integral_next >>> 3) + proportional;
+    // in tracking the integrator's fraction is carried from cycle to cycle, so the mean code follows it
+    shaped   = integral_next + (gear == TRACK_GEAR ? $signed({{(WIDE - 3){1'b0}}, residue}) : '0);
+    code_sum = $signed({{(WIDE - 11){1'b0}}, base}) + (shaped >>> 3) + proportional;
     clamped  = code_sum < 0 || code_sum > FINE_MAX;
   end
 
@@ -125,6 +129,7 @@ module filter #(
       previous      <= 1'b0;
       have_previous <= 1'b0;
       hold_active   <= 1'b0;
+      residue       <= 3'd0;
     end else if (load) begin
       base          <= preset;
       fine          <= preset;
@@ -135,6 +140,7 @@ module filter #(
       changes       <= 2'd0;
       have_previous <= 1'b0;
       hold_active   <= load_hold && load_gear != TRACK_GEAR;
+      residue       <= 3'd0;
     end else if (update) begin
       fine          <= code_next;
       previous      <= early;
@@ -142,8 +148,11 @@ module filter #(
       run           <= run_next;
 
       // integrator holds while clamped
-      if (!clamped)
+      if (!clamped) begin
         integral <= integral_next[INTEGRATOR_WIDTH-1:0];
+        if (gear == TRACK_GEAR)
+          residue <= shaped[2:0];
+      end
 
       if (shift) begin
         gear        <= gear + 3'd1;

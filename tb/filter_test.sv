@@ -94,6 +94,7 @@ module filter_test;
   // reference model of the filter, in eighths of an lsb
   int model_base;
   int model_integral;
+  int model_residue;
   int model_gear;
   int model_dwell;
   int model_changes;
@@ -111,6 +112,7 @@ module filter_test;
     model_base          = preset;
     model_fine          = preset;
     model_integral      = 0;
+    model_residue       = 0;
     model_gear          = gears[2:0];
     model_hold          = gears[3];
     model_kp_shift      = gears[5:4];
@@ -124,7 +126,7 @@ module filter_test;
   endtask
 
   task automatic model_update(input int decision);
-    int kp, ki, direction, integral, sum, shift;
+    int kp, ki, direction, integral, shaped, sum, shift;
     case (model_gear)
       0: kp = 128;
       1: kp = 32;
@@ -137,7 +139,8 @@ module filter_test;
     integral = model_integral + direction * ki;
     if (integral > 32767) integral = 32767;
     if (integral < -32768) integral = -32768;
-    sum = model_base + (integral >>> 3) + direction * kp;
+    shaped = integral + (model_gear == 4 ? model_residue : 0);
+    sum = model_base + (shaped >>> 3) + direction * kp;
     if (sum < 0)
       model_fine = 0;
     else if (sum > 2047)
@@ -145,6 +148,8 @@ module filter_test;
     else begin
       model_fine = sum;
       model_integral = integral;
+      if (model_gear == 4)
+        model_residue = shaped & 7;
     end
 
     if (model_have_previous && decision != model_previous) begin
@@ -502,10 +507,11 @@ module filter_test;
     check("narrow integral 120", narrow.integral, 120);
     repeat (5) @(negedge clock);
     check("narrow saturates high", narrow.integral, 127);
-    check("narrow holds its code", narrow_fine, 1024 + 15 + 1);
+    // the saturated 127 eighths carry a fraction of 7, so the code sits one up but once in eight
+    check("narrow code at saturation", narrow_fine, 1024 + 16 + 1);
     narrow_early = 1'b1;
     @(negedge clock);
-    check("narrow leaves saturation", narrow_fine, 1024 + 14 - 1);
+    check("narrow leaves saturation", narrow_fine, 1024 + 15 - 1);
     repeat (40) @(negedge clock);
     check("narrow saturates low", narrow.integral, -128);
     check("narrow low code", narrow_fine, 1024 - 16 - 1);
