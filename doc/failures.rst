@@ -211,6 +211,31 @@ The logic draws more than its budget
    Fix, not yet taken: clock gating of the idle blocks. The total still lies well inside the
    power row's 20 mW.
 
+The logic bench failed 102 checks on the parameter file characterised at tt
+   Cause: on the old DAC the controls settled after power-up in a second state (vn 40 mV low, vp
+   45 mV high), so the file's bias table ended at 0.877 of the operating point's frequency. Every
+   count window then read the oscillator about 12% low, the band search chose wrong bands, and
+   cold starts, the band tables, the midpoint sweeps, the slow bias ramp and the far starts failed.
+   Fix: the DAC with cascoded units on a stiff gate leaves no such state. Characterised again at
+   tt from f15f22e, the oscillator sits at 0.89 of its frequency from 40 to 110 ns after pd falls
+   and at 0.9999 from 200 ns on, and the logic bench passes every check on the new file.
+
+The tracking gear's limit cycle held runs of nine and ten equal decisions
+   Cause: the code took the integrator's whole LSBs only, so a fraction of 1/8 LSB a cycle reached
+   the DAC as a step of one LSB every eight cycles, as large as the proportional step. With the
+   DAC's settling adding a seventh to a fifth of a cycle to the loop delay, the limit cycle's period
+   reached 18 to 19 cycles, and the lock rule refused every 32-cycle window with a run over eight.
+   With the hand-written parameters two midpoint starts locked in 15.04 and 15.14 us, and in 400
+   cycles after lock 157 of the 174 midpoint starts showed a run over eight (logic bench with a
+   print of the decisions, not kept).
+   Fix: in tracking the fraction left after each code is carried into the next (3 bits), so the
+   mean code follows the integrator. The midpoint starts now lock in at most 14.62 us with the
+   hand-written parameters and 12.26 us with those from tt, and with the tt parameters no
+   midpoint start shows a run over eight after lock (it was 40 of 174). The error's peak to peak
+   after lock rose from 21.9 to 22.4 ps at worst at tt. The hand-written file's 2 ps aperture (0.8
+   of a phase step) still leaves a run over eight at 126 starts there, so the lock rule has little
+   margin at the plan's gains.
+
 Measurement
 -----------
 
