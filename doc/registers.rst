@@ -246,6 +246,12 @@ the loaded code plus the integer part of I (rounded toward minus infinity) plus 
 signed with 3 fraction bits and saturates. A sum outside 0 to 2047 is clamped, and I keeps its
 value on that cycle.
 
+In tracking the fraction left below the code is carried. The three low bits of I plus the previous
+residue form the next residue, and their carry reaches the code, so the mean code follows I and the
+integrator's 1/8 LSB a cycle does not arrive as a one-LSB step every eight cycles. Without the carry,
+the tracking limit cycle held runs of nine and ten equal decisions, which the lock rule refuses. The
+residue clears when a code is loaded and holds while the code is clamped.
+
 ====  ==============  ===============
 Gear  Kp (LSB)        Ki (LSB)
 ====  ==============  ===============
