@@ -10,6 +10,7 @@ long_cycles=40
 settle_cycles=2
 window_cycles=20
 steps_per_cycle=55
+target_steps_per_cycle=80
 step_at=10e-9
 step_settle=20e-9
 step_span=65e-9
@@ -37,7 +38,7 @@ deck=$dir/dco.sp
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $root/netlist/magvane.spice"
     echo ".include $cells"
-    echo ".options method=trap"
+    echo ".options method=trap klu"
     echo
     echo "vdd vdd 0 {vdd}"
     echo
@@ -62,6 +63,7 @@ deck=$dir/dco.sp
     echo "set num_threads=1"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
+    echo "option noinit"
     echo "save v(out0)"
     echo ".endc"
     echo ".end"
@@ -75,18 +77,20 @@ ngspice_start "$deck" "$log"
 # A bit that changes gets a 50 ps edge at its inverter input.
 supply=$vdd
 apply() {
-    local first_band=$1 first_fine=$2 second_band=$3 second_fine=$4 at=$5 commands=() name bit a b level
+    local first_band=$1 first_fine=$2 second_band=$3 second_fine=$4 at=$5 commands=() name bit a b
     commands+=("alter vdd dc=$supply")
-    for name in "${inputs[@]}"; do
+    mapfile -t -O 1 commands < <(for name in "${inputs[@]}"; do
         case $name in
             pd) a=0; b=0 ;;
             fine*) bit=${name#fine}; a=$(( (first_fine >> bit) & 1 )); b=$(( (second_fine >> bit) & 1 )) ;;
             band*) bit=${name#band}; a=$(( (first_band >> bit) & 1 )); b=$(( (second_band >> bit) & 1 )) ;;
         esac
-        level=$(awk -v a="$a" -v b="$b" -v v="$supply" -v t="$at" \
-            'BEGIN { if (a == b) printf "0 %g 1 %g", (1 - a) * v, (1 - a) * v; else printf "0 %g %g %g %g %g", (1 - a) * v, t, (1 - a) * v, t + 50e-12, (1 - b) * v }')
-        commands+=("alter @vlevel_$name[pwl] = [ $level ]")
-    done
+        echo "$name $a $b"
+    done | awk -v v="$supply" -v t="$at" '{
+        if ($2 == $3) level = sprintf("0 %g 1 %g", (1 - $2) * v, (1 - $2) * v)
+        else level = sprintf("0 %g %g %g %g %g", (1 - $2) * v, t, (1 - $2) * v, t + 50e-12, (1 - $3) * v)
+        print "alter @vlevel_" $1 "[pwl] = [ " level " ]" }')
+    [ "${#commands[@]}" = $(( ${#inputs[@]} + 1 )) ] || fail "no levels for band $first_band fine $first_fine"
     ngspice_send "${commands[@]}"
 }
 
@@ -194,10 +198,12 @@ read -r chosen centre < <(awk -v t=$target 'NR > 1 && $2 <= t && $3 >= t {
 [ "$centre" -ge 512 ] && [ "$centre" -le 1535 ] || fail "the 800 MHz code $centre of band $chosen lies outside 512 to 1535"
 echo "band $chosen holds 800 MHz near fine $centre" >&2
 
-ngspice_send "option reltol=1e-4"
-
 # one time step for every run about the target, so that the step error cancels
-fixed_step=$(awk -v f=$target -v n=$steps_per_cycle 'BEGIN { printf "%.4e", 1 / f / n }')
+# At reltol 1e-4 the truncation-error control cut the step to about 8 ps, differently in each run, so
+# trtol=1000 holds it fixed. With 80 steps a cycle the interpolated crossings move a 20-cycle window
+# by up to 0.04 LSB (55 steps gave 0.13), and a carry step agrees within 0.1 kHz with reltol 1e-5.
+ngspice_send "option reltol=1e-4 trtol=1000"
+fixed_step=$(awk -v f=$target -v n=$target_steps_per_cycle 'BEGIN { printf "%.4e", 1 / f / n }')
 
 # unary segment boundaries over 40 cycles
 # 512 and 1536 also end the 1024-code steps below, so they and their neighbours skip the start as
@@ -272,7 +278,7 @@ awk 'NR > 1 && $5 > worst { worst = $5 } END { printf "dac_settle_lsb = %.3f\n",
 declare -A pushed
 for sign in 1 -1; do
     supply=$(awk -v v="$vdd" -v d=$supply_delta -v s=$sign 'BEGIN { printf "%.4f", v + s * d }')
-    run "$chosen" "$centre" $short_cycles $target
+    run "$chosen" "$centre" $short_cycles $target "" "$fixed_step"
     pushed[$sign]=${frequency[$chosen,$centre,$short_cycles]}
 done
 supply=$vdd
