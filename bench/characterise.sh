@@ -50,6 +50,12 @@ tuning_cycles=2
 target_cycles=8
 steps_per_cycle=50
 
+# one ngspice process a deck
+simulator_start() {
+    ngspice_start "$1" "$2"
+    ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+}
+
 level() { awk -v b="$1" -v v="$vdd" 'BEGIN { print b * v }'; }
 bit() { echo $(( ($1 >> $2) & 1 )); }
 
@@ -59,7 +65,7 @@ preamble() {
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $root/netlist/magvane.spice"
     echo ".include $cells"
-    echo ".options method=trap"
+    echo ".options method=trap klu noinit"
     echo
     echo "vdd vdd 0 {vdd}"
     echo "vlogic vdd_logic 0 {vdd}"
@@ -136,13 +142,10 @@ frequency_at() {
     point="$band $fine $hertz"
 }
 
-# tuning of a range of bands
+# tuning of a range of bands, in the open static deck
 tuning() {
-    local first=$1 last=$2 out=$3 deck=$work/static_$1.sp band fine guess
+    local first=$1 last=$2 out=$3 band fine guess
     declare -A previous
-    static_deck "$deck"
-    ngspice_start "$deck" "$work/static_$first.log"
-    ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
     : > "$out.part"
     for band in $(seq "$first" "$last"); do
         for fine in $tuning_codes; do
@@ -153,7 +156,6 @@ tuning() {
             previous[$fine]=$(echo "$point" | awk '{ print 0.92 * $3 }')
         done
     done
-    ngspice_stop
     mv "$out.part" "$out"
 }
 
@@ -191,10 +193,7 @@ target_code() {
 }
 
 target_table() {
-    local band=$1 out=$2 deck=$work/target.sp fine guess low high code codes
-    static_deck "$deck"
-    ngspice_start "$deck" "$work/target.log"
-    ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    local band=$1 out=$2 fine guess low high code codes
     low=$(awk -v b="$band" '$1 == b && $2 == 0 { print $3 }' "$work/tuning.txt")
     high=$(awk -v b="$band" '$1 == b && $2 == 2047 { print $3 }' "$work/tuning.txt")
     : > "$out.part"
@@ -211,7 +210,6 @@ target_table() {
         frequency_at "$band" "$fine" $target_cycles "$guess"
         echo "$point" >> "$out.part"
     done
-    ngspice_stop
     sort -k2,2n -u "$out.part" > "$out"
     rm -f "$out.part"
     echo "$code" > "$work/target_code.txt"
@@ -253,8 +251,7 @@ step_response() {
         echo ".save v(out0) v(ref)"
         echo ".end"
     } > "$deck"
-    ngspice_start "$deck" "$work/step.log"
-    ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    simulator_start "$deck" "$work/step.log"
     end=$(awk -v e="$edge" 'BEGIN { printf "%.6e", e + 250e-9 }')
     ngspice_send "stop when time > $end" "tran $step $stop 0 $step"
     ngspice_send "wrdata $file v(out0) v(ref)"
@@ -302,8 +299,7 @@ start_response() {
         echo ".save v(out0) v(pd)"
         echo ".end"
     } > "$deck"
-    ngspice_start "$deck" "$work/start.log"
-    ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    simulator_start "$deck" "$work/start.log"
     ngspice_send "stop when time > 200n" "tran $step 2.005u 0 $step"
     end=200
     for piece in $(seq 1 19); do
@@ -397,13 +393,10 @@ value_at() {
     awk -v column="$2" -v at="$3" 'NR > 1 && $1 >= at { print $column; found = 1; exit } END { exit !found }' "$1"
 }
 
+# in the open detector deck
 detector() {
-    local out=$1 deck=$work/detector.sp rises r low1 high1 low0 high0 middle1 middle0 iteration
+    local out=$1 rises r low1 high1 low0 high0 middle1 middle0 iteration
     local t1 t2 t3 t4 q2 q4 refs divs skew1 skew0 fall rise
-    detector_step=$(awk -v f=$clock_frequency -v n=$steps_per_cycle 'BEGIN { printf "%.4e", 1 / f / n }')
-    detector_deck "$deck"
-    ngspice_start "$deck" "$work/detector.log"
-    ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
 
     # divided edges, and the reference buffer's delay from an edge placed before them
     detector_run 25n "alterparam edge1=3n" "alterparam edge2=70n" "alterparam edge3=80n" "alterparam edge4=90n"
@@ -437,7 +430,6 @@ detector() {
     fall=$(crossings "$work/detector.txt" 5 fall | awk -v t="$t2" '$1 > t { print $1 - t; exit }')
     rise=$(crossings "$work/detector.txt" 5 rise | awk -v t="$t4" '$1 > t { print $1 - t; exit }')
     [ -n "$fall" ] && [ -n "$rise" ] || fail "no detector output edge"
-    ngspice_stop
     {
         echo "offset_ps = $(awk -v a="$skew1" -v b="$skew0" 'BEGIN { printf "%.3f", 1e12 * (a + b) / 2 }')"
         echo "aperture_ps = $(awk -v a="$skew1" -v b="$skew0" 'BEGIN { d = a - b; printf "%.3f", 1e12 * (d < 0 ? -d : d) }')"
@@ -469,16 +461,11 @@ placed_run() {
     pin_skew0=$(printf '%s\n' "${divs[@]}" | awk -v t="$t4" '{ d = $1 - t; if (best == "" || d * d < best * best) best = d } END { printf "%.6e", best }')
 }
 
-# divider delay from the out0 edge that ends a count, and duty, at N = 16
+# divider delay from the out0 edge that ends a count, and duty, at N = 16, in the open detector deck
 divider() {
-    local out=$1 deck=$work/divider.sp stop
-    detector_step=$(awk -v f=$clock_frequency -v n=$steps_per_cycle 'BEGIN { printf "%.4e", 1 / f / n }')
-    detector_deck "$deck"
-    ngspice_start "$deck" "$work/divider.log"
-    ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    local out=$1 stop
     stop=$(awk -v f=$clock_frequency 'BEGIN { printf "%.6e", 3e-9 + 26 / f }')
     detector_run "$stop" "alterparam ratio=16" "alterparam edge1=200n" "alterparam edge2=210n" "alterparam edge3=220n" "alterparam edge4=230n"
-    ngspice_stop
     crossings "$work/detector.txt" 2 > "$work/clock_edges.txt"
     crossings "$work/detector.txt" 3 > "$work/div_rises.txt"
     crossings "$work/detector.txt" 3 fall > "$work/div_falls.txt"
@@ -503,7 +490,10 @@ divider() {
 }
 
 # two workers, one core each
+# The target table runs in the tuning's own process, and the divider in the detector's.
 worker_low() {
+    static_deck "$work/static_0.sp"
+    simulator_start "$work/static_0.sp" "$work/static_0.log"
     tuning 0 15 "$work/tuning_low.txt"
     while [ ! -f "$work/tuning_high.txt" ]; do
         [ ! -f "$work/failed" ] || exit 1
@@ -513,6 +503,7 @@ worker_low() {
     band=$(choose_band "$work/tuning.txt")
     echo "$band" > "$work/band.txt"
     target_table "$band" "$work/target.txt"
+    ngspice_stop
     code=$(cat "$work/target_code.txt")
     [ $((code - step_codes / 2)) -ge 0 ] && [ $((code + step_codes / 2)) -le 2047 ] \
         || fail "the step about code $code leaves the fine range"
@@ -520,9 +511,17 @@ worker_low() {
 }
 
 worker_high() {
+    static_deck "$work/static_16.sp"
+    simulator_start "$work/static_16.sp" "$work/static_16.log"
     tuning 16 31 "$work/tuning_high.txt"
+    ngspice_stop
+
+    detector_step=$(awk -v f=$clock_frequency -v n=$steps_per_cycle 'BEGIN { printf "%.4e", 1 / f / n }')
+    detector_deck "$work/detector.sp"
+    simulator_start "$work/detector.sp" "$work/detector.log"
     detector "$work/detector.out"
     divider "$work/divider.out"
+    ngspice_stop
     start_response "$(awk -v b=$reset_band -v c=$reset_fine '$1 == b && $2 == c { print $3 }' "$work/tuning_high.txt")" "$work/start.out"
 }
 
