@@ -252,11 +252,13 @@ while read -r first_band first_fine second_band second_fine final unit; do
     transient "$fixed_step" "$step_stop" "$file"
     worst=0
     from=$window_start
+    # the window is sized at 800 MHz, so a final far below it holds fewer than 20 cycles
+    least=$(awk -v f="$final" -v w="$window" 'BEGIN { print int(0.95 * f * w) - 1 }')
     while awk -v f="$from" -v w="$window" -v s="$step_stop" 'BEGIN { exit !(f + w <= s) }'; do
         to=$(awk -v f="$from" -v w="$window" 'BEGIN { printf "%.6e", f + w }')
         measured=$(frequency_of "$file" "$from" "$to")
         read -r hertz count <<< "$measured"
-        [ "$count" -ge $((window_cycles - 2)) ] || fail "$count cycles in a window of $file"
+        [ "$count" -ge "$least" ] || fail "$count cycles in a window of $file, $least expected"
         deviation=$(awk -v h="$hertz" -v f="$final" -v u="$unit" 'BEGIN { printf "%.4f", (h - f) / u }')
         echo "step $first_band,$first_fine to $second_band,$second_fine window from $from: $deviation LSB" >&2
         worst=$(awk -v d="$deviation" -v w="$worst" 'BEGIN { d = d < 0 ? -d : d; printf "%.4f", (d > w ? d : w) }')
