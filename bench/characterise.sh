@@ -217,8 +217,9 @@ target_table() {
 
 # fine code step on a reference edge
 # Kit flip-flops stand for the logic's code register, each started in its old state by its set or
-# reset. The run continues in 100 ns pieces until the last 50 ns move less than a tenth of an LSB,
-# or up to 1 us, and the grid stops where the run does.
+# reset. The run continues in 100 ns pieces until the last 50 ns move less than half an LSB, or up
+# to 1 us, and the grid stops where the run does. A 50 ns window resolves about a tenth of an LSB,
+# so a tenth let the simulator's own noise add a piece at random.
 step_response() {
     local band=$1 from=$2 to=$3 settled=$4 out=$5 deck=$work/step.sp i kind pin old new
     local period edge stop step file=$work/step.txt piece end before_step latest earlier grid="" g
@@ -267,7 +268,7 @@ step_response() {
         [ -n "$latest" ] && [ -n "$earlier" ] || fail "no frequency in the step response"
         echo "step: $piece piece(s), $before_step Hz before, $earlier then $latest Hz" >&2
         awk -v a="$earlier" -v b="$latest" -v f="$before_step" -v n=$step_codes 'BEGIN {
-            d = b - a; s = (b - f) / n; exit !(d * d < (0.1 * s) * (0.1 * s)) }' && break
+            d = b - a; s = (b - f) / n; exit !(d * d < (0.5 * s) * (0.5 * s)) }' && break
         [ "$piece" -lt 8 ] || break
         end=$(awk -v t="$end" 'BEGIN { printf "%.6e", t + 100e-9 }')
         ngspice_send "delete all" "stop when time > $end" "resume" "wrdata $file v(out0) v(ref)"
