@@ -224,3 +224,31 @@ Crossing times were off by up to 11 ps on a generated trapezoid
    Cause: time steps of up to 170 ps against a 200 ps ramp, so the two samples around the threshold
    could straddle a corner of the ramp.
    Fix: the test signal uses steps below half the ramp time. Benches must keep the same limit.
+
+The dco bench took about 9 CPU-minutes a corner against its budget of 5
+   Cause: the runs about the 800 MHz code were meant to share one time step, so that the step error
+   cancels between codes, but at reltol 1e-4 the truncation-error control cut the step to about
+   8 ps and chose it afresh in each run (7055 steps where the fixed step gave 2591). Every ngspice
+   run also printed its initial solution, and the driver started a grep for each of its lines,
+   about 0.8 CPU-minutes in the dco bench and 1.2 in the characterisation.
+   Fix: trtol=1000 holds the step fixed at 80 a cycle, the decks set noinit, and KLU takes the
+   matrix (the same steps and iterations, 15% faster). The bench then took 4.5 to 4.6 CPU-minutes
+   at tt, ss and ff on a loaded machine. The range and overlap figures did not move and the fine
+   step moved by 0.7 kHz at most, while dac_settle_lsb read 0.041, 0.040 and 0.066 where it had read 0.024, 0.119 and
+   0.082, the noise of the crossings in a 20-cycle window in both cases. A fixed step of 55 a cycle
+   gave 0.13 LSB at tt.
+
+A settling window of the dco bench failed at a code far below 800 MHz
+   Cause: the windows are 20 periods of 800 MHz long, and a window was required to hold 18 cycles.
+   At tt and -40 C the 800 MHz code of band 6 is 1271, so the step to 512 ends at 752 MHz, 18.8
+   cycles a window, and one window held 17.
+   Fix: the least count follows the final frequency of the step, and the run completes
+   (dac_settle_lsb 0.043).
+
+The characterisation's step run took extra 100 ns pieces at random
+   Cause: the run stopped once two 50 ns windows agreed within a tenth of an LSB, about what a
+   50 ns window resolves. At tt, after a change in rounding alone, the windows of the first piece
+   read 802.5212 and 802.5097 MHz and those of the second 802.5157 and 802.5313 MHz, so the run
+   took three pieces, about 2 CPU-minutes more.
+   Fix: the windows must agree within half an LSB, which still catches a tail of the kind the
+   oscillator once had (six LSB over 225 ns).
