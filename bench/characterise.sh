@@ -48,6 +48,10 @@ step_grid="0 1 2 5 10 20 50 100 200 500 1000"
 settle_cycles=3
 tuning_cycles=2
 target_cycles=8
+
+# the table about the target is read once the ring and dac have settled. three cycles in, the
+# ring still runs about 100 ppm (one fine LSB) fast, and the loop bench's lock code comes from here.
+target_skip=20e-9
 steps_per_cycle=50
 
 # one ngspice process a deck
@@ -116,17 +120,18 @@ set_codes() {
 
 # frequency at one code, retried once at the measured frequency when the guess ran too few cycles
 frequency_at() {
-    local band=$1 fine=$2 cycles=$3 guess=$4 attempt period step stop file=$work/point_$1_$2.txt result hertz count
+    local band=$1 fine=$2 cycles=$3 guess=$4 skip=${5:-} attempt period step from stop file=$work/point_$1_$2.txt result hertz count
     set_codes "$band" "$fine"
     for attempt in 1 2 3; do
         period=$(awk -v f="$guess" 'BEGIN { printf "%.6e", 1 / f }')
         step=$(awk -v p="$period" -v n=$steps_per_cycle 'BEGIN { printf "%.4e", p / n }')
-        stop=$(awk -v p="$period" -v s=$settle_cycles -v c="$cycles" 'BEGIN { printf "%.6e", p * (s + c + 1.2) }')
+        from=${skip:-$(awk -v p="$period" -v s=$settle_cycles 'BEGIN { printf "%.6e", p * s }')}
+        stop=$(awk -v f="$from" -v p="$period" -v c="$cycles" 'BEGIN { printf "%.6e", f + p * (c + 1.2) }')
         ngspice_send "tran $step $stop 0 $step" "wrdata $file v(out0)" "destroy all"
 
         # a guess far too high leaves too few edges to measure, so the next one is far lower
         if ! result=$("$measure" freq "$file" --signal "v(out0)" --threshold "$(level 0.5)" \
-            --from "$(awk -v p="$period" -v s=$settle_cycles 'BEGIN { print p * s }')"); then
+            --from "$from"); then
             [ "$attempt" -lt 3 ] || fail "no frequency at band $band fine $fine"
             guess=$(awk -v f="$guess" 'BEGIN { print 0.4 * f }')
             continue
@@ -199,7 +204,7 @@ target_table() {
     : > "$out.part"
     for fine in $target_codes; do
         guess=$(awk -v a="$low" -v b="$high" -v c="$fine" 'BEGIN { print 0.97 * (a + (b - a) * c / 2047) }')
-        frequency_at "$band" "$fine" $target_cycles "$guess"
+        frequency_at "$band" "$fine" $target_cycles "$guess" $target_skip
         echo "$point" >> "$out.part"
     done
 
@@ -207,7 +212,7 @@ target_table() {
     code=$(target_code "$out.part") || fail "band $band does not reach $target Hz"
     for fine in $code $((code + 1)); do
         guess=$(awk -v a="$low" -v b="$high" -v c="$fine" 'BEGIN { print 0.97 * (a + (b - a) * c / 2047) }')
-        frequency_at "$band" "$fine" $target_cycles "$guess"
+        frequency_at "$band" "$fine" $target_cycles "$guess" $target_skip
         echo "$point" >> "$out.part"
     done
     sort -k2,2n -u "$out.part" > "$out"
