@@ -199,6 +199,11 @@ target_code() {
 
 target_table() {
     local band=$1 out=$2 fine guess low high code codes
+
+    # trtol 1, as ngspice sets it in the loop bench's transistor deck for the logic's xspice
+    # devices. at the default of 7 the ring's frequency moves by up to 580 ppm with the largest
+    # step (5 to 25 ps), and at 1 by under 10 ppm. the tuning worker's session ends here.
+    ngspice_send "option trtol=1"
     low=$(awk -v b="$band" '$1 == b && $2 == 0 { print $3 }' "$work/tuning.txt")
     high=$(awk -v b="$band" '$1 == b && $2 == 2047 { print $3 }' "$work/tuning.txt")
     : > "$out.part"
