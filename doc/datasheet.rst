@@ -31,35 +31,66 @@ reg_wdata[15:0]  input      register write data
 reg_write        input      register write strobe, sampled on the rising edge of ref
 reg_rdata[15:0]  output     register read data
 out0 to out7     output     phases 0 to 315 degrees, each for a 100 fF load
-lock             output     lock detected (not built yet, held low)
-lol              output     loss of lock (not built yet, held low)
-cal_fail         output     calibration failed (not built yet, held low)
+lock             output     lock detected
+lol              output     loss of lock
+cal_fail         output     calibration failed
 ===============  =========  ========================================================
 
 Performance
 -----------
 
 Every figure is from the schematic netlists with estimated wire loads, since no block is drawn
-yet. The oscillator figures come from the dco bench in the signoff run of commit 34ede98, and the
-loop figures from the loop bench run by signoff sim at each corner on the same netlists. The
+yet. Each comes from `signoff sim signoff/magvane.toml BENCH --corner X` on the commit named. The
 corners are tt (1.8 V, 27 C), ss (1.71 V, 110 C, passives high) and ff (1.89 V, -40 C, passives
-low), and the two crossings ss at -40 C and ff at 110 C.
+low), and the two crossings ss at -40 C and ff at 110 C. The model's figures are estimates from
+block characterisation and simulated device noise at the corner.
 
-=====================================  ===============  =======  =======  =======  ========
-Parameter                              Limit            tt       ss       ff       Status
-=====================================  ===============  =======  =======  =======  ========
-Lowest frequency (MHz)                 at most 500      286.9    203.8    437.8    met
-Highest frequency (MHz)                at least 800     1219.0   934.7    1711.5   met
-Highest frequency, ss at -40 C (MHz)   at least 800              924.5             met
-Lowest frequency, ff at 110 C (MHz)    at most 500                        404.5    met
-Adjacent band overlap (%)              at least 10      64.9     59.6     69.7     met
-Fine step near 800 MHz (kHz)           at most 150      99.6     97.8     104.7    met
-Lock, peak to peak (ps)                at most 30       25.6     117.1    87.7     tt only
-Power at 800 MHz (mW)                  at most 20       8.19                       estimate
-Unknown logic outputs after reset      0                0                          met
-=====================================  ===============  =======  =======  =======  ========
+=======================================  ==============  =======  =======  =======  ========
+Parameter                                Limit           tt       ss       ff       Status
+=======================================  ==============  =======  =======  =======  ========
+Lowest frequency (MHz)                   at most 500     311.6    222.2    472.6    met
+Highest frequency (MHz)                  at least 800    1153.6   883.4    1618.0   met
+Highest frequency, ss at -40 C (MHz)     at least 800             897.6             met
+Lowest frequency, ff at 110 C (MHz)      at most 500                       432.0    met
+Adjacent band overlap (%)                at least 10     67.86    62.78    69.51    met
+Fine step near 800 MHz (kHz)             at most 150     73.74    68.34    76.80    met
+Settling from 20 ns after a step (LSB)   at most 0.5     0.041    0.040    0.066    met
+Supply pushing at 800 MHz (%/V)                          103.5    102.5    99.5
+Divider count errors                     0               0        0        0        met
+Limit cycle (ps)                         at most 30      19.2     18.8     18.5     met
+Bandwidth, noise on (MHz)                at most 5       1.07     1.39     1.52     met
+Bandwidth, noiseless (MHz)                               5.59     4.83     4.83
+Jitter, 10 kHz to 25 MHz (ps rms)        at most 15      298.8    310.7    325.1    missed
+Lock time (us)                           at most 15      none     none     none     missed
+Lock time, noiseless (us)                                12.9     16.42
+Ring phase noise at 1 MHz (dBc/Hz)       at most -90     -98.0    -98.2    -99.1    met
+Lock, peak to peak (ps)                  at most 30      none     none     none     open
+Power at 800 MHz (mW)                    at most 20      none                       open
+Logic bench failed checks                0               0                          met
+Unknown logic outputs after reset        0               0                          met
+=======================================  ==============  =======  =======  =======  ========
 
-The power figure is the analog supply in lock at 800 MHz (7.19 mW) plus the logic at its budget
-of 1.0 mW, which the flow has not confirmed yet. Lock time, jitter, the limit cycle, bandwidth,
-phase spacing and the model's agreement with the transistors have no bench yet, and stand as open
-items of the sign-off.
+The dco figures are from c14572f (tt from 8566356), and at the crossings the fine step is 75.89 kHz
+(ss at -40 C) and 64.42 kHz (ff at 110 C), the settling 0.084 and 0.054 LSB, and the supply pushing
+146.5 and 74.3 %/V. The divider figures are from 070abd3. The model's figures at tt are from a216fde,
+and at ss and ff from e4469ae, before the tracking gear carried its fraction. With the noise on,
+93 of 98 cold starts at tt (97 at ss, 95 at ff) do not lock within 3000 cycles, so the lock time is
+not measured, and at ff 42 of 1400 noiseless starts miss too. The jitter and the failed starts come
+from the DAC and bias noise on vn and vp, which lies about 14 dB above the ring's own.
+
+The loop bench gives no figure at any corner yet, because its model step run refuses the parameter
+file that the bench characterises without the noise table. The power row is therefore open. A run
+of the loop bench at tt with the transistor run at the ngspice header's tolerance and with the noise
+table (about 75 minutes) gave 13.66 ps with 16 locked cycles in the settling run, no count error,
+and 9.169 mW (analog 7.639 mW, logic 1.530 mW from OpenSTA on the run's own activity).
+
+Whole transistor loop
+---------------------
+
+`make full-loop CORNER=tt` on 318967b starts every block on transistors from a preset code 4 LSB
+fast and 100 ps off, with the logic in Verilator, and runs 121 reference cycles (53 minutes for the
+transient, about 70 in all). The gears stepped from 2 to 3 near cycle 45 and into tracking near
+cycle 83. Over its last 16 cycles the error read 12.6 ps peak to peak and its mean moved 2.1 ps, so
+the loop had settled, but the logic's lock output had not yet risen (0 of 16 locked cycles). The
+lock window of 32 tracking cycles and the count window that follows it end after cycle 121, so the
+run is recorded as a miss of locked_cycles, and a longer run is needed to show the lock output.

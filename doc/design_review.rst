@@ -212,7 +212,8 @@ equation without circuit simulation.
      - The whole transistor loop needs 30 to 41 minutes to show 16 locked cycles.
      - Serious
      - Two-run form for lock and lock_tt, and the whole loop as make full-loop with recorded runs.
-     - make full-loop. No run of it has completed yet, so the datasheet records none.
+     - make full-loop, recorded in the datasheet. Its run at tt settled to 12.6 ps but ended before the
+       lock output rose, so ss and ff wait for a longer run.
    * - R4-3
      - A forced shift at the maximum dwell hands a wound-up integrator downward.
      - Serious

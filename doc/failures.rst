@@ -182,10 +182,18 @@ The DAC and bias noise on vn and vp lies 14 dB above the ring's own
    beta multiplier, multiplied by oscillator gains near 1.2 GHz/V (vn) and -1.0 GHz/V (vp). At tt
    the DAC and bias give -83.0 dBc/Hz at 1 MHz against -98.6 dBc/Hz for the four ring sources, and at
    ff -80.9 against -96.9 (bench/noise.sh on the schematic at b1219a9, estimates).
-   Fix, not yet taken: filtering of vn and vp, or larger mirror devices. The loop suppresses this
-   noise inside its bandwidth, and the model's jitter row gives the result. On the first parameter
-   file characterised at tt the model gave 289 ps rms, and 93 of 98 noisy cold starts did not lock
-   within 60 us because the tracking gear's loss of lock on 16 equal decisions fired.
+   Fix, not yet taken. A .noise run of the DAC and bias alone, weighted by the measured gains, ranks
+   the devices at tt (band 5, fine 841, dBc/Hz at 1 MHz): the replica diode of vn -90.6, the beta
+   multiplier -87.0, the base mirror -94.4 and -98.3, and the reference mix -96 to -99. The replica
+   diodes carry 1/22 of the ring's starving current at the same density, and their noise is common
+   to all four stages. A beta multiplier and output at 60 uA with four times the gate area gave
+   -85.9 against -83.7 dBc/Hz at tt and -86.2 against -83.2 at ff, with every dco row met, but the
+   DAC and bias then draw 1.50 mW, their whole budget, so it was not taken for 2 to 3 dB. Larger
+   base mirrors slowed the DAC's settling (dac_settle_lsb 0.515 at tt), and a low-pass on the bias
+   output must be bypassed during the 1 us start-up. A margin of 6 dB below the ring needs the
+   replicas and the base current to carry a larger share of the ring's current. On the first
+   parameter file characterised at tt the model gave 289 ps rms, and 93 of 98 noisy cold starts did
+   not lock within 60 us because the tracking gear's loss of lock on 16 equal decisions fired.
 
 Loop model
 ----------
@@ -286,6 +294,48 @@ The tracking gear's limit cycle held runs of nine and ten equal decisions
 
 Benches
 -------
+
+The transistor run drifted 7 ps a cycle before its reference step (tt)
+   Cause: the transistor deck sets reltol=1e-3 over the header's 1e-4 to halve the run. In that
+   deck the ring ran about 545 ppm below 800 MHz at the preset code 830 (an open-loop drift of
+   10.9 ps a cycle), against about 220 ppm at 1e-4, so the run did not start at its lock code. The
+   held gear (Kp = 2 LSB, integrator 1/4 LSB a cycle) moved the code from 830 to 840 over 44 cycles
+   without holding the phase, and the model's baseline was a ramp.
+   Fix, not yet taken: at the header's tolerance the error read 23.8 to 25.9 ps over the five cycles
+   before the step (a run by hand from the same parameter file), but the transistor run took 57
+   minutes, so the loop bench took 75 minutes at tt against its 20-minute budget and 80-minute
+   limit. The deck keeps 1e-3 until the run is shortened.
+
+The table about the target read the ring up to 2 LSB fast (tt)
+   Cause: ngspice lowers trtol from 7 to 1 in any deck with xspice devices, so the transistor deck
+   ran at trtol 1 while the characterisation ran at 7. At trtol 7 the ring at band 5 fine 830 read
+   799.99, 799.88, 799.53 and 799.81 MHz with largest steps of 20, 25, 10 and 5 ps, and at trtol 1
+   it read 799.830 and 799.831 MHz, as the transistor deck did (799.832 MHz). Each point was also
+   read from three cycles after its operating point, where the ring still runs about 100 ppm fast.
+   Fix: the table about the target is read at trtol 1 and from 20 ns after each code is set.
+
+The loop bench's model comparison could not read its parameter file
+   Cause: the model reads the whole parameter file, the noise table included, but the loop bench
+   characterises without it, so the model's step run stops at "[noise]: missing table" and the
+   bench fails at every corner before it prints a figure.
+   Fix, not yet taken: the loop bench characterises with the noise table (about 4 CPU-minutes a
+   corner), or the step run reads the file without it.
+
+The logic table of the loop runs lies one reference edge behind its row numbers (tt)
+   Cause: in the transistor run the decision in logic row k + 1 has the sign of the phase error at
+   reference edge k in 42 of 42 cycles (39 in row k), and div_rst first reads low in row 7 while the
+   first divided edge follows edge 6. The sign figure therefore reads each decision's code change
+   one row early and counted one wrong sign at edge 26, where the error crosses the offset. The
+   state handed to the model before the step is one edge early in the same way.
+   Fix, not yet taken: the rows are to be numbered by the reference edge that they follow.
+
+The held gear's step response did not settle within the transistor run (tt)
+   Cause: at the header's tolerance the error overshot its baseline of 24.9 ps by 37 ps after the
+   80 ps step at edge 14 and swung to 28.7 ps below it at the run's last cycle, so no settling
+   within 30% of the step was found. The model from the same state overshot by 52 ps. The table of
+   that run put the lock code at 830 against about 832.4 in the transistor deck.
+   Fix, not yet taken: the run is to be repeated with the table read at trtol 1 (lock code 832)
+   before the run length or the step is changed.
 
 The loop bench's transistor run wrote 1.33 GB of waveforms
    Cause: a `delete all` meant to clear the run's breakpoints also cleared the deck's .save list,

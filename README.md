@@ -28,44 +28,53 @@ loop, and eight inverter-chain buffers drive the phases out.
 
 ## Results
 
-Each figure comes from one bench of `signoff run signoff/magvane.toml` or `signoff sim`, named in
-the Source column, on the schematic netlists with estimated wire loads (no block is drawn yet).
-Rows not met, and rows whose bench is not built, stand in signoff/pending, which CI prints.
+Each figure names its run. Every block is simulated from its schematic netlist with estimated wire
+loads, since no block is drawn yet. The model's figures are estimates from simulated device noise
+and block characterisation at the corner. Rows not met, and rows whose bench is not built, stand in
+signoff/pending, which CI prints.
 
-| Row | Limit | tt | ss | ff | Source |
+| Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low, lowest output frequency | at most 500 MHz | 286.9 | 203.8 | 437.8 | dco bench, schematic |
-| range_high, highest output frequency | at least 800 MHz | 1219.0 | 934.7 | 1711.5 | dco bench, schematic |
-| range_high_cold (ss, 1.71 V, -40 C) | at least 800 MHz | | 924.5 | | dco bench, schematic |
-| range_low_hot (ff, 1.89 V, 110 C) | at most 500 MHz | | | 404.5 | dco bench, schematic |
-| band_overlap, worst adjacent pair | at least 10% | 64.9 | 59.6 | 69.7 | dco bench, schematic |
-| fine_step near 800 MHz | at most 150 kHz | 99.6 | 97.8 | 104.7 | dco bench, schematic |
-| lock_tt, peak-to-peak phase error in lock | at most 30 ps | 25.6 | | | loop bench, schematic |
-| lock, the same at every corner | at most 30 ps | 25.6 | 117.1 (missed) | 87.7 (missed) | loop bench, schematic |
-| power at 800 MHz | at most 20 mW | 7.19 analog, 8.19 with the logic's budget | | | loop bench, schematic, logic estimated |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | logic bench (Icarus) |
-| lock_time, jitter, limit_cycle, bandwidth | | not built | | | model bench |
-| phase_spacing | at most 12 ps | not built | | | phases bench |
-| model_settling, model_peak | at most 20% | not built | | | loop bench with the model |
-| logic_bench, flow_violations, flow slack | | not built | | | logic and flow benches |
+| range_low, lowest frequency (MHz) | at most 500 | 311.6 | 222.2 | 472.6 | dco bench, schematic, c14572f (tt 8566356) |
+| range_high, highest frequency (MHz) | at least 800 | 1153.6 | 883.4 | 1618.0 | dco bench, schematic |
+| range_high_cold, ss at -40 C (MHz) | at least 800 | | 897.6 | | dco bench, schematic |
+| range_low_hot, ff at 110 C (MHz) | at most 500 | | | 432.0 | dco bench, schematic |
+| band_overlap, worst pair (%) | at least 10 | 67.86 | 62.78 | 69.51 | dco bench, schematic |
+| fine_step near 800 MHz (kHz) | at most 150 | 73.74 | 68.34 | 76.80 | dco bench, schematic |
+| dac_settle from 20 ns (LSB) | at most 0.5 | 0.041 | 0.040 | 0.066 | dco bench, schematic |
+| divider_count, ratios 4 and 10 to 16 | 0 | 0 | 0 | 0 | divider bench, schematic, 070abd3 |
+| limit_cycle (ps) | at most 30 | 19.2 | 18.8 | 18.5 | model bench, estimate (tt a216fde, ss and ff e4469ae) |
+| bandwidth, noise on (MHz) | at most 5 | 1.07 | 1.39 | 1.52 | model bench, estimate |
+| jitter, 10 kHz to 25 MHz (ps rms) | at most 15 | 298.8 (missed) | 310.7 (missed) | 325.1 (missed) | model bench, estimate |
+| lock_time (us) | at most 15 | not measured | not measured | not measured | model bench: noisy cold starts do not lock |
+| ring_pn, stretch (dBc/Hz at 1 MHz) | at most -90 | -98.0 | -98.2 | -99.1 | model bench, estimate |
+| lock, lock_tt, locked_cycles, lock_count, lock_sign, power | | no figure | no figure | no figure | loop bench fails before it prints |
+| model_settling, model_peak | at most 20% | no figure | no figure | no figure | loop bench fails before it prints |
+| logic_bench, failed checks | 0 | 0 | | | logic bench, befc27d |
+| logic_reset, unknown outputs | 0 | 0 | | | logic bench (Icarus), befc27d |
+| phase_spacing, flow rows | | not built | | | phases and flow benches |
 
-The dco figures come from `signoff run signoff/magvane.toml` on commit 34ede98 (the run that
-checked this commit before it landed), and the loop figures from `signoff sim signoff/magvane.toml
-loop --corner tt` (and `--corner ss`, `--corner ff`) on the same netlists. The power row stays open
-because the logic's share (1.0 mW, the architecture's budget) is an estimate until the flow gives
-it from OpenSTA. The lock row misses at ss and ff, where the tracking gear is still working off the
-integrator offset that the held gear leaves (Design failures, Closed loop).
+Every run above is `signoff sim signoff/magvane.toml BENCH --corner X` on the commit named. The
+whole transistor loop (`make full-loop CORNER=tt`, 318967b) settled to 12.6 ps peak to peak over
+its last 16 cycles, but its lock output had not yet risen by its last cycle (0 of 16 locked
+cycles), so it is recorded as a miss. Supply pushing at 800 MHz is 103.5 %/V at tt.
 
-The Magvane datasheet gives every row with its corner figures.
+The Magvane datasheet gives every row with its corner figures and runs.
 
 ## Commands
 
-The closed loop on transistors at the typical corner, with its figures:
+The closed loop at the typical corner (block characterisation, the settling run, the transistor
+run and the model's step comparison), with its figures:
 
     make loop
 
-The tests, as CI runs them (build, unit tests, logic tests, `signoff run` on every configuration,
-and the open items):
+The whole transistor loop from a preset code 4 LSB fast and 100 ps off, outside CI (about 70
+minutes at tt):
+
+    make full-loop CORNER=tt
+
+The tests, as CI runs them (build, unit tests, logic tests, measurement tests, `signoff run` on every
+configuration, and the open items):
 
     make check
 
@@ -75,7 +84,8 @@ and the open items):
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator 5 with ngspice's vlnggen, Icarus
-Verilog 12 or later, CMake and a C++17 compiler, Debian's doctest, gnuplot for the plots, the
+Verilog 12 or later, CMake and a C++17 compiler, Debian's doctest, toml++ and FFTW for the model,
+Yosys, OpenROAD and OpenSTA for the logic's power, gnuplot for the plots, the
 sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design
 machines. signoff runs every bench at the corners of signoff/magvane.limits.toml and holds each
 figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
