@@ -73,10 +73,7 @@ if [ "$SIGNOFF_CORNER" = tt ]; then
 fi
 
 # comparison with the model from the logic state before the step
-if [ ! -x "$model" ]; then
-    echo "loop: $model is missing, so settling_error_pct and peak_error_pct are not printed" >&2
-    exit 0
-fi
+[ -x "$model" ] || fail "$model is missing, run make all first"
 read -r step_fine step_integral < <(awk -v k=$((transistor_step_edge - 1)) '$1 == k { print $3, $5 }' "${transistor}_logic.txt")
 step_early=$(awk -v k=$((transistor_step_edge - 3)) '$1 == k { print $2 }' "${transistor}_logic.txt")
 [ -n "${step_integral:-}" ] && [ -n "$step_early" ] || fail "no logic state before the step"
