@@ -79,10 +79,10 @@ not measured, and at ff 42 of 1400 noiseless starts miss too. The jitter and the
 from the DAC and bias noise on vn and vp, which lies about 14 dB above the ring's own.
 
 The loop bench gives no figure at any corner yet, because its model step run refuses the parameter
-file that the bench characterises without the noise table. The power row is therefore open. A run
-of the loop bench at tt with the transistor run at the ngspice header's tolerance and with the noise
-table (about 75 minutes) gave 13.66 ps with 16 locked cycles in the settling run, no count error,
-and 9.169 mW (analog 7.639 mW, logic 1.530 mW from OpenSTA on the run's own activity).
+file that the bench characterises without the noise table. The power row is therefore open. Before
+it failed at tt (a216fde, 38 minutes), its settling run read 13.14 ps with 16 locked cycles, and
+its transistor run counted no error and drew 9.187 mW (analog 7.641 mW, logic 1.546 mW from OpenSTA
+on the run's own activity), while its error drifted 3.1 ps a cycle before the step.
 
 Whole transistor loop
 ---------------------
