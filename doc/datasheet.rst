@@ -82,7 +82,9 @@ The loop bench gives no figure at any corner yet, because its model step run ref
 file that the bench characterises without the noise table. The power row is therefore open. Before
 it failed at tt (a216fde, 38 minutes), its settling run read 13.14 ps with 16 locked cycles, and
 its transistor run counted no error and drew 9.187 mW (analog 7.641 mW, logic 1.546 mW from OpenSTA
-on the run's own activity), while its error drifted 3.1 ps a cycle before the step.
+on the run's own activity). Read cycle by cycle, that transistor run drifted from 26.5 to 38.8 ps
+over the five cycles before the step and swung from 62 ps down to 3 ps after it, so it was not
+locked, while the settling run held a limit cycle of 12 to 25 ps with a period of about 12 cycles.
 
 Whole transistor loop
 ---------------------

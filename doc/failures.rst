@@ -97,6 +97,7 @@ A band step kicked the cascode gate for 27 ns
    Cause: vc was first a lightly biased node with a large decoupling capacitor, and a band step
    pulled it through the cascodes' gate capacitance. The unit gate followed vc until it recovered,
    past the 20 ns from which the frequency must hold.
+   Found in the dco bench's step runs before d479ffb (schematic).
    Fix: vc is driven by a 36 uA diode instead of being decoupled heavily, and the cascodes are 1 um
    long, so less of a drain's swing reaches it.
 
@@ -132,6 +133,7 @@ The wire estimate was too light for extraction
 The off band capacitors drifted the frequency by 2500 ppm
    Cause: a band switch that is off leaves its capacitor's bottom plate floating, and the plate
    charged through the switch's leakage during the run, so the load and the frequency crept.
+   Found in the dco bench's long runs before d479ffb (schematic).
    Fix: a small pfet keeper ties each off bottom plate to vdd, and ring_bank gained a vdd port.
 
 The planted band fault stopped the dco bench instead of failing a row
@@ -336,6 +338,21 @@ The held gear's step response did not settle within the transistor run (tt)
    that run put the lock code at 830 against about 832.4 in the transistor deck.
    Fix, not yet taken: the run is to be repeated with the table read at trtol 1 (lock code 832)
    before the run length or the step is changed.
+
+The logic fault's build failed in CI on a copied build folder
+   Cause: signoff plants a fault in a copy of the project that holds build/, and CMake refuses a
+   cache that names another folder, so the fault read as not caught.
+   Fix: the Makefile rebuilds build/model when its cache names another folder (f15f22e).
+
+One unmeasured model group left every model row without a figure
+   Cause: the model bench exited 1 when lock_time could not be measured, and signoff then takes no
+   figure of that run, so limit_cycle and bandwidth were never judged.
+   Fix: the bench exits 0 only when the model's sole failures are groups it reports as not
+   measured, so their rows fail without a figure and the others are judged (befc27d).
+
+The loop bench passed over a missing model
+   Cause: it printed a message and exited 0 without the comparison when the model was not built.
+   Fix: a missing model fails the bench (5c4926f).
 
 The loop bench's transistor run wrote 1.33 GB of waveforms
    Cause: a `delete all` meant to clear the run's breakpoints also cleared the deck's .save list,
