@@ -117,35 +117,44 @@ module filter #(
       shift = changes_next == 2'd3 && dwell_next >= min_dwell;
   end
 
+  // the loaded code changes only on a load, and the gear and limit-cycle counters only
+  // below the tracking gear. run and the previous decision feed nothing but the shift,
+  // and the tracking gear is left only by a load, which clears them, so they may stand
+  // still in tracking.
+  logic load_clock;
+  logic shift_clock;
+
+  clock_gate load_gate (
+    .clock       (clock),
+    .enable      (load),
+    .gated_clock (load_clock)
+  );
+
+  clock_gate shift_gate (
+    .clock       (clock),
+    .enable      (load || (update && gear != TRACK_GEAR)),
+    .gated_clock (shift_clock)
+  );
+
+  // loaded code
+  always_ff @(posedge load_clock or negedge reset_n)
+    if (!reset_n)
+      base <= 11'd1024;
+    else if (load)
+      base <= preset;
+
+  // code and integrator
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
-      base          <= 11'd1024;
-      fine          <= 11'd1024;
-      integral      <= '0;
-      gear          <= 3'd0;
-      dwell         <= 6'd0;
-      run           <= 4'd0;
-      changes       <= 2'd0;
-      previous      <= 1'b0;
-      have_previous <= 1'b0;
-      hold_active   <= 1'b0;
-      residue       <= 3'd0;
+      fine     <= 11'd1024;
+      integral <= '0;
+      residue  <= 3'd0;
     end else if (load) begin
-      base          <= preset;
-      fine          <= preset;
-      integral      <= '0;
-      gear          <= load_gear;
-      dwell         <= 6'd0;
-      run           <= 4'd0;
-      changes       <= 2'd0;
-      have_previous <= 1'b0;
-      hold_active   <= load_hold && load_gear != TRACK_GEAR;
-      residue       <= 3'd0;
+      fine     <= preset;
+      integral <= '0;
+      residue  <= 3'd0;
     end else if (update) begin
-      fine          <= code_next;
-      previous      <= early;
-      have_previous <= 1'b1;
-      run           <= run_next;
+      fine <= code_next;
 
       // integrator holds while clamped
       if (!clamped) begin
@@ -153,6 +162,29 @@ module filter #(
         if (gear == TRACK_GEAR)
           residue <= shaped[2:0];
       end
+    end
+
+  // gear and limit cycle
+  always_ff @(posedge shift_clock or negedge reset_n)
+    if (!reset_n) begin
+      gear          <= 3'd0;
+      dwell         <= 6'd0;
+      run           <= 4'd0;
+      changes       <= 2'd0;
+      previous      <= 1'b0;
+      have_previous <= 1'b0;
+      hold_active   <= 1'b0;
+    end else if (load) begin
+      gear          <= load_gear;
+      dwell         <= 6'd0;
+      run           <= 4'd0;
+      changes       <= 2'd0;
+      have_previous <= 1'b0;
+      hold_active   <= load_hold && load_gear != TRACK_GEAR;
+    end else if (update) begin
+      previous      <= early;
+      have_previous <= 1'b1;
+      run           <= run_next;
 
       if (shift) begin
         gear        <= gear + 3'd1;

@@ -22,21 +22,30 @@ module fine_solver (
   assign magnitude = error < 0 ? 11'(-error) : 11'(error);
   assign numerator = {1'b0, magnitude, 10'd0} + 22'(gain[10:1]);
 
-  // the partial remainder stays below the divisor, and the quotient bits
-  // shift in behind the numerator's low bits
-  logic [11:0] partial;
+  // the partial remainder stays below the divisor, so it needs the divisor's
+  // 11 bits, and the quotient bits shift in behind the numerator's low bits
+  logic [10:0] partial;
   logic [11:0] shifter;
   logic [10:0] divisor;
   logic [3:0]  steps;
   logic        negative;
   logic        busy;
-  logic [12:0] shifted;
+  logic [11:0] shifted;
   logic        subtract;
 
   assign shifted  = {partial, shifter[11]};
-  assign subtract = shifted >= {2'b00, divisor};
+  assign subtract = shifted >= {1'b0, divisor};
 
-  always_ff @(posedge clock or negedge reset_n)
+  // clocked from a start until done has fallen again
+  logic solver_clock;
+
+  clock_gate solver_gate (
+    .clock       (clock),
+    .enable      (start || busy || done),
+    .gated_clock (solver_clock)
+  );
+
+  always_ff @(posedge solver_clock or negedge reset_n)
     if (!reset_n) begin
       partial  <= '0;
       shifter  <= '0;
@@ -52,7 +61,7 @@ module fine_solver (
         no_gain  <= gain <= 0;
         negative <= error < 0;
         divisor  <= gain[10:0];
-        partial  <= {2'b00, numerator[21:12]};
+        partial  <= {1'b0, numerator[21:12]};
         shifter  <= numerator[11:0];
         steps    <= 4'd0;
         // a quotient beyond 12 bits saturates
@@ -63,7 +72,7 @@ module fine_solver (
         end else
           busy <= 1'b1;
       end else if (busy) begin
-        partial <= subtract ? 12'(shifted - {2'b00, divisor}) : shifted[11:0];
+        partial <= subtract ? 11'(shifted - {1'b0, divisor}) : shifted[10:0];
         shifter <= {shifter[10:0], subtract};
         if (steps == 4'd11) begin
           busy <= 1'b0;

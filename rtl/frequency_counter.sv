@@ -12,23 +12,19 @@ module frequency_counter (
   output logic [10:0] count
 );
 
-  // divided-clock domain: a 4-bit gray count of rising edges of div. the
-  // divider is held in reset while reset_n is low, so the release of reset_n
-  // sees no edge of div.
-  logic [3:0] binary;
-  logic [3:0] binary_next;
+  // divided-clock domain: a 4-bit gray count of rising edges of div, incremented
+  // through its binary value. the divider is held in reset while reset_n is low, so
+  // the release of reset_n sees no edge of div.
   logic [3:0] gray;
+  logic [3:0] binary_next;
 
-  assign binary_next = binary + 4'd1;
+  assign binary_next = (gray ^ (gray >> 1) ^ (gray >> 2) ^ (gray >> 3)) + 4'd1;
 
   always_ff @(posedge div or negedge reset_n)
-    if (!reset_n) begin
-      binary <= 4'd0;
-      gray   <= 4'd0;
-    end else begin
-      binary <= binary_next;
-      gray   <= binary_next ^ (binary_next >> 1);
-    end
+    if (!reset_n)
+      gray <= 4'd0;
+    else
+      gray <= binary_next ^ (binary_next >> 1);
 
   // two-flop synchronizer into the ref domain. a gray count changes one bit
   // an edge, so a sample taken during a change reads the old or the new count.
@@ -63,16 +59,27 @@ module frequency_counter (
   assign total = sum[11] ? 11'd2047 : sum[10:0];
   assign done  = gap == 2'd0 && remaining == 7'd1;
 
+  // last count, clocked once a window
+  logic count_clock;
+
+  clock_gate count_gate (
+    .clock       (clock),
+    .enable      (done),
+    .gated_clock (count_clock)
+  );
+
+  always_ff @(posedge count_clock or negedge reset_n)
+    if (!reset_n)
+      count <= 11'd0;
+    else if (done)
+      count <= total;
+
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
       gap         <= 2'd0;
       remaining   <= 7'd0;
       accumulated <= 11'd0;
-      count       <= 11'd0;
     end else begin
-      if (done)
-        count <= total;
-
       if (start) begin
         gap         <= settle ? 2'd3 : 2'd0;
         remaining   <= length;

@@ -74,13 +74,6 @@ module lock_detector (
       previous      <= 1'b0;
       have_previous <= 1'b0;
       run           <= 5'd0;
-      decisions     <= 5'd0;
-      changes       <= 3'd0;
-      long_run      <= 1'b0;
-      railed        <= 4'd0;
-      count_armed   <= 1'b0;
-      decisions_ok  <= 1'b0;
-      count_ok      <= 1'b0;
       lock          <= 1'b0;
       lol           <= 1'b0;
       loss          <= 1'b0;
@@ -97,41 +90,6 @@ module lock_detector (
         run           <= run_next;
       end
 
-      if (!tracking || begin_run || loss_now) begin
-        decisions    <= 5'd0;
-        changes      <= 3'd0;
-        long_run     <= 1'b0;
-        railed       <= 4'd0;
-        decisions_ok <= 1'b0;
-        count_ok     <= 1'b0;
-        count_armed  <= count_armed && tracking && !begin_run;
-      end else begin
-        if (entering) begin
-          decisions    <= 5'd0;
-          changes      <= 3'd0;
-          long_run     <= 1'b0;
-          railed       <= 4'd0;
-          decisions_ok <= 1'b0;
-          count_ok     <= 1'b0;
-          count_armed  <= 1'b1;
-        end
-        if (update) begin
-          railed <= railed_next;
-          if (window_end) begin
-            decisions_ok <= changes_next >= 3'd4 && !long_next;
-            decisions    <= 5'd0;
-            changes      <= 3'd0;
-            long_run     <= 1'b0;
-          end else begin
-            decisions <= decisions_base + 5'd1;
-            changes   <= changes_next;
-            long_run  <= long_next;
-          end
-        end
-        if (count_done && count_armed && !entering)
-          count_ok <= count_near;
-      end
-
       if (!enable) begin
         lock <= 1'b0;
         lol  <= 1'b0;
@@ -145,6 +103,60 @@ module lock_detector (
         lock <= 1'b1;
         lol  <= 1'b0;
       end
+    end
+
+  // the windows are cleared on the first edge out of tracking, or on the new run that
+  // ends it, and stay clear until tracking starts again, so their clock stops outside it
+  logic window_clock;
+
+  clock_gate window_gate (
+    .clock       (clock),
+    .enable      (tracking || was_tracking),
+    .gated_clock (window_clock)
+  );
+
+  always_ff @(posedge window_clock or negedge reset_n)
+    if (!reset_n) begin
+      decisions    <= 5'd0;
+      changes      <= 3'd0;
+      long_run     <= 1'b0;
+      railed       <= 4'd0;
+      count_armed  <= 1'b0;
+      decisions_ok <= 1'b0;
+      count_ok     <= 1'b0;
+    end else if (!tracking || begin_run || loss_now) begin
+      decisions    <= 5'd0;
+      changes      <= 3'd0;
+      long_run     <= 1'b0;
+      railed       <= 4'd0;
+      decisions_ok <= 1'b0;
+      count_ok     <= 1'b0;
+      count_armed  <= count_armed && tracking && !begin_run;
+    end else begin
+      if (entering) begin
+        decisions    <= 5'd0;
+        changes      <= 3'd0;
+        long_run     <= 1'b0;
+        railed       <= 4'd0;
+        decisions_ok <= 1'b0;
+        count_ok     <= 1'b0;
+        count_armed  <= 1'b1;
+      end
+      if (update) begin
+        railed <= railed_next;
+        if (window_end) begin
+          decisions_ok <= changes_next >= 3'd4 && !long_next;
+          decisions    <= 5'd0;
+          changes      <= 3'd0;
+          long_run     <= 1'b0;
+        end else begin
+          decisions <= decisions_base + 5'd1;
+          changes   <= changes_next;
+          long_run  <= long_next;
+        end
+      end
+      if (count_done && count_armed && !entering)
+        count_ok <= count_near;
     end
 
 endmodule

@@ -40,9 +40,10 @@ module registers (
   localparam logic [2:0] CODE    = 3'd3;
   localparam logic [2:0] STATUS  = 3'd4;
 
-  logic [15:0] control;
+  // reserved bits are refused when set, so they are not stored
+  logic [7:0]  control;
   logic [15:0] gears;
-  logic [15:0] timing;
+  logic [14:0] timing;
   logic [15:0] code;
   logic        cfg_error;
 
@@ -85,27 +86,37 @@ module registers (
     endcase
 
   always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n)
+      restart <= 1'b0;
+    else
+      restart <= write && accepted && address == CONTROL;
+
+  // stored fields, clocked only on a write
+  logic write_clock;
+
+  clock_gate write_gate (
+    .clock       (clock),
+    .enable      (write),
+    .gated_clock (write_clock)
+  );
+
+  always_ff @(posedge write_clock or negedge reset_n)
     if (!reset_n) begin
-      control   <= 16'h0010;
+      control   <= 8'h10;
       gears     <= 16'hc4c0;
-      timing    <= 16'h2208;
+      timing    <= 15'h2208;
       code      <= 16'h8400;
       cfg_error <= 1'b0;
-      restart   <= 1'b0;
-    end else begin
-      restart <= write && accepted && address == CONTROL;
-      if (write && !accepted)
-        cfg_error <= 1'b1;
-      else if (write) begin
-        case (address)
-          CONTROL: control <= write_data;
-          GEARS:   gears   <= write_data;
-          TIMING:  timing  <= write_data;
-          CODE:    code    <= write_data;
-          default: if (write_data == 16'h0008) cfg_error <= 1'b0;
-        endcase
-      end
-    end
+    end else if (write && !accepted)
+      cfg_error <= 1'b1;
+    else if (write)
+      case (address)
+        CONTROL: control <= write_data[7:0];
+        GEARS:   gears   <= write_data;
+        TIMING:  timing  <= write_data[14:0];
+        CODE:    code    <= write_data;
+        default: if (write_data == 16'h0008) cfg_error <= 1'b0;
+      endcase
 
   assign ratio          = control[4:0];
   assign enable         = control[5];
@@ -125,9 +136,9 @@ module registers (
 
   always_comb
     case (address)
-      CONTROL: read_data = control;
+      CONTROL: read_data = {8'd0, control};
       GEARS:   read_data = gears;
-      TIMING:  read_data = timing;
+      TIMING:  read_data = {1'b0, timing};
       CODE:    read_data = code;
       STATUS:  read_data = {6'd0, gear, state, cfg_error, cal_fail, lol, lock};
       3'd5:    read_data = {band_in_use, fine_in_use};

@@ -1,5 +1,6 @@
 RTL_SOURCES := \
 	rtl/reset_synchronizer.sv \
+	rtl/clock_gate.sv \
 	rtl/registers.sv \
 	rtl/frequency_counter.sv \
 	rtl/fine_solver.sv \

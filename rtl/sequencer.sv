@@ -159,7 +159,17 @@ module sequencer (
     solver_start = phase == GAIN && count_done && second_gain;
   end
 
-  always_ff @(posedge clock or negedge reset_n)
+  // in acquisition and tracking, and after a failed calibration, only a new run or a
+  // disable changes the sequencer, so its clock stops there
+  logic sequencer_clock;
+
+  clock_gate sequencer_gate (
+    .clock       (clock),
+    .enable      (begin_run || !enable || !(phase == RUN || phase == FAILED)),
+    .gated_clock (sequencer_clock)
+  );
+
+  always_ff @(posedge sequencer_clock or negedge reset_n)
     if (!reset_n) begin
       phase       <= IDLE;
       pd          <= 1'b1;
