@@ -10,7 +10,7 @@ RTL_SOURCES := \
 	rtl/lock_detector.sv \
 	rtl/magvane_logic.sv
 
-RTL_TESTS := reset_test filter_test calibration_test lock_test fine_solver_test closed_loop_test
+RTL_TESTS := clock_gate_test reset_test filter_test calibration_test lock_test fine_solver_test closed_loop_test
 
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 IVERILOG ?= iverilog
