@@ -294,6 +294,21 @@ The tracking gear's limit cycle held runs of nine and ten equal decisions
    of a phase step) still leaves a run over eight at 126 starts there, so the lock rule has little
    margin at the plan's gains.
 
+The logic drew 1.587 mW against its budget of 1.0 mW
+   Cause: every flip-flop took every reference edge, although in acquisition and tracking the
+   registers, sequencer, fine solver, loaded code and last count cannot change, and the stock tree
+   drove all 312 clock sinks through clkbuf_16 buffers. The group table read 0.682 mW sequential,
+   0.729 mW clock and 0.176 mW combinational (bench/logic_power.sh on
+   tests/cases/logic_activity_locked.txt, OpenSTA at tt, 61af807).
+   Fix: seven latch-based clock gates stop the clocks of 217 flip-flops in the cycles in which
+   they cannot change, and the reserved register bits, the divided-clock binary count and one bit
+   of the solver's remainder are no longer stored. The logic reads 0.820 mW on the same activity
+   (0.274 mW sequential, 0.373 mW clock, 0.173 mW combinational) and 0.824 mW on a run in the
+   tracking gear throughout (tests/cases/logic_activity_tracking.txt), with 2348 cells and
+   21528 um2 after synthesis where there were 2389 and 22166 um2. The Icarus tests, the logic
+   bench on both parameter files and a short co-simulation of the loop harness in ngspice give the
+   same outputs as before, cycle for cycle.
+
 Benches
 -------
 

@@ -322,3 +322,30 @@ Loss of lock clears lock and sets lol, and with auto_relock set it starts a new 
 while lock is set also clears lock and sets lol, so a ratio write to a locked loop shows as loss of
 lock. lol stays set until lock is declared again, and a disable or reset clears both. Without
 auto_relock the filter keeps tracking after a loss of lock, and lock can be declared again.
+
+Clock gating
+------------
+
+The flip-flops that hold their value through acquisition and tracking take the reference through
+latch-based clock gates (the clock_gate module). Each gate's latch is open while ref is low, so its
+enable, computed from the state after one rising edge, decides the next rising edge, and a gated
+high phase is never cut short. Every enable is true in each cycle in which a flip-flop of its
+group would change, except that the filter's run and last decision stand still in tracking, where
+only the gear shift reads them, and a load clears them before the next shift. Gating therefore
+changes no register, output or timing of the tables above.
+
+=========================================  =========  ====================================================
+Group                                      Flops      Clocked on an edge with
+=========================================  =========  ====================================================
+registers 0 to 3 and cfg_error             56         reg_write high
+sequencer and calibration state            63         a run starting, enable clear, or a phase other than
+                                                      acquisition, tracking or failed calibration
+fine solver                                42         a start, a division under way, or done high
+filter's loaded code                       11         a code loaded
+filter's gear, dwell, run and changes      18         a code loaded, or a decision below the tracking gear
+lock and count windows                     16         tracking, or tracking on the edge before
+last completed count                       11         the end of a count window
+=========================================  =========  ====================================================
+
+In tracking the fine code, the integrator, the decision capture, the frequency counter's windows
+and synchronizer, and the lock and loss-of-lock state are clocked on every edge.
