@@ -261,14 +261,6 @@ The logic's power read a third low with one clock buffer for the tree
    one-buffer estimate read 1.127 mW, the bench 1.667 mW and a routed run with its own parasitics
    1.674 mW (tests/cases/logic_activity_locked.txt, OpenSTA at tt).
 
-The logic draws more than its budget
-   Cause: all 316 flip-flops are clocked on every reference edge, including the 159 of the
-   registers, frequency counter and fine solver that are idle in tracking, and the stock tree is
-   built from clkbuf_16. The logic reads 1.599 mW against the architecture's 1.0 mW budget
-   (bench/logic_power.sh on tests/cases/logic_activity_locked.txt, OpenSTA at tt).
-   Fix, not yet taken: clock gating of the idle blocks. The total still lies well inside the
-   power row's 20 mW.
-
 The logic bench failed 102 checks on the parameter file characterised at tt
    Cause: on the old DAC the controls settled after power-up in a second state (vn 40 mV low, vp
    45 mV high), so the file's bias table ended at 0.877 of the operating point's frequency. Every
