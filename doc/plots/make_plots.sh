@@ -3,15 +3,8 @@
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
-folder() {
-    local found
-    found=$(ls -d build/signoff/magvane.sim.$1/spec/$1/tt* 2>/dev/null | head -n 1)
-    if [ -z "$found" ]; then
-        signoff sim signoff/magvane.toml "$1" --corner tt >&2
-        found=$(ls -d build/signoff/magvane.sim.$1/spec/$1/tt* | head -n 1)
-    fi
-    echo "$found"
-}
-
-loop=$(folder loop)
-gnuplot -e "table='$loop/loop_phase.txt'; output='doc/plots/lock_tt.png'" doc/plots/lock.gp
+# the lock transient comes from the whole transistor loop, which runs outside CI (make full-loop)
+commit=${1:?usage: bash doc/plots/make_plots.sh COMMIT_OF_THE_FULL_LOOP_RUN}
+table=build/signoff/magvane.sim.full_loop/spec/full_loop/tt/full_loop_cycles.txt
+[ -f "$table" ] || { echo "make_plots: no $table, run make full-loop CORNER=tt first" >&2; exit 1; }
+gnuplot -e "table='$table'; output='doc/plots/lock_tt.png'; run='make full-loop CORNER=tt, $commit'" doc/plots/lock.gp
