@@ -205,7 +205,9 @@ The parameter file is TOML, written at one corner by the characterisation bench,
 table appended by the phase-noise bench. Its first line is a comment naming the script that wrote
 it. Frequencies are in Hz, and times in the unit in the key's name. A missing table or key, a row of
 the wrong length or a value that is not a number makes the model fail with a message naming the
-key. Nothing has a default.
+key. Nothing has a default. The step run is noiseless, so the step and compare commands read a file
+without the [noise] table (the loop bench writes none), while the figures command refuses such a
+file. A [noise] table that is present is checked whole by every command.
 
 ===============  ================  ================================================================
 Table            Key               Content

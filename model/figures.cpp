@@ -188,6 +188,9 @@ NoiseCode worst_noise_code(const Params& params, bool ring_only)
 
 Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ostream& log)
 {
+    // jitter, bandwidth and the noisy starts all need the noise table, so none is run without it
+    noise_table(params);
+
     Figures figures;
     auto put = [&](const std::string& name, double value) { figures.values.emplace_back(name, value); };
     // a stage that can't run leaves its figures out and says why, and the others still run

@@ -197,7 +197,9 @@ void validate(const Params& p)
     if (!(bias.fraction.back() > 0))
         fail("bias.fraction", "the oscillator never starts");
 
-    const auto& noise = p.noise;
+    if (!p.noise)
+        return;
+    const auto& noise = *p.noise;
     if (!(noise.offset_hz > 0))
         fail("noise.offset_hz", "must be positive");
     std::size_t codes = noise.band.size();
@@ -220,6 +222,13 @@ void validate(const Params& p)
         if (!(noise.frequency_hz[i] > 0))
             fail("noise.frequency_hz" + index, "must be positive");
     }
+}
+
+const NoiseTable& noise_table(const Params& params)
+{
+    if (!params.noise)
+        fail("[noise]", "missing table");
+    return *params.noise;
 }
 
 Params load_params(const std::string& path)
@@ -267,22 +276,26 @@ Params load_params(const std::string& path)
     p.bias.time_ns = numbers(bias, "bias.", "time_ns");
     p.bias.fraction = numbers(bias, "bias.", "fraction");
 
-    const auto& noise = table_of(root, "noise");
-    p.noise.offset_hz = number(noise, "noise.", "offset_hz");
-    const auto& sources = array_of(node_of(noise, "noise.", "sources"), "noise.sources");
-    for (std::size_t i = 0; i < sources.size(); ++i) {
-        auto name = sources[i].as_string();
-        if (!name)
-            fail("noise.sources[" + std::to_string(i) + "]", "not a string");
-        p.noise.sources.push_back(name->get());
+    if (root.contains("noise")) {
+        const auto& noise = table_of(root, "noise");
+        NoiseTable table;
+        table.offset_hz = number(noise, "noise.", "offset_hz");
+        const auto& sources = array_of(node_of(noise, "noise.", "sources"), "noise.sources");
+        for (std::size_t i = 0; i < sources.size(); ++i) {
+            auto name = sources[i].as_string();
+            if (!name)
+                fail("noise.sources[" + std::to_string(i) + "]", "not a string");
+            table.sources.push_back(name->get());
+        }
+        table.band = integers(noise, "noise.", "band");
+        table.fine = integers(noise, "noise.", "fine");
+        table.frequency_hz = numbers(noise, "noise.", "frequency_hz");
+        table.vn = numbers(noise, "noise.", "vn");
+        table.vp = numbers(noise, "noise.", "vp");
+        table.thermal_dbc = rows(noise, "noise.", "thermal_dbc");
+        table.flicker_dbc = rows(noise, "noise.", "flicker_dbc");
+        p.noise = std::move(table);
     }
-    p.noise.band = integers(noise, "noise.", "band");
-    p.noise.fine = integers(noise, "noise.", "fine");
-    p.noise.frequency_hz = numbers(noise, "noise.", "frequency_hz");
-    p.noise.vn = numbers(noise, "noise.", "vn");
-    p.noise.vp = numbers(noise, "noise.", "vp");
-    p.noise.thermal_dbc = rows(noise, "noise.", "thermal_dbc");
-    p.noise.flicker_dbc = rows(noise, "noise.", "flicker_dbc");
 
     validate(p);
     return p;
@@ -322,15 +335,17 @@ Params synthetic_params(double target_hz, int target_band, double fine_span, dou
     p.bias.time_ns = {0, 100, 200, 500};
     p.bias.fraction = {0, 0.5, 0.9, 1};
 
-    p.noise.offset_hz = 1e6;
-    p.noise.sources = {"vn_branch", "vp_branch", "main", "latch", "dac", "bias"};
-    p.noise.band = {target_band, target_band};
-    p.noise.fine = {256, 1792};
-    p.noise.frequency_hz = {band_hz(target_band, 256), band_hz(target_band, 1792)};
-    p.noise.vn = {0.7, 1.1};
-    p.noise.vp = {1.1, 0.7};
-    p.noise.thermal_dbc = {{-200, -200, -200, -200, -200, -200}, {-200, -200, -200, -200, -200, -200}};
-    p.noise.flicker_dbc = p.noise.thermal_dbc;
+    NoiseTable noise;
+    noise.offset_hz = 1e6;
+    noise.sources = {"vn_branch", "vp_branch", "main", "latch", "dac", "bias"};
+    noise.band = {target_band, target_band};
+    noise.fine = {256, 1792};
+    noise.frequency_hz = {band_hz(target_band, 256), band_hz(target_band, 1792)};
+    noise.vn = {0.7, 1.1};
+    noise.vp = {1.1, 0.7};
+    noise.thermal_dbc = {{-200, -200, -200, -200, -200, -200}, {-200, -200, -200, -200, -200, -200}};
+    noise.flicker_dbc = noise.thermal_dbc;
+    p.noise = std::move(noise);
     validate(p);
     return p;
 }

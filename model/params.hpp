@@ -1,5 +1,6 @@
 #pragma once
 
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -67,14 +68,18 @@ struct Params {
     Detector detector;
     Divider divider;
     BiasStart bias;
-    NoiseTable noise;
+    std::optional<NoiseTable> noise;
 };
 
-// every table and key is required, and a failure names the key
+// every table and key is required except [noise], which only the figures read and which is
+// checked whole when present. a failure names the key.
 Params load_params(const std::string& path);
 
 // throws ParamsError naming the first inconsistent key
 void validate(const Params& params);
+
+// the noise table, or ParamsError naming it when the file has none
+const NoiseTable& noise_table(const Params& params);
 
 // a linear band table for tests: every band spans fine_span of its mid frequency over the
 // fine code, and successive bands step down by band_step, band target_band at mid code

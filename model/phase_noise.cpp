@@ -46,10 +46,10 @@ double carry(const FineTable& table, double fine)
 }
 
 PhaseNoise::PhaseNoise(const Params& params)
-    : offset_hz_(params.noise.offset_hz), vdd_(params.vdd), sources_(params.noise.sources),
-      frequency_(params.noise.frequency_hz), vn_(params.noise.vn)
+    : offset_hz_(noise_table(params).offset_hz), vdd_(params.vdd), sources_(noise_table(params).sources),
+      frequency_(noise_table(params).frequency_hz), vn_(noise_table(params).vn)
 {
-    const auto& noise = params.noise;
+    const auto& noise = noise_table(params);
     for (int code : noise.fine)
         fine_.push_back(code);
     for (double vp : noise.vp)

@@ -59,7 +59,7 @@ TEST_CASE("parameter file: the synthetic case loads")
     CHECK(params.tuning.hz.size() == 32);
     CHECK(params.target.band == 12);
     CHECK(params.detector.offset_ps == doctest::Approx(20));
-    CHECK(params.noise.sources.size() == 6);
+    CHECK(params.noise->sources.size() == 6);
 }
 
 TEST_CASE("parameter file: a missing file, key, table or row entry fails and names it")
@@ -72,6 +72,39 @@ TEST_CASE("parameter file: a missing file, key, table or row entry fails and nam
     CHECK(load_error(edited("delay_ps = 300.0", "delay_ps = 300.0.0", "unparsed")).find("line") != std::string::npos);
     CHECK(load_error(edited("fine = [0, 1024, 2047]", "fine = [0, 2047]", "short_row")).find("tuning.hz[0]") != std::string::npos);
     CHECK(load_error(edited("band = 12", "band = 12.5", "not_integer")).find("target.band: not an integer") != std::string::npos);
+}
+
+TEST_CASE("parameter file: the noise table is needed by the figures only, and a garbled one fails")
+{
+    std::string text = read_text(synthetic);
+    auto at = text.find("[noise]");
+    REQUIRE(at != std::string::npos);
+    std::ofstream("without_noise.toml") << text.substr(0, at);
+
+    auto params = magvane::load_params("without_noise.toml");
+    CHECK_FALSE(params.noise.has_value());
+    std::ostringstream log;
+    try {
+        magvane::compute_figures(params, magvane::FigureSizes{}, log);
+        FAIL("the figures ran without a noise table");
+    } catch (const magvane::ParamsError& error) {
+        CHECK(std::string(error.what()).find("[noise]: missing table") != std::string::npos);
+    }
+
+    magvane::StepStart start;
+    start.fine = 1030;
+    start.integral = 21;
+    start.gear = 3;
+    start.band = 12;
+    start.ratio = 16;
+    start.step_ps = 100;
+    start.cycles = 40;
+    CHECK(magvane::step_response(params, start).size() == 48);
+
+    auto garbled = edited("offset_hz = 1e6", "offset_hz = \"1 MHz\"", "garbled_noise");
+    CHECK(load_error(garbled).find("noise.offset_hz: not a number") != std::string::npos);
+    auto short_row = edited("vn = [0.7500, 0.9001, 1.0502, 0.9931]", "vn = [0.7500, 0.9001, 1.0502]", "short_noise");
+    CHECK(load_error(short_row).find("noise.vn") != std::string::npos);
 }
 
 TEST_CASE("tuning: the target band's shape between the table's points")
@@ -251,24 +284,24 @@ TEST_CASE("phase noise: the fitted branch equation recovers the synthetic p Vt a
     auto level = noise.level(12, 1024, tuning);
     double thermal = 0, flicker = 0;
     for (std::size_t s = 0; s < 6; ++s) {
-        thermal += std::pow(10.0, params.noise.thermal_dbc[1][s] / 10);
-        flicker += std::pow(10.0, params.noise.flicker_dbc[1][s] / 10);
+        thermal += std::pow(10.0, params.noise->thermal_dbc[1][s] / 10);
+        flicker += std::pow(10.0, params.noise->flicker_dbc[1][s] / 10);
     }
     CHECK(level.thermal == doctest::Approx(thermal).epsilon(0.01));
     CHECK(level.flicker == doctest::Approx(flicker).epsilon(0.01));
 
     // branch flicker rises as the drive falls, so the lowest code is the worst; reversed drives move it
     CHECK(magvane::worst_noise_code(params, false).fine == 512);
-    for (std::size_t i = 0; i < params.noise.vn.size(); ++i) {
-        params.noise.vn[i] = 1.8 - params.noise.vn[i];
-        params.noise.vp[i] = 1.8 - params.noise.vp[i];
-        double f = params.noise.frequency_hz[i] / 800e6;
-        params.noise.flicker_dbc[i][0] = -110 + 20 * std::log10(f / (params.noise.vn[i] - 0.45));
-        params.noise.flicker_dbc[i][1] = -110 + 20 * std::log10(f / (1.8 - params.noise.vp[i] - 0.45));
+    for (std::size_t i = 0; i < params.noise->vn.size(); ++i) {
+        params.noise->vn[i] = 1.8 - params.noise->vn[i];
+        params.noise->vp[i] = 1.8 - params.noise->vp[i];
+        double f = params.noise->frequency_hz[i] / 800e6;
+        params.noise->flicker_dbc[i][0] = -110 + 20 * std::log10(f / (params.noise->vn[i] - 0.45));
+        params.noise->flicker_dbc[i][1] = -110 + 20 * std::log10(f / (1.8 - params.noise->vp[i] - 0.45));
     }
     CHECK(magvane::worst_noise_code(params, false).fine > 1400);
 
-    params.noise.vn = {0.9, 0.9, 0.9, 0.9};
+    params.noise->vn = {0.9, 0.9, 0.9, 0.9};
     CHECK_THROWS_AS(magvane::PhaseNoise{params}, magvane::ParamsError);
 }
 
