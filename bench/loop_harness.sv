@@ -105,10 +105,14 @@ module loop_harness (
     endcase
   end
 
-  // one line a reference edge on the simulator's output, counted from the first edge of
-  // the run: the decision captured half a cycle after it, the state that the edge left
+  // one line a reference edge on the simulator's output, counted from the first edge after
+  // rst_n rises: the decision captured half a cycle after it, the state that the edge left
   // and the register access driven until the next edge, where the line is printed. a
   // file written from here crashes ngspice.
+  //
+  // the initial edges of --x-initial-edge give a rising clock at time zero, before any
+  // reference edge, so edges are counted only with rst_n high. counted from time zero, every
+  // line carried the number of the edge after its own.
   integer edge_count;
   logic   decision;
 
@@ -117,11 +121,12 @@ module loop_harness (
   always @(negedge clock)
     decision <= early;
 
-  always @(posedge clock) begin
-    if (edge_count >= 0)
-      $display("logic_cycle %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", edge_count, decision, fine, band,
-               $signed(reg_rdata), lock, lol, div_rst, reg_write, reg_addr, reg_wdata);
-    edge_count <= edge_count + 1;
-  end
+  always @(posedge clock)
+    if (rst_n) begin
+      if (edge_count >= 0)
+        $display("logic_cycle %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", edge_count, decision, fine, band,
+                 $signed(reg_rdata), lock, lol, div_rst, reg_write, reg_addr, reg_wdata);
+      edge_count <= edge_count + 1;
+    end
 
 endmodule

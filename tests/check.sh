@@ -23,6 +23,7 @@ step unit-tests ctest --test-dir build/model --output-on-failure
 step logic-tests make rtl-tests
 step logic-power-tests bash bench/logic_power/test.sh
 step loop-figures-tests bash tests/loop_figures.sh
+step loop-harness-tests bash tests/loop_harness_rows.sh
 step characterisation-tests bash bench/characterise_tests.sh
 
 # every configuration, whole
