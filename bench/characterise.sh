@@ -4,16 +4,24 @@ set -euo pipefail
 root=$PWD
 fail() { echo "characterise: $*" >&2; exit 1; }
 
+usage="usage: bash bench/characterise.sh PARAMS_PATH [--noise] [--target-reltol R] [--target-step SECONDS]"
 params=""
 noise=0
-for argument in "$@"; do
-    case $argument in
-        --noise) noise=1 ;;
-        -*) fail "unknown option $argument" ;;
-        *) [ -z "$params" ] || fail "one parameter file only"; params=$argument ;;
+target_reltol=""
+target_step=""
+while [ $# -gt 0 ]; do
+    case $1 in
+        --noise) noise=1; shift ;;
+        --target-reltol) [ $# -ge 2 ] || fail "$usage"; target_reltol=$2; shift 2 ;;
+        --target-step) [ $# -ge 2 ] || fail "$usage"; target_step=$2; shift 2 ;;
+        -*) fail "unknown option $1" ;;
+        *) [ -z "$params" ] || fail "one parameter file only"; params=$1; shift ;;
     esac
 done
-[ -n "$params" ] || fail "usage: bash bench/characterise.sh PARAMS_PATH [--noise]"
+[ -n "$params" ] || fail "$usage"
+for value in $target_reltol $target_step; do
+    awk -v v="$value" 'BEGIN { exit !(v ~ /^[0-9.]+([eE][-+]?[0-9]+)?$/ && v > 0) }' || fail "$value is not a positive number"
+done
 
 for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER; do
     [ -n "${!name:-}" ] || fail "$name is not set"
@@ -120,11 +128,12 @@ set_codes() {
 
 # frequency at one code, retried once at the measured frequency when the guess ran too few cycles
 frequency_at() {
-    local band=$1 fine=$2 cycles=$3 guess=$4 skip=${5:-} attempt period step from stop file=$work/point_$1_$2.txt result hertz count
+    local band=$1 fine=$2 cycles=$3 guess=$4 skip=${5:-} fixed_step=${6:-} attempt period step from stop
+    local file=$work/point_$1_$2.txt result hertz count
     set_codes "$band" "$fine"
     for attempt in 1 2 3; do
         period=$(awk -v f="$guess" 'BEGIN { printf "%.6e", 1 / f }')
-        step=$(awk -v p="$period" -v n=$steps_per_cycle 'BEGIN { printf "%.4e", p / n }')
+        step=${fixed_step:-$(awk -v p="$period" -v n=$steps_per_cycle 'BEGIN { printf "%.4e", p / n }')}
         from=${skip:-$(awk -v p="$period" -v s=$settle_cycles 'BEGIN { printf "%.6e", p * s }')}
         stop=$(awk -v f="$from" -v p="$period" -v c="$cycles" 'BEGIN { printf "%.6e", f + p * (c + 1.2) }')
         ngspice_send "tran $step $stop 0 $step" "wrdata $file v(out0)" "destroy all"
@@ -203,13 +212,16 @@ target_table() {
     # trtol 1, as ngspice sets it in the loop bench's transistor deck for the logic's xspice
     # devices. at the default of 7 the ring's frequency moves by up to 580 ppm with the largest
     # step (5 to 25 ps), and at 1 by under 10 ppm. the tuning worker's session ends here.
+    # the loop bench also gives its transistor deck's reltol and step, since at reltol 1e-3 the
+    # ring runs about 500 ppm slower than at the header's 1e-4.
     ngspice_send "option trtol=1"
+    [ -z "$target_reltol" ] || ngspice_send "option reltol=$target_reltol"
     low=$(awk -v b="$band" '$1 == b && $2 == 0 { print $3 }' "$work/tuning.txt")
     high=$(awk -v b="$band" '$1 == b && $2 == 2047 { print $3 }' "$work/tuning.txt")
     : > "$out.part"
     for fine in $target_codes; do
         guess=$(awk -v a="$low" -v b="$high" -v c="$fine" 'BEGIN { print 0.97 * (a + (b - a) * c / 2047) }')
-        frequency_at "$band" "$fine" $target_cycles "$guess" $target_skip
+        frequency_at "$band" "$fine" $target_cycles "$guess" $target_skip "$target_step"
         echo "$point" >> "$out.part"
     done
 
@@ -217,7 +229,7 @@ target_table() {
     code=$(target_code "$out.part") || fail "band $band does not reach $target Hz"
     for fine in $code $((code + 1)); do
         guess=$(awk -v a="$low" -v b="$high" -v c="$fine" 'BEGIN { print 0.97 * (a + (b - a) * c / 2047) }')
-        frequency_at "$band" "$fine" $target_cycles "$guess" $target_skip
+        frequency_at "$band" "$fine" $target_cycles "$guess" $target_skip "$target_step"
         echo "$point" >> "$out.part"
     done
     sort -k2,2n -u "$out.part" > "$out"

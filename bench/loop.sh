@@ -6,13 +6,15 @@ settling_start_error_ps=-100
 settling_fast_codes=16
 settling_last_edge=300
 
-# transistor run: in lock from edge 9, a reference step at step_edge, read to last_edge.
+# transistor run: in lock from edge 8, a reference step at step_edge, read to last_edge.
 # the model's comparison takes the mean error of the cycles before the step as its baseline.
 # a larger step overshoots by more than the 30% band in which settling is read, and a
-# smaller one is lost in the held gear's limit cycle of about 40 ps.
+# smaller one is lost in the held gear's limit cycle of about 40 ps. the model from the tt
+# parameter file settles within 30% of the step 27 to 32 cycles after it, over the lock
+# code's fraction, and the comparison needs four settled cycles after that.
 transistor_step_edge=14
 transistor_step_ps=80
-transistor_last_edge=52
+transistor_last_edge=54
 transistor_gear=3
 baseline_cycles=5
 
@@ -29,12 +31,29 @@ lock_readout "$settling" $settling_last_edge "settling run"
 transistor=$dir/transistor
 transistor_deck "$lock_code" 1 > "$transistor.sp"
 run_loop "$transistor.sp" "$offset_ps" $transistor_step_edge $transistor_step_ps $transistor_last_edge \
-    "v(ref) v(div) v(out0) i(vdd)" 20p
+    "v(ref) v(div) v(out0) i(vdd)" $transistor_step
 cycle_table "$transistor"
 cat "${transistor}_cycles.txt" >&2
-awk -v a=$((first_decision + 1)) -v b=$((transistor_step_edge - 1)) '$1 == a { first = $2 } $1 == b { last = $2 }
-    END { printf "transistor run: the error moved %.1f ps a cycle before the step\n", (last - first) / (b - a) }' \
-    "${transistor}_cycles.txt" >&2
+
+# drift before the step: the ring at the preset code before its first decision reaches the
+# dac, against the table that gave the code and against the target, and the error's slope
+# once the loop holds it
+open_hz=$("$measure" freq "${transistor}_wave.txt" --signal "v(out0)" --threshold "$threshold" \
+    --from 40e-9 --to "$(edge_time $((first_decision + 2)))" | awk '$1 == "frequency_hz" { print $3 }')
+[ -n "$open_hz" ] || fail "no frequency of the transistor run before its first decision"
+table_hz=$(paste -d ' ' <(tr ' ' '\n' <<< "$target_fine") <(tr ' ' '\n' <<< "$target_frequency") \
+    | awk -v c="$lock_code" '{ code[NR] = $1; f[NR] = $2 } END { for (i = 1; i < NR; i++)
+        if (code[i] <= c && c <= code[i + 1]) { print f[i] + (c - code[i]) * (f[i + 1] - f[i]) / (code[i + 1] - code[i]); exit } }')
+[ -n "$table_hz" ] || fail "no table frequency at fine $lock_code"
+awk -v f="$open_hz" -v table="$table_hz" -v t="$target_hz" -v c="$lock_code" -v p=$period 'BEGIN {
+    printf "transistor run: before its first decision the ring ran at %.3f MHz at fine %d, %.0f ppm from the table (%.2f ps a cycle) and %.0f ppm from the target (%.2f ps a cycle)\n",
+        f / 1e6, c, 1e6 * (f - table) / t, 1e12 * p * (table - f) / t, 1e6 * (f - t) / t, 1e12 * p * (t - f) / t }' >&2
+awk -v a=$((first_decision + 2)) -v b=$((transistor_step_edge - 1)) 'NR > 1 && $1 >= a && $1 <= b {
+        n++; sx += $1; sy += $2; sxx += $1 * $1; sxy += $1 * $2 }
+    END { if (n < 3) exit 1
+        printf "transistor run: the error moved %.2f ps a cycle over edges %d to %d, before the step (least squares)\n",
+            (n * sxy - sx * sy) / (n * sxx - sx * sx), a, b }' "${transistor}_cycles.txt" >&2 \
+    || fail "too few cycles before the step"
 read -r state drift pp pp_before < <(awk -v k=$transistor_last_edge 'NR == 1 || $1 <= k' "${transistor}_phase.txt" \
     | awk -v figure=state -v last=$window -f "$figures") || fail "no settled read of the transistor run"
 echo "transistor run: $state over its last $window cycles (mean moved $drift ps, $pp ps peak to peak, $pp_before ps before)" >&2

@@ -25,12 +25,17 @@ cleanup() {
 trap cleanup EXIT
 
 # reference edges: edge k at first_edge + k * period, rst_n rises before edge 0. the logic
-# loads the preset on edge 6, releases div_rst on edge 7 and samples its first decision
-# at edge 8. the divided clock's phase is set from edge 9 on, after that decision.
+# loads the preset on edge 5, releases div_rst on edge 6 and samples its first decision
+# at edge 7. the divided clock's phase is set from edge 8 on, after that decision.
 ratio=16
 period=20e-9
 first_edge=5e-9
-first_decision=8
+first_decision=7
+
+# transistor deck's tolerance and largest step, under which the characterisation also reads
+# the table about the target, so that the lock code holds in that deck
+transistor_reltol=1e-3
+transistor_step=20e-12
 threshold=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
 window=16
@@ -40,7 +45,8 @@ edge_time() {
 }
 
 
-bash "$root/bench/characterise.sh" "$params" || fail "characterisation failed"
+bash "$root/bench/characterise.sh" --target-reltol $transistor_reltol --target-step $transistor_step "$params" \
+    || fail "characterisation failed"
 
 read_params() {
     python3 - "$params" << 'EOF' || fail "unreadable parameter file $params"
@@ -208,8 +214,14 @@ transistor_deck() {
     echo "* a noiseless ring rests at its metastable point, so one pair starts apart"
     echo ".ic v(xdut.xdco.p0)=$vdd v(xdut.xdco.p4)=0"
     echo
-    echo "* the loop's figures are tens of ps, and a tighter tolerance doubles the run"
-    echo ".options reltol=1e-3"
+    echo "* the loop's figures are tens of ps, and a tighter tolerance doubles the run. the ring"
+    echo "* runs about 500 ppm slower at this tolerance, so its lock code comes from a table read"
+    echo "* under the same options."
+    echo ".options reltol=$transistor_reltol"
+    echo
+    echo "* klu, as in the characterisation. the settling deck keeps the default solver, because its"
+    echo "* behavioural oscillator has nodes with no dc path, which klu reports as singular."
+    echo ".options klu"
     deck_end "v(ref) v(div) v(out0) i(vdd)"
 }
 
@@ -273,7 +285,7 @@ run_loop() {
     ngspice_stop
     { echo "edge early fine band integral lock lol div_rst reg_write reg_addr reg_wdata"
       grep -ao 'logic_cycle [-0-9 ]*' "${deck%.sp}.log" | cut -d ' ' -f 2-; } > "${deck%.sp}_logic.txt"
-    [ "$(wc -l < "${deck%.sp}_logic.txt")" -gt $last ] || fail "the logic printed too few cycles in $deck"
+    [ "$(wc -l < "${deck%.sp}_logic.txt")" -gt $((last + 1)) ] || fail "the logic printed too few cycles in $deck"
     "$measure" phase "${deck%.sp}_wave.txt" --ref "v(ref)" --div "v(div)" --threshold "$threshold" \
         --last $window --table "${deck%.sp}_phase.txt" > /dev/null || fail "phase measurement failed on $deck"
     echo "$(basename "$deck"): $(( (SECONDS - started + 30) / 60 )) minutes" >&2
