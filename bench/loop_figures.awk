@@ -222,7 +222,9 @@ END {
         print count
     }
 
-    # drifting: the mean moved by more than half the last window's peak to peak.
+    # drifting: the mean moved by more than a quarter of the last window's peak to peak. a
+    # limit cycle of 10 to 12 cycles moves a 16-cycle mean by an eighth of its peak to peak at
+    # most, so two windows of it differ by a quarter at most.
     # swinging: the window before was over half as wide again, so the last may be a crest.
     else if (figure == "state") {
         if (rows == 0)
@@ -234,7 +236,7 @@ END {
         state = "settled"
         if (pp_before > 1.5 * pp)
             state = "swinging"
-        if ((shift < 0 ? -shift : shift) > pp / 2)
+        if ((shift < 0 ? -shift : shift) > pp / 4)
             state = "drifting"
         printf "%s %.3f %.3f %.3f\n", state, shift, pp, pp_before
     }
