@@ -4,7 +4,7 @@ set -euo pipefail
 root=$PWD
 fail() { echo "characterise: $*" >&2; exit 1; }
 
-usage="usage: bash bench/characterise.sh PARAMS_PATH [--noise] [--target-reltol R] [--target-step SECONDS]"
+usage="usage: bash bench/characterise.sh PARAMS_PATH [--noise] [--target-reltol R] [--target-fixed-step SECONDS]"
 params=""
 noise=0
 target_reltol=""
@@ -13,7 +13,7 @@ while [ $# -gt 0 ]; do
     case $1 in
         --noise) noise=1; shift ;;
         --target-reltol) [ $# -ge 2 ] || fail "$usage"; target_reltol=$2; shift 2 ;;
-        --target-step) [ $# -ge 2 ] || fail "$usage"; target_step=$2; shift 2 ;;
+        --target-fixed-step) [ $# -ge 2 ] || fail "$usage"; target_step=$2; shift 2 ;;
         -*) fail "unknown option $1" ;;
         *) [ -z "$params" ] || fail "one parameter file only"; params=$1; shift ;;
     esac
@@ -212,9 +212,13 @@ target_table() {
     # trtol 1, as ngspice sets it in the loop bench's transistor deck for the logic's xspice
     # devices. at the default of 7 the ring's frequency moves by up to 580 ppm with the largest
     # step (5 to 25 ps), and at 1 by under 10 ppm. the tuning worker's session ends here.
-    # the loop bench also gives its transistor deck's reltol and step, since at reltol 1e-3 the
-    # ring runs about 500 ppm slower than at the header's 1e-4.
-    ngspice_send "option trtol=1"
+    # the loop bench gives its transistor deck's reltol and fixed step instead, since the ring's
+    # frequency moves by hundreds of ppm with both, and by a few ppm between the two decks.
+    if [ -n "$target_step" ]; then
+        ngspice_send "option trtol=1000"
+    else
+        ngspice_send "option trtol=1"
+    fi
     [ -z "$target_reltol" ] || ngspice_send "option reltol=$target_reltol"
     low=$(awk -v b="$band" '$1 == b && $2 == 0 { print $3 }' "$work/tuning.txt")
     high=$(awk -v b="$band" '$1 == b && $2 == 2047 { print $3 }' "$work/tuning.txt")

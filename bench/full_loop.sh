@@ -11,6 +11,6 @@ source bench/loop_common.sh
 
 full=$dir/full_loop
 transistor_deck $((lock_code + fast_codes)) 0 > "$full.sp"
-run_loop "$full.sp" $start_error_ps 0 0 $last_edge "v(ref) v(div)" $transistor_step
+run_loop "$full.sp" $start_error_ps 0 0 $last_edge "v(ref) v(div)" $transistor_step fixed
 cycle_table "$full"
 lock_readout "$full" $last_edge "whole transistor loop"

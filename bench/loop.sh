@@ -31,7 +31,7 @@ lock_readout "$settling" $settling_last_edge "settling run"
 transistor=$dir/transistor
 transistor_deck "$lock_code" 1 > "$transistor.sp"
 run_loop "$transistor.sp" "$offset_ps" $transistor_step_edge $transistor_step_ps $transistor_last_edge \
-    "v(ref) v(div) v(out0) i(vdd)" $transistor_step
+    "v(ref) v(div) v(out0) i(vdd)" $transistor_step fixed
 cycle_table "$transistor"
 cat "${transistor}_cycles.txt" >&2
 
@@ -102,7 +102,16 @@ awk -v k=$transistor_step_edge -v b=$baseline_cycles 'NR == 1 { print "cycle err
     --ratio $ratio --step-ps $transistor_step_ps --cycles $((transistor_last_edge - transistor_step_edge + 1)) \
     --early "$step_early" --before $baseline_cycles --table "$dir/model_step.txt" > "$dir/model_step.log" 2>&1 \
     || fail "the model's step run failed (see $dir/model_step.log)"
+# a response that does not settle within the run leaves both comparison rows without a figure,
+# so they fail as not measured while the rows above are judged
+status=0
 "$model" compare "$dir/model_step.txt" "$dir/transistor_step.txt" --step-ps $transistor_step_ps > "$dir/compare.txt" \
-    || fail "the model's comparison failed"
-cat "$dir/compare.txt" >&2
+    2> "$dir/compare_errors.txt" || status=$?
+cat "$dir/compare_errors.txt" "$dir/compare.txt" >&2
+if [ $status -ne 0 ]; then
+    [ $status -eq 1 ] && grep -q 'response: compare: the error does not settle within 30% of the step' "$dir/compare_errors.txt" \
+        || fail "the model's comparison failed"
+    echo "loop: settling_error_pct and peak_error_pct not measured, as a step response did not settle within the run" >&2
+    exit 0
+fi
 grep -E '^(settling_error_pct|peak_error_pct) = ' "$dir/compare.txt" || fail "no comparison figures"

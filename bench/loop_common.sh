@@ -32,8 +32,11 @@ period=20e-9
 first_edge=5e-9
 first_decision=7
 
-# transistor deck's tolerance and largest step, under which the characterisation also reads
-# the table about the target, so that the lock code holds in that deck
+# transistor deck's tolerance and fixed step, under which the characterisation also reads the
+# table about the target, so that the lock code holds in that deck. at trtol 1, which ngspice
+# sets for xspice devices, the step follows the whole deck, and at reltol 1e-3 the ring in the
+# loop ran 327 ppm below the same table read in the oscillator's own deck (tt). at a fixed
+# 20 ps the two decks agree within 7 ppm and the run takes half the time.
 transistor_reltol=1e-3
 transistor_step=20e-12
 threshold=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
@@ -45,7 +48,7 @@ edge_time() {
 }
 
 
-bash "$root/bench/characterise.sh" --target-reltol $transistor_reltol --target-step $transistor_step "$params" \
+bash "$root/bench/characterise.sh" --target-reltol $transistor_reltol --target-fixed-step $transistor_step "$params" \
     || fail "characterisation failed"
 
 read_params() {
@@ -214,8 +217,8 @@ transistor_deck() {
     echo "* a noiseless ring rests at its metastable point, so one pair starts apart"
     echo ".ic v(xdut.xdco.p0)=$vdd v(xdut.xdco.p4)=0"
     echo
-    echo "* the loop's figures are tens of ps, and a tighter tolerance doubles the run. the ring"
-    echo "* runs about 500 ppm slower at this tolerance, so its lock code comes from a table read"
+    echo "* the loop's figures are tens of ps, and a tighter tolerance doubles the run. the step"
+    echo "* is held at the largest (xtrtol in the run), and the lock code comes from a table read"
     echo "* under the same options."
     echo ".options reltol=$transistor_reltol"
     echo
@@ -259,12 +262,14 @@ pause_after() {
 
 # run past edge last + 1, with the reference shifted after the first decision so that the
 # error from edge first_decision + 1 on is target_ps, and by step_ps more after step_edge.
-# a deck with an oscillator on transistors needs a largest step of 20 ps.
+# a deck with an oscillator on transistors runs at the fixed step of the table about the
+# target (fixed given), which xtrtol allows, as ngspice holds trtol at 1 for xspice devices.
 run_loop() {
-    local deck=$1 target_ps=$2 step_edge=$3 step_ps=$4 last=$5 vectors=$6 largest_step=$7 start shift_ns
+    local deck=$1 target_ps=$2 step_edge=$3 step_ps=$4 last=$5 vectors=$6 largest_step=$7 fixed=${8:-} start shift_ns
     local started=$SECONDS
     ngspice_start "$deck" "${deck%.sp}.log"
     ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    [ -z "$fixed" ] || ngspice_send "set xtrtol=1000"
     pause_after $first_decision 0
     ngspice_send "tran $largest_step $(edge_time $((last + 1)) 10e-9) 0 $largest_step"
     start=$(divided_error $first_decision first)

@@ -218,8 +218,15 @@ Comparison compare(const std::vector<StepRow>& model, const std::vector<StepRow>
 {
     long last = std::min(model.back().cycle, transistor.back().cycle);
     Comparison result;
-    result.model = analyse(model, step_ps, last);
-    result.transistor = analyse(transistor, step_ps, last);
+    auto named = [&](const std::vector<StepRow>& rows, const std::string& name) {
+        try {
+            return analyse(rows, step_ps, last);
+        } catch (const std::runtime_error& error) {
+            throw std::runtime_error(name + " response: " + error.what());
+        }
+    };
+    result.model = named(model, "model");
+    result.transistor = named(transistor, "transistor");
     if (result.transistor.settling_cycles <= 0)
         throw std::runtime_error("compare: the transistor response settles at the step itself");
     if (result.transistor.peak_ps <= 0)

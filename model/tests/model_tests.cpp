@@ -362,6 +362,16 @@ TEST_CASE("compare: settling and peak against the step, in percent of the transi
 
     auto never = response(60, 10);
     CHECK_THROWS(magvane::compare(fast, never, 100));
+    try {
+        magvane::compare(fast, never, 100);
+    } catch (const std::runtime_error& error) {
+        CHECK(std::string(error.what()).find("transistor response: compare: the error does not settle") == 0);
+    }
+    try {
+        magvane::compare(never, fast, 100);
+    } catch (const std::runtime_error& error) {
+        CHECK(std::string(error.what()).find("model response: compare: the error does not settle") == 0);
+    }
     CHECK_THROWS(magvane::compare(fast, slow, 0));
 }
 
