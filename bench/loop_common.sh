@@ -221,10 +221,7 @@ transistor_deck() {
     echo "* is held at the largest (xtrtol in the run), and the lock code comes from a table read"
     echo "* under the same options."
     echo ".options reltol=$transistor_reltol"
-    echo
-    echo "* klu, as in the characterisation. the settling deck keeps the default solver, because its"
-    echo "* behavioural oscillator has nodes with no dc path, which klu reports as singular."
-    echo ".options klu"
+
     deck_end "v(ref) v(div) v(out0) i(vdd)"
 }
 
