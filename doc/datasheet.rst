@@ -64,8 +64,13 @@ Jitter, 10 kHz to 25 MHz (ps rms)        at most 15      298.8    310.7    325.1
 Lock time (us)                           at most 15      none     none     none     missed
 Lock time, noiseless (us)                                12.9     16.42
 Ring phase noise at 1 MHz (dBc/Hz)       at most -90     -98.0    -98.2    -99.1    met
-Lock, peak to peak (ps)                  at most 30      none     none     none     open
-Power at 800 MHz (mW)                    at most 20      none                       open
+Lock, peak to peak (ps)                  at most 30      17.858   14.554   16.368   met
+Locked cycles of the last 16             at least 16     16       16       16       met
+Transistor run count errors              0               0        0        0        met
+Transistor run wrong signs               0               0        1        0        missed
+Model against transistors, settling (%)  at most 20      none     none     none     open
+Model against transistors, peak (%)      at most 20      none     none     none     open
+Power at 800 MHz (mW)                    at most 20      9.222                      met
 Logic bench failed checks                0               0                          met
 Unknown logic outputs after reset        0               0                          met
 =======================================  ==============  =======  =======  =======  ========
@@ -78,13 +83,17 @@ and at ss and ff from e4469ae, before the tracking gear carried its fraction. Wi
 not measured, and at ff 42 of 1400 noiseless starts miss too. The jitter and the failed starts come
 from the DAC and bias noise on vn and vp, which lies about 14 dB above the ring's own.
 
-The loop bench gives no figure at any corner yet, because its model step run refuses the parameter
-file that the bench characterises without the noise table. The power row is therefore open. Before
-it failed at tt (a216fde, 38 minutes), its settling run read 13.14 ps with 16 locked cycles, and
-its transistor run counted no error and drew 9.187 mW (analog 7.641 mW, logic 1.546 mW from OpenSTA
-on the run's own activity). Read cycle by cycle, that transistor run drifted from 26.5 to 38.8 ps
-over the five cycles before the step and swung from 62 ps down to 3 ps after it, so it was not
-locked, while the settling run held a limit cycle of 12 to 25 ps with a period of about 12 cycles.
+The loop bench's figures are from 5ee1888 at tt and 68c0d24 at ss and ff, which differ only in
+the transistor deck's solver (KLU at tt). The lock rows come from the settling run, and the count,
+sign and power rows from the transistor run, which holds the table's fixed 20 ps step. Before its
+first decision that run's ring ran within 4 ppm of the table that gave its lock code at every
+corner (3, -1 and 4 ppm), and within 44 ppm of 800 MHz. The power is 7.648 mW analog and 1.574 mW
+logic from OpenSTA on the run's own activity. At ss two decisions were early with the error 2.6
+and 4.5 ps past the detector's characterised offset, so wrong_signs read 1. The model's step
+response did not settle within 30% of the 80 ps step by the run's end at any corner, so the two
+comparison rows have no figure, while the transistor's settled within 30% of the step 29, 31 and
+31 cycles after it, with overshoots of 44, 50 and 49 ps.
+The bench took 27.5 CPU-minutes at tt, 28.5 at ss and 31.7 at ff (21.9, 22.9 and 25.1 wall).
 
 Whole transistor loop
 ---------------------

@@ -303,10 +303,13 @@ The transistor run drifted 7 ps a cycle before its reference step (tt)
    10.9 ps a cycle), against about 220 ppm at 1e-4, so the run did not start at its lock code. The
    held gear (Kp = 2 LSB, integrator 1/4 LSB a cycle) moved the code from 830 to 840 over 44 cycles
    without holding the phase, and the model's baseline was a ramp.
-   Fix, not yet taken: at the header's tolerance the error read 23.8 to 25.9 ps over the five cycles
-   before the step (a run by hand from the same parameter file), but the transistor run took 57
-   minutes, so the loop bench took 75 minutes at tt against its 20-minute budget and 80-minute
-   limit. The deck keeps 1e-3 until the run is shortened.
+   At the header's tolerance the error read 23.8 to 25.9 ps over the five cycles before the step
+   (a run by hand from the same parameter file), but the transistor run took 57 minutes.
+   Fix: the deck keeps 1e-3, and its lock code comes from a table read in the oscillator's deck
+   under the transistor deck's own tolerance and fixed step (see the two notes below). The run
+   prints the ring's frequency at the preset code before its first decision against that table.
+   At tt on 5ee1888 it ran at 799.965 MHz at fine 851, 3 ppm from the table (0.05 ps a cycle) and
+   44 ppm below 800 MHz (0.87 ps a cycle, about a third of an LSB).
 
 The table about the target read the ring up to 2 LSB fast (tt)
    Cause: ngspice lowers trtol from 7 to 1 in any deck with xspice devices, so the transistor deck
@@ -320,8 +323,9 @@ The loop bench's model comparison could not read its parameter file
    Cause: the model reads the whole parameter file, the noise table included, but the loop bench
    characterises without it, so the model's step run stops at "[noise]: missing table" and the
    bench fails at every corner before it prints a figure.
-   Fix, not yet taken: the loop bench characterises with the noise table (about 4 CPU-minutes a
-   corner), or the step run reads the file without it.
+   Fix: the noise table is optional in the parameter file, since the step run is noiseless. The
+   figures command refuses a file without it, and a garbled table fails every command, with a unit
+   test of each case (9d39377).
 
 The logic table of the loop runs lies one reference edge behind its row numbers (tt)
    Cause: in the transistor run the decision in logic row k + 1 has the sign of the phase error at
@@ -329,15 +333,87 @@ The logic table of the loop runs lies one reference edge behind its row numbers 
    first divided edge follows edge 6. The sign figure therefore reads each decision's code change
    one row early and counted one wrong sign at edge 26, where the error crosses the offset. The
    state handed to the model before the step is one edge early in the same way.
-   Fix, not yet taken: the rows are to be numbered by the reference edge that they follow.
+   The harness counted the rising clock that Verilator's initial edges (--x-initial-edge) give at
+   time zero as edge 0. The bench's start was read from the same table, so it took the first
+   decision at edge 8 where the logic takes it at edge 7, and shifted the reference one decision
+   late.
+   Fix: the harness counts edges from the first after rst_n rises, so the preset is loaded on edge
+   5, div_rst released on edge 6 and the first decision taken at edge 7, and the bench shifts the
+   reference after edge 7. A short ngspice run of the harness alone checks the numbering
+   (bea23f9, 73ec44e).
 
 The held gear's step response did not settle within the transistor run (tt)
    Cause: at the header's tolerance the error overshot its baseline of 24.9 ps by 37 ps after the
    80 ps step at edge 14 and swung to 28.7 ps below it at the run's last cycle, so no settling
    within 30% of the step was found. The model from the same state overshot by 52 ps. The table of
    that run put the lock code at 830 against about 832.4 in the transistor deck.
-   Fix, not yet taken: the run is to be repeated with the table read at trtol 1 (lock code 832)
-   before the run length or the step is changed.
+   With the table read under the deck's own options (5ee1888, lock code 851) the transistor
+   response settled within 30% of the step 29 cycles after it, but the model's did not by the
+   run's end, so neither comparison row has a figure. The model's gear holds a limit cycle of
+   about 30 ps peak to peak and 15 cycles, 40% of the 80 ps step, and the model runs five cycles of
+   it from the handed-over state before its step, so its baseline and the phase at which the step
+   meets its limit cycle are set by those cycles and not by the transistor run. Run from the same
+   state with 5, 10, 15 and 19 cycles before the step, the model settled after 37, 41, 39 and 24
+   cycles, with overshoots of 18, 29, 35 and 24 ps, against the transistor's 29 cycles and 44 ps.
+   At 120 ps the spread of the settling time falls to 34 to 41 cycles over the same start phases,
+   but the last decision before the handover still moves the overshoot from 36 to 65 ps.
+   Fix, not yet taken: the model is to start from the transistor run's state at the first cycle
+   of its baseline, with the transistor's own error there, so that both limit cycles meet the
+   step in the same phase, before the step or the run length is changed.
+
+The table read under the transistor deck's tolerance still missed that deck by 327 ppm (tt)
+   Cause: at trtol 1, which ngspice sets for xspice devices, and reltol 1e-3 the time step follows
+   the truncation error of the whole deck, so the ring among the logic's edges and kit cells took
+   other steps than in the oscillator's own deck. On 258df9b the table, read at reltol 1e-3 and a
+   largest step of 20 ps, put 800 MHz at fine 832 (799.98 MHz), while the transistor run's ring ran
+   at 799.719 MHz there before its first decision, 327 ppm below the table (6.55 ps a cycle). The
+   error then moved 3.2 ps a cycle before the step, and the held gear's response had not settled
+   by the run's end.
+   Fix: both decks run at one fixed step of 20 ps, set by trtol 1000 in the characterisation and by
+   xtrtol 1000 in the transistor run, because ngspice holds trtol at 1 for xspice devices unless
+   xtrtol is set. At band 5 fine 832 the oscillator's deck then read 798.513 MHz and the loop's deck
+   798.508 MHz (6 ppm, 0.13 ps a cycle), and the transistor deck took 0.52 s a simulated ns against
+   about 1.0 at trtol 1. The fixed step runs the ring about 0.19% slow, which the table carries
+   into the lock code (5ee1888).
+
+KLU stopped the settling run, and the transistor run's operating point at ss
+   Cause: KLU was added to the loop decks, as in the characterisation, to save about 8% of the
+   transistor run. The settling deck's behavioural oscillator has nodes with only a capacitor and a
+   current source, which KLU reported as a singular matrix (node fast), so the bench stopped. In
+   the transistor deck at ss every gmin and source stepping failed under KLU, and the transient
+   operating point ran for 20 minutes without converging, while the default solver found it at
+   once.
+   Fix: neither loop deck uses KLU (68c0d24).
+
+The settled read called a 22 ps move of the mean settled
+   Cause: a window read as drifting only when its mean moved by more than half its peak to peak,
+   so the transistor run at a216fde, whose mean moved 22 ps within a 65.6 ps window, read as
+   settled.
+   Fix: a move of more than a quarter reads as drifting. A limit cycle of 10 to 12 cycles moves a
+   16-cycle mean by an eighth of its peak to peak at most, so two windows of a settled loop differ
+   by a quarter at most (258df9b).
+
+The loop bench took about 40 CPU-minutes a corner against its budget of 20 (tt)
+   Cause: at trtol 1 the transistor run took 20 CPU-minutes for its 53 edges, and the
+   characterisation, shared with the model bench, took 13 to 19. Of that, the band choice needs
+   only each band's mid code, and the three codes of all 32 bands and the bias start are there
+   for the model's parameter file.
+   Fix, partial: the transistor run holds a fixed 20 ps step (see above), which took it to 10
+   minutes for 55 edges at tt, and the bench to 27.5 CPU-minutes (21.9 wall) on 5ee1888. The
+   characterisation is now the larger part, 14.5 CPU-minutes: the tuning 6.3, the DAC step 3.8,
+   the detector, divider and bias start 3.2, and the table about the target 1.1. Within 20 minutes
+   it needs a subset for the loop bench (the target band found by a search at mid code, no bias
+   start), which the model's step run must then read without the other bands and the bias table.
+
+The detector in the transistor run at ss decided early 4.5 ps past its offset (ss)
+   Cause: not yet known. On 68c0d24 the characterisation put the detector's offset at 21.04 ps
+   with an aperture of 0.58 ps, but in the transistor run the decisions at edges 13 and 24, where
+   the error read 25.52 and 23.60 ps, were early, and the code fell two edges after the first, so
+   wrong_signs read 1. At tt every decision of both runs agreed with the characterised offset to
+   within 0.04 ps. The transistor run holds a fixed 20 ps step while the detector's bench chooses
+   its own steps at trtol 7, and the detector's loads differ between the two decks.
+   Fix, not yet taken: the detector's offset is to be read at the transistor run's fixed step and
+   loads, which tells a simulator offset from a circuit one, before the sign figure is changed.
 
 The logic fault's build failed in CI on a copied build folder
    Cause: signoff plants a fault in a copy of the project that holds build/, and CMake refuses a
