@@ -2,10 +2,10 @@
 set -euo pipefail
 
 # gears 2, 3 and tracking of at least 16 cycles each, then the 32-cycle lock window and
-# the 16 cycles read. at tt tracking began near edge 83 of a 120-edge run, so the run goes to 160.
+# the 16 cycles read. at tt (61af807) lock rose at edge 152 of a 160-edge run, so the run goes to 176.
 start_error_ps=-100
 fast_codes=4
-last_edge=160
+last_edge=176
 
 source bench/loop_common.sh
 
