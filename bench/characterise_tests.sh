@@ -119,5 +119,26 @@ check "count: a missing release fails" bash -c "! awk -f bench/count.awk -v vdd=
 sed '900s/.*/4.0e-9 1.8 x 0/' "$work/divided.txt" > "$work/divided_garbled.txt"
 check "count: a garbled line fails" bash -c "! awk -f bench/count.awk -v vdd=1.8 -v cycles=4 -v ratios='4 10' $work/divided_garbled.txt"
 
+# dac and bias split: the dac device has 3 of flicker and 2 of white at the offset, the bias resistor
+# 1 of white only (densities in MHz^2/Hz, so 1e12 in Hz^2/Hz)
+split() { awk -v groups="dac=xdco.xdac. bias=xdco.xbias." -v offset=1e6 -v fm_high=30e6 -v scale=1e12 -f bench/noise_split.awk "$@"; }
+high_of() { awk -v g="$1" '$1 == g { print $3 }'; }
+{
+    echo "frequency onoise_spectrum frequency onoise.m.xdco.xdac.xa.msky130_fd_pr__nfet_01v8 onoise.m.xdco.xdac.xa.msky130_fd_pr__nfet_01v8.1overf onoise.m.xdco.xdac.xa.msky130_fd_pr__nfet_01v8.id onoise_r.xdco.xbias.xr.rbody onoise_r.xdco.xbias.xr.rbody_1overf onoise_r.xdco.xbias.xr.rbody_thermal"
+    echo "1e6 6 1e6 5 3 2 1 0 1"
+    echo "3e7 2.1 3e7 2.08 0.08 2 0.02 0 0.02"
+} > "$work/fm_noise.txt"
+printf 'source low high\nbias 1e12 0.02e12\ndac 5e12 2.08e12\n' > "$work/fm_groups.txt"
+split "$work/fm_noise.txt" "$work/fm_groups.txt" > "$work/fm.txt"
+check "noise split: dac upper point" near "$(high_of dac < "$work/fm.txt")" 2.1e12 1e9
+check "noise split: low-passed white kept white" near "$(high_of bias < "$work/fm.txt")" 1e12 1e9
+check "noise split: offset kept" near "$(awk '$1 == "dac" { print $2 }' "$work/fm.txt")" 5e12 1e9
+sed 's/1overf/other/g' "$work/fm_noise.txt" > "$work/fm_noise_no_parts.txt"
+check "noise split: no flicker parts fails" bash -c "! awk -v groups='dac=xdco.xdac. bias=xdco.xbias.' -v offset=1e6 -v fm_high=30e6 -v scale=1e12 -f bench/noise_split.awk $work/fm_noise_no_parts.txt $work/fm_groups.txt > /dev/null 2>&1"
+sed '2s/^1e6/2e6/' "$work/fm_noise.txt" > "$work/fm_noise_wrong_row.txt"
+check "noise split: a row off the offset fails" bash -c "! awk -v groups='dac=xdco.xdac. bias=xdco.xbias.' -v offset=1e6 -v fm_high=30e6 -v scale=1e12 -f bench/noise_split.awk $work/fm_noise_wrong_row.txt $work/fm_groups.txt > /dev/null 2>&1"
+printf 'source low high\ndac 5e12 2.08e12\n' > "$work/fm_groups_short.txt"
+check "noise split: a missing group fails" bash -c "! awk -v groups='dac=xdco.xdac. bias=xdco.xbias.' -v offset=1e6 -v fm_high=30e6 -v scale=1e12 -f bench/noise_split.awk $work/fm_noise.txt $work/fm_groups_short.txt > /dev/null 2>&1"
+
 echo "$failures failed"
 [ "$failures" -eq 0 ]

@@ -395,9 +395,16 @@ for index in $(seq 0 $((${#codes[@]} - 1))); do
         "noise v(deviation) vlevel_pd lin 2 $offset $fm_high 1" "setplot noise1" "wrdata $dir/fm_noise_$index.txt all" \
         "destroy all"
     "$tool" contributions "$dir/fm_noise_$index.txt" --group dac=xdco.xdac. --group bias=xdco.xbias. \
-        2>> "$log" | awk 'NR == 1 { print; next } { print $1, $2 * 1e12, $3 * 1e12 }' > "$dir/fm_$index.txt" \
+        2>> "$log" | awk 'NR == 1 { print; next } { print $1, $2 * 1e12, $3 * 1e12 }' > "$dir/fm_measured_$index.txt" \
         || fail "no dac and bias contributions at code index $index"
-    [ "$(wc -l < "$dir/fm_$index.txt")" = 3 ] || fail "no dac and bias contributions at code index $index"
+    [ "$(wc -l < "$dir/fm_measured_$index.txt")" = 3 ] || fail "no dac and bias contributions at code index $index"
+
+    # A group whose noise is low-passed below fm_high falls faster than 1/f, and the two-point split
+    # would give it a negative white part. The split is therefore taken from the devices' own flicker
+    # and white parts at the offset, and the upper point is rewritten to match it.
+    awk -v groups="dac=xdco.xdac. bias=xdco.xbias." -v offset="$offset" -v fm_high="$fm_high" -v scale=1e12 \
+        -f "$root/bench/noise_split.awk" "$dir/fm_noise_$index.txt" "$dir/fm_measured_$index.txt" \
+        > "$dir/fm_$index.txt" 2>> "$log" || fail "no flicker and white split of the dac and bias noise at code index $index"
     rm -f "$dir/fm_noise_$index.txt"
 done
 

@@ -219,6 +219,16 @@ One group that could not be measured hid every model figure
    Fix: a group that can't be measured is left out with its cause, the rest still run, and the
    command fails.
 
+The phase-noise bench stopped on a DAC with larger bias devices
+   Cause: the dac and bias noise on vn and vp was split into flicker and white parts from its
+   densities at 1 and 30 MHz, as if it were flat plus 1/f. Larger gates on the bias nodes low-pass
+   the white part below 30 MHz, so the bias density fell from 906 to 4.6 (x 1e-12 MHz^2/Hz) between
+   the two points, faster than 1/f, and the split's white part came out negative at tt.
+   Fix: the split is taken from the devices' own 1/f and white parts at the offset
+   (bench/noise_split.awk), and the density at 1 MHz, which sets the figure at the offset, is
+   unchanged. On the first DAC the bias noise at 1 MHz is then mostly white (low-passed), where the
+   two-point split had called it flicker.
+
 Logic
 -----
 
