@@ -12,22 +12,44 @@ xself mix vdd enable vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xenable enable iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmix mix mix vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcurrent nref mix vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xbase
+
+* reference filters
+* The beta multiplier and the mix would put their noise on vn and vp well inside the loop's
+* bandwidth, so the gates of the base mirror and of the unit and cascode feeds sit behind RC
+* low-passes near 5 kHz. Each filter is shorted while the bypass timer runs after power-up.
+xbasefilter nref base vss sky130_fd_pr__res_xhigh_po w=0.35 l=400 $ about 3 Mohm
+xbasecap vss base vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 10 pF
+xbasebypass nref settle base vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, as its source sits near 0.95 V
+xfeedfilter mix feed vss sky130_fd_pr__res_xhigh_po w=0.35 l=400 $ about 3 Mohm
+xfeedcap vdd feed vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 10 pF
+xfeedbypass mix settle feed vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the cap in tens of ns
+
+* bypass timer
+* The timer is cleared while iref is off and charges from the mix once the bias runs, so the
+* filters stay shorted until about 500 ns after the bias starts.
+xidle idle iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xidleload idle vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA, as the start-up pull-up
+xclear timer idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xcharge timer mix vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sets the timer's ramp
+xtimecap timer vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF
+xsettlep settle timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, for the slow ramp
+xsettlen settle timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as xsettlep
 
 * base current, about 165 uA
-xbase vp nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbase vp base vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/4 for flicker, the density of the 2/2 first cut
 
 * unit bias, 48 uA over 1200 units of about 40 nA, cascoded as the units are
 * The unit gate carries about 25 pF of long-channel gates, and one LSB is under 20 uV on it. The
 * diode takes as much current as the whole fine range, so the gate recovers from a kick in about 10 ns.
-xfeed unit mix vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfeed unit feed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xunitcas unit vc dref vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=150 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 8 units a finger, as every cascode
 xunit dref unit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=1200 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cascode bias, 36 uA at 14 times the cascodes' density, leaving the unit drains at 0.14 to 0.24 V
 * vc is driven stiffly rather than decoupled heavily, since a kick on it reaches the unit gate for as
 * long as vc takes to recover.
-xvcfeed vc mix vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvcfeed vc feed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvc vc vc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvcdecap vss vc vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -107,8 +129,8 @@ xdumpdiode dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 p
 
 * replica diodes, 2/11 of one stage's starving pair
 xrepp vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xcopy vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrepn vn vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcopy vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 m=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrepn vn vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends dac
 
 .subckt dac_or2 vdd vss a b y
