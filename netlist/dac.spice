@@ -11,29 +11,25 @@ xmirror mix iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=
 xself mix vdd enable vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xenable enable iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmix mix mix vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcurrent nref mix vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=48 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the first cut, so that the base filter charges in tens of ns
-xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same length as xbase
+xcurrent nref feed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=108 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 330 uA, one to one with the base current
+xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xbase, so its noise is no more than xbase's own
 
 * reference filters
 * The beta multiplier and the mix would put their noise on vn and vp well inside the loop's
-* bandwidth, so the gates of the base mirror and of the unit and cascode feeds sit behind RC
-* low-passes near 5 kHz. Each filter is shorted while the bypass timer runs after power-up.
-xbasefilter nref base vss sky130_fd_pr__res_xhigh_po w=0.35 l=400 $ about 3 Mohm
-xbasecap vss base vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 10 pF
-xbasebypass nref settle base vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, as its source sits near 0.95 V
+* bandwidth, so the gates of the reference, unit and cascode feeds sit behind an RC low-pass near
+* 5 kHz, shorted while the bypass timer runs after power-up. The base mirror's own gate is left on
+* its diode, since a filtered gate there keeps the kick of a large step on vp for tens of us.
 xfeedfilter mix feed vss sky130_fd_pr__res_xhigh_po w=0.35 l=400 $ about 3 Mohm
 xfeedcap vdd feed vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 10 pF
 xfeedbypass mix settle feed vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the cap in tens of ns
-* Half-size dummies on the filtered side take back the channel charge that the bypass leaves there
+* A half-size dummy on the filtered side takes back the channel charge that the bypass leaves there
 * when it opens.
-xbasedummy base held base vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xbasebypass
 xfeeddummy feed held feed vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ half of xfeedbypass
 
 * bypass timer
 * The timer is cleared while iref is off and charges from the mix once the bias runs, so the
-* filters stay shorted for 0.36 us (ff) to 1.08 us (ss) after pd falls. By then the base and feed
-* gates are within 0.1 mV of their final values, and the dummies hold the step at opening to a
-* few tens of uV.
+* filter stays shorted for 0.36 us (ff) to 1.08 us (ss) after pd falls. By then the feed gate is
+* within 0.1 mV of its final value, and the dummy holds the step at opening to a few tens of uV.
 xidle idle iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xidleload idle vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA, as the start-up pull-up
 xclear timer idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
@@ -41,11 +37,11 @@ xcharge timer mix vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=
 xtimecap timer vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF
 xsettlep settle timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, for the slow ramp
 xsettlen settle timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as xsettlep
-xheldp held settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small
+xheldp held settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the dummy's gate
 xheldn held settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * base current, about 330 uA
-xbase vp base vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/4 for flicker, the density of the 2/2 first cut, twice its current for white noise
+xbase vp nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/4 for flicker at the density of the 2/2 first cut, twice its current for white noise
 
 * unit bias, 96 uA over 1200 units of about 80 nA, cascoded as the units are
 * The unit gate carries about 50 pF of long-channel gates, and one LSB is under 20 uV on it. The
