@@ -197,6 +197,58 @@ The DAC and bias noise on vn and vp lies 14 dB above the ring's own
    parameter file characterised at tt the model gave 289 ps rms, and 93 of 98 noisy cold starts did
    not lock within 60 us because the tracking gear's loss of lock on 16 equal decisions fired.
 
+The replicas, the base mirror and the reference chain held the DAC and bias noise near -84 dBc/Hz
+   Cause: a .noise run of the DAC and bias alone, weighted by the measured gains (band 5, fine 830,
+   tt, dBc/Hz at 1 MHz), split the -83.7 of the first cut as follows: the beta multiplier's diode
+   -90.0, the vn replica -90.6 (almost all flicker), the base mirror's diode -94.4, the rest of the
+   beta multiplier and the reference mix -95 to -99, the base mirror -98.3 and the vp replica -100.4.
+   The first mend, the beta multiplier at 60 uA with four times the gate area, gave 2 to 3 dB (see
+   the note above).
+   Second attempt (f091f3f): RC low-passes near 5 kHz (3 Mohm of xhigh_po poly and 10 pF of MOS
+   gate) on the gate of the base mirror and on the gates of the unit and cascode feeds, shorted by a
+   timer for the first few hundred ns after pd falls, the base mirror at 4/4 for flicker, and the vn
+   replica at eight times the vp branch. The DAC and bias gave -94.6 at tt and drew 3.6 mW. The model
+   at tt gave 11.9 ps of jitter, a 19.5 ps limit cycle and a bandwidth of 3.33 MHz. 12 of 98 noisy
+   cold starts did not lock within 60 us, so lock_time had no figure. The oscillator's start ended at
+   0.9992 of its frequency, since the base filter opened 0.5 mV short of its reference.
+   Third attempt (fc5b8ee): the vp branch at twice the current (base mirror, units, cascodes,
+   switches and dump diode twice as wide, the vp replica twice) and the vn replica at four times the
+   vp branch, so the vn branch draws what it drew before. A stiffer base reference, a later opening
+   and half-size dummies left vn and vp within 0.06 mV at the end of the start. The DAC and bias gave
+   -96.3, -95.7 and -97.3 at tt, ss and ff, and the model at tt 10.1 ps, a 20.4 ps limit cycle, a
+   bandwidth of 3.99 MHz and 4 of 98 noisy cold starts without lock. The dco bench at tt gave
+   dac_settle_lsb 4.19, since a step of 1024 codes moves vp by about 40 mV, and the base mirror's
+   drain capacitance put 130 uV of it on the filtered gate, which then held it for tens of us.
+   Fix: the base mirror's gate stays on its diode, and the pfet that feeds the diode sits behind the
+   filter with the unit and cascode feeds. The diode matches the base mirror one to one at 330 uA,
+   so its own noise is no more than the mirror's. What remains is the noise of the two replicas, the
+   base mirror and its diode, which falls only with their current, since the replicas keep the
+   ring's density and vp leaves the base mirror no more overdrive. The DAC and bias give -95.2, -94.3
+   and -96.2 dBc/Hz at 1 MHz at tt, ss and ff (the .noise run above at band 5 fine 830, band 0 fine
+   662 and band 15 fine 895) against -83.7, -83.2 and -83.3 for the first cut, and bench/noise.sh in
+   the model run at tt gives -95.2 at fine 783 and -94.5 at its worst code (fine 256). They draw
+   4.6 mW at tt against 1.3 mW, above the architecture's 1.5 mW, because only current lowers the
+   remaining noise. A vn replica at six times the vp branch gave 0.8 dB more for another 1.3 mW in
+   the third attempt, and was not taken.
+   The bypass opens 0.36 us (ff) to 1.08 us (ss) after pd falls, and vn and vp end within 0.1 mV of
+   their operating point. At tt the model (49e71c0) gives 11.5 ps of jitter, a 19.8 ps limit cycle
+   and a bandwidth of 3.50 MHz, and 6 of 98 noisy cold starts do not lock within 60 us. The dco bench
+   at tt meets every row, with dac_settle_lsb 0.036 (0.043 at -40 C, 0.075 at 110 C) and supply
+   pushing of 102.8 %/V. At ss and ff it meets every row too (range_high_cold 902 MHz at ss,
+   range_low_hot 433 MHz at ff, dac_settle_lsb at most 0.099, supply pushing 74 to 145 %/V).
+   The [noise] table carries white and flicker parts taken at 1 MHz, so below the filter's 5 kHz
+   corner it under-states the filtered reference noise. Its level there is that of the first cut,
+   and the loop suppresses it by its gain at such offsets.
+
+Lock time is not met with the DAC and bias noise removed
+   Cause: with the dac and bias columns of the [noise] table of the second attempt above set to
+   -200 dBc/Hz, the model gave 6.2 ps of jitter and a bandwidth of 4.85 MHz with 8.3 dB of peaking,
+   and its worst noisy cold start locked after 28.0 us (12.9 us noiseless). With the DAC and bias
+   6 dB below the second attempt it gave 58.3 us. The ring's own noise alone keeps lock_time above
+   15 us, so the cold start's time is set by the loop and its logic, not by the DAC and bias.
+   Fix, not yet taken: in the loop and its logic. The bandwidth rises as the noise falls, so the
+   quietest corner is also the one that watches the 5 MHz row.
+
 Loop model
 ----------
 
