@@ -235,7 +235,12 @@ The replicas, the base mirror and the reference chain held the DAC and bias nois
    and a bandwidth of 3.50 MHz, and 6 of 98 noisy cold starts do not lock within 60 us. The dco bench
    at tt meets every row, with dac_settle_lsb 0.036 (0.043 at -40 C, 0.075 at 110 C) and supply
    pushing of 102.8 %/V. At ss and ff it meets every row too (range_high_cold 902 MHz at ss,
-   range_low_hot 433 MHz at ff, dac_settle_lsb at most 0.099, supply pushing 74 to 145 %/V).
+   range_low_hot 433 MHz at ff, dac_settle_lsb at most 0.099, supply pushing 74 to 145 %/V). At ss
+   the model gives 12.7 ps, an 18.2 ps limit cycle and 3.07 MHz, with 9 of 98 noisy cold starts
+   without lock (15.3 us noiseless). At ss the oscillator's start now ends at 0.9991 after 800 ns,
+   against 1.0000 after 300 ns for the first cut, since the mix diode charges the feed filter and
+   the larger reference gates through the bypass. A shorter reference feed (its gate area is a
+   quarter of the filter's load) is the next step there.
    The [noise] table carries white and flicker parts taken at 1 MHz, so below the filter's 5 kHz
    corner it under-states the filtered reference noise. Its level there is that of the first cut,
    and the loop suppresses it by its gain at such offsets.
