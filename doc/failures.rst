@@ -179,12 +179,22 @@ The reference's p did not fit this kit
    match the simulated ones within 0.05 dB for the Vn branch, the Vp branch and the main pair, and
    within 1.8 dB (4.2 dB at ff) for the latch, which lies 20 dB below the main pair.
 
+The phase-noise bench stopped on a DAC with larger bias devices
+   Cause: the dac and bias noise on vn and vp was split into flicker and white parts from its
+   densities at 1 and 30 MHz, as if it were flat plus 1/f. Larger gates on the bias nodes low-pass
+   the white part below 30 MHz, so the bias density fell from 906 to 4.6 (x 1e-12 MHz^2/Hz) between
+   the two points, faster than 1/f, and the split's white part came out negative at tt.
+   Fix: the split is taken from the devices' own 1/f and white parts at the offset
+   (bench/noise_split.awk), and the density at 1 MHz, which sets the figure at the offset, is
+   unchanged. On the first DAC the bias noise at 1 MHz is then mostly white (low-passed), where the
+   two-point split had called it flicker.
+
 The DAC and bias noise on vn and vp lies 14 dB above the ring's own
    Cause: the control voltages carry the flicker noise of the DAC's long-channel mirrors and of the
    beta multiplier, multiplied by oscillator gains near 1.2 GHz/V (vn) and -1.0 GHz/V (vp). At tt
    the DAC and bias give -83.0 dBc/Hz at 1 MHz against -98.6 dBc/Hz for the four ring sources, and at
    ff -80.9 against -96.9 (bench/noise.sh on the schematic at b1219a9, estimates).
-   Fix, not yet taken. A .noise run of the DAC and bias alone, weighted by the measured gains, ranks
+   Fix: given in the next note, after three attempts. A .noise run of the DAC and bias alone, weighted by the measured gains, ranks
    the devices at tt (band 5, fine 841, dBc/Hz at 1 MHz): the replica diode of vn -90.6, the beta
    multiplier -87.0, the base mirror -94.4 and -98.3, and the reference mix -96 to -99. The replica
    diodes carry 1/22 of the ring's starving current at the same density, and their noise is common
@@ -275,16 +285,6 @@ One group that could not be measured hid every model figure
    locked), so the bench printed nothing.
    Fix: a group that can't be measured is left out with its cause, the rest still run, and the
    command fails.
-
-The phase-noise bench stopped on a DAC with larger bias devices
-   Cause: the dac and bias noise on vn and vp was split into flicker and white parts from its
-   densities at 1 and 30 MHz, as if it were flat plus 1/f. Larger gates on the bias nodes low-pass
-   the white part below 30 MHz, so the bias density fell from 906 to 4.6 (x 1e-12 MHz^2/Hz) between
-   the two points, faster than 1/f, and the split's white part came out negative at tt.
-   Fix: the split is taken from the devices' own 1/f and white parts at the offset
-   (bench/noise_split.awk), and the density at 1 MHz, which sets the figure at the offset, is
-   unchanged. On the first DAC the bias noise at 1 MHz is then mostly white (low-passed), where the
-   two-point split had called it flicker.
 
 Logic
 -----
