@@ -236,6 +236,10 @@ struct LoopModel::State {
             if (std::fabs(rise - sample) < half_aperture)
                 random = true;
         bool early = random ? std::bernoulli_distribution(0.5)(detector_random) : divided_level_at(sample);
+        if (forced && open && current.cycle == forced->first) {
+            early = forced->second;
+            random = false;
+        }
         top->early = early;
         top->eval();
         if (open) {
@@ -370,6 +374,7 @@ struct LoopModel::State {
 
     double decision_time = infinity;
     double decision_edge = 0;
+    std::optional<std::pair<long, bool>> forced;
 
     std::deque<std::pair<int, std::uint16_t>> writes;
     std::vector<CycleRecord> records;
@@ -481,6 +486,11 @@ void LoopModel::step_reference(double seconds, long cycle)
 {
     state_->step = seconds;
     state_->step_cycle = cycle;
+}
+
+void LoopModel::force_decision(long cycle, bool early)
+{
+    state_->forced = std::make_pair(cycle, early);
 }
 
 void LoopModel::on_divided_edge(std::function<void(double)> hook)

@@ -8,6 +8,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <set>
 #include <stdexcept>
 #include <string>
@@ -19,7 +20,8 @@ const char* usage =
     "usage:\n"
     "  magvane_model figures PARAMS\n"
     "  magvane_model step PARAMS --fine F --integral I --gear G --band B --ratio N --step-ps S --cycles K\n"
-    "                --table OUT [--early 0|1] [--before P]\n"
+    "                --table OUT [--early 0|1] [--pending 0|1] [--before P]\n"
+    "                [--error-ps E]\n"
     "  magvane_model compare MODEL_TABLE TRANSISTOR_TABLE --step-ps S\n";
 
 struct UsageError : std::runtime_error {
@@ -114,12 +116,18 @@ int run_step(const Arguments& arguments)
     start.ratio = static_cast<int>(whole("ratio", required(arguments, "ratio")));
     start.step_ps = number("step-ps", required(arguments, "step-ps"));
     start.cycles = whole("cycles", required(arguments, "cycles"));
-    if (arguments.options.count("early")) {
-        long early = whole("early", arguments.options.at("early"));
-        if (early != 0 && early != 1)
-            throw UsageError("--early must be 0 or 1");
-        start.early = early == 1;
-    }
+    auto decision = [&](const std::string& name) -> std::optional<bool> {
+        if (!arguments.options.count(name))
+            return std::nullopt;
+        long value = whole(name, arguments.options.at(name));
+        if (value != 0 && value != 1)
+            throw UsageError("--" + name + " must be 0 or 1");
+        return value == 1;
+    };
+    start.early = decision("early");
+    start.pending = decision("pending");
+    if (arguments.options.count("error-ps"))
+        start.error_ps = number("error-ps", arguments.options.at("error-ps"));
     if (arguments.options.count("before"))
         start.before = whole("before", arguments.options.at("before"));
     const auto& path = required(arguments, "table");
@@ -164,7 +172,7 @@ int main(int argc, char** argv)
             return run_figures(parse(argc, argv, {}));
         if (command == "step")
             return run_step(parse(argc, argv, {"fine", "integral", "gear", "band", "ratio", "step-ps", "cycles", "table",
-                                               "early", "before"}));
+                                               "early", "pending", "before", "error-ps"}));
         if (command == "compare")
             return run_compare(parse(argc, argv, {"step-ps"}));
         throw UsageError("unknown command " + command);

@@ -79,22 +79,29 @@ std::vector<StepRow> step_response(const Params& params, const StepStart& start)
     model.set_filter_state(base, start.integral);
     model.settle_oscillator();
 
-    // the first divided edge after the release is placed so the next comparison sees the offset
-    bool aligned = false;
-    long first = model.last().cycle + 2;
+    // the reference is moved at a divided edge after the release, so that the next comparison
+    // sees the start error. that edge is a divided period at the present frequency away. the
+    // decision at the edge after the release is the first that the logic takes, so with a pending
+    // decision to force there the rows begin a cycle later, at the second divided edge.
+    long skip = start.pending ? 1 : 0;
+    long first = model.last().cycle + 2 + skip;
     double period = 1 / options.reference_hz;
-    double offset = params.detector.offset_ps * 1e-12;
+    double error = start.error_ps.value_or(params.detector.offset_ps) * 1e-12;
+    if (!(std::fabs(error) < period / 4))
+        throw std::runtime_error("step: a start error beyond a quarter of the reference period");
+    long divided = 0;
     model.on_divided_edge([&](double time) {
-        if (aligned)
+        if (divided++ != skip)
             return;
-        aligned = true;
-        double wanted = time + period - offset;
+        double wanted = time + start.ratio / model.frequency() - error;
         double planned = static_cast<double>(first + 1) * period;
         model.shift_reference(wanted - planned);
     });
-    model.run(2);
-    if (!aligned)
-        throw std::runtime_error("step: no divided edge after the release");
+    if (start.pending)
+        model.force_decision(first - 1, *start.pending);
+    model.run(first - model.last().cycle);
+    if (divided <= skip)
+        throw std::runtime_error("step: too few divided edges after the release");
 
     long step_cycle = first + start.before;
     model.step_reference(start.step_ps * 1e-12, step_cycle);

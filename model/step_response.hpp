@@ -17,6 +17,8 @@ struct StepStart {
     int band = 0;
     int ratio = 0;
     std::optional<bool> early;       // the decision that set fine, when known
+    std::optional<bool> pending;     // the decision at the edge before the first row
+    std::optional<double> error_ps;  // at the first row, the detector's offset when not given
     double step_ps = 0;              // the reference moves later by this much
     long cycles = 0;                 // rows from the step on
     long before = 8;                 // rows before the step

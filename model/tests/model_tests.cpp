@@ -329,6 +329,37 @@ TEST_CASE("step: a later reference lowers the error by the step and the fine cod
     CHECK_THROWS(magvane::step_response(params, start));
 }
 
+TEST_CASE("step: the start error is read back at the first row and the pending decision moves the second")
+{
+    auto params = magvane::load_params(synthetic);
+    magvane::StepStart start;
+    start.fine = 1030;
+    start.integral = 21;
+    start.gear = 3;
+    start.band = 12;
+    start.ratio = 16;
+    start.early = false;
+    start.step_ps = 100;
+    start.cycles = 40;
+    start.before = 5;
+    for (double error : {35.0, -20.0}) {
+        for (bool pending : {false, true}) {
+            start.error_ps = error;
+            start.pending = pending;
+            auto rows = magvane::step_response(params, start);
+            REQUIRE(rows.size() == 45);
+            CHECK(rows.front().cycle == -5);
+            CHECK(std::fabs(rows.front().error_ps - error) < 0.5);
+            CHECK(rows.front().fine == 1030);
+            // 21 and 19 eighths floor to the same code, so only the proportional step moves it
+            CHECK(rows[1].fine == (pending ? 1026 : 1030));
+        }
+    }
+
+    start.error_ps = 6000;
+    CHECK_THROWS_WITH(magvane::step_response(params, start), doctest::Contains("quarter of the reference period"));
+}
+
 TEST_CASE("compare: settling and peak against the step, in percent of the transistor")
 {
     auto response = [](long settle, double peak) {
