@@ -364,9 +364,23 @@ The held gear's step response did not settle within the transistor run (tt)
    cycles, with overshoots of 18, 29, 35 and 24 ps, against the transistor's 29 cycles and 44 ps.
    At 120 ps the spread of the settling time falls to 34 to 41 cycles over the same start phases,
    but the last decision before the handover still moves the overshoot from 36 to 65 ps.
-   Fix, not yet taken: the model is to start from the transistor run's state at the first cycle
-   of its baseline, with the transistor's own error there, so that both limit cycles meet the
-   step in the same phase, before the step or the run length is changed.
+   The model also lost the decision in the logic's pipeline at the handover. It began its rows one
+   edge after div_rst's release, and the logic takes no decision at the edge of the release, so the
+   code moved first two rows after the handover, where the transistor's moved one row after it.
+   Fix: the model starts from the transistor run's state at the first cycle of its baseline (edge
+   9), the fine code and integrator of that logic row, the decisions of rows 7 and 8 and the error
+   of that cycle, and its rows begin two edges after the release, so the decision of row 8 is forced
+   at the edge before the first row and taken. The first row reads back the transistor's error,
+   and the codes of both runs agree up to the second row after the handover. Rerun on the saved
+   runs of 5ee1888 (tt) and 68c0d24 (ss, ff), the model settled after 28, 26 and 30 cycles with
+   overshoots of 39.2, 35.6 and 49.0 ps against the transistor's 29, 31 and 31 cycles and 44.0,
+   49.7 and 48.7 ps, so settling_error_pct read 3.4, 16.1 and 3.2 and peak_error_pct 10.8, 28.5
+   and 0.6. At ss the detector in the transistor run decided early up to 25.5 ps while the model
+   takes its characterised offset of 21.04 ps (see the note on the detector at ss), so at 24.6
+   ps two edges before the step the model decided late where the transistor had decided early at
+   21.0 ps, and the codes part there.
+   The loop bench on 1421ade gave the same figures at tt (settling_error_pct 3.4, peak_error_pct
+   10.8) and at ss (16.1 and 28.5, so model_peak is missed at ss) (1421ade).
 
 The table read under the transistor deck's tolerance still missed that deck by 327 ppm (tt)
    Cause: at trtol 1, which ngspice sets for xspice devices, and reltol 1e-3 the time step follows

@@ -180,15 +180,24 @@ Step response and comparison
 ----------------------------
 
 ``magvane_model step PARAMS --fine F --integral I --gear G --band B --ratio N --step-ps S --cycles K
---table OUT [--early D] [--before P]`` repeats the transistor run's reference step from the logic
-state that the loop bench reads before the step. F is the fine code, I the integrator in eighths of
-an LSB, and D the decision that set F. The filter's base code is F − ⌊I/8⌋ ∓ Kp(G), and without D it
-is F − ⌊I/8⌋. The table is scaled so that base + I/8 gives exactly N·f_ref, which keeps the lock
-code's fraction of the transistor run. The model starts a manual run with gear G held (for 60
-decisions, so P + K must not exceed 60), writes base and integral, settles the oscillator, and
-shifts the reference so that the first compared edge sees the detector offset. After P cycles
-(default 8) the reference moves S ps later. The table has one row a cycle (cycle, error_ps, fine),
-with cycle 0 at the first edge after the step.
+--table OUT [--early D] [--pending Q] [--error-ps E] [--before P]`` repeats the transistor run's
+reference step from the logic state and phase error that the loop bench reads at the first cycle
+of its baseline. F is the fine code after that edge, I the integrator in eighths of an LSB, D the
+decision that set F (taken two edges before), Q the decision taken one edge before, which the logic
+applies on the next edge, and E the phase error t_div − t_ref at the first row in ps. The filter's
+base code is F − ⌊I/8⌋ ∓ Kp(G), and without D it is F − ⌊I/8⌋. The table is scaled so that base +
+I/8 gives exactly N·f_ref, which keeps the lock code's fraction of the transistor run. The model
+starts a manual run with gear G held (for 60 decisions, so P + K must not exceed 60), writes base
+and integral and settles the oscillator.
+
+The reference is then shifted at a divided edge so that the next divided edge, one divided period
+at the oscillator's frequency later, meets the first row's reference edge at E (the detector
+offset without E, and E must lie within a quarter of the reference period). Without Q this is the
+first divided edge after the release. The logic takes no decision at the edge of the release, so
+with Q the rows begin one edge later, at the second divided edge, and the detector's decision at
+the edge before the first row is forced to Q. After P cycles (default 8) the reference moves S ps
+later. The table has one row a cycle (cycle, error_ps, fine), with cycle 0 at the first edge after
+the step.
 
 ``magvane_model compare MODEL_TABLE TRANSISTOR_TABLE --step-ps S`` reads two such tables (columns
 cycle and error_ps, consecutive cycles, at least four before the step) over their common cycles.
@@ -256,8 +265,8 @@ whose rows a test may then change) and LoopOptions (noise, seed, table scale, re
 reference modulation). reset, write_register and read_register use the register map in
 doc/registers.rst, run and run_until advance by reference cycles, and records() holds one
 CycleRecord a cycle (decision, phase error, codes, pd, div_rst, lock, lol, cal_fail, status,
-oscillator frequency). set_filter_state, settle_oscillator, shift_reference and step_reference
-start a run from a given state. The library is magvane_loop.
+oscillator frequency). set_filter_state, settle_oscillator, shift_reference, step_reference and
+force_decision start a run from a given state. The library is magvane_loop.
 
 Tests
 -----
@@ -269,7 +278,8 @@ non-integer band), the tuning shape, the divider's first edge, period and duty a
 white-FM source against c/(2π²)·(1/f_1 − 1/f_2) within 5%, the flicker source's 1/f spectrum within
 15%, the corner of a first-order loop against its analytic value within 2%, worst picks with
 unequal values in both orders, the fitted p·V_t of the synthetic noise, the sign of the step
-response, the comparison's settling and peak in both orders, a noiseless cold start that finds the
+response, a start error of 35 and −20 ps read back within 0.5 ps at the first row with a pending
+early decision lowering the second row's code by 2·Kp, the comparison's settling and peak in both orders, a noiseless cold start that finds the
 target band (and the faster neighbour when the table is 6% slow) and locks, and filter writes into
 the right one of two models. The command line fails with a message on a missing parameter file or
-table.
+table, and on a missing or garbled start error or pending decision.
