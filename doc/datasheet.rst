@@ -48,60 +48,71 @@ block characterisation and simulated device noise at the corner.
 =======================================  ==============  =======  =======  =======  ========
 Parameter                                Limit           tt       ss       ff       Status
 =======================================  ==============  =======  =======  =======  ========
-Lowest frequency (MHz)                   at most 500     311.6    222.2    472.6    met
-Highest frequency (MHz)                  at least 800    1153.6   883.4    1618.0   met
-Highest frequency, ss at -40 C (MHz)     at least 800             897.6             met
-Lowest frequency, ff at 110 C (MHz)      at most 500                       432.0    met
-Adjacent band overlap (%)                at least 10     67.86    62.78    69.51    met
-Fine step near 800 MHz (kHz)             at most 150     73.74    68.34    76.80    met
-Settling from 20 ns after a step (LSB)   at most 0.5     0.041    0.040    0.066    met
-Supply pushing at 800 MHz (%/V)                          103.5    102.5    99.5
+Lowest frequency (MHz)                   at most 500     313.7    223.5    476.0    met
+Highest frequency (MHz)                  at least 800    1156.5   885.9    1621.6   met
+Highest frequency, ss at -40 C (MHz)     at least 800             902.3             met
+Lowest frequency, ff at 110 C (MHz)      at most 500                       433.3    met
+Adjacent band overlap (%)                at least 10     67.53    62.43    69.19    met
+Fine step near 800 MHz (kHz)             at most 150     78.99    73.01    78.18    met
+Settling from 20 ns after a step (LSB)   at most 0.5     0.036    0.071    0.060    met
+Supply pushing at 800 MHz (%/V)                          102.8    101.9    98.6
 Divider count errors                     0               0        0        0        met
-Limit cycle (ps)                         at most 30      19.2     18.8     18.5     met
-Bandwidth, noise on (MHz)                at most 5       1.07     1.39     1.52     met
-Bandwidth, noiseless (MHz)                               5.59     4.83     4.83
-Jitter, 10 kHz to 25 MHz (ps rms)        at most 15      298.8    310.7    325.1    missed
+Limit cycle (ps)                         at most 30      19.8     18.2     19.95    met
+Bandwidth, noise on (MHz)                at most 5       3.50     3.07     4.35     met
+Bandwidth, noiseless (MHz)                               5.57     5.55     5.88
+Jitter, 10 kHz to 25 MHz (ps rms)        at most 15      11.50    12.65    9.57     met
 Lock time (us)                           at most 15      none     none     none     missed
-Lock time, noiseless (us)                                12.9     16.42
-Ring phase noise at 1 MHz (dBc/Hz)       at most -90     -98.0    -98.2    -99.1    met
-Lock, peak to peak (ps)                  at most 30      17.858   14.554   16.368   met
+Lock time, noiseless (us)                                12.9     15.3     none
+Ring phase noise at 1 MHz (dBc/Hz)       at most -90     -97.4    -98.4    -98.7    met
+Lock, peak to peak (ps)                  at most 30      12.25    10.71    14.17    met
 Locked cycles of the last 16             at least 16     16       16       16       met
 Transistor run count errors              0               0        0        0        met
-Transistor run wrong signs               0               0        1        0        missed
-Model against transistors, settling (%)  at most 20      none     none     none     open
-Model against transistors, peak (%)      at most 20      none     none     none     open
-Power at 800 MHz (mW)                    at most 20      9.222                      met
+Transistor run wrong signs               0               1        1        0        missed
+Model against transistors, settling (%)  at most 20      3.45     none     18.18    missed
+Model against transistors, peak (%)      at most 20      10.43    none     23.32    missed
+Power at 800 MHz (mW)                    at most 20      11.69                      met
 Logic bench failed checks                0               0                          met
 Unknown logic outputs after reset        0               0                          met
 =======================================  ==============  =======  =======  =======  ========
 
-The dco figures are from c14572f (tt from 8566356), and at the crossings the fine step is 75.89 kHz
-(ss at -40 C) and 64.42 kHz (ff at 110 C), the settling 0.084 and 0.054 LSB, and the supply pushing
-146.5 and 74.3 %/V. The divider figures are from 070abd3. The model's figures at tt are from a216fde,
-and at ss and ff from e4469ae, before the tracking gear carried its fraction. With the noise on,
-93 of 98 cold starts at tt (97 at ss, 95 at ff) do not lock within 3000 cycles, so the lock time is
-not measured, and at ff 42 of 1400 noiseless starts miss too. The jitter and the failed starts come
-from the DAC and bias noise on vn and vp, which lies about 14 dB above the ring's own.
+The dco figures are from 49e71c0, and at the crossings the fine step is 81.16 kHz (ss at -40 C)
+and 66.80 kHz (ff at 110 C), the settling 0.099 and 0.041 LSB, and the supply pushing 145 and
+73.9 %/V. The divider figures are from 070abd3, before the DAC's noise work. The model's figures
+at tt and ss are from 49e71c0 and at ff from 0604452, which holds the same netlists and the
+clock-gated logic. With the noise on, 6 of 98 cold starts at tt (9 at ss, 4 at ff) do not lock
+within 3000 cycles, so the lock time is not measured. The starts that lock at tt take 15 to 60 us.
+With the DAC and bias noise removed from the tt parameter file the worst start still takes 28 us,
+so the ring's own noise against the lock rule (four sign changes and no run over eight in 32
+tracking cycles) sets the lock time. At ff 48 of 1400 noiseless starts at ratio 10 with the
+tuning table shifted 3.5% or more do not lock either, as 500 MHz then lies below the slowest code.
 
-The loop bench's figures are from 5ee1888 at tt and 68c0d24 at ss and ff, which differ only in
-the transistor deck's solver (KLU at tt). The lock rows come from the settling run, and the count,
-sign and power rows from the transistor run, which holds the table's fixed 20 ps step. Before its
-first decision that run's ring ran within 4 ppm of the table that gave its lock code at every
-corner (3, -1 and 4 ppm), and within 44 ppm of 800 MHz. The power is 7.648 mW analog and 1.574 mW
-logic from OpenSTA on the run's own activity. At ss two decisions were early with the error 2.6
-and 4.5 ps past the detector's characterised offset, so wrong_signs read 1. The model's step
-response did not settle within 30% of the 80 ps step by the run's end at any corner, so the two
-comparison rows have no figure, while the transistor's settled within 30% of the step 29, 31 and
-31 cycles after it, with overshoots of 44, 50 and 49 ps.
-The bench took 27.5 CPU-minutes at tt, 28.5 at ss and 31.7 at ff (21.9, 22.9 and 25.1 wall).
+The DAC and bias noise on vn and vp is -95.2, -94.3 and -96.2 dBc/Hz at 1 MHz at tt, ss and ff
+(a .noise run of the DAC and bias alone at the 800 MHz code), 2 to 4 dB below the ring's own.
+The static references behind the base current and the unit and cascode feeds sit behind 5 kHz RC
+filters with a start-up bypass, and the vp branch runs at twice and the vn replica at four times
+the first cut's current. The DAC and bias draw 4.6 mW at tt, above the architecture's 1.5 mW, as
+only current lowers the remaining replica and base mirror noise.
+
+The loop bench's figures are from 2d4b015. The lock rows come from the settling run, and the
+count, sign and power rows from the transistor run, which holds the table's fixed 20 ps step.
+Before its first decision that run's ring ran within 2 ppm of the table that gave its lock code
+at tt. The power at tt is 10.925 mW analog and 0.767 mW logic from OpenSTA on the run's own
+activity. At tt and ss one decision each was early with the error a few ps past the detector's
+characterised offset, so wrong_signs read 1. The model's step starts from the transistor run's
+code, integrator, decisions and error five cycles before the step. At tt it settled after 28
+cycles against the transistor's 29, with an overshoot of 39.5 ps. At ff it settled after 27
+against 33 cycles and overshot by 38.2 against 49.8 ps, and at ss it did not settle within 30% of
+the step by cycle 36, so the comparison has no figure there. The bench took 27.7, 25.5 and 29.5
+CPU-minutes at tt, ss and ff (21.8, 19.9 and 23.3 wall, three corners at once).
 
 Whole transistor loop
 ---------------------
 
-`make full-loop CORNER=tt` on 318967b starts every block on transistors from a preset code 4 LSB
-fast and 100 ps off, with the logic in Verilator, and runs 121 reference cycles (53 minutes for the
-transient, about 70 in all). The gears stepped from 2 to 3 near cycle 45 and into tracking near
-cycle 83. Over its last 16 cycles the error read 12.6 ps peak to peak and its mean moved 2.1 ps, so
-the loop had settled, but the logic's lock output had not yet risen (0 of 16 locked cycles). The
-lock window of 32 tracking cycles and the count window that follows it end after cycle 121, so the
-run is recorded as a miss of locked_cycles, and a longer run is needed to show the lock output.
+`make full-loop CORNER=tt` on 0604452 starts every block on transistors from a preset code 4 LSB
+fast and 100 ps off, with the logic in Verilator, and runs 176 reference cycles at the transistor
+run's fixed 20 ps step (38 minutes for the transient, 47 in all). The logic's lock output rose at
+edge 150 and stayed high, and over the last 16 cycles the error read 15.44 ps peak to peak with
+its mean moving 0.7 ps, so lock_pp_ps and locked_cycles (16 of 16) are met in this run. The lock
+plot (doc/plots/lock_tt.png) is drawn from it. An earlier run on 61af807, before the DAC's noise
+work, locked at edge 152 of 161 with 10.87 ps and so showed only 9 locked cycles. The whole loop
+has not been run at ss or ff.

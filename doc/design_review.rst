@@ -24,8 +24,8 @@ Findings of the first review
      - Serious
      - Lock needs four sign changes in 32 tracking cycles, no run longer than eight, and a count within one
        of W.
-     - The logic bench's decision-pattern cases, with the lock detector in the RTL. The lock rows of the
-       loop bench and the model are listed in signoff/pending.
+     - The logic bench's decision-pattern cases, with the lock detector in the RTL, and the loop bench's
+       lock and locked_cycles rows at every corner. The model's lock_time is listed in signoff/pending.
    * - DR2
      - Gears on a fixed 8-cycle dwell leave the integrator wound up. A +4.9% residual locks after 5.4 us and
        a free-running divider leaves up to 77% of starts unlocked.
@@ -62,15 +62,15 @@ Findings of the first review
        19 ps total jitter.
      - Serious
      - The ring's budget is -96 dBc/Hz at 1 MHz at the worst code and corner, with up to 6 mW.
-     - The model bench's jitter and bandwidth figures, listed in signoff/pending, because the DAC and bias
-       noise on vn and vp lies above the ring's own.
+     - The model bench's jitter and bandwidth figures at every corner (11.5, 12.7 and 9.6 ps rms), after
+       the DAC and bias noise on vn and vp was brought 2 to 4 dB below the ring's own.
    * - DR7
      - The integer fine code makes the limit cycle 9 D, 33.6 ps at the allowed 150 kHz step.
      - Serious
      - The fine step is held at 110 kHz or less at the worst code and corner.
      - The fine step is measured by the dco bench at every corner (73.7 kHz at tt, 68.3 kHz at ss,
        76.1 kHz at ff), and the model's limit_cycle figure sweeps the lock code's fraction in 1/32 LSB
-       steps (listed in signoff/pending).
+       steps (19.8, 18.2 and 20.0 ps).
    * - DR8
      - The range was targeted at the wrong corners. The slow process is slowest cold and a starved ring is
        fastest hot at the fast process.
@@ -174,8 +174,8 @@ on its netlists. The plan and the locked limits were changed as below, and no re
      - The held gear's step response never settled within 30% of its peak.
      - Serious
      - The transistor run starts in lock and takes a reference step in a fixed gear.
-     - Rows model_settling and model_peak, listed in signoff/pending while the transistor run drifts
-       before its step.
+     - Rows model_settling and model_peak. The transistor run starts within 4 ppm of its table; model_peak
+       is listed in signoff/pending at ss.
    * - R3-7
      - At ss the loop never acquired, and the codes jumped from their reset values.
      - Serious
@@ -185,7 +185,7 @@ on its netlists. The plan and the locked limits were changed as below, and no re
      - The 25.6 ps of lock_tt was the crest of an undecayed swing.
      - Serious
      - Each lock run prints locked_cycles beside lock_pp_ps.
-     - Row locked_cycles in the settling run, listed in signoff/pending while the loop bench fails.
+     - Row locked_cycles in the settling run at every corner, and in make full-loop.
 
 Review of the changed plan
 --------------------------
@@ -207,13 +207,14 @@ equation without circuit simulation.
        response by up to 67%.
      - Serious
      - About 45 cycles, and the model starts from the transistor run's own fine code and integrator.
-     - Rows model_settling and model_peak, listed in signoff/pending.
+     - Rows model_settling and model_peak, with the model started from the transistor run's code,
+       integrator, decisions and error five cycles before the step.
    * - R4-2
      - The whole transistor loop needs 30 to 41 minutes to show 16 locked cycles.
      - Serious
      - Two-run form for lock and lock_tt, and the whole loop as make full-loop with recorded runs.
-     - make full-loop, recorded in the datasheet. Its run at tt settled to 12.6 ps but ended before the
-       lock output rose, so ss and ff wait for a longer run.
+     - make full-loop, recorded in the datasheet. Its run at tt (0604452) locked at edge 150 of 176 with
+       16 of 16 locked cycles. ss and ff are not run yet.
    * - R4-3
      - A forced shift at the maximum dwell hands a wound-up integrator downward.
      - Serious

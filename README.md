@@ -35,29 +35,34 @@ signoff/pending, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency (MHz) | at most 500 | 311.6 | 222.2 | 472.6 | dco bench, schematic, c14572f (tt 8566356) |
-| range_high, highest frequency (MHz) | at least 800 | 1153.6 | 883.4 | 1618.0 | dco bench, schematic |
-| range_high_cold, ss at -40 C (MHz) | at least 800 | | 897.6 | | dco bench, schematic |
-| range_low_hot, ff at 110 C (MHz) | at most 500 | | | 432.0 | dco bench, schematic |
-| band_overlap, worst pair (%) | at least 10 | 67.86 | 62.78 | 69.51 | dco bench, schematic |
-| fine_step near 800 MHz (kHz) | at most 150 | 73.74 | 68.34 | 76.80 | dco bench, schematic |
-| dac_settle from 20 ns (LSB) | at most 0.5 | 0.041 | 0.040 | 0.066 | dco bench, schematic |
+| range_low, lowest frequency (MHz) | at most 500 | 313.7 | 223.5 | 476.0 | dco bench, schematic, 49e71c0 |
+| range_high, highest frequency (MHz) | at least 800 | 1156.5 | 885.9 | 1621.6 | dco bench, schematic, 49e71c0 |
+| range_high_cold, ss at -40 C (MHz) | at least 800 | | 902.3 | | dco bench, schematic, 49e71c0 |
+| range_low_hot, ff at 110 C (MHz) | at most 500 | | | 433.3 | dco bench, schematic, 49e71c0 |
+| band_overlap, worst pair (%) | at least 10 | 67.53 | 62.43 | 69.19 | dco bench, schematic, 49e71c0 |
+| fine_step near 800 MHz (kHz) | at most 150 | 78.99 | 73.01 | 78.18 | dco bench, schematic, 49e71c0 |
+| dac_settle from 20 ns (LSB) | at most 0.5 | 0.036 | 0.071 | 0.060 | dco bench, schematic, 49e71c0 |
 | divider_count, ratios 4 and 10 to 16 | 0 | 0 | 0 | 0 | divider bench, schematic, 070abd3 |
-| limit_cycle (ps) | at most 30 | 19.2 | 18.8 | 18.5 | model bench, estimate (tt a216fde, ss and ff e4469ae) |
-| bandwidth, noise on (MHz) | at most 5 | 1.07 | 1.39 | 1.52 | model bench, estimate |
-| jitter, 10 kHz to 25 MHz (ps rms) | at most 15 | 298.8 (missed) | 310.7 (missed) | 325.1 (missed) | model bench, estimate |
-| lock_time (us) | at most 15 | not measured | not measured | not measured | model bench: noisy cold starts do not lock |
-| ring_pn, stretch (dBc/Hz at 1 MHz) | at most -90 | -98.0 | -98.2 | -99.1 | model bench, estimate |
-| lock, lock_tt, locked_cycles, lock_count, lock_sign, power | | no figure | no figure | no figure | loop bench fails before it prints |
-| model_settling, model_peak | at most 20% | no figure | no figure | no figure | loop bench fails before it prints |
+| limit_cycle (ps) | at most 30 | 19.8 | 18.2 | 19.95 | model bench, estimate (tt, ss 49e71c0, ff 0604452) |
+| bandwidth, noise on (MHz) | at most 5 | 3.50 | 3.07 | 4.35 | model bench, estimate |
+| jitter, 10 kHz to 25 MHz (ps rms) | at most 15 | 11.50 | 12.65 | 9.57 | model bench, estimate |
+| lock_time (us) | at most 15 | not measured | not measured | not measured | model bench: 6, 9 and 4 of 98 noisy cold starts do not lock |
+| ring_pn, stretch (dBc/Hz at 1 MHz) | at most -90 | -97.4 | -98.4 | -98.7 | model bench, estimate |
+| lock and lock_tt, settling run (ps) | at most 30 | 12.25 | 10.71 | 14.17 | loop bench, schematic, 2d4b015 |
+| locked_cycles of the last 16 | at least 16 | 16 | 16 | 16 | loop bench, schematic, 2d4b015 |
+| lock_count, transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, 2d4b015 |
+| lock_sign, wrong signs in the transistor run | 0 | 1 (missed) | 1 (missed) | 0 | loop bench, schematic, 2d4b015 |
+| model_settling (%) | at most 20 | 3.45 | not measured | 18.18 | loop bench, schematic and model, 2d4b015 |
+| model_peak (%) | at most 20 | 10.43 | not measured | 23.32 (missed) | loop bench, schematic and model, 2d4b015 |
+| power at 800 MHz (mW) | at most 20 | 11.69 | | | loop bench, schematic, with OpenSTA for the logic, 2d4b015 |
 | logic_bench, failed checks | 0 | 0 | | | logic bench, befc27d |
 | logic_reset, unknown outputs | 0 | 0 | | | logic bench (Icarus), befc27d |
 | phase_spacing, flow rows | | not built | | | phases and flow benches |
 
 Every run above is `signoff sim signoff/magvane.toml BENCH --corner X` on the commit named. The
-whole transistor loop (`make full-loop CORNER=tt`, 318967b) settled to 12.6 ps peak to peak over
-its last 16 cycles, but its lock output had not yet risen by its last cycle (0 of 16 locked
-cycles), so it is recorded as a miss. Supply pushing at 800 MHz is 103.5 %/V at tt.
+whole transistor loop (`make full-loop CORNER=tt`, 0604452) locked at edge 150 of 176 with
+15.44 ps peak to peak and the lock output high in all of its last 16 cycles. Supply pushing at
+800 MHz is 102.8 %/V at tt.
 
 The Magvane datasheet gives every row with its corner figures and runs.
 
@@ -68,7 +73,7 @@ run and the model's step comparison), with its figures:
 
     make loop
 
-The whole transistor loop from a preset code 4 LSB fast and 100 ps off, outside CI (about 70
+The whole transistor loop from a preset code 4 LSB fast and 100 ps off, outside CI (about 50
 minutes at tt):
 
     make full-loop CORNER=tt
