@@ -98,7 +98,12 @@ count, sign and power rows from the transistor run, which holds the table's fixe
 Before its first decision that run's ring ran within 2 ppm of the table that gave its lock code
 at tt. The power at tt is 10.925 mW analog and 0.767 mW logic from OpenSTA on the run's own
 activity. At tt and ss one decision each was early with the error a few ps past the detector's
-characterised offset, so wrong_signs read 1. The model's step starts from the transistor run's
+characterised offset, so wrong_signs read 1. The transistor run is a step response in a held
+gear and not a lock run. Read cycle by cycle over its last 16 cycles it was drifting at tt and ss
+(the mean moved -25.6 and 13.9 ps, 52.4 and 36.1 ps peak to peak) and swinging by 55.6 ps about a
+settled mean at ff, so it is not called locked, and the power at tt is the mean over that window.
+The settling runs read settled at every corner, with the mean moving 1.1, -0.2 and 1.0 ps. The
+model's step starts from the transistor run's
 code, integrator, decisions and error five cycles before the step. At tt it settled after 28
 cycles against the transistor's 29, with an overshoot of 39.5 ps. At ff it settled after 27
 against 33 cycles and overshot by 38.2 against 49.8 ps, and at ss it did not settle within 30% of
