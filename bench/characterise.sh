@@ -57,16 +57,17 @@ settle_cycles=3
 tuning_cycles=2
 target_cycles=8
 
+# the band table, the code step and the start read within 400 ppm of a converged step at
+# reltol 1e-3 and a hundredth of a period, in two thirds of the time that the header's
+# reltol takes at a fiftieth, which reads 550 ppm slow. the step and the start are read
+# against their own settled frequency. the table about the target keeps its settings below.
+read_reltol=1e-3
+read_steps_per_cycle=100
+
 # the table about the target is read once the ring and dac have settled. three cycles in, the
 # ring still runs about 100 ppm (one fine LSB) fast, and the loop bench's lock code comes from here.
 target_skip=20e-9
 steps_per_cycle=50
-
-# one ngspice process a deck
-simulator_start() {
-    ngspice_start "$1" "$2"
-    ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
-}
 
 level() { awk -v b="$1" -v v="$vdd" 'BEGIN { print b * v }'; }
 bit() { echo $(( ($1 >> $2) & 1 )); }
@@ -156,18 +157,19 @@ frequency_at() {
     point="$band $fine $hertz"
 }
 
-# tuning of a range of bands, in the open static deck
+# tuning of every other band, in the open static deck
 tuning() {
-    local first=$1 last=$2 out=$3 band fine guess
+    local first=$1 out=$2 band fine guess steps_per_cycle=$read_steps_per_cycle
     declare -A previous
+    ngspice_send "option reltol=$read_reltol"
     : > "$out.part"
-    for band in $(seq "$first" "$last"); do
+    for band in $(seq "$first" 2 31); do
         for fine in $tuning_codes; do
             guess=${previous[$fine]:-600e6}
             frequency_at "$band" "$fine" $tuning_cycles "$guess"
             echo "$point" >> "$out.part"
-            # a higher band is slower by up to a band step, so the guess runs a little long
-            previous[$fine]=$(echo "$point" | awk '{ print 0.92 * $3 }')
+            # two bands up is slower by up to two band steps, so the guess runs a little long
+            previous[$fine]=$(echo "$point" | awk '{ print 0.85 * $3 }')
         done
     done
     mv "$out.part" "$out"
@@ -209,17 +211,16 @@ target_code() {
 target_table() {
     local band=$1 out=$2 fine guess low high code codes
 
-    # trtol 1, as ngspice sets it in the loop bench's transistor deck for the logic's xspice
-    # devices. at the default of 7 the ring's frequency moves by up to 580 ppm with the largest
-    # step (5 to 25 ps), and at 1 by under 10 ppm. the tuning worker's session ends here.
-    # the loop bench gives its transistor deck's reltol and fixed step instead, since the ring's
-    # frequency moves by hundreds of ppm with both, and by a few ppm between the two decks.
+    # at reltol 1e-3 and a 200th of a period the ring reads 260 ppm below its frequency
+    # extrapolated from a 100th, 200th and 400th, where trtol 1 at the header's reltol reads
+    # 190 ppm below in twice the time. the loop bench gives its transistor deck's reltol and
+    # fixed step instead, since the ring's frequency moves by hundreds of ppm with both, and
+    # by a few ppm between the two decks.
+    local steps_per_cycle=200
     if [ -n "$target_step" ]; then
         ngspice_send "option trtol=1000"
-    else
-        ngspice_send "option trtol=1"
     fi
-    [ -z "$target_reltol" ] || ngspice_send "option reltol=$target_reltol"
+    ngspice_send "option reltol=${target_reltol:-1e-3}"
     low=$(awk -v b="$band" '$1 == b && $2 == 0 { print $3 }' "$work/tuning.txt")
     high=$(awk -v b="$band" '$1 == b && $2 == 2047 { print $3 }' "$work/tuning.txt")
     : > "$out.part"
@@ -243,16 +244,17 @@ target_table() {
 
 # fine code step on a reference edge
 # Kit flip-flops stand for the logic's code register, each started in its old state by its set or
-# reset. The run continues in 100 ns pieces until the last 50 ns move less than half an LSB, or up
-# to 1 us, and the grid stops where the run does. A 50 ns window resolves about a tenth of an LSB,
-# so a tenth let the simulator's own noise add a piece at random.
+# reset. The run reads 130 ns past the edge, then continues in 100 ns pieces until the last
+# 50 ns move less than half an LSB, or up to 1 us, and the grid stops where the run does. A
+# 50 ns window resolves about a tenth of an LSB, so a tenth let the simulator's own noise add
+# a piece at random.
 step_response() {
     local band=$1 from=$2 to=$3 settled=$4 out=$5 deck=$work/step.sp i kind pin old new
     local period edge stop step file=$work/step.txt piece end before_step latest earlier grid="" g
     period=$(awk -v f="$settled" 'BEGIN { printf "%.6e", 1 / f }')
     edge=$(awk -v p="$period" 'BEGIN { printf "%.6e", 16 * p }')
     stop=$(awk -v e="$edge" 'BEGIN { printf "%.6e", e + 1.06e-6 }')
-    step=$(awk -v p="$period" -v n=$steps_per_cycle 'BEGIN { printf "%.4e", p / n }')
+    step=$(awk -v p="$period" -v n=$read_steps_per_cycle 'BEGIN { printf "%.4e", p / n }')
     {
         preamble "magvane characterisation, fine code step"
         echo
@@ -278,9 +280,9 @@ step_response() {
         echo ".save v(out0) v(ref)"
         echo ".end"
     } > "$deck"
-    simulator_start "$deck" "$work/step.log"
-    end=$(awk -v e="$edge" 'BEGIN { printf "%.6e", e + 250e-9 }')
-    ngspice_send "stop when time > $end" "tran $step $stop 0 $step"
+    ngspice_start "$deck" "$work/step.log"
+    end=$(awk -v e="$edge" 'BEGIN { printf "%.6e", e + 130e-9 }')
+    ngspice_send "option reltol=$read_reltol" "stop when time > $end" "tran $step $stop 0 $step"
     ngspice_send "wrdata $file v(out0) v(ref)"
     before_step=$("$measure" freq "$file" --signal "v(out0)" \
         --threshold "$(level 0.5)" --from "$(awk -v e="$edge" -v p="$period" 'BEGIN { print e - 9 * p }')" --to "$edge" \
@@ -313,7 +315,7 @@ step_response() {
 # continues in 100 ns pieces until the last 50 ns move less than 0.1%, or up to 2 us.
 start_response() {
     local settled=$1 out=$2 deck=$work/start.sp i piece step file=$work/start.txt end latest earlier
-    step=$(awk -v f="$settled" -v n=$steps_per_cycle 'BEGIN { printf "%.4e", 1 / f / n }')
+    step=$(awk -v f="$settled" -v n=$read_steps_per_cycle 'BEGIN { printf "%.4e", 1 / f / n }')
     {
         preamble "magvane characterisation, oscillator start"
         echo
@@ -326,8 +328,8 @@ start_response() {
         echo ".save v(out0) v(pd)"
         echo ".end"
     } > "$deck"
-    simulator_start "$deck" "$work/start.log"
-    ngspice_send "stop when time > 200n" "tran $step 2.005u 0 $step"
+    ngspice_start "$deck" "$work/start.log"
+    ngspice_send "option reltol=$read_reltol" "stop when time > 200n" "tran $step 2.005u 0 $step"
     end=200
     for piece in $(seq 1 19); do
         ngspice_send "wrdata $file v(out0) v(pd)"
@@ -516,19 +518,21 @@ divider() {
         }' "$work/clock_edges.txt" "$work/div_rises.txt" "$work/div_falls.txt" > "$out" || fail "no divider figures"
 }
 
-# two workers, one core each
-# The target table runs in the tuning's own process, and the divider in the detector's.
-worker_low() {
+# two workers and the noise run, one core each. the workers share the bands, and the table
+# about the target runs in a session of its own, so that no option of the band table stays.
+worker_even() {
     static_deck "$work/static_0.sp"
-    simulator_start "$work/static_0.sp" "$work/static_0.log"
-    tuning 0 15 "$work/tuning_low.txt"
-    while [ ! -f "$work/tuning_high.txt" ]; do
-        [ ! -f "$work/failed" ] || exit 1
-        sleep 1
-    done
-    cat "$work/tuning_low.txt" "$work/tuning_high.txt" > "$work/tuning.txt"
+    ngspice_start "$work/static_0.sp" "$work/static_0.log"
+    tuning 0 "$work/tuning_even.txt"
+    ngspice_stop
+    wait_for "$work/tuning_odd.txt"
+    cat "$work/tuning_even.txt" "$work/tuning_odd.txt" | sort -k1,1n -k2,2n > "$work/tuning.txt"
     band=$(choose_band "$work/tuning.txt")
-    echo "$band" > "$work/band.txt"
+    echo "$band" > "$work/band.txt.part"
+    mv "$work/band.txt.part" "$work/band.txt"
+
+    static_deck "$work/target.sp"
+    ngspice_start "$work/target.sp" "$work/target.log"
     target_table "$band" "$work/target.txt"
     ngspice_stop
     code=$(cat "$work/target_code.txt")
@@ -537,32 +541,63 @@ worker_low() {
     step_response "$band" $((code - step_codes / 2)) $((code + step_codes / 2)) "$target" "$work/step.out"
 }
 
-worker_high() {
-    static_deck "$work/static_16.sp"
-    simulator_start "$work/static_16.sp" "$work/static_16.log"
-    tuning 16 31 "$work/tuning_high.txt"
+worker_odd() {
+    static_deck "$work/static_1.sp"
+    ngspice_start "$work/static_1.sp" "$work/static_1.log"
+    tuning 1 "$work/tuning_odd.txt"
     ngspice_stop
 
     detector_step=$(awk -v f=$clock_frequency -v n=$steps_per_cycle 'BEGIN { printf "%.4e", 1 / f / n }')
     detector_deck "$work/detector.sp"
-    simulator_start "$work/detector.sp" "$work/detector.log"
+    ngspice_start "$work/detector.sp" "$work/detector.log"
     detector "$work/detector.out"
     divider "$work/divider.out"
     ngspice_stop
-    start_response "$(awk -v b=$reset_band -v c=$reset_fine '$1 == b && $2 == c { print $3 }' "$work/tuning_high.txt")" "$work/start.out"
+    wait_for "$work/tuning_even.txt"
+    start_response "$(awk -v b=$reset_band -v c=$reset_fine '$1 == b && $2 == c { print $3 }' "$work/tuning_odd.txt" "$work/tuning_even.txt")" \
+        "$work/start.out"
 }
 
-( worker_low || { touch "$work/failed"; exit 1; } ) &
-low_pid=$!
-( worker_high || { touch "$work/failed"; exit 1; } ) &
-high_pid=$!
+# the noise run takes its 800 MHz code from the band table, 35 LSB from the table about the
+# target at tt, and the phase noise changes little over that distance
+worker_noise() {
+    local band
+    wait_for "$work/band.txt"
+    band=$(cat "$work/band.txt")
+    {
+        echo "# generated by bench/characterise.sh from the band table, for bench/noise.sh"
+        echo "[target]"
+        echo "frequency_hz = $target"
+        echo "band = $band"
+        echo "fine = [$(echo $tuning_codes | row)]"
+        echo "hz = [$(for fine in $tuning_codes; do awk -v b="$band" -v c="$fine" '$1 == b && $2 == c { print $3 }' "$work/tuning.txt"; done | row)]"
+    } > "$work/noise_params.toml"
+    bash "$root/bench/noise.sh" "$work/noise_params.toml" || fail "bench/noise.sh failed"
+}
+
+wait_for() {
+    while [ ! -f "$1" ]; do
+        [ ! -f "$work/failed" ] || exit 1
+        sleep 1
+    done
+}
+
+row() { tr '\n' ' ' | sed 's/ *$//; s/ \+/, /g'; }
+
+workers=(worker_even worker_odd)
+[ "$noise" = 0 ] || workers+=(worker_noise)
+pids=()
+for worker in "${workers[@]}"; do
+    ( $worker || { touch "$work/failed"; exit 1; } ) &
+    pids+=($!)
+done
 status=0
-wait $low_pid || status=1
-wait $high_pid || status=1
+for pid in "${pids[@]}"; do
+    wait "$pid" || status=1
+done
 [ "$status" = 0 ] || fail "a measurement failed (see $work)"
 
 # parameter file
-row() { tr '\n' ' ' | sed 's/ *$//; s/ \+/, /g'; }
 if grep -q '^\* ring_core$' "$SIGNOFF_NETLIST"; then netlist=schematic; else netlist=extracted; fi
 band=$(cat "$work/band.txt")
 {
@@ -606,5 +641,6 @@ mv "$params.part" "$params"
 echo "characterise: wrote $params" >&2
 
 if [ "$noise" = 1 ]; then
-    bash "$root/bench/noise.sh" "$params" || fail "bench/noise.sh failed"
+    sed -n '/^\[noise\]/,$p' "$work/noise_params.toml" >> "$params"
+    grep -q '^\[noise\]' "$params" || fail "bench/noise.sh wrote no [noise] table"
 fi

@@ -60,9 +60,6 @@ deck=$dir/dco.sp
     echo ".ic v(xdco.p0)=$vdd v(xdco.p4)=0"
     echo
     echo ".control"
-    echo "set num_threads=1"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
     echo "option noinit"
     echo "save v(out0)"
     echo ".endc"

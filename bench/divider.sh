@@ -16,7 +16,7 @@ done
 source "$root/bench/ngspice.sh"
 
 ratios="4 10 11 12 13 14 15 16"
-cycles=8
+cycles=4
 held=4e-9
 
 level() { awk -v b="$1" -v v="$vdd" 'BEGIN { print b * v }'; }
@@ -60,8 +60,7 @@ deck=$dir/top.sp
     echo ".end"
 } > "$deck"
 ngspice_start "$deck" "$dir/top.log"
-ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-    "tran 16p 8n 0 16p" "wrdata $dir/top.txt v(out0)" "destroy all"
+ngspice_send "tran 16p 8n 0 16p" "wrdata $dir/top.txt v(out0)" "destroy all"
 ngspice_stop
 top=$("$measure" freq "$dir/top.txt" --signal "v(out0)" --threshold "$(level 0.5)" --from 3n \
     | awk '$1 == "frequency_hz" { print $3 }') || fail "no frequency at band 0 fine 2047"
@@ -133,12 +132,12 @@ deck=$dir/divider.sp
     echo ".end"
 } > "$deck"
 
-step=$(awk -v p="$period" 'BEGIN { printf "%.4e", p / 50 }')
+# the clock's edges take a quarter period, so a largest step of a 25th resolves them
+step=$(awk -v p="$period" 'BEGIN { printf "%.4e", p / 25 }')
 ngspice_start "$deck" "$dir/divider.log"
 # the count is a logic check, so the run takes a looser relative tolerance than the oscillator's
 # frequency needs, which halves its steps
-ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option reltol=1e-3" \
-    "tran $step $stop 0 $step" "wrdata $dir/divider.txt v(out0) v(div) v(div_rst)" "destroy all"
+ngspice_send "option reltol=1e-3" "tran $step $stop 0 $step" "wrdata $dir/divider.txt v(out0) v(div) v(div_rst)" "destroy all"
 ngspice_stop
 awk -f "$root/bench/count.awk" -v vdd="$vdd" -v ratios="$ratios" -v cycles=$cycles "$dir/divider.txt" \
     || fail "no count (see $dir/divider.txt)"

@@ -20,12 +20,16 @@ baseline_cycles=5
 
 source bench/loop_common.sh
 
-# settling run
+# settling run, on a core of its own beside the transistor run
 settling=$dir/settling
 settling_deck $((lock_code + settling_fast_codes)) $settling_start_error_ps > "$settling.sp"
-run_loop "$settling.sp" $settling_start_error_ps 0 0 $settling_last_edge "v(ref) v(div)" 100p
-cycle_table "$settling"
-lock_readout "$settling" $settling_last_edge "settling run"
+(
+    trap '[ -n "${ngspice_pid:-}" ] && kill "$ngspice_pid" 2> /dev/null' EXIT
+    run_loop "$settling.sp" $settling_start_error_ps 0 0 $settling_last_edge "v(ref) v(div)" 100p
+    cycle_table "$settling"
+    lock_readout "$settling" $settling_last_edge "settling run"
+) > "${settling}_figures.txt" 2> "${settling}_report.txt" &
+settling_pid=$!
 
 # transistor run
 transistor=$dir/transistor
@@ -34,6 +38,13 @@ run_loop "$transistor.sp" "$offset_ps" $transistor_step_edge $transistor_step_ps
     "v(ref) v(div) v(out0) i(vdd)" $transistor_step fixed
 cycle_table "$transistor"
 cat "${transistor}_cycles.txt" >&2
+
+status=0
+wait $settling_pid || status=$?
+settling_pid=
+cat "${settling}_report.txt" >&2
+[ "$status" = 0 ] || fail "the settling run failed"
+cat "${settling}_figures.txt"
 
 # drift before the step: the ring at the preset code before its first decision reaches the
 # dac, against the table that gave the code and against the target, and the error's slope

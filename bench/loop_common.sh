@@ -20,6 +20,7 @@ source "$root/bench/ngspice.sh"
 # waveforms stay only while a run is read
 cleanup() {
     [ -n "${ngspice_pid:-}" ] && kill "$ngspice_pid" 2> /dev/null
+    [ -n "${settling_pid:-}" ] && kill "$settling_pid" 2> /dev/null && wait "$settling_pid"
     rm -f "$dir"/*_wave.txt
 }
 trap cleanup EXIT
@@ -265,7 +266,6 @@ run_loop() {
     local deck=$1 target_ps=$2 step_edge=$3 step_ps=$4 last=$5 vectors=$6 largest_step=$7 fixed=${8:-} start shift_ns
     local started=$SECONDS
     ngspice_start "$deck" "${deck%.sp}.log"
-    ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
     [ -z "$fixed" ] || ngspice_send "set xtrtol=1000"
     pause_after $first_decision 0
     ngspice_send "tran $largest_step $(edge_time $((last + 1)) 10e-9) 0 $largest_step"

@@ -17,6 +17,7 @@ ngspice_start() {
 
     # bash drops NGSPICE once the process ends, which would fail a late read under set -u
     exec {ngspice_in}>&"${NGSPICE[1]}" {ngspice_out}<&"${NGSPICE[0]}"
+    ngspice_send "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
 }
 
 # send commands and wait for their marker, failing on any simulator error

@@ -43,22 +43,6 @@ fi
 
 source "$root/bench/ngspice.sh"
 
-# ngspice_stop reads the co-process after quit, when bash may already have dropped its descriptors,
-# so copies of them are kept here and the run is ended through those
-simulator_start() {
-    ngspice_start "$@"
-    exec {simulator_in}>&"${NGSPICE[1]}" {simulator_out}<&"${NGSPICE[0]}"
-}
-simulator_stop() {
-    local status=0
-    printf 'quit\n' >&"$simulator_in"
-    cat <&"$simulator_out" >> "$log"
-    wait "$ngspice_pid" || status=$?
-    exec {simulator_in}>&- {simulator_out}<&-
-    ngspice_pid=
-    [ "$status" = 0 ] || fail "ngspice exited with status $status (see $log)"
-}
-
 dir=$SIGNOFF_DIR/noise
 rm -rf "$dir"
 mkdir -p "$dir"
@@ -178,12 +162,6 @@ isf_deck=$dir/dco_noise.sp
     echo ".ic v(xdco.p0)=$vdd v(xdco.p4)=0"
     echo ".options method=trap"
     echo ".save $bias_vectors"
-    echo
-    echo ".control"
-    echo "set num_threads=1"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo ".endc"
 } > "$isf_deck.head"
 
 # frequency and controls at a code, alone and with a small current into vn and then vp
@@ -211,40 +189,72 @@ measure_tuning() {
 declare -A tuning gain
 
 # the kick shapes need the measured period, so this deck is written once that is known
-start_deck() {
+kick_deck() {
     local measured=$1
     kick_schedule "$measured" > "$schedule"
     {
-        sed '/^\.control/,$d' "$isf_deck.head"
+        cat "$isf_deck.head"
         for group in "${groups[@]}"; do
             echo "vshape_$group shape_$group 0 pwl(0 0$(pulse_shape "$group" "$schedule"))"
         done
-        sed -n '/^\.control/,$p' "$isf_deck.head"
         echo ".end"
     } > "$isf_deck"
-    simulator_start "$isf_deck" "$log"
 }
 
 # a short probe sets the period that places the kicks
 probe_period=$period
-{ sed '/^\.control/,$d' "$isf_deck.head"; for group in "${groups[@]}"; do echo "vshape_$group shape_$group 0 0"; done
-  sed -n '/^\.control/,$p' "$isf_deck.head"; echo ".end"; } > "$dir/probe.sp"
-simulator_start "$dir/probe.sp" "$log"
+{ cat "$isf_deck.head"; for group in "${groups[@]}"; do echo "vshape_$group shape_$group 0 0"; done
+  echo ".end"; } > "$dir/probe.sp"
+ngspice_start "$dir/probe.sp" "$log"
 measure_tuning "$code800" 0 "$probe_period"
-simulator_stop
+ngspice_stop
 period=$(calc "1 / $(echo "${tuning[0]}" | cut -d, -f1)")
 
-start_deck "$period"
+kick_deck "$period"
 
 # kicked and unkicked runs at the 800 MHz code
 total_kicks=$(( $(awk 'NR > 1' "$schedule" | wc -l) ))
 isf_cycles=$(( settle_cycles + (total_kicks + ${#groups[@]}) * kick_spacing + 2 ))
 step=$(calc "$period / $steps_isf")
 stop=$(calc "$isf_cycles * $period")
+kicked_run() {
+    ngspice_start "$isf_deck" "$dir/kicked.log"
+    apply_code "$code800"
+    ngspice_send "alter vkick_scale dc=1" "tran $step $stop 0 $step" "wrdata $dir/kicked.txt v(xdco.p0) v(xdco.p4)" "destroy all"
+    ngspice_stop
+}
+
+# the other codes: gains, then one cycle of bias points at the jitter step
+other_codes() {
+    local index fine guess measured step
+    ngspice_start "$isf_deck" "$dir/codes.log"
+    for index in $(seq 1 $((${#codes[@]} - 1))); do
+        fine=${codes[$index]}
+        guess=$(calc "1 / $("$tool" target "$params" --fine "$fine" | field frequency_hz)")
+        measure_tuning "$fine" "$index" "$guess"
+        measured=$(calc "1 / $(echo "${tuning[$index]}" | cut -d, -f1)")
+        step=$(calc "$measured / $steps_isf")
+        ngspice_send "tran $step $(calc "($settle_cycles + 3) * $measured") 0 $step" \
+            "wrdata $dir/cycle_$index.txt $bias_vectors" "destroy all"
+        "$tool" samples "$dir/cycle_$index.txt" --signal "v(xdco.p0)" --threshold "$half" --points $sample_points \
+            --columns "$bias_columns" > "$dir/bias_$index.txt" || fail "no bias points at fine $fine"
+        rm -f "$dir/cycle_$index.txt"
+        echo "${tuning[$index]}" > "$dir/tuning_$index.txt"
+        echo "${gain[$index]}" > "$dir/gain_$index.txt"
+    done
+    ngspice_stop
+}
+
+# the kicked run and the other codes on cores of their own
+kicked_run &
+kicked_pid=$!
+other_codes &
+codes_pid=$!
+ngspice_start "$isf_deck" "$log"
 apply_code "$code800"
-ngspice_send "alter vkick_scale dc=0" "tran $step $stop 0 $step" "wrdata $dir/unkicked.txt $bias_vectors" "destroy all"
-ngspice_send "alter vkick_scale dc=1" "tran $step $stop 0 $step" "wrdata $dir/kicked.txt v(xdco.p0) v(xdco.p4)" \
-    "destroy all" "alter vkick_scale dc=0"
+ngspice_send "tran $step $stop 0 $step" "wrdata $dir/unkicked.txt $bias_vectors" "destroy all"
+ngspice_stop
+wait $kicked_pid || fail "the kicked run failed (see $dir/kicked.log)"
 isf_summary=$("$tool" isf --kicked "$dir/kicked.txt" --unkicked "$dir/unkicked.txt" --kicks "$schedule" \
     --signals "v(xdco.p0),v(xdco.p4)" --threshold "$half" --guard "$(calc "$kick_edge * 2 + $kick_flat")" \
     --fold railn,railp --table "$dir/isf.txt") || fail "no ISF from the kicks"
@@ -254,20 +264,11 @@ echo "$isf_summary" | column -t >&2
     --columns "$bias_columns" > "$dir/bias_0.txt" || fail "no bias points at fine $code800"
 rm -f "$dir/kicked.txt" "$dir/unkicked.txt"
 
-# the other codes: gains, then one cycle of bias points at the jitter step
+wait $codes_pid || fail "the other codes failed (see $dir/codes.log)"
 for index in $(seq 1 $((${#codes[@]} - 1))); do
-    fine=${codes[$index]}
-    guess=$(calc "1 / $("$tool" target "$params" --fine "$fine" | field frequency_hz)")
-    measure_tuning "$fine" "$index" "$guess"
-    measured=$(calc "1 / $(echo "${tuning[$index]}" | cut -d, -f1)")
-    step=$(calc "$measured / $steps_isf")
-    ngspice_send "tran $step $(calc "($settle_cycles + 3) * $measured") 0 $step" \
-        "wrdata $dir/cycle_$index.txt $bias_vectors" "destroy all"
-    "$tool" samples "$dir/cycle_$index.txt" --signal "v(xdco.p0)" --threshold "$half" --points $sample_points \
-        --columns "$bias_columns" > "$dir/bias_$index.txt" || fail "no bias points at fine $fine"
-    rm -f "$dir/cycle_$index.txt"
+    tuning[$index]=$(cat "$dir/tuning_$index.txt") && gain[$index]=$(cat "$dir/gain_$index.txt") \
+        || fail "no tuning at fine ${codes[$index]}"
 done
-simulator_stop
 
 # device channel noise at the cycle's bias points
 # name source group count polarity, then the drain, gate, source and body of stage 0 (outn is p4, inp is p7)
@@ -334,15 +335,12 @@ echo "instance code source group polarity length_um count phase" > "$instances"
     echo "vinput input 0 0 ac 1"
     echo "rinput input 0 1k"
     echo ".control"
-    echo "set num_threads=1"
     echo "set sqrnoise"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
     echo ".endc"
     echo ".end"
 } > "$device_deck"
 
-simulator_start "$device_deck" "$log"
+ngspice_start "$device_deck" "$log"
 ngspice_send "noise v($previous) vinput lin 2 $offset $device_high 1" "setplot noise1" \
     "wrdata $dir/device_noise.txt all" "destroy all"
 
@@ -350,7 +348,7 @@ ngspice_send "noise v($previous) vinput lin 2 $offset $device_high 1" "setplot n
 ngspice_send "op" "print @m.x0_0_xsn.msky130_fd_pr__nfet_01v8[vth]" "print @m.x0_0_xsp.msky130_fd_pr__pfet_01v8[vth]"
 vtn=$(awk '$1 == "@m.x0_0_xsn.msky130_fd_pr__nfet_01v8[vth]" { value = $3 } END { print value }' "$log")
 vtp=$(awk '$1 == "@m.x0_0_xsp.msky130_fd_pr__pfet_01v8[vth]" { value = $3 } END { print value < 0 ? -value : value }' "$log")
-simulator_stop
+ngspice_stop
 [ -n "$vtn" ] && [ -n "$vtp" ] || fail "no threshold for the starving devices"
 
 "$tool" contributions "$dir/device_noise.txt" --instances yes 2>> "$log" > "$dir/device_densities.txt" \
@@ -379,14 +377,11 @@ fm_deck=$dir/fm.sp
     echo "bfrequency deviation 0 v = v(gain_vn) * v(xdco.vn) + v(gain_vp) * v(xdco.vp)"
     echo ".options sparse"
     echo ".control"
-    echo "set num_threads=1"
     echo "set sqrnoise"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
     echo ".endc"
     echo ".end"
 } > "$fm_deck"
-simulator_start "$fm_deck" "$log"
+ngspice_start "$fm_deck" "$log"
 for index in $(seq 0 $((${#codes[@]} - 1))); do
     apply_code "${codes[$index]}"
     kvn=$(echo "${gain[$index]}" | field kvn_hz_per_v)
@@ -416,7 +411,7 @@ for fine in $curve_codes; do
     for i in $(seq 0 10); do commands+=("alter vlevel_fine$i dc=$(calc "$(bit "$fine" "$i") * $vdd")"); done
     ngspice_send "${commands[@]}" "op" "print v(xdco.vn) v(xdco.vp)"
 done
-simulator_stop
+ngspice_stop
 awk '$1 == "v(xdco.vn)" { vn = $3 } $1 == "v(xdco.vp)" { print vn, $3 }' "$log" | tail -n "$(echo "$curve_codes" | wc -l)" \
     > "$dir/controls.txt"
 
