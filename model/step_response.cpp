@@ -59,8 +59,10 @@ std::vector<StepRow> step_response(const Params& params, const StepStart& start)
     options.noise = false;
     options.seed = 1;
     LoopModel model(params, options);
+    // the transistor run starts from the operating point, where the bias has fully settled, so
+    // the last fraction of the start table (0.9991 at ss) is taken out of the scale
     double target = start.ratio * options.reference_hz;
-    double scale = target / model.tuning().hz(start.band, centre);
+    double scale = target / (model.tuning().hz(start.band, centre) * params.bias.fraction.back());
     model.tuning().scale = scale;
 
     model.reset(4);

@@ -360,6 +360,30 @@ TEST_CASE("step: the start error is read back at the first row and the pending d
     CHECK_THROWS_WITH(magvane::step_response(params, start), doctest::Contains("quarter of the reference period"));
 }
 
+TEST_CASE("step: the oscillator starts at its operating point whatever the bias start ends at")
+{
+    auto params = magvane::load_params(synthetic);
+    magvane::StepStart start;
+    start.fine = 1030;
+    start.integral = 21;
+    start.gear = 3;
+    start.band = 12;
+    start.ratio = 16;
+    start.early = false;
+    start.pending = false;
+    start.error_ps = 10;
+    start.step_ps = 100;
+    start.cycles = 40;
+    start.before = 5;
+    auto settled = magvane::step_response(params, start);
+    params.bias.fraction.back() = 0.99;
+    auto slow = magvane::step_response(params, start);
+    REQUIRE(settled.size() == slow.size());
+    // 1% slow would move the error by 200 ps in the first reference period
+    for (std::size_t i = 0; i < 5; ++i)
+        CHECK(std::fabs(slow[i].error_ps - settled[i].error_ps) < 1);
+}
+
 TEST_CASE("compare: settling and peak against the step, in percent of the transistor")
 {
     auto response = [](long settle, double peak) {
