@@ -353,15 +353,29 @@ start_response() {
 }
 
 # divider and detector, the reference edges as parameters
+# Given the loop bench's numerics, the deck takes the transistor run's options and div loads, and
+# its clock and reference set no breakpoints, as the ring and reference there set none. A pwl
+# reference moved the offset by 2 ps at ss, as each breakpoint moves the fixed step's grid.
 detector_deck() {
-    local deck=$1 period
+    local deck=$1 period x w k
     period=$(awk -v f=$clock_frequency 'BEGIN { printf "%.6e", 1 / f }')
     {
         preamble "magvane characterisation, divider and detector"
-        echo ".param ratio=4 edge1=100n edge2=105n edge3=110n edge4=115n"
+        echo ".param ratio=4 edge1=100n edge2=105n edge3=110n edge4=115n clock_start=1n"
+        if [ -n "$target_step" ]; then
+            echo ".options trtol=1000"
+            [ -z "$target_reltol" ] || echo ".options reltol=$target_reltol"
+        fi
         echo
         echo "* a ring-like edge into a phase buffer with its 100 fF load"
-        echo "vclock clock_source 0 pulse(0 {vdd} 1n 150p 150p $(awk -v p="$period" 'BEGIN { printf "%.4e %.4e", p / 2 - 150e-12, p }'))"
+        if [ -n "$target_step" ]; then
+            # braces are pasted into a b source as bare text, so each is bracketed
+            x="(time - ({clock_start}))"
+            w="($x - $period * floor($x / $period))"
+            echo "bclock clock_source 0 v = {vdd} * max(0, min(1, min($w / 150p, ($period / 2 + 150p - $w) / 150p)))"
+        else
+            echo "vclock clock_source 0 pulse(0 {vdd} 1n 150p 150p $(awk -v p="$period" 'BEGIN { printf "%.4e %.4e", p / 2 - 150e-12, p }'))"
+        fi
         echo "rclock clock_source phase 50"
         echo "xphase vdd 0 phase out0 buffer"
         echo "xload out0 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92"
@@ -378,12 +392,19 @@ detector_deck() {
         echo "xdrive_rst rst_source 0 0 vdd_logic vdd_logic div_rst sky130_fd_sc_hd__buf_2"
         echo "xdivider vdd 0 out0 ratio0 ratio1 ratio2 ratio3 ratio4 div_rst div divider"
         echo
-        echo "vref ref_source 0 pwl(0 0"
-        local k
-        for k in 1 2 3 4; do
-            echo "+ {edge$k-50p} 0 {edge$k+50p} {vdd} {edge$k+1.45n} {vdd} {edge$k+1.55n} 0"
-        done
-        echo "+ )"
+        if [ -n "$target_step" ]; then
+            echo "bref ref_source 0 v = {vdd} * (0"
+            for k in 1 2 3 4; do
+                echo "+ + max(0, min(1, (time - ({edge$k-50p})) / 100p)) - max(0, min(1, (time - ({edge$k+1.45n})) / 100p))"
+            done
+            echo "+ )"
+        else
+            echo "vref ref_source 0 pwl(0 0"
+            for k in 1 2 3 4; do
+                echo "+ {edge$k-50p} 0 {edge$k+50p} {vdd} {edge$k+1.45n} {vdd} {edge$k+1.55n} 0"
+            done
+            echo "+ )"
+        fi
         echo "rref ref_source ref_in 50"
         echo "xref_buffer ref_in 0 0 vdd_logic vdd_logic ref sky130_fd_sc_hd__clkbuf_4"
         echo "xsaff vdd 0 ref div early saff"
@@ -391,7 +412,7 @@ detector_deck() {
         echo "* logic inputs and wiring"
         echo "xearly_buffer early 0 0 vdd_logic vdd_logic early_logic sky130_fd_sc_hd__buf_2"
         echo "xdiv_buffer div 0 0 vdd_logic vdd_logic div_logic sky130_fd_sc_hd__buf_2"
-        echo "cdiv_wire div 0 10f"
+        [ -n "$target_step" ] || echo "cdiv_wire div 0 10f"
         echo
         echo "* the sr latch has a metastable point, so it starts at early=0"
         echo ".nodeset v(early)=0"
@@ -402,9 +423,10 @@ detector_deck() {
 
 # one run of the detector deck
 detector_run() {
-    local stop=$1
+    local stop=$1 step=${target_step:-$detector_step}
     shift
-    ngspice_send "$@" "reset" "tran $detector_step $stop 0 $detector_step" "wrdata $work/detector.txt v(out0) v(div) v(ref) v(early)" "destroy all"
+    [ -z "$target_step" ] || set -- "alterparam clock_start=${clock_start:-1e-9}" "$@"
+    ngspice_send "$@" "reset" "tran $step $stop 0 $step" "wrdata $work/detector.txt v(out0) v(div) v(ref) v(early)" "destroy all"
 }
 
 # crossings of a column at half vdd
@@ -421,35 +443,44 @@ value_at() {
 }
 
 # in the open detector deck
+# At the loop bench's fixed step the flip moves by a few ps with the edges' place on the step's
+# grid, which the transistor run does not control, so it is read at four places a quarter step
+# apart. The offset is the mean flip, and the aperture spans every flip.
 detector() {
     local out=$1 rises r low1 high1 low0 high0 middle1 middle0 iteration
-    local t1 t2 t3 t4 q2 q4 refs divs skew1 skew0 fall rise
+    local t1 t2 t3 t4 q2 q4 refs divs skew1 skew0 fall rise clock_start flips=()
+    local places="1e-9"
+    [ -z "$target_step" ] || places=$(awk -v s="$target_step" 'BEGIN { for (i = 0; i < 4; i++) printf "%.6e ", 1e-9 + i * s / 4 }')
 
-    # divided edges, and the reference buffer's delay from an edge placed before them
-    detector_run 25n "alterparam edge1=3n" "alterparam edge2=70n" "alterparam edge3=80n" "alterparam edge4=90n"
-    mapfile -t rises < <(crossings "$work/detector.txt" 3)
-    [ "${#rises[@]}" -ge 4 ] || fail "the divider gives ${#rises[@]} edges in 25 ns at ratio 4"
-    r=("${rises[@]:0:4}")
-    ref_delay=$(crossings "$work/detector.txt" 4 | awk '{ printf "%.6e", $1 - 3e-9; exit }')
-    [ -n "$ref_delay" ] || fail "no reference edge"
+    for clock_start in $places; do
+        # divided edges, and the reference buffer's delay from an edge placed before them
+        detector_run 25n "alterparam edge1=3n" "alterparam edge2=70n" "alterparam edge3=80n" "alterparam edge4=90n"
+        mapfile -t rises < <(crossings "$work/detector.txt" 3)
+        [ "${#rises[@]}" -ge 4 ] || fail "the divider gives ${#rises[@]} edges in 25 ns at ratio 4"
+        r=("${rises[@]:0:4}")
+        ref_delay=$(crossings "$work/detector.txt" 4 | awk '{ printf "%.6e", $1 - 3e-9; exit }')
+        [ -n "$ref_delay" ] || fail "no reference edge"
 
-    # bisect the skew t_div - t_ref after an early and after a late decision, keeping the skews
-    # measured at the pins on either side of each flip
-    low1=-20e-12; high1=60e-12; low0=-20e-12; high0=60e-12
-    local pin_low1="" pin_high1="" pin_low0="" pin_high0=""
-    for iteration in $(seq 1 9); do
+        # bisect the skew t_div - t_ref after an early and after a late decision, keeping the skews
+        # measured at the pins on either side of each flip
+        low1=-20e-12; high1=60e-12; low0=-20e-12; high0=60e-12
+        local pin_low1="" pin_high1="" pin_low0="" pin_high0=""
+        for iteration in $(seq 1 9); do
+            middle1=$(awk -v a=$low1 -v b=$high1 'BEGIN { printf "%.6e", (a + b) / 2 }')
+            middle0=$(awk -v a=$low0 -v b=$high0 'BEGIN { printf "%.6e", (a + b) / 2 }')
+            placed_run "$middle1" "$middle0"
+            if [ "$q2" = 1 ]; then low1=$middle1; pin_low1=$pin_skew1; else high1=$middle1; pin_high1=$pin_skew1; fi
+            if [ "$q4" = 1 ]; then low0=$middle0; pin_low0=$pin_skew0; else high0=$middle0; pin_high0=$pin_skew0; fi
+        done
+        [ -n "$pin_low1" ] && [ -n "$pin_high1" ] && [ -n "$pin_low0" ] && [ -n "$pin_high0" ] \
+            || fail "the detector's flip lies outside -20 to 60 ps"
         middle1=$(awk -v a=$low1 -v b=$high1 'BEGIN { printf "%.6e", (a + b) / 2 }')
         middle0=$(awk -v a=$low0 -v b=$high0 'BEGIN { printf "%.6e", (a + b) / 2 }')
-        placed_run "$middle1" "$middle0"
-        if [ "$q2" = 1 ]; then low1=$middle1; pin_low1=$pin_skew1; else high1=$middle1; pin_high1=$pin_skew1; fi
-        if [ "$q4" = 1 ]; then low0=$middle0; pin_low0=$pin_skew0; else high0=$middle0; pin_high0=$pin_skew0; fi
+        skew1=$(awk -v a="$pin_low1" -v b="$pin_high1" 'BEGIN { printf "%.6e", (a + b) / 2 }')
+        skew0=$(awk -v a="$pin_low0" -v b="$pin_high0" 'BEGIN { printf "%.6e", (a + b) / 2 }')
+        flips+=("$skew1" "$skew0")
+        echo "detector: clock from $clock_start, skew at the flip after early $skew1, after late $skew0" >&2
     done
-    [ -n "$pin_low1" ] && [ -n "$pin_high1" ] && [ -n "$pin_low0" ] && [ -n "$pin_high0" ] \
-        || fail "the detector's flip lies outside -20 to 60 ps"
-    middle1=$(awk -v a=$low1 -v b=$high1 'BEGIN { printf "%.6e", (a + b) / 2 }')
-    middle0=$(awk -v a=$low0 -v b=$high0 'BEGIN { printf "%.6e", (a + b) / 2 }')
-    skew1=$(awk -v a="$pin_low1" -v b="$pin_high1" 'BEGIN { printf "%.6e", (a + b) / 2 }')
-    skew0=$(awk -v a="$pin_low0" -v b="$pin_high0" 'BEGIN { printf "%.6e", (a + b) / 2 }')
 
     # clock to q 50 ps either side: falling after early, rising after late
     placed_run "$(awk -v m="$middle1" 'BEGIN { print m + 50e-12 }')" "$(awk -v m="$middle0" 'BEGIN { print m - 50e-12 }')"
@@ -458,11 +489,11 @@ detector() {
     rise=$(crossings "$work/detector.txt" 5 rise | awk -v t="$t4" '$1 > t { print $1 - t; exit }')
     [ -n "$fall" ] && [ -n "$rise" ] || fail "no detector output edge"
     {
-        echo "offset_ps = $(awk -v a="$skew1" -v b="$skew0" 'BEGIN { printf "%.3f", 1e12 * (a + b) / 2 }')"
-        echo "aperture_ps = $(awk -v a="$skew1" -v b="$skew0" 'BEGIN { d = a - b; printf "%.3f", 1e12 * (d < 0 ? -d : d) }')"
+        printf '%s\n' "${flips[@]}" | awk '{ s += $1; if (NR == 1 || $1 < low) low = $1; if (NR == 1 || $1 > high) high = $1 }
+            END { printf "offset_ps = %.3f\naperture_ps = %.3f\n", 1e12 * s / NR, 1e12 * (high - low) }'
         echo "clk_to_q_ps = $(awk -v a="$fall" -v b="$rise" 'BEGIN { printf "%.1f", 1e12 * (a > b ? a : b) }')"
     } > "$out"
-    echo "detector: skew at the flip after early $skew1, after late $skew0; q falls $fall, rises $rise" >&2
+    echo "detector: q falls $fall, rises $rise" >&2
 }
 
 # one run with the reference at skew s1 after an early decision and s0 after a late one
