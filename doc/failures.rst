@@ -503,6 +503,44 @@ The detector in the transistor run at ss decided early 4.5 ps past its offset (s
    Fix, not yet taken: the detector's offset is to be read at the transistor run's fixed step and
    loads, which tells a simulator offset from a circuit one, before the sign figure is changed.
 
+The detector's offset was read at other steps, tolerance and loads than the transistor run's
+   Cause: the characterisation read the detector at its own steps (largest 25 ps, trtol 7) and the
+   header's reltol of 1e-4, with 10 fF of wiring on div, a pwl reference and a pulse clock. The
+   transistor run holds a fixed 20 ps step at reltol 1e-3, has no wiring capacitance on div, and
+   its reference and ring set no breakpoints. At ss the offset read 20.96 ps as characterised,
+   21.86 ps at the run's step and tolerance, 24.58 ps without the wire and 25.72 ps with a clock
+   and reference that set no breakpoints. At that step the flip also moves with the place of the
+   edges on the step's grid. With the clock moved by 5, 10 and 15 ps it read 24.25, 25.05 and
+   26.46 ps at ss, and 19.23, 17.93 and 18.66 ps at tt against 20.33 ps, so within about 2.5 ps
+   the transistor run's decision is set by where its edges fall on the grid, which that run does
+   not control.
+   Fix: given the loop bench's step and tolerance, the detector's deck takes them (trtol 1000 holds
+   the step, as for the table about the target), drops the wire, and its clock and reference are b
+   sources. The flip is read with the clock at four places a quarter step apart, the offset is the
+   mean of the eight flips and the aperture spans them. Offset and aperture read 19.04 and 2.74 ps
+   at tt, 25.52 and 2.66 ps at ss, and 15.55 and 3.31 ps at ff, against 18.10 and 0.20, 20.96 and
+   0.58, and 15.34 and 0.18 ps before. The loop bench on d86d43b then read wrong_signs 0 at tt, ss
+   and ff. At ss the decisions at edges 8, 9 and 11 were early at 26.17, 25.80 and 26.40 ps,
+   inside the aperture, and the one at edge 12 late at 31.27 ps. The model rows read 12.5% and
+   15.7% at tt and 18.2% and 23.4% at ff (model overshoot 38.2 against 49.8 ps, as before), and
+   none at ss (see the note below). The detector's read takes about 6 minutes of one core at tt
+   against 2, and the model bench reads it as before (18.102 and 0.201 ps at tt).
+
+The model's step run at ss ran about 900 ppm slow (ss)
+   Cause: the step run puts 800 MHz at the filter's centre through the tuning scale, but then runs
+   the oscillator at the last fraction of the bias table, which is 0.9991 at ss (0.9999 at tt and
+   1.0000 at ff). The transistor run starts from its operating point with the bias settled. In the
+   loop bench on d86d43b the model's error grew by 14 to 20 ps a cycle from the handover, and its
+   response never came within 30% of the step, so neither model row has a figure at ss.
+   Fix, not yet taken: the step run is to hold the bias at its operating point, as the transistor
+   run does.
+
+A b source read a parameter sum as bare text
+   Cause: ngspice pastes a brace expression into a b source's expression as text, so
+   (time - {edge1+1.45n}) read as time - edge1 + 1.45 ns, and the detector deck's reference never
+   rose.
+   Fix: each brace in a b source is bracketed, as in (time - ({edge1+1.45n})).
+
 The logic fault's build failed in CI on a copied build folder
    Cause: signoff plants a fault in a copy of the project that holds build/, and CMake refuses a
    cache that names another folder, so the fault read as not caught.
