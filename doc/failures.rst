@@ -523,8 +523,9 @@ The detector's offset was read at other steps, tolerance and loads than the tran
    and ff. At ss the decisions at edges 8, 9 and 11 were early at 26.17, 25.80 and 26.40 ps,
    inside the aperture, and the one at edge 12 late at 31.27 ps. The model rows read 12.5% and
    15.7% at tt and 18.2% and 23.4% at ff (model overshoot 38.2 against 49.8 ps, as before), and
-   none at ss (see the note below). The detector's read takes about 6 minutes of one core at tt
-   against 2, and the model bench reads it as before (18.102 and 0.201 ps at tt).
+   none at ss (see the note below). The detector's read took 4.1 minutes of one core in the loop
+   bench at tt, against about 2 before, and the model bench reads it as before (18.102 and
+   0.201 ps at tt).
 
 The model's step run at ss ran about 900 ppm slow (ss)
    Cause: the step run puts 800 MHz at the filter's centre through the tuning scale, but then runs
