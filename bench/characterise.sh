@@ -355,9 +355,9 @@ start_response() {
 }
 
 # divider and detector, the reference edges as parameters
-# Given the loop bench's numerics, the deck takes the transistor run's options and div loads, and
-# its clock and reference set no breakpoints, as the ring and reference there set none. A pwl
-# reference moved the offset by 2 ps at ss, as each breakpoint moves the fixed step's grid.
+# Given the loop bench's numerics, the deck takes the transistor run's options, and its clock and
+# reference set no breakpoints, as the ring and reference there set none. A pwl reference moved
+# the offset by 2 ps at ss, as each breakpoint moves the fixed step's grid.
 detector_deck() {
     local deck=$1 period x w k
     period=$(awk -v f=$clock_frequency 'BEGIN { printf "%.6e", 1 / f }')
@@ -414,7 +414,7 @@ detector_deck() {
         echo "* logic inputs and wiring"
         echo "xearly_buffer early 0 0 vdd_logic vdd_logic early_logic sky130_fd_sc_hd__buf_2"
         echo "xdiv_buffer div 0 0 vdd_logic vdd_logic div_logic sky130_fd_sc_hd__buf_2"
-        [ -n "$target_step" ] || echo "cdiv_wire div 0 10f"
+        echo "cdiv_wire div 0 10f"
         echo
         echo "* the sr latch has a metastable point, so it starts at early=0"
         echo ".nodeset v(early)=0"

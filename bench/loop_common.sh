@@ -181,8 +181,9 @@ settling_deck() {
     echo "bdivider divider_out 0 v = {vdd} * max(0, min(1, min($w, $divider_high - $w) * $ratio / ($target_hz * 80p)))"
     echo "xdivider_buffer divider_out 0 0 vdd_logic vdd_logic div sky130_fd_sc_hd__buf_2"
     echo
-    echo "* detector on transistors"
+    echo "* detector on transistors, with the div route of the top level"
     echo "xsaff vdd 0 ref div early saff"
+    echo "cdiv_wire div 0 10f"
     echo
     echo "* the phase integrates a current into a capacitor, which has no operating point of its own"
     echo ".ic v(phase)=0"

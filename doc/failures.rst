@@ -515,8 +515,10 @@ The detector's offset was read at other steps, tolerance and loads than the tran
    the transistor run's decision is set by where its edges fall on the grid, which that run does
    not control.
    Fix: given the loop bench's step and tolerance, the detector's deck takes them (trtol 1000 holds
-   the step, as for the table about the target), drops the wire, and its clock and reference are b
-   sources. The flip is read with the clock at four places a quarter step apart, the offset is the
+   the step, as for the table about the target), and its clock and reference are b sources. The
+   10 fF div route, for which the divider's output stage was sized, now also stands in the top
+   level and in the settling run, so the transistor run has it too (the runs below, on d86d43b,
+   had neither). The flip is read with the clock at four places a quarter step apart, the offset is the
    mean of the eight flips and the aperture spans them. Offset and aperture read 19.04 and 2.74 ps
    at tt, 25.52 and 2.66 ps at ss, and 15.55 and 3.31 ps at ff, against 18.10 and 0.20, 20.96 and
    0.58, and 15.34 and 0.18 ps before. The loop bench on d86d43b then read wrong_signs 0 at tt, ss
@@ -533,8 +535,9 @@ The model's step run at ss ran about 900 ppm slow (ss)
    1.0000 at ff). The transistor run starts from its operating point with the bias settled. In the
    loop bench on d86d43b the model's error grew by 14 to 20 ps a cycle from the handover, and its
    response never came within 30% of the step, so neither model row has a figure at ss.
-   Fix, not yet taken: the step run is to hold the bias at its operating point, as the transistor
-   run does.
+   Fix: the step run divides the last fraction of the bias table out of its tuning scale, so the
+   oscillator starts at its operating point as the transistor run does (fc88496, with a unit test
+   in which a table ending at 0.99 must not move the error before the step).
 
 A b source read a parameter sum as bare text
    Cause: ngspice pastes a brace expression into a b source's expression as text, so

@@ -25,6 +25,9 @@ xdco vdd vss pd fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine
 xdivider vdd vss out0 ratio0 ratio1 ratio2 ratio3 ratio4 div_rst div divider
 xsaff vdd vss ref div early saff
 
+* div route from the divider to the detector and the logic's input
+cdiv_wire div vss 10f
+
 * dummy loads equal to the divider's clock input, so that the eight phases see the same load
 xdummy1 out1 dummy1 vdd vss divider_inv wn=0.42 wp=0.84
 xdummyload1 dummy1 dummyload1 vdd vss divider_inv wn=0.84 wp=1.68
