@@ -57,34 +57,35 @@ Fine step near 800 MHz (kHz)             at most 150     78.99    73.01    78.18
 Settling from 20 ns after a step (LSB)   at most 0.5     0.036    0.071    0.060    met
 Supply pushing at 800 MHz (%/V)                          102.8    101.9    98.6
 Divider count errors                     0               0        0        0        met
-Limit cycle (ps)                         at most 30      19.8     18.2     19.95    met
-Bandwidth, noise on (MHz)                at most 5       3.50     3.07     4.35     met
-Bandwidth, noiseless (MHz)                               5.57     5.55     5.88
-Jitter, 10 kHz to 25 MHz (ps rms)        at most 15      11.50    12.65    9.57     met
+Limit cycle (ps)                         at most 30      19.69    18.98    20.47    met
+Bandwidth, noise on (MHz)                at most 5       3.46     3.09     4.38     met
+Bandwidth, noiseless (MHz)                               5.66     5.50     6.17
+Jitter, 10 kHz to 25 MHz (ps rms)        at most 15      11.40    12.83    9.36     met
 Lock time (us)                           at most 15      none     none     none     missed
-Lock time, noiseless (us)                                12.9     15.3     none
-Ring phase noise at 1 MHz (dBc/Hz)       at most -90     -97.4    -98.4    -98.7    met
-Lock, peak to peak (ps)                  at most 30      12.25    10.71    14.17    met
+Lock time, noiseless (us)                                12.96    14.08    none
+Ring phase noise at 1 MHz (dBc/Hz)       at most -90     -97.45   -98.43   -98.69   met
+Lock, peak to peak (ps)                  at most 30      14.36    10.05    11.26    met
 Locked cycles of the last 16             at least 16     16       16       16       met
 Transistor run count errors              0               0        0        0        met
-Transistor run wrong signs               0               1        1        0        missed
-Model against transistors, settling (%)  at most 20      3.45     none     18.18    missed
-Model against transistors, peak (%)      at most 20      10.43    none     23.32    missed
-Power at 800 MHz (mW)                    at most 20      11.69                      met
+Transistor run wrong signs               0               0        0        0        met
+Model against transistors, settling (%)  at most 20      4.00     6.06     18.18    met
+Model against transistors, peak (%)      at most 20      17.43    24.58    22.84    missed
+Power at 800 MHz (mW)                    at most 20      11.70                      met
 Logic bench failed checks                0               0                          met
 Unknown logic outputs after reset        0               0                          met
 =======================================  ==============  =======  =======  =======  ========
 
 The dco figures are from 49e71c0, and at the crossings the fine step is 81.16 kHz (ss at -40 C)
 and 66.80 kHz (ff at 110 C), the settling 0.099 and 0.041 LSB, and the supply pushing 145 and
-73.9 %/V. The divider figures are from 070abd3, before the DAC's noise work. The model's figures
-at tt and ss are from 49e71c0 and at ff from 0604452, which holds the same netlists and the
-clock-gated logic. With the noise on, 6 of 98 cold starts at tt (9 at ss, 4 at ff) do not lock
-within 3000 cycles, so the lock time is not measured. The starts that lock at tt take 15 to 60 us.
+73.9 %/V. The dco bench on 1b79b1e gave the same figures at tt. The divider and model figures
+are from 1b79b1e. With the noise on, 9 of 98 cold starts at tt (10 at ss, 5 at ff) do not lock
+within 3000 cycles, so the lock time is not measured. The starts that lock at tt take 15.0 to
+58.9 us.
 With the DAC and bias noise removed from the tt parameter file the worst start still takes 28 us,
 so the ring's own noise against the lock rule (four sign changes and no run over eight in 32
-tracking cycles) sets the lock time. At ff 48 of 1400 noiseless starts at ratio 10 with the
-tuning table shifted 3.5% or more do not lock either, as 500 MHz then lies below the slowest code.
+tracking cycles) sets the lock time (a study on 49e71c0). At ff 45 of 1400 noiseless starts at
+ratio 10 with the tuning table shifted 3.5% or more do not lock either, as 500 MHz then lies
+below the slowest code.
 
 The DAC and bias noise on vn and vp is -95.2, -94.3 and -96.2 dBc/Hz at 1 MHz at tt, ss and ff
 (a .noise run of the DAC and bias alone at the 800 MHz code), 2 to 4 dB below the ring's own.
@@ -93,22 +94,25 @@ filters with a start-up bypass, and the vp branch runs at twice and the vn repli
 the first cut's current. The DAC and bias draw 4.6 mW at tt, above the architecture's 1.5 mW, as
 only current lowers the remaining replica and base mirror noise.
 
-The loop bench's figures are from 2d4b015. The lock rows come from the settling run, and the
+The loop bench's figures are from b3027a3. The lock rows come from the settling run, and the
 count, sign and power rows from the transistor run, which holds the table's fixed 20 ps step.
-Before its first decision that run's ring ran within 2 ppm of the table that gave its lock code
-at tt. The power at tt is 10.925 mW analog and 0.767 mW logic from OpenSTA on the run's own
-activity. At tt and ss one decision each was early with the error a few ps past the detector's
-characterised offset, so wrong_signs read 1. The transistor run is a step response in a held
-gear and not a lock run. Read cycle by cycle over its last 16 cycles it was drifting at tt and ss
-(the mean moved -25.6 and 13.9 ps, 52.4 and 36.1 ps peak to peak) and swinging by 55.6 ps about a
+Before its first decision that run's ring ran within 2, 15 and 3 ppm of the table that gave its
+lock code at tt, ss and ff. The power at tt is 10.925 mW analog and 0.775 mW logic from OpenSTA
+on the run's own activity. The detector's offset and aperture for the sign count are read under
+the transistor run's step and tolerance, with the clock placed at four points a quarter step
+apart, since at that step the flip moves by about 2.5 ps with the place of the edges on the
+step's grid. The offset is the mean flip and the aperture spans every flip, 17.82 and 2.02 ps at
+tt, 22.30 and 2.17 ps at ss, and 15.56 and 3.51 ps at ff, against a circuit aperture of 0.2 to
+0.6 ps read at the detector's own steps. The transistor run is a step response in a held gear
+and not a lock run. Read cycle by cycle over its last 16 cycles it was drifting at tt and ss (the
+mean moved -14.8 and 16.0 ps, 37.5 and 35.9 ps peak to peak) and swinging by 56.9 ps about a
 settled mean at ff, so it is not called locked, and the power at tt is the mean over that window.
-The settling runs read settled at every corner, with the mean moving 1.1, -0.2 and 1.0 ps. The
-model's step starts from the transistor run's
-code, integrator, decisions and error five cycles before the step. At tt it settled after 28
-cycles against the transistor's 29, with an overshoot of 39.5 ps. At ff it settled after 27
-against 33 cycles and overshot by 38.2 against 49.8 ps, and at ss it did not settle within 30% of
-the step by cycle 36, so the comparison has no figure there. The bench took 27.7, 25.5 and 29.5
-CPU-minutes at tt, ss and ff (21.8, 19.9 and 23.3 wall, three corners at once).
+The settling runs read settled at every corner, with the mean moving -0.3, -1.5 and 1.8 ps. The
+model's step starts from the transistor run's code, integrator, decisions and error five cycles
+before the step, with the oscillator at its operating point. It settled after 26, 35 and 27
+cycles against the transistor's 25, 33 and 33, and overshot by 35.1, 39.3 and 38.5 ps against
+29.9, 31.5 and 49.9 ps, so the peak misses at ss and ff. The bench took 25.5, 24.1 and 27.3
+CPU-minutes at tt, ss and ff (19.0, 17.7 and 20.4 wall, three corners at once).
 
 Whole transistor loop
 ---------------------
@@ -119,5 +123,6 @@ run's fixed 20 ps step (38 minutes for the transient, 47 in all). The logic's lo
 edge 150 and stayed high, and over the last 16 cycles the error read 15.44 ps peak to peak with
 its mean moving 0.7 ps, so lock_pp_ps and locked_cycles (16 of 16) are met in this run. The lock
 plot (doc/plots/lock_tt.png) is drawn from it. An earlier run on 61af807, before the DAC's noise
-work, locked at edge 152 of 161 with 10.87 ps and so showed only 9 locked cycles. The whole loop
-has not been run at ss or ff.
+work, locked at edge 152 of 161 with 10.87 ps and so showed only 9 locked cycles. Both runs
+predate the 10 fF div route in the top level (b3027a3). The whole loop has not been run at ss or
+ff.

@@ -174,8 +174,8 @@ on its netlists. The plan and the locked limits were changed as below, and no re
      - The held gear's step response never settled within 30% of its peak.
      - Serious
      - The transistor run starts in lock and takes a reference step in a fixed gear.
-     - Rows model_settling and model_peak. The transistor run starts within 4 ppm of its table; model_peak
-       is listed in signoff/pending at ss.
+     - Rows model_settling and model_peak. The transistor run starts within 15 ppm of its table;
+       model_peak is listed in signoff/pending at ss and ff (signoff sim loop, b3027a3).
    * - R3-7
      - At ss the loop never acquired, and the codes jumped from their reset values.
      - Serious
@@ -233,4 +233,5 @@ equation without circuit simulation.
      - core_fmax_cold on the extracted ring, not yet built (ring_core_layout in signoff/pending).
 
 The minor finding on wrong_signs is built into the loop bench, which compares each decision with the error
-sampled at the same edge.
+sampled at the same edge, against the detector's offset and aperture read under the transistor run's own
+step and tolerance (row lock_sign, 0 at every corner on b3027a3).

@@ -539,6 +539,16 @@ The model's step run at ss ran about 900 ppm slow (ss)
    oscillator starts at its operating point as the transistor run does (fc88496, with a unit test
    in which a table ending at 0.99 must not move the error before the step).
 
+The model's overshoot missed the transistor run's at ss and ff (b3027a3)
+   Cause: not yet known. After the detector read under the transistor run's numerics, the step
+   run at the oscillator's operating point and the div route in both decks, the loop bench read
+   model_settling 4.0, 6.1 and 18.2% and model_peak 17.4, 24.6 and 22.8% at tt, ss and ff. The
+   model overshot by 35.1, 39.3 and 38.5 ps against the transistor's 29.9, 31.5 and 49.9 ps, more
+   than the transistors at ss and less at ff, so no single gain or delay of the model accounts for
+   both. The transistor run itself reads drifting at tt and ss and swinging at ff over its last
+   16 cycles.
+   Fix, not yet taken: model_peak stays pending after these two attempts.
+
 A b source read a parameter sum as bare text
    Cause: ngspice pastes a brace expression into a b source's expression as text, so
    (time - {edge1+1.45n}) read as time - edge1 + 1.45 ns, and the detector deck's reference never
@@ -584,6 +594,25 @@ The divider count stopped at ss and ff with "timestep too small"
    corner on the faster ring.
    Fix: the count run integrates with gear, and the clock source takes the period at full
    precision. The frequency run that sets the clock stays on trap.
+
+CI took 67 minutes against its 45 (ca67600)
+   Cause: the model bench took 16.9 minutes and 24.2 CPU-minutes at tt on an idle machine
+   (43d3b62). One worker read the fast bands and the other the slow, so the band table took 4.3
+   minutes on the slower, and then the table about the target (3.8), the code step (3.6) and the
+   noise (4.6) ran one after another. The model fault runs that bench at three corners, two at a
+   time, and took 29 minutes. The loop bench, the longest, started only when the dco bench's five
+   runs had ended, and the divider bench took 5.1 minutes a corner against its 1.
+   Fix: the band table, the code step and the start read at reltol 1e-3 and a hundredth of a
+   period, which reads within 400 ppm of a converged step in two thirds of the time (the header's
+   reltol at a fiftieth read 550 ppm slow), and the table about the target at reltol 1e-3 and a
+   200th, 1.6 times faster than trtol 1 at 800 MHz and 91 ppm lower. The workers take every other
+   band, the noise run starts from the band table beside them with its kicked run and its other
+   codes on cores of their own, and the code step is first read 130 ns after its edge. The loop
+   bench's settling run runs beside its transistor run, and the loop bench stands first in the
+   configuration. The divider counts four cycles a ratio at a 25th of a period. On 1b79b1e the
+   model bench took 5.6 minutes and 14.8 CPU-minutes at tt on an idle machine, with limit_cycle
+   19.69 against 19.81 ps, jitter 11.40 against 11.50 ps and bandwidth 3.46 against 3.50 MHz, and
+   the divider bench 2.4 minutes at tt (0 count errors, and 12 under the divider fault).
 
 Measurement
 -----------

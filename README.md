@@ -42,19 +42,19 @@ signoff/pending, which CI prints.
 | band_overlap, worst pair (%) | at least 10 | 67.53 | 62.43 | 69.19 | dco bench, schematic, 49e71c0 |
 | fine_step near 800 MHz (kHz) | at most 150 | 78.99 | 73.01 | 78.18 | dco bench, schematic, 49e71c0 |
 | dac_settle from 20 ns (LSB) | at most 0.5 | 0.036 | 0.071 | 0.060 | dco bench, schematic, 49e71c0 |
-| divider_count, ratios 4 and 10 to 16 | 0 | 0 | 0 | 0 | divider bench, schematic, 070abd3 |
-| limit_cycle (ps) | at most 30 | 19.8 | 18.2 | 19.95 | model bench, estimate (tt, ss 49e71c0, ff 0604452) |
-| bandwidth, noise on (MHz) | at most 5 | 3.50 | 3.07 | 4.35 | model bench, estimate |
-| jitter, 10 kHz to 25 MHz (ps rms) | at most 15 | 11.50 | 12.65 | 9.57 | model bench, estimate |
-| lock_time (us) | at most 15 | not measured | not measured | not measured | model bench: 6, 9 and 4 of 98 noisy cold starts do not lock |
-| ring_pn, stretch (dBc/Hz at 1 MHz) | at most -90 | -97.4 | -98.4 | -98.7 | model bench, estimate |
-| lock and lock_tt, settling run (ps) | at most 30 | 12.25 | 10.71 | 14.17 | loop bench, schematic, 2d4b015 |
-| locked_cycles of the last 16 | at least 16 | 16 | 16 | 16 | loop bench, schematic, 2d4b015 |
-| lock_count, transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, 2d4b015 |
-| lock_sign, wrong signs in the transistor run | 0 | 1 (missed) | 1 (missed) | 0 | loop bench, schematic, 2d4b015 |
-| model_settling (%) | at most 20 | 3.45 | not measured | 18.18 | loop bench, schematic and model, 2d4b015 |
-| model_peak (%) | at most 20 | 10.43 | not measured | 23.32 (missed) | loop bench, schematic and model, 2d4b015 |
-| power at 800 MHz (mW) | at most 20 | 11.69 | | | loop bench, schematic, with OpenSTA for the logic, 2d4b015 |
+| divider_count, ratios 4 and 10 to 16 | 0 | 0 | 0 | 0 | divider bench, schematic, 1b79b1e |
+| limit_cycle (ps) | at most 30 | 19.69 | 18.98 | 20.47 | model bench, estimate, 1b79b1e |
+| bandwidth, noise on (MHz) | at most 5 | 3.46 | 3.09 | 4.38 | model bench, estimate, 1b79b1e |
+| jitter, 10 kHz to 25 MHz (ps rms) | at most 15 | 11.40 | 12.83 | 9.36 | model bench, estimate, 1b79b1e |
+| lock_time (us) | at most 15 | not measured | not measured | not measured | model bench, 1b79b1e: 9, 10 and 5 of 98 noisy cold starts do not lock |
+| ring_pn, stretch (dBc/Hz at 1 MHz) | at most -90 | -97.45 | -98.43 | -98.69 | model bench, estimate, 1b79b1e |
+| lock and lock_tt, settling run (ps) | at most 30 | 14.36 | 10.05 | 11.26 | loop bench, schematic, b3027a3 |
+| locked_cycles of the last 16 | at least 16 | 16 | 16 | 16 | loop bench, schematic, b3027a3 |
+| lock_count, transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, b3027a3 |
+| lock_sign, wrong signs in the transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, b3027a3 |
+| model_settling (%) | at most 20 | 4.00 | 6.06 | 18.18 | loop bench, schematic and model, b3027a3 |
+| model_peak (%) | at most 20 | 17.43 | 24.58 (missed) | 22.84 (missed) | loop bench, schematic and model, b3027a3 |
+| power at 800 MHz (mW) | at most 20 | 11.70 | | | loop bench, schematic, with OpenSTA for the logic, b3027a3 |
 | logic_bench, failed checks | 0 | 0 | | | logic bench, befc27d |
 | logic_reset, unknown outputs | 0 | 0 | | | logic bench (Icarus), befc27d |
 | phase_spacing, flow rows | | not built | | | phases and flow benches |
