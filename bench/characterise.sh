@@ -570,6 +570,9 @@ worker_even() {
     [ $((code - step_codes / 2)) -ge 0 ] && [ $((code + step_codes / 2)) -le 2047 ] \
         || fail "the step about code $code leaves the fine range"
     step_response "$band" $((code - step_codes / 2)) $((code + step_codes / 2)) "$target" "$work/step.out"
+
+    # the loop bench reads the detector at four places, so the bias start runs here instead
+    [ -z "$target_step" ] || start_response "$(reset_frequency)" "$work/start.out"
 }
 
 worker_odd() {
@@ -584,9 +587,14 @@ worker_odd() {
     detector "$work/detector.out"
     divider "$work/divider.out"
     ngspice_stop
-    wait_for "$work/tuning_even.txt"
-    start_response "$(awk -v b=$reset_band -v c=$reset_fine '$1 == b && $2 == c { print $3 }' "$work/tuning_odd.txt" "$work/tuning_even.txt")" \
-        "$work/start.out"
+    if [ -z "$target_step" ]; then
+        wait_for "$work/tuning_even.txt"
+        start_response "$(reset_frequency)" "$work/start.out"
+    fi
+}
+
+reset_frequency() {
+    awk -v b=$reset_band -v c=$reset_fine '$1 == b && $2 == c { print $3 }' "$work/tuning_odd.txt" "$work/tuning_even.txt"
 }
 
 # the noise run takes its 800 MHz code from the band table, 35 LSB from the table about the
