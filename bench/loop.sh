@@ -102,7 +102,9 @@ if [ "$SIGNOFF_CORNER" = tt ]; then
     echo "power_mw = $(awk -v a="$analog_mw" -v l="$logic_mw" 'BEGIN { printf "%.3f", a + l }')"
 fi
 
-# comparison with the model from the transistor run's own state at the first baseline cycle.
+# comparison with the model from the transistor run's own state at the first baseline cycle,
+# with the transistor run's decisions until the step, since the model draws a decision inside
+# the aperture at random.
 # logic row k holds the decision at edge k and the code after it, which the decision at edge
 # k - 2 set, and the decision at edge k - 1 is still in the pipeline.
 [ -x "$model" ] || fail "$model is missing, run make all first"
@@ -111,14 +113,18 @@ read -r start_fine start_integral < <(awk -v k=$start_edge '$1 == k { print $3, 
 start_early=$(awk -v k=$((start_edge - 2)) '$1 == k { print $2 }' "${transistor}_logic.txt")
 start_pending=$(awk -v k=$((start_edge - 1)) '$1 == k { print $2 }' "${transistor}_logic.txt")
 start_error=$(awk -v k=$start_edge 'NR > 1 && $1 == k { print $2 }' "${transistor}_cycles.txt")
+decisions=$(awk -v a=$start_edge -v b=$((transistor_step_edge - 1)) 'NR > 1 && $1 >= a && $1 <= b { print $2 }' \
+    "${transistor}_logic.txt" | paste -sd,)
 [ -n "${start_integral:-}" ] && [ -n "$start_early" ] && [ -n "$start_pending" ] \
     || fail "no logic state at edge $start_edge"
 [ -n "$start_error" ] || fail "no transistor error at edge $start_edge"
+[ "$(tr -cd , <<< "$decisions" | wc -c)" = $((baseline_cycles - 1)) ] || fail "no decisions at edges $start_edge to $((transistor_step_edge - 1))"
 awk -v k=$transistor_step_edge -v b=$baseline_cycles 'NR == 1 { print "cycle error_ps fine"; next }
     $1 >= k - b { print $1 - k, $2, $3 }' "${transistor}_cycles.txt" > "$dir/transistor_step.txt"
 "$model" step "$params" --fine "$start_fine" --integral "$start_integral" --gear $transistor_gear --band "$band" \
     --ratio $ratio --step-ps $transistor_step_ps --cycles $((transistor_last_edge - transistor_step_edge + 1)) \
     --early "$start_early" --pending "$start_pending" --error-ps "$start_error" --before $baseline_cycles \
+    --decisions "$decisions" \
     --table "$dir/model_step.txt" > "$dir/model_step.log" 2>&1 \
     || fail "the model's step run failed (see $dir/model_step.log)"
 # a response that does not settle within the run leaves both comparison rows without a figure,

@@ -10,6 +10,7 @@
 #include <atomic>
 #include <cmath>
 #include <deque>
+#include <map>
 #include <limits>
 #include <map>
 #include <random>
@@ -236,8 +237,9 @@ struct LoopModel::State {
             if (std::fabs(rise - sample) < half_aperture)
                 random = true;
         bool early = random ? std::bernoulli_distribution(0.5)(detector_random) : divided_level_at(sample);
-        if (forced && open && current.cycle == forced->first) {
-            early = forced->second;
+        auto held = forced.find(current.cycle);
+        if (open && held != forced.end()) {
+            early = held->second;
             random = false;
         }
         top->early = early;
@@ -374,7 +376,7 @@ struct LoopModel::State {
 
     double decision_time = infinity;
     double decision_edge = 0;
-    std::optional<std::pair<long, bool>> forced;
+    std::map<long, bool> forced;
 
     std::deque<std::pair<int, std::uint16_t>> writes;
     std::vector<CycleRecord> records;
@@ -490,7 +492,7 @@ void LoopModel::step_reference(double seconds, long cycle)
 
 void LoopModel::force_decision(long cycle, bool early)
 {
-    state_->forced = std::make_pair(cycle, early);
+    state_->forced[cycle] = early;
 }
 
 void LoopModel::on_divided_edge(std::function<void(double)> hook)

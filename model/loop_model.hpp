@@ -101,7 +101,8 @@ public:
     void shift_reference(double seconds);
     // a reference phase step of seconds from the rising edge numbered cycle on
     void step_reference(double seconds, long cycle);
-    // the detector decides early at the rising edge numbered cycle, whatever div does
+    // the detector decides early at the rising edge numbered cycle, whatever div does, for each
+    // cycle given
     void force_decision(long cycle, bool early);
     // calls hook at every rising edge of div with its time
     void on_divided_edge(std::function<void(double)> hook);

@@ -9,6 +9,7 @@
 #include <iostream>
 #include <map>
 #include <optional>
+#include <sstream>
 #include <set>
 #include <stdexcept>
 #include <string>
@@ -21,7 +22,7 @@ const char* usage =
     "  magvane_model figures PARAMS\n"
     "  magvane_model step PARAMS --fine F --integral I --gear G --band B --ratio N --step-ps S --cycles K\n"
     "                --table OUT [--early 0|1] [--pending 0|1] [--before P]\n"
-    "                [--error-ps E]\n"
+    "                [--error-ps E] [--decisions D1,D2,...]\n"
     "  magvane_model compare MODEL_TABLE TRANSISTOR_TABLE --step-ps S\n";
 
 struct UsageError : std::runtime_error {
@@ -130,6 +131,15 @@ int run_step(const Arguments& arguments)
         start.error_ps = number("error-ps", arguments.options.at("error-ps"));
     if (arguments.options.count("before"))
         start.before = whole("before", arguments.options.at("before"));
+    if (arguments.options.count("decisions")) {
+        std::stringstream list(arguments.options.at("decisions"));
+        std::string item;
+        while (std::getline(list, item, ',')) {
+            if (item != "0" && item != "1")
+                throw UsageError("--decisions takes 0 or 1 for each row before the step, not " + item);
+            start.decisions.push_back(item == "1");
+        }
+    }
     const auto& path = required(arguments, "table");
 
     auto rows = magvane::step_response(params, start);
@@ -172,7 +182,7 @@ int main(int argc, char** argv)
             return run_figures(parse(argc, argv, {}));
         if (command == "step")
             return run_step(parse(argc, argv, {"fine", "integral", "gear", "band", "ratio", "step-ps", "cycles", "table",
-                                               "early", "pending", "before", "error-ps"}));
+                                               "early", "pending", "before", "error-ps", "decisions"}));
         if (command == "compare")
             return run_compare(parse(argc, argv, {"step-ps"}));
         throw UsageError("unknown command " + command);

@@ -42,6 +42,9 @@ std::vector<StepRow> step_response(const Params& params, const StepStart& start)
         throw std::runtime_error("step: fine " + std::to_string(start.fine) + " outside 0 to 2047");
     if (start.integral < -32768 || start.integral > 32767)
         throw std::runtime_error("step: integral outside 16 bits");
+    if (!start.decisions.empty() && static_cast<long>(start.decisions.size()) != start.before)
+        throw std::runtime_error("step: " + std::to_string(start.decisions.size()) + " decisions for " +
+                                 std::to_string(start.before) + " rows before the step");
     if (start.cycles < 1)
         throw std::runtime_error("step: no cycles to run");
     // the held gear lasts 60 decisions from the first
@@ -101,6 +104,11 @@ std::vector<StepRow> step_response(const Params& params, const StepStart& start)
     });
     if (start.pending)
         model.force_decision(first - 1, *start.pending);
+
+    // a decision inside the aperture is random in the model, so the decisions before the step
+    // may be the transistor run's own, and both runs then meet the step with the same codes
+    for (std::size_t i = 0; i < start.decisions.size(); ++i)
+        model.force_decision(first + static_cast<long>(i), start.decisions[i]);
     model.run(first - model.last().cycle);
     if (divided <= skip)
         throw std::runtime_error("step: too few divided edges after the release");

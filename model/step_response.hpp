@@ -19,6 +19,7 @@ struct StepStart {
     std::optional<bool> early;       // the decision that set fine, when known
     std::optional<bool> pending;     // the decision at the edge before the first row
     std::optional<double> error_ps;  // at the first row, the detector's offset when not given
+    std::vector<bool> decisions;     // taken at the rows before the step, when given, one a row
     double step_ps = 0;              // the reference moves later by this much
     long cycles = 0;                 // rows from the step on
     long before = 8;                 // rows before the step

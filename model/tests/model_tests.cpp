@@ -384,6 +384,34 @@ TEST_CASE("step: the oscillator starts at its operating point whatever the bias 
         CHECK(std::fabs(slow[i].error_ps - settled[i].error_ps) < 1);
 }
 
+TEST_CASE("step: the decisions given before the step set the codes, and a wrong count fails")
+{
+    auto params = magvane::load_params(synthetic);
+    magvane::StepStart start;
+    start.fine = 1030;
+    start.integral = 21;
+    start.gear = 3;
+    start.band = 12;
+    start.ratio = 16;
+    start.early = false;
+    start.pending = false;
+    start.error_ps = 10;
+    start.step_ps = 100;
+    start.cycles = 40;
+    start.before = 5;
+    start.decisions = {true, true, true, true, true};
+    auto early = magvane::step_response(params, start);
+    start.decisions = {false, false, false, false, false};
+    auto late = magvane::step_response(params, start);
+    // a code follows the decision two edges before it, by the proportional step of 4 LSB
+    CHECK(early[2].fine < early[1].fine);
+    CHECK(late[2].fine > late[1].fine);
+    CHECK(late[4].fine - early[4].fine >= 4);
+    CHECK(early[4].error_ps > late[4].error_ps + 10);
+    start.decisions = {true, false, true, false};
+    CHECK_THROWS_WITH(magvane::step_response(params, start), doctest::Contains("4 decisions for 5 rows"));
+}
+
 TEST_CASE("compare: settling and peak against the step, in percent of the transistor")
 {
     auto response = [](long settle, double peak) {
