@@ -69,7 +69,7 @@ Locked cycles of the last 16             at least 16     16       16       16   
 Transistor run count errors              0               0        0        0        met
 Transistor run wrong signs               0               0        0        0        met
 Model against transistors, settling (%)  at most 20      4.00     6.06     18.18    met
-Model against transistors, peak (%)      at most 20      17.43    24.58    22.84    missed
+Model against transistors, peak (%)      at most 20      17.20    24.83    22.84    missed
 Power at 800 MHz (mW)                    at most 20      11.70                      met
 Logic bench failed checks                0               0                          met
 Unknown logic outputs after reset        0               0                          met
@@ -94,7 +94,7 @@ filters with a start-up bypass, and the vp branch runs at twice and the vn repli
 the first cut's current. The DAC and bias draw 4.6 mW at tt, above the architecture's 1.5 mW, as
 only current lowers the remaining replica and base mirror noise.
 
-The loop bench's figures are from b3027a3. The lock rows come from the settling run, and the
+The loop bench's figures are from f8b174d. The lock rows come from the settling run, and the
 count, sign and power rows from the transistor run, which holds the table's fixed 20 ps step.
 Before its first decision that run's ring ran within 2, 15 and 3 ppm of the table that gave its
 lock code at tt, ss and ff. The power at tt is 10.925 mW analog and 0.775 mW logic from OpenSTA
@@ -109,10 +109,11 @@ mean moved -14.8 and 16.0 ps, 37.5 and 35.9 ps peak to peak) and swinging by 56.
 settled mean at ff, so it is not called locked, and the power at tt is the mean over that window.
 The settling runs read settled at every corner, with the mean moving -0.3, -1.5 and 1.8 ps. The
 model's step starts from the transistor run's code, integrator, decisions and error five cycles
-before the step, with the oscillator at its operating point. It settled after 26, 35 and 27
-cycles against the transistor's 25, 33 and 33, and overshot by 35.1, 39.3 and 38.5 ps against
-29.9, 31.5 and 49.9 ps, so the peak misses at ss and ff. The bench took 25.5, 24.1 and 27.3
-CPU-minutes at tt, ss and ff (19.0, 17.7 and 20.4 wall, three corners at once).
+before the step, with the oscillator at its operating point, and takes the transistor run's
+decisions until the step. It settled after 26, 35 and 27 cycles against the transistor's 25, 33
+and 33, and overshot by 35.0, 39.4 and 38.5 ps against 29.9, 31.5 and 49.9 ps, so the peak
+misses at ss and ff. The bench took 23.0, 21.3 and 25.3 CPU-minutes at tt, ss and ff (15.9, 14.6
+and 17.9 wall, three corners at once).
 
 Whole transistor loop
 ---------------------

@@ -175,7 +175,7 @@ on its netlists. The plan and the locked limits were changed as below, and no re
      - Serious
      - The transistor run starts in lock and takes a reference step in a fixed gear.
      - Rows model_settling and model_peak. The transistor run starts within 15 ppm of its table;
-       model_peak is listed in signoff/pending at ss and ff (signoff sim loop, b3027a3).
+       model_peak is listed in signoff/pending at ss and ff (signoff sim loop, f8b174d).
    * - R3-7
      - At ss the loop never acquired, and the codes jumped from their reset values.
      - Serious
@@ -234,4 +234,4 @@ equation without circuit simulation.
 
 The minor finding on wrong_signs is built into the loop bench, which compares each decision with the error
 sampled at the same edge, against the detector's offset and aperture read under the transistor run's own
-step and tolerance (row lock_sign, 0 at every corner on b3027a3).
+step and tolerance (row lock_sign, 0 at every corner on f8b174d).

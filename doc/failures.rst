@@ -547,7 +547,18 @@ The model's overshoot missed the transistor run's at ss and ff (b3027a3)
    than the transistors at ss and less at ff, so no single gain or delay of the model accounts for
    both. The transistor run itself reads drifting at tt and ss and swinging at ff over its last
    16 cycles.
-   Fix, not yet taken: model_peak stays pending after these two attempts.
+   A third attempt gave the model the transistor run's decisions until the step, since a decision
+   inside the aperture is random in the model and at ss one of them had sent the model's code 5
+   LSB the other way. The loop bench on f8b174d then read model_peak 17.2, 24.8 and 22.8%. With
+   the same codes through the baseline and the first 16 cycles after the step at ss, the error still
+   rose 6.4 ps a cycle in the model against 5.7 in the transistors from cycle 2 to 15, while both
+   rose 4.5 ps a cycle at code 1435 before the step. So a code lowered by one to three LSB moves
+   the transistor ring's frequency less than the model says. Either the DAC settles more slowly
+   after steps of a few LSB, where the units switch tens of nanoamps, than after the 64-code step
+   that its table comes from, or the local slope differs from the table's, which is interpolated
+   there between fine 1280 and the two codes about the target. A step response and a slope read
+   at steps of a few LSB are the next change.
+   Fix, not yet taken: model_peak stays pending after these three attempts.
 
 A b source read a parameter sum as bare text
    Cause: ngspice pastes a brace expression into a b source's expression as text, so

@@ -48,13 +48,13 @@ signoff/pending, which CI prints.
 | jitter, 10 kHz to 25 MHz (ps rms) | at most 15 | 11.40 | 12.83 | 9.36 | model bench, estimate, 1b79b1e |
 | lock_time (us) | at most 15 | not measured | not measured | not measured | model bench, 1b79b1e: 9, 10 and 5 of 98 noisy cold starts do not lock |
 | ring_pn, stretch (dBc/Hz at 1 MHz) | at most -90 | -97.45 | -98.43 | -98.69 | model bench, estimate, 1b79b1e |
-| lock and lock_tt, settling run (ps) | at most 30 | 14.36 | 10.05 | 11.26 | loop bench, schematic, b3027a3 |
-| locked_cycles of the last 16 | at least 16 | 16 | 16 | 16 | loop bench, schematic, b3027a3 |
-| lock_count, transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, b3027a3 |
-| lock_sign, wrong signs in the transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, b3027a3 |
-| model_settling (%) | at most 20 | 4.00 | 6.06 | 18.18 | loop bench, schematic and model, b3027a3 |
-| model_peak (%) | at most 20 | 17.43 | 24.58 (missed) | 22.84 (missed) | loop bench, schematic and model, b3027a3 |
-| power at 800 MHz (mW) | at most 20 | 11.70 | | | loop bench, schematic, with OpenSTA for the logic, b3027a3 |
+| lock and lock_tt, settling run (ps) | at most 30 | 14.36 | 10.05 | 11.26 | loop bench, schematic, f8b174d |
+| locked_cycles of the last 16 | at least 16 | 16 | 16 | 16 | loop bench, schematic, f8b174d |
+| lock_count, transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, f8b174d |
+| lock_sign, wrong signs in the transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, f8b174d |
+| model_settling (%) | at most 20 | 4.00 | 6.06 | 18.18 | loop bench, schematic and model, f8b174d |
+| model_peak (%) | at most 20 | 17.20 | 24.83 (missed) | 22.84 (missed) | loop bench, schematic and model, f8b174d |
+| power at 800 MHz (mW) | at most 20 | 11.70 | | | loop bench, schematic, with OpenSTA for the logic, f8b174d |
 | logic_bench, failed checks | 0 | 0 | | | logic bench, befc27d |
 | logic_reset, unknown outputs | 0 | 0 | | | logic bench (Icarus), befc27d |
 | phase_spacing, flow rows | | not built | | | phases and flow benches |
