@@ -623,7 +623,11 @@ CI took 67 minutes against its 45 (ca67600)
    configuration. The divider counts four cycles a ratio at a 25th of a period. On 1b79b1e the
    model bench took 5.6 minutes and 14.8 CPU-minutes at tt on an idle machine, with limit_cycle
    19.69 against 19.81 ps, jitter 11.40 against 11.50 ps and bandwidth 3.46 against 3.50 MHz, and
-   the divider bench 2.4 minutes at tt (0 count errors, and 12 under the divider fault).
+   the divider bench 2.4 minutes at tt (0 count errors, and 12 under the divider fault). CI on a
+   clean clone of ef79d84 took 53 minutes, still over its 45 (spec 35 minutes, faults 16). signoff
+   started the dco and model benches first, whatever their order in the configuration, and the loop
+   bench only when the dco bench's five runs had ended, 10 minutes in. The loop bench then took 21
+   to 25 minutes and the model fault 16. A shorter dco bench starts the loop bench sooner.
 
 Measurement
 -----------
