@@ -553,9 +553,9 @@ The model's overshoot missed the transistor run's at ss and ff (b3027a3)
    the same codes through the baseline and the first 16 cycles after the step at ss, the error still
    rose 6.4 ps a cycle in the model against 5.7 in the transistors from cycle 2 to 15, while both
    rose 4.5 ps a cycle at code 1435 before the step. So a code lowered by one to three LSB moves
-   the transistor ring's frequency less than the model says. A step of 4 codes (1412 to 1408, the
-   characterisation's step deck at ss run by hand in ngspice) settles as the 64-code step of the
-   table does, with 0.28, 0.14 and -0.02 of it remaining at 1, 2 and 5 ns against 0.25, 0.12 and
+   the transistor ring's frequency less than the model says. A step of 4 codes (1412 to 1408, in
+   the characterisation's step deck at ss from the CI run on ef79d84 with those codes, run alone
+   in ngspice) settles as the 64-code step of the table does, with 0.28, 0.14 and -0.02 of it remaining at 1, 2 and 5 ns against 0.25, 0.12 and
    0.01, so the DAC's small-step settling is not the cause. The local slope, which the table
    interpolates between fine 1280 and the two codes about the target (56.7 kHz an LSB there), and
    the DAC's differential steps at the codes the run passes through are still to be read.
