@@ -555,10 +555,15 @@ The model's overshoot missed the transistor run's at ss and ff (b3027a3)
    rose 4.5 ps a cycle at code 1435 before the step. So a code lowered by one to three LSB moves
    the transistor ring's frequency less than the model says. A step of 4 codes (1412 to 1408, in
    the characterisation's step deck at ss from the CI run on ef79d84 with those codes, run alone
-   in ngspice) settles as the 64-code step of the table does, with 0.28, 0.14 and -0.02 of it remaining at 1, 2 and 5 ns against 0.25, 0.12 and
-   0.01, so the DAC's small-step settling is not the cause. The local slope, which the table
-   interpolates between fine 1280 and the two codes about the target (56.7 kHz an LSB there), and
-   the DAC's differential steps at the codes the run passes through are still to be read.
+   in ngspice with signoff's ngspice settings) settles as the 64-code step of the table does,
+   with 0.25, 0.12 and 0.03 of it remaining at 1, 2 and 5 ns against 0.25, 0.12 and 0.01, so the
+   DAC's small-step settling is not the cause. Read the same way in that run's table deck at the
+   loop bench's fixed step, the codes 1430 to 1441 step by 48.7 to 56.7 kHz, 54.9 kHz on average,
+   where the table interpolates 56.7 kHz an LSB between fine 1280 and 1440. Neither explains the
+   12% in the slope, and the transistor run's own frequency after each code change, read from
+   its waveform, is the next thing to compare. Without signoff's settings (no HSPICE
+   compatibility mode) the same decks read the ring 256 ppm slower, so such runs are not compared
+   with the bench's tables.
    Fix, not yet taken: model_peak stays pending after these three attempts.
 
 A b source read a parameter sum as bare text
