@@ -378,7 +378,7 @@ The transistor run drifted 7 ps a cycle before its reference step (tt)
    held gear (Kp = 2 LSB, integrator 1/4 LSB a cycle) moved the code from 830 to 840 over 44 cycles
    without holding the phase, and the model's baseline was a ramp.
    At the header's tolerance the error read 23.8 to 25.9 ps over the five cycles before the step
-   (a run by hand from the same parameter file), but the transistor run took 57 minutes.
+   (a run outside the bench from the same parameter file), but the transistor run took 57 minutes.
    Fix: the deck keeps 1e-3, and its lock code comes from a table read in the oscillator's deck
    under the transistor deck's own tolerance and fixed step (see the two notes below). The run
    prints the ring's frequency at the preset code before its first decision against that table.
