@@ -560,8 +560,12 @@ The model's overshoot missed the transistor run's at ss and ff (b3027a3)
    DAC's small-step settling is not the cause. Read the same way in that run's table deck at the
    loop bench's fixed step, the codes 1430 to 1441 step by 48.7 to 56.7 kHz, 54.9 kHz on average,
    where the table interpolates 56.7 kHz an LSB between fine 1280 and 1440. Neither explains the
-   12% in the slope, and the transistor run's own frequency after each code change, read from
-   its waveform, is the next thing to compare. Without signoff's settings (no HSPICE
+   12% in the slope. Read cycle by cycle from the two step tables of the f8b174d runs, as 16
+   divided periods over 20 ns plus the change of the error, the transistor ring ran 35 ppm
+   faster than the model's at the same codes over cycles 1 to 16 at ss, about 40 ppm over cycles
+   1 to 13 at ff (after which the codes part), and 7 ppm at tt, so about half an LSB, the size of
+   tail that the dac_settle row still allows. A DAC tail that builds over a run of small steps is
+   the next thing to read. Without signoff's settings (no HSPICE
    compatibility mode) the same decks read the ring 256 ppm slower, so such runs are not compared
    with the bench's tables.
    Fix, not yet taken: model_peak stays pending after these three attempts.
