@@ -609,7 +609,7 @@ worker_noise() {
         echo "frequency_hz = $target"
         echo "band = $band"
         echo "fine = [$(echo $tuning_codes | row)]"
-        echo "hz = [$(for fine in $tuning_codes; do awk -v b="$band" -v c="$fine" '$1 == b && $2 == c { print $3 }' "$work/tuning.txt"; done | row)]"
+        echo "hz = [$(band_row "$band")]"
     } > "$work/noise_params.toml"
     bash "$root/bench/noise.sh" "$work/noise_params.toml" || fail "bench/noise.sh failed"
 }
@@ -622,6 +622,12 @@ wait_for() {
 }
 
 row() { tr '\n' ' ' | sed 's/ *$//; s/ \+/, /g'; }
+
+# one band of the band table at the tuning codes, as a toml row
+band_row() {
+    local fine
+    for fine in $tuning_codes; do awk -v b="$1" -v c="$fine" '$1 == b && $2 == c { print $3 }' "$work/tuning.txt"; done | row
+}
 
 workers=(worker_even worker_odd)
 [ "$noise" = 0 ] || workers+=(worker_noise)
@@ -650,7 +656,7 @@ band=$(cat "$work/band.txt")
     echo "fine = [$(echo $tuning_codes | row)]"
     echo "hz = ["
     for b in $(seq 0 31); do
-        echo "  [$(for fine in $tuning_codes; do awk -v b="$b" -v c="$fine" '$1 == b && $2 == c { print $3 }' "$work/tuning.txt"; done | row)],"
+        echo "  [$(band_row "$b")],"
     done
     echo "]"
     echo

@@ -10,7 +10,6 @@
 #include <atomic>
 #include <cmath>
 #include <deque>
-#include <map>
 #include <limits>
 #include <map>
 #include <random>

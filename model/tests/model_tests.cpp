@@ -329,9 +329,11 @@ TEST_CASE("step: a later reference lowers the error by the step and the fine cod
     CHECK_THROWS(magvane::step_response(params, start));
 }
 
-TEST_CASE("step: the start error is read back at the first row and the pending decision moves the second")
+namespace {
+
+// gear 3 held at fine 1030, five rows before a 100 ps step
+magvane::StepStart held_start()
 {
-    auto params = magvane::load_params(synthetic);
     magvane::StepStart start;
     start.fine = 1030;
     start.integral = 21;
@@ -342,6 +344,15 @@ TEST_CASE("step: the start error is read back at the first row and the pending d
     start.step_ps = 100;
     start.cycles = 40;
     start.before = 5;
+    return start;
+}
+
+}
+
+TEST_CASE("step: the start error is read back at the first row and the pending decision moves the second")
+{
+    auto params = magvane::load_params(synthetic);
+    auto start = held_start();
     for (double error : {35.0, -20.0}) {
         for (bool pending : {false, true}) {
             start.error_ps = error;
@@ -363,18 +374,9 @@ TEST_CASE("step: the start error is read back at the first row and the pending d
 TEST_CASE("step: the oscillator starts at its operating point whatever the bias start ends at")
 {
     auto params = magvane::load_params(synthetic);
-    magvane::StepStart start;
-    start.fine = 1030;
-    start.integral = 21;
-    start.gear = 3;
-    start.band = 12;
-    start.ratio = 16;
-    start.early = false;
+    auto start = held_start();
     start.pending = false;
     start.error_ps = 10;
-    start.step_ps = 100;
-    start.cycles = 40;
-    start.before = 5;
     auto settled = magvane::step_response(params, start);
     params.bias.fraction.back() = 0.99;
     auto slow = magvane::step_response(params, start);
@@ -387,18 +389,9 @@ TEST_CASE("step: the oscillator starts at its operating point whatever the bias 
 TEST_CASE("step: the decisions given before the step set the codes, and a wrong count fails")
 {
     auto params = magvane::load_params(synthetic);
-    magvane::StepStart start;
-    start.fine = 1030;
-    start.integral = 21;
-    start.gear = 3;
-    start.band = 12;
-    start.ratio = 16;
-    start.early = false;
+    auto start = held_start();
     start.pending = false;
     start.error_ps = 10;
-    start.step_ps = 100;
-    start.cycles = 40;
-    start.before = 5;
     start.decisions = {true, true, true, true, true};
     auto early = magvane::step_response(params, start);
     start.decisions = {false, false, false, false, false};
