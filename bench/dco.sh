@@ -66,10 +66,6 @@ deck=$dir/dco.sp
     echo ".end"
 } > "$deck"
 
-log=$dir/dco.log
-: > "$log"
-ngspice_start "$deck" "$log"
-
 # code levels, held or stepped at a time
 # A bit that changes gets a 50 ps edge at its inverter input.
 supply=$vdd
@@ -111,8 +107,10 @@ frequency_of() {
 
 # held code, settle plus cycles at a guessed frequency
 # A wrong guess (a band far from its neighbour) is retried once at the measured frequency, so that
-# every run has its cycles and at least 50 steps a cycle. A fixed step may be given instead.
+# every run has its cycles and at least 50 steps a cycle. A fixed step may be given instead. Each
+# worker keeps its runs in its own file, which the parent reads once the worker has ended.
 declare -A frequency
+runs=/dev/null
 run() {
     local band=$1 fine=$2 cycles=$3 guess=$4 skip=${5:-} fixed=${6:-} attempt file period step start stop hertz count
     file=$dir/run_${band}_${fine}_${cycles}.txt
@@ -132,37 +130,71 @@ run() {
         guess=$(awk -v f="$hertz" 'BEGIN { print f * 0.97 }')
     done
     frequency[$band,$fine,$cycles]=$hertz
-    [ "$supply" != "$vdd" ] || printf '%d %d %d %s\n' "$band" "$fine" "$count" "$hertz" >> "$dir/tuning.txt"
+    printf '%d %d %d %d %s %s\n' "$band" "$fine" "$cycles" "$count" "$hertz" "$supply" >> "$runs"
     echo "band $band fine $fine cycles $count frequency $hertz" >&2
     rm -f "$file"
 }
 
-echo "band fine cycles frequency_hz" > "$dir/tuning.txt"
+# every run of the workers, back into the parent's table
+collect() {
+    local band fine cycles count hertz at
+    while read -r band fine cycles count hertz at; do
+        [ "$at" = "$vdd" ] || continue
+        frequency[$band,$fine,$cycles]=$hertz
+    done < <(cat "$@")
+}
+
+# workers side by side, one ngspice each; a failed worker fails the bench once both have ended
+in_parallel() {
+    local pids=() worker status=0
+    for worker in "$@"; do
+        ( $worker ) &
+        pids+=($!)
+    done
+    for worker in "${pids[@]}"; do
+        wait "$worker" || status=1
+    done
+    [ "$status" = 0 ] || fail "a worker failed (see $dir/*.log)"
+}
 
 # The band sweep runs at reltol 1e-3. Against 1e-4 it lowers a band's frequency by about 0.3%, far
 # inside the range and overlap margins, in a third of the time. Every run about the target keeps 1e-4.
-ngspice_send "option reltol=1e-3"
+# Two workers take every other band. Two bands up is slower by up to two band steps (17% near band
+# 0), so each guess is a little below the band before.
+band_worker() {
+    local first=$1 band probe count guess_low guess_high
+    runs=$dir/runs_bands_$first.txt
+    : > "$runs"
+    ngspice_start "$deck" "$dir/dco_bands_$first.log"
+    ngspice_send "option reltol=1e-3"
 
-# probe for the first guess
-apply 0 0 0 0 1
-transient 10p 20n "$dir/probe.txt"
-measured=$(frequency_of "$dir/probe.txt" 5n 20n)
-read -r probe count <<< "$measured"
-rm -f "$dir/probe.txt"
+    # probe for the first guess
+    apply "$first" 0 "$first" 0 1
+    transient 10p 20n "$dir/probe_$first.txt"
+    measured=$(frequency_of "$dir/probe_$first.txt" 5n 20n)
+    read -r probe count <<< "$measured"
+    rm -f "$dir/probe_$first.txt"
 
-# every band at both fine extremes
-guess_low=$probe
-guess_high=$(awk -v f="$probe" 'BEGIN { print f * 1.3 }')
-for band in $(seq 0 31); do
-    run "$band" 0 $short_cycles "$guess_low"
-    run "$band" 2047 $short_cycles "$guess_high"
-    guess_low=${frequency[$band,0,$short_cycles]}
-    guess_high=${frequency[$band,2047,$short_cycles]}
-done
+    guess_low=$probe
+    guess_high=$(awk -v f="$probe" 'BEGIN { print f * 1.3 }')
+    for band in $(seq "$first" 2 31); do
+        run "$band" 0 $short_cycles "$guess_low"
+        run "$band" 2047 $short_cycles "$guess_high"
+        guess_low=$(awk -v f="${frequency[$band,0,$short_cycles]}" 'BEGIN { print 0.93 * f }')
+        guess_high=$(awk -v f="${frequency[$band,2047,$short_cycles]}" 'BEGIN { print 0.93 * f }')
+    done
+    ngspice_stop
+}
+even_bands() { band_worker 0; }
+odd_bands() { band_worker 1; }
+in_parallel even_bands odd_bands
+collect "$dir"/runs_bands_*.txt
 
 table=$dir/bands.txt
 echo "band low_hz high_hz" > "$table"
 for band in $(seq 0 31); do
+    [ -n "${frequency[$band,0,$short_cycles]:-}" ] && [ -n "${frequency[$band,2047,$short_cycles]:-}" ] \
+        || fail "band $band has no frequency at both fine extremes"
     echo "$band ${frequency[$band,0,$short_cycles]} ${frequency[$band,2047,$short_cycles]}" >> "$table"
 done
 cat "$table" >&2
@@ -199,51 +231,22 @@ echo "band $chosen holds 800 MHz near fine $centre" >&2
 # At reltol 1e-4 the truncation-error control cut the step to about 8 ps, differently in each run, so
 # trtol=1000 holds it fixed. With 80 steps a cycle the interpolated crossings move a 20-cycle window
 # by up to 0.04 LSB (55 steps gave 0.13), and a carry step agrees within 0.1 kHz with reltol 1e-5.
-ngspice_send "option reltol=1e-4 trtol=1000"
 fixed_step=$(awk -v f=$target -v n=$target_steps_per_cycle 'BEGIN { printf "%.4e", 1 / f / n }')
-
-# unary segment boundaries over 40 cycles
-# 512 and 1536 also end the 1024-code steps below, so they and their neighbours skip the start as
-# those finals do.
 guess() { awk -v a="${frequency[$chosen,0,$short_cycles]}" -v b="${frequency[$chosen,2047,$short_cycles]}" -v c="$1" 'BEGIN { print a + (b - a) * c / 2047 }'; }
-carries=(511 1023 1535)
-for code in 1023 1024; do
-    run "$chosen" "$code" $long_cycles "$(guess "$code")" "" "$fixed_step"
-done
-for code in 511 512 1535 1536; do
-    run "$chosen" "$code" $long_cycles "$(guess "$code")" $final_skip "$fixed_step"
-done
+target_session() {
+    runs=$dir/runs_$1.txt
+    : > "$runs"
+    ngspice_start "$deck" "$dir/dco_$1.log"
+    ngspice_send "option reltol=1e-4 trtol=1000"
+}
 
-steps=$dir/steps.txt
-echo "band from to step_hz" > "$steps"
-for code in "${carries[@]}"; do
-    echo "$chosen $code $((code + 1)) $(awk -v a="${frequency[$chosen,$code,$long_cycles]}" -v b="${frequency[$chosen,$((code + 1)),$long_cycles]}" 'BEGIN { printf "%.1f", b - a }')" >> "$steps"
-done
-echo "$chosen 0 2047 $(awk -v a="${frequency[$chosen,0,$short_cycles]}" -v b="${frequency[$chosen,2047,$short_cycles]}" 'BEGIN { printf "%.1f", (b - a) / 2047 }')" >> "$steps"
-cat "$steps" >&2
-
-awk 'NR > 1 { step = $4 < 0 ? -$4 : $4; if (worst == "" || step > worst) worst = step; if ($4 <= 0) print "dco: no rise from fine " $2 " to " $3 > "/dev/stderr" }
-    END { printf "fine_step_khz = %.2f\n", worst / 1e3 }' "$steps"
-
-# code steps about the 800 MHz code
-# Each step run holds its first code from time zero, so it starts from that code's settled voltages,
-# and is compared with a run held at its second code from time zero.
-low=$((centre - 4))
-high=$((centre + 4))
-for code in $low $high; do
-    run "$chosen" "$code" $long_cycles "$(guess "$code")" $final_skip "$fixed_step"
-done
-lsb=$(awk -v a="${frequency[$chosen,$low,$long_cycles]}" -v b="${frequency[$chosen,$high,$long_cycles]}" 'BEGIN { printf "%.6g", (b - a) / 8 }')
-span_lsb=$(awk -v a="${frequency[$chosen,512,$long_cycles]}" -v b="${frequency[$chosen,1536,$long_cycles]}" 'BEGIN { printf "%.6g", (b - a) / 1024 }')
-awk -v a="$lsb" -v b="$span_lsb" 'BEGIN { exit !(a > 0 && b > 0) }' || fail "the fine code does not raise the frequency about fine $centre"
-other=$((chosen + 16 <= 31 ? chosen + 16 : chosen - 16))
-
-settle=$dir/settle.txt
-echo "from_band from_fine to_band to_fine worst_lsb" > "$settle"
+# code step about a held code, against the run held at its second code from time zero
+# Each step run holds its first code from time zero, so it starts from that code's settled voltages.
 step_stop=$(awk -v a=$step_at -v b=$step_settle -v c=$step_span 'BEGIN { printf "%.6e", a + b + c }')
 window_start=$(awk -v a=$step_at -v b=$step_settle 'BEGIN { printf "%.6e", a + b }')
 window=$(awk -v f=$target -v n=$window_cycles 'BEGIN { printf "%.6e", n / f }')
-while read -r first_band first_fine second_band second_fine final unit; do
+settle_step() {
+    local first_band=$1 first_fine=$2 second_band=$3 second_fine=$4 final=$5 unit=$6 out=$7 file worst from to least
     file=$dir/step_${first_band}_${first_fine}_${second_band}_${second_fine}.txt
     apply "$first_band" "$first_fine" "$second_band" "$second_fine" $step_at
     transient "$fixed_step" "$step_stop" "$file"
@@ -261,30 +264,88 @@ while read -r first_band first_fine second_band second_fine final unit; do
         worst=$(awk -v d="$deviation" -v w="$worst" 'BEGIN { d = d < 0 ? -d : d; printf "%.4f", (d > w ? d : w) }')
         from=$(awk -v f="$from" -v w="$window" 'BEGIN { printf "%.6e", f + w / 2 }')
     done
-    echo "$first_band $first_fine $second_band $second_fine $worst" >> "$settle"
+    echo "$first_band $first_fine $second_band $second_fine $worst" >> "$out"
     rm -f "$file"
-done <<EOF
-$chosen $low $chosen $high ${frequency[$chosen,$high,$long_cycles]} $lsb
-$chosen $high $chosen $low ${frequency[$chosen,$low,$long_cycles]} $lsb
-$chosen 512 $chosen 1536 ${frequency[$chosen,1536,$long_cycles]} $span_lsb
-$chosen 1536 $chosen 512 ${frequency[$chosen,512,$long_cycles]} $span_lsb
-$other $high $chosen $high ${frequency[$chosen,$high,$long_cycles]} $lsb
-EOF
+}
+
+# unary segment boundaries over 40 cycles, and the 1024-code steps between them
+# 512 and 1536 also end the 1024-code steps, so they and their neighbours skip the start as those
+# finals do.
+carries_worker() {
+    local code span_lsb
+    target_session carries
+    : > "$dir/settle_carries.txt"
+    for code in 1023 1024; do
+        run "$chosen" "$code" $long_cycles "$(guess "$code")" "" "$fixed_step"
+    done
+    for code in 511 512 1535 1536; do
+        run "$chosen" "$code" $long_cycles "$(guess "$code")" $final_skip "$fixed_step"
+    done
+    span_lsb=$(awk -v a="${frequency[$chosen,512,$long_cycles]}" -v b="${frequency[$chosen,1536,$long_cycles]}" 'BEGIN { printf "%.6g", (b - a) / 1024 }')
+    awk -v b="$span_lsb" 'BEGIN { exit !(b > 0) }' || fail "the fine code does not raise the frequency from 512 to 1536"
+    settle_step "$chosen" 512 "$chosen" 1536 "${frequency[$chosen,1536,$long_cycles]}" "$span_lsb" "$dir/settle_carries.txt"
+    settle_step "$chosen" 1536 "$chosen" 512 "${frequency[$chosen,512,$long_cycles]}" "$span_lsb" "$dir/settle_carries.txt"
+    ngspice_stop
+}
+
+# 8-code steps and a band step of 16 about the 800 MHz code, then the supply pushing there
+low=$((centre - 4))
+high=$((centre + 4))
+other=$((chosen + 16 <= 31 ? chosen + 16 : chosen - 16))
+steps_worker() {
+    local code lsb sign
+    target_session steps
+    : > "$dir/settle_steps.txt"
+    for code in $low $high; do
+        run "$chosen" "$code" $long_cycles "$(guess "$code")" $final_skip "$fixed_step"
+    done
+    lsb=$(awk -v a="${frequency[$chosen,$low,$long_cycles]}" -v b="${frequency[$chosen,$high,$long_cycles]}" 'BEGIN { printf "%.6g", (b - a) / 8 }')
+    awk -v a="$lsb" 'BEGIN { exit !(a > 0) }' || fail "the fine code does not raise the frequency about fine $centre"
+    settle_step "$chosen" $low "$chosen" $high "${frequency[$chosen,$high,$long_cycles]}" "$lsb" "$dir/settle_steps.txt"
+    settle_step "$chosen" $high "$chosen" $low "${frequency[$chosen,$low,$long_cycles]}" "$lsb" "$dir/settle_steps.txt"
+    settle_step "$other" $high "$chosen" $high "${frequency[$chosen,$high,$long_cycles]}" "$lsb" "$dir/settle_steps.txt"
+
+    for sign in 1 -1; do
+        supply=$(awk -v v="$vdd" -v d=$supply_delta -v s=$sign 'BEGIN { printf "%.4f", v + s * d }')
+        run "$chosen" "$centre" $short_cycles $target "" "$fixed_step"
+        echo "$sign ${frequency[$chosen,$centre,$short_cycles]}" >> "$dir/pushed.txt"
+    done
+    ngspice_stop
+}
+: > "$dir/pushed.txt"
+in_parallel carries_worker steps_worker
+collect "$dir"/runs_carries.txt "$dir"/runs_steps.txt
+
+# fine step across the major carries and as the average slope
+steps=$dir/steps.txt
+echo "band from to step_hz" > "$steps"
+for code in 511 1023 1535; do
+    echo "$chosen $code $((code + 1)) $(awk -v a="${frequency[$chosen,$code,$long_cycles]}" -v b="${frequency[$chosen,$((code + 1)),$long_cycles]}" 'BEGIN { printf "%.1f", b - a }')" >> "$steps"
+done
+echo "$chosen 0 2047 $(awk -v a="${frequency[$chosen,0,$short_cycles]}" -v b="${frequency[$chosen,2047,$short_cycles]}" 'BEGIN { printf "%.1f", (b - a) / 2047 }')" >> "$steps"
+cat "$steps" >&2
+
+awk 'NR > 1 { step = $4 < 0 ? -$4 : $4; if (worst == "" || step > worst) worst = step; if ($4 <= 0) print "dco: no rise from fine " $2 " to " $3 > "/dev/stderr" }
+    END { printf "fine_step_khz = %.2f\n", worst / 1e3 }' "$steps"
+
+settle=$dir/settle.txt
+echo "from_band from_fine to_band to_fine worst_lsb" > "$settle"
+cat "$dir/settle_steps.txt" "$dir/settle_carries.txt" >> "$settle"
 cat "$settle" >&2
+[ "$(wc -l < "$settle")" = 6 ] || fail "the settling table holds $(($(wc -l < "$settle") - 1)) steps, not 5"
 awk 'NR > 1 && $5 > worst { worst = $5 } END { printf "dac_settle_lsb = %.3f\n", worst }' "$settle"
 
 # supply pushing at the 800 MHz code
-declare -A pushed
-for sign in 1 -1; do
-    supply=$(awk -v v="$vdd" -v d=$supply_delta -v s=$sign 'BEGIN { printf "%.4f", v + s * d }')
-    run "$chosen" "$centre" $short_cycles $target "" "$fixed_step"
-    pushed[$sign]=${frequency[$chosen,$centre,$short_cycles]}
-done
-supply=$vdd
-ngspice_stop
-awk -v up="${pushed[1]}" -v down="${pushed[-1]}" -v d=$supply_delta \
+up=$(awk '$1 == 1 { print $2 }' "$dir/pushed.txt")
+down=$(awk '$1 == -1 { print $2 }' "$dir/pushed.txt")
+[ -n "$up" ] && [ -n "$down" ] || fail "no frequency at the pushed supplies"
+awk -v up="$up" -v down="$down" -v d=$supply_delta \
     'BEGIN { printf "supply_pushing_pct_per_v = %.1f\n", 100 * (up - down) / ((up + down) / 2) / (2 * d) }'
 
 # tuning curves for the plot, one block a band
+{
+    echo "band fine cycles frequency_hz"
+    cat "$dir"/runs_*.txt | awk -v v="$vdd" '$6 == v { print $1, $2, $4, $5 }'
+} > "$dir/tuning.txt"
 awk 'NR > 1 { print $1, $2, $4 / 1e6 }' "$dir/tuning.txt" | sort -k1,1n -k2,2n -u \
     | awk 'BEGIN { print "# band fine frequency_mhz" } NR > 1 && $1 != band { print ""; print "" } { band = $1; print }' > "$dir/curves.txt"
