@@ -118,12 +118,14 @@ and 17.9 wall, three corners at once).
 Whole transistor loop
 ---------------------
 
-`make full-loop CORNER=tt` on 0604452 starts every block on transistors from a preset code 4 LSB
-fast and 100 ps off, with the logic in Verilator, and runs 176 reference cycles at the transistor
-run's fixed 20 ps step (38 minutes for the transient, 47 in all). The logic's lock output rose at
-edge 150 and stayed high, and over the last 16 cycles the error read 15.44 ps peak to peak with
-its mean moving 0.7 ps, so lock_pp_ps and locked_cycles (16 of 16) are met in this run. The lock
-plot (doc/plots/lock_tt.png) is drawn from it. An earlier run on 61af807, before the DAC's noise
-work, locked at edge 152 of 161 with 10.87 ps and so showed only 9 locked cycles. Both runs
-predate the 10 fF div route in the top level (b3027a3). The whole loop has not been run at ss or
-ff.
+`make full-loop CORNER=tt` on 48d2f17 starts every block on transistors from a preset code 4 LSB
+fast and 100 ps off, with the logic in Verilator and the 10 fF div route of the top level, and runs
+176 reference cycles at the transistor run's fixed 20 ps step (38 minutes for the transient, 43 in
+all, 47 CPU-minutes). Read cycle by cycle, the 8-LSB gear holds to edge 46 and the 2-LSB gear to
+edge 85, and in tracking from edge 86 on the error swings between about 8 and 26 ps with a period of
+13 cycles about the detector's offset. The
+logic's lock output rose at edge 150 and stayed high, and over the last 16 cycles the error read
+16.63 ps peak to peak with its mean moving -1.9 ps (settled), so lock_pp_ps and locked_cycles (16
+of 16) are met in this run. The lock plot (doc/plots/lock_tt.png) is drawn from it. An earlier run
+on 0604452, before the div route, locked at edge 150 with 15.44 ps. The whole loop has not been
+run at ss or ff.

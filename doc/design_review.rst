@@ -213,7 +213,7 @@ equation without circuit simulation.
      - The whole transistor loop needs 30 to 41 minutes to show 16 locked cycles.
      - Serious
      - Two-run form for lock and lock_tt, and the whole loop as make full-loop with recorded runs.
-     - make full-loop, recorded in the datasheet. Its run at tt (0604452) locked at edge 150 of 176 with
+     - make full-loop, recorded in the datasheet. Its run at tt (48d2f17) locked at edge 150 of 176 with
        16 of 16 locked cycles. ss and ff are not run yet.
    * - R4-3
      - A forced shift at the maximum dwell hands a wound-up integrator downward.

@@ -60,9 +60,9 @@ signoff/pending, which CI prints.
 | phase_spacing, flow rows | | not built | | | phases and flow benches |
 
 Every run above is `signoff sim signoff/magvane.toml BENCH --corner X` on the commit named. The
-whole transistor loop (`make full-loop CORNER=tt`, schematic, 0604452, before the 10 fF div
-route) locked at edge 150 of 176 with 15.44 ps peak to peak, its mean moving 0.7 ps over its
-last 16 cycles (settled), and the lock output high in all of them. Supply pushing at 800 MHz is
+whole transistor loop (`make full-loop CORNER=tt`, schematic, 48d2f17) locked at edge 150 of 176
+with 16.63 ps peak to peak, its mean moving -1.9 ps over its last 16 cycles (settled), and the
+lock output high in all of them. Supply pushing at 800 MHz is
 102.8 %/V at tt (dco bench, schematic, 49e71c0). The transistor runs of the loop bench are step
 responses in a held gear, not lock runs: read cycle by cycle they drift at tt and ss and swing
 by 56.9 ps about a settled mean at ff, so none is called locked.
