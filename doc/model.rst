@@ -218,6 +218,12 @@ key. Nothing has a default. The step run is noiseless, so the step and compare c
 without the [noise] table (the loop bench writes none), while the figures command refuses such a
 file. A [noise] table that is present is checked whole by every command.
 
+The step run settles the oscillator at the manual code of the target band, so it needs neither
+the other bands' tuning rows nor the bias start. The loop bench's file holds the target band's row
+alone, named by a band key in [tuning], and no [bias] table. The step command gives the same table
+from it as from the whole file, while the figures command and the logic bench refuse it with an
+error on tuning.band.
+
 ===============  ================  ================================================================
 Table            Key               Content
 ===============  ================  ================================================================
@@ -226,6 +232,8 @@ Table            Key               Content
                  vdd, temp         supply (V) and temperature (°C)
 [tuning]         fine              ascending fine codes, at least 0, 1024 and 2047
                  hz                32 rows (band 0 to 31), out0 frequency at each code of fine
+                 band              the loop bench's file only: the target band, whose row is then
+                                   the one row of hz
 [target]         frequency_hz      the target (800 MHz)
                  band              the band used at the target
                  fine, hz          at least 9 ascending codes of that band, including the codes on
@@ -241,7 +249,7 @@ Table            Key               Content
 [divider]        delay_ps          out0 rising edge that ends a count to the rising edge of div
                  high_fraction     div's duty
 [bias]           time_ns,          oscillator frequency as a fraction of its settled value after pd
-                 fraction          falls (0 while not oscillating)
+                 fraction          falls (0 while not oscillating), not in the loop bench's file
 [noise]          offset_hz         offset of the tabulated L(f)
                  sources           source names, including vn_branch and vp_branch (dac and bias are
                                    not ring sources)
@@ -279,7 +287,11 @@ white-FM source against c/(2π²)·(1/f_1 − 1/f_2) within 5%, the flicker sour
 15%, the corner of a first-order loop against its analytic value within 2%, worst picks with
 unequal values in both orders, the fitted p·V_t of the synthetic noise, the sign of the step
 response, a start error of 35 and −20 ps read back within 0.5 ps at the first row with a pending
-early decision lowering the second row's code by 2·Kp, the comparison's settling and peak in both orders, a noiseless cold start that finds the
+early decision lowering the second row's code by 2·Kp, the same step table at 12 starts from
+tests/cases/params_tt.toml and from its loop bench form (tests/cases/params_tt_loop.toml, one
+tuning row and no [bias]), that form refused by every reading but the step run's, the comparison's
+settling and peak in both orders, a noiseless cold start that finds the
 target band (and the faster neighbour when the table is 6% slow) and locks, and filter writes into
 the right one of two models. The command line fails with a message on a missing parameter file or
-table, and on a missing or garbled start error or pending decision.
+table, and on a missing or garbled start error or pending decision, and the figures command and the
+logic bench fail on the loop bench form of the tt file, which the step command reads.

@@ -108,7 +108,7 @@ int run_step(const Arguments& arguments)
 {
     if (arguments.positional.size() != 1)
         throw UsageError("step takes one parameter file");
-    auto params = magvane::load_params(arguments.positional[0]);
+    auto params = magvane::load_params(arguments.positional[0], magvane::Reading::step);
     magvane::StepStart start;
     start.fine = static_cast<int>(whole("fine", required(arguments, "fine")));
     start.integral = static_cast<int>(whole("integral", required(arguments, "integral")));

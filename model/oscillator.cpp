@@ -51,6 +51,8 @@ Tuning::Tuning(const Params& params)
     : points_(params.tuning.fine), hz_(params.tuning.hz), target_fine_(params.target.fine),
       target_hz_(params.target.hz)
 {
+    if (hz_.size() != 32)
+        throw ParamsError("tuning.hz: " + std::to_string(hz_.size()) + " of the 32 bands, and the loop needs every band");
 }
 
 // fraction of the way from the tuning point below to the one above, as the target band moves
@@ -97,6 +99,8 @@ Oscillator::Oscillator(const Params& params)
     dac_remaining_ = params.dac.remaining;
     for (double t : params.bias.time_ns)
         bias_time_.push_back(t * 1e-9);
+    if (bias_time_.empty() || bias_fraction_.size() != bias_time_.size())
+        throw ParamsError("[bias]: no start table, which the oscillator needs");
 }
 
 double Oscillator::settled_part(double at) const

@@ -131,9 +131,16 @@ void require_ascending(const std::vector<T>& values, const std::string& name)
             fail(name, "not ascending at entry " + std::to_string(i));
 }
 
+void require_every_band(const TuningTable& tuning)
+{
+    if (tuning.band)
+        fail("tuning.band", "the table holds band " + std::to_string(*tuning.band) +
+                                " alone, which only the step run can read");
 }
 
-void validate(const Params& p)
+}
+
+void validate(const Params& p, Reading reading)
 {
     if (!(p.vdd > 0))
         fail("vdd", "must be positive");
@@ -144,7 +151,12 @@ void validate(const Params& p)
     require_ascending(tuning.fine, "tuning.fine");
     if (tuning.fine.front() > 0 || tuning.fine.back() < 2047)
         fail("tuning.fine", "must span codes 0 to 2047");
-    require_length(tuning.hz.size(), 32, "tuning.hz");
+    if (reading == Reading::whole)
+        require_every_band(tuning);
+    if (tuning.band && *tuning.band != p.target.band)
+        fail("tuning.band", "band " + std::to_string(*tuning.band) + " alone, but the target is in band " +
+                                std::to_string(p.target.band));
+    require_length(tuning.hz.size(), tuning.band ? 1 : 32, "tuning.hz");
     for (std::size_t b = 0; b < tuning.hz.size(); ++b) {
         std::string name = "tuning.hz[" + std::to_string(b) + "]";
         require_length(tuning.hz[b].size(), tuning.fine.size(), name);
@@ -187,15 +199,18 @@ void validate(const Params& p)
         fail("divider.high_fraction", "outside 0 to 1");
 
     const auto& bias = p.bias;
-    if (bias.time_ns.size() < 2)
-        fail("bias.time_ns", "needs at least two times");
-    require_ascending(bias.time_ns, "bias.time_ns");
-    require_length(bias.fraction.size(), bias.time_ns.size(), "bias.fraction");
-    for (double fraction : bias.fraction)
-        if (fraction < 0 || fraction > 1.5)
-            fail("bias.fraction", "outside 0 to 1.5");
-    if (!(bias.fraction.back() > 0))
-        fail("bias.fraction", "the oscillator never starts");
+    bool no_bias = bias.time_ns.empty() && bias.fraction.empty();
+    if (reading == Reading::whole || !no_bias) {
+        if (bias.time_ns.size() < 2)
+            fail("bias.time_ns", "needs at least two times");
+        require_ascending(bias.time_ns, "bias.time_ns");
+        require_length(bias.fraction.size(), bias.time_ns.size(), "bias.fraction");
+        for (double fraction : bias.fraction)
+            if (fraction < 0 || fraction > 1.5)
+                fail("bias.fraction", "outside 0 to 1.5");
+        if (!(bias.fraction.back() > 0))
+            fail("bias.fraction", "the oscillator never starts");
+    }
 
     if (!p.noise)
         return;
@@ -231,7 +246,7 @@ const NoiseTable& noise_table(const Params& params)
     return *params.noise;
 }
 
-Params load_params(const std::string& path)
+Params load_params(const std::string& path, Reading reading)
 {
     toml::table root;
     try {
@@ -251,6 +266,10 @@ Params load_params(const std::string& path)
     const auto& tuning = table_of(root, "tuning");
     p.tuning.fine = numbers(tuning, "tuning.", "fine");
     p.tuning.hz = rows(tuning, "tuning.", "hz");
+    if (tuning.contains("band"))
+        p.tuning.band = integer(tuning, "tuning.", "band");
+    if (reading == Reading::whole)
+        require_every_band(p.tuning);
 
     const auto& target = table_of(root, "target");
     p.target.frequency_hz = number(target, "target.", "frequency_hz");
@@ -272,9 +291,11 @@ Params load_params(const std::string& path)
     p.divider.delay_ps = number(divider, "divider.", "delay_ps");
     p.divider.high_fraction = number(divider, "divider.", "high_fraction");
 
-    const auto& bias = table_of(root, "bias");
-    p.bias.time_ns = numbers(bias, "bias.", "time_ns");
-    p.bias.fraction = numbers(bias, "bias.", "fraction");
+    if (reading == Reading::whole || root.contains("bias")) {
+        const auto& bias = table_of(root, "bias");
+        p.bias.time_ns = numbers(bias, "bias.", "time_ns");
+        p.bias.fraction = numbers(bias, "bias.", "fraction");
+    }
 
     if (root.contains("noise")) {
         const auto& noise = table_of(root, "noise");
@@ -297,7 +318,7 @@ Params load_params(const std::string& path)
         p.noise = std::move(table);
     }
 
-    validate(p);
+    validate(p, reading);
     return p;
 }
 

@@ -14,6 +14,8 @@ struct ParamsError : std::runtime_error {
 struct TuningTable {
     std::vector<double> fine;
     std::vector<std::vector<double>> hz;
+    // set when hz holds this band's row alone
+    std::optional<int> band;
 };
 
 struct TargetBand {
@@ -71,12 +73,17 @@ struct Params {
     std::optional<NoiseTable> noise;
 };
 
-// every table and key is required except [noise], which only the figures read and which is
-// checked whole when present. a failure names the key.
-Params load_params(const std::string& path);
+// the tables that a command needs. the step run reads only the target band's tuning row and
+// no [bias], so its file may hold that row alone
+enum class Reading { whole, step };
+
+// every table and key is required except [noise], which only the figures read, and for the step
+// run [bias] and the other bands' tuning rows. a table that is present is checked whole, and a
+// failure names the key.
+Params load_params(const std::string& path, Reading reading = Reading::whole);
 
 // throws ParamsError naming the first inconsistent key
-void validate(const Params& params);
+void validate(const Params& params, Reading reading = Reading::whole);
 
 // the noise table, or ParamsError naming it when the file has none
 const NoiseTable& noise_table(const Params& params);

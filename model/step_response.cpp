@@ -52,6 +52,20 @@ std::vector<StepRow> step_response(const Params& params, const StepStart& start)
         throw std::runtime_error("step: the held gear ends before the last of " +
                                  std::to_string(start.before + start.cycles) + " cycles");
 
+    // a file read for the step run alone may hold the target band's tuning row and no start
+    // table. every band then takes that row, as the logic shows its reset band only before the
+    // manual code loads and the oscillator is settled after it, and the bias starts at once.
+    Params local = params;
+    if (params.tuning.band) {
+        if (start.band != *params.tuning.band)
+            throw std::runtime_error("step: band " + std::to_string(start.band) + ", but the tuning table holds band " +
+                                     std::to_string(*params.tuning.band) + " alone");
+        local.tuning.hz.assign(32, params.tuning.hz.front());
+        local.tuning.band.reset();
+    }
+    if (params.bias.time_ns.empty())
+        local.bias = {{0}, {1}};
+
     int kp = proportional_lsb(start.gear);
     int base = start.fine - floor_eighths(start.integral);
     if (start.early)
@@ -61,15 +75,15 @@ std::vector<StepRow> step_response(const Params& params, const StepStart& start)
     LoopOptions options;
     options.noise = false;
     options.seed = 1;
-    LoopModel model(params, options);
+    LoopModel model(local, options);
     // the transistor run starts from the operating point, where the bias has fully settled, so
     // the last fraction of the start table (0.9991 at ss) is taken out of the scale
     double target = start.ratio * options.reference_hz;
-    double scale = target / (model.tuning().hz(start.band, centre) * params.bias.fraction.back());
+    double scale = target / (model.tuning().hz(start.band, centre) * local.bias.fraction.back());
     model.tuning().scale = scale;
 
     model.reset(4);
-    double bias_s = params.bias.time_ns.back() * 1e-9;
+    double bias_s = local.bias.time_ns.back() * 1e-9;
     model.run(static_cast<long>(std::ceil(bias_s * options.reference_hz)) + 8);
 
     std::uint16_t gears = static_cast<std::uint16_t>(start.gear | 1 << 3 | 3 << 6 | 1 << 8 | 15 << 12);

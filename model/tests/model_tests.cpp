@@ -20,6 +20,8 @@
 namespace {
 
 const std::string synthetic = std::string(MAGVANE_CASES_DIR) + "/params_synthetic.toml";
+const std::string typical = std::string(MAGVANE_CASES_DIR) + "/params_tt.toml";
+const std::string loop_typical = std::string(MAGVANE_CASES_DIR) + "/params_tt_loop.toml";
 
 std::string read_text(const std::string& path)
 {
@@ -41,14 +43,23 @@ std::string edited(const std::string& from, const std::string& to, const std::st
     return path;
 }
 
-std::string load_error(const std::string& path)
+std::string load_error(const std::string& path, magvane::Reading reading = magvane::Reading::whole)
 {
     try {
-        magvane::load_params(path);
+        magvane::load_params(path, reading);
     } catch (const magvane::ParamsError& error) {
         return error.what();
     }
     return "";
+}
+
+// a file's text up to its first table from name on, and from the table after it
+std::string without_table(const std::string& text, const std::string& name)
+{
+    auto at = text.find("\n[" + name + "]\n");
+    REQUIRE(at != std::string::npos);
+    auto next = text.find("\n[", at + 1);
+    return text.substr(0, at + 1) + (next == std::string::npos ? "" : text.substr(next + 1));
 }
 
 }
@@ -403,6 +414,90 @@ TEST_CASE("step: the decisions given before the step set the codes, and a wrong 
     CHECK(early[4].error_ps > late[4].error_ps + 10);
     start.decisions = {true, false, true, false};
     CHECK_THROWS_WITH(magvane::step_response(params, start), doctest::Contains("4 decisions for 5 rows"));
+}
+
+namespace {
+
+std::string step_table(const magvane::Params& params, const magvane::StepStart& start)
+{
+    std::ostringstream table;
+    magvane::write_step_table(table, magvane::step_response(params, start));
+    return table.str();
+}
+
+}
+
+TEST_CASE("step: the loop bench's file, with one band's tuning row and no bias, gives the same table")
+{
+    auto whole = magvane::load_params(typical);
+    auto loop = magvane::load_params(loop_typical, magvane::Reading::step);
+    REQUIRE(loop.tuning.band);
+    CHECK(*loop.tuning.band == 5);
+    CHECK(loop.tuning.hz.size() == 1);
+    CHECK(loop.bias.time_ns.empty());
+    CHECK_FALSE(loop.noise);
+
+    magvane::StepStart start;
+    start.band = 5;
+    start.ratio = 16;
+    start.gear = 3;
+    start.step_ps = 80;
+    start.cycles = 41;
+    int compared = 0;
+    for (int fine : {820, 833, 845}) {
+        for (int integral : {-20, 21}) {
+            for (bool pending : {false, true}) {
+                start.fine = fine;
+                start.integral = integral;
+                start.pending = pending;
+                start.early = !pending;
+                start.error_ps = 18 + integral / 4.0;
+                start.before = pending ? 5 : 8;
+                start.decisions = pending ? std::vector<bool>{true, true, false, true, false} : std::vector<bool>{};
+                auto table = step_table(whole, start);
+                CHECK(table.size() > 400);
+                CHECK(step_table(loop, start) == table);
+                ++compared;
+            }
+        }
+    }
+    CHECK(compared == 12);
+
+    // the table of another band is not there
+    start.band = 6;
+    CHECK_THROWS_WITH(magvane::step_response(loop, start), doctest::Contains("holds band 5 alone"));
+}
+
+TEST_CASE("parameter file: one band's tuning row or no bias is read for the step run alone")
+{
+    CHECK(load_error(loop_typical).find("tuning.band: the table holds band 5 alone") == 0);
+    CHECK(load_error(loop_typical, magvane::Reading::step) == "");
+
+    std::ofstream("no_bias.toml") << without_table(without_table(read_text(typical), "bias"), "noise");
+    CHECK(load_error("no_bias.toml").find("[bias]: missing table") == 0);
+    auto no_bias = magvane::load_params("no_bias.toml", magvane::Reading::step);
+    CHECK(no_bias.tuning.hz.size() == 32);
+    CHECK_THROWS_WITH(magvane::LoopModel{no_bias}, doctest::Contains("[bias]"));
+
+    // the figures, and any loop but the step run's, refuse the loop bench's file
+    auto loop = magvane::load_params(loop_typical, magvane::Reading::step);
+    std::ostringstream log;
+    CHECK_THROWS_AS(magvane::compute_figures(loop, magvane::FigureSizes{}, log), magvane::ParamsError);
+    CHECK_THROWS_WITH(magvane::LoopModel{loop}, doctest::Contains("tuning.hz: 1 of the 32 bands"));
+
+    // the row must be the target band's, and alone, and a [bias] that is there is checked whole
+    std::string text = read_text(loop_typical);
+    auto other = text;
+    other.replace(other.find("band = 5\nfine"), 8, "band = 6");
+    std::ofstream("other_band.toml") << other;
+    CHECK(load_error("other_band.toml", magvane::Reading::step).find("tuning.band: band 6 alone, but the target is in band 5") == 0);
+    auto two_rows = text;
+    auto row = two_rows.find("  [726845807.738");
+    two_rows.insert(row, two_rows.substr(row, two_rows.find('\n', row) - row + 1));
+    std::ofstream("two_rows.toml") << two_rows;
+    CHECK(load_error("two_rows.toml", magvane::Reading::step).find("tuning.hz: has 2 entries, expected 1") == 0);
+    std::ofstream("short_bias.toml") << text << "\n[bias]\ntime_ns = [0]\nfraction = [1]\n";
+    CHECK(load_error("short_bias.toml", magvane::Reading::step).find("bias.time_ns: needs at least two times") == 0);
 }
 
 TEST_CASE("compare: settling and peak against the step, in percent of the transistor")
