@@ -195,6 +195,72 @@ choose_band() {
         }' "$1"
 }
 
+# the same band from a few reads, as the logic's calibration searches at mid code: binary over the
+# bands, where a higher band is slower, then the neighbour across the target, keeping the nearer
+# (the lower on a tie). read_point BAND FINE leaves the frequency in hertz, and each point is read
+# once. the band's three tuning codes then move it as in choose_band, and the moved band's codes
+# are read too, since the parameter file holds the final band's row.
+search_band() {
+    local best=0 trial bit first first_hz low middle high fine
+    declare -A reads=()
+    for bit in 4 3 2 1 0; do
+        trial=$((best | 1 << bit))
+        read_once "$trial" 1024
+        faster "$hertz" && best=$trial
+    done
+    first=$trial
+    first_hz=$hertz
+    if faster "$first_hz"; then band=$((first == 31 ? 31 : first + 1)); else band=$((first - 1)); fi
+    read_once "$band" 1024
+    band=$(awk -v a="$first_hz" -v b="$hertz" -v first=$first -v other=$band -v t=$target 'BEGIN {
+        da = a > t ? a - t : t - a; db = b > t ? b - t : t - b
+        print (db < da || (db == da && other < first)) ? other : first }')
+
+    read_once "$band" 0
+    low=$hertz
+    read_once "$band" 1024
+    middle=$hertz
+    read_once "$band" 2047
+    high=$hertz
+    band=$(awk -v b="$band" -v low="$low" -v middle="$middle" -v high="$high" -v t=$target 'BEGIN {
+        code = t < middle ? 1024 * (t - low) / (middle - low) : 1024 + 1023 * (t - middle) / (high - middle)
+        if (code > 1535 && b > 0) b--
+        if (code < 512 && b < 31) b++
+        print b }')
+    for fine in 0 1024 2047; do read_once "$band" "$fine"; done
+}
+
+read_once() {
+    local key="$1 $2"
+    [ -n "${reads[$key]:-}" ] || { read_point "$1" "$2"; reads[$key]=$hertz; }
+    hertz=${reads[$key]}
+}
+
+faster() { awk -v f="$1" -v t=$target 'BEGIN { exit !(f >= t) }'; }
+
+# one point of search_band in the open static deck. the guess lies a few percent below the
+# frequency, from the nearest band read at mid code, with 2 to 6% between bands and the fine
+# range from 0.89 to 1.08 of mid code.
+read_point() {
+    local band=$1 fine=$2 steps_per_cycle=$read_steps_per_cycle guess="" key nearest=""
+    if [ "$fine" != 1024 ]; then
+        guess=$(awk -v f="${reads[$band 1024]}" -v c="$fine" 'BEGIN { print (c == 0 ? 0.84 : 1.01) * f }')
+    else
+        for key in "${!reads[@]}"; do
+            [ "${key#* }" = 1024 ] || continue
+            if [ -z "$nearest" ] || [ $(( (${key% *} - band) ** 2 )) -lt $(( (nearest - band) ** 2 )) ]; then
+                nearest=${key% *}
+            fi
+        done
+        guess=$(awk -v f="${reads[$nearest 1024]:-}" -v m="${nearest:-16}" -v b="$band" 'BEGIN {
+            if (f == "") { print 450e6; exit }
+            print 0.95 * f * (b > m ? 1.06 ^ (m - b) : 1.02 ^ (m - b)) }')
+    fi
+    frequency_at "$band" "$fine" $tuning_cycles "$guess"
+    echo "$point" >> "$work/tuning.txt.part"
+    hertz=${point##* }
+}
+
 # target's fine code by interpolation
 target_code() {
     awk -v t=$target '{ code[NR] = $2; f[NR] = $3 }
@@ -449,8 +515,9 @@ value_at() {
 # grid, which the transistor run does not control, so it is read at four places a quarter step
 # apart. The offset is the mean flip, and the aperture spans every flip.
 detector() {
-    local out=$1 rises r low1 high1 low0 high0 middle1 middle0 iteration
+    local out=$1 rises r middle1 middle0 side open
     local t1 t2 t3 t4 q2 q4 refs divs skew1 skew0 fall rise clock_start flips=()
+    local centre=() span=() low=() high=() middle=() moving=() pin_low=() pin_high=() q=() pin=()
     local places="1e-9"
     [ -z "$target_step" ] || places=$(awk -v s="$target_step" 'BEGIN { for (i = 0; i < 4; i++) printf "%.6e ", 1e-9 + i * s / 4 }')
 
@@ -463,23 +530,11 @@ detector() {
         ref_delay=$(crossings "$work/detector.txt" 4 | awk '{ printf "%.6e", $1 - 3e-9; exit }')
         [ -n "$ref_delay" ] || fail "no reference edge"
 
-        # bisect the skew t_div - t_ref after an early and after a late decision, keeping the skews
-        # measured at the pins on either side of each flip
-        low1=-20e-12; high1=60e-12; low0=-20e-12; high0=60e-12
-        local pin_low1="" pin_high1="" pin_low0="" pin_high0=""
-        for iteration in $(seq 1 9); do
-            middle1=$(awk -v a=$low1 -v b=$high1 'BEGIN { printf "%.6e", (a + b) / 2 }')
-            middle0=$(awk -v a=$low0 -v b=$high0 'BEGIN { printf "%.6e", (a + b) / 2 }')
-            placed_run "$middle1" "$middle0"
-            if [ "$q2" = 1 ]; then low1=$middle1; pin_low1=$pin_skew1; else high1=$middle1; pin_high1=$pin_skew1; fi
-            if [ "$q4" = 1 ]; then low0=$middle0; pin_low0=$pin_skew0; else high0=$middle0; pin_high0=$pin_skew0; fi
-        done
-        [ -n "$pin_low1" ] && [ -n "$pin_high1" ] && [ -n "$pin_low0" ] && [ -n "$pin_high0" ] \
-            || fail "the detector's flip lies outside -20 to 60 ps"
-        middle1=$(awk -v a=$low1 -v b=$high1 'BEGIN { printf "%.6e", (a + b) / 2 }')
-        middle0=$(awk -v a=$low0 -v b=$high0 'BEGIN { printf "%.6e", (a + b) / 2 }')
-        skew1=$(awk -v a="$pin_low1" -v b="$pin_high1" 'BEGIN { printf "%.6e", (a + b) / 2 }')
-        skew0=$(awk -v a="$pin_low0" -v b="$pin_high0" 'BEGIN { printf "%.6e", (a + b) / 2 }')
+        bisect_flips
+        middle1=$(awk -v a="$(cell_skew "${low[1]}")" -v b="$(cell_skew "${high[1]}")" 'BEGIN { printf "%.6e", (a + b) / 2 }')
+        middle0=$(awk -v a="$(cell_skew "${low[0]}")" -v b="$(cell_skew "${high[0]}")" 'BEGIN { printf "%.6e", (a + b) / 2 }')
+        skew1=$(awk -v a="${pin_low[1]}" -v b="${pin_high[1]}" 'BEGIN { printf "%.6e", (a + b) / 2 }')
+        skew0=$(awk -v a="${pin_low[0]}" -v b="${pin_high[0]}" 'BEGIN { printf "%.6e", (a + b) / 2 }')
         flips+=("$skew1" "$skew0")
         echo "detector: clock from $clock_start, skew at the flip after early $skew1, after late $skew0" >&2
     done
@@ -497,6 +552,62 @@ detector() {
     } > "$out"
     echo "detector: q falls $fall, rises $rise" >&2
 }
+
+# bisect the skew t_div - t_ref after an early (side 1) and after a late decision (side 0) on a
+# grid of 512 cells from -20 to 60 ps, keeping the skews measured at the pins on either side of
+# each flip. the first place bisects the whole grid, and later places 32 cells about its flip.
+# a side that closes on an untested end of its bracket has its flip outside, and continues in
+# twice the span beyond that end, so every place ends in the cell that the whole grid gives.
+bisect_flips() {
+    for side in 1 0; do
+        if [ ${#flips[@]} = 0 ]; then
+            low[side]=0; high[side]=512
+        else
+            low[side]=$((centre[side] - 16)); high[side]=$((centre[side] + 16))
+            [ "${low[side]}" -ge 0 ] || { high[side]=$((high[side] - low[side])); low[side]=0; }
+            [ "${high[side]}" -le 512 ] || { low[side]=$((low[side] - high[side] + 512)); high[side]=512; }
+        fi
+        span[side]=$((high[side] - low[side]))
+        pin_low[side]=""
+        pin_high[side]=""
+    done
+    while true; do
+        open=0
+        for side in 1 0; do
+            moving[side]=0
+            if [ $((high[side] - low[side])) = 1 ] && [ -z "${pin_high[side]}" ]; then
+                [ "${high[side]}" -lt 512 ] || fail "the detector's flip lies outside -20 to 60 ps"
+                span[side]=$((2 * span[side]))
+                high[side]=$((low[side] + span[side] > 512 ? 512 : low[side] + span[side]))
+            elif [ $((high[side] - low[side])) = 1 ] && [ -z "${pin_low[side]}" ]; then
+                [ "${low[side]}" -gt 0 ] || fail "the detector's flip lies outside -20 to 60 ps"
+                span[side]=$((2 * span[side]))
+                low[side]=$((high[side] - span[side] < 0 ? 0 : high[side] - span[side]))
+            fi
+            if [ $((high[side] - low[side])) -gt 1 ]; then
+                middle[side]=$(( (low[side] + high[side]) / 2 ))
+                moving[side]=1
+                open=1
+            fi
+        done
+        [ $open = 1 ] || break
+        placed_run "$(cell_skew "${middle[1]}")" "$(cell_skew "${middle[0]}")"
+        q=("$q4" "$q2")
+        pin=("$pin_skew0" "$pin_skew1")
+        for side in 1 0; do
+            [ "${moving[side]}" = 1 ] || continue
+            if [ "${q[side]}" = 1 ]; then
+                low[side]=${middle[side]}; pin_low[side]=${pin[side]}
+            else
+                high[side]=${middle[side]}; pin_high[side]=${pin[side]}
+            fi
+        done
+    done
+    [ ${#flips[@]} != 0 ] || centre=("${low[0]}" "${low[1]}")
+}
+
+# a cell's edge as a skew in seconds
+cell_skew() { awk -v k="$1" 'BEGIN { printf "%.6e", (-20 + k * 0.15625) * 1e-12 }'; }
 
 # one run with the reference at skew s1 after an early decision and s0 after a late one
 placed_run() {
@@ -554,11 +665,20 @@ divider() {
 worker_even() {
     static_deck "$work/static_0.sp"
     ngspice_start "$work/static_0.sp" "$work/static_0.log"
-    tuning 0 "$work/tuning_even.txt"
-    ngspice_stop
-    wait_for "$work/tuning_odd.txt"
-    cat "$work/tuning_even.txt" "$work/tuning_odd.txt" | sort -k1,1n -k2,2n > "$work/tuning.txt"
-    band=$(choose_band "$work/tuning.txt")
+    if [ -n "$target_step" ]; then
+        ngspice_send "option reltol=$read_reltol"
+        : > "$work/tuning.txt.part"
+        search_band
+        ngspice_stop
+        sort -k1,1n -k2,2n "$work/tuning.txt.part" > "$work/tuning.txt"
+        rm -f "$work/tuning.txt.part"
+    else
+        tuning 0 "$work/tuning_even.txt"
+        ngspice_stop
+        wait_for "$work/tuning_odd.txt"
+        cat "$work/tuning_even.txt" "$work/tuning_odd.txt" | sort -k1,1n -k2,2n > "$work/tuning.txt"
+        band=$(choose_band "$work/tuning.txt")
+    fi
     echo "$band" > "$work/band.txt.part"
     mv "$work/band.txt.part" "$work/band.txt"
 
@@ -570,16 +690,15 @@ worker_even() {
     [ $((code - step_codes / 2)) -ge 0 ] && [ $((code + step_codes / 2)) -le 2047 ] \
         || fail "the step about code $code leaves the fine range"
     step_response "$band" $((code - step_codes / 2)) $((code + step_codes / 2)) "$target" "$work/step.out"
-
-    # the loop bench reads the detector at four places, so the bias start runs here instead
-    [ -z "$target_step" ] || start_response "$(reset_frequency)" "$work/start.out"
 }
 
 worker_odd() {
-    static_deck "$work/static_1.sp"
-    ngspice_start "$work/static_1.sp" "$work/static_1.log"
-    tuning 1 "$work/tuning_odd.txt"
-    ngspice_stop
+    if [ -z "$target_step" ]; then
+        static_deck "$work/static_1.sp"
+        ngspice_start "$work/static_1.sp" "$work/static_1.log"
+        tuning 1 "$work/tuning_odd.txt"
+        ngspice_stop
+    fi
 
     detector_step=$(awk -v f=$clock_frequency -v n=$steps_per_cycle 'BEGIN { printf "%.4e", 1 / f / n }')
     detector_deck "$work/detector.sp"
@@ -645,6 +764,11 @@ done
 # parameter file
 if grep -q '^\* ring_core$' "$SIGNOFF_NETLIST"; then netlist=schematic; else netlist=extracted; fi
 band=$(cat "$work/band.txt")
+
+# the loop bench's file holds the target band's row alone and no bias start, which its step run
+# does without
+table_bands=$(seq 0 31)
+[ -z "$target_step" ] || table_bands=$band
 {
     echo "# generated by bench/characterise.sh"
     echo "corner = \"$SIGNOFF_CORNER\""
@@ -653,9 +777,10 @@ band=$(cat "$work/band.txt")
     echo "temp = $SIGNOFF_TEMP"
     echo
     echo "[tuning]"
+    [ -z "$target_step" ] || echo "band = $band"
     echo "fine = [$(echo $tuning_codes | row)]"
     echo "hz = ["
-    for b in $(seq 0 31); do
+    for b in $table_bands; do
         echo "  [$(band_row "$b")],"
     done
     echo "]"
@@ -674,13 +799,16 @@ band=$(cat "$work/band.txt")
     echo
     echo "[divider]"
     cat "$work/divider.out"
-    echo
-    echo "[bias]"
-    cat "$work/start.out"
+    if [ -z "$target_step" ]; then
+        echo
+        echo "[bias]"
+        cat "$work/start.out"
+    fi
 } > "$params.part"
 
 # every tuning row holds a value for each fine code
-awk -v n="$(echo $tuning_codes | wc -w)" '/^  \[/ { if (split($0, v, ",") != n + 1) exit 1; rows++ } END { exit rows != 32 }' "$params.part" \
+awk -v n="$(echo $tuning_codes | wc -w)" -v bands="$(echo $table_bands | wc -w)" \
+    '/^  \[/ { if (split($0, v, ",") != n + 1) exit 1; rows++ } END { exit rows != bands }' "$params.part" \
     || fail "the tuning table is incomplete"
 mv "$params.part" "$params"
 echo "characterise: wrote $params" >&2

@@ -140,5 +140,122 @@ check "noise split: a row off the offset fails" bash -c "! awk -v groups='dac=xd
 printf 'source low high\ndac 5e12 2.08e12\n' > "$work/fm_groups_short.txt"
 check "noise split: a missing group fails" bash -c "! awk -v groups='dac=xdco.xdac. bias=xdco.xbias.' -v offset=1e6 -v fm_high=30e6 -v scale=1e12 -f bench/noise_split.awk $work/fm_noise.txt $work/fm_groups_short.txt > /dev/null 2>&1"
 
+# band choice: the loop bench's search against the whole table's choice, on a synthetic band table
+# with unequal band steps (the characterisation's functions, taken from it as they stand)
+functions() {
+    local name
+    for name in "$@"; do
+        sed -n "/^$name() {/,/^}/p" bench/characterise.sh
+    done
+}
+source <(functions choose_band search_band read_once faster cell_skew bisect_flips)
+for name in choose_band search_band read_once faster cell_skew bisect_flips; do
+    declare -F "$name" > /dev/null || { echo "failed: bench/characterise.sh has no $name"; failures=$((failures + 1)); }
+done
+
+awk 'BEGIN {
+    f = 1.1e9
+    for (b = 0; b < 32; b++) {
+        printf "%d 0 %.3f\n%d 1024 %.3f\n%d 2047 %.3f\n", b, 0.88 * f, b, f, b, (1.07 + 0.002 * (b % 3)) * f
+        f /= 1.02 + 0.04 * ((b * 7) % 5) / 4
+    }
+}' > "$work/bands.txt"
+read_point() {
+    hertz=$(awk -v b="$1" -v c="$2" '$1 == b && $2 == c { print $3 }' "$work/bands.txt")
+    echo "$1 $2" >> "$work/reads.txt"
+}
+mid() { awk -v b="$1" '$1 == b && $2 == 1024 { print $3 }' "$work/bands.txt"; }
+between() { awk -v a="$(mid "$1")" -v b="$(mid "$2")" -v w="$3" 'BEGIN { printf "%.0f", a + w * (b - a) }'; }
+
+searched() {
+    target=$1
+    : > "$work/reads.txt"
+    search_band
+    echo "$band"
+}
+same_band() {
+    local found old
+    found=$(searched "$1")
+    old=$(target=$1 choose_band "$work/bands.txt")
+    [ "$found" = "$old" ] && { [ -z "${2:-}" ] || [ "$found" = "$2" ]; } \
+        || { echo "target $1: search gave band $found, the whole table band $old, expected ${2:-either}"; return 1; }
+}
+# the target a little either side of the midpoint between bands 5 and 6, and far into band 9
+check "band search: just above the midpoint of bands 5 and 6" same_band "$(between 5 6 0.48)" 5
+check "band search: just below the midpoint of bands 5 and 6" same_band "$(between 5 6 0.52)" 6
+check "band search: at a band's mid code" same_band "$(mid 9)" 9
+# near the ends of a band's code, on a table whose bands step by 20 and 30% so that the band
+# nearest at mid code can leave the code outside 512 to 1535 and be moved once
+awk 'BEGIN {
+    f = 1.1e9
+    for (b = 0; b < 32; b++) {
+        printf "%d 0 %.3f\n%d 1024 %.3f\n%d 2047 %.3f\n", b, 0.88 * f, b, f, b, 1.07 * f
+        f /= b % 2 ? 1.3 : 1.2
+    }
+}' > "$work/steep.txt"
+cp "$work/bands.txt" "$work/gentle.txt"
+cp "$work/steep.txt" "$work/bands.txt"
+check "band search: a code below 512 moves to the slower band" same_band "$(mid 9 | awk '{ printf "%.0f", 0.928 * $1 }')" 10
+check "band search: a code above 1535 moves to the faster band" same_band "$(mid 9 | awk '{ printf "%.0f", 1.056 * $1 }')" 8
+check "band search: no move in band 0, whose code is above 1535" same_band "$(mid 0 | awk '{ printf "%.0f", 1.06 * $1 }')" 0
+check "band search: no move in band 31, whose code is below 512" same_band "$(mid 31 | awk '{ printf "%.0f", 0.9 * $1 }')" 31
+cp "$work/gentle.txt" "$work/bands.txt"
+check "band search: above the fastest band" same_band 1.3e9 0
+check "band search: below the slowest band" same_band 1e8 31
+check "band search: the slowest band at its mid code" same_band "$(mid 31)" 31
+sweep_failures=0
+for w in $(seq 0.05 0.1 0.95); do
+    for b in 0 3 14 27 30; do
+        same_band "$(between $b $((b + 1)) "$w")" > /dev/null || sweep_failures=$((sweep_failures + 1))
+    done
+done
+check "band search: the same band over a sweep of targets" [ $sweep_failures = 0 ]
+searched "$(mid 12)" > /dev/null
+check "band search: at most 11 points, each read once" \
+    bash -c "[ \$(wc -l < $work/reads.txt) -le 11 ] && [ \$(sort -u $work/reads.txt | wc -l) = \$(wc -l < $work/reads.txt) ]"
+check "band search: the final band's three codes are read" \
+    bash -c "[ \$(grep -c '^12 ' $work/reads.txt) = 3 ]"
+target=800e6
+
+# detector bisection: a decision early below the flip, with the pin skew 3 ps past the placement
+flip_at=()
+placed_run() {
+    q2=$(awk -v s="$1" -v f="${flip_at[1]}" 'BEGIN { print (s * 1e12 < f) }')
+    q4=$(awk -v s="$2" -v f="${flip_at[0]}" 'BEGIN { print (s * 1e12 < f) }')
+    pin_skew1=$(awk -v s="$1" 'BEGIN { printf "%.6e", s + 3e-12 }')
+    pin_skew0=$(awk -v s="$2" 'BEGIN { printf "%.6e", s + 3e-12 }')
+    runs=$((runs + 1))
+}
+fail() { echo "$*" >&2; exit 1; }
+# each place's flips as "late early" in ps; prints the cells and runs of each place
+bisect_places() {
+    local flips=() centre=() span=() low=() high=() middle=() moving=() pin_low=() pin_high=() q=() pin=()
+    local side open runs place
+    for place in "$@"; do
+        read -r -a flip_at <<< "$place"
+        runs=0
+        bisect_flips
+        flips+=("${pin_low[1]}" "${pin_low[0]}")
+        echo "${low[1]} ${high[1]} ${low[0]} ${high[0]} $runs ${pin_low[1]} ${pin_high[1]}"
+    done
+}
+( bisect_places "17.9 17.3" ) > "$work/whole.txt" 2> /dev/null
+( bisect_places "17.9 17.3" "18.6 18.2" "16.1 16.0" "17.9 17.3" "25.07 10.07" ) > "$work/places.txt" 2> /dev/null
+cell() { awk -v f="$1" 'BEGIN { k = int((f + 20) / 0.15625); print k, k + 1 }'; }
+check "bisection: the whole grid in 9 runs, the flip's cell found" \
+    [ "$(cut -d ' ' -f 1-5 "$work/whole.txt")" = "$(cell 17.3) $(cell 17.9) 9" ]
+check "bisection: the pins read either side of the flip" \
+    near "$(awk '{ print 1e12 * ($6 + $7) / 2 }' "$work/whole.txt")" "$(awk 'BEGIN { print 17.3 + 3 }')" 0.08
+check "bisection: the first of several places as the whole grid" [ "$(head -n 1 "$work/places.txt")" = "$(cat "$work/whole.txt")" ]
+check "bisection: a later place near the first in 5 runs" \
+    [ "$(sed -n 2p "$work/places.txt" | cut -d ' ' -f 1-5)" = "$(cell 18.2) $(cell 18.6) 5" ]
+check "bisection: a later place 1.8 ps below in 5 runs" \
+    [ "$(sed -n 3p "$work/places.txt" | cut -d ' ' -f 1-5)" = "$(cell 16.0) $(cell 16.1) 5" ]
+check "bisection: flips 7 ps either side of the first found beyond the bracket" \
+    [ "$(sed -n 5p "$work/places.txt" | cut -d ' ' -f 1-4)" = "$(cell 10.07) $(cell 25.07)" ]
+check "bisection: the retry beyond the bracket in 11 runs" \
+    [ "$(sed -n 5p "$work/places.txt" | cut -d ' ' -f 5)" = 11 ]
+check "bisection: a flip outside -20 to 60 ps fails" bash -c "! ( $(declare -f bisect_places bisect_flips cell_skew placed_run fail); bisect_places '70 17' ) > /dev/null 2>&1"
+
 echo "$failures failed"
 [ "$failures" -eq 0 ]
