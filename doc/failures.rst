@@ -488,10 +488,21 @@ The loop bench took about 40 CPU-minutes a corner against its budget of 20 (tt)
    for the model's parameter file.
    Fix, partial: the transistor run holds a fixed 20 ps step (see above), which took it to 10
    minutes for 55 edges at tt, and the bench to 27.5 CPU-minutes (21.9 wall) on 5ee1888. The
-   characterisation is now the larger part, 14.5 CPU-minutes: the tuning 6.3, the DAC step 3.8,
-   the detector, divider and bias start 3.2, and the table about the target 1.1. Within 20 minutes
-   it needs a subset for the loop bench (the target band found by a search at mid code, no bias
-   start), which the model's step run must then read without the other bands and the bias table.
+   characterisation was then the larger part, 14.5 CPU-minutes: the tuning 6.3, the DAC step 3.8,
+   the detector, divider and bias start 3.2, and the table about the target 1.1.
+   Fix, partial: on cd205ca the loop bench's characterisation finds its band as the logic's
+   calibration does, by a binary search at mid code and the neighbour across the target, and
+   reads that band's three tuning codes for the move toward the centre. Its parameter file holds
+   that band's row alone and no bias start, which the model's step run now does without (the
+   same step table at tt). The detector's later places bisect 32 cells about the first place's
+   flip, in 5 runs instead of 9. At tt the characterisation took 4.3 and 4.6 CPU-minutes against
+   9.5 on 48d2f17, with the same band (5), lock code (802), offset (17.823 ps) and aperture
+   (2.015 ps). peak_error_pct read 17.02 against 17.20, because the band's row is read from other
+   guesses and so at other steps (90 ppm apart at mid code), and with the old row the step run
+   gives the old table. The bench took 21.9 and 21.0 CPU-minutes (17.6 and 16.2 wall) against
+   23.4 (16.6 wall), still over 20, because its transistor run, with the same deck and cycles,
+   took 14.6 and 13.2 minutes against 11.1 on the same shared machine. At ff the bench took 23.7
+   CPU-minutes (18.5 wall), the characterisation 5.8 and the transistor run 13.5.
 
 The detector in the transistor run at ss decided early 4.5 ps past its offset (ss)
    Cause: not yet known. On 68c0d24 the characterisation put the detector's offset at 21.04 ps
