@@ -650,6 +650,22 @@ CI took 67 minutes against its 45 (ca67600)
    bench only when the dco bench's five runs had ended, 10 minutes in. The loop bench then took 21
    to 25 minutes and the model fault 16. A shorter dco bench starts the loop bench sooner.
 
+CI took 53 minutes against its 45 (ef79d84)
+   Cause: signoff runs a command bench on one of its eight cores a run, and started the dco bench's
+   five runs and the model bench's three first, so the loop bench, the longest, waited for the dco
+   bench, about 10 minutes under CI load. signoff gives each of the four faults two cores, so the
+   model fault runs two corners and then the third, and the band fault two dco runs and then the
+   third. The dco bench ran in one ngspice session, 4.3 minutes a condition at tt on an idle
+   machine (48d2f17).
+   Fix: the dco bench's band sweep runs in two workers that take every other band, and its runs
+   about the 800 MHz code in two more (the carries with the 1024-code steps, and the 8-code and
+   band steps with the supply pushing), one ngspice session each. At tt on 564a337 it took 2.6
+   minutes and 4.6 CPU-minutes a condition against 4.3 and 4.4. The range, fine step and pushing
+   did not move beyond 0.03%, and dac_settle_lsb read 0.045 against 0.036, as the band table's
+   guesses moved the 800 MHz code from 964 to 965 and the 8-code steps with it. The planted band
+   fault still fails band_overlap (-102.92%, a patched copy at tt). The loop bench's
+   characterisation was cut as the note above says.
+
 Measurement
 -----------
 
