@@ -60,7 +60,7 @@ target_cycles=8
 # the band table, the code step and the start read within 400 ppm of a converged step at
 # reltol 1e-3 and a hundredth of a period, in two thirds of the time that the header's
 # reltol takes at a fiftieth, which reads 550 ppm slow. the step and the start are read
-# against their own settled frequency. the table about the target keeps its settings below.
+# against their own settled frequency. the table about the target says its settings below.
 read_reltol=1e-3
 read_steps_per_cycle=100
 
@@ -277,12 +277,13 @@ target_code() {
 target_table() {
     local band=$1 out=$2 fine guess low high code codes
 
-    # at reltol 1e-3 and a 200th of a period the ring reads 260 ppm below its frequency
-    # extrapolated from a 100th, 200th and 400th, where trtol 1 at the header's reltol reads
-    # 190 ppm below in twice the time. the loop bench gives its transistor deck's reltol and
-    # fixed step instead, since the ring's frequency moves by hundreds of ppm with both, and
-    # by a few ppm between the two decks.
-    local steps_per_cycle=200
+    # the model takes from this table only its shape between the band table's codes (the
+    # fraction of the way from one to the next), so it is read under the band table's numerics,
+    # reltol 1e-3 and a hundredth of a period, which read the ring a few hundred ppm slow at
+    # every code alike. the loop bench gives its transistor deck's reltol and fixed step
+    # instead, since its lock code is read from the table's own frequencies, which move by
+    # hundreds of ppm with both, and by a few ppm between the two decks.
+    local steps_per_cycle=$read_steps_per_cycle
     if [ -n "$target_step" ]; then
         ngspice_send "option trtol=1000"
     fi
@@ -303,9 +304,10 @@ target_table() {
         frequency_at "$band" "$fine" $target_cycles "$guess" $target_skip "$target_step"
         echo "$point" >> "$out.part"
     done
-    sort -k2,2n -u "$out.part" > "$out"
+    # written whole, as the loop bench reads it as soon as it appears
+    sort -k2,2n -u "$out.part" > "$out.sorted"
+    mv "$out.sorted" "$out"
     rm -f "$out.part"
-    echo "$code" > "$work/target_code.txt"
 }
 
 # fine code step on a reference edge
@@ -660,8 +662,9 @@ divider() {
         }' "$work/clock_edges.txt" "$work/div_rises.txt" "$work/div_falls.txt" > "$out" || fail "no divider figures"
 }
 
-# two workers and the noise run, one core each. the workers share the bands, and the table
-# about the target runs in a session of its own, so that no option of the band table stays.
+# two workers, the step, the start and the noise run, one core each. the workers share the bands,
+# and the table about the target runs in a session of its own, so that no option of the band
+# table stays.
 worker_even() {
     static_deck "$work/static_0.sp"
     ngspice_start "$work/static_0.sp" "$work/static_0.log"
@@ -686,7 +689,17 @@ worker_even() {
     ngspice_start "$work/target.sp" "$work/target.log"
     target_table "$band" "$work/target.txt"
     ngspice_stop
-    code=$(cat "$work/target_code.txt")
+}
+
+# the code step about the 800 MHz code of the band table's three codes, beside the table about
+# the target: the model takes the step's settling as a fraction of the step, which a few tens
+# of codes do not move
+worker_step() {
+    local band code
+    wait_for "$work/band.txt"
+    band=$(cat "$work/band.txt")
+    code=$(awk -v b="$band" '$1 == b' "$work/tuning.txt" | target_code /dev/stdin) \
+        || fail "band $band of the band table does not reach $target Hz"
     [ $((code - step_codes / 2)) -ge 0 ] && [ $((code + step_codes / 2)) -le 2047 ] \
         || fail "the step about code $code leaves the fine range"
     step_response "$band" $((code - step_codes / 2)) $((code + step_codes / 2)) "$target" "$work/step.out"
@@ -706,10 +719,13 @@ worker_odd() {
     detector "$work/detector.out"
     divider "$work/divider.out"
     ngspice_stop
-    if [ -z "$target_step" ]; then
-        wait_for "$work/tuning_even.txt"
-        start_response "$(reset_frequency)" "$work/start.out"
-    fi
+}
+
+# the start at the reset codes, once both halves of the band table are read
+worker_start() {
+    wait_for "$work/tuning_odd.txt"
+    wait_for "$work/tuning_even.txt"
+    start_response "$(reset_frequency)" "$work/start.out"
 }
 
 reset_frequency() {
@@ -748,7 +764,8 @@ band_row() {
     for fine in $tuning_codes; do awk -v b="$1" -v c="$fine" '$1 == b && $2 == c { print $3 }' "$work/tuning.txt"; done | row
 }
 
-workers=(worker_even worker_odd)
+workers=(worker_even worker_odd worker_step)
+[ -n "$target_step" ] || workers+=(worker_start)
 [ "$noise" = 0 ] || workers+=(worker_noise)
 pids=()
 for worker in "${workers[@]}"; do

@@ -8,6 +8,7 @@ fast_codes=4
 last_edge=176
 
 source bench/loop_common.sh
+read_characterisation
 
 full=$dir/full_loop
 transistor_deck $((lock_code + fast_codes)) 0 > "$full.sp"

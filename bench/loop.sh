@@ -20,6 +20,23 @@ baseline_cycles=5
 
 source bench/loop_common.sh
 
+# transistor run, the longest, on a core of its own as soon as the table about the target gives
+# the lock code; it takes the detector's offset at its first decision
+table_lock_code
+transistor=$dir/transistor
+band=$table_band
+transistor_deck "$table_code" 1 > "$transistor.sp"
+(
+    trap '[ -n "${ngspice_pid:-}" ] && kill "$ngspice_pid" 2> /dev/null' EXIT
+    run_loop "$transistor.sp" offset $transistor_step_edge $transistor_step_ps $transistor_last_edge \
+        "v(ref) v(div) v(out0) i(vdd)" $transistor_step fixed
+) &
+transistor_pid=$!
+
+read_characterisation
+[ "$band" = "$table_band" ] && [ "$lock_code" = "$table_code" ] \
+    || fail "the parameter file gives band $band fine $lock_code, the table about the target band $table_band fine $table_code"
+
 # settling run, on a core of its own beside the transistor run
 settling=$dir/settling
 settling_deck $((lock_code + settling_fast_codes)) $settling_start_error_ps > "$settling.sp"
@@ -31,11 +48,10 @@ settling_deck $((lock_code + settling_fast_codes)) $settling_start_error_ps > "$
 ) > "${settling}_figures.txt" 2> "${settling}_report.txt" &
 settling_pid=$!
 
-# transistor run
-transistor=$dir/transistor
-transistor_deck "$lock_code" 1 > "$transistor.sp"
-run_loop "$transistor.sp" "$offset_ps" $transistor_step_edge $transistor_step_ps $transistor_last_edge \
-    "v(ref) v(div) v(out0) i(vdd)" $transistor_step fixed
+status=0
+wait $transistor_pid || status=$?
+transistor_pid=
+[ "$status" = 0 ] || fail "the transistor run failed"
 cycle_table "$transistor"
 cat "${transistor}_cycles.txt" >&2
 

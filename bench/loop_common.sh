@@ -20,6 +20,8 @@ source "$root/bench/ngspice.sh"
 # waveforms stay only while a run is read
 cleanup() {
     [ -n "${ngspice_pid:-}" ] && kill "$ngspice_pid" 2> /dev/null
+    [ -n "${characterise_pid:-}" ] && kill "$characterise_pid" 2> /dev/null && wait "$characterise_pid"
+    [ -n "${transistor_pid:-}" ] && kill "$transistor_pid" 2> /dev/null && wait "$transistor_pid"
     [ -n "${settling_pid:-}" ] && kill "$settling_pid" 2> /dev/null && wait "$settling_pid"
     rm -f "$dir"/*_wave.txt
 }
@@ -49,8 +51,35 @@ edge_time() {
 }
 
 
-bash "$root/bench/characterise.sh" --target-reltol $transistor_reltol --target-fixed-step $transistor_step "$params" \
-    || fail "characterisation failed"
+# the characterisation runs beside the bench. its table about the target, and with it the lock
+# code, is written before its detector and code step end (table_lock_code), and the whole
+# parameter file at its end (read_characterisation).
+rm -f "$params" "$dir/characterise_failed"
+( bash "$root/bench/characterise.sh" --target-reltol $transistor_reltol --target-fixed-step $transistor_step "$params" \
+    || { touch "$dir/characterise_failed"; exit 1; } ) &
+characterise_pid=$!
+
+wait_for_file() {
+    while [ ! -f "$1" ]; do
+        [ ! -f "$dir/characterise_failed" ] || fail "characterisation failed"
+        sleep 1
+    done
+}
+
+# the 800 MHz code of a table of lines "fine hz"
+code_of_table() {
+    awk -v figure=code -v target="$1" -f "$figures"
+}
+
+# band and lock code from the characterisation's table about the target, once it is written
+table_lock_code() {
+    local table=$dir/characterise/target.txt
+    wait_for_file "$dir/characterise/band.txt"
+    wait_for_file "$table"
+    table_band=$(cat "$dir/characterise/band.txt")
+    table_code=$(awk '{ print $2, $3 }' "$table" | code_of_table "$(awk -v n=$ratio 'BEGIN { print 50e6 * n }')") \
+        || fail "band $table_band does not reach the target in $table"
+}
 
 read_params() {
     python3 - "$params" << 'EOF' || fail "unreadable parameter file $params"
@@ -75,19 +104,26 @@ for name, value in [("band", target["band"]), ("target_hz", target["frequency_hz
     show(name, value)
 EOF
 }
-eval "$(read_params)"
-band=${band%.*}
-awk -v t="$target_hz" -v n=$ratio 'BEGIN { exit !(t == 50e6 * n) }' || fail "[target] is at $target_hz Hz, not at ratio $ratio"
+# the whole parameter file, once the characterisation has ended
+read_characterisation() {
+    local status=0
+    wait "$characterise_pid" || status=$?
+    characterise_pid=
+    [ "$status" = 0 ] || fail "characterisation failed"
+    eval "$(read_params)"
+    band=${band%.*}
+    awk -v t="$target_hz" -v n=$ratio 'BEGIN { exit !(t == 50e6 * n) }' || fail "[target] is at $target_hz Hz, not at ratio $ratio"
 
-# the 800 MHz code in the target band
-lock_code=$(paste -d ' ' <(tr ' ' '\n' <<< "$target_fine") <(tr ' ' '\n' <<< "$target_frequency") \
-    | awk -v figure=code -v target="$target_hz" -f "$figures") || fail "band $band does not reach $target_hz Hz"
-echo "lock code: band $band fine $lock_code" >&2
+    # the 800 MHz code in the target band
+    lock_code=$(paste -d ' ' <(tr ' ' '\n' <<< "$target_fine") <(tr ' ' '\n' <<< "$target_frequency") \
+        | code_of_table "$target_hz") || fail "band $band does not reach $target_hz Hz"
+    echo "lock code: band $band fine $lock_code" >&2
 
-read -r settle_weight settle_fast_ns settle_slow_ns < <(paste -d ' ' \
-    <(tr ' ' '\n' <<< "$dac_time_ns") <(tr ' ' '\n' <<< "$dac_remaining") | awk -v figure=settle -f "$figures") \
-    || fail "no fit to the dac settling"
-echo "dac settling: $settle_weight with $settle_fast_ns ns, the rest with $settle_slow_ns ns" >&2
+    read -r settle_weight settle_fast_ns settle_slow_ns < <(paste -d ' ' \
+        <(tr ' ' '\n' <<< "$dac_time_ns") <(tr ' ' '\n' <<< "$dac_remaining") | awk -v figure=settle -f "$figures") \
+        || fail "no fit to the dac settling"
+    echo "dac settling: $settle_weight with $settle_fast_ns ns, the rest with $settle_slow_ns ns" >&2
+}
 
 level() { awk -v b=$(( ($1 >> $2) & 1 )) -v v="$vdd" 'BEGIN { print b * v }'; }
 
@@ -271,6 +307,13 @@ run_loop() {
     pause_after $first_decision 0
     ngspice_send "tran $largest_step $(edge_time $((last + 1)) 10e-9) 0 $largest_step"
     start=$(divided_error $first_decision first)
+    # a run started before the characterisation's end takes the detector's offset from the
+    # parameter file here
+    if [ "$target_ps" = offset ]; then
+        wait_for_file "$params"
+        eval "$(read_params)"
+        target_ps=$offset_ps
+    fi
     shift_ns=$(awk -v e="$start" -v t="$target_ps" 'BEGIN { printf "%.6f", (e - t) / 1000 }')
     awk -v s="$shift_ns" 'BEGIN { exit !(s > -8 && s < 8) }' || fail "start error $start ps is out of reach"
     echo "$(basename "$deck"): $start ps at edge $first_decision, the reference shifted by $shift_ns ns" >&2

@@ -9,7 +9,7 @@ offset=1e6
 device_high=1e9
 fm_high=30e6
 steps_isf=200
-steps_frequency=50
+steps_frequency=100
 settle_cycles=6
 gain_cycles=10
 kick_spacing=3
@@ -160,16 +160,21 @@ isf_deck=$dir/dco_noise.sp
     echo
     echo "* a simulator without noise keeps a symmetric ring at its metastable point, so one pair starts apart"
     echo ".ic v(xdco.p0)=$vdd v(xdco.p4)=0"
-    echo ".options method=trap"
+    echo "* klu: phase noise within 0.01 dB of the default solver's, its runs in 70% of the time (tt)"
+    echo ".options method=trap klu"
     echo ".save $bias_vectors"
 } > "$isf_deck.head"
 
-# frequency and controls at a code, alone and with a small current into vn and then vp
+# frequency and controls at a code, alone and with a small current into vn and then vp.
+# at a fixed hundredth of a period (trtol 1000) the gains read within 0.25% of a 400th at trtol
+# 1, as at the truncation error's own step under a fiftieth, and the frequency 0.07% slow, where
+# that read 0.13% slow in 1.4 times the time (one code at tt)
 measure_tuning() {
     local fine=$1 tag=$2 guess=$3 step stop base vn_step vp_step
     step=$(calc "$guess / $steps_frequency")
     stop=$(calc "($settle_cycles + $gain_cycles) * $guess")
     apply_code "$fine"
+    ngspice_send "option trtol=1000"
     ngspice_send "tran $step $stop 0 $step" "wrdata $dir/base_$tag.txt v(xdco.p0) v(xdco.vn) v(xdco.vp)" "destroy all"
     base=$(cycle_of "$dir/base_$tag.txt" "$guess")
     ngspice_send "alter vinject_vn dc=$injection" "tran $step $stop 0 $step" \
@@ -178,6 +183,7 @@ measure_tuning() {
     ngspice_send "alter vinject_vp dc=$injection" "tran $step $stop 0 $step" \
         "wrdata $dir/vp_$tag.txt v(xdco.p0) v(xdco.vn) v(xdco.vp)" "destroy all" "alter vinject_vp dc=0"
     vp_step=$(cycle_of "$dir/vp_$tag.txt" "$guess")
+    ngspice_send "option trtol=7"
     rm -f "$dir/base_$tag.txt" "$dir/vn_$tag.txt" "$dir/vp_$tag.txt"
 
     tuning[$tag]=$(tuning_of "$base")
