@@ -57,19 +57,19 @@ Fine step near 800 MHz (kHz)             at most 150     78.99    73.01    78.18
 Settling from 20 ns after a step (LSB)   at most 0.5     0.036    0.071    0.060    met
 Supply pushing at 800 MHz (%/V)                          102.8    101.9    98.6
 Divider count errors                     0               0        0        0        met
-Limit cycle (ps)                         at most 30      19.69    18.98    20.47    met
-Bandwidth, noise on (MHz)                at most 5       3.46     3.09     4.38     met
-Bandwidth, noiseless (MHz)                               5.66     5.50     6.17
-Jitter, 10 kHz to 25 MHz (ps rms)        at most 15      11.40    12.83    9.36     met
+Limit cycle (ps)                         at most 30      19.80    18.59    20.29    met
+Bandwidth, noise on (MHz)                at most 5       4.06     3.01     4.32     met
+Bandwidth, noiseless (MHz)                               5.58     5.57     5.80
+Jitter, 10 kHz to 25 MHz (ps rms)        at most 15      10.83    13.08    9.63     met
 Lock time (us)                           at most 15      none     none     none     missed
-Lock time, noiseless (us)                                12.96    14.08    none
-Ring phase noise at 1 MHz (dBc/Hz)       at most -90     -97.45   -98.43   -98.69   met
-Lock, peak to peak (ps)                  at most 30      14.36    10.05    11.26    met
+Lock time, noiseless (us)                                13.02    14.20    none
+Ring phase noise at 1 MHz (dBc/Hz)       at most -90     -98.30   -97.66   -98.35   met
+Lock, peak to peak (ps)                  at most 30      16.69    11.40    11.25    met
 Locked cycles of the last 16             at least 16     16       16       16       met
 Transistor run count errors              0               0        0        0        met
 Transistor run wrong signs               0               0        0        0        met
 Model against transistors, settling (%)  at most 20      4.00     6.06     18.18    met
-Model against transistors, peak (%)      at most 20      17.20    24.83    22.84    missed
+Model against transistors, peak (%)      at most 20      17.49    26.48    23.03    missed
 Power at 800 MHz (mW)                    at most 20      11.70                      met
 Logic bench failed checks                0               0                          met
 Unknown logic outputs after reset        0               0                          met
@@ -77,13 +77,12 @@ Unknown logic outputs after reset        0               0                      
 
 The dco figures are from 49e71c0, and at the crossings the fine step is 81.16 kHz (ss at -40 C)
 and 66.80 kHz (ff at 110 C), the settling 0.099 and 0.041 LSB, and the supply pushing 145 and
-73.9 %/V. The dco bench on 1b79b1e gave the same figures at tt. The divider and model figures
-are from 1b79b1e. With the noise on, 9 of 98 cold starts at tt (10 at ss, 5 at ff) do not lock
-within 3000 cycles, so the lock time is not measured. The starts that lock at tt take 15.0 to
-58.9 us.
-With the DAC and bias noise removed from the tt parameter file the worst start still takes 28 us,
+73.9 %/V. The dco bench on 1b79b1e gave the same figures at tt. The divider figures are from
+1b79b1e and the model figures from 37618e6. With the noise on, 1 of 98 cold starts at tt (13 at
+ss, 5 at ff) do not lock within 3000 cycles, so the lock time is not measured. The starts that
+lock take 15.1 to 49.1 us at tt, 15.2 to 59.3 us at ss and 15.1 to 57.8 us at ff. With the DAC and bias noise removed from the tt parameter file the worst start still takes 28 us,
 so the ring's own noise against the lock rule (four sign changes and no run over eight in 32
-tracking cycles) sets the lock time (a study on 49e71c0). At ff 45 of 1400 noiseless starts at
+tracking cycles) sets the lock time (a study on 49e71c0). At ff 48 of 1400 noiseless starts at
 ratio 10 with the tuning table shifted 3.5% or more do not lock either, as 500 MHz then lies
 below the slowest code.
 
@@ -94,7 +93,7 @@ filters with a start-up bypass, and the vp branch runs at twice and the vn repli
 the first cut's current. The DAC and bias draw 4.6 mW at tt, above the architecture's 1.5 mW, as
 only current lowers the remaining replica and base mirror noise.
 
-The loop bench's figures are from f8b174d. The lock rows come from the settling run, and the
+The loop bench's figures are from 37618e6. The lock rows come from the settling run, and the
 count, sign and power rows from the transistor run, which holds the table's fixed 20 ps step.
 Before its first decision that run's ring ran within 2, 15 and 3 ppm of the table that gave its
 lock code at tt, ss and ff. The power at tt is 10.925 mW analog and 0.775 mW logic from OpenSTA
@@ -107,13 +106,14 @@ tt, 22.30 and 2.17 ps at ss, and 15.56 and 3.51 ps at ff, against a circuit aper
 and not a lock run. Read cycle by cycle over its last 16 cycles it was drifting at tt and ss (the
 mean moved -14.8 and 16.0 ps, 37.5 and 35.9 ps peak to peak) and swinging by 56.9 ps about a
 settled mean at ff, so it is not called locked, and the power at tt is the mean over that window.
-The settling runs read settled at every corner, with the mean moving -0.3, -1.5 and 1.8 ps. The
+The settling runs read settled at every corner, with the mean moving -0.3, -0.1 and 1.8 ps. The
 model's step starts from the transistor run's code, integrator, decisions and error five cycles
 before the step, with the oscillator at its operating point, and takes the transistor run's
 decisions until the step. It settled after 26, 35 and 27 cycles against the transistor's 25, 33
-and 33, and overshot by 35.0, 39.4 and 38.5 ps against 29.9, 31.5 and 49.9 ps, so the peak
-misses at ss and ff. The bench took 23.0, 21.3 and 25.3 CPU-minutes at tt, ss and ff (15.9, 14.6
-and 17.9 wall, three corners at once).
+and 33, and overshot by 35.1, 39.9 and 38.4 ps against 29.9, 31.5 and 49.9 ps, so the peak
+misses at ss and ff. The bench took 17.7, 18.4 and 20.9 CPU-minutes at tt, ss and ff (12.5, 13.1
+and 14.3 wall, the three corners at once with two model runs beside them), and 16.2 CPU-minutes
+(12.2 wall) at tt alone on db273c6, whose transistor run is the same.
 
 Whole transistor loop
 ---------------------

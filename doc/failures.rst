@@ -666,6 +666,44 @@ CI took 53 minutes against its 45 (ef79d84)
    fault still fails band_overlap (-102.92%, a patched copy at tt). The loop bench's
    characterisation was cut as the note above says.
 
+The model bench took 12.5 CPU-minutes at tt against its 10, with its runs after the band table in a chain (db273c6)
+   Cause: the model bench took 4.8 minutes and 12.5 CPU-minutes at tt, with the loop bench
+   beside it for its last two minutes (db273c6). Its longest chain was the band table (1.5 minutes), the table about the target
+   (2.1) and the code step (1.0), which waited for the table's 800 MHz code. The table about the
+   target was read at a 200th of a period, although the model takes from it only its shape
+   between the band table's codes. The noise bench read each code's gains to vn and vp at the
+   truncation error's own step, about 160 points a cycle where a 50th was asked, and its kicked
+   runs on the default solver. In a whole run the loop bench, the longest, started only when the
+   dco bench's five runs had left their cores, while the model bench's three runs took the rest.
+   Fix: the table about the target is read at the band table's hundredth of a period for the
+   model (the loop bench keeps its transistor deck's fixed step), the gains at a fixed hundredth
+   (trtol 1000: within 0.25% of a 400th, as before, in 70% of the time), and the kicked and
+   unkicked runs on KLU (phase noise within 0.01 dB of the default solver's, at tt). The code
+   step runs beside the table about the target, about the 800 MHz code of the band table's three
+   codes, and the start beside the detector. The model bench runs at nice 10, so that in a whole
+   run its simulations take the cores that the dco and loop benches leave. On 37618e6 at tt on an
+   idle machine it took 3.2 minutes and 11.1 CPU-minutes, still over 10. The figures moved: at
+   tt jitter 11.40 to 10.83 ps, limit cycle 19.69 to 19.80 ps, bandwidth 3.46 to 4.06 MHz and
+   ring phase noise -97.45 to -98.30 dBc/Hz; at ss 12.83 to 13.08 ps, 18.98 to 18.59 ps, 3.09 to
+   3.01 MHz; at ff 9.36 to 9.63 ps, 20.47 to 20.29 ps, 4.38 to 4.32 MHz. The kicks are placed
+   from the measured period, so a 0.07% change in it moves them along the cycle, and the main
+   inverters' noise through the ISF's ten samples a group moved by 0.75 to 1.3 dB; the
+   bandwidth with the noise on moved by up to 17% with the noise and the code step (3.82 MHz at
+   tt with the step still about the table about the target). Both say how far these estimates
+   resolve, not a change in the circuit.
+   The loop bench now starts its transistor run as soon as the table about the target gives the
+   lock code, about a minute before its characterisation ends, and takes the detector's offset
+   from the parameter file at its first decision. On 37618e6 the transistor run started 1.1
+   minutes in, against 2.35 before. With the code step about the band table's code, the settling
+   run's DAC fit moved, and lock_pp_ps read 16.69 ps at tt against 14.36 (locked 16 of 16 and
+   settled), 11.40 at ss and 11.25 at ff; peak_error_pct read 17.49, 26.48 and 23.03% (17.02,
+   26.42 and 22.95 before) and settling_error_pct 4.00, 6.06 and 18.18%, as before.
+   A first model run on this change stopped with "Usage: file" from the characterisation after
+   all its measurements had ended. Its script had been edited while it ran, and bash reads a
+   script as it goes, so the likely cause is a word of a comment read as a command at a moved
+   offset. Benches are now run from a copy of the tree while it is edited, and the rerun on the
+   same content passed.
+
 Measurement
 -----------
 

@@ -43,18 +43,18 @@ signoff/pending, which CI prints.
 | fine_step near 800 MHz (kHz) | at most 150 | 78.99 | 73.01 | 78.18 | dco bench, schematic, 49e71c0 |
 | dac_settle from 20 ns (LSB) | at most 0.5 | 0.036 | 0.071 | 0.060 | dco bench, schematic, 49e71c0 |
 | divider_count, ratios 4 and 10 to 16 | 0 | 0 | 0 | 0 | divider bench, schematic, 1b79b1e |
-| limit_cycle (ps) | at most 30 | 19.69 | 18.98 | 20.47 | model bench, estimate, 1b79b1e |
-| bandwidth, noise on (MHz) | at most 5 | 3.46 | 3.09 | 4.38 | model bench, estimate, 1b79b1e |
-| jitter, 10 kHz to 25 MHz (ps rms) | at most 15 | 11.40 | 12.83 | 9.36 | model bench, estimate, 1b79b1e |
-| lock_time (us) | at most 15 | not measured | not measured | not measured | model bench, 1b79b1e: 9, 10 and 5 of 98 noisy cold starts do not lock |
-| ring_pn, stretch (dBc/Hz at 1 MHz) | at most -90 | -97.45 | -98.43 | -98.69 | model bench, estimate, 1b79b1e |
-| lock and lock_tt, settling run (ps) | at most 30 | 14.36 | 10.05 | 11.26 | loop bench, schematic, f8b174d |
-| locked_cycles of the last 16 | at least 16 | 16 | 16 | 16 | loop bench, schematic, f8b174d |
-| lock_count, transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, f8b174d |
-| lock_sign, wrong signs in the transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, f8b174d |
-| model_settling (%) | at most 20 | 4.00 | 6.06 | 18.18 | loop bench, schematic and model, f8b174d |
-| model_peak (%) | at most 20 | 17.20 | 24.83 (missed) | 22.84 (missed) | loop bench, schematic and model, f8b174d |
-| power at 800 MHz (mW) | at most 20 | 11.70 | | | loop bench, schematic, with OpenSTA for the logic, f8b174d |
+| limit_cycle (ps) | at most 30 | 19.80 | 18.59 | 20.29 | model bench, estimate, 37618e6 |
+| bandwidth, noise on (MHz) | at most 5 | 4.06 | 3.01 | 4.32 | model bench, estimate, 37618e6 |
+| jitter, 10 kHz to 25 MHz (ps rms) | at most 15 | 10.83 | 13.08 | 9.63 | model bench, estimate, 37618e6 |
+| lock_time (us) | at most 15 | not measured | not measured | not measured | model bench, 37618e6: 1, 13 and 5 of 98 noisy cold starts do not lock |
+| ring_pn, stretch (dBc/Hz at 1 MHz) | at most -90 | -98.30 | -97.66 | -98.35 | model bench, estimate, 37618e6 |
+| lock and lock_tt, settling run (ps) | at most 30 | 16.69 | 11.40 | 11.25 | loop bench, schematic, 37618e6 |
+| locked_cycles of the last 16 | at least 16 | 16 | 16 | 16 | loop bench, schematic, 37618e6 |
+| lock_count, transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, 37618e6 |
+| lock_sign, wrong signs in the transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, 37618e6 |
+| model_settling (%) | at most 20 | 4.00 | 6.06 | 18.18 | loop bench, schematic and model, 37618e6 |
+| model_peak (%) | at most 20 | 17.49 | 26.48 (missed) | 23.03 (missed) | loop bench, schematic and model, 37618e6 |
+| power at 800 MHz (mW) | at most 20 | 11.70 | | | loop bench, schematic, with OpenSTA for the logic, 37618e6 |
 | logic_bench, failed checks | 0 | 0 | | | logic bench, befc27d |
 | logic_reset, unknown outputs | 0 | 0 | | | logic bench (Icarus), befc27d |
 | phase_spacing, flow rows | | not built | | | phases and flow benches |
