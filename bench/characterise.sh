@@ -66,7 +66,10 @@ read_steps_per_cycle=100
 
 # the table about the target is read once the ring and dac have settled. three cycles in, the
 # ring still runs about 100 ppm (one fine LSB) fast, and the loop bench's lock code comes from here.
+# the model takes only the table's shape, which a start error common to every code leaves alone,
+# so its table skips half as long.
 target_skip=20e-9
+model_target_skip=10e-9
 steps_per_cycle=50
 
 level() { awk -v b="$1" -v v="$vdd" 'BEGIN { print b * v }'; }
@@ -283,7 +286,8 @@ target_table() {
     # every code alike. the loop bench gives its transistor deck's reltol and fixed step
     # instead, since its lock code is read from the table's own frequencies, which move by
     # hundreds of ppm with both, and by a few ppm between the two decks.
-    local steps_per_cycle=$read_steps_per_cycle
+    local steps_per_cycle=$read_steps_per_cycle skip=$target_skip
+    [ -n "$target_step" ] || skip=$model_target_skip
     if [ -n "$target_step" ]; then
         ngspice_send "option trtol=1000"
     fi
@@ -293,7 +297,7 @@ target_table() {
     : > "$out.part"
     for fine in $target_codes; do
         guess=$(awk -v a="$low" -v b="$high" -v c="$fine" 'BEGIN { print 0.97 * (a + (b - a) * c / 2047) }')
-        frequency_at "$band" "$fine" $target_cycles "$guess" $target_skip "$target_step"
+        frequency_at "$band" "$fine" $target_cycles "$guess" "$skip" "$target_step"
         echo "$point" >> "$out.part"
     done
 
@@ -301,7 +305,7 @@ target_table() {
     code=$(target_code "$out.part") || fail "band $band does not reach $target Hz"
     for fine in $code $((code + 1)); do
         guess=$(awk -v a="$low" -v b="$high" -v c="$fine" 'BEGIN { print 0.97 * (a + (b - a) * c / 2047) }')
-        frequency_at "$band" "$fine" $target_cycles "$guess" $target_skip "$target_step"
+        frequency_at "$band" "$fine" $target_cycles "$guess" "$skip" "$target_step"
         echo "$point" >> "$out.part"
     done
     # written whole, as the loop bench reads it as soon as it appears

@@ -91,7 +91,11 @@ The DAC and bias noise on vn and vp is -95.2, -94.3 and -96.2 dBc/Hz at 1 MHz at
 The static references behind the base current and the unit and cascode feeds sit behind 5 kHz RC
 filters with a start-up bypass, and the vp branch runs at twice and the vn replica at four times
 the first cut's current. The DAC and bias draw 4.6 mW at tt, above the architecture's 1.5 mW, as
-only current lowers the remaining replica and base mirror noise.
+only current lowers the remaining replica and base mirror noise. The phase noise at 1 MHz by
+source against the fine code of the 800 MHz band at tt (doc/plots/phase_noise_tt.png, drawn from
+the model bench's run on 37618e6) puts the DAC first at -94.5 to -96.6 dBc/Hz, then the main
+inverters near -100 and the vn branch near -104.6; the dashed lines carry each ring source's
+flicker from the 800 MHz code by the dual-inverter tuning equation.
 
 The loop bench's figures are from 37618e6. The lock rows come from the settling run, and the
 count, sign and power rows from the transistor run, which holds the table's fixed 20 ps step.
