@@ -682,7 +682,10 @@ The model bench took 12.5 CPU-minutes at tt against its 10, with its runs after 
    step runs beside the table about the target, about the 800 MHz code of the band table's three
    codes, and the start beside the detector. The model bench runs at nice 10, so that in a whole
    run its simulations take the cores that the dco and loop benches leave. On 37618e6 at tt on an
-   idle machine it took 3.2 minutes and 11.1 CPU-minutes, still over 10. The figures moved: at
+   idle machine it took 3.2 minutes and 11.1 CPU-minutes, still over 10. On dc23fe6 the model's
+   table about the target skips 10 ns instead of 20 (its shape moved by at most a tenth of a
+   code and its frequencies by 4 ppm at tt), and the bench took 3.2 minutes and 10.7 CPU-minutes
+   at tt alone, still over 10. The figures moved: at
    tt jitter 11.40 to 10.83 ps, limit cycle 19.69 to 19.80 ps, bandwidth 3.46 to 4.06 MHz and
    ring phase noise -97.45 to -98.30 dBc/Hz; at ss 12.83 to 13.08 ps, 18.98 to 18.59 ps, 3.09 to
    3.01 MHz; at ff 9.36 to 9.63 ps, 20.47 to 20.29 ps, 4.38 to 4.32 MHz. The kicks are placed
