@@ -57,12 +57,12 @@ Fine step near 800 MHz (kHz)             at most 150     78.99    73.01    78.18
 Settling from 20 ns after a step (LSB)   at most 0.5     0.036    0.071    0.060    met
 Supply pushing at 800 MHz (%/V)                          102.8    101.9    98.6
 Divider count errors                     0               0        0        0        met
-Limit cycle (ps)                         at most 30      19.80    18.59    20.29    met
-Bandwidth, noise on (MHz)                at most 5       4.06     3.01     4.32     met
-Bandwidth, noiseless (MHz)                               5.58     5.57     5.80
-Jitter, 10 kHz to 25 MHz (ps rms)        at most 15      10.83    13.08    9.63     met
+Limit cycle (ps)                         at most 30      19.75    18.92    20.37    met
+Bandwidth, noise on (MHz)                at most 5       3.88     3.06     4.29     met
+Bandwidth, noiseless (MHz)                               5.58     5.76     5.67
+Jitter, 10 kHz to 25 MHz (ps rms)        at most 15      10.83    13.25    9.54     met
 Lock time (us)                           at most 15      none     none     none     missed
-Lock time, noiseless (us)                                13.02    14.20    none
+Lock time, noiseless (us)                                12.94    14.58    none
 Ring phase noise at 1 MHz (dBc/Hz)       at most -90     -98.30   -97.66   -98.35   met
 Lock, peak to peak (ps)                  at most 30      16.69    11.40    11.25    met
 Locked cycles of the last 16             at least 16     16       16       16       met
@@ -78,9 +78,11 @@ Unknown logic outputs after reset        0               0                      
 The dco figures are from 49e71c0, and at the crossings the fine step is 81.16 kHz (ss at -40 C)
 and 66.80 kHz (ff at 110 C), the settling 0.099 and 0.041 LSB, and the supply pushing 145 and
 73.9 %/V. The dco bench on 1b79b1e gave the same figures at tt. The divider figures are from
-1b79b1e and the model figures from 37618e6. With the noise on, 1 of 98 cold starts at tt (13 at
-ss, 5 at ff) do not lock within 3000 cycles, so the lock time is not measured. The starts that
-lock take 15.1 to 49.1 us at tt, 15.2 to 59.3 us at ss and 15.1 to 57.8 us at ff. With the DAC and bias noise removed from the tt parameter file the worst start still takes 28 us,
+1b79b1e and the model figures from the CI run on a clean clone of 175d1e0 (signoff run). With
+the noise on, 3 of 98 cold starts at tt (16 at ss, 6 at ff) do not lock within 3000 cycles, so
+the lock time is not measured. The starts that lock take 15.3 to 57.0 us at tt, 15.3 to 57.1 us
+at ss and 15.1 to 56.5 us at ff (1, 13 and 5 starts missed on 37618e6, whose table about the
+target skipped 20 ns). With the DAC and bias noise removed from the tt parameter file the worst start still takes 28 us,
 so the ring's own noise against the lock rule (four sign changes and no run over eight in 32
 tracking cycles) sets the lock time (a study on 49e71c0). At ff 48 of 1400 noiseless starts at
 ratio 10 with the tuning table shifted 3.5% or more do not lock either, as 500 MHz then lies

@@ -706,6 +706,11 @@ The model bench took 12.5 CPU-minutes at tt against its 10, with its runs after 
    script as it goes, so the likely cause is a word of a comment read as a command at a moved
    offset. Benches are now run from a copy of the tree while it is edited, and the rerun on the
    same content passed.
+   CI on a clean clone of 175d1e0 (a copy of the shared folder beside it, HOME empty) took 2452 s
+   against 2754 on de4c917: the specification's run 1412 s against 1930, as the dco bench's five
+   runs ended 3.5 minutes in and the loop bench's three runs took 17.0 to 20.2 minutes, while the
+   model bench's niced runs took 17.5 minutes (its minutes key is 25); the faults 959 s against
+   741, as the model fault's niced runs now yield to the band, divider and logic faults.
 
 Measurement
 -----------
