@@ -43,11 +43,11 @@ signoff/pending, which CI prints.
 | fine_step near 800 MHz (kHz) | at most 150 | 78.99 | 73.01 | 78.18 | dco bench, schematic, 49e71c0 |
 | dac_settle from 20 ns (LSB) | at most 0.5 | 0.036 | 0.071 | 0.060 | dco bench, schematic, 49e71c0 |
 | divider_count, ratios 4 and 10 to 16 | 0 | 0 | 0 | 0 | divider bench, schematic, 1b79b1e |
-| limit_cycle (ps) | at most 30 | 19.75 | 18.92 | 20.37 | model bench, estimate, CI on 175d1e0 |
-| bandwidth, noise on (MHz) | at most 5 | 3.88 | 3.06 | 4.29 | model bench, estimate, CI on 175d1e0 |
-| jitter, 10 kHz to 25 MHz (ps rms) | at most 15 | 10.83 | 13.25 | 9.54 | model bench, estimate, CI on 175d1e0 |
-| lock_time (us) | at most 15 | not measured | not measured | not measured | model bench, CI on 175d1e0: 3, 16 and 6 of 98 noisy cold starts do not lock |
-| ring_pn, stretch (dBc/Hz at 1 MHz) | at most -90 | -98.30 | -97.66 | -98.35 | model bench, estimate, CI on 175d1e0 |
+| limit_cycle (ps) | at most 30 | 19.75 | 18.92 | 20.37 | model bench, estimate, signoff run in CI on a clean clone of 175d1e0 |
+| bandwidth, noise on (MHz) | at most 5 | 3.88 | 3.06 | 4.29 | model bench, estimate, signoff run in CI on a clean clone of 175d1e0 |
+| jitter, 10 kHz to 25 MHz (ps rms) | at most 15 | 10.83 | 13.25 | 9.54 | model bench, estimate, signoff run in CI on a clean clone of 175d1e0 |
+| lock_time (us) | at most 15 | not measured | not measured | not measured | model bench, signoff run in CI on a clean clone of 175d1e0: 3, 16 and 6 of 98 noisy cold starts do not lock |
+| ring_pn, stretch (dBc/Hz at 1 MHz) | at most -90 | -98.30 | -97.66 | -98.35 | model bench, estimate, signoff run in CI on a clean clone of 175d1e0 |
 | lock and lock_tt, settling run (ps) | at most 30 | 16.69 | 11.40 | 11.25 | loop bench, schematic, 37618e6 |
 | locked_cycles of the last 16 | at least 16 | 16 | 16 | 16 | loop bench, schematic, 37618e6 |
 | lock_count, transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, 37618e6 |
