@@ -712,6 +712,16 @@ The model bench took 12.5 CPU-minutes at tt against its 10, with its runs after 
    model bench's niced runs took 17.5 minutes (its minutes key is 25); the faults 959 s against
    741, as the model fault's niced runs now yield to the band, divider and logic faults.
 
+The model bench timed out at 25 minutes in CI (29ef9c3)
+   Cause: at nice 10 the model bench takes the cores that the dco and loop benches leave, and its
+   minutes key stayed at 25. In a CI run an hour after the one on 175d1e0 the host ran about 1.5
+   times slower (the dco bench's runs took 6.2 minutes against 3.5, the transistor runs 21 to 24
+   against 15 to 18), and the model bench's three runs were stopped at 25 minutes with their
+   code steps and noise done but no figures, so jitter, limit_cycle and bandwidth failed as not
+   measured and CI failed.
+   Fix: the model bench's minutes key is 60, as the loop bench's, about twice what its niced runs
+   need on the slower host.
+
 Measurement
 -----------
 
