@@ -716,9 +716,9 @@ The model bench timed out at 25 minutes in CI (29ef9c3)
    Cause: at nice 10 the model bench takes the cores that the dco and loop benches leave, and its
    minutes key stayed at 25. In a CI run an hour after the one on 175d1e0 the host ran about 1.5
    times slower (the dco bench's runs took 6.2 minutes against 3.5, the transistor runs 21 to 24
-   against 15 to 18), and the model bench's three runs were stopped at 25 minutes with their
-   before any figure, so jitter, limit_cycle and bandwidth failed as not
-   measured and CI failed.
+   against 15 to 18), and the model bench's three runs were stopped at 25 minutes, before the
+   model had printed any figure, so jitter, limit_cycle and bandwidth failed as not measured and
+   CI failed.
    Fix: the model bench's minutes key is 60, as the loop bench's, about twice what its niced runs
    need on the slower host.
 
