@@ -82,6 +82,21 @@ TrackingRun track(const Params& params, int band, double lock_fine, const LoopOp
     return run;
 }
 
+void log_gear(std::ostream& log, const std::string& name, const GearStatistics& gear)
+{
+    log << name << ": " << gear.cycles << " cycles";
+    if (gear.visits > 0)
+        log << " in " << gear.visits << " visits, longest visit " << gear.longest_visit;
+    log << ", longest run " << gear.longest_run << ", sign changes " << gear.sign_changes << ", runs over 8, 16, 24 and 32:";
+    for (std::size_t length : {9, 17, 25, 33}) {
+        long count = 0;
+        for (std::size_t k = length; k < gear.runs.size(); ++k)
+            count += gear.runs[k];
+        log << ' ' << count;
+    }
+    log << '\n';
+}
+
 double range_of(const std::vector<double>& values, std::size_t last)
 {
     if (values.size() < last)
@@ -126,6 +141,7 @@ LockResult cold_start(const Params& params, int ratio, double scale, double rele
         return result;
     result.locked = true;
     result.time_us = (model.last().time - model.reset_time()) * 1e6;
+    result.breakdown = lock_breakdown(model.records(), 0, model.reset_time());
     result.band = model.last().band;
     double target = ratio * options.reference_hz;
     result.residual_pct = 100 * (model.tuning().hz(result.band, 1024) / target - 1);
@@ -345,14 +361,67 @@ Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ost
         });
         all_locked = all_locked && locked;
     }
-    if (all_locked) {
+    // noisy statistics at ratios 10 and 16: cold starts over random residuals and release phases, and a
+    // hold after the first lock with auto_relock on
+    bool statistics_known = true;
+    ColdStartStatistics worst_random;
+    int worst_random_ratio = 0;
+    long lol_events = 0, lock_low_cycles = 0, hold_cycles = 0;
+    for (int ratio : {10, 16}) {
+        std::string at = "ratio " + std::to_string(ratio);
+        statistics_known = stage("lock_time_us (random starts, " + at + ")", [&] {
+            auto random = cold_start_statistics(params, ratio, sizes.statistics_cycles, sizes.seed + 100 + ratio,
+                                                sizes.lock_limit_cycles);
+            log << "noisy cold starts at " << at << ": " << random.starts << " starts, " << random.cycles
+                << " cycles, longest " << random.longest_us << " us, cpu " << cpu_seconds() << " s\n";
+            for (std::size_t gear = 0; gear < random.gears.size(); ++gear)
+                log_gear(log, "  gear " + std::to_string(gear) + (gear == 4 ? " (tracking until lock)" : ""),
+                         random.gears[gear]);
+            if (random.missed > 0)
+                throw std::runtime_error(std::to_string(random.missed) + " of " + std::to_string(random.starts) +
+                                         " noisy cold starts did not lock within " +
+                                         std::to_string(sizes.lock_limit_cycles) + " cycles");
+            if (random.longest_us > worst_random.longest_us) {
+                worst_random = random;
+                worst_random_ratio = ratio;
+            }
+        }) && statistics_known;
+        stage("lol_events, lock_low_cycles (" + at + ")", [&] {
+            auto hold = hold_statistics(params, ratio, sizes.statistics_cycles, sizes.seed + 200 + ratio,
+                                        sizes.lock_limit_cycles);
+            log << "hold at " << at << ": " << hold.cycles << " cycles after the first lock, lol events "
+                << hold.lol_events << ", lock low " << hold.lock_low_cycles << " cycles, calibrations "
+                << hold.restarts << ", tracking error rms " << hold.error_rms_ps << " ps, largest "
+                << hold.error_peak_ps << " ps, cpu " << cpu_seconds() << " s\n";
+            log_gear(log, "  tracking", hold.tracking);
+            lol_events += hold.lol_events;
+            lock_low_cycles += hold.lock_low_cycles;
+            hold_cycles += hold.cycles;
+        });
+    }
+    if (hold_cycles == 2 * sizes.statistics_cycles) {
+        put("lol_events", static_cast<double>(lol_events));
+        put("lock_low_cycles", static_cast<double>(lock_low_cycles));
+        put("hold_cycles", static_cast<double>(hold_cycles));
+    }
+
+    if (all_locked && statistics_known) {
         const auto& worst_start = starts[worst_index(lock_times)];
-        put("lock_time_us", worst_start.result.time_us);
-        put("lock_time_noise", worst_start.noise ? 1 : 0);
-        put("lock_time_ratio", worst_start.ratio);
-        put("lock_time_residual_pct", worst_start.result.residual_pct);
-        put("lock_time_shift_pct", 100 * worst_start.shift);
-        put("lock_time_release_phase", worst_start.phase);
+        bool random_worse = worst_random.longest_us > worst_start.result.time_us;
+        const auto& breakdown = random_worse ? worst_random.longest : worst_start.result.breakdown;
+        put("lock_time_us", random_worse ? worst_random.longest_us : worst_start.result.time_us);
+        put("lock_time_noise", random_worse || worst_start.noise ? 1 : 0);
+        put("lock_time_ratio", random_worse ? worst_random_ratio : worst_start.ratio);
+        if (!random_worse) {
+            put("lock_time_residual_pct", worst_start.result.residual_pct);
+            put("lock_time_shift_pct", 100 * worst_start.shift);
+            put("lock_time_release_phase", worst_start.phase);
+        }
+        put("lock_time_bias_us", breakdown.bias_us);
+        put("lock_time_search_us", breakdown.search_us);
+        put("lock_time_gain_us", breakdown.gain_us);
+        put("lock_time_gears_us", breakdown.gears_us);
+        put("lock_time_lock_us", breakdown.lock_us);
     }
     return figures;
 }

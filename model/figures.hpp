@@ -1,5 +1,6 @@
 #pragma once
 
+#include "lock_statistics.hpp"
 #include "params.hpp"
 
 #include <cstdint>
@@ -14,8 +15,9 @@ namespace magvane {
 struct FigureSizes {
     int residual_steps = 25;           // band residuals from -6% to +6%
     int start_phases = 8;              // oscillator phase at the div_rst release
-    int noisy_residual_steps = 7;      // the same with the noise on, one seed a start
-    int noisy_start_phases = 2;
+    int noisy_residual_steps = 13;     // the same with the noise on, one seed a start
+    int noisy_start_phases = 4;
+    long statistics_cycles = 1000000;  // noisy cold starts at ratios 10 and 16, and the hold after a lock, each
     long lock_limit_cycles = 3000;     // a cold start not locked by then fails
     int fractions = 32;                // lock code fraction in 1/32 LSB
     long limit_cycle_window = 128;
@@ -43,6 +45,7 @@ struct LockResult {
     double time_us = 0;
     int band = 0;
     double residual_pct = 0;
+    LockBreakdown breakdown;
 };
 
 // cold start from reset with auto calibration, the tuning table multiplied by scale

@@ -174,6 +174,10 @@ struct LoopModel::State {
             }
         }
         records.push_back(record);
+        ++completed;
+        // a long run keeps only its latest cycles
+        if (options.kept_records > 0 && records.size() >= 2 * options.kept_records)
+            records.erase(records.begin(), records.end() - static_cast<std::ptrdiff_t>(options.kept_records));
         open = false;
     }
 
@@ -328,8 +332,8 @@ struct LoopModel::State {
 
     void run_cycles(long cycles)
     {
-        std::size_t goal = records.size() + static_cast<std::size_t>(cycles);
-        while (records.size() < goal)
+        long goal = completed + cycles;
+        while (completed < goal)
             step_event();
     }
 
@@ -379,6 +383,7 @@ struct LoopModel::State {
 
     std::deque<std::pair<int, std::uint16_t>> writes;
     std::vector<CycleRecord> records;
+    long completed = 0;
     CycleRecord current;
     bool open = false;
 };

@@ -53,6 +53,8 @@ struct LoopOptions {
     // sine phase modulation of the reference, s and Hz
     double modulation_s = 0;
     double modulation_hz = 0;
+    // cycles kept in records(), all of them when 0
+    std::size_t kept_records = 0;
 };
 
 // event-driven loop: reference, oscillator, divider and detector around the verilated logic

@@ -1,4 +1,5 @@
 #include "figures.hpp"
+#include "lock_statistics.hpp"
 #include "params.hpp"
 #include "step_response.hpp"
 
@@ -23,7 +24,8 @@ const char* usage =
     "  magvane_model step PARAMS --fine F --integral I --gear G --band B --ratio N --step-ps S --cycles K\n"
     "                --table OUT [--early 0|1] [--pending 0|1] [--before P]\n"
     "                [--error-ps E] [--decisions D1,D2,...]\n"
-    "  magvane_model compare MODEL_TABLE TRANSISTOR_TABLE --step-ps S\n";
+    "  magvane_model compare MODEL_TABLE TRANSISTOR_TABLE --step-ps S\n"
+    "  magvane_model statistics PARAMS --ratio N --cycles C [--seed S]\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -152,6 +154,43 @@ int run_step(const Arguments& arguments)
     return 0;
 }
 
+void print_gear(const std::string& name, const magvane::GearStatistics& gear)
+{
+    std::cout << name << ": " << gear.cycles << " cycles, " << gear.visits << " visits, longest visit "
+              << gear.longest_visit << ", longest run " << gear.longest_run << ", sign changes " << gear.sign_changes
+              << ", runs over 8/16/24/32: ";
+    for (long length : {9L, 17L, 25L, 33L}) {
+        long count = 0;
+        for (std::size_t k = static_cast<std::size_t>(length); k < gear.runs.size(); ++k)
+            count += gear.runs[k];
+        std::cout << count << (length == 33 ? "\n" : "/");
+    }
+}
+
+int run_statistics(const Arguments& arguments)
+{
+    if (arguments.positional.size() != 1)
+        throw UsageError("statistics takes one parameter file");
+    auto params = magvane::load_params(arguments.positional[0]);
+    int ratio = static_cast<int>(whole("ratio", required(arguments, "ratio")));
+    long cycles = whole("cycles", required(arguments, "cycles"));
+    std::uint64_t seed = arguments.options.count("seed") ? static_cast<std::uint64_t>(whole("seed", arguments.options.at("seed"))) : 1;
+    auto starts = magvane::cold_start_statistics(params, ratio, cycles, seed, 3000);
+    std::cout << "cold starts: " << starts.starts << ", missed " << starts.missed << ", cycles " << starts.cycles
+              << ", longest " << starts.longest_us << " us (bias " << starts.longest.bias_us << ", search "
+              << starts.longest.search_us << ", gain " << starts.longest.gain_us << ", gears " << starts.longest.gears_us
+              << ", lock " << starts.longest.lock_us << "; gear cycles " << starts.longest.gear_cycles[0] << " "
+              << starts.longest.gear_cycles[1] << " " << starts.longest.gear_cycles[2] << " " << starts.longest.gear_cycles[3]
+              << " " << starts.longest.gear_cycles[4] << ")\n";
+    for (std::size_t gear = 0; gear < starts.gears.size(); ++gear)
+        print_gear("gear " + std::to_string(gear), starts.gears[gear]);
+    auto hold = magvane::hold_statistics(params, ratio, cycles, seed + 1, 3000);
+    std::cout << "hold: " << hold.cycles << " cycles, lol events " << hold.lol_events << ", lock low " << hold.lock_low_cycles
+              << ", restarts " << hold.restarts << ", error rms " << hold.error_rms_ps << " ps, peak " << hold.error_peak_ps << " ps\n";
+    print_gear("tracking", hold.tracking);
+    return 0;
+}
+
 int run_compare(const Arguments& arguments)
 {
     if (arguments.positional.size() != 2)
@@ -183,6 +222,8 @@ int main(int argc, char** argv)
         if (command == "step")
             return run_step(parse(argc, argv, {"fine", "integral", "gear", "band", "ratio", "step-ps", "cycles", "table",
                                                "early", "pending", "before", "error-ps", "decisions"}));
+        if (command == "statistics")
+            return run_statistics(parse(argc, argv, {"ratio", "cycles", "seed"}));
         if (command == "compare")
             return run_compare(parse(argc, argv, {"step-ps"}));
         throw UsageError("unknown command " + command);

@@ -20,6 +20,7 @@ module filter #(
 );
 
   localparam logic [2:0] TRACK_GEAR = 3'd4;
+  localparam logic [4:0] GEAR3_RUN_LIMIT = 5'd16;
   localparam int WIDE = (INTEGRATOR_WIDTH > 14 ? INTEGRATOR_WIDTH : 14) + 2;
   localparam logic signed [WIDE-1:0] INTEGRATOR_MAX = WIDE'((1 << (INTEGRATOR_WIDTH - 1)) - 1);
   localparam logic signed [WIDE-1:0] INTEGRATOR_MIN = -WIDE'(1 << (INTEGRATOR_WIDTH - 1));
@@ -27,7 +28,7 @@ module filter #(
 
   logic [10:0] base /*verilator public_flat_rw*/;
   logic [5:0]  dwell;
-  logic [3:0]  run;
+  logic [4:0]  run;
   logic [1:0]  changes;
   logic        previous;
   logic        have_previous;
@@ -88,7 +89,8 @@ module filter #(
 
   // limit cycle detection
   logic       sign_change;
-  logic [3:0] run_next;
+  logic [4:0] run_next;
+  logic [4:0] run_limit;
   logic [1:0] changes_next;
   logic [5:0] dwell_next;
   logic       shift;
@@ -96,14 +98,16 @@ module filter #(
   always_comb begin
     sign_change = have_previous && early != previous;
     if (sign_change || !have_previous)
-      run_next = 4'd1;
+      run_next = 5'd1;
     else
-      run_next = run == 4'd15 ? run : run + 4'd1;
+      run_next = run == 5'd31 ? run : run + 5'd1;
 
-    // a run over eight after a sign change means the gear is slewing again
+    // a long run after a sign change means the gear is slewing again. at Kp = 2 the ring's own
+    // drift is as large as the step, and noise alone gives runs over eight in about half the runs.
+    run_limit = gear == 3'd3 ? GEAR3_RUN_LIMIT : 5'd8;
     if (sign_change)
       changes_next = changes == 2'd3 ? changes : changes + 2'd1;
-    else if (run_next > 4'd8)
+    else if (run_next > run_limit)
       changes_next = 2'd0;
     else
       changes_next = changes;
@@ -169,7 +173,7 @@ module filter #(
     if (!reset_n) begin
       gear          <= 3'd0;
       dwell         <= 6'd0;
-      run           <= 4'd0;
+      run           <= 5'd0;
       changes       <= 2'd0;
       previous      <= 1'b0;
       have_previous <= 1'b0;
@@ -177,7 +181,7 @@ module filter #(
     end else if (load) begin
       gear          <= load_gear;
       dwell         <= 6'd0;
-      run           <= 4'd0;
+      run           <= 5'd0;
       changes       <= 2'd0;
       have_previous <= 1'b0;
       hold_active   <= load_hold && load_gear != TRACK_GEAR;

@@ -7,6 +7,7 @@ module frequency_counter (
   input  logic        continuous,
   input  logic [6:0]  length,
   output logic [3:0]  edges,
+  output logic [3:0]  cycle_edges,
   output logic        done,
   output logic [10:0] total,
   output logic [10:0] count
@@ -48,6 +49,31 @@ module frequency_counter (
 
   // edges in one reference cycle, two cycles back; at most 15 a cycle
   assign edges = position - previous;
+
+  // the same count between falling edges of ref. in lock every divided edge lies near a rising
+  // edge, so a locked loop counts exactly one a cycle and any other count is a slip.
+  logic [3:0] gray_falling;
+  logic [3:0] gray_held;
+  logic [3:0] position_falling;
+  logic [3:0] previous_falling;
+
+  always_ff @(negedge clock or negedge reset_n)
+    if (!reset_n)
+      gray_falling <= 4'd0;
+    else
+      gray_falling <= gray;
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      gray_held        <= 4'd0;
+      previous_falling <= 4'd0;
+    end else begin
+      gray_held        <= gray_falling;
+      previous_falling <= position_falling;
+    end
+
+  assign position_falling = gray_held ^ (gray_held >> 1) ^ (gray_held >> 2) ^ (gray_held >> 3);
+  assign cycle_edges      = position_falling - previous_falling;
 
   // window of length cycles, after a gap of three cycles when settle is set
   logic [1:0]  gap;

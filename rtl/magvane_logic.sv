@@ -89,32 +89,34 @@ module magvane_logic (
 
   // frequency count
   logic [6:0]  window_cycles;
+  logic        count_short;
   logic        count_start;
   logic        count_settle;
   logic        count_continuous;
   logic [3:0]  edges;
+  logic [3:0]  cycle_edges;
   logic        count_done;
   logic [10:0] count_total;
   logic        sequence_start;
   logic        sequence_settle;
-  logic        entering;
 
   assign window_cycles = {window, 2'b00};
-  assign count_start   = sequence_start || entering;
-  assign count_settle  = sequence_settle || entering;
+  assign count_start   = sequence_start;
+  assign count_settle  = sequence_settle;
 
   frequency_counter frequency_counter (
-    .clock      (\ref ),
-    .reset_n    (reset_n),
-    .div        (div),
-    .start      (count_start),
-    .settle     (count_settle),
-    .continuous (count_continuous),
-    .length     (window_cycles),
-    .edges      (edges),
-    .done       (count_done),
-    .total      (count_total),
-    .count      (count)
+    .clock       (\ref ),
+    .reset_n     (reset_n),
+    .div         (div),
+    .start       (count_start),
+    .settle      (count_settle),
+    .continuous  (count_continuous),
+    .length      (count_short ? {1'b0, window, 1'b0} : window_cycles),
+    .edges       (edges),
+    .cycle_edges (cycle_edges),
+    .done        (count_done),
+    .total       (count_total),
+    .count       (count)
   );
 
   // sequencer and calibration
@@ -162,6 +164,7 @@ module magvane_logic (
     .count_start      (sequence_start),
     .count_settle     (sequence_settle),
     .count_continuous (count_continuous),
+    .count_short      (count_short),
     .solver_start     (solver_start),
     .target           (target),
     .low_count        (low_count),
@@ -222,20 +225,23 @@ module magvane_logic (
     .tracking       (filter_tracking)
   );
 
-  // lock and loss of lock
+  // lock and loss of lock, watched from the last gears on
+  localparam logic [2:0] WATCH_GEAR = 3'd2;
+
+  logic watching;
+
+  assign watching = running && gear >= WATCH_GEAR;
+
   lock_detector lock_detector (
     .clock         (\ref ),
     .reset_n       (reset_n),
     .enable        (enable),
     .begin_run     (begin_run),
+    .watching      (watching),
     .tracking      (tracking),
-    .update        (update),
-    .early         (decision),
+    .cycle_edges   (cycle_edges),
     .fine          (fine),
-    .count_done    (count_done),
-    .count_total   (count_total),
     .window_cycles (window_cycles),
-    .entering      (entering),
     .lock          (lock),
     .lol           (lol),
     .loss          (loss)

@@ -104,7 +104,7 @@ module registers (
     if (!reset_n) begin
       control   <= 8'h10;
       gears     <= 16'hc4c0;
-      timing    <= 15'h2208;
+      timing    <= 15'h1608;
       code      <= 16'h8400;
       cfg_error <= 1'b0;
     end else if (write && !accepted)

@@ -26,6 +26,7 @@ module sequencer (
   output logic               count_start,
   output logic               count_settle,
   output logic               count_continuous,
+  output logic               count_short,
   output logic               solver_start,
   output logic [10:0]        target,
   output logic [10:0]        low_count,
@@ -75,8 +76,17 @@ module sequencer (
     return a > b ? 12'(a - b) : 12'(b - a);
   endfunction
 
+  // the first three bits step 16, 8 and 4 bands, so their windows are half as long. a wrong
+  // decision there needs the target within a count of the trial band, and the neighbour's full
+  // window then takes the nearer band.
+  logic        short_done;
+  logic [11:0] scaled_total;
+
+  assign short_done   = phase == SEARCH && trial_bit >= 3'd2 && trial_bit <= 3'd4;
+  assign scaled_total = short_done ? {count_total, 1'b0} : {1'b0, count_total};
+
   always_comb begin
-    keep         = count_total >= target;
+    keep         = scaled_total >= {1'b0, target};
     kept         = keep ? band : best;
     first_error  = distance(first_count, target);
     second_error = distance(count_total, target);
@@ -157,6 +167,7 @@ module sequencer (
     end
 
     solver_start = phase == GAIN && count_done && second_gain;
+    count_short  = phase == WAIT || (phase == SEARCH && (trial_bit == 3'd4 || trial_bit == 3'd3));
   end
 
   // in acquisition and tracking, and after a failed calibration, only a new run or a

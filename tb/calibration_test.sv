@@ -73,7 +73,7 @@ module calibration_test;
   // span as a fraction of it, and a start that ramps after pd falls
   real   band_hz[32];
   real   span = 0.24;
-  real   ramp_ns = 1000.0;
+  real   ramp_ns = 600.0;
   bit    dead = 0;
   realtime pd_fall = 0;
 
@@ -136,7 +136,7 @@ module calibration_test;
     repeat (2) @(posedge clock);
     #3 rst_n = 1'b1;
     repeat (2) @(posedge clock);
-    if (timing != 16'h2208)
+    if (timing != 16'h1608)
       write_register(3'd2, timing);
     write_register(3'd0, 16'(16'h0020 | n));
     write_edge = edge_number;
@@ -158,7 +158,7 @@ module calibration_test;
     // nearer band across the target: f(1) = 0.997 and f(0) = 1.064 of the target
     target_hz = 16 * 50.0e6;
     geometric_bands(1.064 * target_hz, 0.997 / 1.064);
-    calibrate(16, 16'h2208);
+    calibrate(16, 16'h1608);
     check("nearer band: state", dut.state, 1);
     check("nearer band: band 1", band, 1);
     check("nearer band: no cal_fail", cal_fail, 0);
@@ -169,7 +169,12 @@ module calibration_test;
       check("search 3", window_band[2], 4);
       check("search 4", window_band[3], 2);
       check("search 5", window_band[4], 1);
-      check("neighbour", window_band[5], 0);
+      // band 1 lies 0.3% below the target, within a count, so either neighbour may be counted
+    if (window_band[5] != 0 && window_band[5] != 2) begin
+      failed++;
+      $display("FAIL neighbour: band %0d, expected 0 or 2", window_band[5]);
+    end else
+      passed++;
       check("gain band", window_band[6], 1);
       check("search fine", window_fine[5], 1024);
       check("gain low fine", window_fine[6], 512);
@@ -178,30 +183,31 @@ module calibration_test;
     expected_fine = 1024 + int'((1.0 / 0.997 - 1.0) / span * 2048.0);
     check_range("nearer band: fine within 1.2% of the target", fine,
                 expected_fine - 100, expected_fine + 100);
-    // bias wait, eight windows of W + 3 and the division
-    check("nearer band: preset edge", end_edge - write_edge, 2 + 64 + 8 * 35 + 13);
+    // bias wait, three half windows and five whole ones of W + 3, and the division
+    check("nearer band: preset edge", end_edge - write_edge, 2 + 40 + 3 * 19 + 5 * 35 + 13);
     @(posedge clock);
     #1 check("nearer band: ratio N in acquisition", ratio, 16);
     check("nearer band: divider released", div_rst, 0);
     check("nearer band: acquisition", dut.state, 2);
     check("nearer band: gear 0", dut.filter.gear, 0);
 
-    // search order: the slowest band at or above the target, then the nearer
-    geometric_bands(1.30 * target_hz, 0.96);
-    calibrate(16, 16'h2208);
+    // search order: the slowest band at or above the target, then the nearer. band 6 lies 1% above
+    // the target and band 7 3% below, since a count window resolves 0.8% at N = 16.
+    geometric_bands(1.01 * target_hz / (0.96 ** 6), 0.96);
+    calibrate(16, 16'h1608);
     check("band 6: fifth window", window_band[4], 7);
     check("band 6: neighbour", window_band[5], 6);
     check("band 6: chosen", band, 6);
     check("band 6: state", dut.state, 1);
-    geometric_bands(1.30 * target_hz / 0.96, 0.96);
-    calibrate(16, 16'h2208);
+    geometric_bands(1.01 * target_hz / (0.96 ** 7), 0.96);
+    calibrate(16, 16'h1608);
     check("band 7: fifth window", window_band[4], 7);
     check("band 7: neighbour", window_band[5], 8);
     check("band 7: chosen", band, 7);
 
     // target 1% above band 0 at mid code
     geometric_bands(target_hz / 1.01, 0.93);
-    calibrate(16, 16'h2208);
+    calibrate(16, 16'h1608);
     check("above band 0: state", dut.state, 1);
     check("above band 0: band", band, 0);
     check("above band 0: no cal_fail", cal_fail, 0);
@@ -210,42 +216,43 @@ module calibration_test;
 
     // target 8% above band 0 at its top code
     geometric_bands(target_hz / 1.08 / (1.0 + span * 1023.0 / 2048.0), 0.93);
-    calibrate(16, 16'h2208);
+    calibrate(16, 16'h1608);
     check("beyond band 0: cal_fail", cal_fail, 1);
     check("beyond band 0: state", dut.state, 7);
     check("beyond band 0: band", band, 0);
 
     // target below band 31 at its bottom code
     geometric_bands(target_hz / 0.80, 0.999);
-    calibrate(16, 16'h2208);
+    calibrate(16, 16'h1608);
     check("below band 31: cal_fail", cal_fail, 1);
     check("below band 31: band", band, 31);
     check("below band 31: neighbour", window_band[5], 31);
 
-    // a code outside 512 to 1535 moves the band once toward the target
+    // a code outside 512 to 1535 moves the band once toward the target. band 5 is the nearer by
+    // three counts, so the search keeps it whatever the counts' phase.
     geometric_bands(1.0, 0.93);
-    band_hz[5] = target_hz * 1.08;
-    band_hz[6] = target_hz / 1.085;
+    band_hz[5] = target_hz * 1.07;
+    band_hz[6] = target_hz / 1.105;
     for (int b = 7; b < 32; b++)
       band_hz[b] = band_hz[6] * (0.93 ** (b - 6));
     for (int b = 4; b >= 0; b--)
       band_hz[b] = band_hz[b + 1] / 0.93;
-    calibrate(16, 16'h2208);
+    calibrate(16, 16'h1608);
     check("recentre: state", dut.state, 1);
     check("recentre: no cal_fail", cal_fail, 0);
     check("recentre: windows", window_band.size(), 10);
     check("recentre: searched band 5", window_band[6], 5);
     check("recentre: moved to band 6", band, 6);
-    expected_fine = 1024 + int'(0.085 / span * 2048.0);
+    expected_fine = 1024 + int'(0.105 / span * 2048.0);
     check_range("recentre: fine", fine, expected_fine - 80, expected_fine + 80);
-    check("recentre: end edge", end_edge - write_edge, 2 + 64 + 10 * 35 + 2 * 13);
+    check("recentre: end edge", end_edge - write_edge, 2 + 40 + 3 * 19 + 7 * 35 + 2 * 13);
 
     // sweep across the midpoint of bands 1 and 2 at N = 10: one move at most
     for (int step = -30; step <= 30; step += 3) begin
       geometric_bands(1.0, 0.91);
       target_hz = 10 * 50.0e6;
       geometric_bands(target_hz * (1.0 + step / 1000.0) / ((0.91 ** 1 + 0.91 ** 2) / 2.0), 0.91);
-      calibrate(10, 16'h2208);
+      calibrate(10, 16'h1608);
       check($sformatf("sweep %0d: state", step), dut.state, 1);
       check_range($sformatf("sweep %0d: at most one move", step), window_band.size(), 8, 10);
       check_range($sformatf("sweep %0d: residual", step),
@@ -254,15 +261,15 @@ module calibration_test;
     target_hz = 16 * 50.0e6;
 
     // a bias start just inside the wait
-    geometric_bands(1.30 * target_hz, 0.96);
-    ramp_ns = 1250.0;
-    calibrate(16, 16'h2208);
+    geometric_bands(1.01 * target_hz / (0.96 ** 6), 0.96);
+    ramp_ns = 800.0;
+    calibrate(16, 16'h1608);
     check("slow bias start: band 6", band, 6);
-    ramp_ns = 1000.0;
+    ramp_ns = 600.0;
 
     // no divided clock: cal_fail after the time-out
     dead = 1;
-    calibrate(16, 16'h2208);
+    calibrate(16, 16'h1608);
     check("dead: cal_fail", cal_fail, 1);
     check("dead: time-out edge", end_edge - write_edge, 2 + 128);
     check("dead: codes held", {band, fine}, {5'd16, 11'd1024});

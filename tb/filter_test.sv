@@ -158,7 +158,7 @@ module filter_test;
         model_changes++;
     end else begin
       model_run++;
-      if (model_run > 8)
+      if (model_run > (model_gear == 3 ? 16 : 8))
         model_changes = 0;
     end
     model_previous = decision;
@@ -277,7 +277,7 @@ module filter_test;
     read_register(3'd1);
     check("gears reset", read_value, 16'hc4c0);
     read_register(3'd2);
-    check("timing reset", read_value, 16'h2208);
+    check("timing reset", read_value, 16'h1608);
     read_register(3'd3);
     check("code reset", read_value, 16'h8400);
     read_register(3'd4);
@@ -422,6 +422,18 @@ module filter_test;
       decisions.push_back((k / 9) % 2);
     run("runs of nine", 1024, gears_word(1, 0, 0, 3, 16, 48));
     check("gear 1 kept with runs of nine", first_update_in_gear(2), -1);
+
+    // in gear 3 runs of sixteen are a limit cycle, runs of seventeen are not
+    decisions.delete();
+    for (int k = 0; k < 120; k++)
+      decisions.push_back((k / 16) % 2);
+    run("gear 3 runs of sixteen", 1024, gears_word(3, 0, 0, 3, 16, 48));
+    check("tracking on the third change", first_update_in_gear(4), 48);
+    decisions.delete();
+    for (int k = 0; k < 120; k++)
+      decisions.push_back((k / 17) % 2);
+    run("gear 3 runs of seventeen", 1024, gears_word(3, 0, 0, 3, 16, 48));
+    check("gear 3 kept with runs of seventeen", first_update_in_gear(4), -1);
 
     // a long run after the first change starts the count again
     decisions.delete();

@@ -61,7 +61,8 @@ module lock_test;
     reg_write = 1'b0;
   endtask
 
-  // divided clock at the reference rate times a factor, held low by div_rst
+  // divided clock at the reference rate times a factor, held low by div_rst, its first rising
+  // edge just after the release as in lock
   real div_period = 20.0;
 
   always begin
@@ -69,9 +70,11 @@ module lock_test;
     if (div_rst !== 1'b0)
       @(div_rst);
     else begin
-      #(div_period / 2.0);
-      if (div_rst === 1'b0) begin
+      #0.5;
+      while (div_rst === 1'b0) begin
         div = 1'b1;
+        #(div_period / 2.0);
+        div = 1'b0;
         #(div_period / 2.0);
       end
     end
@@ -131,57 +134,40 @@ module lock_test;
   localparam logic [15:0] MID_CODE = 16'(9 << 11 | 1000);
   localparam logic [15:0] RUN_16 = 16'h00b0;
 
+  // lock follows two windows (64 cycles) without a slip, after the three cycles that the slip
+  // count takes to fill
+  localparam int LOCK_EDGE = 69;
+
   initial begin
-    // five early and five late
+    // any decisions lock when no cycle slips
     pattern(5, 5);
     manual_run(TRACK, MID_CODE, RUN_16);
     repeat (120) @(posedge clock);
-    check("five and five: lock edge", lock_edge, 39);
+    check("five and five: lock edge", lock_edge, LOCK_EDGE);
     check("five and five: no lol", lol_edge, -1);
     check("five and five: held", lock, 1);
-
-    // runs of seven and eight lock, nine do not
-    pattern(7, 7);
-    manual_run(TRACK, MID_CODE, RUN_16);
-    repeat (120) @(posedge clock);
-    check("runs of seven: lock edge", lock_edge, 39);
-    pattern(8, 8);
-    manual_run(TRACK, MID_CODE, RUN_16);
-    repeat (120) @(posedge clock);
-    if (lock_edge != 39 && lock_edge != 71) begin
-      failed++;
-      $display("FAIL runs of eight: lock edge %0d", lock_edge);
-    end else
-      passed++;
     pattern(9, 9);
     manual_run(TRACK, MID_CODE, RUN_16);
-    repeat (200) @(posedge clock);
-    check("runs of nine: no lock", lock_edge, -1);
-    check("runs of nine: no lol", lol_edge, -1);
-    pattern(8, 9);
+    repeat (120) @(posedge clock);
+    check("runs of nine: lock edge", lock_edge, LOCK_EDGE);
+    pattern(40, 40);
     manual_run(TRACK, MID_CODE, RUN_16);
-    repeat (200) @(posedge clock);
-    check("runs of eight and nine: no lock", lock_edge, -1);
-
-    // frequency count within one of W
+    repeat (120) @(posedge clock);
+    check("runs of forty: lock edge", lock_edge, LOCK_EDGE);
+    check("runs of forty: no lol", lol_edge, -1);
     pattern(5, 5);
+
+    // a divided clock one edge slow or fast in 32 slips
     div_period = 20.0 * 32.0 / 31.0;
     manual_run(TRACK, MID_CODE, RUN_16);
     repeat (120) @(posedge clock);
-    check("count 31: lock", lock_edge, 39);
+    check("count 31: no lock", lock_edge, -1);
+    check("count 31: lol", lol, 1);
     div_period = 20.0 * 32.0 / 33.0;
     manual_run(TRACK, MID_CODE, RUN_16);
     repeat (120) @(posedge clock);
-    check("count 33: lock", lock_edge, 39);
-    div_period = 20.0 * 32.0 / 30.0;
-    manual_run(TRACK, MID_CODE, RUN_16);
-    repeat (120) @(posedge clock);
-    check("count 30: no lock", lock_edge, -1);
-    check("count 30: lol", lol_edge, 38);
-    div_period = 20.0 * 32.0 / 34.0;
-    manual_run(TRACK, MID_CODE, RUN_16);
-    repeat (120) @(posedge clock);
-    check("count 34: no lock", lock_edge, -1);
+    check("count 33: no lock", lock_edge, -1);
+    check("count 33: lol", lol, 1);
     div_period = 20.0;
 
     // lock only in tracking: gear 3 held for 60 decisions first
@@ -191,51 +177,39 @@ module lock_test;
     repeat (100) @(posedge clock);
     check("held gear 3: lock after tracking starts", lock, 1);
 
-    // 16 equal decisions lose lock
+    // equal decisions do not lose lock
     manual_run(TRACK, MID_CODE, RUN_16);
-    repeat (60) @(posedge clock);
+    repeat (80) @(posedge clock);
     check("before the run: lock", lock, 1);
-    // the pattern switches at the start of an early run
-    do
-      @(negedge clock);
-    while (decision_index % 10 != 0);
-    start_index = decision_index;
-    pattern(40, 0);
-    wait (lol === 1'b1);
-    check("equal decisions: decisions before lol", decision_index - start_index, 17);
-    check("equal decisions: lock falls", lock, 0);
-    check("equal decisions: still tracking", dut.state, 3);
+    pattern(200, 0);
+    repeat (200) @(posedge clock);
+    check("equal decisions: lock held", lock, 1);
+    check("equal decisions: no lol", lol_edge, -1);
     pattern(5, 5);
 
-    // equal decisions outside tracking do not
-    pattern(30, 0);
-    manual_run(16'hc4c0, MID_CODE, RUN_16);
-    repeat (60) @(posedge clock);
-    check("equal decisions in gear 0: no lol", lol_edge, -1);
-    pattern(5, 5);
-
-    // fine at a rail for 8 decisions
+    // fine at a rail loses lock at once
     pattern(0, 10);
     manual_run(TRACK, 16'(9 << 11 | 2047), RUN_16);
     wait (lol === 1'b1);
-    check("rail: decisions before lol", decision_index, 10);
+    check("rail: decisions before lol", decision_index, 1);
     pattern(10, 0);
     manual_run(TRACK, 16'(9 << 11 | 0), RUN_16);
     wait (lol === 1'b1);
-    check("bottom rail: decisions before lol", decision_index, 10);
+    check("bottom rail: decisions before lol", decision_index, 1);
     pattern(5, 5);
 
-    // a frequency error after lock: lol within two windows
+    // a frequency error after lock: lol once the divided edge crosses the falling edge of ref,
+    // about 7.5 cycles at 15 edges in 16, and three cycles of the slip count
     manual_run(TRACK, MID_CODE, RUN_16);
-    repeat (60) @(posedge clock);
+    repeat (80) @(posedge clock);
     check("before the slip: lock", lock, 1);
     div_period = 20.0 * 16.0 / 15.0;
     lol_edge = -1;
     write_edge = edge_number;
-    repeat (80) @(posedge clock);
+    repeat (40) @(posedge clock);
     check("slip: lol", lol, 1);
     check("slip: lock falls", lock, 0);
-    if (lol_edge < 0 || lol_edge > 64) begin
+    if (lol_edge < 8 || lol_edge > 12) begin
       failed++;
       $display("FAIL slip: lol %0d edges after the change", lol_edge);
     end else
@@ -244,27 +218,27 @@ module lock_test;
 
     // a ratio write to a locked loop
     manual_run(TRACK, MID_CODE, RUN_16);
-    repeat (60) @(posedge clock);
+    repeat (80) @(posedge clock);
     check("before the write: lock", lock, 1);
     write_register(3'd0, 16'h00af);
     @(posedge clock);
     #1 check("ratio write: lock falls", lock, 0);
     check("ratio write: lol", lol, 1);
     check("ratio write: restarted", dut.state, 1);
-    repeat (60) @(posedge clock);
+    repeat (80) @(posedge clock);
     check("ratio write: lock again", lock, 1);
     check("ratio write: lol clears", lol, 0);
 
-    // auto_relock restarts the run after a loss
+    // auto_relock restarts the run after a slip
     manual_run(TRACK, MID_CODE, 16'h00f0);
-    repeat (60) @(posedge clock);
-    pattern(40, 0);
+    repeat (80) @(posedge clock);
+    div_period = 20.0 * 16.0 / 15.0;
     wait (lol === 1'b1);
+    div_period = 20.0;
     @(posedge clock);
     #1 check("auto relock: restarted", dut.state, 1);
     check("auto relock: manual code", fine, 1000);
-    pattern(5, 5);
-    repeat (60) @(posedge clock);
+    repeat (80) @(posedge clock);
     check("auto relock: lock again", lock, 1);
 
     // disable clears lock

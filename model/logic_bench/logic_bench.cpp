@@ -148,51 +148,57 @@ bool pattern(long index, int run_length)
     return (index / run_length) % 2 == 0;
 }
 
+// div rises once every cycle here, so no cycle slips and lock follows two windows in tracking
+// whatever the decisions. below tracking a gear shifts only on its own limit cycle.
 void decision_patterns(Report& report)
 {
+    struct Pattern {
+        int start_gear;
+        int run_length;
+        bool shifts;
+    };
+    const Pattern patterns[] = {
+        {4, 5, true}, {4, 9, true}, {4, 40, true},
+        {0, 5, true}, {0, 7, true}, {0, 8, true}, {0, 9, false},
+        {3, 16, true}, {3, 17, false},
+    };
     const long lock_runs = 200;
-    for (bool tracking_start : {true, false}) {
-        for (int run_length : {5, 7, 8, 9}) {
-            std::string name = format("dr1_%s_runs_%d", tracking_start ? "tracking" : "gears", run_length);
-            long lock_limit = tracking_start ? 80 : 240;
-            bool expect_lock = run_length <= 8;
+    for (const auto& p : patterns) {
+        std::string name = format("dr1_gear%d_runs_%d", p.start_gear, p.run_length);
+        long lock_limit = p.start_gear == 4 ? 2 * window + 8 : 240;
 
-            DirectLogic logic;
-            logic.reset();
-            logic.write(Register::gears, static_cast<std::uint16_t>(reset_gears | (tracking_start ? 4 : 0)));
-            logic.cycle(false);
-            logic.write(Register::control, 16 | enable | manual);
+        DirectLogic logic;
+        logic.reset();
+        logic.write(Register::gears, static_cast<std::uint16_t>(reset_gears | p.start_gear));
+        logic.cycle(false);
+        logic.write(Register::control, 16 | enable | manual);
 
-            long first_lock = -1;
-            int locked_after = 0;
-            int highest_gear = 0;
-            long cycles = expect_lock ? lock_limit + lock_runs : 400;
-            for (long i = 0; i <= cycles; ++i) {
-                logic.cycle(pattern(i, run_length));
-                bool lock = logic.lock();
-                if (lock && first_lock < 0)
-                    first_lock = i;
-                else if (first_lock >= 0 && i <= first_lock + lock_runs)
-                    locked_after += lock ? 1 : 0;
-                if (logic.state() == 2 || logic.state() == 3)
-                    highest_gear = std::max(highest_gear, logic.gear());
-            }
+        long first_lock = -1;
+        int locked_after = 0;
+        int highest_gear = 0;
+        long cycles = p.shifts ? lock_limit + lock_runs : 400;
+        for (long i = 0; i <= cycles; ++i) {
+            logic.cycle(pattern(i, p.run_length));
+            bool lock = logic.lock();
+            if (lock && first_lock < 0)
+                first_lock = i;
+            else if (first_lock >= 0 && i <= first_lock + lock_runs)
+                locked_after += lock ? 1 : 0;
+            if (logic.state() == 2 || logic.state() == 3)
+                highest_gear = std::max(highest_gear, logic.gear());
+        }
 
-            if (expect_lock) {
-                report.check(name + ".lock", first_lock >= 0 && first_lock <= lock_limit,
-                             first_lock >= 0 ? format("lock %ld cycles after the write", first_lock) : "no lock",
-                             format("at most %ld cycles", lock_limit));
-                report.check(name + ".held", first_lock >= 0 && locked_after == lock_runs,
-                             format("lock high %d of %ld cycles", locked_after, lock_runs),
-                             format("all %ld cycles", lock_runs));
-            } else {
-                report.check(name + ".no_lock", first_lock < 0,
-                             first_lock < 0 ? "no lock in 400 cycles" : format("lock %ld cycles after the write", first_lock),
-                             "never, a run of nine is longer than eight");
-                if (!tracking_start)
-                    report.check(name + ".no_shift", highest_gear == 0, format("highest gear %d", highest_gear),
-                                 "gear 0 throughout");
-            }
+        if (p.shifts) {
+            report.check(name + ".lock", first_lock >= 0 && first_lock <= lock_limit,
+                         first_lock >= 0 ? format("lock %ld cycles after the write", first_lock) : "no lock",
+                         format("at most %ld cycles", lock_limit));
+            report.check(name + ".held", first_lock >= 0 && locked_after == lock_runs,
+                         format("lock high %d of %ld cycles", locked_after, lock_runs),
+                         format("all %ld cycles", lock_runs));
+        } else {
+            report.check(name + ".no_shift", highest_gear == p.start_gear && first_lock < 0,
+                         format("highest gear %d, %s", highest_gear, first_lock < 0 ? "no lock" : "lock"),
+                         format("gear %d throughout, no lock, its runs are over the gear's limit", p.start_gear));
         }
     }
 }
@@ -320,10 +326,14 @@ void ratio_change(Report& report, const Params& params)
                  format("%.3f MHz over 100 cycles after the relock", hertz / 1e6), "800 MHz within 0.1%");
 }
 
+// the slowest measured start (ss) reaches 99% of its frequency 0.60 us after pd falls, and the
+// case stretches this corner's start to 0.75 us, a quarter beyond it
 void slow_bias_ramp(Report& report, const Params& base)
 {
+    const double settle_ns = 750;
+    const long first_window = window / 2;
     double factor = 0;
-    auto params = stretch_bias(base, 1000, factor);
+    auto params = stretch_bias(base, settle_ns, factor);
     for (int ratio : {10, 16}) {
         std::string name = format("r2_1_slow_bias_n%d", ratio);
         LoopModel model(params, options_for());
@@ -339,20 +349,20 @@ void slow_bias_ramp(Report& report, const Params& base)
         }
         const auto& records = model.records();
 
-        auto first = first_window_start(counts, write_index, window);
-        if (!first || *first + window + 2 >= records.size()) {
+        auto first = first_window_start(counts, write_index, static_cast<std::size_t>(first_window));
+        if (!first || *first + first_window + 2 >= records.size()) {
             report.check(name + ".first_window", false, "no count window found", "at least 99% of settled");
         } else {
             // the window's code is held until its last edge, where the next code is applied
             double settled = model.tuning().hz(records[*first].band, records[*first].fine);
             double lowest = INFINITY;
-            for (std::size_t i = *first; i < *first + window + 2; ++i)
+            for (std::size_t i = *first; i < *first + first_window + 2; ++i)
                 lowest = std::min(lowest, records[i].frequency_hz / settled);
             auto pd_fall = first_where(records, write_index, [](const CycleRecord& record) { return !record.pd; });
             double start_us = (records[*first].time - records[*pd_fall].time) * 1e6;
             report.check(name + ".first_window", lowest >= 0.99,
-                         format("window from edge w + %zu, %.2f us after pd fell, oscillator at %.2f%% of settled (bias x%.2f, 99%% at 1 us)",
-                                *first - write_index, start_us, 100 * lowest, factor),
+                         format("window from edge w + %zu, %.2f us after pd fell, oscillator at %.2f%% of settled (bias x%.2f, 99%% at %.2f us)",
+                                *first - write_index, start_us, 100 * lowest, factor, settle_ns * 1e-3),
                          "at least 99% of settled");
         }
         double lock_us = (model.last().time - model.reset_time()) * 1e6;
@@ -399,7 +409,7 @@ void refused_writes(Report& report, const Params& params)
     }
 
     const std::uint16_t gears = reset_gears;
-    const std::uint16_t timing = 0x2208;
+    const std::uint16_t timing = 0x1608;
     const RefusedWrite writes[] = {
         {"control_ratio_9", Register::control, static_cast<std::uint16_t>((control & ~0x1f) | 9)},
         {"control_ratio_17", Register::control, static_cast<std::uint16_t>((control & ~0x1f) | 17)},
@@ -480,6 +490,129 @@ void relock_after_loss(Report& report, const Params& params)
                  "at most 15 us, lol cleared");
 }
 
+// locked at N = 16 with the noise off, the oscillator then steps by a fraction. a step that makes the
+// divided clock slip must set lol within the slip detector's three cycles, and one that the tracking
+// gear follows must leave lock high.
+void frequency_steps(Report& report, const Params& params)
+{
+    const long watch_cycles = 3000;
+    for (double percent : {1.0, 2.0, 3.0, -3.0, 0.3, -0.3}) {
+        std::string name = format("r6_1_step_%s%.1f", percent > 0 ? "plus" : "minus", std::fabs(percent));
+        LoopModel model(params, options_for());
+        auto start = cold_start(model, 16 | enable);
+        if (!start.locked) {
+            report.check(name, false, lock_figure(start), "lock at N = 16");
+            continue;
+        }
+        std::vector<double> edges;
+        model.on_divided_edge([&edges](double time) { edges.push_back(time); });
+        model.run(100);
+        std::size_t step_index = model.records().size();
+        model.tuning().scale *= 1 + percent / 100;
+        model.run(watch_cycles);
+        std::size_t end = model.records().size();
+        model.run(2);
+        const auto& records = model.records();
+        auto lol = first_where(records, step_index, [](const CycleRecord& record) { return record.lol; });
+        auto slip = first_slip(records, edges, step_index, end, period);
+        auto low = first_where(records, step_index, [](const CycleRecord& record) { return !record.lock; });
+        if (slip) {
+            long after = lol ? static_cast<long>(*lol) - static_cast<long>(*slip) : -1;
+            report.check(name, lol && after >= 0 && after <= 3,
+                         lol ? format("slip %zu cycles after the step, lol %ld cycles after it (%.2f us after the step)",
+                                      *slip - step_index, after, (records[*lol].time - records[step_index].time) * 1e6)
+                             : format("slip %zu cycles after the step, no lol", *slip - step_index),
+                         "lol within 3 cycles of the first slip");
+        } else {
+            double largest = 0;
+            for (std::size_t i = step_index; i < records.size(); ++i)
+                largest = std::max(largest, std::fabs(records[i].error_ps));
+            report.check(name, !lol && !low,
+                         format("no slip in %ld cycles, largest error %.2f ns, %s", watch_cycles, largest * 1e-3,
+                                lol ? "lol set" : "lock held"),
+                         "lock held and no lol when nothing slips");
+        }
+    }
+}
+
+// a manual run in tracking near a rail of fine, with the table set so that the target lies 0.3%
+// beyond it: lol within two cycles of the code reaching the rail
+void rail(Report& report, const Params& params)
+{
+    int band = 0;
+    {
+        LoopModel model(params, options_for());
+        if (!cold_start(model, 16 | enable).locked) {
+            report.check("r6_1_rail", false, "no lock at N = 16", "lock");
+            return;
+        }
+        band = model.last().band;
+    }
+    for (bool top : {true, false}) {
+        std::string name = format("r6_1_rail_%s", top ? "top" : "bottom");
+        LoopModel model(params, options_for());
+        int rail_code = top ? 2047 : 0;
+        model.tuning().scale = 16 * reference_hz * (top ? 0.997 : 1.003) / model.tuning().hz(band, rail_code);
+        int fine = top ? rail_code - 7 : rail_code + 7;
+        model.reset(4);
+        model.write_register(Register::gears, static_cast<std::uint16_t>(reset_gears | 4));
+        model.write_register(Register::manual_code, static_cast<std::uint16_t>(band << 11 | fine));
+        model.write_register(Register::control, 16 | enable | manual);
+        auto running = model.run_until([](const CycleRecord& record) { return !record.pd; }, 10);
+        if (running)
+            model.settle_oscillator();
+        std::size_t from = model.records().size();
+        model.run(400);
+        const auto& records = model.records();
+        auto railed = first_where(records, from, [rail_code](const CycleRecord& record) { return record.fine == rail_code; });
+        auto lol = first_where(records, from, [](const CycleRecord& record) { return record.lol; });
+        long after = railed && lol ? static_cast<long>(*lol) - static_cast<long>(*railed) : -1;
+        report.check(name, railed && lol && after >= 0 && after <= 2,
+                     railed ? (lol ? format("fine at %d %zu cycles after the release, lol %ld cycles later", rail_code,
+                                            *railed - from, after)
+                                   : format("fine at %d %zu cycles after the release, no lol", rail_code, *railed - from))
+                            : "fine never reached the rail",
+                     "lol within 2 cycles of the rail");
+    }
+}
+
+// about 10^5 noisy cycles after the first lock, auto_relock off so that a loss stays visible
+void noisy_hold(Report& report, const Params& params)
+{
+    const long cycles = 100000;
+    LoopOptions options = options_for();
+    options.noise = true;
+    options.kept_records = 1;
+    LoopModel model(params, options);
+    model.reset(4);
+    model.write_register(Register::control, 16 | enable);
+    auto locked = model.run_until([](const CycleRecord& record) { return record.lock || record.cal_fail; }, run_limit);
+    if (!locked || !model.last().lock) {
+        report.check("r5_1_noisy_hold", false, "no first lock with the noise on", "lock at N = 16");
+        return;
+    }
+    long low = 0, events = 0;
+    bool lol = model.last().lol;
+    long first_low = -1;
+    for (long i = 0; i < cycles; ++i) {
+        model.run(1);
+        const auto& record = model.last();
+        if (!record.lock) {
+            ++low;
+            if (first_low < 0)
+                first_low = i;
+        }
+        if (record.lol && !lol)
+            ++events;
+        lol = record.lol;
+    }
+    report.check("r5_1_noisy_hold", low == 0 && events == 0,
+                 first_low < 0 ? format("%ld cycles, lock high throughout, %ld lol events", cycles, events)
+                               : format("lock low in %ld of %ld cycles from cycle %ld, %ld lol events", low, cycles,
+                                        first_low, events),
+                 "lock high in every cycle, no lol");
+}
+
 void far_start(Report& report, const Params& params)
 {
     int band = 0;
@@ -551,7 +684,7 @@ int main(int argc, char** argv)
     }
     try {
         Params params = load_params(argv[1]);
-        std::printf("logic bench around the loop model, noise off, parameters %s (corner %s, %s)\n", argv[1],
+        std::printf("logic bench around the loop model, noise off except r5_1_noisy_hold, parameters %s (corner %s, %s)\n", argv[1],
                     params.corner.c_str(), params.netlist.c_str());
         Report report;
         cold_starts(report, params);
@@ -562,6 +695,9 @@ int main(int argc, char** argv)
         slow_bias_ramp(report, params);
         refused_writes(report, params);
         relock_after_loss(report, params);
+        frequency_steps(report, params);
+        rail(report, params);
+        noisy_hold(report, params);
         far_start(report, params);
         no_divided_clock(report, params);
         std::printf("failures = %d\n", report.failures());

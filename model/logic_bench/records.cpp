@@ -1,5 +1,6 @@
 #include "records.hpp"
 
+#include <algorithm>
 #include <stdexcept>
 #include <string>
 
@@ -71,6 +72,24 @@ std::optional<std::size_t> first_window_start(const std::vector<std::uint16_t>& 
     if (done == counts.size() || done < from + window + 2)
         return std::nullopt;
     return done - window - 2;
+}
+
+std::optional<std::size_t> first_slip(const std::vector<CycleRecord>& records, const std::vector<double>& edges,
+                                      std::size_t from, std::size_t to, double period)
+{
+    if (!std::is_sorted(edges.begin(), edges.end()))
+        throw std::runtime_error("slip: divided edges out of order");
+    if (to > records.size())
+        throw std::runtime_error("slip: fewer records than asked for");
+    for (std::size_t i = from; i < to; ++i) {
+        double low = records[i].time - period / 2, high = records[i].time + period / 2;
+        if (edges.empty() || edges.front() > low || edges.back() <= high)
+            throw std::runtime_error("slip: the divided edges do not span reference edge " + std::to_string(i));
+        auto count = std::upper_bound(edges.begin(), edges.end(), high) - std::upper_bound(edges.begin(), edges.end(), low);
+        if (count != 1)
+            return i;
+    }
+    return std::nullopt;
 }
 
 void Worst::offer(double candidate, double where)

@@ -34,6 +34,11 @@ int railed_cycles(const std::vector<CycleRecord>& records, std::size_t from, std
 std::optional<std::size_t> first_window_start(const std::vector<std::uint16_t>& counts, std::size_t from,
                                               std::size_t window);
 
+// the first record from from to before to whose reference cycle, from half a period before its
+// rising edge to half a period after, holds other than one of the divided edges (times in order)
+std::optional<std::size_t> first_slip(const std::vector<CycleRecord>& records, const std::vector<double>& edges,
+                                      std::size_t from, std::size_t to, double period);
+
 // the largest value offered, and where it was taken (the first of equal values)
 struct Worst {
     double value = -INFINITY;

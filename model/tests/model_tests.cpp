@@ -585,3 +585,62 @@ TEST_CASE("filter state: written into the right one of two models")
     CHECK(first.integral() == 40);
     CHECK(second.integral() == -24);
 }
+
+TEST_CASE("lock statistics: runs of equal decisions and sign changes")
+{
+    magvane::GearStatistics gear;
+    bool previous = false;
+    long run = 0;
+    for (bool early : {true, true, true, false, false, true})
+        magvane::count_decision(gear, early, previous, run);
+    magvane::close_run(gear, run);
+    CHECK(gear.sign_changes == 2);
+    CHECK(gear.longest_run == 3);
+    REQUIRE(gear.runs.size() == static_cast<std::size_t>(magvane::longest_counted_run + 1));
+    CHECK(gear.runs[1] == 1);
+    CHECK(gear.runs[2] == 1);
+    CHECK(gear.runs[3] == 1);
+    for (int k = 0; k < 100; ++k)
+        magvane::count_decision(gear, false, previous, run);
+    magvane::close_run(gear, run);
+    CHECK(gear.longest_run == 100);
+    CHECK(gear.runs[static_cast<std::size_t>(magvane::longest_counted_run)] == 1);
+}
+
+TEST_CASE("lock statistics: the breakdown of a start by phase, and a start that skips one fails")
+{
+    // bias until 1 us, search to 4, gain to 5.5, gears in 0 and 4 to 8, lock at 8.5
+    std::vector<magvane::CycleRecord> records;
+    auto add = [&](double us, int state, int gear, bool lock) {
+        magvane::CycleRecord record;
+        record.time = us * 1e-6;
+        record.status = static_cast<std::uint16_t>(gear << 7 | state << 4 | (lock ? 1 : 0));
+        record.lock = lock;
+        records.push_back(record);
+    };
+    add(0.5, 4, 0, false);
+    add(1.0, 5, 0, false);
+    add(4.0, 6, 0, false);
+    add(5.5, 1, 0, false);
+    add(6.0, 2, 0, false);
+    add(7.0, 2, 3, false);
+    add(8.0, 3, 4, false);
+    add(8.5, 3, 4, true);
+    auto breakdown = magvane::lock_breakdown(records, 0, 0.2e-6);
+    CHECK(breakdown.bias_us == doctest::Approx(0.8));
+    CHECK(breakdown.search_us == doctest::Approx(3.0));
+    CHECK(breakdown.gain_us == doctest::Approx(1.5));
+    CHECK(breakdown.gears_us == doctest::Approx(2.5));
+    CHECK(breakdown.lock_us == doctest::Approx(0.5));
+    CHECK(breakdown.total_us() == doctest::Approx(8.3));
+    CHECK(breakdown.gear_cycles[0] == 1);
+    CHECK(breakdown.gear_cycles[3] == 1);
+    CHECK(breakdown.gear_cycles[4] == 1);
+
+    auto skipped = records;
+    skipped.erase(skipped.begin() + 2);
+    CHECK_THROWS(magvane::lock_breakdown(skipped, 0, 0.2e-6));
+    auto unlocked = records;
+    unlocked.back().lock = false;
+    CHECK_THROWS(magvane::lock_breakdown(unlocked, 0, 0.2e-6));
+}

@@ -159,3 +159,38 @@ TEST_CASE("start of the first count window from register 6")
     CHECK_THROWS(first_window_start(counts, 0, 32));
     CHECK_THROWS(first_window_start(counts, 120, 32));
 }
+
+TEST_CASE("a slip is a reference cycle without exactly one divided edge")
+{
+    const double period = 20e-9;
+    std::vector<CycleRecord> records(10);
+    for (std::size_t i = 0; i < records.size(); ++i)
+        records[i].time = static_cast<double>(i + 1) * period;
+    std::vector<double> edges;
+    for (int k = 0; k <= 11; ++k)
+        edges.push_back(k * period + 0.2e-9);
+
+    CHECK_FALSE(first_slip(records, edges, 0, 10, period).has_value());
+
+    auto missing = edges;
+    missing.erase(missing.begin() + 6);
+    CHECK(first_slip(records, missing, 0, 10, period) == std::optional<std::size_t>(5));
+    CHECK_FALSE(first_slip(records, missing, 6, 10, period).has_value());
+
+    auto extra = edges;
+    extra.insert(extra.begin() + 4, 3 * period + 9e-9);
+    CHECK(first_slip(records, extra, 0, 10, period) == std::optional<std::size_t>(2));
+
+    // a divided clock 7.5% slow keeps one edge a cycle until its edge crosses a falling edge of ref
+    std::vector<double> slow;
+    for (int k = 0; k <= 11; ++k)
+        slow.push_back(k * 1.075 * period + 0.2e-9);
+    CHECK(first_slip(records, slow, 0, 10, period) == std::optional<std::size_t>(6));
+    CHECK_FALSE(first_slip(records, slow, 0, 6, period).has_value());
+
+    auto unsorted = edges;
+    std::swap(unsorted[3], unsorted[4]);
+    CHECK_THROWS(first_slip(records, unsorted, 0, 10, period));
+    CHECK_THROWS(first_slip(records, std::vector<double>(edges.begin(), edges.end() - 2), 0, 10, period));
+    CHECK_THROWS(first_slip(records, edges, 0, 11, period));
+}
