@@ -55,14 +55,19 @@ xln2 outp outn railn vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd
 
 .subckt ring_bank vdd vss node band0 band1 band2 band3 band4
 
-* binary mim capacitors, unit 6.8 fF
-xc0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.69 l=1.69
-xc1 node bottom1 sky130_fd_pr__cap_mim_m3_1 w=1.69 l=3.54
-xc2 node bottom2 sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
-xc3 node bottom3 sky130_fd_pr__cap_mim_m3_1 w=3.54 l=7.23
-xc4 node bottom4 sky130_fd_pr__cap_mim_m3_1 w=7.23 l=7.23
+* binary mim capacitors, unit 7.1 fF
+* The unit sets the slowest band near 460 MHz at ff, 8% under 500 MHz, which covers a 6% error in
+* the tuning table and the top gear's steps from the rail. Each side plus the kit's 0.15 um edge
+* doubles from bit to bit, which keeps the ratio binary.
+xc0 node bottom0 sky130_fd_pr__cap_mim_m3_1 w=1.74 l=1.74
+xc1 node bottom1 sky130_fd_pr__cap_mim_m3_1 w=1.74 l=3.63
+xc2 node bottom2 sky130_fd_pr__cap_mim_m3_1 w=3.63 l=3.63
+xc3 node bottom3 sky130_fd_pr__cap_mim_m3_1 w=3.63 l=7.41
+xc4 node bottom4 sky130_fd_pr__cap_mim_m3_1 w=7.41 l=7.41
 
-* switches scaled with their capacitors
+* switches binary, sized for the 6.8 fF unit
+* Their junctions load every node in band 0. Grown with the unit they slowed band 0 at ss by 0.7%
+* and moved the slowest band by under 0.1%, so they keep the smaller unit's widths.
 xs0 bottom0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs1 bottom1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xs2 bottom2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
