@@ -48,13 +48,14 @@ block characterisation and simulated device noise at the corner.
 =======================================  ==============  =======  =======  =======  ========
 Parameter                                Limit           tt       ss       ff       Status
 =======================================  ==============  =======  =======  =======  ========
-Lowest frequency (MHz)                   at most 500     313.7    223.5    476.0    met
-Highest frequency (MHz)                  at least 800    1156.5   885.9    1621.6   met
-Highest frequency, ss at -40 C (MHz)     at least 800             902.3             met
-Lowest frequency, ff at 110 C (MHz)      at most 500                       433.3    met
-Adjacent band overlap (%)                at least 10     67.53    62.43    69.19    met
-Fine step near 800 MHz (kHz)             at most 150     78.99    73.01    78.18    met
-Settling from 20 ns after a step (LSB)   at most 0.5     0.036    0.071    0.060    met
+Lowest frequency (MHz)                   at most 500     303.0    215.7    460.1    met
+Highest frequency (MHz)                  at least 800    1156.2   885.7    1621.1   met
+Highest frequency, ss at -40 C (MHz)     at least 800             902.0             met
+Lowest frequency, ff at 110 C (MHz)      at most 500                       419.1    met
+Adjacent band overlap (%)                at least 10     66.21    60.98    68.39    met
+Largest band step (%)                                    6.75     7.58     6.47
+Fine step near 800 MHz (kHz)             at most 150     76.93    72.41    78.78    met
+Settling from 20 ns after a step (LSB)   at most 0.5     0.044    0.129    0.057    met
 Supply pushing at 800 MHz (%/V)                          102.8    101.9    98.6
 Divider count errors                     0               0        0        0        met
 Limit cycle (ps)                         at most 30      19.75    18.92    20.37    met
@@ -75,9 +76,15 @@ Logic bench failed checks                0               0                      
 Unknown logic outputs after reset        0               0                          met
 =======================================  ==============  =======  =======  =======  ========
 
-The dco figures are from 49e71c0, and at the crossings the fine step is 81.16 kHz (ss at -40 C)
-and 66.80 kHz (ff at 110 C), the settling 0.099 and 0.041 LSB, and the supply pushing 145 and
-73.9 %/V. The dco bench on 1b79b1e gave the same figures at tt. The divider figures are from
+The dco figures are from 2435a07, whose band capacitor unit of 7.1 fF puts the slowest code at ff
+8% under 500 MHz and the fastest at ss 2.5% over 864 MHz, so the range holds a 6% error in the
+tuning table at both ends. At the crossings the fine step is 80.88 kHz (ss at -40 C) and
+67.09 kHz (ff at 110 C), the settling 0.077 and 0.074 LSB, the supply pushing 145 and 74.0 %/V,
+the overlap 60.19 and 63.53%, and the largest band step 8.35% (band 0 to 1) and 6.15%. The band
+step is the ratio of adjacent bands at either fine extreme, read from the bench's band table, and
+the re-centring window of 512 to 1535 holds steps up to 9%. The tuning curves at tt
+(doc/plots/tuning_tt.png) are drawn from the same run at tt. The loop and model figures were taken
+with the first cut's 6.8 fF unit. The divider figures are from
 1b79b1e and the model figures from the CI run on a clean clone of 175d1e0 (signoff run). With
 the noise on, 3 of 98 cold starts at tt (16 at ss, 6 at ff) do not lock within 3000 cycles, so
 the lock time is not measured. The starts that lock take 15.3 to 57.0 us at tt, 15.3 to 57.1 us

@@ -142,6 +142,24 @@ The planted band fault stopped the dco bench instead of failing a row
    Fix: a run whose count falls short, or whose frequency is over 10% above the guess, is repeated
    once at the measured frequency, and the fault reads as an overlap of -91% at tt.
 
+The slowest band at ff left too little room for the lock sweep
+   Cause: with the 6.8 fF band unit the slowest code at ff ran at 475.99 MHz, 4.8% under 500 MHz
+   (signoff sim dco at ff, 2e0a992). The lock-time sweep shifts the tuning table by up to 6%, and
+   a table 3.5% or more fast put 500 MHz within the top gear's steps of the rail, so 48 of 1400
+   noiseless starts at ratio 10 did not lock (model, 175d1e0).
+   Fix: the unit is 7.1 fF (1.74 um square against 1.69), and the larger capacitors keep the binary
+   ratio. The slowest code at ff reads 460.08 MHz and the fastest at ss 885.67 MHz, against the 465
+   and 864 MHz that the sweep needs, with every dco row met at every corner and both crossings
+   (signoff sim dco at tt, ss and ff, 2435a07). The largest band step is 8.35%, band 0 to 1 at ss
+   and -40 C.
+
+Band switches grown with the unit slowed the top at ss
+   Cause: an off switch's drain junction sits on its node through the keeper, so the switches load
+   band 0. With a 7.2 fF unit and the switches 7% wider, band 0 at fine 2047 ran at 878.9 MHz at
+   ss against 884.8 MHz with the old switches, 1.7% over 864 MHz, while the slowest band at ff
+   moved by 0.06% (one-point runs of the dco deck at reltol 1e-3, outside signoff).
+   Fix: the switches keep the 6.8 fF unit's widths.
+
 Closed loop
 -----------
 

@@ -35,13 +35,13 @@ signoff/pending, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency (MHz) | at most 500 | 313.7 | 223.5 | 476.0 | dco bench, schematic, 49e71c0 |
-| range_high, highest frequency (MHz) | at least 800 | 1156.5 | 885.9 | 1621.6 | dco bench, schematic, 49e71c0 |
-| range_high_cold, ss at -40 C (MHz) | at least 800 | | 902.3 | | dco bench, schematic, 49e71c0 |
-| range_low_hot, ff at 110 C (MHz) | at most 500 | | | 433.3 | dco bench, schematic, 49e71c0 |
-| band_overlap, worst pair (%) | at least 10 | 67.53 | 62.43 | 69.19 | dco bench, schematic, 49e71c0 |
-| fine_step near 800 MHz (kHz) | at most 150 | 78.99 | 73.01 | 78.18 | dco bench, schematic, 49e71c0 |
-| dac_settle from 20 ns (LSB) | at most 0.5 | 0.036 | 0.071 | 0.060 | dco bench, schematic, 49e71c0 |
+| range_low, lowest frequency (MHz) | at most 500 | 303.0 | 215.7 | 460.1 | dco bench, schematic, 2435a07 |
+| range_high, highest frequency (MHz) | at least 800 | 1156.2 | 885.7 | 1621.1 | dco bench, schematic, 2435a07 |
+| range_high_cold, ss at -40 C (MHz) | at least 800 | | 902.0 | | dco bench, schematic, 2435a07 |
+| range_low_hot, ff at 110 C (MHz) | at most 500 | | | 419.1 | dco bench, schematic, 2435a07 |
+| band_overlap, worst pair (%) | at least 10 | 66.21 | 60.98 | 68.39 | dco bench, schematic, 2435a07 |
+| fine_step near 800 MHz (kHz) | at most 150 | 76.93 | 72.41 | 78.78 | dco bench, schematic, 2435a07 |
+| dac_settle from 20 ns (LSB) | at most 0.5 | 0.044 | 0.129 | 0.057 | dco bench, schematic, 2435a07 |
 | divider_count, ratios 4 and 10 to 16 | 0 | 0 | 0 | 0 | divider bench, schematic, 1b79b1e |
 | limit_cycle (ps) | at most 30 | 19.75 | 18.92 | 20.37 | model bench, estimate, signoff run in CI on a clean clone of 175d1e0 |
 | bandwidth, noise on (MHz) | at most 5 | 3.88 | 3.06 | 4.29 | model bench, estimate, signoff run in CI on a clean clone of 175d1e0 |
@@ -63,9 +63,11 @@ Every run above is `signoff sim signoff/magvane.toml BENCH --corner X` on the co
 whole transistor loop (`make full-loop CORNER=tt`, schematic, 48d2f17) locked at edge 150 of 176
 with 16.63 ps peak to peak, its mean moving -1.9 ps over its last 16 cycles (settled), and the
 lock output high in all of them. Supply pushing at 800 MHz is
-102.8 %/V at tt (dco bench, schematic, 49e71c0). The transistor runs of the loop bench are step
+102.8 %/V at tt (dco bench, schematic, 2435a07). The transistor runs of the loop bench are step
 responses in a held gear, not lock runs: read cycle by cycle they drift at tt and ss and swing
 by 56.9 ps about a settled mean at ff, so none is called locked.
+The loop and model rows were taken with the first cut's 6.8 fF band capacitor unit, before the
+7.1 fF unit of 2435a07.
 
 The Magvane datasheet gives every row with its corner figures and runs.
 
