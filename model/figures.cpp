@@ -82,6 +82,17 @@ TrackingRun track(const Params& params, int band, double lock_fine, const LoopOp
     return run;
 }
 
+double rms(const std::vector<double>& values)
+{
+    double mean = 0, square = 0;
+    for (double x : values)
+        mean += x;
+    mean /= static_cast<double>(values.size());
+    for (double x : values)
+        square += (x - mean) * (x - mean);
+    return std::sqrt(square / static_cast<double>(values.size()));
+}
+
 double range_of(const std::vector<double>& values, std::size_t last)
 {
     if (values.size() < last)
@@ -155,6 +166,47 @@ double transfer_corner(const std::vector<double>& frequency_hz, const std::vecto
     double a = std::log(frequency_hz[last]), b = std::log(frequency_hz[last + 1]);
     double fraction = (gain[last] - limit) / (gain[last] - gain[last + 1]);
     return std::exp(a + fraction * (b - a));
+}
+
+CornerSearch search_corner(const std::vector<double>& frequency_hz, std::size_t start,
+                           const std::function<double(double)>& gain)
+{
+    if (frequency_hz.size() < 2 || !std::is_sorted(frequency_hz.begin(), frequency_hz.end()) ||
+        std::adjacent_find(frequency_hz.begin(), frequency_hz.end()) != frequency_hz.end())
+        throw std::runtime_error("transfer: needs at least two rising frequencies");
+    const double limit = 1 / std::sqrt(2.0);
+    auto measure = [&](std::size_t i) {
+        double value = gain(frequency_hz[i]);
+        if (!std::isfinite(value) || value < 0)
+            throw std::runtime_error("transfer: gain " + std::to_string(value) + " at " +
+                                     std::to_string(frequency_hz[i] * 1e-6) + " MHz");
+        return value;
+    };
+    std::size_t low = std::min(start, frequency_hz.size() - 2), high = low + 1;
+    std::vector<double> gains = {measure(low), measure(high)};
+
+    // outward one point at a time until the lowest is above -3 dB and the highest below
+    while (true) {
+        if (gains.front() < limit) {
+            if (low == 0)
+                throw std::runtime_error("transfer: already below -3 dB at the lowest frequency");
+            gains.insert(gains.begin(), measure(--low));
+        } else if (gains.back() >= limit) {
+            if (high + 1 == frequency_hz.size())
+                throw std::runtime_error("transfer: still above -3 dB at the highest frequency");
+            gains.push_back(measure(++high));
+        } else {
+            break;
+        }
+    }
+    std::vector<double> measured(frequency_hz.begin() + static_cast<std::ptrdiff_t>(low),
+                                 frequency_hz.begin() + static_cast<std::ptrdiff_t>(high) + 1);
+    CornerSearch found;
+    found.corner_hz = transfer_corner(measured, gains);
+    found.points = gains.size();
+    auto below = std::upper_bound(frequency_hz.begin(), frequency_hz.end(), found.corner_hz) - frequency_hz.begin();
+    found.low = static_cast<std::size_t>(std::max<std::ptrdiff_t>(below - 1, 0));
+    return found;
 }
 
 long settle_cycles(const std::vector<double>& errors, long window)
@@ -241,59 +293,78 @@ Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ost
         put("tracking_settle_cycles", settles[worst_index(settles)]);
     });
 
-    // jitter at the worst noise code and the worst fraction, noise on
-    double jitter_fine = worst_code.fine + worst_fraction;
+    // jitter over the lock code's fraction at the worst noise code, noise on, one seed for every
+    // fraction so that the fractions differ by the loop and not by the draw
     LoopOptions noisy;
     noisy.noise = true;
     noisy.seed = sizes.seed;
     const long settle = 256;
-    stage("jitter_rms_ps, input_jitter_ps", [&] {
-        if (!noise_known || !fraction_known)
-            throw std::runtime_error("needs the worst noise code and the worst fraction");
+    stage("jitter_rms_ps, jitter_fraction, input_jitter_ps", [&] {
+        if (!noise_known)
+            throw std::runtime_error("needs the worst noise code");
         const std::size_t segment = 1 << 15;
         long samples = static_cast<long>(segment / 2) * (sizes.jitter_segments + 1);
-        auto run = track(params, worst_code.band, jitter_fine, noisy, settle + samples);
-        std::vector<double> phase_s(run.outputs_ps.begin() + settle, run.outputs_ps.end());
-        for (auto& x : phase_s)
-            x *= 1e-12;
-        auto spectrum = welch(phase_s, reference_hz, segment);
-        double mean = 0, square = 0;
-        for (double x : phase_s)
-            mean += x;
-        mean /= static_cast<double>(phase_s.size());
-        for (double x : phase_s)
-            square += (x - mean) * (x - mean);
-        log << "jitter: fine " << jitter_fine << ", " << phase_s.size() << " cycles, cpu " << cpu_seconds() << " s\n";
-        put("jitter_rms_ps", std::sqrt(integrate(spectrum, 10e3, 25e6)) * 1e12);
-        put("input_jitter_ps", std::sqrt(square / static_cast<double>(phase_s.size())) * 1e12);
+        std::vector<double> jitters, inputs;
+        for (int k = 0; k < sizes.fractions; ++k) {
+            double fine = worst_code.fine + static_cast<double>(k) / sizes.fractions;
+            auto run = track(params, worst_code.band, fine, noisy, settle + samples);
+            std::vector<double> phase_s(run.outputs_ps.begin() + settle, run.outputs_ps.end());
+            for (auto& x : phase_s)
+                x *= 1e-12;
+            jitters.push_back(std::sqrt(integrate(welch(phase_s, reference_hz, segment), 10e3, 25e6)) * 1e12);
+            inputs.push_back(rms(std::vector<double>(run.errors_ps.begin() + settle, run.errors_ps.end())));
+            log << "jitter: fine " << fine << ", " << phase_s.size() << " cycles: " << jitters.back() << " ps, cpu "
+                << cpu_seconds() << " s\n";
+        }
+        std::size_t worst = worst_index(jitters);
+        put("jitter_rms_ps", jitters[worst]);
+        put("jitter_fraction", static_cast<double>(worst) / sizes.fractions);
+        put("input_jitter_ps", inputs[worst]);
     });
 
-    // jitter transfer for a 1 ps reference modulation, noise on and off
-    for (bool noise : {true, false}) {
-        stage(noise ? "bandwidth_mhz" : "bandwidth_noiseless_mhz", [&] {
-            if (!noise_known || !fraction_known)
-                throw std::runtime_error("needs the worst noise code and the worst fraction");
-            std::vector<double> gains;
-            for (double hz : sizes.transfer_hz) {
-                LoopOptions options = noise ? noisy : quiet;
-                options.modulation_s = 1e-12;
-                options.modulation_hz = hz;
-                auto run = track(params, worst_code.band, jitter_fine, options, settle + sizes.transfer_cycles);
-                std::vector<double> output(run.outputs_ps.begin() + settle, run.outputs_ps.end());
-                double gain = tone_amplitude(output, reference_hz, hz) / 1.0;
-                gains.push_back(gain);
-                log << "transfer " << (noise ? "noise on" : "noise off") << ": " << hz * 1e-6 << " MHz gain "
-                    << gain << ", cpu " << cpu_seconds() << " s\n";
-            }
-            double corner = transfer_corner(sizes.transfer_hz, gains);
-            if (noise) {
-                put("bandwidth_mhz", corner * 1e-6);
-                put("transfer_peak_db", 20 * std::log10(*std::max_element(gains.begin(), gains.end())));
-            } else {
-                put("bandwidth_noiseless_mhz", corner * 1e-6);
-            }
-        });
-    }
+    // jitter transfer for a 1 ps reference modulation
+    auto transfer_gain = [&](double fine, bool noise, double hz, long cycles) {
+        LoopOptions options = noise ? noisy : quiet;
+        options.modulation_s = 1e-12;
+        options.modulation_hz = hz;
+        auto run = track(params, worst_code.band, fine, options, settle + cycles);
+        std::vector<double> output(run.outputs_ps.begin() + settle, run.outputs_ps.end());
+        double gain = tone_amplitude(output, reference_hz, hz) / 1.0;
+        log << "transfer " << (noise ? "noise on" : "noise off") << ": fine " << fine << ", " << hz * 1e-6
+            << " MHz gain " << gain << ", cpu " << cpu_seconds() << " s\n";
+        return gain;
+    };
+
+    // noise on, over the fraction, from a few points of the list about the last fraction's corner
+    stage("bandwidth_mhz, bandwidth_fraction", [&] {
+        if (!noise_known)
+            throw std::runtime_error("needs the worst noise code");
+        const auto& list = sizes.transfer_hz;
+        std::size_t start = std::lower_bound(list.begin(), list.end(), sizes.corner_start_hz) - list.begin();
+        std::vector<double> corners;
+        for (int k = 0; k < sizes.fractions; ++k) {
+            double fine = worst_code.fine + static_cast<double>(k) / sizes.fractions;
+            auto gain = [&](double hz) { return transfer_gain(fine, true, hz, sizes.corner_cycles); };
+            auto found = search_corner(list, start, gain);
+            corners.push_back(found.corner_hz);
+            start = found.low;
+            log << "bandwidth: fine " << fine << ": " << found.corner_hz * 1e-6 << " MHz from " << found.points
+                << " points\n";
+        }
+        std::size_t worst = worst_index(corners);
+        put("bandwidth_mhz", corners[worst] * 1e-6);
+        put("bandwidth_fraction", static_cast<double>(worst) / sizes.fractions);
+    });
+
+    // noise off, the whole list at the limit cycle's worst fraction
+    stage("bandwidth_noiseless_mhz", [&] {
+        if (!noise_known || !fraction_known)
+            throw std::runtime_error("needs the worst noise code and the worst fraction");
+        std::vector<double> gains;
+        for (double hz : sizes.transfer_hz)
+            gains.push_back(transfer_gain(worst_code.fine + worst_fraction, false, hz, sizes.transfer_cycles));
+        put("bandwidth_noiseless_mhz", transfer_corner(sizes.transfer_hz, gains) * 1e-6);
+    });
 
     // cold starts over every ratio, band residual and release phase, noise off and then on
     struct Start {

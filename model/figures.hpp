@@ -3,6 +3,7 @@
 #include "params.hpp"
 
 #include <cstdint>
+#include <functional>
 #include <ostream>
 #include <string>
 #include <utility>
@@ -20,8 +21,10 @@ struct FigureSizes {
     int fractions = 32;                // lock code fraction in 1/32 LSB
     long limit_cycle_window = 128;
     long tracking_cycles = 640;        // after the shift to tracking, noise off
-    int jitter_segments = 9;           // half-overlapped segments of 2^15 cycles
-    long transfer_cycles = 65536;      // per modulation frequency
+    int jitter_segments = 3;           // half-overlapped segments of 2^15 cycles, at each fraction
+    long transfer_cycles = 65536;      // per modulation frequency, noise off
+    long corner_cycles = 65536;        // per modulation frequency, noise on
+    double corner_start_hz = 4e6;      // where the noisy search starts at the first fraction
     std::vector<double> transfer_hz = {1e6, 2e6, 3e6, 3.5e6, 4e6, 4.5e6, 5e6, 5.5e6, 6e6, 7e6, 8e6, 10e6, 12.5e6, 16e6, 20e6};
     std::uint64_t seed = 1;
 };
@@ -54,6 +57,17 @@ std::size_t worst_index(const std::vector<double>& values);
 
 // corner of the jitter transfer, the highest frequency at which |H| is at least -3 dB
 double transfer_corner(const std::vector<double>& frequency_hz, const std::vector<double>& gain);
+
+struct CornerSearch {
+    double corner_hz = 0;
+    std::size_t low = 0;               // the list's last frequency at or below the corner
+    std::size_t points = 0;            // gains taken
+};
+
+// the same corner from a few points of a rising list: gains are taken at start and the point above
+// it, then outward one point at a time until the -3 dB crossing lies between them
+CornerSearch search_corner(const std::vector<double>& frequency_hz, std::size_t start,
+                           const std::function<double(double)>& gain);
 
 // settling of a tracking run: the first cycle from which every error stays within the range of the
 // last two windows, widened by a tenth of it (at least 0.5 ps)

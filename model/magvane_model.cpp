@@ -97,7 +97,7 @@ int run_figures(const Arguments& arguments)
     std::cout.precision(6);
     for (const auto& [name, value] : figures.values)
         print(name, value);
-    std::cerr << "jitter_rms_ps, input_jitter_ps, bandwidth_mhz, transfer_peak_db, ring_pn_dbc and oscillator_pn_dbc "
+    std::cerr << "jitter_rms_ps, input_jitter_ps, bandwidth_mhz, ring_pn_dbc and oscillator_pn_dbc "
                  "are estimates from simulated device noise (" << params.corner << ", " << params.netlist << ")\n";
     for (const auto& failure : figures.failures)
         std::cerr << "magvane_model: " << failure << '\n';

@@ -266,6 +266,44 @@ TEST_CASE("transfer: a first-order loop gives its analytic corner")
     CHECK_THROWS(magvane::transfer_corner({1e6, 2e6}, {0.5, 0.4}));
 }
 
+TEST_CASE("transfer: a few points about the corner give the corner of the whole list")
+{
+    // first-order loop of gain k a cycle at 50 MHz, its magnitude in closed form
+    const double k = 0.4, sample = 50e6;
+    int calls = 0;
+    auto gain = [&](double f) {
+        ++calls;
+        double w = 2 * M_PI * f / sample;
+        return k / std::sqrt(1 + (1 - k) * (1 - k) - 2 * (1 - k) * std::cos(w));
+    };
+    std::vector<double> list = magvane::FigureSizes{}.transfer_hz;
+    std::vector<double> gains;
+    for (double f : list)
+        gains.push_back(gain(f));
+    double whole = magvane::transfer_corner(list, gains);
+    double cosine = (1 + (1 - k) * (1 - k) - 2 * k * k) / (2 * (1 - k));
+    CHECK(whole == doctest::Approx(std::acos(cosine) / (2 * M_PI) * sample).epsilon(0.05));
+
+    // from below, from the bracket and from above: the same corner, two points from the bracket
+    std::size_t bracket = static_cast<std::size_t>(std::upper_bound(list.begin(), list.end(), whole) - list.begin()) - 1;
+    for (std::size_t start : {std::size_t{0}, bracket, bracket + 3, list.size() - 1}) {
+        calls = 0;
+        auto found = magvane::search_corner(list, start, gain);
+        CHECK(found.corner_hz == doctest::Approx(whole));
+        CHECK(found.low == bracket);
+        CHECK(found.points == static_cast<std::size_t>(calls));
+        if (start == bracket)
+            CHECK(found.points == 2);
+    }
+
+    CHECK_THROWS(magvane::search_corner({4e6}, 0, gain));
+    CHECK_THROWS(magvane::search_corner({4e6, 3e6, 5e6}, 0, gain));
+    CHECK_THROWS(magvane::search_corner({4e6, 4e6}, 0, gain));
+    CHECK_THROWS(magvane::search_corner(list, 4, [](double) { return 1.0; }));
+    CHECK_THROWS(magvane::search_corner(list, 4, [](double) { return 0.5; }));
+    CHECK_THROWS(magvane::search_corner(list, 4, [](double) { return std::nan(""); }));
+}
+
 TEST_CASE("worst: unequal values in both orders")
 {
     CHECK(magvane::worst_index({1.0, 3.0, 2.0}) == 1);
