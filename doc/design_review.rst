@@ -235,3 +235,67 @@ equation without circuit simulation.
 The minor finding on wrong_signs is built into the loop bench, which compares each decision with the error
 sampled at the same edge, against the detector's offset and aperture read under the transistor run's own
 step and tolerance (row lock_sign, 0 at every corner on f8b174d).
+
+Latency of the tracking loop
+----------------------------
+
+The review of logic, model and corners and the review of the plan changed for noise left the choice of
+the loop's latency to the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-3 and R6-3
+     - With two cycles of latency the tracking limit cycle is about ten steps peak to peak. One cycle
+       lowers the limit cycle and the jitter but lifts ff's noisy bandwidth over 5 MHz, and with a
+       fractional Kp the bandwidth depends on the lock code's fraction.
+     - Serious
+     - The model takes jitter and bandwidth as the worst over the lock code's fraction in 1/32 LSB steps,
+       as it takes the limit cycle. Two cycles with Kp = 1 LSB and one cycle with Kp = 3/4 LSB were
+       compared by their worst margin, and one cycle leaves the larger.
+     - The model's jitter, limit-cycle and bandwidth rows at every corner (273bf74). One cycle is not
+       yet built into the RTL.
+
+Both choices were run in the model at 273bf74 on the parameter files of the clean-clone CI run on
+2e0a992. For one cycle the logic was changed outside the RTL: the falling-edge capture of the decision
+feeds the filter directly, and the tracking gear's proportional step of 12/16 LSB goes through the
+tracking integrator's carry (residue, widened to sixteenths). Kp = 12/16 puts ff's worst noisy
+bandwidth near 4.5 MHz. At ff, 13/16 gave 5.59 and 5.23 MHz and 11/16 gave 3.50 and 4.19 MHz over
+seeds 1 and 2. Jitter, limit cycle and bandwidth are the worse of seeds 1 and 2. The lock time is the
+worst over the model's 1400 noiseless cold starts by the lock output as built. The tracking entry is
+the worst time from rst_n rising to state 3 of register 4 over the 98 noisy cold starts, because the
+lock output's rules are being changed.
+
+=========================  =====  ===================  ======================
+Figure                     Limit  Two cycles, Kp = 1   One cycle, Kp = 3/4
+                                  (tt, ss, ff)         (tt, ss, ff)
+=========================  =====  ===================  ======================
+jitter_rms_ps (ps)         15     11.18, 13.91, 9.83   9.48, 13.13, 7.58
+limit_cycle_pp_ps (ps)     30     19.95, 18.92, 20.37  11.51, 10.05, 11.89
+bandwidth_mhz (MHz)        5      4.19, 3.10, 4.48     3.31, 2.59, 4.56
+noiseless lock time (us)   15     12.94, 14.58, 12.66  10.82, 11.58, 10.62
+noisy tracking entry (us)  15     12.92, 13.06, 12.04  9.56, 9.84, 9.58
+worst margin                      2.8% (lock at ss)    8.8% (bandwidth at ff)
+=========================  =====  ===================  ======================
+
+The margin is the distance to the limit as a fraction of the limit. Without the noiseless lock time,
+whose rules are changing, the worst margin of two cycles is 7.3% (jitter at ss) against 8.8%. Seeds 1
+and 2 differ by up to 0.16 ps in jitter and 0.17 MHz in bandwidth, so that comparison alone lies within
+the scatter of the seeds. At ff the starts at ratio 10 with the tuning table shifted by 3.5% or more
+(48 noiseless and 4 noisy starts with two cycles, 41 and 3 with one) never reach tracking, because of
+the range at ff (R5-4 and R6-4), and the ff lock rows are over the other starts. With one cycle and Kp = 1 LSB
+the same runs gave limit cycles of 12.93 and 13.50 ps, jitter of 7.19 and 6.10 ps and bandwidths of
+5.95 and 6.89 MHz at tt and ff, close to the review's figures at one fraction.
+
+With one cycle the path from the falling-edge capture through the filter's adders to the code and
+integrator registers has the low phase of ref, 9 ns at a 45% duty, instead of a whole period. After
+synthesis by the kit's stock flow (no placement, tt library) that path takes 11.1 ns, 2.1 ns too long,
+against 10.8 ns of a 20 ns period with two cycles. The filter should therefore compute both next codes
+and integrators during the cycle and let the captured decision select between them, which leaves a
+multiplexer in the half cycle.

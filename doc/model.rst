@@ -9,8 +9,8 @@ cold starts, calibration and long tracking runs that would take hours on transis
 the model rows of the specification.
 
 Every figure the model prints comes from the model. Figures that depend on device noise
-(jitter_rms_ps, input_jitter_ps, bandwidth_mhz, transfer_peak_db, ring_pn_dbc and
-oscillator_pn_dbc) are estimates, because the noise of the parameter file is itself an estimate
+(jitter_rms_ps, input_jitter_ps, bandwidth_mhz, ring_pn_dbc and oscillator_pn_dbc) are
+estimates, because the noise of the parameter file is itself an estimate
 from simulated sensitivities and device noise.
 
 Events
@@ -155,17 +155,20 @@ limit_cycle_pp_ps           ps      noise off, peak-to-peak phase error over the
 tracking_settle_cycles      cycles  the worst, over the same runs, of the cycles after the shift to
                                     tracking until every error stays within the range of the last
                                     256 cycles widened by a tenth of it (at least 0.5 ps)
-jitter_rms_ps               ps      noise on, at the worst noise code and the worst fraction, the
-                                    phase of div against an ideal reference over 163840 tracking
-                                    cycles, integrated from 10 kHz to 25 MHz (Welch, Hann, 2^15
-                                    points, half overlap)
+jitter_rms_ps               ps      noise on, at the worst noise code, the phase of div against an
+                                    ideal reference over 65536 tracking cycles, integrated from
+                                    10 kHz to 25 MHz (Welch, Hann, 2^15 points, half overlap), the
+                                    worst over the lock code's fraction in 1/32 LSB steps
+jitter_fraction             LSB     the lock code's fraction of that worst run
 input_jitter_ps             ps      rms phase error at the detector in the same run
 bandwidth_mhz               MHz     noise on, the highest frequency at which the jitter transfer of a
                                     1 ps sine phase modulation of the reference is at least −3 dB,
-                                    interpolated in log frequency between 15 points from 1 to 20 MHz,
-                                    65536 cycles each
-bandwidth_noiseless_mhz     MHz     the same with the noise off
-transfer_peak_db            dB      largest gain of the noise-on transfer
+                                    the worst over the lock code's fraction in 1/32 LSB steps (see
+                                    below)
+bandwidth_fraction          LSB     the lock code's fraction of that worst corner
+bandwidth_noiseless_mhz     MHz     noise off, at the limit cycle's worst fraction, interpolated in
+                                    log frequency between 15 points from 1 to 20 MHz, 65536 cycles
+                                    each
 ring_pn_dbc                 dBc/Hz  ring sources at 1 MHz offset on 800 MHz, the worst fine code from
                                     512 to 1535 of the target band
 oscillator_pn_dbc           dBc/Hz  the same with the dac and bias sources
@@ -173,8 +176,17 @@ oscillator_pn_dbc           dBc/Hz  the same with the dac and bias sources
 
 A tracking run is a manual start at ratio 16 with the table scaled to put 800 MHz at the chosen
 code, the bias and oscillator settled at the load (as a bench that holds the bias's pd low), and it
-runs until the logic reports tracking. A whole figures run takes about 11 CPU-seconds on the
-synthetic parameters, and about 19 with a DAC table that settles over 1 us.
+runs until the logic reports tracking.
+
+Jitter and bandwidth are measured at each of the 32 fractions with the same seed, so that the
+fractions differ by the loop and not by the noise drawn. The noisy bandwidth is not taken from the
+whole list at every fraction. The first fraction starts from the list's points at and above 4 MHz,
+and each later fraction from the point below the last corner and the one above it. Gains are added
+outward one point at a time until the lowest is at least −3 dB and the highest below, and the
+corner is interpolated as for the whole list, so most fractions take two points. At 273bf74 on the
+parameter files of the clean-clone CI run on 2e0a992, seeds 1 and 2 gave worst jitter within 0.16 ps
+of each other and worst bandwidth within 0.12 MHz at every corner. A whole figures run takes about
+41 CPU-seconds on the synthetic parameters, and 40 to 46 on those files.
 
 Step response and comparison
 ----------------------------
