@@ -15,7 +15,7 @@ Address  Name         Access          Reset
 =======  ===========  ==============  =======
 0        control      read and write  0x0010
 1        gears        read and write  0xC4C0
-2        timing       read and write  0x2208
+2        timing       read and write  0x1608
 3        manual code  read and write  0x8400
 4        status       read, clear     0x0000
 5        code         read only       0x8400
@@ -61,15 +61,15 @@ Bits   Field      Range     Reset  Function
 =====  =========  ========  =====  =========================================================
 4:0    window     1 to 31   8      count window W, in units of 4 reference cycles
 9:5    timeout    1 to 31   16     wait for the divided clock, in units of 8 reference cycles
-14:10  bias_wait  1 to 31   8      wait before the first count, in units of 8 reference cycles
+14:10  bias_wait  1 to 31   5      wait before the first count, in units of 8 reference cycles
 15     reserved   0         0
 =====  =========  ========  =====  =========================================================
 
-The reset values give W = 32 cycles, a time-out of 128 cycles (2.56 us) and a bias wait of 64
-cycles (1.28 us). The bias wait covers the bias start-up after pd falls, which the bias block must
-complete within 1 us at every corner, and the DAC and ring settling to the reset code after it.
-A count taken while the bias is still ramping reads low and sends the band search the wrong way,
-so the wait must not be shortened below the worst-case start-up measured by the bias bench.
+The reset values give W = 32 cycles, a time-out of 128 cycles (2.56 us) and a bias wait of 40
+cycles (0.8 us). The bias wait covers the oscillator's start after pd falls, which is slowest at
+ss, where it reaches 99% of its frequency after 0.60 us and 99.9% after 0.73 us (characterisation
+by the model bench at ss, 2e0a992). A count taken while the bias is still ramping reads low and
+sends the band search the wrong way, so the wait must not be shortened below that start.
 
 Manual code (address 3)
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -153,15 +153,19 @@ w + 2 + 8·T      time-out (T is timeout)
 ===============  =================================================================
 
 The first window starts at the first edge from w + 2 + 8·B on at which two rising edges of div
-have been counted since div_rst fell, so with the reset values it starts at w + 66 and counts from
-edge w + 67, 66 cycles after pd fell. If two edges have not been counted by edge w + 2 + 8·T,
+have been counted since div_rst fell, so with the reset values it starts at w + 42 and counts from
+edge w + 43, 42 cycles after pd fell. If two edges have not been counted by edge w + 2 + 8·T,
 cal_fail is set and the sequencer stops in state 7 with pd low, the divider running at ratio 4
 and the codes held.
 
 Each window belongs to a code applied at an edge e. It counts the div edges that occur from
 edge e + 1 to edge e + 1 + W, and the next code is applied at edge e + 3 + W, so a window takes
 W + 3 cycles (35 with the reset window). The gap allows one cycle for the DAC to settle and two
-for the count to cross into the ref domain.
+for the count to cross into the ref domain. Windows 1 to 3 try bands 16, 8 and 4 apart and are half
+as long (W/2, so 19 cycles with the reset window), and their count is doubled before it is compared.
+A half window resolves 1.6 to 2.5% of the target, so it can decide wrongly only when the target
+lies within a count of the trial band, and the full windows that follow then end at that band or
+beside it, where window 6 takes the nearer.
 
 ==========  ==============  ===========  ========================================================
 Window      Band            Fine         Use
@@ -197,8 +201,8 @@ quotient exceeds 12 bits. The result is used as follows:
 cal_fail is also set, in the same way, when C1536 is not above C512, because the fine code then
 has no measurable effect on the oscillator.
 
-With the reset values a calibration without a move reaches edge p of the next table at w + 359
-(7.2 us), and one with a move at w + 442 (8.8 us).
+With the reset values a calibration without a move reaches edge p of the next table at w + 287
+(5.7 us), and one with a move at w + 370 (7.4 us).
 
 The count crosses from div to ref as a 4-bit Gray count of rising edges of div, clocked by div and
 sampled by two flops on ref. Each reference cycle adds the difference between successive samples,
@@ -249,7 +253,7 @@ value on that cycle.
 In tracking the fraction left below the code is carried. The three low bits of I plus the previous
 residue form the next residue, and their carry reaches the code, so the mean code follows I and the
 integrator's 1/8 LSB a cycle does not arrive as a one-LSB step every eight cycles. Without the carry,
-the tracking limit cycle held runs of nine and ten equal decisions, which the lock rule refuses. The
+the tracking limit cycle held runs of nine and ten equal decisions, which the first lock rule refused. The
 residue clears when a code is loaded and holds while the code is clamped.
 
 ====  ==============  ===============
@@ -267,11 +271,14 @@ only once it is in its own limit cycle. After each decision in gears 0 to 3 the 
 
 * dwell, the decisions taken in the gear,
 * run, the decisions in the present run of equal decisions, this one included,
-* changes, the sign changes since entering the gear, reset to 0 whenever run exceeds 8 after a
-  sign change.
+* changes, the sign changes since entering the gear, reset to 0 whenever run exceeds the gear's
+  run limit after a sign change.
 
-The gear shifts to the next on the decision at which changes reaches 3 or more, run is at most 8
-and dwell is at least 4·min_dwell. There is no shift on dwell alone, so a gear that is still
+The run limit is 8 in gears 0 to 2 and 16 in gear 3. At Kp = 2 the ring's own drift of about 4 ps
+rms a cycle is as large as the proportional step, and with a limit of 8 half of gear 3's runs were
+over it under noise, so the gear stayed up to 247 cycles (see the design review's noisy statistics).
+The gear shifts to the next on the decision at which changes reaches 3 or more, run is at most the
+limit and dwell is at least 4·min_dwell. There is no shift on dwell alone, so a gear that is still
 slewing or wound up stays in its gear. A sign change is counted on the first decision of a gear
 when it differs from the last decision of the gear before.
 
@@ -298,30 +305,37 @@ fine      11    code on the fine output, until the next decision
 Lock and loss of lock
 ---------------------
 
-Lock and loss of lock are judged only in tracking (state 3). Lock is declared when both of these
-hold:
+Lock and loss of lock are set by cycle slips, which the loop's own noise cannot cause. From gear 2
+on, the frequency counter also samples its count of divided edges on the falling edge of ref. In
+lock every divided edge lies within a few hundred picoseconds of a rising edge of ref, so each
+reference cycle, from falling edge to falling edge, holds exactly one divided edge, and any other
+count is a slip. The count of a cycle is known two edges after the cycle's falling edge, and the
+first three edges of a watch are not judged, since they may still count cycles from before the
+divider was released.
 
-* the last lock window, 32 consecutive tracking decisions, had at least four sign changes and no
-  run longer than eight decisions (a run that began before the window counts whole),
-* the last count window that started in tracking counted within one of W.
-
-Counting from the edge x at which the filter enters tracking (the edge of the shift from gear 3,
-or p + 1 for a run that starts in gear 4), the first lock window holds the decisions applied at
-edges x + 1 to x + 32, and the first count window in tracking ends at edge x + 4 + W. With the
-reset window, lock is therefore asserted at edge x + 37 at the earliest.
+Lock is declared in tracking once 2·W consecutive judged cycles (64 with the reset window) have
+passed without a slip, counted from gear 2 on. A run that reaches tracking after slip-free gears
+2 and 3 is therefore locked at once, and a manual run that starts in gear 4 is locked 69 edges after
+its control write. The
+decisions play no part.
 
 lock then stays set until loss of lock, a new run or a disable. Each of the following, armed only
 in tracking, is a loss of lock:
 
-* 16 equal decisions in a row, the last of them in tracking (a run that began before tracking
-  counts whole),
-* fine at 0 or 2047 for 8 consecutive tracking decisions,
-* a count window started in tracking that counts more than one away from W.
+* a slip, a reference cycle without exactly one divided edge,
+* fine at 0 or 2047.
 
-Loss of lock clears lock and sets lol, and with auto_relock set it starts a new run. A run started
-while lock is set also clears lock and sets lol, so a ratio write to a locked loop shows as loss of
-lock. lol stays set until lock is declared again, and a disable or reset clears both. Without
-auto_relock the filter keeps tracking after a loss of lock, and lock can be declared again.
+A slip also restarts the slip-free count, so lock can return only after another 2·W cycles. There
+is no rule on runs of equal decisions, because their length under noise has an exponential tail,
+and any threshold would fire now and then on a locked loop.
+
+Loss of lock clears lock and sets lol, and with auto_relock set it starts a new run, which
+calibrates the band and the fine code again. A relock from a middle gear without a new band search
+would be shorter when the slip shows the frequency inside the fine reach, but the logic does not
+do it. A run started while lock is set also clears lock and sets lol, so a ratio write to a locked
+loop shows as loss of lock. lol stays set until lock is declared again, and a disable or reset
+clears both. Without auto_relock the filter keeps tracking after a loss of lock, and lock can be
+declared again.
 
 Clock gating
 ------------
@@ -342,10 +356,11 @@ sequencer and calibration state            63         a run starting, enable cle
                                                       acquisition, tracking or failed calibration
 fine solver                                42         a start, a division under way, or done high
 filter's loaded code                       11         a code loaded
-filter's gear, dwell, run and changes      18         a code loaded, or a decision below the tracking gear
-lock and count windows                     16         tracking, or tracking on the edge before
+filter's gear, dwell, run and changes      19         a code loaded, or a decision below the tracking gear
+slip-free count                            10         gear 2 or higher, or the edge after, or a run starting
 last completed count                       11         the end of a count window
 =========================================  =========  ====================================================
 
 In tracking the fine code, the integrator, the decision capture, the frequency counter's windows
-and synchronizer, and the lock and loss-of-lock state are clocked on every edge.
+and synchronizers (the falling-edge sample among them), and the lock and loss-of-lock state are
+clocked on every edge.

@@ -451,7 +451,8 @@ Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ost
             if (random.missed > 0)
                 throw std::runtime_error(std::to_string(random.missed) + " of " + std::to_string(random.starts) +
                                          " noisy cold starts did not lock within " +
-                                         std::to_string(sizes.lock_limit_cycles) + " cycles");
+                                         std::to_string(sizes.lock_limit_cycles) + " cycles (the first: " +
+                                         random.first_miss + ")");
             if (random.longest_us > worst_random.longest_us) {
                 worst_random = random;
                 worst_random_ratio = ratio;

@@ -106,7 +106,13 @@ ColdStartStatistics cold_start_statistics(const Params& params, int ratio, long 
         const auto& records = model.records();
         result.cycles += static_cast<long>(records.size() - first);
         if (!locked || !model.last().lock) {
-            ++result.missed;
+            if (result.missed++ == 0) {
+                const auto& last = model.last();
+                result.first_miss = "table shifted " + std::to_string(100 * (options.tuning_scale - 1)) +
+                                    "%, release phase " + std::to_string(*options.release_phase) + ", state " +
+                                    std::to_string(state_of(last)) + (last.cal_fail ? " (cal_fail)" : "") + ", band " +
+                                    std::to_string(last.band) + ", fine " + std::to_string(last.fine);
+            }
             continue;
         }
         double lock_us = (model.last().time - model.reset_time()) * 1e6;

@@ -4,6 +4,7 @@
 #include "params.hpp"
 
 #include <cstdint>
+#include <string>
 #include <vector>
 
 namespace magvane {
@@ -34,6 +35,7 @@ struct ColdStartStatistics {
     long cycles = 0;                   // from the control write to lock, every start
     long starts = 0;
     long missed = 0;                   // no lock within the limit
+    std::string first_miss;
     double longest_us = 0;             // from reset
     LockBreakdown longest;
     std::vector<GearStatistics> gears; // 0 to 3, and 4 for tracking until lock

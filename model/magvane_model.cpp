@@ -176,6 +176,8 @@ int run_statistics(const Arguments& arguments)
     long cycles = whole("cycles", required(arguments, "cycles"));
     std::uint64_t seed = arguments.options.count("seed") ? static_cast<std::uint64_t>(whole("seed", arguments.options.at("seed"))) : 1;
     auto starts = magvane::cold_start_statistics(params, ratio, cycles, seed, 3000);
+    if (starts.missed > 0)
+        std::cout << "first miss: " << starts.first_miss << '\n';
     std::cout << "cold starts: " << starts.starts << ", missed " << starts.missed << ", cycles " << starts.cycles
               << ", longest " << starts.longest_us << " us (bias " << starts.longest.bias_us << ", search "
               << starts.longest.search_us << ", gain " << starts.longest.gain_us << ", gears " << starts.longest.gears_us

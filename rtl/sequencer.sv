@@ -110,7 +110,10 @@ module sequencer (
 
   always_comb begin
     centred  = solver_code >= 14'sd512 && solver_code <= 14'sd1535;
-    in_reach = solver_code >= 14'sd0 && solver_code <= 14'sd2047;
+    // at ratio 10 the gain windows differ by about eight counts at the slowest band, so a count
+    // either way moves the solved code by up to about 230 lsb. an end band keeps a code that far
+    // outside the range, clamped, and the top gear takes up the rest.
+    in_reach = solver_code >= -14'sd256 && solver_code <= 14'sd2303;
     end_band = band == 5'd0 || band == 5'd31;
     move     = !centred && !end_band && !moved;
     miss     = solver_no_gain || (!move && !in_reach && end_band);
