@@ -697,16 +697,29 @@ worker_even() {
 
 # the code step about the 800 MHz code of the band table's three codes, beside the table about
 # the target: the model takes the step's settling as a fraction of the step, which a few tens
-# of codes do not move
+# of codes do not move. the step stays inside one unary segment of 512 codes, since a step across
+# a segment's edge also switches every binary bit and reads that carry's glitch, over four times
+# the step at 2 ns (ss on a1313f8), which is no code change's ordinary settling.
 worker_step() {
-    local band code
+    local band code low high edge
     wait_for "$work/band.txt"
     band=$(cat "$work/band.txt")
     code=$(awk -v b="$band" '$1 == b' "$work/tuning.txt" | target_code /dev/stdin) \
         || fail "band $band of the band table does not reach $target Hz"
-    [ $((code - step_codes / 2)) -ge 0 ] && [ $((code + step_codes / 2)) -le 2047 ] \
-        || fail "the step about code $code leaves the fine range"
-    step_response "$band" $((code - step_codes / 2)) $((code + step_codes / 2)) "$target" "$work/step.out"
+    low=$((code - step_codes / 2))
+    high=$((code + step_codes / 2))
+    edge=$((high / 512 * 512))
+    if [ $edge -gt $low ]; then
+        if [ $code -ge $edge ]; then
+            low=$edge
+            high=$((edge + step_codes))
+        else
+            high=$((edge - 1))
+            low=$((high - step_codes))
+        fi
+    fi
+    [ $low -ge 0 ] && [ $high -le 2047 ] || fail "the step about code $code leaves the fine range"
+    step_response "$band" $low $high "$target" "$work/step.out"
 }
 
 worker_odd() {
