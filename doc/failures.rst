@@ -386,6 +386,70 @@ The logic drew 1.587 mW against its budget of 1.0 mW
    bench on both parameter files and a short co-simulation of the loop harness in ngspice give the
    same outputs as before, cycle for cycle.
 
+Under its own noise the loop dropped lock about once every 20 us
+   Cause: lock asked for no run over eight equal decisions in a 32-cycle window and loss of lock
+   fired at 16 equal decisions, both set from the noiseless limit cycle. The ring drifts about
+   4 ps rms a reference cycle at tt, twice the tracking gear's proportional step, so runs in
+   tracking reach 28 to 47 cycles in 25,000 and the lock output was high in only 2 to 33% of
+   locked cycles (the design review's R5-1, on the parameter files of the clean-clone CI run on
+   2e0a992). With auto_relock every loss was a full calibration.
+   Fix: lock and loss of lock are set by cycle slips, judged on the falling edge of ref, and by
+   the code at a rail, with no rule on runs. Over a million noisy cycles after the first lock at
+   each of ratios 10 and 16 no loss of lock fired and lock never fell, at tt, ss and ff, while the
+   longest run in tracking reached 41 to 65 decisions.
+
+Gear 3 stayed in its gear up to 247 cycles under noise
+   Cause: a gear restarted its sign-change count after any run over eight. At Kp = 2 the ring's
+   drift is as large as the step, and about half of gear 3's runs were over eight, so over a
+   million noisy cycles of cold starts at ratio 16 one visit to gear 3 lasted 247 cycles at ss,
+   and the worst start at ratio 10 took 15.42 us to lock (the model's noisy statistics with the
+   slip-based rules, on the parameter files of the clean-clone CI run on 2e0a992).
+   Fix: gear 3's run limit is 16, with 8 kept in gears 0 to 2, where the noise is small against
+   the step. Over 300,000 cycles a ratio at ratios 10 and 16 and the three corners, limits of 8,
+   12, 16, 24 and 31 gave longest gear-3 visits of 118 to 236, 71 to 128, 66 to 104, 58 to 95 and
+   58 to 85 cycles, and worst lock times at ss of 15.42, 12.96, 12.96, 12.80 and 12.80 us. 16 is
+   taken, twice the other gears' limit, since beyond it the lock time gains little and a longer run
+   is less clearly a limit cycle.
+
+Lock time was missed at every corner with the noise on
+   Cause: besides the lock rules above, the calibration took 7.2 us before acquisition at tt (bias
+   wait 1.36, band search 4.2, gain 1.66 us), and with the slip-based rules and gear 3's limit of
+   16 the worst noisy start still took 12.96 us at ss, against the aim of 12.
+   Fix: the first three band-search windows, which try bands 16, 8 and 4 apart, are half as long,
+   and the bias wait is 40 cycles from the slowest measured start (ss, 99.9% after 0.73 us), not
+   64. The worst noisy start then took 11.1, 11.4 and 10.5 us at tt, ss and ff on the same
+   parameter files.
+
+At ff a few noisy cold starts at ratio 10 set cal_fail at band 31
+   Cause: with the 7.1 fF band unit, 500 MHz at ff with the tuning table shifted 5.7 to 6% faster
+   lies near fine 165 of band 31. There the two gain windows differ by only about eight counts,
+   so one count either way moved the solved code below 0, and an end band with its code out of
+   0 to 2047 sets cal_fail. 25 of 2166 random noisy starts missed (model bench at ff, b205db7
+   merged with the band unit).
+   Fix: an end band keeps a solved code up to 256 LSB outside the range, clamped to it, and the
+   top gear takes up the rest. None of about 2160 starts missed with two seeds, and a target 8%
+   beyond band 0's fastest code still sets cal_fail.
+
+Three calibration tests were decided by less than one count
+   Cause: the Icarus calibration test expected band 6 with bands 1.77% above and 2.3% below the
+   target, band 5 at 8.0% above against band 6 at 7.8% below, and a neighbour window across a band
+   0.3% below the target, while a count window resolves 0.8% at N = 16. With the half-length
+   search windows the counts fell at another phase of the divided clock, and the band 6 and
+   re-centring cases chose the other band.
+   Fix: the nearer bands now lie three counts nearer (1% against 3%, 7% against 9.5%), and the
+   neighbour check takes either band across a target within a count. The DR3 case of the logic
+   bench (0.997 against 1.064) was unchanged and passes.
+
+The model bench at ss gave 17.4 ps of jitter after the band unit grew
+   Cause: with the 7.1 fF unit the band table's 800 MHz code at ss moved to about 1512, and the
+   characterisation's 64-code DAC step about it crossed 1536, the edge of a unary segment, where
+   every binary bit switches too. The step's settling read 3.4 and 4.4 times the step at 1 and 2
+   ns and a delay of 0.14 ns, and the model, which takes that shape for every code change, gave
+   17.39 ps of jitter, a 23.4 ps limit cycle and noiseless starts that never locked (signoff sim
+   model at ss, a1313f8).
+   Fix: the step stays inside one unary segment, on the side of the 800 MHz code. A carry's own
+   charge is the subject of the replay of the transistor run's codes.
+
 Benches
 -------
 
