@@ -17,6 +17,14 @@ turns the fine code into the controls vn and vp of a four-stage ring of dual-inv
 loop, and eight inverter-chain buffers drive the phases. The register map and the logic's timing
 are given in Registers.
 
+After reset and a control write the logic calibrates the band by counting, sets the fine code from
+the oscillator's counted gain, and acquires through the gears, in about 10 to 13 us. lock is
+asserted in tracking after two count windows (64 cycles, counted from the third gear on) in which
+every reference cycle, from falling edge to falling edge, held exactly one divided edge. Any cycle
+slip or the fine code at a rail is a loss of lock, which sets lol and, with auto_relock, starts a
+new calibration. The loop's own noise does not cause slips, so lock holds while the output is
+locked, and a frequency step of 1% or more in tracking shows as loss of lock within about 1 us.
+
 Pins
 ----
 
@@ -58,13 +66,15 @@ Fine step near 800 MHz (kHz)             at most 150     76.93    72.41    78.78
 Settling from 20 ns after a step (LSB)   at most 0.5     0.044    0.129    0.057    met
 Supply pushing at 800 MHz (%/V)                          102.8    101.9    98.6
 Divider count errors                     0               0        0        0        met
-Limit cycle (ps)                         at most 30      19.75    18.92    20.37    met
-Bandwidth, noise on (MHz)                at most 5       3.88     3.06     4.29     met
-Bandwidth, noiseless (MHz)                               5.58     5.76     5.67
-Jitter, 10 kHz to 25 MHz (ps rms)        at most 15      10.83    13.25    9.54     met
-Lock time (us)                           at most 15      none     none     none     missed
-Lock time, noiseless (us)                                12.94    14.58    none
-Ring phase noise at 1 MHz (dBc/Hz)       at most -90     -98.30   -97.66   -98.35   met
+Limit cycle (ps)                         at most 30      19.79    18.10    20.61    met
+Bandwidth, noise on (MHz)                at most 5       4.11     3.10     4.50     met
+Bandwidth, noiseless (MHz)                               5.48     5.46     5.81
+Jitter, 10 kHz to 25 MHz (ps rms)        at most 15      11.22    13.54    9.72     met
+Lock time (us)                           at most 15      10.86    12.62    10.86    met
+Lock time, noiseless (us)                                10.12    11.28    9.82
+Loss-of-lock events, 2 million cycles    0               0        0        0        met
+Cycles with lock low, the same           0               0        0        0        met
+Ring phase noise at 1 MHz (dBc/Hz)       at most -90     -98.30   -97.66   -98.41   met
 Lock, peak to peak (ps)                  at most 30      16.69    11.40    11.25    met
 Locked cycles of the last 16             at least 16     16       16       16       met
 Transistor run count errors              0               0        0        0        met
@@ -83,17 +93,16 @@ tuning table at both ends. At the crossings the fine step is 80.88 kHz (ss at -4
 the overlap 60.19 and 63.53%, and the largest band step 8.35% (band 0 to 1) and 6.15%. The band
 step is the ratio of adjacent bands at either fine extreme, read from the bench's band table, and
 the re-centring window of 512 to 1535 holds steps up to 9%. The tuning curves at tt
-(doc/plots/tuning_tt.png) are drawn from the same run at tt. The loop and model figures were taken
-with the first cut's 6.8 fF unit. The divider figures are from
-1b79b1e and the model figures from the CI run on a clean clone of 175d1e0 (signoff run). With
-the noise on, 3 of 98 cold starts at tt (16 at ss, 6 at ff) do not lock within 3000 cycles, so
-the lock time is not measured. The starts that lock take 15.3 to 57.0 us at tt, 15.3 to 57.1 us
-at ss and 15.1 to 56.5 us at ff (1, 13 and 5 starts missed on 37618e6, whose table about the
-target skipped 20 ns). With the DAC and bias noise removed from the tt parameter file the worst start still takes 28 us,
-so the ring's own noise against the lock rule (four sign changes and no run over eight in 32
-tracking cycles) sets the lock time (a study on 49e71c0). At ff 48 of 1400 noiseless starts at
-ratio 10 with the tuning table shifted 3.5% or more do not lock either, as 500 MHz then lies
-below the slowest code.
+(doc/plots/tuning_tt.png) are drawn from the same run at tt. The divider figures are from 1b79b1e. The model figures are from `signoff sim
+signoff/magvane.toml model` at tt on a1313f8 and at ss and ff on b21adc9, with the 7.1 fF unit and
+the slip-based lock rules. The limit cycle, jitter and bandwidth are each the worst over the lock
+code's fraction in 1/32 LSB steps (the worst fractions for the jitter are 0.875, 0.313 and 0.469,
+and for the bandwidth 0.094, 0.063 and 0.094). The lock time is the worst over 1400 noiseless and
+364 noisy starts on a grid of ratio 10 to 16, table shift within 6% either way and release phase,
+and about 4300 noisy starts at ratios 10 and 16 with the shift and phase drawn at random. Every
+start locked. The worst start at ss took 0.90 us of bias wait, 3.24 us of band search, 1.66 us of
+gain windows, 6.80 us in the gears and 0.02 us from tracking to lock. The loss-of-lock rows count
+over a million noisy cycles after the first lock at each of ratios 10 and 16, with auto_relock on.
 
 The DAC and bias noise on vn and vp is -95.2, -94.3 and -96.2 dBc/Hz at 1 MHz at tt, ss and ff
 (a .noise run of the DAC and bias alone at the 800 MHz code), 2 to 4 dB below the ring's own.

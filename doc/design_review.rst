@@ -23,9 +23,9 @@ Findings of the first review
        holds the eight sign changes that the first lock rule asked for.
      - Serious
      - Lock needs four sign changes in 32 tracking cycles, no run longer than eight, and a count within one
-       of W.
-     - The logic bench's decision-pattern cases, with the lock detector in the RTL, and the loop bench's
-       lock and locked_cycles rows at every corner. The model's lock_time is listed in signoff/pending.
+       of W. Replaced by the slip-based rules of R5-1 and R6-1.
+     - The logic bench's decision-pattern cases (dr1), which now lock on any pattern without a slip,
+       and the loop bench's lock and locked_cycles rows at every corner.
    * - DR2
      - Gears on a fixed 8-cycle dwell leave the integrator wound up. A +4.9% residual locks after 5.4 us and
        a free-running divider leaves up to 77% of starts unlocked.
@@ -34,8 +34,7 @@ Findings of the first review
        gears 128, 32, 8, 2, 1 with Ki = Kp/8 shift after three sign changes within 16 to 48 cycles, and the
        integrator holds while the code is clamped.
      - The gears, dwell limits and clamp hold are checked by the filter test in Icarus, and div_rst by
-       the logic bench. The model's cold-start sweep is built (lock_time) and listed in
-       signoff/pending.
+       the logic bench. The model's cold-start sweep (lock_time) is met at every corner (R5-2).
    * - DR3
      - The binary band search keeps the bracketing band (851 MHz, +6.4%) instead of the nearer one, and
        cal_fail fires at an end band that could lock.
@@ -55,7 +54,7 @@ Findings of the first review
        0.65 ms.
      - Serious
      - The frequency counter runs in lock and sets lol when a window is off by more than one, and a ratio
-       write restarts calibration.
+       write restarts calibration. The count is now judged by slips (R6-1).
      - The logic bench's case of lock at ratio 15, a write of 16, loss of lock and relock.
    * - DR6
      - A ring at -90 dBc/Hz drifts 5.6 ps rms a cycle, more than the proportional path corrects, giving 15.5 to
@@ -236,11 +235,14 @@ The minor finding on wrong_signs is built into the loop bench, which compares ea
 sampled at the same edge, against the detector's offset and aperture read under the transistor run's own
 step and tolerance (row lock_sign, 0 at every corner on f8b174d).
 
-Latency of the tracking loop
-----------------------------
+Review of logic, model and corners, and of the plan changed for noise
+---------------------------------------------------------------------
 
-The review of logic, model and corners and the review of the plan changed for noise left the choice of
-the loop's latency to the model.
+The first of these reviews ran the project's own model on the parameter files of the clean-clone CI
+run on 2e0a992 and read the settling run cycle by cycle. In the second, one reviewer iterated the plan's
+loop equation with noise, without circuit simulation. The model runs named below are `signoff sim
+signoff/magvane.toml model --corner X`, at tt on a1313f8 and at ss and ff on b21adc9, whose only
+difference from a1313f8 is the DAC step of the characterisation, which at tt stays where it was.
 
 .. list-table::
    :header-rows: 1
@@ -251,26 +253,123 @@ the loop's latency to the model.
      - Severity
      - Fix
      - Covered by
-   * - R5-3 and R6-3
-     - With two cycles of latency the tracking limit cycle is about ten steps peak to peak. One cycle
-       lowers the limit cycle and the jitter but lifts ff's noisy bandwidth over 5 MHz, and with a
-       fractional Kp the bandwidth depends on the lock code's fraction.
+   * - R5-1
+     - Under its own noise the loop dropped lock about once every 20 us. Runs of equal decisions in
+       tracking reach 28 to 47 cycles, against a lock rule of no run over eight and loss of lock at 16.
      - Serious
-     - The model takes jitter and bandwidth as the worst over the lock code's fraction in 1/32 LSB steps,
-       as it takes the limit cycle. Two cycles with Kp = 1 LSB and one cycle with Kp = 3/4 LSB were
-       compared by their worst margin, and one cycle leaves the larger.
-     - The model's jitter, limit-cycle and bandwidth rows at every corner (273bf74). One cycle is not
-       yet built into the RTL.
+     - Lock and loss of lock by cycle slips, judged on the falling edge of ref, and by the code at a
+       rail, with no rule on runs (Registers, Lock and loss of lock).
+     - Rows lol_events and lock_low_cycles, 0 and 0 at tt, ss and ff over a million noisy cycles
+       after the first lock at each of ratios 10 and 16 with auto_relock on, while the longest run in
+       tracking reached 52 to 54, 63 to 64 and 41 to 44 decisions. The logic bench's noisy hold
+       (10^5 cycles on the tt file, lock high throughout) and true-loss cases, and the planted bug
+       logic_loss_equal_decisions, which fails that hold (1582 lock-low cycles).
+   * - R5-2
+     - Lock time was missed even with lock rules set from noise (17.5 us at tt, 16.5 us at ss).
+     - Serious
+     - The slip-free count runs from gear 2 on, so lock follows tracking at once. The first three
+       band-search windows are half as long, the bias wait is 40 cycles from the slowest measured start
+       (ss, 99.9% after 0.73 us), and gear 3 takes runs up to 16.
+     - lock_time met at every corner: 10.86, 12.62 and 10.86 us at tt, ss and ff, worst over the
+       1400 noiseless and 364 noisy grid starts and about 4300 random noisy starts at ratios 10 and
+       16. The worst start at ss took 0.90 us of bias wait, 3.24 of band search, 1.66 of gain windows,
+       6.80 in the gears and 0.02 to lock. The 12 us aim is met at tt and ff, not at ss.
+   * - R5-3
+     - Two cycles of latency cost a third of the limit cycle and jitter, and one cycle lifts the
+       bandwidth over 5 MHz.
+     - Serious
+     - The model compared two cycles as built with one cycle and a tracking Kp of 3/4 LSB. Two cycles
+       are kept, see Latency below.
+     - Rows jitter, limit_cycle and bandwidth at every corner, each the worst over the lock code's
+       fraction.
+   * - R5-4
+     - At ff the lowest frequency (476 MHz) left no room for the lock sweep's 6%, and 45 of 1400
+       noiseless starts at ratio 10 never locked.
+     - Serious
+     - The band unit is 7.1 fF (was 6.8 fF), and an end band keeps a solved code up to 256 LSB outside
+       the range, clamped.
+     - range_low 460.08 MHz at ff (dco bench, 2435a07), and lock_time at ff with every start locked.
+   * - R5-5
+     - The model overshoots the transistor loop at ss and ff (model_peak 26.5 and 23.0%).
+     - Serious
+     - Replay of the transistor run's codes into the dco deck and the model's oscillator (R6-5).
+     - model_peak, listed in signoff/pending.
+   * - R6-1
+     - A count within one of W hides frequency steps of 1.5 to 3%, which the tracking gear cannot follow.
+     - Serious
+     - The count is exact: one divided edge in every cycle from falling edge to falling edge of ref.
+     - The logic bench's steps in tracking at tt, noise off: +1, +2, +3 and -3% slip after 56, 29,
+       20 and 20 cycles and set lol 2 cycles after the slip (1.16, 0.62, 0.44 and 0.44 us after the
+       step). Steps of +0.3 and -0.3% do not slip in 3000 cycles (largest error 6.78 and 7.65 ns)
+       and leave lock high. The rail cases set lol one cycle after fine reaches 2047 or 0, and a
+       ratio write sets it at once.
+   * - R6-2
+     - A run-length rule checked against a million cycles would still fire about once an hour.
+     - Serious
+     - No run-length rule for loss of lock.
+     - As R5-1.
+   * - R6-3
+     - A fractional Kp's bandwidth moves with the lock code's fraction.
+     - Serious
+     - Bandwidth and jitter are the worst over the fraction in 1/32 LSB steps.
+     - bandwidth 4.11, 3.10 and 4.50 MHz at fractions 0.094, 0.063 and 0.094, and jitter 11.22, 13.54
+       and 9.72 ps at 0.875, 0.313 and 0.469 (tt, ss, ff).
+   * - R6-4
+     - The range did not hold the lock sweep's 6% at either end.
+     - Serious
+     - The lowest frequency at ff at most 465 MHz and the highest at ss at least 864 MHz.
+     - 460.08 MHz at ff and 885.67 MHz at ss (dco bench, 2435a07), with every dco row met at tt, ss
+       and ff and at both crossings.
+   * - R6-5
+     - A one-LSB toggle figure would mis-state the DAC's charge in a step response.
+     - Serious
+     - Replay of the transistor run's codes open loop, and the charge per transition where the phases
+       part.
+     - Not yet run, listed in signoff/pending under model_peak.
 
-Both choices were run in the model at 273bf74 on the parameter files of the clean-clone CI run on
-2e0a992. For one cycle the logic was changed outside the RTL: the falling-edge capture of the decision
+The minor findings: the count runs during the last gears (from gear 2), the gain windows are not
+shortened, since at ratio 10 the two windows differ by only about eight counts at the slowest band,
+and the half-cycle path is not built, since two cycles are kept. The steps of 0.3% do not slip, with
+excursions of 6.8 and 7.7 ns against the 10 ns that a slip needs.
+
+Noisy statistics
+~~~~~~~~~~~~~~~~
+
+The gear-shift test is sized from noisy cold starts of the model, each with the tuning table shifted
+at random within plus and minus 6% and a random release phase, run until lock, over a million cycles a
+ratio, and from the hold of a million cycles after a first lock (the model runs above, printed in the
+bench's log). The longest visit to each gear and the longest run of equal decisions in it, worst of
+ratios 10 and 16:
+
+=====  ==================  ==================  ==================
+Gear   tt visit, run       ss visit, run       ff visit, run
+=====  ==================  ==================  ==================
+0      89, 33              94, 34              83, 30
+1      63, 23              65, 25              63, 22
+2      77, 24              80, 25              64, 23
+3      123, 34             153, 38             94, 32
+4      24, 17              21, 21              23, 17
+hold   52 to 54 (run)      63 to 64 (run)      41 to 44 (run)
+=====  ==================  ==================  ==================
+
+Gear 4's line is tracking until lock, and the hold line the longest run over a million tracking
+cycles. About 2100 to 2200 starts ran a ratio at each corner and none failed to lock within 3000
+cycles. In gear 3 runs over 16 decisions made up 1003 to 1422 of about 6600 to 6900 sign changes,
+and with its first limit of 8 about half its runs were over it (Design failures, Logic). No gear
+stalls: the longest visit is 153 cycles, in gear 3 at ss.
+
+Latency
+~~~~~~~
+
+Both choices were first compared with the first lock rules and the 6.8 fF band unit, in the model at
+273bf74 on the parameter files of the clean-clone CI run on 2e0a992. For one cycle the logic was changed outside the RTL: the falling-edge capture of the decision
 feeds the filter directly, and the tracking gear's proportional step of 12/16 LSB goes through the
 tracking integrator's carry (residue, widened to sixteenths). Kp = 12/16 puts ff's worst noisy
 bandwidth near 4.5 MHz. At ff, 13/16 gave 5.59 and 5.23 MHz and 11/16 gave 3.50 and 4.19 MHz over
 seeds 1 and 2. Jitter, limit cycle and bandwidth are the worse of seeds 1 and 2. The lock time is the
 worst over the model's 1400 noiseless cold starts by the lock output as built. The tracking entry is
-the worst time from rst_n rising to state 3 of register 4 over the 98 noisy cold starts, because the
-lock output's rules are being changed.
+the worst time from rst_n rising to state 3 of register 4 over the 98 noisy cold starts, since the
+first lock rules rarely locked under noise.
 
 =========================  =====  ===================  ======================
 Figure                     Limit  Two cycles, Kp = 1   One cycle, Kp = 3/4
@@ -285,7 +384,7 @@ worst margin                      2.8% (lock at ss)    8.8% (bandwidth at ff)
 =========================  =====  ===================  ======================
 
 The margin is the distance to the limit as a fraction of the limit. Without the noiseless lock time,
-whose rules are changing, the worst margin of two cycles is 7.3% (jitter at ss) against 8.8%. Seeds 1
+whose rules were replaced, the worst margin of two cycles is 7.3% (jitter at ss) against 8.8%. Seeds 1
 and 2 differ by up to 0.16 ps in jitter and 0.17 MHz in bandwidth, so that comparison alone lies within
 the scatter of the seeds. At ff the starts at ratio 10 with the tuning table shifted by 3.5% or more
 (48 noiseless and 4 noisy starts with two cycles, 41 and 3 with one) never reach tracking, because of
@@ -298,4 +397,11 @@ integrator registers has the low phase of ref, 9 ns at a 45% duty, instead of a 
 synthesis by the kit's stock flow (no placement, tt library) that path takes 11.1 ns, 2.1 ns too long,
 against 10.8 ns of a 20 ns period with two cycles. The filter should therefore compute both next codes
 and integrators during the cycle and let the captured decision select between them, which leaves a
-multiplexer in the half cycle.
+multiplexer in the half cycle. This is not built.
+
+With the slip-based lock rules, the shorter calibration and the 7.1 fF band unit, two cycles give
+jitter of 11.22, 13.54 and 9.72 ps, limit cycles of 19.79, 18.10 and 20.61 ps, bandwidths of 4.11,
+3.10 and 4.50 MHz and lock times of 10.86, 12.62 and 10.86 us at tt, ss and ff (the model runs at
+the head of this section). Their worst margin is 9.7% (jitter at ss), against 8.8% for one cycle
+(bandwidth at ff), whose bandwidth depends on the tracking loop and not on the lock rules or the lock
+time. The loop therefore keeps two cycles, and the filter's path has the whole reference period.

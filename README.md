@@ -43,11 +43,13 @@ signoff/pending, which CI prints.
 | fine_step near 800 MHz (kHz) | at most 150 | 76.93 | 72.41 | 78.78 | dco bench, schematic, 2435a07 |
 | dac_settle from 20 ns (LSB) | at most 0.5 | 0.044 | 0.129 | 0.057 | dco bench, schematic, 2435a07 |
 | divider_count, ratios 4 and 10 to 16 | 0 | 0 | 0 | 0 | divider bench, schematic, 1b79b1e |
-| limit_cycle (ps) | at most 30 | 19.75 | 18.92 | 20.37 | model bench, estimate, signoff run in CI on a clean clone of 175d1e0 |
-| bandwidth, noise on (MHz) | at most 5 | 3.88 | 3.06 | 4.29 | model bench, estimate, signoff run in CI on a clean clone of 175d1e0 |
-| jitter, 10 kHz to 25 MHz (ps rms) | at most 15 | 10.83 | 13.25 | 9.54 | model bench, estimate, signoff run in CI on a clean clone of 175d1e0 |
-| lock_time (us) | at most 15 | not measured | not measured | not measured | model bench, signoff run in CI on a clean clone of 175d1e0: 3, 16 and 6 of 98 noisy cold starts do not lock |
-| ring_pn, stretch (dBc/Hz at 1 MHz) | at most -90 | -98.30 | -97.66 | -98.35 | model bench, estimate, signoff run in CI on a clean clone of 175d1e0 |
+| limit_cycle (ps) | at most 30 | 19.79 | 18.10 | 20.61 | model bench, estimate, worst over the lock code's fraction, a1313f8 (tt) and b21adc9 (ss, ff) |
+| bandwidth, noise on (MHz) | at most 5 | 4.11 | 3.10 | 4.50 | model bench, estimate, worst over the lock code's fraction, a1313f8 (tt) and b21adc9 (ss, ff) |
+| jitter, 10 kHz to 25 MHz (ps rms) | at most 15 | 11.22 | 13.54 | 9.72 | model bench, estimate, worst over the lock code's fraction, a1313f8 (tt) and b21adc9 (ss, ff) |
+| lock_time, worst noisy start (us) | at most 15 | 10.86 | 12.62 | 10.86 | model bench, a1313f8 (tt) and b21adc9 (ss, ff) |
+| lol_events, 2 million noisy cycles after lock | 0 | 0 | 0 | 0 | model bench, a1313f8 (tt) and b21adc9 (ss, ff) |
+| lock_low_cycles, the same cycles | 0 | 0 | 0 | 0 | model bench, a1313f8 (tt) and b21adc9 (ss, ff) |
+| ring_pn, stretch (dBc/Hz at 1 MHz) | at most -90 | -98.30 | -97.66 | -98.41 | model bench, estimate, a1313f8 (tt) and b21adc9 (ss, ff) |
 | lock and lock_tt, settling run (ps) | at most 30 | 16.69 | 11.40 | 11.25 | loop bench, schematic, 37618e6 |
 | locked_cycles of the last 16 | at least 16 | 16 | 16 | 16 | loop bench, schematic, 37618e6 |
 | lock_count, transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, 37618e6 |
@@ -66,8 +68,10 @@ lock output high in all of them. Supply pushing at 800 MHz is
 102.8 %/V at tt (dco bench, schematic, 2435a07). The transistor runs of the loop bench are step
 responses in a held gear, not lock runs: read cycle by cycle they drift at tt and ss and swing
 by 56.9 ps about a settled mean at ff, so none is called locked.
-The loop and model rows were taken with the first cut's 6.8 fF band capacitor unit, before the
-7.1 fF unit of 2435a07.
+The loop rows were taken with the first cut's 6.8 fF band capacitor unit and the first lock rules,
+before the 7.1 fF unit of 2435a07 and the slip-based lock of b205db7. Lock is asserted after two
+count windows without a cycle slip in tracking, and any slip or a railed code is a loss of lock
+(Registers, Lock and loss of lock).
 
 The Magvane datasheet gives every row with its corner figures and runs.
 
