@@ -111,10 +111,10 @@ filters with a start-up bypass, and the vp branch runs at twice and the vn repli
 the first cut's current. The DAC and bias draw 4.6 mW at tt, above the architecture's 1.5 mW, as
 only current lowers the remaining replica and base mirror noise. The phase noise at 1 MHz by
 source against the fine code of the 800 MHz band at tt (doc/plots/phase_noise_tt.png, drawn from
-`signoff sim signoff/magvane.toml model --corner tt` on 37618e6, schematic netlists, ngspice
-estimates) puts the DAC first at -94.5 to -96.6 dBc/Hz, then the main
-inverters near -100 and the vn branch near -104.6; the dashed lines carry each ring source's
-flicker from the 800 MHz code by the dual-inverter tuning equation.
+`signoff sim signoff/magvane.toml model --corner tt` on a1313f8, schematic netlists, ngspice
+estimates) puts the DAC first at -94.6 to -96.7 dBc/Hz, then the main inverters near -100 and the
+vn branch near -105. The dashed lines carry each ring source's flicker from the 800 MHz code by
+the dual-inverter tuning equation.
 
 The loop bench's figures are from 37618e6. The lock rows come from the settling run, and the
 count, sign and power rows from the transistor run, which holds the table's fixed 20 ps step.

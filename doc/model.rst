@@ -139,15 +139,27 @@ Name                        Unit    Definition
 ==========================  ======  ==================================================================
 lock_time_us                us      worst time from rst_n rising to the logic's lock output, over
                                     cold starts with calibration at every ratio 10 to 16, the tuning
-                                    table scaled by −6% to +6% (25 steps, noise off, and 7 steps
+                                    table scaled by −6% to +6% (25 steps, noise off, and 13 steps
                                     with noise on), and the oscillator phase at the div_rst release
-                                    (8 phases, 2 with noise on). The bias ramps from the [bias]
-                                    table after pd falls. A start that does not lock within 3000
-                                    cycles (60 us) leaves lock_time_us out.
+                                    (8 phases, 4 with noise on), and over the noisy starts of the
+                                    statistics below. The bias ramps from the [bias] table after pd
+                                    falls. A start that does not lock within 3000 cycles (60 us)
+                                    leaves lock_time_us out.
 lock_time_noiseless_us      us      the same over the noise-off starts
-lock_time_ratio,            N, %    ratio, band residual (f(band, 1024)/target − 1) and table shift
-lock_time_residual_pct,             of the worst start
-lock_time_shift_pct
+lock_time_noise,            N, %    whether the worst start had the noise on, and its ratio; for a
+lock_time_ratio,                    grid start also its band residual (f(band, 1024)/target − 1),
+lock_time_residual_pct,             table shift and release phase
+lock_time_shift_pct,
+lock_time_release_phase
+lock_time_bias_us,          us      the worst start by phase: reset to the band search, the search,
+lock_time_search_us,                the gain windows and fine code (with a band move), the gears to
+lock_time_gain_us,                  tracking, and tracking to lock
+lock_time_gears_us,
+lock_time_lock_us
+lol_events                  count   rising edges of lol over a million noisy cycles after the first
+                                    lock at each of ratios 10 and 16, auto_relock on
+lock_low_cycles             count   cycles with lock low over the same cycles
+hold_cycles                 cycles  the cycles those two counts cover
 limit_cycle_pp_ps           ps      noise off, peak-to-peak phase error over the last 256 cycles of
                                     640 in tracking, the worst over the lock code's fraction in
                                     1/32 LSB steps at the fine code (512 to 1535, target band) with
@@ -174,6 +186,14 @@ ring_pn_dbc                 dBc/Hz  ring sources at 1 MHz offset on 800 MHz, the
 oscillator_pn_dbc           dBc/Hz  the same with the dac and bias sources
 ==========================  ======  ==================================================================
 
+The noisy statistics run cold starts at ratios 10 and 16, each with the table shift drawn from
+−6% to +6% and the release phase from 0 to 1 (a seeded generator), until a million cycles have run
+at the ratio, and log for each gear the cycles, visits, longest visit, longest run of equal
+decisions, sign changes and runs over 8, 16, 24 and 32. The hold then runs one noisy cold start with
+auto_relock to its first lock and a million cycles after it, and logs the same for tracking with the
+phase error's rms and largest value. A start of the statistics that does not lock within 3000 cycles
+leaves lock_time_us out, naming the first such start.
+
 A tracking run is a manual start at ratio 16 with the table scaled to put 800 MHz at the chosen
 code, the bias and oscillator settled at the load (as a bench that holds the bias's pd low), and it
 runs until the logic reports tracking.
@@ -185,8 +205,8 @@ and each later fraction from the point below the last corner and the one above i
 outward one point at a time until the lowest is at least −3 dB and the highest below, and the
 corner is interpolated as for the whole list, so most fractions take two points. At 273bf74 on the
 parameter files of the clean-clone CI run on 2e0a992, seeds 1 and 2 gave worst jitter within 0.16 ps
-of each other and worst bandwidth within 0.12 MHz at every corner. A whole figures run takes about
-41 CPU-seconds on the synthetic parameters, and 40 to 46 on those files.
+of each other and worst bandwidth within 0.12 MHz at every corner. A whole figures run takes about 75 CPU-seconds on the parameter files of the model bench (a1313f8
+at tt), of which the statistics take about 40.
 
 Step response and comparison
 ----------------------------
@@ -214,7 +234,7 @@ the step.
 ``magvane_model compare MODEL_TABLE TRANSISTOR_TABLE --step-ps S`` reads two such tables (columns
 cycle and error_ps, consecutive cycles, at least four before the step) over their common cycles.
 For each, the baseline is the mean error before the step. The settling time is the first cycle
-from which the error stays within 30% of |S| of the baseline (it must settle at least four cycles
+from which the error stays within 30% of the step size S of the baseline (it must settle at least four cycles
 before the end), and the peak is the largest excursion past the baseline against the step (a later
 reference lowers t_div − t_ref, so the overshoot has the sign of S). It prints settling_error_pct
 and peak_error_pct in percent of the transistor figures, with both responses' figures beside them.
