@@ -273,7 +273,9 @@ difference from a1313f8 is the DAC step of the characterisation, which at tt sta
      - lock_time met at every corner: 10.86, 12.62 and 10.86 us at tt, ss and ff, worst over the
        1400 noiseless and 364 noisy grid starts and about 4300 random noisy starts at ratios 10 and
        16. The worst start at ss took 0.90 us of bias wait, 3.24 of band search, 1.66 of gain windows,
-       6.80 in the gears and 0.02 to lock. The 12 us aim is met at tt and ff, not at ss.
+       6.80 in the gears and 0.02 to lock. The 12 us aim is met at tt and ff, not at ss, where
+       another seed of the random starts at ratio 16 gave 13.30 us (a band move, the statistics
+       command of the model on the same parameter file).
    * - R5-3
      - Two cycles of latency cost a third of the limit cycle and jitter, and one cycle lifts the
        bandwidth over 5 MHz.

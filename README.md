@@ -57,8 +57,8 @@ signoff/pending, which CI prints.
 | model_settling (%) | at most 20 | 4.00 | 6.06 | 18.18 | loop bench, schematic and model, 37618e6 |
 | model_peak (%) | at most 20 | 17.49 | 26.48 (missed) | 23.03 (missed) | loop bench, schematic and model, 37618e6 |
 | power at 800 MHz (mW) | at most 20 | 11.70 | | | loop bench, schematic, with OpenSTA for the logic, 37618e6 |
-| logic_bench, failed checks | 0 | 0 | | | logic bench, befc27d |
-| logic_reset, unknown outputs | 0 | 0 | | | logic bench (Icarus), befc27d |
+| logic_bench, failed checks | 0 | 0 | | | logic bench, 4f2df73 |
+| logic_reset, unknown outputs | 0 | 0 | | | logic bench (Icarus), 4f2df73 |
 | phase_spacing, flow rows | | not built | | | phases and flow benches |
 
 Every run above is `signoff sim signoff/magvane.toml BENCH --corner X` on the commit named. The
