@@ -104,6 +104,12 @@ start locked. The worst start at ss took 0.90 us of bias wait, 3.24 us of band s
 gain windows, 6.80 us in the gears and 0.02 us from tracking to lock. The loss-of-lock rows count
 over a million noisy cycles after the first lock at each of ratios 10 and 16, with auto_relock on.
 
+The logic rows are from `signoff sim signoff/magvane.toml logic` on 4f2df73, whose self-checking
+bench passes all 97 checks around the loop model on the tt parameter file. Among them, frequency
+steps of 1, 2 and 3% in tracking slip after 56, 29 and 20 cycles and set lol two cycles after the
+slip (1.16, 0.62 and 0.44 us after the step), steps of 0.3% either way do not slip and leave lock
+high with excursions of 6.8 and 7.7 ns, and a noisy hold of 10^5 cycles keeps lock high throughout.
+
 The DAC and bias noise on vn and vp is -95.2, -94.3 and -96.2 dBc/Hz at 1 MHz at tt, ss and ff
 (a .noise run of the DAC and bias alone at the 800 MHz code), 2 to 4 dB below the ring's own.
 The static references behind the base current and the unit and cascode feeds sit behind 5 kHz RC
