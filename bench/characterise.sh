@@ -312,6 +312,19 @@ target_table() {
     sort -k2,2n -u "$out.part" > "$out.sorted"
     mv "$out.sorted" "$out"
     rm -f "$out.part"
+
+    # the loop bench's held gear moves the code by up to ten below the target's code and six above,
+    # where the table's straight line from the point 160 codes below missed the ring by 11 to 18 ppm
+    # at ss. these codes go to the model alone, after the loop bench has taken its lock code.
+    [ -n "$target_step" ] || return 0
+    : > "$work/target_near.txt.part"
+    for fine in $(seq $((code - 10)) 2 $((code + 6))); do
+        [ "$fine" -ge 0 ] && [ "$fine" -le 2047 ] && [ "$fine" != "$code" ] || continue
+        guess=$(awk -v a="$low" -v b="$high" -v c="$fine" 'BEGIN { print 0.97 * (a + (b - a) * c / 2047) }')
+        frequency_at "$band" "$fine" $target_cycles "$guess" "$skip" "$target_step"
+        echo "$point" >> "$work/target_near.txt.part"
+    done
+    mv "$work/target_near.txt.part" "$work/target_near.txt"
 }
 
 # fine code step on a reference edge
@@ -786,6 +799,8 @@ done
 if grep -q '^\* ring_core$' "$SIGNOFF_NETLIST"; then netlist=schematic; else netlist=extracted; fi
 band=$(cat "$work/band.txt")
 
+[ -z "$target_step" ] || [ -s "$work/target_near.txt" ] || fail "no codes about the target's code"
+
 # the loop bench's file holds the target band's row alone and no bias start, which its step run
 # does without
 table_bands=$(seq 0 31)
@@ -811,6 +826,10 @@ table_bands=$(seq 0 31)
     echo "band = $band"
     echo "fine = [$(awk '{ print $2 }' "$work/target.txt" | row)]"
     echo "hz = [$(awk '{ print $3 }' "$work/target.txt" | row)]"
+    if [ -n "$target_step" ]; then
+        echo "near_fine = [$(awk '{ print $2 }' "$work/target_near.txt" | row)]"
+        echo "near_hz = [$(awk '{ print $3 }' "$work/target_near.txt" | row)]"
+    fi
     echo
     echo "[dac]"
     cat "$work/step.out"

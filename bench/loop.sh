@@ -18,6 +18,11 @@ transistor_last_edge=54
 transistor_gear=3
 baseline_cycles=5
 
+# the replay takes the transistor run's codes from two edges before the step to 16 after it,
+# where the model's overshoot builds
+replay_first=$((transistor_step_edge - 2))
+replay_last=$((transistor_step_edge + 16))
+
 source bench/loop_common.sh
 
 # transistor run, the longest, on a core of its own as soon as the table about the target gives
@@ -29,9 +34,31 @@ transistor_deck "$table_code" 1 > "$transistor.sp"
 (
     trap '[ -n "${ngspice_pid:-}" ] && kill "$ngspice_pid" 2> /dev/null' EXIT
     run_loop "$transistor.sp" offset $transistor_step_edge $transistor_step_ps $transistor_last_edge \
-        "v(ref) v(div) v(out0) i(vdd)" $transistor_step fixed
+        "v(ref) v(div) v(out0) i(vdd)" $transistor_step fixed $((replay_last + 1))
 ) &
 transistor_pid=$!
+
+# the replay of the transistor run's codes into the oscillator deck and the model's oscillator, on
+# a core of its own once the transistor run has passed its last edge. the logic prints the code
+# of edge k at edge k + 1.
+(
+    while [ ! -f "${transistor}_early.ready" ]; do
+        kill -0 $transistor_pid 2> /dev/null || fail "the transistor run ended before edge $((replay_last + 1))"
+        sleep 2
+    done
+    mkdir -p "$dir/replay"
+    "$measure" edges "${transistor}_early_wave.txt" --signal "v(ref)" --threshold "$threshold" \
+        > "$dir/replay/reference_edges.txt" || fail "no reference edges for the replay"
+    grep -ao 'logic_cycle [-0-9 ]*' "$transistor.log" | awk -v a=$replay_first -v b=$replay_last '
+        NR == FNR { if (FNR > 1) time[FNR - 2] = $1; next }
+        FNR == 1 { print "edge time_s fine band" }
+        $2 >= a && $2 <= b && ($2 in time) { print $2, time[$2], $4, $5; rows++ }
+        END { exit rows != b - a + 1 }' "$dir/replay/reference_edges.txt" - > "$dir/replay/codes.txt" \
+        || fail "no codes of edges $replay_first to $replay_last in the transistor run"
+    exec bash "$root/bench/replay.sh" "$dir/replay/codes.txt" "$params" "$dir/replay" \
+        --preset-fine "$table_code" --preset-band "$table_band"
+) > "$dir/replay_figures.txt" 2> "$dir/replay_report.txt" &
+replay_pid=$!
 
 read_characterisation
 [ "$band" = "$table_band" ] && [ "$lock_code" = "$table_code" ] \
@@ -118,6 +145,14 @@ if [ "$SIGNOFF_CORNER" = tt ]; then
     echo "power_mw = $(awk -v a="$analog_mw" -v l="$logic_mw" 'BEGIN { printf "%.3f", a + l }')"
 fi
 
+status=0
+wait $replay_pid || status=$?
+replay_pid=
+cat "$dir/replay_report.txt" >&2
+[ "$status" = 0 ] || fail "the replay failed"
+cat "$dir/replay/replay_phase.txt" "$dir/replay_figures.txt" >&2
+grep -E '^replay_phase_ps = ' "$dir/replay_figures.txt" || fail "no replay figure"
+
 # comparison with the model from the transistor run's own state at the first baseline cycle,
 # with the transistor run's decisions until the step, since the model draws a decision inside
 # the aperture at random.
@@ -140,7 +175,7 @@ awk -v k=$transistor_step_edge -v b=$baseline_cycles 'NR == 1 { print "cycle err
 "$model" step "$params" --fine "$start_fine" --integral "$start_integral" --gear $transistor_gear --band "$band" \
     --ratio $ratio --step-ps $transistor_step_ps --cycles $((transistor_last_edge - transistor_step_edge + 1)) \
     --early "$start_early" --pending "$start_pending" --error-ps "$start_error" --before $baseline_cycles \
-    --decisions "$decisions" \
+    --decisions "$decisions" --scale table \
     --table "$dir/model_step.txt" > "$dir/model_step.log" 2>&1 \
     || fail "the model's step run failed (see $dir/model_step.log)"
 # a response that does not settle within the run leaves both comparison rows without a figure,

@@ -1,5 +1,6 @@
 #include "figures.hpp"
 #include "params.hpp"
+#include "replay.hpp"
 #include "step_response.hpp"
 
 #include <cerrno>
@@ -22,8 +23,9 @@ const char* usage =
     "  magvane_model figures PARAMS\n"
     "  magvane_model step PARAMS --fine F --integral I --gear G --band B --ratio N --step-ps S --cycles K\n"
     "                --table OUT [--early 0|1] [--pending 0|1] [--before P]\n"
-    "                [--error-ps E] [--decisions D1,D2,...]\n"
-    "  magvane_model compare MODEL_TABLE TRANSISTOR_TABLE --step-ps S\n";
+    "                [--error-ps E] [--decisions D1,D2,...] [--scale centre|table]\n"
+    "  magvane_model compare MODEL_TABLE TRANSISTOR_TABLE --step-ps S\n"
+    "  magvane_model replay PARAMS --codes CODES --edges EDGES --origin S --settle S --table OUT\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -140,6 +142,12 @@ int run_step(const Arguments& arguments)
             start.decisions.push_back(item == "1");
         }
     }
+    if (arguments.options.count("scale")) {
+        const auto& scale = arguments.options.at("scale");
+        if (scale != "centre" && scale != "table")
+            throw UsageError("--scale takes centre or table, not " + scale);
+        start.table_scale = scale == "table";
+    }
     const auto& path = required(arguments, "table");
 
     auto rows = magvane::step_response(params, start);
@@ -170,6 +178,33 @@ int run_compare(const Arguments& arguments)
     return 0;
 }
 
+int run_replay(const Arguments& arguments)
+{
+    if (arguments.positional.size() != 1)
+        throw UsageError("replay takes one parameter file");
+    auto params = magvane::load_params(arguments.positional[0], magvane::Reading::step);
+    auto codes = magvane::read_replay_codes(required(arguments, "codes"));
+    auto edges = magvane::read_edge_times(required(arguments, "edges"));
+    double origin = number("origin", required(arguments, "origin"));
+    double settle = number("settle", required(arguments, "settle"));
+    const auto& path = required(arguments, "table");
+
+    auto result = magvane::replay(params, codes, edges, origin, settle);
+    std::ofstream table(path);
+    if (!table)
+        throw std::runtime_error(path + ": cannot be written");
+    magvane::write_replay_table(table, result);
+    if (!table.flush())
+        throw std::runtime_error(path + ": write failed");
+
+    std::cout.precision(6);
+    print("replay_phase_ps", std::fabs(result.largest_ps));
+    print("replay_signed_ps", result.largest_ps);
+    print("replay_last_ps", result.points.back().difference_ps);
+    print("replay_start_hz", result.start_hz);
+    return 0;
+}
+
 }
 
 int main(int argc, char** argv)
@@ -182,9 +217,11 @@ int main(int argc, char** argv)
             return run_figures(parse(argc, argv, {}));
         if (command == "step")
             return run_step(parse(argc, argv, {"fine", "integral", "gear", "band", "ratio", "step-ps", "cycles", "table",
-                                               "early", "pending", "before", "error-ps", "decisions"}));
+                                               "early", "pending", "before", "error-ps", "decisions", "scale"}));
         if (command == "compare")
             return run_compare(parse(argc, argv, {"step-ps"}));
+        if (command == "replay")
+            return run_replay(parse(argc, argv, {"codes", "edges", "origin", "settle", "table"}));
         throw UsageError("unknown command " + command);
     } catch (const UsageError& error) {
         std::cerr << "magvane_model: " << error.what() << '\n' << usage;

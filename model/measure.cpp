@@ -24,13 +24,15 @@ const char* usage =
     "usage:\n"
     "  measure freq FILE --signal NAME [--threshold V] [--from S] [--to S]\n"
     "  measure phase FILE --ref NAME --div NAME [--threshold V] [--last K] [--table PATH]\n"
+    "  measure edges FILE --signal NAME [--threshold V]\n"
     "\n"
     "FILE is an ngspice wrdata file written with wr_singlescale and wr_vecnames. Edges are rising\n"
     "crossings of the threshold, linearly interpolated. The threshold defaults to half of the signal's\n"
     "maximum (within the window for freq). phase takes t_div - t_ref in ps to the nearest rising edge of\n"
     "div for every reference edge that lies within the span of the divided edges, prints the\n"
     "peak-to-peak over the last K cycles (default 16) and writes one row a cycle to --table, with\n"
-    "cycles numbered by reference edge from 0.\n";
+    "cycles numbered by reference edge from 0. edges lists the rising edges of a signal, one time\n"
+    "in seconds a line under the header time_s.\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -199,6 +201,21 @@ int run_phase(const Arguments& arguments)
     return 0;
 }
 
+int run_edges(const Arguments& arguments)
+{
+    auto waveform = magvane::read_wrdata(arguments.file);
+    const auto& signal = waveform.column(arguments.required("signal"));
+    double threshold = arguments.number("threshold").value_or(magvane::half_max(waveform.time(), signal));
+    auto crossings = magvane::find_crossings(waveform.time(), signal, threshold, magvane::Edge::rising);
+    if (crossings.size() < 2)
+        throw std::runtime_error("too few edges: " + std::to_string(crossings.size()) + " on " + arguments.required("signal"));
+
+    std::cout << "time_s\n";
+    for (double time : crossings)
+        std::cout << format("%.12e", time) << "\n";
+    return 0;
+}
+
 }
 
 int main(int argc, char** argv)
@@ -217,6 +234,8 @@ int main(int argc, char** argv)
             return run_frequency(parse(argc, argv, {"signal", "threshold", "from", "to"}));
         if (command == "phase")
             return run_phase(parse(argc, argv, {"ref", "div", "threshold", "last", "table"}));
+        if (command == "edges")
+            return run_edges(parse(argc, argv, {"signal", "threshold"}));
         throw UsageError("unknown command '" + command + "'");
     } catch (const UsageError& error) {
         std::cerr << "measure: " << error.what() << "\n\n" << usage;

@@ -3,6 +3,7 @@
 #include <toml++/toml.hpp>
 
 #include <cmath>
+#include <map>
 #include <sstream>
 
 namespace magvane {
@@ -90,6 +91,27 @@ std::vector<double> numbers_of(const toml::node& node, const std::string& name)
 std::vector<double> numbers(const toml::table& table, const std::string& section, const std::string& key)
 {
     return numbers_of(node_of(table, section, key), section + key);
+}
+
+// codes about the lock code, read after the table itself, join it in code order
+void merge_near_codes(TargetBand& target, const std::vector<double>& fine, const std::vector<double>& hz)
+{
+    if (fine.size() != hz.size())
+        fail("target.near_hz", std::to_string(hz.size()) + " values for " + std::to_string(fine.size()) + " codes");
+    std::map<double, double> points;
+    for (std::size_t i = 0; i < target.fine.size() && i < target.hz.size(); ++i)
+        points[target.fine[i]] = target.hz[i];
+    for (std::size_t i = 0; i < fine.size(); ++i) {
+        if (fine[i] < 0 || fine[i] > 2047 || fine[i] != std::floor(fine[i]))
+            fail("target.near_fine", "holds " + std::to_string(fine[i]) + ", not a code");
+        points[fine[i]] = hz[i];
+    }
+    target.fine.clear();
+    target.hz.clear();
+    for (const auto& [code, hertz] : points) {
+        target.fine.push_back(code);
+        target.hz.push_back(hertz);
+    }
 }
 
 std::vector<int> integers(const toml::table& table, const std::string& section, const std::string& key)
@@ -276,6 +298,8 @@ Params load_params(const std::string& path, Reading reading)
     p.target.band = integer(target, "target.", "band");
     p.target.fine = numbers(target, "target.", "fine");
     p.target.hz = numbers(target, "target.", "hz");
+    if (target.contains("near_fine") || target.contains("near_hz"))
+        merge_near_codes(p.target, numbers(target, "target.", "near_fine"), numbers(target, "target.", "near_hz"));
 
     const auto& dac = table_of(root, "dac");
     p.dac.delay_ns = number(dac, "dac.", "delay_ns");

@@ -79,6 +79,12 @@ std::vector<StepRow> step_response(const Params& params, const StepStart& start)
     // the transistor run starts from the operating point, where the bias has fully settled, so
     // the last fraction of the start table (0.9991 at ss) is taken out of the scale
     double target = start.ratio * options.reference_hz;
+    if (start.table_scale) {
+        if (start.band != params.target.band)
+            throw std::runtime_error("step: band " + std::to_string(start.band) + ", but the target table is band " +
+                                     std::to_string(params.target.band));
+        target = interpolate(params.target.fine, params.target.hz, centre);
+    }
     double scale = target / (model.tuning().hz(start.band, centre) * local.bias.fraction.back());
     model.tuning().scale = scale;
 

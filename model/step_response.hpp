@@ -20,6 +20,7 @@ struct StepStart {
     std::optional<bool> pending;     // the decision at the edge before the first row
     std::optional<double> error_ps;  // at the first row, the detector's offset when not given
     std::vector<bool> decisions;     // taken at the rows before the step, when given, one a row
+    bool table_scale = false;        // the target table's own frequency at the centre, not N f_ref
     double step_ps = 0;              // the reference moves later by this much
     long cycles = 0;                 // rows from the step on
     long before = 8;                 // rows before the step

@@ -6,6 +6,7 @@
 #include "oscillator.hpp"
 #include "params.hpp"
 #include "phase_noise.hpp"
+#include "replay.hpp"
 #include "spectrum.hpp"
 #include "step_response.hpp"
 
@@ -83,6 +84,28 @@ TEST_CASE("parameter file: a missing file, key, table or row entry fails and nam
     CHECK(load_error(edited("delay_ps = 300.0", "delay_ps = 300.0.0", "unparsed")).find("line") != std::string::npos);
     CHECK(load_error(edited("fine = [0, 1024, 2047]", "fine = [0, 2047]", "short_row")).find("tuning.hz[0]") != std::string::npos);
     CHECK(load_error(edited("band = 12", "band = 12.5", "not_integer")).find("target.band: not an integer") != std::string::npos);
+}
+
+TEST_CASE("parameter file: codes about the lock code join the target table in code order")
+{
+    const std::string row = "hz = [7.039531e+08, 7.279648e+08, 7.519766e+08, 7.759883e+08, 8.000000e+08, 8.240117e+08, "
+                            "8.480234e+08, 8.720352e+08, 8.959531e+08]";
+    auto near = edited(row, row + "\nnear_fine = [1030, 1020]\nnear_hz = [8.006e+08, 7.9962e+08]", "near_codes");
+    auto params = magvane::load_params(near);
+    REQUIRE(params.target.fine.size() == 11);
+    CHECK(params.target.fine[4] == 1020);
+    CHECK(params.target.hz[4] == doctest::Approx(7.9962e8));
+    CHECK(params.target.fine[6] == 1030);
+    CHECK(params.target.hz[6] == doctest::Approx(8.006e8));
+    magvane::Tuning tuning(params);
+    CHECK(tuning.hz(12, 1030) / tuning.hz(12, 1024) == doctest::Approx(8.006 / 8.0).epsilon(1e-9));
+
+    auto short_row = edited(row, row + "\nnear_fine = [1030, 1020]\nnear_hz = [8.006e+08]", "near_short");
+    CHECK(load_error(short_row).find("target.near_hz") != std::string::npos);
+    auto outside = edited(row, row + "\nnear_fine = [2048]\nnear_hz = [9e+08]", "near_outside");
+    CHECK(load_error(outside).find("target.near_fine") != std::string::npos);
+    auto alone = edited(row, row + "\nnear_fine = [1030]", "near_alone");
+    CHECK(load_error(alone).find("target.near_hz") != std::string::npos);
 }
 
 TEST_CASE("parameter file: the noise table is needed by the figures only, and a garbled one fails")
@@ -416,6 +439,33 @@ TEST_CASE("step: the decisions given before the step set the codes, and a wrong 
     CHECK_THROWS_WITH(magvane::step_response(params, start), doctest::Contains("4 decisions for 5 rows"));
 }
 
+TEST_CASE("step: on the target table's own frequency the error moves by its distance from N f_ref each cycle")
+{
+    auto params = magvane::load_params(synthetic);
+    auto start = held_start();
+    start.pending = false;
+    start.error_ps = 20;
+    start.decisions = {true, false, true, false, true};
+    auto centred = magvane::step_response(params, start);
+    start.table_scale = true;
+    auto table = magvane::step_response(params, start);
+
+    // base 1030 - 2 - 2 and integral 21/8 put the centre at 1028.625, 542 ppm above 800 MHz in the
+    // synthetic target band, so the divided edge comes 10.8 ps earlier each cycle
+    double centre = 1028.625;
+    double fast = magvane::interpolate(params.target.fine, params.target.hz, centre) / 800e6 - 1;
+    CHECK(fast * 1e6 == doctest::Approx(542).epsilon(0.01));
+    REQUIRE(table.size() == centred.size());
+    CHECK(table[0].error_ps == doctest::Approx(centred[0].error_ps).epsilon(1e-6));
+    for (std::size_t k = 1; k < 5; ++k) {
+        CHECK(table[k].fine == centred[k].fine);
+        CHECK(table[k].error_ps - centred[k].error_ps == doctest::Approx(-20000 * fast * static_cast<double>(k)).epsilon(0.03));
+    }
+
+    start.band = 11;
+    CHECK_THROWS_WITH(magvane::step_response(params, start), doctest::Contains("the target table is band 12"));
+}
+
 namespace {
 
 std::string step_table(const magvane::Params& params, const magvane::StepStart& start)
@@ -584,4 +634,134 @@ TEST_CASE("filter state: written into the right one of two models")
     second.set_filter_state(1100, -24);
     CHECK(first.integral() == 40);
     CHECK(second.integral() == -24);
+}
+
+namespace {
+
+// rising edges of a clock whose frequency is hertz before switch and hertz * (1 + shift) after it
+std::vector<double> clock_edges(double hertz, double shift, double switch_at, double stop)
+{
+    std::vector<double> edges;
+    double time = 0.3e-9;
+    while (time < stop) {
+        edges.push_back(time);
+        double rate = time < switch_at ? hertz : hertz * (1 + shift);
+        time += 1 / rate;
+    }
+    return edges;
+}
+
+std::vector<magvane::ReplayCode> held_codes(int fine, int rows)
+{
+    std::vector<magvane::ReplayCode> codes;
+    for (int i = 0; i < rows; ++i)
+        codes.push_back({100 + i, 1e-6 + 40e-9 + i * 20e-9, fine, 12});
+    return codes;
+}
+
+}
+
+TEST_CASE("replay: a held code against a deck at the table's frequency parts nowhere")
+{
+    auto params = magvane::load_params(synthetic);
+    auto codes = held_codes(1024, 8);
+    auto edges = clock_edges(800e6, 0, 1, 250e-9);
+    auto result = magvane::replay(params, codes, edges, 1e-6, 20e-9);
+    CHECK(result.start_hz / 1e6 == doctest::Approx(800).epsilon(1e-9));
+    REQUIRE(result.points.size() == 8);
+    for (const auto& point : result.points)
+        CHECK(std::fabs(point.difference_ps) < 0.01);
+    CHECK(std::fabs(result.largest_ps) < 0.01);
+}
+
+TEST_CASE("replay: a deck 100 ppm fast from 60 ns gains 100 ppm of each later ns, with the sign of a deck ahead")
+{
+    auto params = magvane::load_params(synthetic);
+    auto codes = held_codes(1024, 8);
+    auto edges = clock_edges(800e6, 100e-6, 60e-9, 250e-9);
+    auto result = magvane::replay(params, codes, edges, 1e-6, 20e-9);
+    REQUIRE(result.points.size() == 8);
+    // rows at 40, 60, ... 180 ns: the last is 120 ns past the change
+    CHECK(result.points[1].difference_ps == doctest::Approx(0).epsilon(0.01));
+    CHECK(result.points.back().difference_ps == doctest::Approx(12.0).epsilon(0.01));
+    CHECK(result.largest_ps == doctest::Approx(12.0).epsilon(0.01));
+
+    auto slow = magvane::replay(params, codes, clock_edges(800e6, -100e-6, 60e-9, 250e-9), 1e-6, 20e-9);
+    CHECK(slow.largest_ps == doctest::Approx(-12.0).epsilon(0.01));
+}
+
+TEST_CASE("replay: the model's own oscillator through a code step agrees, and the step the other way does not")
+{
+    auto params = magvane::load_params(synthetic);
+    auto codes = held_codes(1024, 8);
+    for (std::size_t i = 2; i < codes.size(); ++i)
+        codes[i].fine = 1032;
+
+    // the deck: the model's oscillator with the same change at the second row's edge
+    magvane::Tuning tuning(params);
+    auto deck = [&](int fine) {
+        magvane::Oscillator oscillator(params);
+        oscillator.settle_bias();
+        oscillator.settle(tuning.hz(12, 1024));
+        std::vector<double> edges;
+        double cycle = 1;
+        double change = codes[2].time - 1e-6;
+        bool changed = false;
+        while (true) {
+            double limit = changed ? 250e-9 : change;
+            auto edge = oscillator.time_of_phase(cycle, limit);
+            if (!edge) {
+                if (changed)
+                    break;
+                oscillator.advance(change);
+                oscillator.change_code(tuning.hz(12, fine));
+                changed = true;
+                continue;
+            }
+            edges.push_back(*edge);
+            oscillator.advance(*edge);
+            cycle += 1;
+        }
+        return edges;
+    };
+    auto same = magvane::replay(params, codes, deck(1032), 1e-6, 20e-9);
+    CHECK(std::fabs(same.largest_ps) < 0.05);
+
+    // 16 LSB apart from the change at 80 ns to the last row at 180 ns, less the delay and the
+    // settling's integral
+    double taken = 0;
+    for (std::size_t i = 1; i < params.dac.time_ns.size(); ++i)
+        taken += 0.5 * (params.dac.remaining[i] + params.dac.remaining[i - 1]) *
+                 (params.dac.time_ns[i] - params.dac.time_ns[i - 1]) * 1e-9;
+    double apart = tuning.hz(12, 1032) - tuning.hz(12, 1016);
+    double expected_ps = -1e12 * apart * (100e-9 - params.dac.delay_ns * 1e-9 - taken) / 800e6;
+    auto other = magvane::replay(params, codes, deck(1016), 1e-6, 20e-9);
+    CHECK(other.largest_ps == doctest::Approx(expected_ps).epsilon(0.005));
+    CHECK(other.points.back().difference_ps == doctest::Approx(expected_ps).epsilon(0.005));
+}
+
+TEST_CASE("replay: garbled, missing or short inputs fail")
+{
+    auto params = magvane::load_params(synthetic);
+    std::ofstream("replay_garbled.txt") << "edge time_s fine band\n1 1e-9 5 12\n2 2e-9 x 12\n3 3e-9 5 12\n";
+    CHECK_THROWS_WITH(magvane::read_replay_codes("replay_garbled.txt"), doctest::Contains("'x' is not a number"));
+    std::ofstream("replay_gap.txt") << "edge time_s fine band\n1 1e-9 5 12\n3 2e-9 5 12\n4 3e-9 5 12\n";
+    CHECK_THROWS_WITH(magvane::read_replay_codes("replay_gap.txt"), doctest::Contains("not consecutive"));
+    std::ofstream("replay_header.txt") << "edge time fine band\n1 1e-9 5 12\n2 2e-9 5 12\n3 3e-9 5 12\n";
+    CHECK_THROWS_WITH(magvane::read_replay_codes("replay_header.txt"), doctest::Contains("header"));
+    std::ofstream("replay_code.txt") << "edge time_s fine band\n1 1e-9 5 12\n2 2e-9 2048 12\n3 3e-9 5 12\n";
+    CHECK_THROWS_WITH(magvane::read_replay_codes("replay_code.txt"), doctest::Contains("not a code"));
+    std::ofstream("replay_short.txt") << "edge time_s fine band\n1 1e-9 5 12\n2 2e-9 5 12\n";
+    CHECK_THROWS_WITH(magvane::read_replay_codes("replay_short.txt"), doctest::Contains("at least 3"));
+    CHECK_THROWS(magvane::read_replay_codes("no_such_codes.txt"));
+    std::ofstream("replay_edges.txt") << "time_s\n1e-9\n3e-9\n2e-9\n";
+    CHECK_THROWS_WITH(magvane::read_edge_times("replay_edges.txt"), doctest::Contains("do not rise"));
+
+    auto codes = held_codes(1024, 8);
+    auto edges = clock_edges(800e6, 0, 1, 250e-9);
+    CHECK_THROWS_WITH(magvane::replay(params, codes, edges, 1e-6, 45e-9), doctest::Contains("after the first code"));
+    CHECK_THROWS_WITH(magvane::replay(params, codes, clock_edges(800e6, 0, 1, 150e-9), 1e-6, 20e-9),
+                      doctest::Contains("no deck edges"));
+    auto one_band = magvane::load_params(loop_typical, magvane::Reading::step);
+    CHECK_THROWS_WITH(magvane::replay(one_band, codes, edges, 1e-6, 20e-9), doctest::Contains("holds band"));
 }
