@@ -4,16 +4,18 @@ set -euo pipefail
 root=$PWD
 fail() { echo "replay: $*" >&2; exit 1; }
 
-usage="usage: bash bench/replay.sh CODES PARAMS WORK --preset-fine F --preset-band B"
+usage="usage: bash bench/replay.sh CODES PARAMS WORK --preset-fine F --preset-band B [--deck-only]"
 codes=""
 params=""
 work=""
 preset_fine=""
 preset_band=""
+deck_only=0
 while [ $# -gt 0 ]; do
     case $1 in
         --preset-fine) [ $# -ge 2 ] || fail "$usage"; preset_fine=$2; shift 2 ;;
         --preset-band) [ $# -ge 2 ] || fail "$usage"; preset_band=$2; shift 2 ;;
+        --deck-only) deck_only=1; shift ;;
         -*) fail "unknown option $1" ;;
         *)
             if [ -z "$codes" ]; then codes=$1
@@ -128,6 +130,7 @@ deck=$work/replay.sp
     echo ".save v(out0)"
     echo ".end"
 } > "$deck"
+[ "$deck_only" = 0 ] || exit 0
 
 started=$SECONDS
 ngspice_start "$deck" "$work/replay.log"

@@ -186,7 +186,10 @@ of its baseline. F is the fine code after that edge, I the integrator in eighths
 decision that set F (taken two edges before), Q the decision taken one edge before, which the logic
 applies on the next edge, and E the phase error t_div − t_ref at the first row in ps. The filter's
 base code is F − ⌊I/8⌋ ∓ Kp(G), and without D it is F − ⌊I/8⌋. The table is scaled so that base +
-I/8 gives exactly N·f_ref, which keeps the lock code's fraction of the transistor run. The model
+I/8 gives exactly N·f_ref, which keeps the lock code's fraction of the transistor run. With
+``--scale table`` it is scaled to the target table's own frequency at base + I/8 instead, and B must
+be the target band. The loop bench takes this form, as its target table is read under the
+transistor deck's numerics and the transistor run is not at its equilibrium at the step. The model
 starts a manual run with gear G held (for 60 decisions, so P + K must not exceed 60), writes base
 and integral and settles the oscillator.
 
@@ -206,6 +209,25 @@ from which the error stays within 30% of |S| of the baseline (it must settle at 
 before the end), and the peak is the largest excursion past the baseline against the step (a later
 reference lowers t_div − t_ref, so the overshoot has the sign of S). It prints settling_error_pct
 and peak_error_pct in percent of the transistor figures, with both responses' figures beside them.
+
+Replay
+------
+
+``magvane_model replay PARAMS --codes CODES --edges EDGES --origin S --settle S --table OUT``
+drives the model's oscillator with a recorded code sequence and compares its phase with that of an
+oscillator deck driven by the same codes. CODES has the columns edge, time_s, fine and band, one row
+a reference edge at consecutive edges, each row holding the code that the logic set at that edge
+and the first row the code held before. EDGES lists the deck's rising out0 edges (column time_s, as
+``measure edges`` writes them). Deck times are the CODES times less S of ``--origin``.
+
+The model takes the deck's frequency at the first code, read from the ``--settle`` time to the
+second row, as its own there, and the deck's phase at the first row. It then changes the code at
+each later row's time, as the loop model does at a reference edge, with the DAC's delay and
+settling of the parameter file. At every row the deck's and the model's phases are read in cycles,
+and their difference is printed in ps at the first code's frequency (positive with the deck
+ahead). The command prints replay_phase_ps (the largest difference, unsigned), replay_signed_ps,
+replay_last_ps and replay_start_hz, and writes one row a reference edge to OUT (edge, time_s, fine,
+deck_cycles, model_cycles, difference_ps).
 
 Parameter file
 --------------
@@ -238,6 +260,9 @@ Table            Key               Content
                  band              the band used at the target
                  fine, hz          at least 9 ascending codes of that band, including the codes on
                                    either side of the target, and their frequencies
+                 near_fine,        the loop bench's file only: codes 10 below to 6 above the
+                 near_hz           target's code in steps of 2, read after the table, which join
+                                   fine and hz in code order
 [dac]            delay_ns          from the ref edge on which the code changes to the start of the
                                    oscillator's change
                  time_ns,          fraction of the final frequency step not yet taken, 1 at 0 and 0

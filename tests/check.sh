@@ -24,6 +24,7 @@ step logic-tests make rtl-tests
 step logic-power-tests bash bench/logic_power/test.sh
 step loop-figures-tests bash tests/loop_figures.sh
 step loop-harness-tests bash tests/loop_harness_rows.sh
+step replay-deck-tests bash tests/replay_deck.sh
 step characterisation-tests bash bench/characterise_tests.sh
 
 # every configuration, whole
