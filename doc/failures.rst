@@ -763,3 +763,41 @@ The characterisation's step run took extra 100 ns pieces at random
    took three pieces, about 2 CPU-minutes more.
    Fix: the windows must agree within half an LSB, which still catches a tail of the kind the
    oscillator once had (six LSB over 225 ns).
+
+The model's overshoot missed the transistor run's at ss and ff, a fourth attempt (37618e6)
+   Cause: the transistor run's codes of edges 9 to 54 at ss (its saved run on 37618e6), replayed
+   open loop into the oscillator deck and into the model's oscillator from the same parameter
+   file, parted by up to 6.3 ps over the 45 cycles, the deck ahead. The deck matched the table
+   about the target at the table's own codes within 5 ppm, and its frequency at each held code
+   matched that code read alone in the table's deck, which at fine 1438 to 1432 lay 11 to 18 ppm
+   above the table's straight line from 1280 to 1440. The transistor ring ran within a few ppm of
+   the deck over the replayed cycles (within 30 ppm cycle by cycle, about what the error's 1 ps
+   over a 20 ns cycle resolves). The step run also put 800 MHz at the filter's centre, where the
+   table read about 21 ppm more at ss, because the transistor run is not at its equilibrium at the
+   step (its error moved 2.84 ps a cycle before it). Together these give the 35 ppm that the model
+   ran slow after the step. Beyond the static part, each code change adds a lag of 0.2 to 0.7 ps
+   (the deck behind the model for a bit switched on, ahead for one switched off), about the same
+   for steps of one and four LSB and about a fifth of the static part over the response.
+   Fix: the loop bench's characterisation reads the codes 10 below to 6 above the target's code in
+   steps of 2 once its table is written (near_fine and near_hz in [target], which the model merges
+   into the table, while the bench's lock code still comes from the table alone), and the step run
+   takes the table's own frequency at the filter's centre (step --scale table). Rerun on the saved
+   runs of 37618e6 with the same codes read in the table's deck, model_peak read 10.8, 1.1 and 5.0%
+   at tt, ss and ff. The loop bench on dd2a1ed then read model_peak 1.40% and model_settling 0%
+   at ss (overshoot 31.90 against 31.46 ps, 33 cycles each), and replay_phase_ps 0.45 over edges
+   12 to 30. The per-transition lag is not modelled.
+   The replay takes the reference's edges from a wrdata at a pause after edge 31, so the run does
+   not wait for the transistor run's end. The pause moves the transistor run's later errors by
+   about 0.1 ps (ss, 31.55 to 31.46 ps at the peak), as the earlier pauses of that run do. The
+   replay's deck took 1.6 CPU-minutes and the codes about the target 0.8 at ss (both alone on a
+   loaded machine), and the bench 27.0 CPU-minutes and 16.8 wall at ss on a machine loaded about
+   1.6 times over.
+
+The replay deck stopped at its first code change, and then read code 1440 275 ppm slow (ss)
+   Cause: the code bits were pwl sources, whose breakpoints fall between the fixed 20 ps steps, and
+   ngspice stopped with a time step of 2.5e-23 at the first change. As b sources with pwl(time),
+   which set no breakpoints, the bits ran on along their last ramp past their last point, so the
+   xor outputs after a bit's last change reached 2.35 V or 0 V and the code in the deck was not
+   the code in the table.
+   Fix: every b source's table ends in a flat point at 1 s, and a test reads the bits' tables from
+   a deck written without a run.
