@@ -34,31 +34,10 @@ transistor_deck "$table_code" 1 > "$transistor.sp"
 (
     trap '[ -n "${ngspice_pid:-}" ] && kill "$ngspice_pid" 2> /dev/null' EXIT
     run_loop "$transistor.sp" offset $transistor_step_edge $transistor_step_ps $transistor_last_edge \
-        "v(ref) v(div) v(out0) i(vdd)" $transistor_step fixed $((replay_last + 1))
+        "v(ref) v(div) v(out0) i(vdd)" $transistor_step fixed
 ) &
 transistor_pid=$!
 
-# the replay of the transistor run's codes into the oscillator deck and the model's oscillator, on
-# a core of its own once the transistor run has passed its last edge. the logic prints the code
-# of edge k at edge k + 1.
-(
-    while [ ! -f "${transistor}_early.ready" ]; do
-        kill -0 $transistor_pid 2> /dev/null || fail "the transistor run ended before edge $((replay_last + 1))"
-        sleep 2
-    done
-    mkdir -p "$dir/replay"
-    "$measure" edges "${transistor}_early_wave.txt" --signal "v(ref)" --threshold "$threshold" \
-        > "$dir/replay/reference_edges.txt" || fail "no reference edges for the replay"
-    grep -ao 'logic_cycle [-0-9 ]*' "$transistor.log" | awk -v a=$replay_first -v b=$replay_last '
-        NR == FNR { if (FNR > 1) time[FNR - 2] = $1; next }
-        FNR == 1 { print "edge time_s fine band" }
-        $2 >= a && $2 <= b && ($2 in time) { print $2, time[$2], $4, $5; rows++ }
-        END { exit rows != b - a + 1 }' "$dir/replay/reference_edges.txt" - > "$dir/replay/codes.txt" \
-        || fail "no codes of edges $replay_first to $replay_last in the transistor run"
-    exec bash "$root/bench/replay.sh" "$dir/replay/codes.txt" "$params" "$dir/replay" \
-        --preset-fine "$table_code" --preset-band "$table_band"
-) > "$dir/replay_figures.txt" 2> "$dir/replay_report.txt" &
-replay_pid=$!
 
 read_characterisation
 [ "$band" = "$table_band" ] && [ "$lock_code" = "$table_code" ] \
@@ -81,6 +60,18 @@ transistor_pid=
 [ "$status" = 0 ] || fail "the transistor run failed"
 cycle_table "$transistor"
 cat "${transistor}_cycles.txt" >&2
+
+# the replay of the transistor run's codes into the oscillator deck and the model's oscillator, on
+# the transistor run's core beside the readouts below
+mkdir -p "$dir/replay"
+awk -v a=$replay_first -v b=$replay_last 'NR == FNR { if (FNR > 1) time[$1] = $2; next }
+    FNR == 1 { print "edge time_s fine band"; next }
+    $1 >= a && $1 <= b && ($1 in time) { print $1, time[$1], $3, $4; rows++ }
+    END { exit rows != b - a + 1 }' "${transistor}_phase.txt" "${transistor}_logic.txt" > "$dir/replay/codes.txt" \
+    || fail "no codes of edges $replay_first to $replay_last in the transistor run"
+bash "$root/bench/replay.sh" "$dir/replay/codes.txt" "$params" "$dir/replay" \
+    --preset-fine "$table_code" --preset-band "$table_band" > "$dir/replay_figures.txt" 2> "$dir/replay_report.txt" &
+replay_pid=$!
 
 status=0
 wait $settling_pid || status=$?

@@ -298,12 +298,10 @@ pause_after() {
 
 # run past edge last + 1, with the reference shifted after the first decision so that the
 # error from edge first_decision + 1 on is target_ps, and by step_ps more after step_edge.
-# with snapshot given, the reference so far is written once the run has passed that edge.
 # a deck with an oscillator on transistors runs at the fixed step of the table about the
 # target (fixed given), which xtrtol allows, as ngspice holds trtol at 1 for xspice devices.
 run_loop() {
-    local deck=$1 target_ps=$2 step_edge=$3 step_ps=$4 last=$5 vectors=$6 largest_step=$7 fixed=${8:-} snapshot=${9:-}
-    local start shift_ns
+    local deck=$1 target_ps=$2 step_edge=$3 step_ps=$4 last=$5 vectors=$6 largest_step=$7 fixed=${8:-} start shift_ns
     local started=$SECONDS
     ngspice_start "$deck" "${deck%.sp}.log"
     [ -z "$fixed" ] || ngspice_send "set xtrtol=1000"
@@ -327,11 +325,6 @@ run_loop() {
         ngspice_send "resume"
         shift_ns=$(awk -v s="$shift_ns" -v d="$step_ps" 'BEGIN { printf "%.6f", s + d / 1000 }')
         ngspice_send "alter vshift dc=$shift_ns"
-    fi
-    if [ -n "$snapshot" ]; then
-        pause_after "$snapshot" "$shift_ns"
-        ngspice_send "resume" "wrdata ${deck%.sp}_early_wave.txt v(ref)"
-        touch "${deck%.sp}_early.ready"
     fi
     ngspice_send "delete $stop_number" "resume"
     stop_number=

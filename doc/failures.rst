@@ -785,7 +785,13 @@ The model's overshoot missed the transistor run's at ss and ff, a fourth attempt
    runs of 37618e6 with the same codes read in the table's deck, model_peak read 10.8, 1.1 and 5.0%
    at tt, ss and ff. The loop bench on dd2a1ed then read model_peak 1.40% and model_settling 0%
    at ss (overshoot 31.90 against 31.46 ps, 33 cycles each), and replay_phase_ps 0.45 over edges
-   12 to 30. The per-transition lag is not modelled.
+   12 to 30. At ff the bench's replay read 6.51 ps over the same edges, the deck 12 to 25 ppm ahead
+   at fine 846 to 843 (774f89f). A one-LSB step in that deck at ff (847 to 846 and back, 320 ns
+   each, from the same parameter file) lagged the model by 0.8 ps stepping down and 0.5 ps
+   stepping up, while 846, between the table's codes, read 10 ppm above their straight line and
+   847 read 6 to 9 ppm below the table's own read of it, which is taken 20 to 30 ns after the start.
+   So the parting at ff is static to within about 10 ppm, and the lag of a transition is below
+   1 ps. The per-transition lag is not modelled.
    The replay takes the reference's edges from a wrdata at a pause after edge 31, so the run does
    not wait for the transistor run's end. The pause moves the transistor run's later errors by
    about 0.1 ps (ss, 31.55 to 31.46 ps at the peak), as the earlier pauses of that run do. The
