@@ -792,12 +792,13 @@ The model's overshoot missed the transistor run's at ss and ff, a fourth attempt
    847 read 6 to 9 ppm below the table's own read of it, which is taken 20 to 30 ns after the start.
    So the parting at ff is static to within about 10 ppm, and the lag of a transition is below
    1 ps. The per-transition lag is not modelled.
-   The replay takes the reference's edges from a wrdata at a pause after edge 31, so the run does
-   not wait for the transistor run's end. The pause moves the transistor run's later errors by
-   about 0.1 ps (ss, 31.55 to 31.46 ps at the peak), as the earlier pauses of that run do. The
-   replay's deck took 1.6 CPU-minutes and the codes about the target 0.8 at ss (both alone on a
-   loaded machine), and the bench 27.0 CPU-minutes and 16.8 wall at ss on a machine loaded about
-   1.6 times over.
+   A first form of the bench took the reference's edges for the replay from a wrdata at a pause
+   after edge 31, so that the replay ran beside the transistor run's last cycles. The pause moved
+   that run's later errors by about 0.1 ps at ss (31.55 to 31.46 ps at the peak), and at tt the
+   run then stopped at its last time point with a time step of 2.5e-23 (63b8fff). The replay now
+   runs once the transistor run has ended, from its phase table, beside the readouts and the
+   model's comparison. Its deck took 1.6 CPU-minutes and the codes about the target 0.8 at ss,
+   each run alone.
 
 The replay deck stopped at its first code change, and then read code 1440 275 ppm slow (ss)
    Cause: the code bits were pwl sources, whose breakpoints fall between the fixed 20 ps steps, and
