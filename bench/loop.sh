@@ -18,6 +18,11 @@ transistor_last_edge=54
 transistor_gear=3
 baseline_cycles=5
 
+# the replay takes the transistor run's codes from two edges before the step to 16 after it,
+# where the model's overshoot builds
+replay_first=$((transistor_step_edge - 2))
+replay_last=$((transistor_step_edge + 16))
+
 source bench/loop_common.sh
 
 # transistor run, the longest, on a core of its own as soon as the table about the target gives
@@ -32,6 +37,7 @@ transistor_deck "$table_code" 1 > "$transistor.sp"
         "v(ref) v(div) v(out0) i(vdd)" $transistor_step fixed
 ) &
 transistor_pid=$!
+
 
 read_characterisation
 [ "$band" = "$table_band" ] && [ "$lock_code" = "$table_code" ] \
@@ -54,6 +60,18 @@ transistor_pid=
 [ "$status" = 0 ] || fail "the transistor run failed"
 cycle_table "$transistor"
 cat "${transistor}_cycles.txt" >&2
+
+# the replay of the transistor run's codes into the oscillator deck and the model's oscillator, on
+# the transistor run's core beside the readouts below
+mkdir -p "$dir/replay"
+awk -v a=$replay_first -v b=$replay_last 'NR == FNR { if (FNR > 1) time[$1] = $2; next }
+    FNR == 1 { print "edge time_s fine band"; next }
+    $1 >= a && $1 <= b && ($1 in time) { print $1, time[$1], $3, $4; rows++ }
+    END { exit rows != b - a + 1 }' "${transistor}_phase.txt" "${transistor}_logic.txt" > "$dir/replay/codes.txt" \
+    || fail "no codes of edges $replay_first to $replay_last in the transistor run"
+bash "$root/bench/replay.sh" "$dir/replay/codes.txt" "$params" "$dir/replay" \
+    --preset-fine "$table_code" --preset-band "$table_band" > "$dir/replay_figures.txt" 2> "$dir/replay_report.txt" &
+replay_pid=$!
 
 status=0
 wait $settling_pid || status=$?
@@ -118,6 +136,14 @@ if [ "$SIGNOFF_CORNER" = tt ]; then
     echo "power_mw = $(awk -v a="$analog_mw" -v l="$logic_mw" 'BEGIN { printf "%.3f", a + l }')"
 fi
 
+status=0
+wait $replay_pid || status=$?
+replay_pid=
+cat "$dir/replay_report.txt" >&2
+[ "$status" = 0 ] || fail "the replay failed"
+cat "$dir/replay/replay_phase.txt" "$dir/replay_figures.txt" >&2
+grep -E '^replay_phase_ps = ' "$dir/replay_figures.txt" || fail "no replay figure"
+
 # comparison with the model from the transistor run's own state at the first baseline cycle,
 # with the transistor run's decisions until the step, since the model draws a decision inside
 # the aperture at random.
@@ -140,7 +166,7 @@ awk -v k=$transistor_step_edge -v b=$baseline_cycles 'NR == 1 { print "cycle err
 "$model" step "$params" --fine "$start_fine" --integral "$start_integral" --gear $transistor_gear --band "$band" \
     --ratio $ratio --step-ps $transistor_step_ps --cycles $((transistor_last_edge - transistor_step_edge + 1)) \
     --early "$start_early" --pending "$start_pending" --error-ps "$start_error" --before $baseline_cycles \
-    --decisions "$decisions" \
+    --decisions "$decisions" --scale table \
     --table "$dir/model_step.txt" > "$dir/model_step.log" 2>&1 \
     || fail "the model's step run failed (see $dir/model_step.log)"
 # a response that does not settle within the run leaves both comparison rows without a figure,

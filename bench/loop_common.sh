@@ -23,6 +23,7 @@ cleanup() {
     [ -n "${characterise_pid:-}" ] && kill "$characterise_pid" 2> /dev/null && wait "$characterise_pid"
     [ -n "${transistor_pid:-}" ] && kill "$transistor_pid" 2> /dev/null && wait "$transistor_pid"
     [ -n "${settling_pid:-}" ] && kill "$settling_pid" 2> /dev/null && wait "$settling_pid"
+    [ -n "${replay_pid:-}" ] && kill "$replay_pid" 2> /dev/null && wait "$replay_pid"
     rm -f "$dir"/*_wave.txt
 }
 trap cleanup EXIT
