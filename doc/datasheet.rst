@@ -68,8 +68,9 @@ Lock, peak to peak (ps)                  at most 30      16.69    11.40    11.25
 Locked cycles of the last 16             at least 16     16       16       16       met
 Transistor run count errors              0               0        0        0        met
 Transistor run wrong signs               0               0        0        0        met
-Model against transistors, settling (%)  at most 20      4.00     6.06     18.18    met
-Model against transistors, peak (%)      at most 20      17.49    26.48    23.03    missed
+Model against transistors, settling (%)  at most 20      8.00     0.00     0.00     met
+Model against transistors, peak (%)      at most 20      10.81    1.11     5.04     met
+Replay, largest phase difference (ps)                    2.34     0.45     6.51
 Power at 800 MHz (mW)                    at most 20      11.70                      met
 Logic bench failed checks                0               0                          met
 Unknown logic outputs after reset        0               0                          met
@@ -100,7 +101,9 @@ estimates) puts the DAC first at -94.5 to -96.6 dBc/Hz, then the main
 inverters near -100 and the vn branch near -104.6; the dashed lines carry each ring source's
 flicker from the 800 MHz code by the dual-inverter tuning equation.
 
-The loop bench's figures are from 37618e6. The lock rows come from the settling run, and the
+The loop bench's figures are from 37618e6, and its model and replay rows from a88c94c at tt and
+4cddf5e at ss and ff, whose lock, count, sign and power figures are the same. The lock rows come
+from the settling run, and the
 count, sign and power rows from the transistor run, which holds the table's fixed 20 ps step.
 Before its first decision that run's ring ran within 2, 15 and 3 ppm of the table that gave its
 lock code at tt, ss and ff. The power at tt is 10.925 mW analog and 0.775 mW logic from OpenSTA
@@ -116,11 +119,24 @@ settled mean at ff, so it is not called locked, and the power at tt is the mean 
 The settling runs read settled at every corner, with the mean moving -0.3, -0.1 and 1.8 ps. The
 model's step starts from the transistor run's code, integrator, decisions and error five cycles
 before the step, with the oscillator at its operating point, and takes the transistor run's
-decisions until the step. It settled after 26, 35 and 27 cycles against the transistor's 25, 33
-and 33, and overshot by 35.1, 39.9 and 38.4 ps against 29.9, 31.5 and 49.9 ps, so the peak
-misses at ss and ff. The bench took 17.7, 18.4 and 20.9 CPU-minutes at tt, ss and ff (12.5, 13.1
-and 14.3 wall, the three corners at once with two model runs beside them), and 16.2 CPU-minutes
-(12.2 wall) at tt alone on db273c6, whose transistor run is the same.
+decisions until the step. Its ring runs at the frequency of the table about the target at the
+filter's centre, as that table is read under the transistor run's step and tolerance and holds
+every second code from 10 below to 6 above the target's code. The model settled after 27, 33 and
+33 cycles against the transistor's 25, 33 and 33, and overshot by 33.08, 31.90 and 52.44 ps
+against 29.85, 31.55 and 49.92 ps.
+
+The transistor run's codes of edges 12 to 30, two before the step to 16 after it, are replayed
+open loop into the oscillator deck of the table about the target (the logic's outputs as 50 ps
+edges 110 ps after each reference edge, through the loop deck's kit xor gates) and into the
+model's oscillator from the same parameter file, started at the deck's own frequency and phase.
+The largest phase difference was 2.34, 0.45 and 6.51 ps at tt, ss and ff, the deck ahead at
+tt and ff. Between code changes the two run within about 10 ppm at tt and ss and 25 ppm at ff,
+and each change moves the deck by 0.2 to 0.8 ps against the model, which has no term for it.
+The replay adds about 1.6 CPU-minutes and the codes about the target 0.8 (ss, each alone). The
+bench took 29.0, 29.0 and 30.6 CPU-minutes at tt, ss and ff (19.9, 21.0 and 22.3 wall), one
+corner at a time on a machine on which the same transistor runs took 17, 18 and 19 minutes
+against 11, 12 and 14 on 37618e6, so these times are not comparable with the 16.2 CPU-minutes
+(12.2 wall) at tt alone on db273c6.
 
 Whole transistor loop
 ---------------------

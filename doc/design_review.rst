@@ -174,8 +174,8 @@ on its netlists. The plan and the locked limits were changed as below, and no re
      - The held gear's step response never settled within 30% of its peak.
      - Serious
      - The transistor run starts in lock and takes a reference step in a fixed gear.
-     - Rows model_settling and model_peak. The transistor run starts within 15 ppm of its table;
-       model_peak is listed in signoff/pending at ss and ff (signoff sim loop, f8b174d).
+     - Rows model_settling and model_peak, met at every corner with the step run on the table's
+       own frequency (signoff sim loop, a88c94c at tt, 4cddf5e at ss and ff).
    * - R3-7
      - At ss the loop never acquired, and the codes jumped from their reset values.
      - Serious

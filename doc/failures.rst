@@ -783,15 +783,19 @@ The model's overshoot missed the transistor run's at ss and ff, a fourth attempt
    into the table, while the bench's lock code still comes from the table alone), and the step run
    takes the table's own frequency at the filter's centre (step --scale table). Rerun on the saved
    runs of 37618e6 with the same codes read in the table's deck, model_peak read 10.8, 1.1 and 5.0%
-   at tt, ss and ff. The loop bench on dd2a1ed then read model_peak 1.40% and model_settling 0%
-   at ss (overshoot 31.90 against 31.46 ps, 33 cycles each), and replay_phase_ps 0.45 over edges
-   12 to 30. At ff the bench's replay read 6.51 ps over the same edges, the deck 12 to 25 ppm ahead
-   at fine 846 to 843 (774f89f). A one-LSB step in that deck at ff (847 to 846 and back, 320 ns
+   at tt, ss and ff. The loop bench then read model_peak 10.81, 1.11 and 5.04% and
+   model_settling 8.0, 0 and 0% (a88c94c at tt, 4cddf5e at ss and ff), with replay_phase_ps
+   2.34, 0.45 and 6.51 ps over edges 12 to 30, two before the step to 16 after it. At tt each
+   code change put the deck about 0.6 ps ahead whichever its direction, and at ff the deck ran 12
+   to 25 ppm ahead at fine 846 to 843. A one-LSB step in that deck at ff (847 to 846 and back, 320 ns
    each, from the same parameter file) lagged the model by 0.8 ps stepping down and 0.5 ps
    stepping up, while 846, between the table's codes, read 10 ppm above their straight line and
    847 read 6 to 9 ppm below the table's own read of it, which is taken 20 to 30 ns after the start.
    So the parting at ff is static to within about 10 ppm, and the lag of a transition is below
-   1 ps. The per-transition lag is not modelled.
+   1 ps. The per-transition lag is not modelled. Note that the margin rests on the table's
+   absolute frequency: on the saved runs, the table moved up by 10 and 20 ppm moved model_peak from
+   11.9% to 2.5 and 31.4% at tt and from 24.5% to 6.8 and 10.5% at ss (before the codes about the
+   target were read), as a shift of that size moves the limit cycle's phase at the step.
    A first form of the bench took the reference's edges for the replay from a wrdata at a pause
    after edge 31, so that the replay ran beside the transistor run's last cycles. The pause moved
    that run's later errors by about 0.1 ps at ss (31.55 to 31.46 ps at the peak), and at tt the

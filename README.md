@@ -52,8 +52,9 @@ signoff/pending, which CI prints.
 | locked_cycles of the last 16 | at least 16 | 16 | 16 | 16 | loop bench, schematic, 37618e6 |
 | lock_count, transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, 37618e6 |
 | lock_sign, wrong signs in the transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, 37618e6 |
-| model_settling (%) | at most 20 | 4.00 | 6.06 | 18.18 | loop bench, schematic and model, 37618e6 |
-| model_peak (%) | at most 20 | 17.49 | 26.48 (missed) | 23.03 (missed) | loop bench, schematic and model, 37618e6 |
+| model_settling (%) | at most 20 | 8.00 | 0.00 | 0.00 | loop bench, schematic and model, a88c94c (tt), 4cddf5e (ss, ff) |
+| model_peak (%) | at most 20 | 10.81 | 1.11 | 5.04 | loop bench, schematic and model, a88c94c (tt), 4cddf5e (ss, ff) |
+| replay, largest phase difference (ps) | | 2.34 | 0.45 | 6.51 | loop bench, schematic and model, a88c94c (tt), 4cddf5e (ss, ff) |
 | power at 800 MHz (mW) | at most 20 | 11.70 | | | loop bench, schematic, with OpenSTA for the logic, 37618e6 |
 | logic_bench, failed checks | 0 | 0 | | | logic bench, befc27d |
 | logic_reset, unknown outputs | 0 | 0 | | | logic bench (Icarus), befc27d |
