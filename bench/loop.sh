@@ -38,7 +38,6 @@ transistor_deck "$table_code" 1 > "$transistor.sp"
 ) &
 transistor_pid=$!
 
-
 read_characterisation
 [ "$band" = "$table_band" ] && [ "$lock_code" = "$table_code" ] \
     || fail "the parameter file gives band $band fine $lock_code, the table about the target band $table_band fine $table_code"
