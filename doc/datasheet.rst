@@ -75,14 +75,14 @@ Lock time, noiseless (us)                                10.12    11.28    9.82
 Loss-of-lock events, 2 million cycles    0               0        0        0        met
 Cycles with lock low, the same           0               0        0        0        met
 Ring phase noise at 1 MHz (dBc/Hz)       at most -90     -98.30   -97.66   -98.41   met
-Lock, peak to peak (ps)                  at most 30      16.69    11.40    11.25    met
+Lock, peak to peak (ps)                  at most 30      11.36    11.33    12.98    met
 Locked cycles of the last 16             at least 16     16       16       16       met
 Transistor run count errors              0               0        0        0        met
 Transistor run wrong signs               0               0        0        0        met
-Model against transistors, settling (%)  at most 20      8.00     0.00     0.00     met
-Model against transistors, peak (%)      at most 20      10.81    1.11     5.04     met
+Model against transistors, settling (%)  at most 20      12.12    none     0.00     missed
+Model against transistors, peak (%)      at most 20      25.76    none     4.36     missed
 Replay, largest phase difference (ps)                    2.34     0.45     6.51
-Power at 800 MHz (mW)                    at most 20      11.70                      met
+Power at 800 MHz (mW)                    at most 20      11.81                      met
 Logic bench failed checks                0               0                          met
 Unknown logic outputs after reset        0               0                          met
 =======================================  ==============  =======  =======  =======  ========
@@ -123,8 +123,14 @@ estimates) puts the DAC first at -94.6 to -96.7 dBc/Hz, then the main inverters 
 vn branch near -105. The dashed lines carry each ring source's flicker from the 800 MHz code by
 the dual-inverter tuning equation.
 
-The loop bench's figures are from 37618e6, and its model and replay rows from a88c94c at tt and
-4cddf5e at ss and ff, whose lock, count, sign and power figures are the same. The lock rows come
+The loop bench's figures in the table are from d8b1e26, with the slip-based lock and the 7.1 fF
+band unit. There the settling runs locked 106 cycles in at tt, the power at tt was 11.041 mW analog
+and 0.773 mW logic, and the replay parted by 2.88, 0.44 and 5.87 ps at tt, ss and ff. At ss the
+transistor run's response did not settle within 30% of the step by its cycle 36, so the two
+comparison rows have no figure there, and at tt the model overshot by 37.68 ps against 50.75 ps.
+The rest of this section describes the earlier runs on the first lock logic and the 6.8 fF unit:
+the lock, count, sign and power figures from 37618e6, and the model and replay rows from a88c94c
+at tt and 4cddf5e at ss and ff. The lock rows come
 from the settling run, and the
 count, sign and power rows from the transistor run, which holds the table's fixed 20 ps step.
 Before its first decision that run's ring ran within 2, 15 and 3 ppm of the table that gave its

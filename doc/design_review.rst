@@ -294,8 +294,14 @@ difference from a1313f8 is the DAC step of the characterisation, which at tt sta
    * - R5-5
      - The model overshoots the transistor loop at ss and ff (model_peak 26.5 and 23.0%).
      - Serious
-     - Replay of the transistor run's codes into the dco deck and the model's oscillator (R6-5).
-     - model_peak, listed in signoff/pending.
+     - The replay (R6-5) showed a static part: the table about the target ran 11 to 18 ppm under
+       the ring near the lock code at ss, and the step run put 800 MHz at the filter's centre, 21 ppm
+       off. The loop bench's characterisation reads eight more codes about the target, and the step
+       run takes the table's own frequency.
+     - model_peak met at every corner on the first lock logic and the 6.8 fF unit (10.81, 1.11 and
+       5.04%, a88c94c and 4cddf5e), but on d8b1e26, with the slip-based logic and the 7.1 fF unit,
+       25.76% at tt, not measured at ss (the transistor response did not settle within the run) and
+       4.36% at ff. Listed in signoff/pending.
    * - R6-1
      - A count within one of W hides frequency steps of 1.5 to 3%, which the tracking gear cannot follow.
      - Serious
@@ -327,7 +333,9 @@ difference from a1313f8 is the DAC step of the characterisation, which at tt sta
      - Serious
      - Replay of the transistor run's codes open loop, and the charge per transition where the phases
        part.
-     - Not yet run, listed in signoff/pending under model_peak.
+     - replay_phase_ps at every corner, 2.88, 0.44 and 5.87 ps over edges 12 to 30 (loop bench,
+       d8b1e26). Each code change adds a lag of 0.2 to 0.8 ps, measured in the replay and not
+       modelled.
 
 The minor findings: the count runs during the last gears (from gear 2), the gain windows are not
 shortened, since at ratio 10 the two windows differ by only about eight counts at the slowest band,

@@ -450,6 +450,13 @@ The model bench at ss gave 17.4 ps of jitter after the band unit grew
    Fix: the step stays inside one unary segment, on the side of the 800 MHz code. A carry's own
    charge is the subject of the replay of the transistor run's codes.
 
+After the slip-based logic and the 7.1 fF band unit, model_peak missed at tt and had no figure at ss
+   Cause: not yet read. On d8b1e26 the loop bench gave model_peak 25.76% at tt (model 37.68 ps
+   against 50.75 ps) and 4.36% at ff, and at ss the transistor run's response did not settle within
+   30% of the step by its cycle 36, so neither comparison row has a figure there. The same bench
+   code on the first lock logic and the 6.8 fF unit gave 10.81, 1.11 and 5.04% (a88c94c, 4cddf5e).
+   Fix: not yet found. Both rows stay in signoff/pending.
+
 Benches
 -------
 

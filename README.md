@@ -50,14 +50,14 @@ signoff/pending, which CI prints.
 | lol_events, 2 million noisy cycles after lock | 0 | 0 | 0 | 0 | model bench, a1313f8 (tt) and b21adc9 (ss, ff) |
 | lock_low_cycles, the same cycles | 0 | 0 | 0 | 0 | model bench, a1313f8 (tt) and b21adc9 (ss, ff) |
 | ring_pn, stretch (dBc/Hz at 1 MHz) | at most -90 | -98.30 | -97.66 | -98.41 | model bench, estimate, a1313f8 (tt) and b21adc9 (ss, ff) |
-| lock and lock_tt, settling run (ps) | at most 30 | 16.69 | 11.40 | 11.25 | loop bench, schematic, 37618e6 |
-| locked_cycles of the last 16 | at least 16 | 16 | 16 | 16 | loop bench, schematic, 37618e6 |
-| lock_count, transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, 37618e6 |
-| lock_sign, wrong signs in the transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, 37618e6 |
-| model_settling (%) | at most 20 | 8.00 | 0.00 | 0.00 | loop bench, schematic and model, a88c94c (tt), 4cddf5e (ss, ff) |
-| model_peak (%) | at most 20 | 10.81 | 1.11 | 5.04 | loop bench, schematic and model, a88c94c (tt), 4cddf5e (ss, ff) |
-| replay, largest phase difference (ps) | | 2.34 | 0.45 | 6.51 | loop bench, schematic and model, a88c94c (tt), 4cddf5e (ss, ff) |
-| power at 800 MHz (mW) | at most 20 | 11.70 | | | loop bench, schematic, with OpenSTA for the logic, 37618e6 |
+| lock and lock_tt, settling run (ps) | at most 30 | 11.36 | 11.33 | 12.98 | loop bench, schematic, d8b1e26 |
+| locked_cycles of the last 16 | at least 16 | 16 | 16 | 16 | loop bench, schematic, d8b1e26 |
+| lock_count, transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, d8b1e26 |
+| lock_sign, wrong signs in the transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, d8b1e26 |
+| model_settling (%) | at most 20 | 12.12 | not measured | 0.00 | loop bench, schematic and model, d8b1e26: at ss the transistor run's response did not settle within the run |
+| model_peak (%) | at most 20 | 25.76 (missed) | not measured | 4.36 | loop bench, schematic and model, d8b1e26 |
+| replay, largest phase difference (ps) | | 2.88 | 0.44 | 5.87 | loop bench, schematic and model, d8b1e26 |
+| power at 800 MHz (mW) | at most 20 | 11.81 | | | loop bench, schematic, with OpenSTA for the logic, d8b1e26 |
 | logic_bench, failed checks | 0 | 0 | | | logic bench, 4f2df73 |
 | logic_reset, unknown outputs | 0 | 0 | | | logic bench (Icarus), 4f2df73 |
 | phase_spacing, flow rows | | not built | | | phases and flow benches |
@@ -69,8 +69,8 @@ lock output high in all of them. Supply pushing at 800 MHz is
 102.8 %/V at tt (dco bench, schematic, 2435a07). The transistor runs of the loop bench are step
 responses in a held gear, not lock runs: read cycle by cycle they drift at tt and ss and swing
 by 56.9 ps about a settled mean at ff, so none is called locked.
-The loop rows were taken with the first cut's 6.8 fF band capacitor unit and the first lock rules,
-before the 7.1 fF unit of 2435a07 and the slip-based lock of b205db7. Lock is asserted after two
+The loop rows are from d8b1e26, with the 7.1 fF band unit, the slip-based lock and the replay of the
+transistor run's codes. Lock is asserted after two
 count windows without a cycle slip in tracking, and any slip or a railed code is a loss of lock
 (Registers, Lock and loss of lock).
 
