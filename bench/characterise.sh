@@ -37,6 +37,7 @@ if [ "$noise" = 1 ]; then
     [ -f "$root/bench/noise.sh" ] || fail "bench/noise.sh is missing, so the noise table can't be written"
 fi
 source "$root/bench/ngspice.sh"
+source "$root/bench/dco_instance.sh"
 
 work=$SIGNOFF_DIR/characterise
 rm -rf "$work"
@@ -93,20 +94,6 @@ driven_input() {
     echo "xdrive_$1 level_$1 0 0 vdd_logic vdd_logic $1 sky130_fd_sc_hd__buf_2"
 }
 
-dco_instance() {
-    echo "xdco vdd 0 pd fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10"
-    echo "+ band0 band1 band2 band3 band4 out0 out1 out2 out3 out4 out5 out6 out7 dco"
-    echo
-    echo "* 100 fF phase loads, and out0 as the divider's clock input loads it"
-    for i in $(seq 0 7); do
-        echo "xload$i out$i 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92"
-    done
-    echo "xdivider_clock1 out0 clock1 vdd 0 divider_inv wn=0.42 wp=0.84"
-    echo "xdivider_clock2 clock1 clock2 vdd 0 divider_inv wn=0.84 wp=1.68"
-    echo
-    echo "* a noiseless ring rests at its metastable point, so one pair starts apart"
-    echo ".ic v(xdco.p0)=$vdd v(xdco.p4)=0"
-}
 
 # oscillator at constant codes
 static_deck() {

@@ -42,6 +42,7 @@ for file in "$codes" "$params" "$measure" "$model" "$cells" "$SIGNOFF_HEADER" "$
     [ -f "$file" ] || fail "$file is missing"
 done
 source "$root/bench/ngspice.sh"
+source "$root/bench/dco_instance.sh"
 trap 'exit 1' TERM
 trap '[ -n "${ngspice_pid:-}" ] && kill "$ngspice_pid" 2> /dev/null' EXIT
 mkdir -p "$work"
@@ -115,18 +116,7 @@ deck=$work/replay.sp
         echo "xcode_band$i logic_band$i preset_band$i 0 0 vdd_logic vdd_logic band$i sky130_fd_sc_hd__xor2_1"
     done
     echo
-    echo "xdco vdd 0 pd fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10"
-    echo "+ band0 band1 band2 band3 band4 out0 out1 out2 out3 out4 out5 out6 out7 dco"
-    echo
-    echo "* 100 fF phase loads, and out0 as the divider's clock input loads it"
-    for i in $(seq 0 7); do
-        echo "xload$i out$i 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92"
-    done
-    echo "xdivider_clock1 out0 clock1 vdd 0 divider_inv wn=0.42 wp=0.84"
-    echo "xdivider_clock2 clock1 clock2 vdd 0 divider_inv wn=0.84 wp=1.68"
-    echo
-    echo "* a noiseless ring rests at its metastable point, so one pair starts apart"
-    echo ".ic v(xdco.p0)=$vdd v(xdco.p4)=0"
+    dco_instance
     echo ".save v(out0)"
     echo ".end"
 } > "$deck"
