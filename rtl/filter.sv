@@ -9,8 +9,7 @@ module filter #(
   input  logic        load_hold,
   input  logic        update,
   input  logic        early,
-  input  logic [1:0]  track_kp_shift,
-  input  logic [1:0]  track_ki_shift,
+  input  logic [5:0]  track_step,
   input  logic [5:0]  min_dwell,
   input  logic [5:0]  max_dwell,
   output logic [10:0] fine /*verilator public_flat_rw*/,
@@ -33,7 +32,8 @@ module filter #(
   logic        previous;
   logic        have_previous;
   logic        hold_active;
-  logic [2:0]  residue;
+  logic [6:0]  residue;
+  logic [3:0]  integral_low;
 
   // gains as powers of two, the integral step in eighths of an lsb
   logic [2:0] kp_exponent;
@@ -45,23 +45,30 @@ module filter #(
       3'd1:    kp_exponent = 3'd5;
       3'd2:    kp_exponent = 3'd3;
       3'd3:    kp_exponent = 3'd1;
-      default: kp_exponent = {1'b0, track_kp_shift};
+      default: kp_exponent = 3'd0;
     endcase
-    if (gear == TRACK_GEAR)
-      ki_exponent = 3'd3 - {1'b0, track_ki_shift};
-    else
-      ki_exponent = kp_exponent;
+    ki_exponent = kp_exponent;
   end
 
-  // proportional and integral paths
-  logic signed [WIDE-1:0] proportional;
-  logic signed [WIDE-1:0] integral_step;
-  logic signed [WIDE-1:0] integral_sum;
-  logic signed [WIDE-1:0] integral_next;
-  logic signed [WIDE-1:0] shaped;
-  logic signed [WIDE-1:0] code_sum;
-  logic                   clamped;
-  logic [10:0]            code_next;
+  // proportional and integral paths. below tracking the integrator is in eighths of an lsb. in
+  // tracking Kp is track_step sixteenths and Ki an eighth of it, so the integrator gains four
+  // bits below its eighths, and the sum is taken in 1/128 lsb.
+  localparam int FINE_WIDE = WIDE + 4;
+
+  logic signed [WIDE-1:0]      proportional;
+  logic signed [WIDE-1:0]      integral_step;
+  logic signed [WIDE-1:0]      integral_sum;
+  logic signed [WIDE-1:0]      integral_next;
+  logic signed [FINE_WIDE-1:0] track_integral;
+  logic signed [FINE_WIDE-1:0] track_sum;
+  logic signed [FINE_WIDE-1:0] track_integral_next;
+  logic signed [FINE_WIDE-1:0] shaped;
+  logic signed [WIDE-1:0]      code_sum;
+  logic                        clamped;
+  logic [10:0]                 code_next;
+
+  localparam logic signed [FINE_WIDE-1:0] TRACK_MAX = FINE_WIDE'((1 << (INTEGRATOR_WIDTH + 3)) - 1);
+  localparam logic signed [FINE_WIDE-1:0] TRACK_MIN = -FINE_WIDE'(1 << (INTEGRATOR_WIDTH + 3));
 
   always_comb begin
     proportional  = WIDE'(1) <<< kp_exponent;
@@ -79,10 +86,26 @@ module filter #(
     else
       integral_next = integral_sum;
 
-    // in tracking the integrator's fraction is carried from cycle to cycle, so the mean code follows it
-    shaped   = integral_next + (gear == TRACK_GEAR ? $signed({{(WIDE - 3){1'b0}}, residue}) : '0);
-    code_sum = $signed({{(WIDE - 11){1'b0}}, base}) + (shaped >>> 3) + proportional;
-    clamped  = code_sum < 0 || code_sum > FINE_MAX;
+    track_integral = $signed({{(FINE_WIDE - INTEGRATOR_WIDTH - 4){integral[INTEGRATOR_WIDTH-1]}}, integral, integral_low});
+    track_sum      = early ? track_integral - FINE_WIDE'(track_step) : track_integral + FINE_WIDE'(track_step);
+    if (track_sum > TRACK_MAX)
+      track_integral_next = TRACK_MAX;
+    else if (track_sum < TRACK_MIN)
+      track_integral_next = TRACK_MIN;
+    else
+      track_integral_next = track_sum;
+
+    // in tracking the fraction below the code is carried from cycle to cycle, so the mean code
+    // follows the integrator and the fractional proportional step
+    if (gear == TRACK_GEAR) begin
+      shaped   = track_integral_next + (early ? -(FINE_WIDE'(track_step) <<< 3) : FINE_WIDE'(track_step) <<< 3)
+                 + $signed({{(FINE_WIDE - 7){1'b0}}, residue});
+      code_sum = $signed({{(WIDE - 11){1'b0}}, base}) + WIDE'(shaped >>> 7);
+    end else begin
+      shaped   = '0;
+      code_sum = $signed({{(WIDE - 11){1'b0}}, base}) + (integral_next >>> 3) + proportional;
+    end
+    clamped = code_sum < 0 || code_sum > FINE_MAX;
   end
 
   assign code_next = code_sum < 0 ? 11'd0 : clamped ? 11'd2047 : code_sum[10:0];
@@ -151,20 +174,25 @@ module filter #(
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
       fine     <= 11'd1024;
-      integral <= '0;
-      residue  <= 3'd0;
+      integral     <= '0;
+      integral_low <= 4'd0;
+      residue      <= 7'd0;
     end else if (load) begin
-      fine     <= preset;
-      integral <= '0;
-      residue  <= 3'd0;
+      fine         <= preset;
+      integral     <= '0;
+      integral_low <= 4'd0;
+      residue      <= 7'd0;
     end else if (update) begin
       fine <= code_next;
 
       // integrator holds while clamped
       if (!clamped) begin
-        integral <= integral_next[INTEGRATOR_WIDTH-1:0];
-        if (gear == TRACK_GEAR)
-          residue <= shaped[2:0];
+        if (gear == TRACK_GEAR) begin
+          integral     <= track_integral_next[INTEGRATOR_WIDTH+3:4];
+          integral_low <= track_integral_next[3:0];
+          residue      <= shaped[6:0];
+        end else
+          integral <= integral_next[INTEGRATOR_WIDTH-1:0];
       end
     end
 

@@ -189,6 +189,13 @@ module magvane_logic (
     .code       (solver_code)
   );
 
+  // tracking step in sixteenths of an lsb, held until the adaptation is built
+  logic [5:0] track_step /*verilator public_flat_rw*/;
+
+  always_ff @(posedge \ref  or negedge reset_n)
+    if (!reset_n)
+      track_step <= 6'd16;
+
   // detector and filter
   logic decision;
   logic decision_valid;
@@ -215,8 +222,7 @@ module magvane_logic (
     .load_hold      (load_hold),
     .update         (update),
     .early          (decision),
-    .track_kp_shift (track_kp_shift),
-    .track_ki_shift (track_ki_shift),
+    .track_step     (track_step),
     .min_dwell      (min_dwell),
     .max_dwell      (max_dwell),
     .fine           (fine),
