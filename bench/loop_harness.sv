@@ -83,9 +83,8 @@ module loop_harness (
     case (step)
       3'd2: begin
         // held: start gear 3 held for 60 cycles. otherwise start gear 2, free to shift.
-        // both track with kp 1 and ki 1/8.
         reg_addr  = 3'd1;
-        reg_wdata = held ? 16'hf4cb : 16'hf4c2;
+        reg_wdata = held ? 16'hf40b : 16'hf402;
       end
       3'd3: begin
         reg_addr  = 3'd3;
@@ -97,7 +96,6 @@ module loop_harness (
         reg_wdata = 16'h00b0;
       end
       default: begin
-        // the integrator, read on every later cycle
         reg_write = 1'b0;
         reg_addr  = 3'd7;
         reg_wdata = 16'h0000;
@@ -107,8 +105,8 @@ module loop_harness (
 
   // one line a reference edge on the simulator's output, counted from the first edge after
   // rst_n rises: the decision captured half a cycle after it, the state that the edge left
-  // and the register access driven until the next edge, where the line is printed. a
-  // file written from here crashes ngspice.
+  // (the integrator taken from the filter) and the register access driven until the next
+  // edge, where the line is printed. a file written from here crashes ngspice.
   //
   // the initial edges of --x-initial-edge give a rising clock at time zero, before any
   // reference edge, so edges are counted only with rst_n high. counted from time zero, every
@@ -125,7 +123,7 @@ module loop_harness (
     if (rst_n) begin
       if (edge_count >= 0)
         $display("logic_cycle %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", edge_count, decision, fine, band,
-                 $signed(reg_rdata), lock, lol, div_rst, reg_write, reg_addr, reg_wdata);
+                 $signed(logic_under_test.filter.integral), lock, lol, div_rst, reg_write, reg_addr, reg_wdata);
       edge_count <= edge_count + 1;
     end
 

@@ -29,18 +29,34 @@ struct Transition {
 
 // a signal of one model's logic, by its path in the rtl (filter.base). vpi searches the scopes of
 // the thread's current context, which the last eval of any model set, so it is set here first.
-void put_signal(VerilatedContext& context, const std::string& instance, const std::string& path, int value)
+vpiHandle signal_handle(VerilatedContext& context, const std::string& instance, const std::string& path)
 {
     Verilated::threadContextp(&context);
     std::string name = instance + ".magvane_logic." + path;
     vpiHandle handle = vpi_handle_by_name(const_cast<PLI_BYTE8*>(name.c_str()), nullptr);
     if (!handle)
         throw std::runtime_error("logic has no public signal " + path);
+    return handle;
+}
+
+void put_signal(VerilatedContext& context, const std::string& instance, const std::string& path, int value)
+{
+    vpiHandle handle = signal_handle(context, instance, path);
     s_vpi_value data;
     data.format = vpiIntVal;
     data.value.integer = value;
     vpi_put_value(handle, &data, nullptr, vpiNoDelay);
     vpi_release_handle(handle);
+}
+
+int get_signal(VerilatedContext& context, const std::string& instance, const std::string& path)
+{
+    vpiHandle handle = signal_handle(context, instance, path);
+    s_vpi_value data;
+    data.format = vpiIntVal;
+    vpi_get_value(handle, &data);
+    vpi_release_handle(handle);
+    return data.value.integer;
 }
 
 std::string next_instance()
@@ -466,7 +482,7 @@ int LoopModel::state()
 
 int LoopModel::integral()
 {
-    return static_cast<std::int16_t>(read_register(Register::integrator));
+    return static_cast<std::int16_t>(get_signal(state_->context, state_->instance, "filter.integral") & 0xffff);
 }
 
 void LoopModel::set_filter_state(int base, int integral)

@@ -20,7 +20,7 @@ enum Register : int {
     status = 4,
     code = 5,
     count = 6,
-    integrator = 7,
+    tracking = 7,
 };
 
 // one reference cycle, completed at the next rising edge of ref

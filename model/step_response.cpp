@@ -92,7 +92,7 @@ std::vector<StepRow> step_response(const Params& params, const StepStart& start)
     double bias_s = local.bias.time_ns.back() * 1e-9;
     model.run(static_cast<long>(std::ceil(bias_s * options.reference_hz)) + 8);
 
-    std::uint16_t gears = static_cast<std::uint16_t>(start.gear | 1 << 3 | 3 << 6 | 1 << 8 | 15 << 12);
+    std::uint16_t gears = static_cast<std::uint16_t>(start.gear | 1 << 3 | 1 << 8 | 15 << 12);
     model.write_register(Register::gears, gears);
     model.write_register(Register::manual_code, static_cast<std::uint16_t>(start.band << 11 | start.fine));
     model.write_register(Register::control, static_cast<std::uint16_t>(start.ratio | 1 << 5 | 1 << 7));

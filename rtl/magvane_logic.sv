@@ -32,8 +32,6 @@ module magvane_logic (
   logic        manual;
   logic [2:0]  start_gear;
   logic        hold;
-  logic [1:0]  track_kp_shift;
-  logic [1:0]  track_ki_shift;
   logic [5:0]  min_dwell;
   logic [5:0]  max_dwell;
   logic [4:0]  window;
@@ -41,11 +39,17 @@ module magvane_logic (
   logic [4:0]  bias_wait;
   logic [4:0]  manual_band;
   logic [10:0] manual_fine;
+  logic        adapt;
+  logic [1:0]  adapt_window;
+  logic [5:0]  step_min;
+  logic [5:0]  step_max;
   logic        restart;
   logic [2:0]  state;
   logic [2:0]  gear;
   logic [10:0] count;
-  logic signed [15:0] integral;
+
+  // tracking step in use, in sixteenths of an lsb, public so that a model can read and set it
+  logic [5:0] track_step /*verilator public_flat_rw*/;
 
   registers registers (
     .clock          (\ref ),
@@ -62,15 +66,13 @@ module magvane_logic (
     .fine_in_use    (fine),
     .band_in_use    (band),
     .count          (count),
-    .integral       (integral),
+    .track_step     (track_step),
     .ratio          (control_ratio),
     .enable         (enable),
     .auto_relock    (auto_relock),
     .manual         (manual),
     .start_gear     (start_gear),
     .hold           (hold),
-    .track_kp_shift (track_kp_shift),
-    .track_ki_shift (track_ki_shift),
     .min_dwell      (min_dwell),
     .max_dwell      (max_dwell),
     .window         (window),
@@ -78,6 +80,10 @@ module magvane_logic (
     .bias_wait      (bias_wait),
     .manual_band    (manual_band),
     .manual_fine    (manual_fine),
+    .adapt          (adapt),
+    .adapt_window   (adapt_window),
+    .step_min       (step_min),
+    .step_max       (step_max),
     .restart        (restart)
   );
 
@@ -128,6 +134,9 @@ module magvane_logic (
   logic               solver_done;
   logic               solver_no_gain;
   logic signed [13:0] solver_code;
+  logic [21:0]        seed_numerator;
+  logic               seed_done;
+  logic [11:0]        seed_quotient;
   logic [10:0]        target;
   logic [10:0]        low_count;
   logic               running;
@@ -178,23 +187,19 @@ module magvane_logic (
   );
 
   fine_solver fine_solver (
-    .clock      (\ref ),
-    .reset_n    (reset_n),
-    .start      (solver_start),
-    .target     (target),
-    .low_count  (low_count),
-    .high_count (count_total),
-    .done       (solver_done),
-    .no_gain    (solver_no_gain),
-    .code       (solver_code)
+    .clock          (\ref ),
+    .reset_n        (reset_n),
+    .start          (solver_start),
+    .target         (target),
+    .low_count      (low_count),
+    .high_count     (count_total),
+    .seed_numerator (seed_numerator),
+    .done           (solver_done),
+    .no_gain        (solver_no_gain),
+    .code           (solver_code),
+    .seed_done      (seed_done),
+    .quotient       (seed_quotient)
   );
-
-  // tracking step in sixteenths of an lsb, held until the adaptation is built
-  logic [5:0] track_step /*verilator public_flat_rw*/;
-
-  always_ff @(posedge \ref  or negedge reset_n)
-    if (!reset_n)
-      track_step <= 6'd16;
 
   // detector and filter
   logic decision;
@@ -227,9 +232,46 @@ module magvane_logic (
     .max_dwell      (max_dwell),
     .fine           (fine),
     .gear           (gear),
-    .integral       (integral),
+    .integral       (),
     .tracking       (filter_tracking)
   );
+
+  // tracking step, seeded from the calibration's gain windows and adapted in tracking
+  logic       step_write;
+  logic [5:0] step_next;
+
+  tracking_step tracking_step (
+    .clock          (\ref ),
+    .reset_n        (reset_n),
+    .target         (target),
+    .seed_done      (seed_done),
+    .quotient       (seed_quotient),
+    .tracking       (tracking),
+    .update         (update),
+    .early          (decision),
+    .adapt          (adapt),
+    .adapt_window   (adapt_window),
+    .step_min       (step_min),
+    .step_max       (step_max),
+    .step           (track_step),
+    .seed_numerator (seed_numerator),
+    .step_write     (step_write),
+    .step_next      (step_next)
+  );
+
+  logic step_clock;
+
+  clock_gate step_gate (
+    .clock       (\ref ),
+    .enable      (step_write),
+    .gated_clock (step_clock)
+  );
+
+  always_ff @(posedge step_clock or negedge reset_n)
+    if (!reset_n)
+      track_step <= 6'd16;
+    else if (step_write)
+      track_step <= step_next;
 
   // lock and loss of lock, watched from the last gears on
   localparam logic [2:0] WATCH_GEAR = 3'd2;

@@ -7,10 +7,11 @@ RTL_SOURCES := \
 	rtl/sequencer.sv \
 	rtl/decision_capture.sv \
 	rtl/filter.sv \
+	rtl/tracking_step.sv \
 	rtl/lock_detector.sv \
 	rtl/magvane_logic.sv
 
-RTL_TESTS := clock_gate_test reset_test filter_test calibration_test lock_test fine_solver_test closed_loop_test
+RTL_TESTS := clock_gate_test reset_test filter_test tracking_step_test calibration_test lock_test fine_solver_test closed_loop_test
 
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 IVERILOG ?= iverilog

@@ -119,6 +119,7 @@ module calibration_test;
   int end_edge;
   int window_band[$];
   int window_fine[$];
+  int window_count[$];
 
   always @(posedge clock) begin
     edge_number <= edge_number + 1;
@@ -126,13 +127,29 @@ module calibration_test;
     if (dut.count_done && (dut.state == 3'd5 || dut.state == 3'd6)) begin
       window_band.push_back(band);
       window_fine.push_back(fine);
+      window_count.push_back(dut.count_total);
     end
   end
+
+  // tracking step seeded from the last two gain windows, s W N 4096 / (dC T_ref) sixteenths at
+  // s = 2.5 ps, rounded and held within the reset bounds of 8 to 48
+  function automatic int expected_seed(input int n);
+    real seed;
+    int  last;
+    last = window_count.size() - 1;
+    seed = 2.5e-12 * 32.0 * n * 4096.0 / ((window_count[last] - window_count[last - 1]) * 20.0e-9);
+    if (seed < 8.0)
+      return 8;
+    if (seed > 48.0)
+      return 48;
+    return int'($floor(seed + 0.5));
+  endfunction
 
   task automatic calibrate(input int n, input logic [15:0] timing);
     rst_n = 1'b0;
     window_band.delete();
     window_fine.delete();
+    window_count.delete();
     repeat (2) @(posedge clock);
     #3 rst_n = 1'b1;
     repeat (2) @(posedge clock);
@@ -190,6 +207,12 @@ module calibration_test;
     check("nearer band: divider released", div_rst, 0);
     check("nearer band: acquisition", dut.state, 2);
     check("nearer band: gear 0", dut.filter.gear, 0);
+    // the seed is divided after the code, and the step follows it outside tracking
+    repeat (16) @(posedge clock);
+    #1 check("nearer band: seed from the gain windows", dut.track_step, expected_seed(16));
+    // the oscillator's 0.24 span at band 1 puts 15.3 counts between the gain windows, a seed of
+    // 17.1, and each window's count may be one off
+    check_range("nearer band: seed near the oscillator's own gain", dut.track_step, 15, 19);
 
     // search order: the slowest band at or above the target, then the nearer. band 6 lies 1% above
     // the target and band 7 3% below, since a count window resolves 0.8% at N = 16.
@@ -246,6 +269,8 @@ module calibration_test;
     expected_fine = 1024 + int'(0.105 / span * 2048.0);
     check_range("recentre: fine", fine, expected_fine - 80, expected_fine + 80);
     check("recentre: end edge", end_edge - write_edge, 2 + 40 + 3 * 19 + 7 * 35 + 2 * 13);
+    repeat (16) @(posedge clock);
+    #1 check("recentre: seed from the moved band's windows", dut.track_step, expected_seed(16));
 
     // sweep across the midpoint of bands 1 and 2 at N = 10: one move at most
     for (int step = -30; step <= 30; step += 3) begin
@@ -257,6 +282,8 @@ module calibration_test;
       check_range($sformatf("sweep %0d: at most one move", step), window_band.size(), 8, 10);
       check_range($sformatf("sweep %0d: residual", step),
                   int'(1000.0 * (oscillator_hz() / target_hz - 1.0)), -25, 25);
+      repeat (16) @(posedge clock);
+      #1 check($sformatf("sweep %0d: seed", step), dut.track_step, expected_seed(10));
     end
     target_hz = 16 * 50.0e6;
 

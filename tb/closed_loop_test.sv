@@ -174,7 +174,7 @@ module closed_loop_test;
     check("N = 16 again: band", band, 9);
 
     // manual starts up to 0.45 of a period off with a 1% residual
-    write_register(3'd1, 16'hc4c0);
+    write_register(3'd1, 16'hc400);
     foreach (offsets[i])
       for (int residual = -85; residual <= 85; residual += 170) begin
         write_register(3'd3, 16'(9 << 11 | 1300 + residual));

@@ -13,15 +13,18 @@ module fine_solver_test;
   logic signed [13:0] code;
 
   fine_solver solver (
-    .clock      (clock),
-    .reset_n    (reset_n),
-    .start      (start),
-    .target     (target),
-    .low_count  (low_count),
-    .high_count (high_count),
-    .done       (done),
-    .no_gain    (no_gain),
-    .code       (code)
+    .clock          (clock),
+    .reset_n        (reset_n),
+    .start          (start),
+    .target         (target),
+    .low_count      (low_count),
+    .high_count     (high_count),
+    .seed_numerator (22'd0),
+    .done           (done),
+    .no_gain        (no_gain),
+    .code           (code),
+    .seed_done      (),
+    .quotient       ()
   );
 
   always #10 clock = !clock;

@@ -130,7 +130,7 @@ module lock_test;
     late_run  = late_length;
   endtask
 
-  localparam logic [15:0] TRACK = 16'hc4c4;
+  localparam logic [15:0] TRACK = 16'hc404;
   localparam logic [15:0] MID_CODE = 16'(9 << 11 | 1000);
   localparam logic [15:0] RUN_16 = 16'h00b0;
 
@@ -171,7 +171,7 @@ module lock_test;
     div_period = 20.0;
 
     // lock only in tracking: gear 3 held for 60 decisions first
-    manual_run(16'hf4cb, MID_CODE, RUN_16);
+    manual_run(16'hf40b, MID_CODE, RUN_16);
     repeat (60) @(posedge clock);
     check("held gear 3: no lock", lock, 0);
     repeat (100) @(posedge clock);

@@ -29,7 +29,8 @@ constexpr std::uint16_t enable = 1 << 5;
 constexpr std::uint16_t auto_relock = 1 << 6;
 constexpr std::uint16_t manual = 1 << 7;
 constexpr std::uint16_t cfg_error = 1 << 3;
-constexpr std::uint16_t reset_gears = 0xc4c0;
+constexpr std::uint16_t reset_gears = 0xc400;
+constexpr std::uint16_t reset_tracking = 0x6c08;
 
 std::string format(const char* pattern, ...)
 {
@@ -390,7 +391,7 @@ void refused_writes(Report& report, const Params& params)
 
     auto registers = [&model] {
         std::vector<std::uint16_t> values;
-        for (int address = 0; address <= 3; ++address)
+        for (int address : {0, 1, 2, 3, 7})
             values.push_back(model.read_register(address));
         return values;
     };
@@ -410,6 +411,7 @@ void refused_writes(Report& report, const Params& params)
 
     const std::uint16_t gears = reset_gears;
     const std::uint16_t timing = 0x1608;
+    const std::uint16_t tracking = reset_tracking;
     const RefusedWrite writes[] = {
         {"control_ratio_9", Register::control, static_cast<std::uint16_t>((control & ~0x1f) | 9)},
         {"control_ratio_17", Register::control, static_cast<std::uint16_t>((control & ~0x1f) | 17)},
@@ -421,6 +423,8 @@ void refused_writes(Report& report, const Params& params)
         {"gears_start_gear_7", Register::gears, static_cast<std::uint16_t>(gears | 7)},
         {"gears_min_dwell_0", Register::gears, static_cast<std::uint16_t>(gears & ~0x0f00)},
         {"gears_max_dwell_0", Register::gears, static_cast<std::uint16_t>(gears & ~0xf000)},
+        {"gears_reserved_4", Register::gears, static_cast<std::uint16_t>(gears | 1 << 4)},
+        {"gears_reserved_7", Register::gears, static_cast<std::uint16_t>(gears | 1 << 7)},
         {"timing_window_0", Register::timing, static_cast<std::uint16_t>(timing & ~0x001f)},
         {"timing_timeout_0", Register::timing, static_cast<std::uint16_t>(timing & ~0x03e0)},
         {"timing_bias_wait_0", Register::timing, static_cast<std::uint16_t>(timing & ~0x7c00)},
@@ -430,7 +434,9 @@ void refused_writes(Report& report, const Params& params)
         {"status_reserved_15", Register::status, 0x8000},
         {"code_read_only", Register::code, 0x1234},
         {"count_read_only", Register::count, 0x0001},
-        {"integrator_read_only", Register::integrator, 0x0040},
+        {"tracking_step_min_0", Register::tracking, static_cast<std::uint16_t>(tracking & ~0x003f)},
+        {"tracking_min_above_max", Register::tracking, static_cast<std::uint16_t>((tracking & ~0x0fff) | 17 << 6 | 18)},
+        {"tracking_reserved_15", Register::tracking, static_cast<std::uint16_t>(tracking | 1 << 15)},
     };
 
     for (const auto& write : writes) {
