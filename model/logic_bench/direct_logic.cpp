@@ -91,5 +91,6 @@ bool DirectLogic::lock() { return state_->top->lock; }
 bool DirectLogic::lol() { return state_->top->lol; }
 int DirectLogic::gear() { return (read(4) >> 7) & 7; }
 int DirectLogic::state() { return (read(4) >> 4) & 7; }
+int DirectLogic::step() { return (read(4) >> 10) & 63; }
 
 }

@@ -25,6 +25,8 @@ public:
     bool lol();
     int gear();
     int state();
+    // tracking step in use, in sixteenths of an LSB
+    int step();
 
 private:
     struct State;

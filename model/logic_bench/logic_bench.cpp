@@ -680,6 +680,208 @@ void no_divided_clock(Report& report, const Params& base)
                  format("lock high %d cycles, state %d", locked, state_of(model.last())), "never, state 7");
 }
 
+
+std::uint16_t tracking_word(bool adapt, int window_code, int step_min, int step_max)
+{
+    return static_cast<std::uint16_t>((adapt ? 1 << 14 : 0) | window_code << 12 | step_max << 6 | step_min);
+}
+
+// a manual run in the tracking gear at the reset seed of 16, with windows of 64 decisions: each
+// window of long runs raises the step a sixteenth and each of alternation lowers it, up to its
+// bound and no further, and with adapt clear the step holds
+void adaptation_patterns(Report& report)
+{
+    struct Case {
+        const char* name;
+        int run_length;
+        bool adapt;
+        int step_min;
+        int step_max;
+        int expected;
+    };
+    const Case cases[] = {
+        {"runs_40", 40, true, 8, 48, 48},
+        {"alternating", 1, true, 8, 48, 8},
+        {"runs_40_bounds_10_20", 40, true, 10, 20, 20},
+        {"alternating_bounds_10_20", 1, true, 10, 20, 10},
+        {"runs_40_adapt_clear", 40, false, 8, 48, 16},
+    };
+    const long window_decisions = 64;
+    const long windows = 48;
+    for (const auto& c : cases) {
+        std::string name = std::string("adapt_") + c.name;
+        DirectLogic logic;
+        logic.reset();
+        logic.write(Register::gears, static_cast<std::uint16_t>(reset_gears | 4));
+        logic.cycle(false);
+        logic.write(Register::tracking, tracking_word(c.adapt, 0, c.step_min, c.step_max));
+        logic.cycle(false);
+        logic.write(Register::control, 16 | enable | manual);
+
+        int start = -1;
+        int previous = -1;
+        int lowest = 64;
+        int highest = -1;
+        int wrong_way = 0;
+        int changes = 0;
+        long last_change = -1;
+        long tracked = 0;
+        int lock_low = 0;
+        bool locked = false;
+        for (long i = 0; tracked < windows * window_decisions + 4; ++i) {
+            logic.cycle(pattern(i, c.run_length));
+            if (logic.state() != 3)
+                continue;
+            ++tracked;
+            int step = logic.step();
+            if (start < 0)
+                start = step;
+            lowest = std::min(lowest, step);
+            highest = std::max(highest, step);
+            if (previous >= 0 && step != previous) {
+                ++changes;
+                last_change = tracked;
+                if ((step > previous) != (c.expected > start) || std::abs(step - previous) != 1)
+                    ++wrong_way;
+            }
+            previous = step;
+            locked = locked || logic.lock();
+            if (locked && !logic.lock())
+                ++lock_low;
+        }
+        // the first decisions of a manual run reach the filter a few cycles after it enters tracking
+        long steps_needed = std::abs(c.expected - start);
+        bool paced = steps_needed == 0 ? last_change < 0
+                                       : last_change >= steps_needed * window_decisions &&
+                                             last_change <= steps_needed * window_decisions + 8;
+        report.check(name, start == 16 && previous == c.expected && wrong_way == 0 && changes == steps_needed && paced &&
+                               lowest >= c.step_min && highest <= c.step_max && lock_low == 0,
+                     format("step %d to %d in %d changes of one (%d the wrong way), %s, range %d to %d, lock low %d cycles",
+                            start, previous, changes, wrong_way,
+                            last_change < 0 ? "none" : format("the last %ld cycles into tracking", last_change).c_str(),
+                            lowest, highest, lock_low),
+                     format("16 to %d, one sixteenth a window of %ld, bounds %d to %d", c.expected, window_decisions,
+                            c.step_min, c.step_max));
+    }
+}
+
+// the oscillator slows by 20% of its table over 1 ms, as a temperature swing moves it. a manual
+// run in tracking starts at fine 32 of the calibrated band, so the code climbs the whole range
+// with the step adapting: lock must hold until fine reaches 2047, and the rail must set lol.
+void slow_drift(Report& report, const Params& params)
+{
+    const int start_fine = 32;
+    const double drift_per_cycle = 0.2 / 50000;
+    const long drift_limit = 60000;
+    LoopModel model(params, options_for());
+    auto start = cold_start(model, 16 | enable);
+    if (!start.locked) {
+        report.check("drift.start", false, lock_figure(start), "lock at N = 16");
+        return;
+    }
+    int band = model.last().band;
+    int seed = step_of(model.last());
+
+    model.write_register(Register::gears, static_cast<std::uint16_t>(reset_gears | 4));
+    model.write_register(Register::manual_code, static_cast<std::uint16_t>(band << 11 | start_fine));
+    model.write_register(Register::control, 16 | enable | manual);
+    auto preset = model.run_until([](const CycleRecord& record) { return state_of(record) == 1; }, 10);
+    double scale = model.tuning().scale * 16 * reference_hz / model.tuning().hz(band, start_fine);
+    model.tuning().scale = scale;
+    model.settle_oscillator();
+    auto lock = model.run_until([](const CycleRecord& record) { return record.lock; }, 200);
+    if (!preset || !lock) {
+        report.check("drift.start", false, "no lock at fine 32", "lock at fine 32 within 200 cycles");
+        return;
+    }
+
+    const std::size_t from = model.records().size() - 1;
+    double needed = -1;
+    for (long i = 0; i < drift_limit && !model.last().lol; ++i) {
+        model.tuning().scale -= scale * drift_per_cycle;
+        model.run(1);
+        if (needed < 0 && model.last().fine == 2047)
+            needed = model.tuning().fine_for(band, 16 * reference_hz);
+    }
+    model.run(4);
+
+    const auto& records = model.records();
+    auto railed = first_where(records, from, [](const CycleRecord& record) { return record.fine == 2047; });
+    auto lol = first_where(records, from, [](const CycleRecord& record) { return record.lol; });
+    std::size_t end = railed ? *railed : records.size();
+    int lowest = 64, highest = -1, low_fine = 2047, high_fine = 0, lowest_at = 0, highest_at = 0;
+    long lock_low = 0;
+    for (std::size_t i = from; i < end; ++i) {
+        int step = step_of(records[i]);
+        if (step < lowest) {
+            lowest = step;
+            lowest_at = records[i].fine;
+        }
+        if (step > highest) {
+            highest = step;
+            highest_at = records[i].fine;
+        }
+        low_fine = std::min(low_fine, records[i].fine);
+        high_fine = std::max(high_fine, records[i].fine);
+        lock_low += records[i].lock ? 0 : 1;
+    }
+    bool early_lol = lol && (!railed || *lol < *railed);
+    report.check("drift.held", railed && lock_low == 0 && !early_lol,
+                 format("band %d, fine %d to %d over %zu cycles (%.1f%% of the table), lock low %ld cycles%s, step %d to %d (at fine %d and %d), seed %d",
+                        band, low_fine, high_fine, end - from, 100 * drift_per_cycle * static_cast<double>(end - from),
+                        lock_low, early_lol ? ", lol before the rail" : "", lowest, highest, lowest_at, highest_at, seed),
+                 "lock high and no lol until fine reaches 2047");
+    long after = railed && lol ? static_cast<long>(*lol) - static_cast<long>(*railed) : -1;
+    report.check("drift.rail", railed && lol && after >= 0 && after <= 2,
+                 railed ? (lol ? format("fine at 2047 %zu cycles into the drift, where the table holds the target at fine %.1f, lol %ld cycles later (%.2f us)",
+                                        *railed - from, needed, after, after * period * 1e6)
+                               : format("fine at 2047 %zu cycles into the drift, no lol", *railed - from))
+                        : "fine never reached 2047",
+                 "lol within 2 cycles of the rail");
+}
+
+// a calibrated start seeds the step from its gain windows for the logic's target proportional
+// step (TARGET_STEP_FS, 2.5 ps a reference cycle). the seed is held against the table's own gain
+// between fine 512 and 1536 of the chosen band, since each window's count may be one off. the
+// tables are this corner's and two of the bench's own with the mean fine step of the two halves
+// of the code at ss and at ff (64.8 and 74.1 kHz at 800 MHz, from the architecture's Operation).
+void seeded_starts(Report& report, const Params& params)
+{
+    const double target_step_s = 2.5e-12;
+    struct Table {
+        std::string name;
+        Params params;
+        std::vector<int> ratios;
+    };
+    std::vector<Table> tables = {
+        {params.corner, params, {10, 11, 12, 13, 14, 15, 16}},
+        {"ss_gain", geometric_bands(params, 1.2 * 16 * reference_hz, 1.05, 64.8e3 * 2048 / 800e6), {10, 16}},
+        {"ff_gain", geometric_bands(params, 1.2 * 16 * reference_hz, 1.05, 74.1e3 * 2048 / 800e6), {10, 16}},
+    };
+    for (const auto& table : tables)
+        for (int ratio : table.ratios) {
+            std::string name = format("seed_%s_n%d", table.name.c_str(), ratio);
+            LoopModel model(table.params, options_for());
+            auto start = cold_start(model, static_cast<std::uint16_t>(ratio | enable));
+            const auto& records = model.records();
+            auto tracking = first_where(records, start.write_index, [](const CycleRecord& record) { return state_of(record) == 3; });
+            if (!start.locked || !tracking) {
+                report.check(name, false, lock_figure(start), "lock, then the seed");
+                continue;
+            }
+            const auto& entry = records[*tracking];
+            const auto& tuning = model.tuning();
+            double gain = (tuning.hz(entry.band, 1536) - tuning.hz(entry.band, 512)) * window * period / 4;
+            auto range = seed_range(target_step_s, static_cast<int>(window), ratio, gain, period);
+            int seed = step_of(entry);
+            double local_hz = (tuning.hz(entry.band, entry.fine + 16) - tuning.hz(entry.band, entry.fine - 16)) / 32;
+            double step_ps = seed / 16.0 * local_hz * period * period / ratio * 1e12;
+            report.check(name, seed >= range.low && seed <= range.high,
+                         format("seed %d at band %d, %.2f from the table's gain (%.2f counts), %.2f ps a cycle at fine %d",
+                                seed, entry.band, range.ideal, gain, step_ps, entry.fine),
+                         format("%.1f to %.1f, a count off in each gain window", range.low, range.high));
+        }
+}
 }
 
 int main(int argc, char** argv)
@@ -706,6 +908,9 @@ int main(int argc, char** argv)
         noisy_hold(report, params);
         far_start(report, params);
         no_divided_clock(report, params);
+        adaptation_patterns(report);
+        slow_drift(report, params);
+        seeded_starts(report, params);
         std::printf("failures = %d\n", report.failures());
         return 0;
     } catch (const std::exception& error) {

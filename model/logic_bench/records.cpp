@@ -11,6 +11,21 @@ int state_of(const CycleRecord& record)
     return (record.status >> 4) & 7;
 }
 
+int step_of(const CycleRecord& record)
+{
+    return (record.status >> 10) & 63;
+}
+
+SeedRange seed_range(double step_s, int window, int ratio, double gain, double period)
+{
+    if (!(gain > 2))
+        throw std::runtime_error("seed: a gain of " + std::to_string(gain) + " counts, not above two");
+    if (!(step_s > 0) || !(period > 0) || window <= 0 || ratio <= 0)
+        throw std::runtime_error("seed: step, period, window and ratio must be positive");
+    double scale = step_s * window * ratio * 4096 / period;
+    return {scale / gain, scale / (gain + 2) - 0.5, scale / (gain - 2) + 0.5};
+}
+
 std::optional<std::size_t> first_where(const std::vector<CycleRecord>& records, std::size_t from,
                                        const std::function<bool(const CycleRecord&)>& test)
 {

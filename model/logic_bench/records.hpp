@@ -14,6 +14,20 @@ namespace magvane::logic_bench {
 // sequencer state of register 4
 int state_of(const CycleRecord& record);
 
+// tracking step of register 4, in sixteenths of an LSB
+int step_of(const CycleRecord& record);
+
+// the seed that a target proportional step of step_s seconds a reference cycle asks for, in
+// sixteenths, from gain windows of window cycles at ratio N that differ by gain counts (the table's
+// own gain), and the range that a count off by up to one in each window and rounding allow. throws
+// when the gain is not above two counts, where that range has no upper end.
+struct SeedRange {
+    double ideal = 0;
+    double low = 0;
+    double high = 0;
+};
+SeedRange seed_range(double step_s, int window, int ratio, double gain, double period);
+
 // the first record at or after from for which test holds
 std::optional<std::size_t> first_where(const std::vector<CycleRecord>& records, std::size_t from,
                                        const std::function<bool(const CycleRecord&)>& test);

@@ -7,14 +7,14 @@ namespace magvane::logic_bench {
 
 namespace {
 
-double band_hz(double band0_hz, double step, int band, double fine)
+double band_hz(double band0_hz, double step, double span, int band, double fine)
 {
-    return band0_hz / std::pow(step, band) * (1 + fine_span * (fine - 1024) / 2048);
+    return band0_hz / std::pow(step, band) * (1 + span * (fine - 1024) / 2048);
 }
 
 }
 
-Params geometric_bands(const Params& base, double band0_hz, double step)
+Params geometric_bands(const Params& base, double band0_hz, double step, double span)
 {
     Params params = base;
     params.tuning.fine = {0, 1024, 2047};
@@ -23,11 +23,11 @@ Params geometric_bands(const Params& base, double band0_hz, double step)
     for (int band = 0; band < 32; ++band) {
         std::vector<double> row;
         for (double fine : params.tuning.fine)
-            row.push_back(band_hz(band0_hz, step, band, fine));
+            row.push_back(band_hz(band0_hz, step, span, band, fine));
         params.tuning.hz.push_back(row);
-        double centre = band_hz(band0_hz, step, band, 1024);
+        double centre = band_hz(band0_hz, step, span, band, 1024);
         if (std::abs(centre - params.target.frequency_hz) <
-            std::abs(band_hz(band0_hz, step, nearest, 1024) - params.target.frequency_hz))
+            std::abs(band_hz(band0_hz, step, span, nearest, 1024) - params.target.frequency_hz))
             nearest = band;
     }
 
@@ -37,7 +37,7 @@ Params geometric_bands(const Params& base, double band0_hz, double step)
     for (int i = 0; i <= 8; ++i) {
         double fine = i == 8 ? 2047 : 256 * i;
         params.target.fine.push_back(fine);
-        params.target.hz.push_back(band_hz(band0_hz, step, nearest, fine));
+        params.target.hz.push_back(band_hz(band0_hz, step, span, nearest, fine));
     }
     validate(params);
     return params;

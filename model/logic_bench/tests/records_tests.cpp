@@ -194,3 +194,27 @@ TEST_CASE("a slip is a reference cycle without exactly one divided edge")
     CHECK_THROWS(first_slip(records, std::vector<double>(edges.begin(), edges.end() - 2), 0, 10, period));
     CHECK_THROWS(first_slip(records, edges, 0, 11, period));
 }
+
+TEST_CASE("tracking step and its seed")
+{
+    CycleRecord locked;
+    locked.status = static_cast<std::uint16_t>(22 << 10 | 4 << 7 | 3 << 4 | 1);
+    CHECK(step_of(locked) == 22);
+    CHECK(state_of(locked) == 3);
+
+    // 2.5 ps at W 32 and N 16 over 12 counts: 0.512 * 512 / 12 = 21.85 sixteenths, and 14 and 10
+    // counts bound it
+    auto range = seed_range(2.5e-12, 32, 16, 12, 20e-9);
+    CHECK(range.ideal == doctest::Approx(21.845).epsilon(1e-4));
+    CHECK(range.low == doctest::Approx(262.144 / 14 - 0.5));
+    CHECK(range.high == doctest::Approx(262.144 / 10 + 0.5));
+
+    // twice the gain halves the seed, and twice the ratio doubles it
+    CHECK(seed_range(2.5e-12, 32, 16, 24, 20e-9).ideal == doctest::Approx(range.ideal / 2));
+    CHECK(seed_range(2.5e-12, 32, 32, 12, 20e-9).ideal == doctest::Approx(range.ideal * 2));
+
+    CHECK_THROWS(seed_range(2.5e-12, 32, 16, 2, 20e-9));
+    CHECK_THROWS(seed_range(2.5e-12, 32, 16, -12, 20e-9));
+    CHECK_THROWS(seed_range(2.5e-12, 32, 16, 12, 0));
+    CHECK_THROWS(seed_range(0, 32, 16, 12, 20e-9));
+}
