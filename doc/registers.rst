@@ -14,13 +14,13 @@ Register map
 Address  Name         Access          Reset
 =======  ===========  ==============  =======
 0        control      read and write  0x0010
-1        gears        read and write  0xC4C0
+1        gears        read and write  0xC400
 2        timing       read and write  0x1608
 3        manual code  read and write  0x8400
-4        status       read, clear     0x0000
+4        status       read, clear     0x4000
 5        code         read only       0x8400
 6        count        read only       0x0000
-7        integrator   read only       0x0000
+7        tracking     read and write  0x6C08
 =======  ===========  ==============  =======
 
 Control (address 0)
@@ -44,14 +44,14 @@ Bits   Field       Range    Reset  Function
 =====  ==========  =======  =====  ==================================================
 2:0    start_gear  0 to 4   0      gear at the start of a manual run
 3      hold        0 or 1   0      holds the start gear for max_dwell cycles
-5:4    track_kp    0 to 3   0      tracking Kp is 2^track_kp LSB
-7:6    track_ki    0 to 3   3      tracking Ki is 2^-track_ki LSB
+7:4    reserved    0        0
 11:8   min_dwell   1 to 15  4      fewest cycles in a gear before it shifts, in units of 4
 15:12  max_dwell   1 to 15  12     length of a held start gear, in units of 4 (at most 60)
 =====  ==========  =======  =====  ==================================================
 
 A run after calibration always starts in gear 0 with no hold, so start_gear and hold act only on
-manual runs.
+manual runs. The tracking gear's gains come from the tracking step (register 7 and Tracking step
+below).
 
 Timing (address 2)
 ~~~~~~~~~~~~~~~~~~
@@ -93,7 +93,7 @@ Bits   Field      Function
 3      cfg_error  a write was refused
 6:4    state      sequencer state, see below
 9:7    gear       filter gear, 0 to 4
-15:10  reserved   read as 0
+15:10  step       tracking step in use, in sixteenths of an LSB (16 after reset)
 =====  =========  ===================================================================
 
 =====  ===============================================================
@@ -111,14 +111,29 @@ State  Meaning
 
 Code (address 5) holds the codes in use, fine in bits 10:0 and band in bits 15:11. Count
 (address 6) holds the last completed frequency count in bits 10:0, saturated at 2047.
-Integrator (address 7) holds the filter's integrator, 16 bits signed in eighths of an LSB.
+
+Tracking (address 7)
+~~~~~~~~~~~~~~~~~~~~
+
+=====  ========  ========  =====  ==========================================================
+Bits   Field     Range     Reset  Function
+=====  ========  ========  =====  ==========================================================
+5:0    step_min  1 to 63   8      lowest tracking step, in sixteenths of an LSB
+11:6   step_max  1 to 63   48     highest tracking step, at least step_min
+13:12  window    0 to 3    2      adaptation window of 64·2^window decisions (256 at reset)
+14     adapt     0 or 1    1      adapts the step in tracking while set, holds it while clear
+15     reserved  0         0
+=====  ========  ========  =====  ==========================================================
+
+Equal bounds fix the step, since the seed and the adaptation are both held within them.
 
 Refused writes
 --------------
 
 Every field of a write is checked against the range in its table. A write is refused when a field
-is out of range (for example ratio 9 or 17, start_gear above 4, or a zero min_dwell, max_dwell,
-window, timeout or bias_wait), when a reserved bit is set, or when it is addressed to 5, 6 or 7.
+is out of range (for example ratio 9 or 17, start_gear above 4, a zero min_dwell, max_dwell,
+window, timeout, bias_wait or step_min, or step_min above step_max), when a reserved bit is set,
+or when it is addressed to 5 or 6.
 A refused write changes no register, does not restart the loop, and sets cfg_error. cfg_error
 stays set through later writes until 0x0008 is written to status. Writing 0 to status is accepted
 and has no effect, and any other value is refused. Reset clears cfg_error.
@@ -188,7 +203,9 @@ The fine code is then set from the two gain windows, rounded to the nearest code
    fine = 512 + 1024·(T − C512) / (C1536 − C512)
 
 The division takes 13 cycles from the edge that ends window 8 (or window 10), one when the
-quotient exceeds 12 bits. The result is used as follows:
+quotient exceeds 12 bits. The same divider then computes the tracking step's seed from the same
+gain in 13 more cycles, while the sequencer goes on, so nothing waits for the seed. The result is
+used as follows:
 
 1. A code from 512 to 1535 is used.
 2. Otherwise, at a band from 1 to 30 with no move yet, the band moves once toward the target
@@ -250,11 +267,14 @@ the loaded code plus the integer part of I (rounded toward minus infinity) plus 
 signed with 3 fraction bits and saturates. A sum outside 0 to 2047 is clamped, and I keeps its
 value on that cycle.
 
-In tracking the fraction left below the code is carried. The three low bits of I plus the previous
-residue form the next residue, and their carry reaches the code, so the mean code follows I and the
-integrator's 1/8 LSB a cycle does not arrive as a one-LSB step every eight cycles. Without the carry,
-the tracking limit cycle held runs of nine and ten equal decisions, which the first lock rule refused. The
-residue clears when a code is loaded and holds while the code is clamped.
+In tracking the gains follow the tracking step S, in sixteenths of an LSB (Tracking step below),
+and the fraction left below the code is carried. The integrator gains four fraction bits there, and
+I, Kp·d and the previous residue are summed in 1/128 LSB. The seven low bits of the sum form the
+next residue and the rest reaches the code, so the mean code follows I and a fractional Kp, and the
+integrator's small steps do not arrive as one-LSB steps every few cycles. Without the carry, the
+tracking limit cycle held runs of nine and ten equal decisions, which the first lock rule refused.
+The residue and the integrator's low bits clear when a code is loaded and hold while the code is
+clamped. At S = 16 the tracking gear is exactly Kp = 1 and Ki = 1/8.
 
 ====  ==============  ===============
 Gear  Kp (LSB)        Ki (LSB)
@@ -263,7 +283,7 @@ Gear  Kp (LSB)        Ki (LSB)
 1     32              4
 2     8               1
 3     2               1/4
-4     2^track_kp      2^-track_ki
+4     S/16            S/128
 ====  ==============  ===============
 
 Gear 4 is the tracking gear. The filter only ever steps down one gear at a time, and a gear shifts
@@ -284,10 +304,49 @@ when it differs from the last decision of the gear before.
 
 With hold set, a manual run keeps its start gear for exactly 4·max_dwell decisions whatever the
 decisions are, then steps to the next gear and continues by the rule above. A held gear 4 stays in
-tracking. For example, register 1 written with 0xC4CA holds gear 2 for 48 decisions and then runs
+tracking. For example, register 1 written with 0xC40A holds gear 2 for 48 decisions and then runs
 gear 3 until its limit cycle, so tracking starts at least 16 decisions after the hold ends, not
-at once. Written with 0xF4CB, gear 3 is held for 60 decisions and then tracks, and written with
-0xF4C2 gear 2 runs free from the start.
+at once. Written with 0xF40B, gear 3 is held for 60 decisions and then tracks, and written with
+0xF402 gear 2 runs free from the start.
+
+Tracking step
+~~~~~~~~~~~~~
+
+The tracking step S is seeded from the calibration's measured gain and then adapted from the
+decisions in tracking, within step_min and step_max of register 7. The fine step per LSB falls by
+about 28% from the lower to the upper half of the code, and the oscillator drifts about 4 ps rms a
+reference cycle, so a step fixed in LSB slews where the fine step is small.
+
+The seed is the step at which the proportional step moves the divided edge by a target s a
+reference cycle, from the count difference of the last two gain windows of a calibration (C512 and
+C1536, or those of the moved band):
+
+   seed = s·W·N·4096 / ((C1536 − C512)·T_ref)
+
+with T_ref = 20 ns, W the count window in cycles and N the ratio. It is rounded to the nearest
+sixteenth (a half up) and saturated at 63. The fine solver divides it after the fine code, so a
+calibration takes no longer. A calibration without gain leaves the seed as it was, and a manual
+run keeps the last seed, which is 16 after reset. Outside tracking the step follows the seed
+within the bounds, so tracking starts at it.
+
+In tracking with adapt set, each window of 64·2^window decisions counts its long decisions, those
+that extend a run of equal decisions beyond LONG_RUN. Long runs mean that the step is too small for
+the oscillator's own drift, and alternation that it is too large. At the window's end the count,
+scaled to 512 decisions, raises the step by one sixteenth when above RAISE_ABOVE, lowers it by one
+when below LOWER_BELOW, and otherwise holds it. The step is always taken within the bounds there,
+so bounds written in tracking apply at the next window's end. The count restarts at every window
+and whenever tracking starts. With adapt clear the step holds.
+
+===============  ======  ===================================================
+Parameter        Value   Meaning
+===============  ======  ===================================================
+TARGET_STEP_FS   2500    s, target proportional phase step, in fs a cycle
+LONG_RUN         8       run length beyond which a decision is long
+RAISE_ABOVE      24      long decisions per 512 above which the step rises
+LOWER_BELOW      4       long decisions per 512 below which the step falls
+===============  ======  ===================================================
+
+The parameters are localparams of the tracking_step module.
 
 A model can start a run from a given state by writing the filter's registers in the Verilated
 logic after a manual run has loaded it. The filter instance (filter, under magvane_logic) marks
@@ -297,10 +356,14 @@ these as public:
 Signal    Bits  Meaning
 ========  ====  ============================================================
 base      11    loaded code, to which the integrator and Kp·d are added
-integral  16    integrator, signed, in eighths of an LSB (also register 7)
+integral  16    integrator, signed, in eighths of an LSB
 gear      3     gear, 0 to 4
 fine      11    code on the fine output, until the next decision
 ========  ====  ============================================================
+
+The step in use is public as track_step (6 bits, in sixteenths of an LSB) under magvane_logic, and
+status bits 15:10 read it. A value written there outside tracking is replaced by the seed on the
+next edge, and one written in tracking is moved at the next window's end unless adapt is clear.
 
 Lock and loss of lock
 ---------------------
@@ -351,16 +414,24 @@ changes no register, output or timing of the tables above.
 =========================================  =========  ====================================================
 Group                                      Flops      Clocked on an edge with
 =========================================  =========  ====================================================
-registers 0 to 3 and cfg_error             56         reg_write high
+registers 0 to 3 and 7, and cfg_error      67         reg_write high
 sequencer and calibration state            63         a run starting, enable clear, or a phase other than
                                                       acquisition, tracking or failed calibration
-fine solver                                42         a start, a division under way, or done high
+fine solver, with the seed's division      44         a start, a division under way, or done or seed_done
+                                                      high
+seed                                       6          seed_done high
+tracking step                              6          a window's end in tracking with adapt set, or outside
+                                                      tracking a step other than the bounded seed
+adaptation's decision count, bits 8:3      6          a carry into them or a window's end in tracking, or
+                                                      outside tracking a count other than 0
+adaptation's long count                    5          a long decision or a window's end in tracking, or
+                                                      outside tracking a count other than 0
 filter's loaded code                       11         a code loaded
 filter's gear, dwell, run and changes      19         a code loaded, or a decision below the tracking gear
 slip-free count                            10         gear 2 or higher, or the edge after, or a run starting
 last completed count                       11         the end of a count window
 =========================================  =========  ====================================================
 
-In tracking the fine code, the integrator, the decision capture, the frequency counter's windows
-and synchronizers (the falling-edge sample among them), and the lock and loss-of-lock state are
-clocked on every edge.
+In tracking the fine code, the integrator, the decision capture, the adaptation's run and the low
+bits of its decision count, the frequency counter's windows and synchronizers (the falling-edge
+sample among them), and the lock and loss-of-lock state are clocked on every edge.
