@@ -145,23 +145,35 @@ module tracking_step_test;
     end
   endtask
 
-  // one window of 512 decisions holding exactly long_decisions long decisions: a run of
-  // LONG_RUN + long_decisions, then alternation
-  task automatic window_with(input int long_decisions);
+  // count decisions holding exactly long_decisions long decisions: a run of LONG_RUN +
+  // long_decisions, then alternation
+  task automatic decisions_with(input int count, input int long_decisions);
     int length;
     length = dut.LONG_RUN + long_decisions;
     level = !level;
-    for (int k = 0; k < 512; k++) begin
+    for (int k = 0; k < count; k++) begin
       if (k >= length)
         level = !level;
       decide(level);
     end
   endtask
 
+  task automatic window_with(input int long_decisions);
+    decisions_with(512, long_decisions);
+  endtask
+
+  // a window of 64 decisions with the fewest long decisions that raise the step
+  int raising_64;
+
+  task automatic raising_window;
+    decisions_with(64, raising_64);
+  endtask
+
   int first_change;
   int held_step;
 
   initial begin
+    raising_64 = dut.RAISE_ABOVE / 8 + 1;
     repeat (2) @(posedge clock);
     #3 reset_n = 1'b1;
     repeat (2) @(posedge clock);
@@ -219,19 +231,21 @@ module tracking_step_test;
     check("held at step_min", step, 8);
 
     // long runs raise it a step a window up to step_max
-    runs(20, 20 * 64);
-    check("runs of 20 raise the step", step, 28);
-    runs(20, 20 * 64);
-    check("runs of 20 up to step_max", step, 48);
-    runs(20, 20 * 16);
+    repeat (20)
+      raising_window();
+    check("long runs raise the step", step, 28);
+    repeat (20)
+      raising_window();
+    check("long runs up to step_max", step, 48);
+    repeat (4)
+      raising_window();
     check("held at step_max", step, 48);
 
     // leaving tracking returns the step to the seed and clears the window
     leave_tracking();
     check("the seed outside tracking", step, 29);
     enter_tracking();
-    runs(40, 40);
-    runs(1, 23);
+    decisions_with(63, raising_64);
     check("a new window after the entry", step, 29);
     runs(1, 1);
     check("window counted from the entry", step, 30);
@@ -266,17 +280,20 @@ module tracking_step_test;
       leave_tracking();
     end
 
-    // runs of exactly LONG_RUN are not long, and each run of one more holds one long decision
+    // runs of exactly LONG_RUN are not long, and a run of one more holds one long decision: after
+    // a run holding RAISE_ABOVE long decisions, it decides whether the window raises the step
     adapt_window = 2'd3;
     enter_tracking();
     runs(dut.LONG_RUN, 512);
     check("runs of LONG_RUN lower", step, 28);
-    runs(dut.LONG_RUN + 1, (dut.LONG_RUN + 1) * (dut.RAISE_ABOVE + 1));
-    runs(1, 512 - (dut.LONG_RUN + 1) * (dut.RAISE_ABOVE + 1));
-    check("RAISE_ABOVE + 1 runs of LONG_RUN + 1 raise", step, 29);
-    runs(dut.LONG_RUN + 1, (dut.LONG_RUN + 1) * dut.RAISE_ABOVE);
-    runs(1, 512 - (dut.LONG_RUN + 1) * dut.RAISE_ABOVE);
-    check("RAISE_ABOVE runs of LONG_RUN + 1 hold", step, 29);
+    runs(dut.LONG_RUN + dut.RAISE_ABOVE, dut.LONG_RUN + dut.RAISE_ABOVE);
+    runs(dut.LONG_RUN, dut.LONG_RUN);
+    runs(1, 512 - 2 * dut.LONG_RUN - dut.RAISE_ABOVE);
+    check("RAISE_ABOVE and a run of LONG_RUN hold", step, 28);
+    runs(dut.LONG_RUN + dut.RAISE_ABOVE, dut.LONG_RUN + dut.RAISE_ABOVE);
+    runs(dut.LONG_RUN + 1, dut.LONG_RUN + 1);
+    runs(1, 512 - 2 * dut.LONG_RUN - dut.RAISE_ABOVE - 1);
+    check("RAISE_ABOVE and a run of LONG_RUN + 1 raise", step, 29);
 
     // thresholds over a window of 512: above RAISE_ABOVE raises, below LOWER_BELOW lowers
     leave_tracking();

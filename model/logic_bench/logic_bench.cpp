@@ -688,7 +688,8 @@ std::uint16_t tracking_word(bool adapt, int window_code, int step_min, int step_
 
 // a manual run in the tracking gear at the reset seed of 16, with windows of 64 decisions: each
 // window of long runs raises the step a sixteenth and each of alternation lowers it, up to its
-// bound and no further, and with adapt clear the step holds
+// bound and no further, and with adapt clear the step holds. runs of 200 leave at least 56 long
+// decisions in every window of 64 (448 in 512), and alternation none.
 void adaptation_patterns(Report& report)
 {
     struct Case {
@@ -700,11 +701,11 @@ void adaptation_patterns(Report& report)
         int expected;
     };
     const Case cases[] = {
-        {"runs_40", 40, true, 8, 48, 48},
+        {"runs_200", 200, true, 8, 48, 48},
         {"alternating", 1, true, 8, 48, 8},
-        {"runs_40_bounds_10_20", 40, true, 10, 20, 20},
+        {"runs_200_bounds_10_20", 200, true, 10, 20, 20},
         {"alternating_bounds_10_20", 1, true, 10, 20, 10},
-        {"runs_40_adapt_clear", 40, false, 8, 48, 16},
+        {"runs_200_adapt_clear", 200, false, 8, 48, 16},
     };
     const long window_decisions = 64;
     const long windows = 48;
