@@ -29,13 +29,19 @@ struct Transition {
 
 // a signal of one model's logic, by its path in the rtl (filter.base). vpi searches the scopes of
 // the thread's current context, which the last eval of any model set, so it is set here first.
-void put_signal(VerilatedContext& context, const std::string& instance, const std::string& path, int value)
+vpiHandle signal_handle(VerilatedContext& context, const std::string& instance, const std::string& path)
 {
     Verilated::threadContextp(&context);
     std::string name = instance + ".magvane_logic." + path;
     vpiHandle handle = vpi_handle_by_name(const_cast<PLI_BYTE8*>(name.c_str()), nullptr);
     if (!handle)
         throw std::runtime_error("logic has no public signal " + path);
+    return handle;
+}
+
+void put_signal(VerilatedContext& context, const std::string& instance, const std::string& path, int value)
+{
+    vpiHandle handle = signal_handle(context, instance, path);
     s_vpi_value data;
     data.format = vpiIntVal;
     data.value.integer = value;
@@ -86,7 +92,28 @@ struct LoopModel::State {
     ~State()
     {
         Verilated::threadContextp(&context);
+        if (step_handle)
+            vpi_release_handle(step_handle);
         top.reset();
+    }
+
+    // the tracking step in sixteenths of an lsb. these two are the only places that know where the
+    // logic keeps it.
+    int read_track_step()
+    {
+        if (!step_handle)
+            step_handle = signal_handle(context, instance, "track_step");
+        Verilated::threadContextp(&context);
+        s_vpi_value data;
+        data.format = vpiIntVal;
+        vpi_get_value(step_handle, &data);
+        return data.value.integer;
+    }
+
+    void hold_track_step(int sixteenths)
+    {
+        put_signal(context, instance, "track_step", sixteenths);
+        top->eval();
     }
 
     void enable_noise()
@@ -214,6 +241,7 @@ struct LoopModel::State {
         current.lol = top->lol;
         current.cal_fail = top->cal_fail;
         current.status = top->reg_rdata;
+        current.track_step = read_track_step();
         current.frequency_hz = oscillator.frequency(now);
         open = true;
 
@@ -352,6 +380,7 @@ struct LoopModel::State {
     VerilatedContext context;
     std::string instance = next_instance();
     std::unique_ptr<Vmagvane_logic> top;
+    vpiHandle step_handle = nullptr;
 
     double period = 0;
     double reset_time = 0;
@@ -475,6 +504,15 @@ void LoopModel::set_filter_state(int base, int integral)
     put_signal(state_->context, state_->instance, "filter.integral", integral & 0xffff);
     state_->top->eval();
 }
+
+void LoopModel::hold_track_step(int sixteenths)
+{
+    if (sixteenths < 1 || sixteenths > 63)
+        throw std::runtime_error("tracking step " + std::to_string(sixteenths) + " outside 1 to 63 sixteenths");
+    state_->hold_track_step(sixteenths);
+}
+
+int LoopModel::track_step() { return state_->read_track_step(); }
 
 void LoopModel::settle_oscillator()
 {

@@ -39,6 +39,7 @@ struct CycleRecord {
     bool lol = false;
     bool cal_fail = false;
     std::uint16_t status = 0;   // register 4 after this edge
+    int track_step = 0;         // tracking step in sixteenths of an LSB after this edge
     double frequency_hz = 0;    // oscillator at this edge
 };
 
@@ -97,6 +98,9 @@ public:
 
     // writes the filter's base code and integrator (eighths of an LSB) through public signals
     void set_filter_state(int base, int integral);
+    // holds the tracking step for the run that the next control write starts, sixteenths of an LSB
+    void hold_track_step(int sixteenths);
+    int track_step();
     // oscillator at the settled frequency of the code in use, bias settled
     void settle_oscillator();
     // moves every later reference edge by seconds
