@@ -1,6 +1,7 @@
 #define DOCTEST_CONFIG_IMPLEMENT_WITH_MAIN
 #include <doctest/doctest.h>
 
+#include "code_search.hpp"
 #include "figures.hpp"
 #include "loop_model.hpp"
 #include "oscillator.hpp"
@@ -9,6 +10,7 @@
 #include "replay.hpp"
 #include "spectrum.hpp"
 #include "step_response.hpp"
+#include "tracking.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -334,6 +336,138 @@ TEST_CASE("worst: unequal values in both orders")
     CHECK(magvane::worst_index({5.0, 1.0}) == 0);
     CHECK(magvane::worst_index({1.0, 5.0}) == 1);
     CHECK_THROWS(magvane::worst_index({}));
+}
+
+TEST_CASE("code search: the worst code of unequal values in both orders")
+{
+    auto first = magvane::search_worst_code(0, 512, 256, 256, [](int code) { return code == 0 ? 5.0 : 1.0; });
+    CHECK(first.worst_fine == 0);
+    CHECK(first.worst_value == 5.0);
+    auto last = magvane::search_worst_code(0, 512, 256, 256, [](int code) { return code == 512 ? 5.0 : 1.0; });
+    CHECK(last.worst_fine == 512);
+    auto middle = magvane::search_worst_code(0, 512, 256, 256, [](int code) { return code == 256 ? 2.0 : 1.0; });
+    CHECK(middle.worst_fine == 256);
+    CHECK(middle.visited.size() == 3);
+}
+
+TEST_CASE("code search: halving steps find a worst planted between grid points")
+{
+    int calls = 0;
+    auto peak = [&](int centre) {
+        return [&calls, centre](int code) {
+            ++calls;
+            return -std::abs(code - centre);
+        };
+    };
+    CHECK(magvane::code_grid(37, 2001, 256) == std::vector<int>{37, 256, 512, 768, 1024, 1280, 1536, 1792, 2001});
+    CHECK(magvane::code_grid(0, 2047, 256).size() == 9);
+
+    auto found = magvane::search_worst_code(0, 2047, 256, 1, peak(1234));
+    CHECK(found.worst_fine == 1234);
+    CHECK(found.worst_value == 0);
+    CHECK(calls == static_cast<int>(found.visited.size()));
+    CHECK(found.visited.size() <= 9 + 2 * 8);
+
+    auto coarse = magvane::search_worst_code(0, 2047, 256, 32, peak(1234));
+    CHECK(std::abs(coarse.worst_fine - 1234) <= 16);
+
+    // near the top of the range, where the codes above it are left out
+    auto top = magvane::search_worst_code(37, 2001, 256, 1, peak(1990));
+    CHECK(top.worst_fine == 1990);
+    for (const auto& [code, value] : top.visited) {
+        CHECK(code >= 37);
+        CHECK(code <= 2001);
+    }
+}
+
+TEST_CASE("code search: a garbled value, an empty range or a finer coarse step fails")
+{
+    CHECK_THROWS_WITH(magvane::search_worst_code(0, 2047, 256, 16, [](int code) { return code == 768 ? std::nan("") : 1.0; }),
+                      doctest::Contains("fine 768"));
+    CHECK_THROWS(magvane::search_worst_code(100, 50, 256, 16, [](int) { return 1.0; }));
+    CHECK_THROWS(magvane::search_worst_code(0, 2047, 16, 256, [](int) { return 1.0; }));
+    CHECK_THROWS(magvane::code_grid(0, 2047, 0));
+    CHECK_THROWS(magvane::code_grid(-1, 2047, 256));
+}
+
+TEST_CASE("lock range: the ends by bisection, and a hole or no code that holds fails")
+{
+    auto between = [](int low, int high) { return [=](int code) { return code >= low && code <= high; }; };
+    auto exact = magvane::find_lock_range(0, 2047, 256, 1, between(37, 2001));
+    CHECK(exact.low == 37);
+    CHECK(exact.high == 2001);
+    auto coarse = magvane::find_lock_range(0, 2047, 256, 4, between(37, 2001));
+    CHECK(coarse.low >= 37);
+    CHECK(coarse.low <= 41);
+    CHECK(coarse.high <= 2001);
+    CHECK(coarse.high >= 1997);
+    auto whole = magvane::find_lock_range(0, 2047, 256, 1, between(0, 2047));
+    CHECK(whole.low == 0);
+    CHECK(whole.high == 2047);
+
+    CHECK_THROWS_WITH(magvane::find_lock_range(0, 2047, 256, 1, [](int code) { return code > 20 && code != 1024; }),
+                      doctest::Contains("fine 1024"));
+    CHECK_THROWS(magvane::find_lock_range(0, 2047, 256, 1, [](int) { return false; }));
+    CHECK_THROWS(magvane::find_lock_range(0, 2047, 256, 0, between(37, 2001)));
+}
+
+TEST_CASE("tracking step: least, largest and mean of a range, and none or a garbled step fails")
+{
+    magvane::StepRange steps;
+    for (int step : {16, 16, 20, 16, 12})
+        steps.add(step);
+    CHECK(steps.cycles() == 5);
+    CHECK(steps.least() == 12);
+    CHECK(steps.largest() == 20);
+    CHECK(steps.mean() == doctest::Approx(16));
+    magvane::StepRange more;
+    more.add(40);
+    steps.add(more);
+    CHECK(steps.largest() == 40);
+    CHECK(steps.least() == 12);
+
+    magvane::StepRange none;
+    CHECK_THROWS(none.least());
+    CHECK_THROWS(none.largest());
+    CHECK_THROWS(none.mean());
+    CHECK_THROWS(none.add(64));
+    CHECK_THROWS(none.add(-1));
+}
+
+TEST_CASE("tracking run: a start at the offset, the held step read back, twice the step twice the swing")
+{
+    auto params = magvane::load_params(synthetic);
+    magvane::LoopOptions quiet;
+    magvane::TrackingStart start;
+    start.band = params.target.band;
+    start.lock_fine = 1024.5;
+    start.cycles = 400;
+    auto swing = [&](int step) {
+        start.step = step;
+        auto run = magvane::track(params, start, quiet);
+        REQUIRE(run.held());
+        CHECK(run.steps.least() == step);
+        CHECK(run.steps.largest() == step);
+        CHECK(run.errors_ps.front() == doctest::Approx(params.detector.offset_ps).epsilon(0.2));
+        auto [low, high] = std::minmax_element(run.errors_ps.end() - 200, run.errors_ps.end());
+        return *high - *low;
+    };
+    double one = swing(16), two = swing(32);
+    CHECK(two / one > 1.6);
+    CHECK(two / one < 2.5);
+
+    // a lock code at the rail is lost at once, and a step outside the register's range is refused
+    start.step = 16;
+    start.lock_fine = 0;
+    auto rail = magvane::track(params, start, quiet);
+    CHECK_FALSE(rail.held());
+    CHECK(rail.lost.find("rail") != std::string::npos);
+    start.lock_fine = 1024;
+    start.step = 64;
+    CHECK_THROWS_WITH(magvane::track(params, start, quiet), doctest::Contains("outside 1 to 63"));
+    start.step = 16;
+    start.lock_fine = 2048;
+    CHECK_THROWS(magvane::track(params, start, quiet));
 }
 
 TEST_CASE("settling: the first cycle inside the final range")
