@@ -128,11 +128,169 @@ noise (ring_pn_dbc) leaves out the dac and bias sources.
 Figures
 -------
 
-``magvane_model figures PARAMS`` prints one ``name = number`` line for each of these, and logs
-each run to standard error. A group of figures that can't be measured (a tracking run that never
-reaches tracking, a transfer that never crosses −3 dB, a cold start that does not lock) is left
-out with a message naming its figures and the cause, the other groups still run, and the command
-exits with status 1.
+``magvane_model figures PARAMS`` prints one ``name = number`` line for each figure below, and logs
+every run to standard error. The figures are computed by family, in the order of the sections
+below, and the log gives each family's CPU seconds. A family that can't be measured (a run inside
+the lock range that loses lock, a transfer that never crosses −3 dB, a cold start that does not
+lock) prints none of the figures it names and says why, the other families still run, and the
+command exits with status 1. A family that needs another's result (the code search needs the lock
+range) fails with the same message when that result is missing.
+
+Tracking runs
+~~~~~~~~~~~~~
+
+Lock range, jitter, limit cycle and bandwidth are measured in tracking runs at a lock code of the
+target band, a fine code and a fraction in 1/32 LSB. The tuning table is scaled to put 800 MHz at
+that code, divided by the last fraction of the bias start table (0.9993 at ss), because the model
+holds that fraction once the table ends and the loop would otherwise sit about 10 LSB above the
+code. The run is a manual start at ratio 16 straight in the tracking gear, so that no higher gear's
+steps (128 LSB in gear 0) reach a rail near the ends of the code. The filter's base code is loaded
+with the integer part and its integrator with the fraction in eighths of an LSB, the bias and
+oscillator are settled, and the reference is moved at the first divided edge so that the next one
+meets it at the detector offset.
+
+The loop holds lock in a run as long as it stays in tracking, keeps the fine code off 0 and 2047,
+raises no lol and has a divided edge near every reference edge. A run that does not stops at that
+cycle. A noisy run settles for 4096 cycles before it is measured, which covers the filter and
+leaves the tracking step's adaptation 16 windows of 256 cycles to move from its seed. The tracking
+step is read in every measured cycle, and the log gives each run's range of step and fine code.
+
+Code search
+~~~~~~~~~~~
+
+Jitter, limit cycle and bandwidth are each taken as the worst over the lock range and the lock
+code's fraction. A family's value at a code is taken at fraction 0 (at every 1/32 LSB for the
+limit cycle), and for jitter as the worst over the seeds. The search takes the lock range's two
+ends and the multiples of 256 between them, then the two codes 128 either side of the worst code
+so far, then 64 and 32. At the worst code jitter and bandwidth are then taken at every second
+fraction in 1/32 LSB. The figure is the worst of every point taken, printed with its code and
+fraction. One fraction in the search keeps a corner within its run time. The fraction's effect on
+jitter and bandwidth is therefore taken at the worst code alone, and a code whose worst fraction
+exceeds the figure while its fraction 0 does not would be missed.
+
+Phase noise
+~~~~~~~~~~~
+
+==========================  ======  ==================================================================
+Name                        Unit    Definition
+==========================  ======  ==================================================================
+ring_pn_dbc                 dBc/Hz  ring sources at 1 MHz offset on 800 MHz, the worst fine code from
+                                    512 to 1535 of the target band
+oscillator_pn_dbc           dBc/Hz  the same with the dac and bias sources
+noise_band, noise_fine              the code of oscillator_pn_dbc
+==========================  ======  ==================================================================
+
+Lock range
+~~~~~~~~~~
+
+==========================  ======  ==================================================================
+Name                        Unit    Definition
+==========================  ======  ==================================================================
+lock_fine_low,              code    the lowest and highest fine codes of the target band at which
+lock_fine_high                      noisy runs of 65536 measured cycles hold lock at seeds 1, 2 and
+                                    3, at fraction 0, with every run's fine code at least 8 codes
+                                    from either rail
+==========================  ======  ==================================================================
+
+The codes are tested on the grid of multiples of 256 from 0 to 2047 (with 2047), and each end is
+then bisected to within 4 codes. Every grid code between the two ends must hold, or the range
+fails with that code. The guard of 8 codes keeps the ends clear for the further runs that the
+searches take there, since a run's excursion from its code grows with the number of runs taken.
+These runs are also jitter points.
+
+Jitter
+~~~~~~
+
+==========================  ======  ==================================================================
+Name                        Unit    Definition
+==========================  ======  ==================================================================
+jitter_rms_ps               ps      noise on, the phase of div against an ideal reference over 65536
+                                    measured cycles, integrated from 10 kHz to 25 MHz (Welch, Hann,
+                                    2^15 points, half overlap), the worst over the code search at
+                                    seeds 1, 2 and 3
+jitter_fine,                code,   the lock code, fraction and seed of that worst run
+jitter_fraction,            LSB
+jitter_seed
+input_jitter_ps             ps      rms phase error at the detector in the same run
+==========================  ======  ==================================================================
+
+Every seed is used at every point, so that codes and fractions differ by the loop and not by the
+noise drawn. One seed's figure scatters by about 1.3 ps, which is why each point takes three.
+
+Limit cycle
+~~~~~~~~~~~
+
+==========================  ======  ==================================================================
+Name                        Unit    Definition
+==========================  ======  ==================================================================
+limit_cycle_pp_ps           ps      noise off, peak-to-peak phase error over the last 256 cycles of
+                                    640, the worst over the code search with every fraction in
+                                    1/32 LSB at each code
+limit_cycle_fine,           code,   the lock code and fraction of that worst run
+limit_cycle_fraction        LSB
+limit_cycle_track_step      1/16    the tracking step held in that run
+                            LSB
+tracking_settle_cycles      cycles  the worst over the same runs of the cycles from the start until
+                                    every error stays within the range of the last 256 cycles
+                                    widened by a tenth of it (at least 0.5 ps)
+==========================  ======  ==================================================================
+
+Each limit-cycle run holds the tracking step at the largest value that the noisy runs at the same
+code reached in their measured cycles, so the figure is the deterministic limit cycle at the step
+that the adaptation operates at. A code without a noisy run takes one (seed 1, fraction 0) for
+its step. The noiseless limit cycle at a fraction depends on the state the loop starts from. On
+the model bench's tt parameter file at fine 512, the start straight in tracking and the earlier
+start through the gears (e255499) differ by up to 2.5 ps at one fraction, and their worst over the
+32 fractions is 19.4 against 19.8 ps.
+
+Bandwidth
+~~~~~~~~~
+
+==========================  ======  ==================================================================
+Name                        Unit    Definition
+==========================  ======  ==================================================================
+bandwidth_mhz               MHz     noise on (seed 1), the highest frequency at which the jitter
+                                    transfer of a 1 ps sine phase modulation of the reference is at
+                                    least −3 dB, the worst (highest) over the code search
+bandwidth_fine,             code,   the lock code and fraction of that worst corner
+bandwidth_fraction          LSB
+bandwidth_noiseless_mhz     MHz     noise off, at the limit cycle's worst code, fraction and step,
+                                    interpolated in log frequency between 15 points from 1 to 20 MHz,
+                                    65536 cycles each after 256
+==========================  ======  ==================================================================
+
+The noisy corner is not taken from the whole list at every point. The first point starts from the
+list's points at and above 4 MHz, and each later point from the point below the last corner and
+the one above it. Gains are added outward one point at a time until the lowest is at least −3 dB
+and the highest below, and the corner is interpolated as for the whole list, so most points take
+two or three gains of 65536 cycles.
+
+Noisy statistics
+~~~~~~~~~~~~~~~~
+
+==========================  ======  ==================================================================
+Name                        Unit    Definition
+==========================  ======  ==================================================================
+lol_events                  count   rising edges of lol over a million noisy cycles after the first
+                                    lock at each of ratios 10 and 16, auto_relock on
+lock_low_cycles             count   cycles with lock low over the same cycles
+hold_cycles                 cycles  the cycles those two counts cover
+track_step_min,             1/16    the least, largest and mean tracking step over the cycles of
+track_step_max,             LSB     those runs in tracking
+track_step_mean
+==========================  ======  ==================================================================
+
+The statistics run cold starts at ratios 10 and 16, each with the table shift drawn from −6% to
++6% and the release phase from 0 to 1 (a seeded generator), until a million cycles have run at the
+ratio, and log for each gear the cycles, visits, longest visit, longest run of equal decisions,
+sign changes and runs over 8, 16, 24 and 32. The hold then runs one noisy cold start with
+auto_relock to its first lock and a million cycles after it, and logs the same for tracking with
+the phase error's rms and largest value and a histogram of the tracking step. A start of the
+statistics that does not lock within 3000 cycles leaves lock_time_us out, naming the first such
+start.
+
+Lock time
+~~~~~~~~~
 
 ==========================  ======  ==================================================================
 Name                        Unit    Definition
@@ -142,7 +300,7 @@ lock_time_us                us      worst time from rst_n rising to the logic's 
                                     table scaled by −6% to +6% (25 steps, noise off, and 13 steps
                                     with noise on), and the oscillator phase at the div_rst release
                                     (8 phases, 4 with noise on), and over the noisy starts of the
-                                    statistics below. The bias ramps from the [bias] table after pd
+                                    statistics. The bias ramps from the [bias] table after pd
                                     falls. A start that does not lock within 3000 cycles (60 us)
                                     leaves lock_time_us out.
 lock_time_noiseless_us      us      the same over the noise-off starts
@@ -156,57 +314,7 @@ lock_time_search_us,                the gain windows and fine code (with a band 
 lock_time_gain_us,                  tracking, and tracking to lock
 lock_time_gears_us,
 lock_time_lock_us
-lol_events                  count   rising edges of lol over a million noisy cycles after the first
-                                    lock at each of ratios 10 and 16, auto_relock on
-lock_low_cycles             count   cycles with lock low over the same cycles
-hold_cycles                 cycles  the cycles those two counts cover
-limit_cycle_pp_ps           ps      noise off, peak-to-peak phase error over the last 256 cycles of
-                                    640 in tracking, the worst over the lock code's fraction in
-                                    1/32 LSB steps at the fine code (512 to 1535, target band) with
-                                    the largest step
-tracking_settle_cycles      cycles  the worst, over the same runs, of the cycles after the shift to
-                                    tracking until every error stays within the range of the last
-                                    256 cycles widened by a tenth of it (at least 0.5 ps)
-jitter_rms_ps               ps      noise on, at the worst noise code, the phase of div against an
-                                    ideal reference over 65536 tracking cycles, integrated from
-                                    10 kHz to 25 MHz (Welch, Hann, 2^15 points, half overlap), the
-                                    worst over the lock code's fraction in 1/32 LSB steps
-jitter_fraction             LSB     the lock code's fraction of that worst run
-input_jitter_ps             ps      rms phase error at the detector in the same run
-bandwidth_mhz               MHz     noise on, the highest frequency at which the jitter transfer of a
-                                    1 ps sine phase modulation of the reference is at least −3 dB,
-                                    the worst over the lock code's fraction in 1/32 LSB steps (see
-                                    below)
-bandwidth_fraction          LSB     the lock code's fraction of that worst corner
-bandwidth_noiseless_mhz     MHz     noise off, at the limit cycle's worst fraction, interpolated in
-                                    log frequency between 15 points from 1 to 20 MHz, 65536 cycles
-                                    each
-ring_pn_dbc                 dBc/Hz  ring sources at 1 MHz offset on 800 MHz, the worst fine code from
-                                    512 to 1535 of the target band
-oscillator_pn_dbc           dBc/Hz  the same with the dac and bias sources
 ==========================  ======  ==================================================================
-
-The noisy statistics run cold starts at ratios 10 and 16, each with the table shift drawn from
-−6% to +6% and the release phase from 0 to 1 (a seeded generator), until a million cycles have run
-at the ratio, and log for each gear the cycles, visits, longest visit, longest run of equal
-decisions, sign changes and runs over 8, 16, 24 and 32. The hold then runs one noisy cold start with
-auto_relock to its first lock and a million cycles after it, and logs the same for tracking with the
-phase error's rms and largest value. A start of the statistics that does not lock within 3000 cycles
-leaves lock_time_us out, naming the first such start.
-
-A tracking run is a manual start at ratio 16 with the table scaled to put 800 MHz at the chosen
-code, the bias and oscillator settled at the load (as a bench that holds the bias's pd low), and it
-runs until the logic reports tracking.
-
-Jitter and bandwidth are measured at each of the 32 fractions with the same seed, so that the
-fractions differ by the loop and not by the noise drawn. The noisy bandwidth is not taken from the
-whole list at every fraction. The first fraction starts from the list's points at and above 4 MHz,
-and each later fraction from the point below the last corner and the one above it. Gains are added
-outward one point at a time until the lowest is at least −3 dB and the highest below, and the
-corner is interpolated as for the whole list, so most fractions take two points. At 273bf74 on the
-parameter files of the clean-clone CI run on 2e0a992, seeds 1 and 2 gave worst jitter within 0.16 ps
-of each other and worst bandwidth within 0.12 MHz at every corner. A whole figures run takes about 75 CPU-seconds on the parameter files of the model bench (a1313f8
-at tt), of which the statistics take about 40.
 
 Step response and comparison
 ----------------------------
@@ -330,8 +438,13 @@ whose rows a test may then change) and LoopOptions (noise, seed, table scale, re
 reference modulation). reset, write_register and read_register use the register map in
 doc/registers.rst, run and run_until advance by reference cycles, and records() holds one
 CycleRecord a cycle (decision, phase error, codes, pd, div_rst, lock, lol, cal_fail, status,
-oscillator frequency). set_filter_state, settle_oscillator, shift_reference, step_reference and
-force_decision start a run from a given state. The library is magvane_loop.
+oscillator frequency and tracking step). set_filter_state, settle_oscillator, shift_reference,
+step_reference and force_decision start a run from a given state. hold_track_step holds the
+tracking step (sixteenths of an LSB) for the run that the next control write starts, and
+track_step reads it. These two are the only places that know where the logic keeps the step,
+which is the public signal track_step under magvane_logic, written and read by VPI. The tracking
+runs of the figures are magvane::track (model/tracking.hpp), and the code search and lock range
+are in model/code_search.hpp. The library is magvane_loop.
 
 Tests
 -----
@@ -349,6 +462,14 @@ tests/cases/params_tt.toml and from its loop bench form (tests/cases/params_tt_l
 tuning row and no [bias]), that form refused by every reading but the step run's, the comparison's
 settling and peak in both orders, a noiseless cold start that finds the
 target band (and the faster neighbour when the table is 6% slow) and locks, and filter writes into
-the right one of two models. The command line fails with a message on a missing parameter file or
+the right one of two models. For the figures' searches it checks the worst code of unequal values
+in both orders, a worst planted between grid points (at 1234, and at 1990 near the top of a range
+ending at 2001) found exactly by halving steps down to one code and within 16 codes with the
+figures' steps, the lock range's ends found exactly by bisection and within 4 codes at the
+figures' resolution, a code inside the range that does not hold, no code that holds, a NaN value
+and an empty or inverted range (all failures), the tracking step's least, largest and mean and a
+step outside 0 to 63, and a tracking run on the synthetic file that starts at the detector offset,
+reads back the step it holds, swings 1.6 to 2.5 times as wide at twice the step, and is lost at
+once at fine 0. The command line fails with a message on a missing parameter file or
 table, and on a missing or garbled start error or pending decision, and the figures command and the
 logic bench fail on the loop bench form of the tt file, which the step command reads.

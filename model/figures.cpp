@@ -4,13 +4,17 @@
 #include "oscillator.hpp"
 #include "phase_noise.hpp"
 #include "spectrum.hpp"
+#include "tracking.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <ctime>
 #include <functional>
-#include <cmath>
 #include <limits>
+#include <map>
+#include <optional>
 #include <stdexcept>
+#include <tuple>
 
 namespace magvane {
 
@@ -18,16 +22,10 @@ namespace {
 
 constexpr double reference_hz = 50e6;
 constexpr double carrier_hz = 800e6;
-constexpr int carrier_ratio = 16;
 
 double cpu_seconds()
 {
     return static_cast<double>(std::clock()) / CLOCKS_PER_SEC;
-}
-
-int state_of(const CycleRecord& record)
-{
-    return (record.status >> 4) & 7;
 }
 
 // tuning scale that puts the carrier at (band, fine), fine continuous
@@ -35,51 +33,6 @@ double scale_for(const Params& params, int band, double fine)
 {
     Tuning tuning(params);
     return carrier_hz / tuning.hz(band, fine);
-}
-
-struct TrackingRun {
-    std::vector<double> errors_ps;     // from the shift to tracking on
-    std::vector<double> outputs_ps;    // divided edge against the unmodulated reference
-    long shift_cycle = 0;
-};
-
-// manual run from the integer code below the lock point, the bias and oscillator settled as a bench
-// holding the bias's own pd low would have them
-TrackingRun track(const Params& params, int band, double lock_fine, const LoopOptions& base_options,
-                  long cycles)
-{
-    LoopOptions options = base_options;
-    options.tuning_scale = scale_for(params, band, lock_fine);
-    LoopModel model(params, options);
-    model.reset(4);
-    model.run(4);
-    int fine = static_cast<int>(std::floor(lock_fine));
-    model.write_register(Register::manual_code, static_cast<std::uint16_t>(band << 11 | fine));
-    model.write_register(Register::control, static_cast<std::uint16_t>(carrier_ratio | 1 << 5 | 1 << 7));
-    if (!model.run_until([](const CycleRecord& record) { return state_of(record) == 1; }, 16))
-        throw std::runtime_error("tracking run: the manual code was not loaded");
-    model.settle_oscillator();
-    auto shift = model.run_until([](const CycleRecord& record) { return state_of(record) == 3; }, 3000);
-    if (!shift)
-        throw std::runtime_error("tracking run: no shift to tracking within 3000 cycles at fine " +
-                                 std::to_string(lock_fine));
-    TrackingRun run;
-    run.shift_cycle = model.last().cycle;
-    model.run(cycles);
-    double period = 1 / options.reference_hz;
-    for (const auto& record : model.records()) {
-        if (record.cycle < run.shift_cycle)
-            continue;
-        if (std::isnan(record.error_ps))
-            throw std::runtime_error("tracking run: no divided edge near reference edge " + std::to_string(record.cycle));
-        if (state_of(record) != 3)
-            throw std::runtime_error("tracking run: left tracking at cycle " + std::to_string(record.cycle));
-        double modulation = options.modulation_s *
-                            std::sin(2 * M_PI * options.modulation_hz * static_cast<double>(record.cycle) * period);
-        run.errors_ps.push_back(record.error_ps);
-        run.outputs_ps.push_back(record.error_ps + modulation * 1e12);
-    }
-    return run;
 }
 
 void log_gear(std::ostream& log, const std::string& name, const GearStatistics& gear)
@@ -114,23 +67,6 @@ double range_of(const std::vector<double>& values, std::size_t last)
         throw std::runtime_error("range: fewer values than the window");
     auto [low, high] = std::minmax_element(values.end() - static_cast<std::ptrdiff_t>(last), values.end());
     return *high - *low;
-}
-
-// the fine code in [512, 1535] of the target band with the largest step at the carrier
-int widest_step_code(const Params& params)
-{
-    Tuning tuning(params);
-    int band = params.target.band;
-    int worst = 512;
-    double widest = -1;
-    for (int fine = 512; fine < 1535; ++fine) {
-        double step = (tuning.hz(band, fine + 1) - tuning.hz(band, fine)) / tuning.hz(band, fine);
-        if (step > widest) {
-            widest = step;
-            worst = fine;
-        }
-    }
-    return worst;
 }
 
 }
@@ -254,15 +190,51 @@ NoiseCode worst_noise_code(const Params& params, bool ring_only)
     return {band, codes[worst], dbc[worst]};
 }
 
-Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ostream& log)
-{
-    // jitter, bandwidth and the noisy starts all need the noise table, so none is run without it
-    noise_table(params);
+namespace {
 
+struct NoisyPoint {
+    int fine = 0;
+    int fraction = 0;                  // in 1/FigureSizes::fractions LSB
+    std::uint64_t seed = 0;
+    std::string lost;
+    double jitter_ps = 0;
+    double input_ps = 0;
+    int step_low = 0;
+    int step_high = 0;
+    int fine_low = 0;
+    int fine_high = 0;
+};
+
+struct LimitPoint {
+    int fine = 0;
+    int fraction = 0;
+    int step = 0;
+    double swing_ps = 0;
+    long settle = 0;
+};
+
+// one figures run: what the families share, and the stages that leave a family's figures out
+struct FigureRun {
+    FigureRun(const Params& p, const FigureSizes& s, std::ostream& l) : params(p), sizes(s), log(l) {}
+
+    const Params& params;
+    const FigureSizes& sizes;
+    std::ostream& log;
     Figures figures;
-    auto put = [&](const std::string& name, double value) { figures.values.emplace_back(name, value); };
+    std::vector<std::pair<std::string, double>> times;
+
+    std::optional<LockRange> range;
+    std::map<std::tuple<int, int, int>, NoisyPoint> noisy;   // by fine, fraction and seed index
+    std::optional<LimitPoint> limit_cycle;
+    bool statistics_known = false;
+    ColdStartStatistics random_starts;                        // the ratio with the longest start
+    int random_starts_ratio = 0;
+
+    void put(const std::string& name, double value) { figures.values.emplace_back(name, value); }
+
     // a stage that can't run leaves its figures out and says why, and the others still run
-    auto stage = [&](const std::string& names, const std::function<void()>& body) {
+    bool stage(const std::string& names, const std::function<void()>& body)
+    {
         try {
             body();
             return true;
@@ -270,119 +242,370 @@ Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ost
             figures.failures.push_back(names + " not measured: " + error.what());
             return false;
         }
-    };
+    }
 
-    // phase noise at the worst code, an estimate
-    NoiseCode worst_code;
-    bool noise_known = stage("ring_pn_dbc, oscillator_pn_dbc", [&] {
-        worst_code = worst_noise_code(params, false);
-        double ring = worst_noise_code(params, true).dbc;
-        log << "worst noise code: band " << worst_code.band << " fine " << worst_code.fine << '\n';
-        put("ring_pn_dbc", ring);
-        put("oscillator_pn_dbc", worst_code.dbc);
-        put("noise_band", worst_code.band);
-        put("noise_fine", worst_code.fine);
+    void timed(const std::string& family, const std::function<void(FigureRun&)>& body)
+    {
+        double start = cpu_seconds();
+        body(*this);
+        times.emplace_back(family, cpu_seconds() - start);
+        log << family << ": " << times.back().second << " CPU seconds\n";
+    }
+
+    const LockRange& lock_range() const
+    {
+        if (!range)
+            throw std::runtime_error("needs the lock range");
+        return *range;
+    }
+
+    double lock_fine(int fine, int fraction) const
+    {
+        return fine + static_cast<double>(fraction) / sizes.fractions;
+    }
+
+    std::string point_name(int fine, int fraction) const
+    {
+        return "fine " + std::to_string(fine) + " + " + std::to_string(fraction) + "/" + std::to_string(sizes.fractions);
+    }
+};
+
+// a noisy run in tracking, its jitter and the tracking step it used; one a point and seed
+const NoisyPoint& noisy_point(FigureRun& run, int fine, int fraction, int seed_index)
+{
+    auto key = std::make_tuple(fine, fraction, seed_index);
+    if (auto found = run.noisy.find(key); found != run.noisy.end())
+        return found->second;
+
+    const std::size_t segment = 1 << 15;
+    long samples = static_cast<long>(segment / 2) * (run.sizes.jitter_segments + 1);
+    LoopOptions options;
+    options.noise = true;
+    options.seed = run.sizes.seed + static_cast<std::uint64_t>(seed_index);
+    TrackingStart start;
+    start.band = run.params.target.band;
+    start.lock_fine = run.lock_fine(fine, fraction);
+    start.settle = run.sizes.noisy_settle;
+    start.cycles = samples;
+    auto tracked = track(run.params, start, options);
+
+    NoisyPoint point;
+    point.fine = fine;
+    point.fraction = fraction;
+    point.seed = options.seed;
+    point.lost = tracked.lost;
+    run.log << "noisy run: " << run.point_name(fine, fraction) << ", seed " << point.seed;
+    if (tracked.held()) {
+        std::vector<double> phase_s(tracked.outputs_ps);
+        for (auto& x : phase_s)
+            x *= 1e-12;
+        point.jitter_ps = std::sqrt(integrate(welch(phase_s, reference_hz, segment), 10e3, 25e6)) * 1e12;
+        point.input_ps = rms(tracked.errors_ps);
+        point.step_low = tracked.steps.least();
+        point.step_high = tracked.steps.largest();
+        point.fine_low = tracked.fine_low;
+        point.fine_high = tracked.fine_high;
+        run.log << ": jitter " << point.jitter_ps << " ps, input " << point.input_ps << " ps, step " << point.step_low
+                << " to " << point.step_high << ", fine " << tracked.fine_low << " to " << tracked.fine_high;
+    } else {
+        run.log << ": no lock held, " << tracked.lost;
+    }
+    run.log << ", cpu " << cpu_seconds() << " s\n";
+    return run.noisy.emplace(key, point).first->second;
+}
+
+// the largest step that the noisy runs at this code reached, from one run when none was taken there
+int operating_step(FigureRun& run, int fine)
+{
+    int step = 0;
+    for (const auto& [key, point] : run.noisy)
+        if (point.fine == fine && point.lost.empty())
+            step = std::max(step, point.step_high);
+    if (step > 0)
+        return step;
+    const auto& probe = noisy_point(run, fine, 0, 0);
+    if (!probe.lost.empty())
+        throw std::runtime_error("the noisy run at " + run.point_name(fine, 0) + " did not hold lock: " + probe.lost);
+    return probe.step_high;
+}
+
+void phase_noise_figures(FigureRun& run)
+{
+    run.stage("ring_pn_dbc, oscillator_pn_dbc", [&] {
+        auto worst = worst_noise_code(run.params, false);
+        double ring = worst_noise_code(run.params, true).dbc;
+        run.log << "worst noise code: band " << worst.band << " fine " << worst.fine << '\n';
+        run.put("ring_pn_dbc", ring);
+        run.put("oscillator_pn_dbc", worst.dbc);
+        run.put("noise_band", worst.band);
+        run.put("noise_fine", worst.fine);
     });
+}
 
-    // limit cycle, noise off, over the lock code's fraction
-    LoopOptions quiet;
-    quiet.seed = sizes.seed;
-    double worst_fraction = 0;
-    bool fraction_known = stage("limit_cycle_pp_ps, tracking_settle_cycles", [&] {
-        int step_code = widest_step_code(params);
+// the codes at which noisy runs of every seed hold lock at fraction 0, their codes kept a guard
+// from the rails so that the further runs that the searches take at the ends hold too
+void lock_range_figures(FigureRun& run)
+{
+    run.stage("lock_fine_low, lock_fine_high", [&] {
+        const int guard = run.sizes.rail_guard;
+        auto holds = [&](int fine) {
+            for (int seed = 0; seed < run.sizes.jitter_seeds; ++seed) {
+                const auto& point = noisy_point(run, fine, 0, seed);
+                if (!point.lost.empty() || point.fine_low < guard || point.fine_high > 2047 - guard)
+                    return false;
+            }
+            return true;
+        };
+        run.range = find_lock_range(0, 2047, run.sizes.coarse_step, run.sizes.range_resolution, holds);
+        run.log << "lock range: fine " << run.range->low << " to " << run.range->high << " of band "
+                << run.params.target.band << '\n';
+        run.put("lock_fine_low", run.range->low);
+        run.put("lock_fine_high", run.range->high);
+    });
+}
+
+void jitter_figures(FigureRun& run)
+{
+    run.stage("jitter_rms_ps, jitter_fine, jitter_fraction, jitter_seed, input_jitter_ps", [&] {
+        const auto& range = run.lock_range();
+        const auto& sizes = run.sizes;
+        auto jitter = [&](int fine, int fraction, int seed) {
+            const auto& point = noisy_point(run, fine, fraction, seed);
+            if (!point.lost.empty())
+                throw std::runtime_error(run.point_name(fine, fraction) + ", seed " + std::to_string(point.seed) +
+                                         ", inside the lock range, did not hold lock: " + point.lost);
+            return point.jitter_ps;
+        };
+        auto at_code = [&](int fine) {
+            double worst = 0;
+            for (int fraction : sizes.search_fractions)
+                for (int seed = 0; seed < sizes.jitter_seeds; ++seed)
+                    worst = std::max(worst, jitter(fine, fraction, seed));
+            return worst;
+        };
+        auto search = search_worst_code(range.low, range.high, sizes.coarse_step, sizes.finest_step, at_code);
+        run.log << "jitter: worst code of the search fine " << search.worst_fine << ", " << search.visited.size()
+                << " codes\n";
+        for (int fraction = 0; fraction < sizes.fractions; fraction += sizes.sweep_stride)
+            for (int seed = 0; seed < sizes.jitter_seeds; ++seed)
+                jitter(search.worst_fine, fraction, seed);
+
+        // every point taken inside the range, the lock range's own among them
+        std::vector<const NoisyPoint*> points;
+        std::vector<double> values;
+        for (const auto& [key, point] : run.noisy)
+            if (point.lost.empty() && point.fine >= range.low && point.fine <= range.high) {
+                points.push_back(&point);
+                values.push_back(point.jitter_ps);
+            }
+        const auto& worst = *points[worst_index(values)];
+        run.log << "jitter: " << points.size() << " points\n";
+        run.put("jitter_rms_ps", worst.jitter_ps);
+        run.put("jitter_fine", worst.fine);
+        run.put("jitter_fraction", static_cast<double>(worst.fraction) / sizes.fractions);
+        run.put("jitter_seed", static_cast<double>(worst.seed));
+        run.put("input_jitter_ps", worst.input_ps);
+    });
+}
+
+// noise off, the step held at the largest that the noisy runs at the code reached
+void limit_cycle_figures(FigureRun& run)
+{
+    run.stage("limit_cycle_pp_ps, limit_cycle_fine, limit_cycle_fraction, limit_cycle_track_step, "
+              "tracking_settle_cycles", [&] {
+        const auto& range = run.lock_range();
+        const auto& sizes = run.sizes;
+        LoopOptions quiet;
+        quiet.seed = sizes.seed;
+        std::vector<LimitPoint> points;
+        auto at_code = [&](int fine) {
+            int step = operating_step(run, fine);
+            double worst = 0;
+            for (int fraction = 0; fraction < sizes.fractions; ++fraction) {
+                TrackingStart start;
+                start.band = run.params.target.band;
+                start.lock_fine = run.lock_fine(fine, fraction);
+                start.cycles = sizes.tracking_cycles;
+                start.step = step;
+                auto tracked = track(run.params, start, quiet);
+                if (!tracked.held())
+                    throw std::runtime_error(run.point_name(fine, fraction) + " did not hold lock: " + tracked.lost);
+                LimitPoint point{fine, fraction, step,
+                                 range_of(tracked.errors_ps, static_cast<std::size_t>(2 * sizes.limit_cycle_window)),
+                                 settle_cycles(tracked.errors_ps, sizes.limit_cycle_window)};
+                run.log << "limit cycle: " << run.point_name(fine, fraction) << ", step " << step << ": "
+                        << point.swing_ps << " ps, settled after " << point.settle << " cycles, cpu " << cpu_seconds()
+                        << " s\n";
+                points.push_back(point);
+                worst = std::max(worst, point.swing_ps);
+            }
+            return worst;
+        };
+        auto search = search_worst_code(range.low, range.high, sizes.coarse_step, sizes.finest_step, at_code);
+
         std::vector<double> swings, settles;
-        for (int k = 0; k < sizes.fractions; ++k) {
-            double fraction = static_cast<double>(k) / sizes.fractions;
-            auto run = track(params, params.target.band, step_code + fraction, quiet, sizes.tracking_cycles);
-            double pp = range_of(run.errors_ps, static_cast<std::size_t>(2 * sizes.limit_cycle_window));
-            long settle = settle_cycles(run.errors_ps, sizes.limit_cycle_window);
-            log << "limit cycle: fine " << step_code << " + " << fraction << ": " << pp << " ps, settled after "
-                << settle << " cycles, cpu " << cpu_seconds() << " s\n";
-            swings.push_back(pp);
-            settles.push_back(static_cast<double>(settle));
+        for (const auto& point : points) {
+            swings.push_back(point.swing_ps);
+            settles.push_back(static_cast<double>(point.settle));
         }
-        std::size_t worst = worst_index(swings);
-        worst_fraction = static_cast<double>(worst) / sizes.fractions;
-        put("limit_cycle_pp_ps", swings[worst]);
-        put("limit_cycle_fraction", worst_fraction);
-        put("limit_cycle_fine", step_code);
-        put("tracking_settle_cycles", settles[worst_index(settles)]);
+        const auto& worst = points[worst_index(swings)];
+        run.log << "limit cycle: " << search.visited.size() << " codes, " << points.size() << " points\n";
+        run.limit_cycle = worst;
+        run.put("limit_cycle_pp_ps", worst.swing_ps);
+        run.put("limit_cycle_fine", worst.fine);
+        run.put("limit_cycle_fraction", static_cast<double>(worst.fraction) / sizes.fractions);
+        run.put("limit_cycle_track_step", worst.step);
+        run.put("tracking_settle_cycles", settles[worst_index(settles)]);
     });
+}
 
-    // jitter over the lock code's fraction at the worst noise code, noise on, one seed for every
-    // fraction so that the fractions differ by the loop and not by the draw
-    LoopOptions noisy;
-    noisy.noise = true;
-    noisy.seed = sizes.seed;
-    const long settle = 256;
-    stage("jitter_rms_ps, jitter_fraction, input_jitter_ps", [&] {
-        if (!noise_known)
-            throw std::runtime_error("needs the worst noise code");
-        const std::size_t segment = 1 << 15;
-        long samples = static_cast<long>(segment / 2) * (sizes.jitter_segments + 1);
-        std::vector<double> jitters, inputs;
-        for (int k = 0; k < sizes.fractions; ++k) {
-            double fine = worst_code.fine + static_cast<double>(k) / sizes.fractions;
-            auto run = track(params, worst_code.band, fine, noisy, settle + samples);
-            std::vector<double> phase_s(run.outputs_ps.begin() + settle, run.outputs_ps.end());
-            for (auto& x : phase_s)
-                x *= 1e-12;
-            jitters.push_back(std::sqrt(integrate(welch(phase_s, reference_hz, segment), 10e3, 25e6)) * 1e12);
-            inputs.push_back(rms(std::vector<double>(run.errors_ps.begin() + settle, run.errors_ps.end())));
-            log << "jitter: fine " << fine << ", " << phase_s.size() << " cycles: " << jitters.back() << " ps, cpu "
-                << cpu_seconds() << " s\n";
-        }
-        std::size_t worst = worst_index(jitters);
-        put("jitter_rms_ps", jitters[worst]);
-        put("jitter_fraction", static_cast<double>(worst) / sizes.fractions);
-        put("input_jitter_ps", inputs[worst]);
-    });
+void bandwidth_figures(FigureRun& run)
+{
+    const auto& sizes = run.sizes;
 
-    // jitter transfer for a 1 ps reference modulation
-    auto transfer_gain = [&](double fine, bool noise, double hz, long cycles) {
-        LoopOptions options = noise ? noisy : quiet;
+    // jitter transfer of a 1 ps reference modulation
+    auto transfer_gain = [&](int fine, int fraction, std::optional<int> step, double hz) {
+        LoopOptions options;
+        options.noise = !step;
+        options.seed = sizes.seed;
         options.modulation_s = 1e-12;
         options.modulation_hz = hz;
-        auto run = track(params, worst_code.band, fine, options, settle + cycles);
-        std::vector<double> output(run.outputs_ps.begin() + settle, run.outputs_ps.end());
-        double gain = tone_amplitude(output, reference_hz, hz) / 1.0;
-        log << "transfer " << (noise ? "noise on" : "noise off") << ": fine " << fine << ", " << hz * 1e-6
-            << " MHz gain " << gain << ", cpu " << cpu_seconds() << " s\n";
+        TrackingStart start;
+        start.band = run.params.target.band;
+        start.lock_fine = run.lock_fine(fine, fraction);
+        start.settle = step ? sizes.quiet_settle : sizes.noisy_settle;
+        start.cycles = step ? sizes.transfer_cycles : sizes.corner_cycles;
+        start.step = step;
+        auto tracked = track(run.params, start, options);
+        if (!tracked.held())
+            throw std::runtime_error(run.point_name(fine, fraction) + " at " + std::to_string(hz * 1e-6) +
+                                     " MHz did not hold lock: " + tracked.lost);
+        double gain = tone_amplitude(tracked.outputs_ps, reference_hz, hz) / 1.0;
+        run.log << "transfer " << (step ? "noise off" : "noise on") << ": " << run.point_name(fine, fraction) << ", "
+                << hz * 1e-6 << " MHz gain " << gain << ", cpu " << cpu_seconds() << " s\n";
         return gain;
     };
 
-    // noise on, over the fraction, from a few points of the list about the last fraction's corner
-    stage("bandwidth_mhz, bandwidth_fraction", [&] {
-        if (!noise_known)
-            throw std::runtime_error("needs the worst noise code");
+    // noise on, each corner from a few points of the list about the last one
+    run.stage("bandwidth_mhz, bandwidth_fine, bandwidth_fraction", [&] {
+        const auto& range = run.lock_range();
         const auto& list = sizes.transfer_hz;
         std::size_t start = std::lower_bound(list.begin(), list.end(), sizes.corner_start_hz) - list.begin();
-        std::vector<double> corners;
-        for (int k = 0; k < sizes.fractions; ++k) {
-            double fine = worst_code.fine + static_cast<double>(k) / sizes.fractions;
-            auto gain = [&](double hz) { return transfer_gain(fine, true, hz, sizes.corner_cycles); };
-            auto found = search_corner(list, start, gain);
-            corners.push_back(found.corner_hz);
+        std::map<std::pair<int, int>, double> corners;
+        auto corner = [&](int fine, int fraction) {
+            auto key = std::make_pair(fine, fraction);
+            if (auto found = corners.find(key); found != corners.end())
+                return found->second;
+            auto found = search_corner(list, start, [&](double hz) { return transfer_gain(fine, fraction, {}, hz); });
             start = found.low;
-            log << "bandwidth: fine " << fine << ": " << found.corner_hz * 1e-6 << " MHz from " << found.points
-                << " points\n";
+            run.log << "bandwidth: " << run.point_name(fine, fraction) << ": " << found.corner_hz * 1e-6 << " MHz from "
+                    << found.points << " points\n";
+            return corners[key] = found.corner_hz;
+        };
+        auto at_code = [&](int fine) {
+            double worst = 0;
+            for (int fraction : sizes.search_fractions)
+                worst = std::max(worst, corner(fine, fraction));
+            return worst;
+        };
+        auto search = search_worst_code(range.low, range.high, sizes.coarse_step, sizes.finest_step, at_code);
+        for (int fraction = 0; fraction < sizes.fractions; fraction += sizes.sweep_stride)
+            corner(search.worst_fine, fraction);
+
+        std::vector<std::pair<int, int>> points;
+        std::vector<double> values;
+        for (const auto& [key, hz] : corners) {
+            points.push_back(key);
+            values.push_back(hz);
         }
-        std::size_t worst = worst_index(corners);
-        put("bandwidth_mhz", corners[worst] * 1e-6);
-        put("bandwidth_fraction", static_cast<double>(worst) / sizes.fractions);
+        std::size_t worst = worst_index(values);
+        run.log << "bandwidth: " << search.visited.size() << " codes, " << points.size() << " points\n";
+        run.put("bandwidth_mhz", values[worst] * 1e-6);
+        run.put("bandwidth_fine", points[worst].first);
+        run.put("bandwidth_fraction", static_cast<double>(points[worst].second) / sizes.fractions);
     });
 
-    // noise off, the whole list at the limit cycle's worst fraction
-    stage("bandwidth_noiseless_mhz", [&] {
-        if (!noise_known || !fraction_known)
-            throw std::runtime_error("needs the worst noise code and the worst fraction");
+    // noise off, the whole list at the limit cycle's worst point and step
+    run.stage("bandwidth_noiseless_mhz", [&] {
+        if (!run.limit_cycle)
+            throw std::runtime_error("needs the limit cycle's worst code and fraction");
+        const auto& point = *run.limit_cycle;
         std::vector<double> gains;
         for (double hz : sizes.transfer_hz)
-            gains.push_back(transfer_gain(worst_code.fine + worst_fraction, false, hz, sizes.transfer_cycles));
-        put("bandwidth_noiseless_mhz", transfer_corner(sizes.transfer_hz, gains) * 1e-6);
+            gains.push_back(transfer_gain(point.fine, point.fraction, point.step, hz));
+        run.put("bandwidth_noiseless_mhz", transfer_corner(sizes.transfer_hz, gains) * 1e-6);
     });
+}
 
-    // cold starts over every ratio, band residual and release phase, noise off and then on
+void log_steps(std::ostream& log, const std::string& name, const StepRange& steps)
+{
+    log << name << " (sixteenths of an LSB):";
+    for (std::size_t k = 0; k < steps.counts.size(); ++k)
+        if (steps.counts[k] > 0)
+            log << ' ' << k << ": " << steps.counts[k];
+    log << '\n';
+}
+
+// noisy cold starts at ratios 10 and 16 over random residuals and release phases, and a hold after
+// the first lock with auto_relock on
+void statistics_figures(FigureRun& run)
+{
+    const auto& sizes = run.sizes;
+    run.statistics_known = true;
+    long lol_events = 0, lock_low_cycles = 0, hold_cycles = 0;
+    StepRange steps;
+    for (int ratio : {10, 16}) {
+        std::string at = "ratio " + std::to_string(ratio);
+        run.statistics_known = run.stage("lock_time_us (random starts, " + at + ")", [&] {
+            auto random = cold_start_statistics(run.params, ratio, sizes.statistics_cycles, sizes.seed + 100 + ratio,
+                                                sizes.lock_limit_cycles);
+            run.log << "noisy cold starts at " << at << ": " << random.starts << " starts, " << random.cycles
+                    << " cycles, longest " << random.longest_us << " us, cpu " << cpu_seconds() << " s\n";
+            for (std::size_t gear = 0; gear < random.gears.size(); ++gear)
+                log_gear(run.log, "  gear " + std::to_string(gear) + (gear == 4 ? " (tracking until lock)" : ""),
+                         random.gears[gear]);
+            if (random.missed > 0)
+                throw std::runtime_error(std::to_string(random.missed) + " of " + std::to_string(random.starts) +
+                                         " noisy cold starts did not lock within " +
+                                         std::to_string(sizes.lock_limit_cycles) + " cycles (the first: " +
+                                         random.first_miss + ")");
+            if (random.longest_us > run.random_starts.longest_us) {
+                run.random_starts = random;
+                run.random_starts_ratio = ratio;
+            }
+        }) && run.statistics_known;
+        run.stage("lol_events, lock_low_cycles, track_step_min, track_step_max, track_step_mean (" + at + ")", [&] {
+            auto hold = hold_statistics(run.params, ratio, sizes.statistics_cycles, sizes.seed + 200 + ratio,
+                                        sizes.lock_limit_cycles);
+            run.log << "hold at " << at << ": " << hold.cycles << " cycles after the first lock, lol events "
+                    << hold.lol_events << ", lock low " << hold.lock_low_cycles << " cycles, calibrations "
+                    << hold.restarts << ", tracking error rms " << hold.error_rms_ps << " ps, largest "
+                    << hold.error_peak_ps << " ps, cpu " << cpu_seconds() << " s\n";
+            log_gear(run.log, "  tracking", hold.tracking);
+            log_steps(run.log, "  tracking step", hold.steps);
+            lol_events += hold.lol_events;
+            lock_low_cycles += hold.lock_low_cycles;
+            hold_cycles += hold.cycles;
+            steps.add(hold.steps);
+        });
+    }
+    if (hold_cycles == 2 * sizes.statistics_cycles) {
+        run.put("lol_events", static_cast<double>(lol_events));
+        run.put("lock_low_cycles", static_cast<double>(lock_low_cycles));
+        run.put("hold_cycles", static_cast<double>(hold_cycles));
+        run.stage("track_step_min, track_step_max, track_step_mean", [&] {
+            run.put("track_step_min", steps.least());
+            run.put("track_step_max", steps.largest());
+            run.put("track_step_mean", steps.mean());
+        });
+    }
+}
+
+// cold starts over every ratio, band residual and release phase, noise off and then on, and the
+// noisy statistics' random starts
+void lock_time_figures(FigureRun& run)
+{
+    const auto& sizes = run.sizes;
     struct Start {
         int ratio;
         double shift;
@@ -395,7 +618,7 @@ Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ost
     std::uint64_t seed = sizes.seed;
     bool all_locked = true;
     for (bool noise : {false, true}) {
-        bool locked = stage(noise ? "lock_time_us" : "lock_time_noiseless_us", [&] {
+        bool locked = run.stage(noise ? "lock_time_us" : "lock_time_noiseless_us", [&] {
             int residuals = noise ? sizes.noisy_residual_steps : sizes.residual_steps;
             int phases = noise ? sizes.noisy_start_phases : sizes.start_phases;
             int runs = 0, missed = 0;
@@ -405,97 +628,82 @@ Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ost
                     double shift = -0.06 + 0.12 * r / (residuals - 1);
                     for (int p = 0; p < phases; ++p) {
                         double phase = static_cast<double>(p) / phases;
-                        auto result = cold_start(params, ratio, 1 + shift, phase, noise, ++seed, sizes.lock_limit_cycles);
+                        auto result = cold_start(run.params, ratio, 1 + shift, phase, noise, ++seed,
+                                                 sizes.lock_limit_cycles);
                         ++runs;
                         std::string start = "ratio " + std::to_string(ratio) + ", table shifted " +
                                             std::to_string(100 * shift) + "%, release phase " + std::to_string(phase) +
                                             (noise ? ", noise on" : ", noise off");
                         if (!result.locked) {
-                            log << "no lock: " << start << '\n';
+                            run.log << "no lock: " << start << '\n';
                             if (missed++ == 0)
                                 first_miss = start;
                             continue;
                         }
                         if (result.time_us > 15)
-                            log << "lock after " << result.time_us << " us: " << start << ", band " << result.band << '\n';
+                            run.log << "lock after " << result.time_us << " us: " << start << ", band " << result.band
+                                    << '\n';
                         starts.push_back({ratio, shift, phase, noise, result});
                         lock_times.push_back(result.time_us);
                     }
                 }
-            log << "cold starts " << (noise ? "with" : "without") << " noise: " << runs << ", cpu " << cpu_seconds() << " s\n";
+            run.log << "cold starts " << (noise ? "with" : "without") << " noise: " << runs << ", cpu " << cpu_seconds()
+                    << " s\n";
             if (missed > 0)
                 throw std::runtime_error(std::to_string(missed) + " of " + std::to_string(runs) +
                                          " cold starts did not lock within " + std::to_string(sizes.lock_limit_cycles) +
                                          " cycles (the first: " + first_miss + ")");
             if (!noise)
-                put("lock_time_noiseless_us", lock_times[worst_index(lock_times)]);
+                run.put("lock_time_noiseless_us", lock_times[worst_index(lock_times)]);
         });
         all_locked = all_locked && locked;
     }
-    // noisy statistics at ratios 10 and 16: cold starts over random residuals and release phases, and a
-    // hold after the first lock with auto_relock on
-    bool statistics_known = true;
-    ColdStartStatistics worst_random;
-    int worst_random_ratio = 0;
-    long lol_events = 0, lock_low_cycles = 0, hold_cycles = 0;
-    for (int ratio : {10, 16}) {
-        std::string at = "ratio " + std::to_string(ratio);
-        statistics_known = stage("lock_time_us (random starts, " + at + ")", [&] {
-            auto random = cold_start_statistics(params, ratio, sizes.statistics_cycles, sizes.seed + 100 + ratio,
-                                                sizes.lock_limit_cycles);
-            log << "noisy cold starts at " << at << ": " << random.starts << " starts, " << random.cycles
-                << " cycles, longest " << random.longest_us << " us, cpu " << cpu_seconds() << " s\n";
-            for (std::size_t gear = 0; gear < random.gears.size(); ++gear)
-                log_gear(log, "  gear " + std::to_string(gear) + (gear == 4 ? " (tracking until lock)" : ""),
-                         random.gears[gear]);
-            if (random.missed > 0)
-                throw std::runtime_error(std::to_string(random.missed) + " of " + std::to_string(random.starts) +
-                                         " noisy cold starts did not lock within " +
-                                         std::to_string(sizes.lock_limit_cycles) + " cycles (the first: " +
-                                         random.first_miss + ")");
-            if (random.longest_us > worst_random.longest_us) {
-                worst_random = random;
-                worst_random_ratio = ratio;
-            }
-        }) && statistics_known;
-        stage("lol_events, lock_low_cycles (" + at + ")", [&] {
-            auto hold = hold_statistics(params, ratio, sizes.statistics_cycles, sizes.seed + 200 + ratio,
-                                        sizes.lock_limit_cycles);
-            log << "hold at " << at << ": " << hold.cycles << " cycles after the first lock, lol events "
-                << hold.lol_events << ", lock low " << hold.lock_low_cycles << " cycles, calibrations "
-                << hold.restarts << ", tracking error rms " << hold.error_rms_ps << " ps, largest "
-                << hold.error_peak_ps << " ps, cpu " << cpu_seconds() << " s\n";
-            log_gear(log, "  tracking", hold.tracking);
-            lol_events += hold.lol_events;
-            lock_low_cycles += hold.lock_low_cycles;
-            hold_cycles += hold.cycles;
-        });
-    }
-    if (hold_cycles == 2 * sizes.statistics_cycles) {
-        put("lol_events", static_cast<double>(lol_events));
-        put("lock_low_cycles", static_cast<double>(lock_low_cycles));
-        put("hold_cycles", static_cast<double>(hold_cycles));
-    }
+    if (!all_locked || !run.statistics_known)
+        return;
 
-    if (all_locked && statistics_known) {
-        const auto& worst_start = starts[worst_index(lock_times)];
-        bool random_worse = worst_random.longest_us > worst_start.result.time_us;
-        const auto& breakdown = random_worse ? worst_random.longest : worst_start.result.breakdown;
-        put("lock_time_us", random_worse ? worst_random.longest_us : worst_start.result.time_us);
-        put("lock_time_noise", random_worse || worst_start.noise ? 1 : 0);
-        put("lock_time_ratio", random_worse ? worst_random_ratio : worst_start.ratio);
-        if (!random_worse) {
-            put("lock_time_residual_pct", worst_start.result.residual_pct);
-            put("lock_time_shift_pct", 100 * worst_start.shift);
-            put("lock_time_release_phase", worst_start.phase);
-        }
-        put("lock_time_bias_us", breakdown.bias_us);
-        put("lock_time_search_us", breakdown.search_us);
-        put("lock_time_gain_us", breakdown.gain_us);
-        put("lock_time_gears_us", breakdown.gears_us);
-        put("lock_time_lock_us", breakdown.lock_us);
+    const auto& worst_start = starts[worst_index(lock_times)];
+    const auto& random = run.random_starts;
+    bool random_worse = random.longest_us > worst_start.result.time_us;
+    const auto& breakdown = random_worse ? random.longest : worst_start.result.breakdown;
+    run.put("lock_time_us", random_worse ? random.longest_us : worst_start.result.time_us);
+    run.put("lock_time_noise", random_worse || worst_start.noise ? 1 : 0);
+    run.put("lock_time_ratio", random_worse ? run.random_starts_ratio : worst_start.ratio);
+    if (!random_worse) {
+        run.put("lock_time_residual_pct", worst_start.result.residual_pct);
+        run.put("lock_time_shift_pct", 100 * worst_start.shift);
+        run.put("lock_time_release_phase", worst_start.phase);
     }
-    return figures;
+    run.put("lock_time_bias_us", breakdown.bias_us);
+    run.put("lock_time_search_us", breakdown.search_us);
+    run.put("lock_time_gain_us", breakdown.gain_us);
+    run.put("lock_time_gears_us", breakdown.gears_us);
+    run.put("lock_time_lock_us", breakdown.lock_us);
+}
+
+}
+
+Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ostream& log)
+{
+    // jitter, bandwidth and the noisy starts all need the noise table, so none is run without it
+    noise_table(params);
+
+    FigureRun run(params, sizes, log);
+    run.timed("phase noise", phase_noise_figures);
+    run.timed("lock range", lock_range_figures);
+    run.timed("jitter", jitter_figures);
+    run.timed("limit cycle", limit_cycle_figures);
+    run.timed("bandwidth", bandwidth_figures);
+    run.timed("noisy statistics", statistics_figures);
+    run.timed("lock time", lock_time_figures);
+
+    double total = 0;
+    log << "CPU seconds by family:";
+    for (const auto& [family, seconds] : run.times) {
+        log << ' ' << family << ' ' << seconds << ',';
+        total += seconds;
+    }
+    log << " total " << total << '\n';
+    return std::move(run.figures);
 }
 
 }

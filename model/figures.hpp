@@ -20,13 +20,27 @@ struct FigureSizes {
     int noisy_start_phases = 4;
     long statistics_cycles = 1000000;  // noisy cold starts at ratios 10 and 16, and the hold after a lock, each
     long lock_limit_cycles = 3000;     // a cold start not locked by then fails
+
+    // codes of the target band: a coarse grid over the lock range, then halving steps about the worst
+    int coarse_step = 256;
+    int finest_step = 32;
+    int range_resolution = 4;          // bisection at each end of the lock range
+    int rail_guard = 8;                // codes that a lock range run keeps from either rail
     int fractions = 32;                // lock code fraction in 1/32 LSB
+    std::vector<int> search_fractions = {0};       // at each code of the search, in 1/32 LSB
+    int sweep_stride = 2;              // jitter and bandwidth at the worst code, every second 1/32 LSB
+
     long limit_cycle_window = 128;
-    long tracking_cycles = 640;        // after the shift to tracking, noise off
-    int jitter_segments = 3;           // half-overlapped segments of 2^15 cycles, at each fraction
+    long tracking_cycles = 640;        // noise off, from the start in tracking
+    // cycles before a noisy run is measured, sized for the tracking step's adaptation to move
+    // 16 sixteenths at one a 256-cycle window
+    long noisy_settle = 4096;
+    long quiet_settle = 256;           // noise-off transfer runs, step held
+    int jitter_seeds = 3;
+    int jitter_segments = 3;           // half-overlapped segments of 2^15 cycles
     long transfer_cycles = 65536;      // per modulation frequency, noise off
     long corner_cycles = 65536;        // per modulation frequency, noise on
-    double corner_start_hz = 4e6;      // where the noisy search starts at the first fraction
+    double corner_start_hz = 4e6;      // where the noisy search starts at the first point
     std::vector<double> transfer_hz = {1e6, 2e6, 3e6, 3.5e6, 4e6, 4.5e6, 5e6, 5.5e6, 6e6, 7e6, 8e6, 10e6, 12.5e6, 16e6, 20e6};
     std::uint64_t seed = 1;
 };

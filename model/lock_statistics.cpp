@@ -190,6 +190,7 @@ HoldStatistics hold_statistics(const Params& params, int ratio, long cycles, std
         if (now == 3 && gear_of(record) == tracking_gear) {
             ++result.tracking.cycles;
             count_decision(result.tracking, record.early, previous, run);
+            result.steps.add(record.track_step);
             if (std::isnan(record.error_ps))
                 throw std::runtime_error("hold: no divided edge near reference edge " + std::to_string(record.cycle));
             square += record.error_ps * record.error_ps;

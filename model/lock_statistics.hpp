@@ -1,5 +1,6 @@
 #pragma once
 
+#include "code_search.hpp"
 #include "loop_model.hpp"
 #include "params.hpp"
 
@@ -49,6 +50,7 @@ struct HoldStatistics {
     double error_rms_ps = 0;           // in tracking
     double error_peak_ps = 0;
     GearStatistics tracking;
+    StepRange steps;                   // in tracking
 };
 
 constexpr int longest_counted_run = 64;
