@@ -316,6 +316,29 @@ lock_time_gears_us,
 lock_time_lock_us
 ==========================  ======  ==================================================================
 
+Run time
+~~~~~~~~
+
+On the parameter files that the model bench wrote on the schematic at 8ef3b13, the figures
+command at 3d6f53c took these CPU seconds, with the tracking step held at 16 by the logic:
+
+==================  =====  =====  =====
+Family              tt     ss     ff
+==================  =====  =====  =====
+phase noise         0.0    0.0    0.0
+lock range          16.2   17.2   16.5
+jitter              19.6   21.5   21.9
+limit cycle         2.0    2.0    3.9
+bandwidth           28.9   36.8   46.6
+noisy statistics    30.5   29.7   25.8
+lock time           4.8    3.9    5.9
+total               101.9  111.0  120.5
+==================  =====  =====  =====
+
+The host was shared, and the same family on the same file took up to 40% more or less from one
+run to the next (ff's bandwidth 33 and 47 seconds). A noisy run of 4096 and 65536 cycles takes
+about 0.33 s, and a noisy corner two or three of them.
+
 Step response and comparison
 ----------------------------
 
