@@ -140,7 +140,7 @@ Tracking runs
 ~~~~~~~~~~~~~
 
 Lock range, jitter, limit cycle and bandwidth are measured in tracking runs at a lock code of the
-target band, a fine code and a fraction in 1/32 LSB. The tuning table is scaled to put 800 MHz at
+target band (a fine code and a fraction in 1/32 LSB). The tuning table is scaled to put 800 MHz at
 that code, divided by the last fraction of the bias start table (0.9993 at ss), because the model
 holds that fraction once the table ends and the loop would otherwise sit about 10 LSB above the
 code. The run is a manual start at ratio 16 straight in the tracking gear, so that no higher gear's
@@ -151,9 +151,10 @@ meets it at the detector offset.
 
 The loop holds lock in a run as long as it stays in tracking, keeps the fine code off 0 and 2047,
 raises no lol and has a divided edge near every reference edge. A run that does not stops at that
-cycle. A noisy run settles for 4096 cycles before it is measured, which covers the filter and
-leaves the tracking step's adaptation 16 windows of 256 cycles to move from its seed. The tracking
-step is read in every measured cycle, and the log gives each run's range of step and fine code.
+cycle. A noisy run settles for 4096 cycles before it is measured. This covers the filter, and
+gives an adaptation of the tracking step that moves one sixteenth a window of 256 cycles room to
+move 16 sixteenths from its seed. The tracking step is read in every measured cycle, and the log
+gives each run's range of step and fine code.
 
 Code search
 ~~~~~~~~~~~
