@@ -102,7 +102,28 @@ struct LoopModel::State {
     ~State()
     {
         Verilated::threadContextp(&context);
+        if (step_handle)
+            vpi_release_handle(step_handle);
         top.reset();
+    }
+
+    // the tracking step in sixteenths of an lsb. these two are the only places that know where the
+    // logic keeps it.
+    int read_track_step()
+    {
+        if (!step_handle)
+            step_handle = signal_handle(context, instance, "track_step");
+        Verilated::threadContextp(&context);
+        s_vpi_value data;
+        data.format = vpiIntVal;
+        vpi_get_value(step_handle, &data);
+        return data.value.integer;
+    }
+
+    void hold_track_step(int sixteenths)
+    {
+        put_signal(context, instance, "track_step", sixteenths);
+        top->eval();
     }
 
     void enable_noise()
@@ -230,6 +251,7 @@ struct LoopModel::State {
         current.lol = top->lol;
         current.cal_fail = top->cal_fail;
         current.status = top->reg_rdata;
+        current.track_step = read_track_step();
         current.frequency_hz = oscillator.frequency(now);
         open = true;
 
@@ -368,6 +390,7 @@ struct LoopModel::State {
     VerilatedContext context;
     std::string instance = next_instance();
     std::unique_ptr<Vmagvane_logic> top;
+    vpiHandle step_handle = nullptr;
 
     double period = 0;
     double reset_time = 0;
@@ -491,6 +514,15 @@ void LoopModel::set_filter_state(int base, int integral)
     put_signal(state_->context, state_->instance, "filter.integral", integral & 0xffff);
     state_->top->eval();
 }
+
+void LoopModel::hold_track_step(int sixteenths)
+{
+    if (sixteenths < 1 || sixteenths > 63)
+        throw std::runtime_error("tracking step " + std::to_string(sixteenths) + " outside 1 to 63 sixteenths");
+    state_->hold_track_step(sixteenths);
+}
+
+int LoopModel::track_step() { return state_->read_track_step(); }
 
 void LoopModel::settle_oscillator()
 {
