@@ -107,8 +107,7 @@ struct LoopModel::State {
         top.reset();
     }
 
-    // the tracking step in sixteenths of an lsb. these two are the only places that know where the
-    // logic keeps it.
+    // the tracking step in use, in sixteenths of an lsb, from the logic's public signal
     int read_track_step()
     {
         if (!step_handle)
@@ -120,11 +119,6 @@ struct LoopModel::State {
         return data.value.integer;
     }
 
-    void hold_track_step(int sixteenths)
-    {
-        put_signal(context, instance, "track_step", sixteenths);
-        top->eval();
-    }
 
     void enable_noise()
     {
@@ -515,11 +509,13 @@ void LoopModel::set_filter_state(int base, int integral)
     state_->top->eval();
 }
 
+// equal bounds with adapt clear hold the step, since the seed and the adaptation both stay within
+// the bounds. the write keeps the reset window, and takes effect on the next rising edge of ref.
 void LoopModel::hold_track_step(int sixteenths)
 {
     if (sixteenths < 1 || sixteenths > 63)
         throw std::runtime_error("tracking step " + std::to_string(sixteenths) + " outside 1 to 63 sixteenths");
-    state_->hold_track_step(sixteenths);
+    write_register(Register::tracking, static_cast<std::uint16_t>(sixteenths | sixteenths << 6 | 2 << 12));
 }
 
 int LoopModel::track_step() { return state_->read_track_step(); }
