@@ -20,7 +20,7 @@ Address  Name         Access          Reset
 4        status       read, clear     0x4000
 5        code         read only       0x8400
 6        count        read only       0x0000
-7        tracking     read and write  0x6C08
+7        tracking     read and write  0x6A0C
 =======  ===========  ==============  =======
 
 Control (address 0)
@@ -118,8 +118,8 @@ Tracking (address 7)
 =====  ========  ========  =====  ==========================================================
 Bits   Field     Range     Reset  Function
 =====  ========  ========  =====  ==========================================================
-5:0    step_min  1 to 63   8      lowest tracking step, in sixteenths of an LSB
-11:6   step_max  1 to 63   48     highest tracking step, at least step_min
+5:0    step_min  1 to 63   12     lowest tracking step, in sixteenths of an LSB
+11:6   step_max  1 to 63   40     highest tracking step, at least step_min
 13:12  window    0 to 3    2      adaptation window of 64·2^window decisions (256 at reset)
 14     adapt     0 or 1    1      adapts the step in tracking while set, holds it while clear
 15     reserved  0         0
@@ -340,13 +340,19 @@ and whenever tracking starts. With adapt clear the step holds.
 ===============  ======  ===================================================
 Parameter        Value   Meaning
 ===============  ======  ===================================================
-TARGET_STEP_FS   2500    s, target proportional phase step, in fs a cycle
+TARGET_STEP_FS   1900    s, target proportional phase step, in fs a cycle
 LONG_RUN         8       run length beyond which a decision is long
-RAISE_ABOVE      24      long decisions per 512 above which the step rises
-LOWER_BELOW      4       long decisions per 512 below which the step falls
+RAISE_ABOVE      128     long decisions per 512 above which the step rises
+LOWER_BELOW      96      long decisions per 512 below which the step falls
 ===============  ======  ===================================================
 
-The parameters are localparams of the tracking_step module.
+The parameters are localparams of the tracking_step module. They were set in the loop model at
+every corner (design review, R7-2). A share of 0.22 long decisions gave a noisy bandwidth of 4.2 to
+4.4 MHz at every code and corner, so the thresholds hold the share between 0.19 and 0.25. The
+step settles at 14 to 30 sixteenths over the band's codes and the three corners, and the reset
+bounds of 12 and 40 leave room on both sides. The seed's s of 1.9 ps lies at the low end of the
+steps the adaptation settles at (1.8 to 2.9 ps by the mid-band gain), since a step above its target
+costs the limit cycle, and the logic holds s·4096/T_ref to 8 fraction bits (1.907 ps).
 
 A model can start a run from a given state by writing the filter's registers in the Verilated
 logic after a manual run has loaded it. The filter instance (filter, under magvane_logic) marks

@@ -118,7 +118,7 @@ module registers (
       gears     <= 12'hc40;
       timing    <= 15'h1608;
       code      <= 16'h8400;
-      track     <= 15'h6c08;
+      track     <= 15'h6a0c;
       cfg_error <= 1'b0;
     end else if (write && !accepted)
       cfg_error <= 1'b1;

@@ -19,12 +19,16 @@ module tracking_step (
 
   // decision statistic and its thresholds. a decision is long when it extends a run of equal
   // decisions beyond LONG_RUN. the thresholds are long decisions per 512, whatever the window.
+  // in the loop model a share of 0.22 long decisions gave 4.2 to 4.4 MHz of noisy bandwidth at
+  // every code and corner, so the dead band is 0.19 to 0.25 about it.
   localparam int LONG_RUN    = 8;
-  localparam int RAISE_ABOVE = 24;
-  localparam int LOWER_BELOW = 4;
+  localparam int RAISE_ABOVE = 128;
+  localparam int LOWER_BELOW = 96;
 
-  // target proportional phase step a reference cycle, and the reference period, in fs
-  localparam longint TARGET_STEP_FS = 2500;
+  // target proportional phase step a reference cycle, and the reference period, in fs. the step
+  // that the adaptation settles at lies 1.8 to 2.9 ps by the mid-band gain, and the seed sits low
+  // in that range, since a step above its target is what costs the limit cycle.
+  localparam longint TARGET_STEP_FS = 1900;
   localparam longint REFERENCE_FS   = 20_000_000;
 
   // the seed is s W N 4096 / (dC T_ref) sixteenths, with s 4096 / T_ref held to 8 fraction bits.

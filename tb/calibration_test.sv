@@ -132,16 +132,17 @@ module calibration_test;
   end
 
   // tracking step seeded from the last two gain windows, s W N 4096 / (dC T_ref) sixteenths at
-  // s = 2.5 ps, rounded and held within the reset bounds of 8 to 48
+  // s = 1.9 ps, rounded and held within the reset bounds of 12 to 40. the logic holds s 4096 / T_ref
+  // to 8 fraction bits (SEED_GAIN), so s is 1.907 ps, and the seed is taken from that.
   function automatic int expected_seed(input int n);
     real seed;
     int  last;
     last = window_count.size() - 1;
-    seed = 2.5e-12 * 32.0 * n * 4096.0 / ((window_count[last] - window_count[last - 1]) * 20.0e-9);
-    if (seed < 8.0)
-      return 8;
-    if (seed > 48.0)
-      return 48;
+    seed = 32.0 * n * dut.tracking_step.SEED_GAIN / (256.0 * (window_count[last] - window_count[last - 1]));
+    if (seed < 12.0)
+      return 12;
+    if (seed > 40.0)
+      return 40;
     return int'($floor(seed + 0.5));
   endfunction
 
@@ -211,8 +212,8 @@ module calibration_test;
     repeat (16) @(posedge clock);
     #1 check("nearer band: seed from the gain windows", dut.track_step, expected_seed(16));
     // the oscillator's 0.24 span at band 1 puts 15.3 counts between the gain windows, a seed of
-    // 17.1, and each window's count may be one off
-    check_range("nearer band: seed near the oscillator's own gain", dut.track_step, 15, 19);
+    // 13.1, and each window's count may be one off
+    check_range("nearer band: seed near the oscillator's own gain", dut.track_step, 12, 14);
 
     // search order: the slowest band at or above the target, then the nearer. band 6 lies 1% above
     // the target and band 7 3% below, since a count window resolves 0.8% at N = 16.

@@ -310,8 +310,8 @@ module filter_test;
     read_register(3'd6);
     check("count reset", read_value, 16'h0000);
     read_register(3'd7);
-    check("tracking reset", read_value, 16'h6c08);
-    check("tracking reset fields", read_value, tracking_word(1, 2, 8, 48));
+    check("tracking reset", read_value, 16'h6a0c);
+    check("tracking reset fields", read_value, tracking_word(1, 2, 12, 40));
     check("idle holds pd high", pd, 1);
 
     // refused writes

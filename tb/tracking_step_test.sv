@@ -179,28 +179,28 @@ module tracking_step_test;
     repeat (2) @(posedge clock);
     check("reset step", step, 16);
 
-    // seeds against s W N 4096 / (dC T_ref) at s = 2.5 ps, rounded half up
-    check("target step", int'(dut.TARGET_STEP_FS), 2500);
-    check_seed("W 32, N 16, dC 12", 32, 16, 12, 22);
+    // seeds against s W N 4096 / (dC T_ref) at s = 1.9 ps, rounded half up
+    check("target step", int'(dut.TARGET_STEP_FS), 1900);
+    check_seed("W 32, N 16, dC 12", 32, 16, 12, 17);
     check("code first, after 13 cycles", code_cycles, 13);
     check("seed 13 cycles after the code", seed_cycles, 26);
-    check_seed("W 32, N 16, dC 13", 32, 16, 13, 20);
-    check_seed("W 32, N 16, dC 11", 32, 16, 11, 24);
-    check_seed("W 32, N 10, dC 7", 32, 10, 7, 23);
-    check_seed("W 124, N 16, dC 100", 124, 16, 100, 10);
-    check_seed("W 64, N 16, dC 24", 64, 16, 24, 22);
-    check_seed("20.48 rounds down", 32, 10, 8, 20);
-    check_seed("22.53 rounds up", 8, 11, 2, 23);
-    check_seed("1.5 rounds up", 48, 16, 262, 2);
-    check_seed("17.48 rounds down", 32, 16, 15, 17);
+    check_seed("W 32, N 16, dC 13", 32, 16, 13, 15);
+    check_seed("W 32, N 16, dC 11", 32, 16, 11, 18);
+    check_seed("W 32, N 10, dC 7", 32, 10, 7, 18);
+    check_seed("W 124, N 16, dC 100", 124, 16, 100, 8);
+    check_seed("W 64, N 16, dC 24", 64, 16, 24, 17);
+    check_seed("10.53 rounds up", 32, 16, 19, 11);
+    check_seed("8.47 rounds down", 48, 14, 31, 8);
+    check_seed("1.5 rounds up", 48, 16, 200, 2);
+    check_seed("6.48 rounds down", 32, 14, 27, 6);
 
     // saturation, and no seed without gain
     check_seed("262 saturates", 32, 16, 1, 63);
-    check_seed("W 32, N 16, dC 17", 32, 16, 17, 15);
+    check_seed("W 32, N 16, dC 17", 32, 16, 17, 12);
     seed_from(32, 16, 600, 600);
-    check("no gain keeps the seed", step, 15);
+    check("no gain keeps the seed", step, 12);
     seed_from(32, 16, 600, 580);
-    check("negative gain keeps the seed", step, 15);
+    check("negative gain keeps the seed", step, 12);
 
     // clamping to the bounds
     check_seed("0.04 rounds to zero, at step_min 1", 16, 10, 2047, 1);
@@ -213,7 +213,7 @@ module tracking_step_test;
     @(negedge clock);
     @(negedge clock);
     check("63 clamped to step_max", step, 48);
-    check_seed("29 within the bounds", 32, 16, 9, 29);
+    check_seed("29 within the bounds", 32, 16, 7, 29);
 
     // entry to tracking: the step is already the seed and stays there until a window ends
     enter_tracking();

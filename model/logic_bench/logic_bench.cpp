@@ -30,7 +30,7 @@ constexpr std::uint16_t auto_relock = 1 << 6;
 constexpr std::uint16_t manual = 1 << 7;
 constexpr std::uint16_t cfg_error = 1 << 3;
 constexpr std::uint16_t reset_gears = 0xc400;
-constexpr std::uint16_t reset_tracking = 0x6c08;
+constexpr std::uint16_t reset_tracking = 0x6a0c;
 
 std::string format(const char* pattern, ...)
 {
@@ -842,13 +842,13 @@ void slow_drift(Report& report, const Params& params)
 }
 
 // a calibrated start seeds the step from its gain windows for the logic's target proportional
-// step (TARGET_STEP_FS, 2.5 ps a reference cycle). the seed is held against the table's own gain
+// step (TARGET_STEP_FS, 1.9 ps a reference cycle). the seed is held against the table's own gain
 // between fine 512 and 1536 of the chosen band, since each window's count may be one off. the
 // tables are this corner's and two of the bench's own with the mean fine step of the two halves
 // of the code at ss and at ff (64.8 and 74.1 kHz at 800 MHz, from the architecture's Operation).
 void seeded_starts(Report& report, const Params& params)
 {
-    const double target_step_s = 2.5e-12;
+    const double target_step_s = 1.9e-12;
     struct Table {
         std::string name;
         Params params;
