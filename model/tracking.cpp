@@ -2,6 +2,7 @@
 
 #include "oscillator.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -17,6 +18,19 @@ constexpr int tracking_state = 3;
 int state_of(const CycleRecord& record)
 {
     return (record.status >> 4) & 7;
+}
+
+// the seed that a calibration of this table would leave: the logic's target step of 1.9 ps a
+// reference cycle (held to 1.907 ps by its 8 fraction bits) over the phase step of one LSB between
+// codes 512 and 1536, within the reset bounds
+int calibration_seed(const Tuning& tuning, int band, double reference_hz)
+{
+    const double target_s = 100.0 / 256 * 20e-9 / 4096;
+    double hz_per_lsb = (tuning.hz(band, 1536) - tuning.hz(band, 512)) / 1024;
+    double per_lsb_s = hz_per_lsb / (carrier_ratio * reference_hz * reference_hz);
+    if (!(per_lsb_s > 0))
+        throw std::runtime_error("tracking run: no gain between codes 512 and 1536");
+    return std::clamp(static_cast<int>(std::lround(16 * target_s / per_lsb_s)), 12, 40);
 }
 
 std::string loss_of(const CycleRecord& record)
@@ -48,8 +62,11 @@ TrackingRun track(const Params& params, const TrackingStart& start, const LoopOp
     LoopModel model(params, options);
     model.reset(4);
     model.run(4);
-    if (start.step)
-        model.hold_track_step(*start.step);
+
+    // a run without a held step starts from the calibration's seed and adapts from there
+    auto tracking_register = model.read_register(Register::tracking);
+    int seed = calibration_seed(model.tuning(), start.band, options.reference_hz);
+    model.hold_track_step(start.step ? *start.step : seed);
 
     int base = static_cast<int>(std::floor(start.lock_fine));
     int integral = static_cast<int>(std::floor((start.lock_fine - base) * 8));
@@ -60,6 +77,8 @@ TrackingRun track(const Params& params, const TrackingStart& start, const LoopOp
     if (!model.run_until([](const CycleRecord& record) { return record.div_rst && state_of(record) == 1; }, 16))
         throw std::runtime_error("tracking run: the logic did not load the manual code");
     model.set_filter_state(base, integral);
+    if (!start.step)
+        model.write_register(Register::tracking, tracking_register);
     model.settle_oscillator();
 
     // the reference moves at the first divided edge so that the next one meets it at the offset,

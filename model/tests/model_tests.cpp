@@ -470,6 +470,28 @@ TEST_CASE("tracking run: a start at the offset, the held step read back, twice t
     CHECK_THROWS(magvane::track(params, start, quiet));
 }
 
+TEST_CASE("tracking run: without a held step it starts at the calibration's seed, and noise off lowers it a window at a time to step_min")
+{
+    auto params = magvane::load_params(synthetic);
+    magvane::LoopOptions quiet;
+    magvane::TrackingStart start;
+    start.band = params.target.band;
+    start.lock_fine = 1024.5;
+    start.cycles = 3 * 256 + 64;
+
+    // 1.907 ps over the phase step of one lsb between codes 512 and 1536 at the 800 MHz carrier
+    magvane::Tuning tuning(params);
+    tuning.scale = 800e6 / (tuning.hz(start.band, start.lock_fine) * params.bias.fraction.back());
+    double per_lsb_s = (tuning.hz(start.band, 1536) - tuning.hz(start.band, 512)) / 1024 / (16 * 50e6 * 50e6);
+    int seed = std::clamp(static_cast<int>(std::lround(16 * 1.9073e-12 / per_lsb_s)), 12, 40);
+    REQUIRE(seed > 12);
+
+    auto run = magvane::track(params, start, quiet);
+    REQUIRE(run.held());
+    CHECK(run.steps.largest() == seed);
+    CHECK(run.steps.least() == std::max(seed - 3, 12));
+}
+
 TEST_CASE("settling: the first cycle inside the final range")
 {
     std::vector<double> errors;
