@@ -199,8 +199,7 @@ struct NoisyPoint {
     std::string lost;
     double jitter_ps = 0;
     double input_ps = 0;
-    int step_low = 0;
-    int step_high = 0;
+    StepRange steps;
     int fine_low = 0;
     int fine_high = 0;
 };
@@ -301,12 +300,12 @@ const NoisyPoint& noisy_point(FigureRun& run, int fine, int fraction, int seed_i
             x *= 1e-12;
         point.jitter_ps = std::sqrt(integrate(welch(phase_s, reference_hz, segment), 10e3, 25e6)) * 1e12;
         point.input_ps = rms(tracked.errors_ps);
-        point.step_low = tracked.steps.least();
-        point.step_high = tracked.steps.largest();
+        point.steps = tracked.steps;
         point.fine_low = tracked.fine_low;
         point.fine_high = tracked.fine_high;
-        run.log << ": jitter " << point.jitter_ps << " ps, input " << point.input_ps << " ps, step " << point.step_low
-                << " to " << point.step_high << ", fine " << tracked.fine_low << " to " << tracked.fine_high;
+        run.log << ": jitter " << point.jitter_ps << " ps, input " << point.input_ps << " ps, step "
+                << point.steps.least() << " to " << point.steps.largest() << " (mean " << point.steps.mean()
+                << "), fine " << tracked.fine_low << " to " << tracked.fine_high;
     } else {
         run.log << ": no lock held, " << tracked.lost;
     }
@@ -314,19 +313,19 @@ const NoisyPoint& noisy_point(FigureRun& run, int fine, int fraction, int seed_i
     return run.noisy.emplace(key, point).first->second;
 }
 
-// the largest step that the noisy runs at this code reached, from one run when none was taken there
-int operating_step(FigureRun& run, int fine)
+// the steps that the noisy runs at this code held, from one run when none was taken there
+StepRange noisy_steps(FigureRun& run, int fine)
 {
-    int step = 0;
+    StepRange steps;
     for (const auto& [key, point] : run.noisy)
         if (point.fine == fine && point.lost.empty())
-            step = std::max(step, point.step_high);
-    if (step > 0)
-        return step;
+            steps.add(point.steps);
+    if (steps.cycles() > 0)
+        return steps;
     const auto& probe = noisy_point(run, fine, 0, 0);
     if (!probe.lost.empty())
         throw std::runtime_error("the noisy run at " + run.point_name(fine, 0) + " did not hold lock: " + probe.lost);
-    return probe.step_high;
+    return probe.steps;
 }
 
 void phase_noise_figures(FigureRun& run)
@@ -408,53 +407,69 @@ void jitter_figures(FigureRun& run)
     });
 }
 
-// noise off, the step held at the largest that the noisy runs at the code reached
+// noise off, the step held where the noisy runs at the code held it on average (rounded up), the
+// loop's operating step there. the same at the largest step that those runs reached is printed
+// beside it: the adaptation's dither reaches it for a window at a time.
 void limit_cycle_figures(FigureRun& run)
 {
     run.stage("limit_cycle_pp_ps, limit_cycle_fine, limit_cycle_fraction, limit_cycle_track_step, "
-              "tracking_settle_cycles", [&] {
+              "limit_cycle_largest_step_pp_ps, tracking_settle_cycles", [&] {
         const auto& range = run.lock_range();
         const auto& sizes = run.sizes;
         LoopOptions quiet;
         quiet.seed = sizes.seed;
-        std::vector<LimitPoint> points;
+        std::vector<LimitPoint> points, largest_points;
+        auto swing_at = [&](int fine, int fraction, int step) {
+            TrackingStart start;
+            start.band = run.params.target.band;
+            start.lock_fine = run.lock_fine(fine, fraction);
+            start.cycles = sizes.tracking_cycles;
+            start.step = step;
+            auto tracked = track(run.params, start, quiet);
+            if (!tracked.held())
+                throw std::runtime_error(run.point_name(fine, fraction) + " did not hold lock: " + tracked.lost);
+            LimitPoint point{fine, fraction, step,
+                             range_of(tracked.errors_ps, static_cast<std::size_t>(2 * sizes.limit_cycle_window)),
+                             settle_cycles(tracked.errors_ps, sizes.limit_cycle_window)};
+            run.log << "limit cycle: " << run.point_name(fine, fraction) << ", step " << step << ": "
+                    << point.swing_ps << " ps, settled after " << point.settle << " cycles, cpu " << cpu_seconds()
+                    << " s\n";
+            return point;
+        };
         auto at_code = [&](int fine) {
-            int step = operating_step(run, fine);
+            auto steps = noisy_steps(run, fine);
+            int operating = static_cast<int>(std::ceil(steps.mean()));
             double worst = 0;
             for (int fraction = 0; fraction < sizes.fractions; ++fraction) {
-                TrackingStart start;
-                start.band = run.params.target.band;
-                start.lock_fine = run.lock_fine(fine, fraction);
-                start.cycles = sizes.tracking_cycles;
-                start.step = step;
-                auto tracked = track(run.params, start, quiet);
-                if (!tracked.held())
-                    throw std::runtime_error(run.point_name(fine, fraction) + " did not hold lock: " + tracked.lost);
-                LimitPoint point{fine, fraction, step,
-                                 range_of(tracked.errors_ps, static_cast<std::size_t>(2 * sizes.limit_cycle_window)),
-                                 settle_cycles(tracked.errors_ps, sizes.limit_cycle_window)};
-                run.log << "limit cycle: " << run.point_name(fine, fraction) << ", step " << step << ": "
-                        << point.swing_ps << " ps, settled after " << point.settle << " cycles, cpu " << cpu_seconds()
-                        << " s\n";
-                points.push_back(point);
-                worst = std::max(worst, point.swing_ps);
+                points.push_back(swing_at(fine, fraction, operating));
+                worst = std::max(worst, points.back().swing_ps);
+                if (steps.largest() != operating)
+                    largest_points.push_back(swing_at(fine, fraction, steps.largest()));
+                else
+                    largest_points.push_back(points.back());
             }
             return worst;
         };
         auto search = search_worst_code(range.low, range.high, sizes.coarse_step, sizes.finest_step, at_code);
 
-        std::vector<double> swings, settles;
+        std::vector<double> swings, settles, largest_swings;
         for (const auto& point : points) {
             swings.push_back(point.swing_ps);
             settles.push_back(static_cast<double>(point.settle));
         }
+        for (const auto& point : largest_points)
+            largest_swings.push_back(point.swing_ps);
         const auto& worst = points[worst_index(swings)];
-        run.log << "limit cycle: " << search.visited.size() << " codes, " << points.size() << " points\n";
+        const auto& largest = largest_points[worst_index(largest_swings)];
+        run.log << "limit cycle: " << search.visited.size() << " codes, " << points.size() << " points; at the largest "
+                << "step " << largest.swing_ps << " ps at " << run.point_name(largest.fine, largest.fraction) << ", step "
+                << largest.step << "\n";
         run.limit_cycle = worst;
         run.put("limit_cycle_pp_ps", worst.swing_ps);
         run.put("limit_cycle_fine", worst.fine);
         run.put("limit_cycle_fraction", static_cast<double>(worst.fraction) / sizes.fractions);
         run.put("limit_cycle_track_step", worst.step);
+        run.put("limit_cycle_largest_step_pp_ps", largest.swing_ps);
         run.put("tracking_settle_cycles", settles[worst_index(settles)]);
     });
 }
