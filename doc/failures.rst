@@ -175,6 +175,35 @@ The tracking gear had not settled after 40 cycles (tt)
    from the held gear straight to tracking comes from the bench's start (the plan's DR9), and the
    model must show how long the tracking gear needs after it.
 
+The tracking loop slewed where the fine step is small (ss)
+   Cause: the tracking Kp was one LSB at every code, while the phase step of one LSB falls from
+   2.46 to 1.16 ps a reference cycle over the band at ss (2.61 to 1.24 ps at tt) and the ring
+   drifts about 4 ps rms a cycle. Where the step is small the loop slews, and the jitter row was
+   taken at fine 512 alone. Over every code the loop holds lock at, with three seeds, the worst jitter
+   at ss was 15.60 ps at fine 1899 (over the 15 ps row), against 13.54 ps at fine 512 (model figures
+   on the 8ef3b13 parameter files, with the step held at 16).
+   Fix: the tracking step adapts in sixteenths of an LSB from the share of decisions that extend a
+   run beyond eight, seeded from the calibration's gain (Registers, Tracking step), and jitter, limit
+   cycle and bandwidth are the worst over every code and fraction.
+
+A step fixed in phase did not hold the bandwidth
+   Cause: the step that puts the noisy bandwidth near 4.3 MHz is about 2.9 ps a cycle at ss fine
+   32 and 2.2 ps at ss fine 2016, since the ring's noise changes with the code, so one phase step for
+   every code left 14.27 ps of jitter at ss fine 256 at the best step of 2.08 ps. The seed alone from
+   the mid-band gain, without adaptation, met the jitter aim of 12.75 ps only with a worst
+   bandwidth of 4.66 MHz.
+   Fix: the step adapts from the decisions, which hold the bandwidth at 4.16 to 4.38 MHz at every
+   code and corner of the study (tracking study of the loop model, design review R7-2).
+
+At its largest step the adaptation's limit cycle passed 30 ps at ss
+   Cause: the adaptation dithers the step by about 1.5 sixteenths rms about its operating value. At
+   ss fine 224 the noisy runs reached 24 sixteenths, where the noise-off limit cycle is 32.81 ps
+   (model figures on the ss file of 8ef3b13, 22ee9c3), while the step's mean there is near 20.
+   Fix, partial: the limit-cycle row is taken at the operating step, the noisy runs' mean at the code
+   rounded up (28.79 ps at worst, ss fine 64, step 20), and the figure at the largest step reached is
+   printed beside it (31.41 ps at ss), since the dither holds a step for one window of 256 decisions at
+   a time, under noise that is larger than the limit cycle. The margin at ss is 4%.
+
 Phase noise
 -----------
 
@@ -303,6 +332,27 @@ One group that could not be measured hid every model figure
    locked), so the bench printed nothing.
    Fix: a group that can't be measured is left out with its cause, the rest still run, and the
    command fails.
+
+A tracking run started at a code sat 10 to 17 LSB above it (ss)
+   Cause: the bias start table ends short of 1 (0.9993 at ss) and the model holds that last value,
+   so a run whose table was scaled to put 800 MHz at a code locked about 13 LSB higher. Started
+   straight in the tracking gear (or in a held gear 3), the loop then slewed for hundreds of cycles,
+   and limit cycles of 27 to 620 ps were read. The old start through gear 0 had hidden it, so the
+   earlier ss figures were taken near fine 527, not 512.
+   Fix: the scale divides by the bias table's last fraction, as the step run already did.
+
+The lock range's ends were too close to the rails
+   Cause: with the range set by runs that held at fraction 0 for three seeds, the top end at tt
+   was 2039, and a later run there (fraction 1/2, seed 3) reached the rail after 46029 cycles. A
+   run's code moves about 6 to 14 codes over 65536 noisy cycles.
+   Fix: every run at a code of the range must keep its code at least 8 codes from either rail.
+
+Searching every code at two fractions cost 155 CPU-seconds at ff
+   Cause: the search over code took fractions 0 and 1/2 at every code it visited, close to the
+   model's budget of 3 CPU-minutes a corner.
+   Fix: the search takes fraction 0 and sweeps the fraction only at the worst code (102 to 120
+   CPU-seconds a corner with the step held at 16). A code whose worst lies at another fraction can
+   be missed, and the model document says so.
 
 Logic
 -----
@@ -456,6 +506,31 @@ After the slip-based logic and the 7.1 fF band unit, model_peak missed at tt and
    30% of the step by its cycle 36, so neither comparison row has a figure there. The same bench
    code on the first lock logic and the 6.8 fF unit gave 10.81, 1.11 and 5.04% (a88c94c, 4cddf5e).
    Fix: not yet found. Both rows stay in signoff/pending.
+
+The first tracking-step register did not synthesise
+   Cause: the tracking step was first a flop with only a reset branch, which slang's elaboration
+   refuses, so the logic's synthesis for power failed.
+   Fix: the step register has its clocked branch in the tracking_step module.
+
+The tracking step's first seed cost 81 flops
+   Cause: the seed had a divider of its own and a 24-bit product of W, N and the gain, and read the
+   count still being taken, which changes every cycle in tracking and toggled the divider's input
+   logic. The logic's power in tracking rose to 1.090 mW.
+   Fix: W·N comes from the calibration's target count, and the fine solver's divider computes the
+   seed in the 13 cycles after the fine code, which saves 31 flops.
+
+Three clock gates on the adaptation's counters raised the logic's power
+   Cause: the flow gives every gated clock net at least three large clock buffers and adds hold
+   buffers, so splitting the run and window counters across three gates gave 1.106 mW.
+   Fix: the run and the count's low bits take ref itself, and only the count's high bits and the
+   long count are gated (1.056 mW in tracking, 1.115 mW in the locked example, against 1.0 mW in
+   the architecture's budget).
+
+The first adaptation tests depended on the thresholds
+   Cause: runs of 20 or 40 give 256 to 410 long decisions in 512, so a higher threshold from the
+   model's study would have turned those cases into misses without any change to the logic.
+   Fix: the Icarus test builds its windows from the thresholds themselves, and the logic bench
+   drives the adaptation with runs of 200 (at least 448 long decisions in 512).
 
 Benches
 -------
