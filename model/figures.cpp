@@ -8,6 +8,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <ctime>
 #include <functional>
 #include <limits>
@@ -269,6 +270,31 @@ struct FigureRun {
     }
 };
 
+// the step rule's start for a noisy run at the code
+void apply_step_rule(const FigureRun& run, TrackingStart& start, int fine)
+{
+    using Rule = FigureSizes::StepRule;
+    switch (run.sizes.step_rule) {
+    case Rule::adapt:
+        break;
+    case Rule::seed:
+        start.adapt = false;
+        break;
+    case Rule::fixed:
+        start.step = static_cast<int>(run.sizes.step_rule_value);
+        break;
+    case Rule::phase: {
+        Tuning tuning(run.params);
+        tuning.scale = scale_for(run.params, start.band, start.lock_fine);
+        int low = std::max(fine - 8, 0), high = std::min(fine + 8, 2047);
+        double hz_per_lsb = (tuning.hz(start.band, high) - tuning.hz(start.band, low)) / (high - low);
+        double per_lsb_ps = hz_per_lsb / (carrier_hz * reference_hz) * 1e12;
+        start.step = std::clamp(static_cast<int>(std::lround(16 * run.sizes.step_rule_value / per_lsb_ps)), 1, 63);
+        break;
+    }
+    }
+}
+
 // a noisy run in tracking, its jitter and the tracking step it used; one a point and seed
 const NoisyPoint& noisy_point(FigureRun& run, int fine, int fraction, int seed_index)
 {
@@ -286,6 +312,7 @@ const NoisyPoint& noisy_point(FigureRun& run, int fine, int fraction, int seed_i
     start.lock_fine = run.lock_fine(fine, fraction);
     start.settle = run.sizes.noisy_settle;
     start.cycles = samples;
+    apply_step_rule(run, start, fine);
     auto tracked = track(run.params, start, options);
 
     NoisyPoint point;
@@ -479,6 +506,7 @@ void bandwidth_figures(FigureRun& run)
     const auto& sizes = run.sizes;
 
     // jitter transfer of a 1 ps reference modulation
+    // noise on with the step rule's step, or noise off with the step held
     auto transfer_gain = [&](int fine, int fraction, std::optional<int> step, double hz) {
         LoopOptions options;
         options.noise = !step;
@@ -491,6 +519,8 @@ void bandwidth_figures(FigureRun& run)
         start.settle = step ? sizes.quiet_settle : sizes.noisy_settle;
         start.cycles = step ? sizes.transfer_cycles : sizes.corner_cycles;
         start.step = step;
+        if (!step)
+            apply_step_rule(run, start, fine);
         auto tracked = track(run.params, start, options);
         if (!tracked.held())
             throw std::runtime_error(run.point_name(fine, fraction) + " at " + std::to_string(hz * 1e-6) +
@@ -697,6 +727,28 @@ void lock_time_figures(FigureRun& run)
 
 }
 
+void parse_step_rule(const std::string& text, FigureSizes& sizes)
+{
+    using Rule = FigureSizes::StepRule;
+    auto colon = text.find(':');
+    std::string name = text.substr(0, colon);
+    if ((name == "adapt" || name == "seed") && colon == std::string::npos) {
+        sizes.step_rule = name == "adapt" ? Rule::adapt : Rule::seed;
+        return;
+    }
+    if ((name != "fixed" && name != "phase") || colon == std::string::npos)
+        throw std::runtime_error("step rule " + text + ": not adapt, seed, fixed:K or phase:S");
+    std::string value = text.substr(colon + 1);
+    char* end = nullptr;
+    double number = std::strtod(value.c_str(), &end);
+    if (value.empty() || *end != '\0' || !std::isfinite(number) || number <= 0)
+        throw std::runtime_error("step rule " + text + ": no positive number after the colon");
+    if (name == "fixed" && (number != std::floor(number) || number > 63))
+        throw std::runtime_error("step rule " + text + ": a fixed step is a whole number of sixteenths, 1 to 63");
+    sizes.step_rule = name == "fixed" ? Rule::fixed : Rule::phase;
+    sizes.step_rule_value = number;
+}
+
 Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ostream& log)
 {
     // jitter, bandwidth and the noisy starts all need the noise table, so none is run without it
@@ -708,8 +760,12 @@ Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ost
     run.timed("jitter", jitter_figures);
     run.timed("limit cycle", limit_cycle_figures);
     run.timed("bandwidth", bandwidth_figures);
-    run.timed("noisy statistics", statistics_figures);
-    run.timed("lock time", lock_time_figures);
+    if (sizes.step_rule == FigureSizes::StepRule::adapt) {
+        run.timed("noisy statistics", statistics_figures);
+        run.timed("lock time", lock_time_figures);
+    } else {
+        log << "noisy statistics and lock time not run: a held step rule applies to the tracking runs alone\n";
+    }
 
     double total = 0;
     log << "CPU seconds by family:";

@@ -32,8 +32,9 @@ struct FigureSizes {
 
     long limit_cycle_window = 128;
     long tracking_cycles = 640;        // noise off, from the start in tracking
-    // cycles before a noisy run is measured, sized for the tracking step's adaptation to move
-    // 16 sixteenths at one a 256-cycle window
+    // cycles before a noisy run is measured. a run starts at the calibration's seed, which lies
+    // below the step that the adaptation settles at, and in the model's study the step rose to it
+    // within 14 windows of 256 decisions.
     long noisy_settle = 4096;
     long quiet_settle = 256;           // noise-off transfer runs, step held
     int jitter_seeds = 3;
@@ -43,7 +44,18 @@ struct FigureSizes {
     double corner_start_hz = 4e6;      // where the noisy search starts at the first point
     std::vector<double> transfer_hz = {1e6, 2e6, 3e6, 3.5e6, 4e6, 4.5e6, 5e6, 5.5e6, 6e6, 7e6, 8e6, 10e6, 12.5e6, 16e6, 20e6};
     std::uint64_t seed = 1;
+
+    // tracking step of the noisy tracking runs: adapted as built, or held for a comparison at the
+    // calibration's seed, at a fixed step (value in sixteenths) or at a step fixed in phase (value in
+    // ps a reference cycle over the local gain at the code). a held rule runs the tracking families
+    // alone.
+    enum class StepRule { adapt, seed, fixed, phase };
+    StepRule step_rule = StepRule::adapt;
+    double step_rule_value = 0;
 };
+
+// a step rule from its name: adapt, seed, fixed:K or phase:S
+void parse_step_rule(const std::string& text, FigureSizes& sizes);
 
 struct NoiseCode {
     int band = 0;

@@ -21,7 +21,7 @@ namespace {
 
 const char* usage =
     "usage:\n"
-    "  magvane_model figures PARAMS\n"
+    "  magvane_model figures PARAMS [--step-rule adapt|seed|fixed:K|phase:S]\n"
     "  magvane_model step PARAMS --fine F --integral I --gear G --band B --ratio N --step-ps S --cycles K\n"
     "                --table OUT [--early 0|1] [--pending 0|1] [--before P]\n"
     "                [--error-ps E] [--decisions D1,D2,...] [--scale centre|table]\n"
@@ -96,6 +96,8 @@ int run_figures(const Arguments& arguments)
         throw UsageError("figures takes one parameter file");
     auto params = magvane::load_params(arguments.positional[0]);
     magvane::FigureSizes sizes;
+    if (auto rule = arguments.options.find("step-rule"); rule != arguments.options.end())
+        magvane::parse_step_rule(rule->second, sizes);
     auto figures = magvane::compute_figures(params, sizes, std::cerr);
 
     std::cout.precision(6);
@@ -255,7 +257,7 @@ int main(int argc, char** argv)
             throw UsageError("no command");
         std::string command = argv[1];
         if (command == "figures")
-            return run_figures(parse(argc, argv, {}));
+            return run_figures(parse(argc, argv, {"step-rule"}));
         if (command == "step")
             return run_step(parse(argc, argv, {"fine", "integral", "gear", "band", "ratio", "step-ps", "cycles", "table",
                                                "early", "pending", "before", "error-ps", "decisions", "scale"}));

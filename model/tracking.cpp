@@ -63,7 +63,8 @@ TrackingRun track(const Params& params, const TrackingStart& start, const LoopOp
     model.reset(4);
     model.run(4);
 
-    // a run without a held step starts from the calibration's seed and adapts from there
+    // a run without a held step starts from the calibration's seed, and adapts from there unless
+    // told to hold it
     auto tracking_register = model.read_register(Register::tracking);
     int seed = calibration_seed(model.tuning(), start.band, options.reference_hz);
     model.hold_track_step(start.step ? *start.step : seed);
@@ -77,7 +78,7 @@ TrackingRun track(const Params& params, const TrackingStart& start, const LoopOp
     if (!model.run_until([](const CycleRecord& record) { return record.div_rst && state_of(record) == 1; }, 16))
         throw std::runtime_error("tracking run: the logic did not load the manual code");
     model.set_filter_state(base, integral);
-    if (!start.step)
+    if (!start.step && start.adapt)
         model.write_register(Register::tracking, tracking_register);
     model.settle_oscillator();
 

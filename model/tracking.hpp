@@ -16,6 +16,7 @@ struct TrackingStart {
     long settle = 0;                   // cycles run before the measured ones
     long cycles = 0;                   // measured cycles
     std::optional<int> step;           // tracking step held for the run, sixteenths of an LSB
+    bool adapt = true;                 // without a held step: adapt from the calibration's seed, or hold it
 };
 
 struct TrackingRun {

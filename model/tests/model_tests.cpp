@@ -492,6 +492,25 @@ TEST_CASE("tracking run: without a held step it starts at the calibration's seed
     CHECK(run.steps.least() == std::max(seed - 3, 12));
 }
 
+TEST_CASE("step rule: adapt, seed, fixed and phase parse, and garbled rules fail")
+{
+    using Rule = magvane::FigureSizes::StepRule;
+    magvane::FigureSizes sizes;
+    magvane::parse_step_rule("seed", sizes);
+    CHECK(sizes.step_rule == Rule::seed);
+    magvane::parse_step_rule("fixed:24", sizes);
+    CHECK(sizes.step_rule == Rule::fixed);
+    CHECK(sizes.step_rule_value == 24);
+    magvane::parse_step_rule("phase:2.08", sizes);
+    CHECK(sizes.step_rule == Rule::phase);
+    CHECK(sizes.step_rule_value == doctest::Approx(2.08));
+    magvane::parse_step_rule("adapt", sizes);
+    CHECK(sizes.step_rule == Rule::adapt);
+    for (const char* garbled : {"", "adapt:1", "fixed", "fixed:", "fixed:2.5", "fixed:64", "fixed:-3", "phase:x",
+                                "phase:0", "held:16"})
+        CHECK_THROWS(magvane::parse_step_rule(garbled, sizes));
+}
+
 TEST_CASE("settling: the first cycle inside the final range")
 {
     std::vector<double> errors;
