@@ -6,16 +6,21 @@ settling_start_error_ps=-100
 settling_fast_codes=16
 settling_last_edge=300
 
-# transistor run: in lock from edge 8, a reference step at step_edge, read to last_edge.
-# the model's comparison takes the mean error of the cycles before the step as its baseline.
-# a larger step overshoots by more than the 30% band in which settling is read, and a
-# smaller one is lost in the held gear's limit cycle of about 40 ps. the model from the tt
-# parameter file settles within 30% of the step 27 to 32 cycles after it, over the lock
-# code's fraction, and the comparison needs four settled cycles after that.
+# transistor run: started settled at the lock code, in lock from edge 8, a reference step at
+# step_edge, read to last_edge. the model's comparison takes the mean error of the cycles
+# before the step as its baseline.
+# the held gear's limit cycle and the response's slew both scale with the ring's gain, so the
+# step is a number of the held gear's proportional steps (Kp over one reference cycle at the
+# table's slope), 82 ps at tt and 62 ps at ss. fewer leave the limit cycle (36 ps peak to peak
+# at tt) at the edge of the 30% band in which settling is read, and more lengthen the
+# overshoot. the model from the loop bench's tt and ss parameter files (8ef3b13) settles within
+# 30% of this step 26 to 33 cycles after it, so the run is read to 52 cycles after the step,
+# which keeps settling within two thirds of it, two edges before the held gear ends.
 transistor_step_edge=14
-transistor_step_ps=80
-transistor_last_edge=54
+transistor_step_kp=22
+transistor_last_edge=66
 transistor_gear=3
+transistor_kp_lsb=2
 baseline_cycles=5
 
 # the replay takes the transistor run's codes from two edges before the step to 16 after it,
@@ -28,9 +33,13 @@ source bench/loop_common.sh
 # transistor run, the longest, on a core of its own as soon as the table about the target gives
 # the lock code; it takes the detector's offset at its first decision
 table_lock_code
+transistor_step_ps=$(awk -v k=$transistor_step_kp -v kp=$transistor_kp_lsb -v s="$table_slope" -v n=$ratio -v p=$period \
+    'BEGIN { if (s <= 0) exit 1; printf "%.1f", k * kp * s / (50e6 * n) * p * 1e12 }') \
+    || fail "the table about the target falls with the code ($table_slope Hz a code)"
+echo "transistor run: a step of $transistor_step_ps ps at edge $transistor_step_edge, $transistor_step_kp proportional steps of gear $transistor_gear" >&2
 transistor=$dir/transistor
 band=$table_band
-transistor_deck "$table_code" 1 > "$transistor.sp"
+transistor_deck "$table_code" 1 "$table_integral" > "$transistor.sp"
 (
     trap '[ -n "${ngspice_pid:-}" ] && kill "$ngspice_pid" 2> /dev/null' EXIT
     run_loop "$transistor.sp" offset $transistor_step_edge $transistor_step_ps $transistor_last_edge \
@@ -181,3 +190,6 @@ if [ $status -ne 0 ]; then
     exit 0
 fi
 grep -E '^(settling_error_pct|peak_error_pct) = ' "$dir/compare.txt" || fail "no comparison figures"
+awk -v r=$((transistor_last_edge - transistor_step_edge)) '$1 == "transistor_settling_cycles" && $3 > 2 * r / 3 {
+    printf "loop: the transistor response settles %d cycles after the step, beyond two thirds of the %d read\n", $3, r }' \
+    "$dir/compare.txt" >&2

@@ -67,19 +67,29 @@ wait_for_file() {
     done
 }
 
-# the 800 MHz code of a table of lines "fine hz"
+# the 800 MHz code of a table of lines "fine hz", or with exact or slope as the second
+# argument that code unrounded or the table's frequency step per code there
 code_of_table() {
-    awk -v figure=code -v target="$1" -f "$figures"
+    awk -v figure=code -v target="$1" -v output="${2:-}" -f "$figures"
 }
 
-# band and lock code from the characterisation's table about the target, once it is written
+# band, lock code and the held gear's integrator start from the characterisation's table about
+# the target, once it is written. the held gear's code is the loaded code plus floor(I/8) and
+# Kp times the decision, and over its limit cycle floor(I/8) averages (I - 3.5)/8, so the
+# integrator starts at the lock code's fraction plus 3.5 eighths.
 table_lock_code() {
-    local table=$dir/characterise/target.txt
+    local table=$dir/characterise/target.txt target exact
     wait_for_file "$dir/characterise/band.txt"
     wait_for_file "$table"
     table_band=$(cat "$dir/characterise/band.txt")
-    table_code=$(awk '{ print $2, $3 }' "$table" | code_of_table "$(awk -v n=$ratio 'BEGIN { print 50e6 * n }')") \
+    target=$(awk -v n=$ratio 'BEGIN { print 50e6 * n }')
+    table_code=$(awk '{ print $2, $3 }' "$table" | code_of_table "$target") \
         || fail "band $table_band does not reach the target in $table"
+    exact=$(awk '{ print $2, $3 }' "$table" | code_of_table "$target" exact) || fail "no lock code in $table"
+    table_slope=$(awk '{ print $2, $3 }' "$table" | code_of_table "$target" slope) || fail "no tuning slope in $table"
+    table_integral=$(awk -v c="$exact" -v b="$table_code" 'BEGIN { i = int(8 * (c - b) + 4); if (i < 0 || i > 15) exit 1; print i }') \
+        || fail "lock code $exact lies outside the integrator's start range about fine $table_code"
+    echo "lock code from the table about the target: band $table_band fine $exact, $table_slope Hz a code, so preset $table_code and integrator $table_integral/8" >&2
 }
 
 read_params() {
@@ -130,7 +140,7 @@ level() { awk -v b=$(( ($1 >> $2) & 1 )) -v v="$vdd" 'BEGIN { print b * v }'; }
 
 # models, cells, supplies, the reference and the logic with its boundary
 deck_common() {
-    local title=$1 preset=$2 held=$3 i analog_in digital_in outputs name
+    local title=$1 preset=$2 held=$3 integral=${5:-0} i analog_in digital_in outputs name
     echo "$title"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
@@ -155,6 +165,7 @@ deck_common() {
     echo "* preset code"
     for i in $(seq 0 4); do echo "vpreset_band$i preset_band$i 0 $(level "$band" "$i")"; done
     for i in $(seq 0 10); do echo "vpreset_fine$i preset_fine$i 0 $(level "$preset" "$i")"; done
+    for i in $(seq 0 3); do echo "vpreset_integral$i preset_integral$i 0 $(level "$integral" "$i")"; done
     echo
     echo "* logic in verilator, the decision and divided clock through kit buffers"
     echo ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p"
@@ -165,6 +176,7 @@ deck_common() {
     analog_in="ref rst_n early_logic div_logic held"
     for i in 4 3 2 1 0; do analog_in+=" preset_band$i"; done
     for i in 10 9 8 7 6 5 4 3 2 1 0; do analog_in+=" preset_fine$i"; done
+    for i in 3 2 1 0; do analog_in+=" preset_integral$i"; done
     digital_in=$(for name in $analog_in; do printf ' d_%s' "$name"; done)
     outputs=""
     for i in 10 9 8 7 6 5 4 3 2 1 0; do outputs+=" code_fine$i"; done
@@ -229,8 +241,8 @@ settling_deck() {
 
 # every analog block on transistors
 transistor_deck() {
-    local preset=$1 held=$2 i name
-    deck_common "magvane loop bench, transistor run" "$preset" "$held"
+    local preset=$1 held=$2 integral=${3:-0} i name
+    deck_common "magvane loop bench, transistor run" "$preset" "$held" "" "$integral"
     for i in $(seq 0 4); do
         echo "abridge_band$i [d_code_band$i] [logic_band$i] logic_out"
         echo "xcode_band$i logic_band$i preset_band$i 0 0 vdd_logic vdd_logic band$i sky130_fd_sc_hd__xor2_1"

@@ -14,7 +14,9 @@
 #   settle   remaining fraction against time_ns, one pair a line: weight, fast and slow
 #            time constants (ns) of the two-exponential fit
 #   code     fine code and frequency, one pair a line, codes ascending; target: the code
-#            nearest the target by linear interpolation between the codes either side
+#            nearest the target by linear interpolation between the codes either side,
+#            with output=exact that code to a thousandth, with output=slope the frequency
+#            step per code between those two codes
 #   power    wrdata of i(vdd); from, to, vdd: mean power drawn from vdd in mW
 #
 # every figure fails (exit 1, message on stderr) on a missing column, an unparsed
@@ -64,8 +66,11 @@ BEGIN {
         offset = need("offset", offset)
         aperture = need("aperture", aperture)
     }
-    if (figure == "code")
+    if (figure == "code") {
         target = need("target", target)
+        if (output !~ /^(|exact|slope)$/)
+            stop("unknown output '" output "'")
+    }
     if (figure == "power") {
         from = need("from", from)
         to = need("to", to)
@@ -311,7 +316,12 @@ END {
         for (i = 1; i < codes; i++)
             if ((hertz[i] - target) * (hertz[i + 1] - target) <= 0 && hertz[i + 1] != hertz[i]) {
                 value = code[i] + (target - hertz[i]) * (code[i + 1] - code[i]) / (hertz[i + 1] - hertz[i])
-                printf "%d\n", int(value + 0.5)
+                if (output == "exact")
+                    printf "%.3f\n", value
+                else if (output == "slope")
+                    printf "%.6g\n", (hertz[i + 1] - hertz[i]) / (code[i + 1] - code[i])
+                else
+                    printf "%d\n", int(value + 0.5)
                 exit
             }
         stop("no two codes bracket the target")

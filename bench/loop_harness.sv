@@ -1,5 +1,5 @@
 module loop_harness (
-  input  logic [20:0] inputs,
+  input  logic [24:0] inputs,
   output logic [25:0] outputs
 );
 
@@ -10,10 +10,11 @@ module loop_harness (
   logic        held;
   logic [4:0]  preset_band;
   logic [10:0] preset_fine;
+  logic [3:0]  preset_integral;
 
   // vlnggen reorders the ports of the top module, hence one vector each way.
   // the d_cosim instance lists their bits most significant first.
-  assign {clock, rst_n, early, div, held, preset_band, preset_fine} = inputs;
+  assign {clock, rst_n, early, div, held, preset_band, preset_fine, preset_integral} = inputs;
 
   logic [2:0]  reg_addr;
   logic [15:0] reg_wdata;
@@ -77,6 +78,15 @@ module loop_harness (
       if (at_preset)
         loaded <= 1'b1;
     end
+
+  // integrator start, in eighths of an lsb. a manual run loads it at zero on edge 5, and the
+  // first decision updates it on edge 9, so it is forced in between, on a falling edge where
+  // no write of the filter's own can race with it. a released variable keeps its value.
+  always @(negedge clock)
+    if (rst_n && step == 3'd6)
+      force logic_under_test.filter.integral = {12'd0, preset_integral};
+    else
+      release logic_under_test.filter.integral;
 
   always_comb begin
     reg_write = 1'b1;

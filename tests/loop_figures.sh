@@ -132,6 +132,13 @@ expect 597 -v figure=code -v target=800e6 "$work/codes.txt"
 expect 128 -v figure=code -v target=725e6 "$work/codes.txt"
 printf '0 820e6\n256 790e6\n512 750e6\n' > "$work/falling.txt"
 expect 85 -v figure=code -v target=810e6 "$work/falling.txt"
+expect 597.333 -v figure=code -v target=800e6 -v output=exact "$work/codes.txt"
+expect 85.333 -v figure=code -v target=810e6 -v output=exact "$work/falling.txt"
+expect 117188 -v figure=code -v target=800e6 -v output=slope "$work/codes.txt"
+expect 195312 -v figure=code -v target=725e6 -v output=slope "$work/codes.txt"
+expect -117188 -v figure=code -v target=810e6 -v output=slope "$work/falling.txt"
+refuse -v figure=code -v target=800e6 -v output=fraction "$work/codes.txt"
+refuse -v figure=code -v target=900e6 -v output=slope "$work/codes.txt"
 refuse -v figure=code -v target=900e6 "$work/codes.txt"
 refuse -v figure=code -v target=800e6 <(printf '0 700e6\n512 790e6\n256 820e6\n')
 refuse -v figure=code -v target=800e6 <(printf '0 700e6\n256 7x0e6\n')

@@ -23,9 +23,10 @@ check() {
 command -v ngspice > /dev/null || { echo "loop harness rows: ngspice is not installed"; exit 1; }
 
 # the harness alone, with reference edges at 5 ns + 20 ns * k, an early decision on every edge
-# and the preset band 5 fine 846, run over edges 0 to 12
+# and the preset band 5 fine 846 with the integrator at 13/8, run over edges 0 to 12
 preset_band=5
 preset_fine=846
+preset_integral=13
 {
     echo "loop harness row numbering"
     echo "vref ref 0 pulse(0 1.8 4.95n 100p 100p 9.9n 20n)"
@@ -41,6 +42,10 @@ preset_fine=846
     for i in 10 9 8 7 6 5 4 3 2 1 0; do
         echo "vpreset_fine$i preset_fine$i 0 $(( (preset_fine >> i) & 1 ? 1 : 0 )).8" | sed 's/ 0\.8$/ 0/'
         inputs+=" preset_fine$i"
+    done
+    for i in 3 2 1 0; do
+        echo "vpreset_integral$i preset_integral$i 0 $(( (preset_integral >> i) & 1 ? 1 : 0 )).8" | sed 's/ 0\.8$/ 0/'
+        inputs+=" preset_integral$i"
     done
     outputs=""
     for name in fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 band4 band3 band2 band1 band0 \
@@ -76,6 +81,10 @@ check "div_rst released on edge 6" [ "$(first_row_with 8 0)" = 6 ]
 check "first code change on edge 9" [ "$(awk -v f=$preset_fine '$1 > 5 && $3 != f { print $1; exit }' "$work/rows.txt")" = 9 ]
 check "the code falls" [ "$(row 9 3)" -lt $preset_fine ]
 check "decision early" [ "$(row 7 2)" = 1 ]
+# the integrator holds its start from edge 6 to the first update, where 13 - 2 eighths put the
+# code one above the preset less Kp
+check "integrator start through edge 8" [ "$(row 6 5) $(row 7 5) $(row 8 5)" = "13 13 13" ]
+check "integrator and code after the first decision" [ "$(row 9 5) $(row 9 3)" = "11 $((preset_fine - 1))" ]
 
 echo "loop harness rows: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]
