@@ -1,21 +1,23 @@
 #!/bin/bash
 set -euo pipefail
 
-# settling run: sized from settled reads of this run at every corner
+# settling run: it locked 88 to 106 cycles in at ff, ss and tt (8ef3b13 and d78673a), so 200
+# edges leave the lock window and a settled read over the last 32 cycles near 80 cycles of margin
 settling_start_error_ps=-100
 settling_fast_codes=16
-settling_last_edge=300
+settling_last_edge=200
 
-# transistor run: started settled at the lock code, in lock from edge 8, a reference step at
-# step_edge, read to last_edge. the model's comparison takes the mean error of the cycles
-# before the step as its baseline.
+# transistor run: started at the lock code with the integrator at its fraction, in lock from
+# edge 8, a reference step at step_edge, read to last_edge. the model's comparison takes the
+# mean error of the cycles before the step as its baseline.
 # the held gear's limit cycle and the response's slew both scale with the ring's gain, so the
 # step is a number of the held gear's proportional steps (Kp over one reference cycle at the
-# table's slope), 82 ps at tt and 62 ps at ss. fewer leave the limit cycle (36 ps peak to peak
-# at tt) at the edge of the 30% band in which settling is read, and more lengthen the
+# table's slope), 82, 62 and 79 ps at tt, ss and ff. fewer leave the limit cycle (36 ps peak to
+# peak at tt) at the edge of the 30% band in which settling is read, and more lengthen the
 # overshoot. the model from the loop bench's tt and ss parameter files (8ef3b13) settles within
-# 30% of this step 26 to 33 cycles after it, so the run is read to 52 cycles after the step,
-# which keeps settling within two thirds of it, two edges before the held gear ends.
+# 30% of this step 26 to 33 cycles after it, and the transistor runs at ss and ff after 31
+# (d78673a), so the run is read to 52 cycles after the step, which keeps settling within two
+# thirds of it, two edges before the held gear ends.
 transistor_step_edge=14
 transistor_step_kp=22
 transistor_last_edge=66

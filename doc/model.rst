@@ -221,7 +221,8 @@ base code is F − ⌊I/8⌋ ∓ Kp(G), and without D it is F − ⌊I/8⌋. The
 I/8 gives exactly N·f_ref, which keeps the lock code's fraction of the transistor run. With
 ``--scale table`` it is scaled to the target table's own frequency at base + I/8 instead, and B must
 be the target band. The loop bench takes this form, as its target table is read under the
-transistor deck's numerics and the transistor run is not at its equilibrium at the step. The model
+transistor deck's numerics, and at the first baseline cycle the filter's centre lies anywhere in
+the held gear's limit cycle, up to about an LSB from the lock code. The model
 starts a manual run with gear G held (for 60 decisions, so P + K must not exceed 60), writes base
 and integral and settles the oscillator.
 
