@@ -67,16 +67,14 @@ wait_for_file() {
     done
 }
 
-# the 800 MHz code of a table of lines "fine hz", or with exact or slope as the second
-# argument that code unrounded or the table's frequency step per code there
+# the 800 MHz code of a table of lines "fine hz", or another output of loop_figures' code
+# figure (exact, slope or start) as the second argument
 code_of_table() {
     awk -v figure=code -v target="$1" -v output="${2:-}" -f "$figures"
 }
 
-# band, lock code and the held gear's integrator start from the characterisation's table about
-# the target, once it is written. the held gear's code is the loaded code plus floor(I/8) and
-# Kp times the decision, and over its limit cycle floor(I/8) averages (I - 3.5)/8, so the
-# integrator starts at the lock code's fraction plus 3.5 eighths.
+# band, lock code, slope and the held gear's start from the characterisation's table about the
+# target, once it is written
 table_lock_code() {
     local table=$dir/characterise/target.txt target exact
     wait_for_file "$dir/characterise/band.txt"
@@ -87,8 +85,8 @@ table_lock_code() {
         || fail "band $table_band does not reach the target in $table"
     exact=$(awk '{ print $2, $3 }' "$table" | code_of_table "$target" exact) || fail "no lock code in $table"
     table_slope=$(awk '{ print $2, $3 }' "$table" | code_of_table "$target" slope) || fail "no tuning slope in $table"
-    table_integral=$(awk -v c="$exact" -v b="$table_code" 'BEGIN { i = int(8 * (c - b) + 4); if (i < 0 || i > 15) exit 1; print i }') \
-        || fail "lock code $exact lies outside the integrator's start range about fine $table_code"
+    read -r table_preset table_integral < <(awk '{ print $2, $3 }' "$table" | code_of_table "$target" start) \
+        && [ "$table_preset" = "$table_code" ] || fail "no held gear start in $table"
     echo "lock code from the table about the target: band $table_band fine $exact, $table_slope Hz a code, so preset $table_code and integrator $table_integral/8" >&2
 }
 

@@ -16,7 +16,8 @@
 #   code     fine code and frequency, one pair a line, codes ascending; target: the code
 #            nearest the target by linear interpolation between the codes either side,
 #            with output=exact that code to a thousandth, with output=slope the frequency
-#            step per code between those two codes
+#            step per code between those two codes, with output=start the held gear's start
+#            at that code: the code rounded and the integrator in eighths of an lsb
 #   power    wrdata of i(vdd); from, to, vdd: mean power drawn from vdd in mW
 #
 # every figure fails (exit 1, message on stderr) on a missing column, an unparsed
@@ -68,7 +69,7 @@ BEGIN {
     }
     if (figure == "code") {
         target = need("target", target)
-        if (output !~ /^(|exact|slope)$/)
+        if (output !~ /^(|exact|slope|start)$/)
             stop("unknown output '" output "'")
     }
     if (figure == "power") {
@@ -320,6 +321,11 @@ END {
                     printf "%.3f\n", value
                 else if (output == "slope")
                     printf "%.6g\n", (hertz[i + 1] - hertz[i]) / (code[i + 1] - code[i])
+                # the held gear's code is the loaded code plus floor(I/8) and Kp times the
+                # decision, and over its limit cycle floor(I/8) averages (I - 3.5)/8, so the
+                # integrator starts at the fraction plus 3.5 eighths
+                else if (output == "start")
+                    printf "%d %d\n", int(value + 0.5), int(8 * (value - int(value + 0.5)) + 4)
                 else
                     printf "%d\n", int(value + 0.5)
                 exit

@@ -137,7 +137,14 @@ expect 85.333 -v figure=code -v target=810e6 -v output=exact "$work/falling.txt"
 expect 117188 -v figure=code -v target=800e6 -v output=slope "$work/codes.txt"
 expect 195312 -v figure=code -v target=725e6 -v output=slope "$work/codes.txt"
 expect -117188 -v figure=code -v target=810e6 -v output=slope "$work/falling.txt"
+expect "597 6" -v figure=code -v target=800e6 -v output=start "$work/codes.txt"
+expect "128 4" -v figure=code -v target=725e6 -v output=start "$work/codes.txt"
+expect "85 6" -v figure=code -v target=810e6 -v output=start "$work/falling.txt"
+expect "4 2" -v figure=code -v target=800e6 -v output=start <(printf '0 790e6\n4 800.5e6\n')
+expect "1 0" -v figure=code -v target=800e6 -v output=start <(printf '0 790e6\n1 810e6\n')
 refuse -v figure=code -v target=800e6 -v output=fraction "$work/codes.txt"
+refuse -v figure=code -v target=900e6 -v output=start "$work/codes.txt"
+refuse -v figure=code -v target=800e6 -v output=start <(printf '0 790e6\n4 8x0e6\n')
 refuse -v figure=code -v target=900e6 -v output=slope "$work/codes.txt"
 refuse -v figure=code -v target=900e6 "$work/codes.txt"
 refuse -v figure=code -v target=800e6 <(printf '0 700e6\n512 790e6\n256 820e6\n')
