@@ -15,12 +15,12 @@ settling_last_edge=200
 # table's slope), 82, 62 and 79 ps at tt, ss and ff. fewer leave the limit cycle (36 ps peak to
 # peak at tt) at the edge of the 30% band in which settling is read, and more lengthen the
 # overshoot. the model from the loop bench's tt and ss parameter files (8ef3b13) settles within
-# 30% of this step 26 to 33 cycles after it, and the transistor runs at ss and ff after 31
-# (d78673a), so the run is read to 52 cycles after the step, which keeps settling within two
-# thirds of it, two edges before the held gear ends.
+# 30% of this step 26 to 33 cycles after it, and the transistor runs after 31 at ss and ff
+# and 36 at tt (d78673a, 740fe73), so the run is read to the held gear's last code at edge 68,
+# 54 cycles after the step, which keeps settling within two thirds of it.
 transistor_step_edge=14
 transistor_step_kp=22
-transistor_last_edge=66
+transistor_last_edge=68
 transistor_gear=3
 transistor_kp_lsb=2
 baseline_cycles=5
