@@ -75,14 +75,14 @@ Lock time, noiseless (us)                                10.12    11.28    9.82
 Loss-of-lock events, 2 million cycles    0               0        0        0        met
 Cycles with lock low, the same           0               0        0        0        met
 Ring phase noise at 1 MHz (dBc/Hz)       at most -90     -98.30   -97.66   -98.41   met
-Lock, peak to peak (ps)                  at most 30      11.36    11.33    12.98    met
+Lock, peak to peak (ps)                  at most 30      15.37    10.46    11.34    met
 Locked cycles of the last 16             at least 16     16       16       16       met
 Transistor run count errors              0               0        0        0        met
 Transistor run wrong signs               0               0        0        0        met
-Model against transistors, settling (%)  at most 20      12.12    none     0.00     missed
-Model against transistors, peak (%)      at most 20      25.76    none     4.36     missed
-Replay, largest phase difference (ps)                    2.34     0.45     6.51
-Power at 800 MHz (mW)                    at most 20      11.81                      met
+Model against transistors, settling (%)  at most 20      13.89    3.23     3.23     met
+Model against transistors, peak (%)      at most 20      23.82    7.07     4.71     missed
+Replay, largest phase difference (ps)                    3.64     3.20     5.39
+Power at 800 MHz (mW)                    at most 20      11.80                      met
 Logic bench failed checks                0               0                          met
 Unknown logic outputs after reset        0               0                          met
 =======================================  ==============  =======  =======  =======  ========
@@ -123,11 +123,22 @@ estimates) puts the DAC first at -94.6 to -96.7 dBc/Hz, then the main inverters 
 vn branch near -105. The dashed lines carry each ring source's flicker from the 800 MHz code by
 the dual-inverter tuning equation.
 
-The loop bench's figures in the table are from d8b1e26, with the slip-based lock and the 7.1 fF
-band unit. There the settling runs locked 106 cycles in at tt, the power at tt was 11.041 mW analog
-and 0.773 mW logic, and the replay parted by 2.88, 0.44 and 5.87 ps at tt, ss and ff. At ss the
-transistor run's response did not settle within 30% of the step by its cycle 36, so the two
-comparison rows have no figure there, and at tt the model overshot by 37.68 ps against 50.75 ps.
+The loop bench's figures in the table are from 5ff5061, with the slip-based lock and the 7.1 fF
+band unit. There the settling runs locked 91, 104 and 88 cycles in at tt, ss and ff and read
+settled over their last 16 cycles (the mean moving -0.4, 1.4 and -0.3 ps), and the power at tt was
+11.038 mW analog and 0.763 mW logic. The transistor run starts at the lock code of the table about
+the target (fine 939.15, 1486.21 and 1114.87), with the preset at that code rounded and the held
+gear's integrator at its fraction plus 3.5 eighths (5, 5 and 2), since the gear's code averages
+floor(I/8) over its limit cycle. Its reference step at edge 14 is 22 of the held gear's
+proportional steps at the table's slope (82.0, 61.8 and 78.8 ps), and the run is read to edge 68,
+the held gear's last code. Read cycle by cycle, the error follows the held gear's limit cycle from
+the detector's offset before the step (moving -3.75, 1.90 and -3.46 ps a cycle over edges 9 to
+13), the response settles within 30% of the step 36, 31 and 31 cycles after it, and the last
+cycles are the limit cycle again (35, 22 and 26 ps peak to peak), which the read over the last 16
+cycles calls drifting because the 16 before hold the end of the overshoot. The model settled after
+31, 30 and 32 cycles and overshot by 40.04, 27.03 and 42.02 ps against 52.56, 29.09 and 40.13 ps.
+At tt its error ran 3 to 4 ps above the transistors' through the slew, so its code turned back one
+cycle earlier, at cycle 16 after the step.
 The rest of this section describes the earlier runs on the first lock logic and the 6.8 fF unit:
 the lock, count, sign and power figures from 37618e6, and the model and replay rows from a88c94c
 at tt and 4cddf5e at ss and ff. The lock rows come
