@@ -501,11 +501,14 @@ The model bench at ss gave 17.4 ps of jitter after the band unit grew
    charge is the subject of the replay of the transistor run's codes.
 
 After the slip-based logic and the 7.1 fF band unit, model_peak missed at tt and had no figure at ss
-   Cause: not yet read. On d8b1e26 the loop bench gave model_peak 25.76% at tt (model 37.68 ps
-   against 50.75 ps) and 4.36% at ff, and at ss the transistor run's response did not settle within
-   30% of the step by its cycle 36, so neither comparison row has a figure there. The same bench
-   code on the first lock logic and the 6.8 fF unit gave 10.81, 1.11 and 5.04% (a88c94c, 4cddf5e).
-   Fix: not yet found. Both rows stay in signoff/pending.
+   Cause: at ss the transistor run started away from its lock code and its step was too large for
+   the run (see Benches, the transistor run's start and step). At tt, read on 5ff5061, the model's
+   error runs 3 to 4 ps above the transistors' through the slew after the step (about 15 ppm at the
+   codes 2 to 6 below the lock code, where the replay parts by 3.6 ps), so one decision at the turn
+   flips, the model's code turns back at cycle 16 after the step, one cycle before the transistors',
+   and its overshoot is one slew cycle short (40.0 ps against 52.6 ps, 23.8%).
+   Fix: at ss and ff the comparison now has its figures (7.1 and 4.7%). At tt not found, and the
+   row stays in signoff/pending with its figures. Four attempts on the model are recorded above.
 
 The first tracking-step register did not synthesise
    Cause: the tracking step was first a flop with only a reset branch, which slang's elaboration
@@ -885,6 +888,29 @@ The model bench timed out at 25 minutes in CI (29ef9c3)
    CI failed.
    Fix: the model bench's minutes key is 60, as the loop bench's, about twice what its niced runs
    need on the slower host.
+
+The transistor run started up to 0.9 LSB off its lock code (ss)
+   Cause: the manual run loads the integrator at zero with the preset at the rounded lock code,
+   while the held gear's code averages floor(I/8), 3.5/8 LSB below the preset. At ss on 8ef3b13 the
+   integrator fell from 0 to -6 within five cycles, on top of a rise of 2.93 ps a cycle before the
+   step.
+   Fix: the harness starts the integrator at the lock code's fraction plus 3.5 eighths, forced on a
+   falling edge between the load and the first update and then released.
+
+An 80 ps step outlasted the transistor run at ss
+   Cause: at ss's gain of 1.41 ps per LSB a cycle, 80 ps is about 28 of the held gear's
+   proportional steps against 21.5 at tt, so the slew and overshoot took longer, and the response
+   settled about 37 cycles after the step, one past the 36 that the comparison could read.
+   Fix: the step is 22 proportional steps at the table's slope, so the response has the same shape
+   in cycles at every corner (82.0, 61.8 and 78.8 ps at tt, ss and ff), and the run is read to edge
+   68, the held gear's last code, 54 cycles after the step. The transistor responses settle within
+   30% after 36, 31 and 31 cycles (5ff5061), so tt sits exactly at two thirds of the run.
+
+A write to the filter's integrator from the harness stopped Verilator
+   Cause: a nonblocking hierarchical write to filter.integral makes the variable multiply driven,
+   which Verilator refuses (MULTIDRIVEN), and a force on a rising edge raced the $display of the
+   row before.
+   Fix: force and release on a falling edge between edges 5 and 9.
 
 Measurement
 -----------
