@@ -11,7 +11,10 @@ Operation
 
 A sense-amplifier flip-flop samples the divided clock on each rising edge of the reference. The
 logic captures the decision on the falling edge of the reference and runs a PI filter with five
-gears (Kp of 128, 32, 8, 2 and 1 LSB, Ki of Kp/8) on an 11-bit fine code. A current-steering DAC
+gears (Kp of 128, 32, 8 and 2 LSB, then the tracking step, Ki of Kp/8) on an 11-bit fine code. The
+tracking step is seeded from the calibration's gain and adapts in sixteenths of an LSB to the ring's
+own noise, from the share of decisions that extend a run of equal decisions beyond eight, so that
+the tracking bandwidth stays near 4.3 MHz at every code and corner. A current-steering DAC
 turns the fine code into the controls vn and vp of a four-stage ring of dual-inverter cells, and a
 5-bit band code switches binary MIM capacitors on all eight ring nodes. A TSPC divider closes the
 loop, and eight inverter-chain buffers drive the phases. The register map and the logic's timing
@@ -66,10 +69,12 @@ Fine step near 800 MHz (kHz)             at most 150     76.93    72.41    78.78
 Settling from 20 ns after a step (LSB)   at most 0.5     0.044    0.129    0.057    met
 Supply pushing at 800 MHz (%/V)                          102.8    101.9    98.6
 Divider count errors                     0               0        0        0        met
-Limit cycle (ps)                         at most 30      19.79    18.10    20.61    met
-Bandwidth, noise on (MHz)                at most 5       4.11     3.10     4.50     met
-Bandwidth, noiseless (MHz)                               5.48     5.46     5.81
-Jitter, 10 kHz to 25 MHz (ps rms)        at most 15      11.22    13.54    9.72     met
+Limit cycle (ps)                         at most 30      24.88    28.79    23.22    met
+Limit cycle at the largest step (ps)                     28.37    31.41    26.75
+Bandwidth, noise on (MHz)                at most 5       4.35     4.26     4.36     met
+Bandwidth, noiseless (MHz)                               5.45     5.45     5.46
+Jitter, 10 kHz to 25 MHz (ps rms)        at most 15      11.48    12.81    10.62    met
+Tracking step, 2 million cycles (1/16)                   14-24    17-27    12-23
 Lock time (us)                           at most 15      10.86    12.62    10.86    met
 Lock time, noiseless (us)                                10.12    11.28    9.82
 Loss-of-lock events, 2 million cycles    0               0        0        0        met
@@ -95,21 +100,34 @@ the overlap 60.19 and 63.53%, and the largest band step 8.35% (band 0 to 1) and 
 step is the ratio of adjacent bands at either fine extreme, read from the bench's band table, and
 the re-centring window of 512 to 1535 holds steps up to 9%. The tuning curves at tt
 (doc/plots/tuning_tt.png) are drawn from the same run at tt. The divider figures are from 1b79b1e. The model figures are from `signoff sim
-signoff/magvane.toml model` at tt on a1313f8 and at ss and ff on b21adc9, with the 7.1 fF unit and
-the slip-based lock rules. The limit cycle, jitter and bandwidth are each the worst over the lock
-code's fraction in 1/32 LSB steps (the worst fractions for the jitter are 0.875, 0.313 and 0.469,
-and for the bandwidth 0.094, 0.063 and 0.094). The lock time is the worst over 1400 noiseless and
+signoff/magvane.toml model` at tt, ss and ff on 02daae9, with the tracking step adapting. The limit
+cycle, jitter and bandwidth are each the worst over every code that the loop holds lock at in the
+800 MHz band (fine 16 to 2031 at tt and ff, 16 to 2027 at ss) and over the code's fraction in 1/32
+LSB steps, each jitter point from seeds 1 to 3. The worst jitter lies at fine 16 at every corner
+(fractions 0.563, 0 and 0, seeds 1, 2 and 1), the worst limit cycle at fine 256, 64 and 96
+(fractions 0.875, 0.063 and 0.844, at the operating steps of 18, 20 and 15 sixteenths), and the
+worst bandwidth at fine 512, 16 and 16 (fractions 0.625, 0.563 and 0). The limit cycle is taken
+with the noise off at the mean step of the noisy runs at the code, rounded up, and the row below it
+at the largest step those runs reached, which the adaptation's dither holds for one window of 256
+decisions at a time. The tracking step's row is its range over the two million noisy cycles after
+the first lock at ratios 10 and 16 (means 18.98, 22.49 and 16.87). The lock time is the worst over 1400 noiseless and
 364 noisy starts on a grid of ratio 10 to 16, table shift within 6% either way and release phase,
 and about 4300 noisy starts at ratios 10 and 16 with the shift and phase drawn at random. Every
 start locked. The worst start at ss took 0.90 us of bias wait, 3.24 us of band search, 1.66 us of
 gain windows, 6.80 us in the gears and 0.02 us from tracking to lock. The loss-of-lock rows count
 over a million noisy cycles after the first lock at each of ratios 10 and 16, with auto_relock on.
 
-The logic rows are from `signoff sim signoff/magvane.toml logic` on 4f2df73, whose self-checking
-bench passes all 97 checks around the loop model on the tt parameter file. Among them, frequency
-steps of 1, 2 and 3% in tracking slip after 56, 29 and 20 cycles and set lol two cycles after the
-slip (1.16, 0.62 and 0.44 us after the step), steps of 0.3% either way do not slip and leave lock
-high with excursions of 6.8 and 7.7 ns, and a noisy hold of 10^5 cycles keeps lock high throughout.
+The logic rows are from `signoff sim signoff/magvane.toml logic` on 0d783b9, whose self-checking
+bench passes all 119 checks around the loop model on the tt parameter file. Among them, frequency
+steps of 1, 2 and 3% in tracking slip after 57, 30 and 21 cycles and set lol two cycles after the
+slip (1.18, 0.64 and 0.46 us after the step), steps of 0.3% either way do not slip and leave lock
+high with excursions of 7.15 and 8.08 ns, and a noisy hold of 10^5 cycles keeps lock high
+throughout. Runs of 200 equal decisions raise the tracking step one sixteenth a window to its upper
+bound, alternation lowers it to its lower bound, and with adapt clear it holds. A drift of the
+tuning table by 20% a millisecond carries the fine code from 26 to 2046 with lock held and the step
+between 12 and 23 sixteenths, and lol follows one cycle after the code reaches 2047. Calibrated
+starts at ratios 10 to 16 seed the step at 15 to 18 sixteenths, 1.72 to 1.96 ps a cycle at their
+lock codes.
 
 The DAC and bias noise on vn and vp is -95.2, -94.3 and -96.2 dBc/Hz at 1 MHz at tt, ss and ff
 (a .noise run of the DAC and bias alone at the 800 MHz code), 2 to 4 dB below the ring's own.

@@ -415,3 +415,102 @@ jitter of 11.22, 13.54 and 9.72 ps, limit cycles of 19.79, 18.10 and 20.61 ps, b
 the head of this section). Their worst margin is 9.7% (jitter at ss), against 8.8% for one cycle
 (bandwidth at ff), whose bandwidth depends on the tracking loop and not on the lock rules or the lock
 time. The loop therefore keeps two cycles, and the filter's path has the whole reference period.
+
+Review of lock under noise
+--------------------------
+
+This review ran the project's model on the parameter files of the clean-clone CI run on 8ef3b13, and
+read the settling and transistor runs' phase tables cycle by cycle. The model runs named below are
+`signoff sim signoff/magvane.toml model --corner X` on 02daae9, whose parameter files are byte for
+byte those of 8ef3b13, and `magvane_model figures FILE --step-rule RULE` on be19368 for the held
+rules, on the same files. The loop runs are `signoff sim signoff/magvane.toml loop --corner X` on
+5ff5061.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7-1
+     - The jitter row was taken at one code, fine 512, with one seed a fraction. The loop holds lock
+       over the whole band, calibration leaves the code anywhere from 512 to 1535, and temperature
+       moves it further. At ss, with Kp at one LSB, the jitter reached 15.67 ps at fine 1807.
+     - Serious
+     - Jitter, limit cycle and bandwidth are the worst over every code the loop holds lock at
+       (fine 16 to 2027 or 2031, each run keeping 8 codes from the rails) and over the fraction, each
+       jitter point from three seeds (Loop model).
+     - Rows jitter, limit_cycle and bandwidth at every corner, each printed with its worst code and
+       fraction: jitter 11.48, 12.81 and 10.62 ps (fine 16 at every corner), limit cycle 24.88,
+       28.79 and 23.22 ps (fine 256, 64 and 96), bandwidth 4.35, 4.26 and 4.36 MHz (fine 512, 16
+       and 16) at tt, ss and ff.
+   * - R7-2
+     - No fixed tracking step serves every code and corner: the phase step of one LSB falls from
+       2.5 to 1.2 ps over the band, and the ring drifts about 4 ps rms a cycle, so a step of one LSB
+       slews at the top of the band (15.67 ps at ss) and two LSB put the bandwidth over 5 MHz.
+     - Serious
+     - The tracking step adapts in sixteenths of an LSB from the share of decisions that extend a
+       run beyond eight, within 12 to 40 sixteenths, seeded from the calibration's gain
+       (Registers, Tracking step). Chosen over the simpler rules in the table below.
+     - The model rows as in R7-1, with the step's range over the two million noisy cycles after the
+       first lock: 14 to 24, 17 to 27 and 12 to 23 sixteenths at tt, ss and ff. The logic bench's
+       adaptation cases (runs of 200 raise the step to its bound, alternation lowers it to its
+       bound, adapt clear holds it), its drift of the table over the whole code range (lock held
+       from fine 26 to 2046 with the step between 12 and 23, lol one cycle after fine reaches 2047),
+       its seeds of calibrated starts, and the planted bug logic_adapt_inverted, which fails the
+       four adaptation cases.
+   * - R7-3
+     - A met comparison row went back on the pending list. At ss the transistor run started about
+       0.9 LSB off its lock code and drifted about 3 ps a cycle before the step, and the response had
+       not settled by the run's last edge, so neither comparison row had a figure.
+     - Serious
+     - The transistor run starts at the lock code with the integrator at its fraction, the step is
+       22 of the held gear's proportional steps at the table's slope, and the run is read to edge
+       68, 54 cycles after the step.
+     - model_settling met at every corner (13.9, 3.2 and 3.2%), and model_peak measured at every
+       corner (23.8% at tt, missed, 7.1% at ss and 4.7% at ff), with the transistor responses
+       settled within 30% after 36, 31 and 31 of the 54 cycles. model_peak stays in signoff/pending.
+
+Tracking step
+~~~~~~~~~~~~~
+
+A study on the loop model ran fixed steps of 12 to 40 sixteenths at ten codes of the band at each
+corner, with three seeds at four fractions a point, on the logic of e255499 with the step written by
+the study's own controller, which stood in for the adaptation before the logic had it (the study
+tool at 969abd6, on a branch not merged into this history, since the logic's adaptation replaces
+its controller). Every candidate statistic of the decisions
+(runs beyond 4 to 16, the share of equal decisions, the sign changes) held the noisy bandwidth
+within 2 to 5% over the codes and corners once its target put the worst at 4.3 MHz. Runs beyond
+eight were chosen because one window of 256 decisions measures them with the least spread, and a
+share of 0.22 serves all three corners. The step that the adaptation settles at spans 14 to 30
+sixteenths, which the bounds of 12 and 40 leave free. The worst codes for jitter are the lowest
+ones at ss, whose ring is noisiest and whose jitter has a floor near 12.6 ps at any step, so no
+statistic, target or bound gains more than about 0.05 ps there.
+
+The simpler rules were run through the same figures. The seed alone holds the calibration's seed,
+with the gain taken exactly from the table, and a step fixed in phase sets each code's step from the
+table's local gain for 2.08 ps a cycle, the best such step in the study.
+
+=================================  =====================  ===================  =====================
+Rule (tt, ss, ff)                  Jitter (ps)            Bandwidth (MHz)      Limit cycle (ps)
+=================================  =====================  ===================  =====================
+adaptation, as built               11.48, 12.81, 10.62    4.35, 4.26, 4.36     24.88, 28.79, 23.22
+seed alone, exact gain             11.54, 13.63, 10.26    4.33, 4.11, 4.49     23.20, 24.79, 23.48
+step fixed in phase, 2.08 ps       12.35, 14.47, 10.98    4.44, 4.26, 4.65     20.51, 20.43, 19.86
+one LSB (16 sixteenths)            11.54, 15.67, 10.11    4.38, 4.01, 4.65     23.29, 22.64, 23.76
+=================================  =====================  ===================  =====================
+
+The step fixed in phase is worse than the seed alone at every corner, since the step that holds the
+bandwidth is larger at the noisy low codes (about 2.9 ps a cycle at ss fine 32 against 2.2 ps at
+fine 2016). The seed alone has the larger worst margin with the exact gain (9.1% against 4.0%), but
+the calibration measures the gain from two counts of 7 to 12, so one count off in each window moves
+the seed by up to about 25%. A seed 20% low at ss (14 sixteenths) gave 19.24 ps of jitter, over the
+row, and one 20% high at ff (19 sixteenths) gave 4.89 MHz and a limit cycle of 29.02 ps. The
+adaptation settles at its statistic whatever the seed, holds the bandwidth at 4.26 to 4.36 MHz at
+every corner and follows the code as temperature moves it, so it is the rule built. Its cost is the
+limit cycle at ss: 28.79 ps at the operating step (the noisy runs' mean, rounded up), and 31.41 ps
+at the largest step that the noisy runs reached there, which the dither holds for one window of 256
+decisions at a time. The jitter misses its 12.75 ps aim at ss by 0.06 ps.

@@ -180,8 +180,8 @@ The tracking loop slewed where the fine step is small (ss)
    2.46 to 1.16 ps a reference cycle over the band at ss (2.61 to 1.24 ps at tt) and the ring
    drifts about 4 ps rms a cycle. Where the step is small the loop slews, and the jitter row was
    taken at fine 512 alone. Over every code the loop holds lock at, with three seeds, the worst jitter
-   at ss was 15.60 ps at fine 1899 (over the 15 ps row), against 13.54 ps at fine 512 (model figures
-   on the 8ef3b13 parameter files, with the step held at 16).
+   at ss was 15.60 ps at fine 1899 (over the 15 ps row), against 13.54 ps at fine 512
+   (`magvane_model figures` at 3d6f53c on the parameter files of 8ef3b13, the step held at 16).
    Fix: the tracking step adapts in sixteenths of an LSB from the share of decisions that extend a
    run beyond eight, seeded from the calibration's gain (Registers, Tracking step), and jitter, limit
    cycle and bandwidth are the worst over every code and fraction.
@@ -189,16 +189,17 @@ The tracking loop slewed where the fine step is small (ss)
 A step fixed in phase did not hold the bandwidth
    Cause: the step that puts the noisy bandwidth near 4.3 MHz is about 2.9 ps a cycle at ss fine
    32 and 2.2 ps at ss fine 2016, since the ring's noise changes with the code, so one phase step for
-   every code left 14.27 ps of jitter at ss fine 256 at the best step of 2.08 ps. The seed alone from
-   the mid-band gain, without adaptation, met the jitter aim of 12.75 ps only with a worst
-   bandwidth of 4.66 MHz.
-   Fix: the step adapts from the decisions, which hold the bandwidth at 4.16 to 4.38 MHz at every
-   code and corner of the study (tracking study of the loop model, design review R7-2).
+   every code (2.08 ps, the best such step) left 14.47 ps of jitter at ss and 4.65 MHz at ff. The
+   calibration's seed held without adaptation gave 13.63 ps at ss with the exact gain, and 19.24 ps
+   with a seed 20% low, which one count off in each gain window can give (`magvane_model figures
+   --step-rule` at be19368, design review R7-2).
+   Fix: the step adapts from the decisions, which holds the bandwidth at 4.26 to 4.36 MHz at every
+   corner whatever the seed.
 
 At its largest step the adaptation's limit cycle passed 30 ps at ss
    Cause: the adaptation dithers the step by about 1.5 sixteenths rms about its operating value. At
    ss fine 224 the noisy runs reached 24 sixteenths, where the noise-off limit cycle is 32.81 ps
-   (model figures on the ss file of 8ef3b13, 22ee9c3), while the step's mean there is near 20.
+   (`magvane_model figures` at c124fa1 on the ss file of 8ef3b13), while the step's mean there is near 20.
    Fix, partial: the limit-cycle row is taken at the operating step, the noisy runs' mean at the code
    rounded up (28.79 ps at worst, ss fine 64, step 20), and the figure at the largest step reached is
    printed beside it (31.41 ps at ss), since the dither holds a step for one window of 256 decisions at

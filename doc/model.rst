@@ -151,10 +151,20 @@ meets it at the detector offset.
 
 The loop holds lock in a run as long as it stays in tracking, keeps the fine code off 0 and 2047,
 raises no lol and has a divided edge near every reference edge. A run that does not stops at that
-cycle. A noisy run settles for 4096 cycles before it is measured. This covers the filter, and
-gives an adaptation of the tracking step that moves one sixteenth a window of 256 cycles room to
-move 16 sixteenths from its seed. The tracking step is read in every measured cycle, and the log
-gives each run's range of step and fine code.
+cycle. A run without a held step starts at the seed that a calibration of its scaled table would
+leave (the logic's 1.907 ps over the phase step of one LSB between codes 512 and 1536, within the
+reset bounds), held through register 7 while the manual run loads, and the register's reset value
+is written back in tracking, so the step adapts from there as it does after a calibration. A noisy
+run settles for 4096 cycles before it is measured. The seed lies below the step that the
+adaptation settles at, and in the model's study the step rose to it within 14 windows of 256
+decisions. The tracking step is read in every measured cycle, and the log gives each run's range of
+step and fine code.
+
+For comparisons, ``magvane_model figures PARAMS --step-rule RULE`` holds the step of the noisy runs
+by another rule: seed (the calibration's seed, with adapt clear), fixed:K (K sixteenths) or phase:S
+(the step that moves the phase by S ps a reference cycle at the code's local gain, over codes 8
+below to 8 above it). The noisy statistics and the lock time are then not run, since the rule
+applies to the tracking runs alone. The default, adapt, is the logic as built.
 
 Code search
 ~~~~~~~~~~~
@@ -231,14 +241,19 @@ limit_cycle_fine,           code,   the lock code and fraction of that worst run
 limit_cycle_fraction        LSB
 limit_cycle_track_step      1/16    the tracking step held in that run
                             LSB
+limit_cycle_largest_step_   ps      the same at the largest step of the noisy runs at each code
+pp_ps
 tracking_settle_cycles      cycles  the worst over the same runs of the cycles from the start until
                                     every error stays within the range of the last 256 cycles
                                     widened by a tenth of it (at least 0.5 ps)
 ==========================  ======  ==================================================================
 
-Each limit-cycle run holds the tracking step at the largest value that the noisy runs at the same
-code reached in their measured cycles, so the figure is the deterministic limit cycle at the step
-that the adaptation operates at. A code without a noisy run takes one (seed 1, fraction 0) for
+Each limit-cycle run holds the tracking step at the operating step of its code, the mean step of
+the noisy runs at that code over their measured cycles, rounded up, so the figure is the
+deterministic limit cycle at the step that the adaptation operates at. The same runs at the largest
+step that those noisy runs reached give limit_cycle_largest_step_pp_ps, the worst over the same
+codes and fractions, which the adaptation's dither holds for one window at a time. A code without a
+noisy run takes one (seed 1, fraction 0) for
 its step. The noiseless limit cycle at a fraction depends on the state the loop starts from. On
 the model bench's tt parameter file at fine 512, the start straight in tracking and the earlier
 start through the gears (e255499) differ by up to 2.5 ps at one fraction, and their worst over the
@@ -321,19 +336,19 @@ Run time
 ~~~~~~~~
 
 On the parameter files that the model bench wrote on the schematic at 8ef3b13, the figures
-command at 3d6f53c took these CPU seconds, with the tracking step held at 16 by the logic:
+command at 1f93d65 took these CPU seconds, three corners at once, with the tracking step adapting:
 
 ==================  =====  =====  =====
 Family              tt     ss     ff
 ==================  =====  =====  =====
 phase noise         0.0    0.0    0.0
-lock range          16.2   17.2   16.5
-jitter              19.6   21.5   21.9
-limit cycle         2.0    2.0    3.9
-bandwidth           28.9   36.8   46.6
-noisy statistics    30.5   29.7   25.8
-lock time           4.8    3.9    5.9
-total               101.9  111.0  120.5
+lock range          21.3   23.3   20.5
+jitter              24.9   25.5   24.5
+limit cycle         4.6    4.2    5.4
+bandwidth           33.2   30.5   29.1
+noisy statistics    25.3   24.3   25.5
+lock time           4.0    4.1    4.6
+total               113.3  111.8  109.7
 ==================  =====  =====  =====
 
 The host was shared, and the same family on the same file took up to 40% more or less from one

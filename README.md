@@ -43,23 +43,23 @@ signoff/pending, which CI prints.
 | fine_step near 800 MHz (kHz) | at most 150 | 76.93 | 72.41 | 78.78 | dco bench, schematic, 2435a07 |
 | dac_settle from 20 ns (LSB) | at most 0.5 | 0.044 | 0.129 | 0.057 | dco bench, schematic, 2435a07 |
 | divider_count, ratios 4 and 10 to 16 | 0 | 0 | 0 | 0 | divider bench, schematic, 1b79b1e |
-| limit_cycle (ps) | at most 30 | 19.79 | 18.10 | 20.61 | model bench, estimate, worst over the lock code's fraction, a1313f8 (tt) and b21adc9 (ss, ff) |
-| bandwidth, noise on (MHz) | at most 5 | 4.11 | 3.10 | 4.50 | model bench, estimate, worst over the lock code's fraction, a1313f8 (tt) and b21adc9 (ss, ff) |
-| jitter, 10 kHz to 25 MHz (ps rms) | at most 15 | 11.22 | 13.54 | 9.72 | model bench, estimate, worst over the lock code's fraction, a1313f8 (tt) and b21adc9 (ss, ff) |
-| lock_time, worst noisy start (us) | at most 15 | 10.86 | 12.62 | 10.86 | model bench, a1313f8 (tt) and b21adc9 (ss, ff) |
-| lol_events, 2 million noisy cycles after lock | 0 | 0 | 0 | 0 | model bench, a1313f8 (tt) and b21adc9 (ss, ff) |
-| lock_low_cycles, the same cycles | 0 | 0 | 0 | 0 | model bench, a1313f8 (tt) and b21adc9 (ss, ff) |
-| ring_pn, stretch (dBc/Hz at 1 MHz) | at most -90 | -98.30 | -97.66 | -98.41 | model bench, estimate, a1313f8 (tt) and b21adc9 (ss, ff) |
-| lock and lock_tt, settling run (ps) | at most 30 | 11.36 | 11.33 | 12.98 | loop bench, schematic, d8b1e26 |
-| locked_cycles of the last 16 | at least 16 | 16 | 16 | 16 | loop bench, schematic, d8b1e26 |
-| lock_count, transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, d8b1e26 |
-| lock_sign, wrong signs in the transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, d8b1e26 |
-| model_settling (%) | at most 20 | 12.12 | not measured | 0.00 | loop bench, schematic and model, d8b1e26: at ss the transistor run's response did not settle within the run |
-| model_peak (%) | at most 20 | 25.76 (missed) | not measured | 4.36 | loop bench, schematic and model, d8b1e26 |
-| replay, largest phase difference (ps) | | 2.88 | 0.44 | 5.87 | loop bench, schematic and model, d8b1e26 |
-| power at 800 MHz (mW) | at most 20 | 11.81 | | | loop bench, schematic, with OpenSTA for the logic, d8b1e26 |
-| logic_bench, failed checks | 0 | 0 | | | logic bench, 4f2df73 |
-| logic_reset, unknown outputs | 0 | 0 | | | logic bench (Icarus), 4f2df73 |
+| limit_cycle (ps) | at most 30 | 24.88 | 28.79 | 23.22 | model bench, estimate, worst over every lock code and fraction, 02daae9, at the operating tracking step (31.41 ps at ss at the largest step reached) |
+| bandwidth, noise on (MHz) | at most 5 | 4.35 | 4.26 | 4.36 | model bench, estimate, worst over every lock code and fraction, 02daae9 |
+| jitter, 10 kHz to 25 MHz (ps rms) | at most 15 | 11.48 | 12.81 | 10.62 | model bench, estimate, worst over every lock code and fraction, 02daae9, seeds 1 to 3 |
+| lock_time, worst noisy start (us) | at most 15 | 10.86 | 12.62 | 10.86 | model bench, 02daae9 |
+| lol_events, 2 million noisy cycles after lock | 0 | 0 | 0 | 0 | model bench, 02daae9 |
+| lock_low_cycles, the same cycles | 0 | 0 | 0 | 0 | model bench, 02daae9 |
+| ring_pn, stretch (dBc/Hz at 1 MHz) | at most -90 | -98.30 | -97.66 | -98.41 | model bench, estimate, 02daae9 |
+| lock and lock_tt, settling run (ps) | at most 30 | 15.37 | 10.46 | 11.34 | loop bench, schematic, 5ff5061 |
+| locked_cycles of the last 16 | at least 16 | 16 | 16 | 16 | loop bench, schematic, 5ff5061 |
+| lock_count, transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, 5ff5061 |
+| lock_sign, wrong signs in the transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, 5ff5061 |
+| model_settling (%) | at most 20 | 13.89 | 3.23 | 3.23 | loop bench, schematic and model, 5ff5061 |
+| model_peak (%) | at most 20 | 23.82 (missed) | 7.07 | 4.71 | loop bench, schematic and model, 5ff5061 |
+| replay, largest phase difference (ps) | | 3.64 | 3.20 | 5.39 | loop bench, schematic and model, 5ff5061 |
+| power at 800 MHz (mW) | at most 20 | 11.80 | | | loop bench, schematic, with OpenSTA for the logic, 5ff5061 |
+| logic_bench, failed checks | 0 | 0 | | | logic bench, 0d783b9 |
+| logic_reset, unknown outputs | 0 | 0 | | | logic bench (Icarus), 0d783b9 |
 | phase_spacing, flow rows | | not built | | | phases and flow benches |
 
 Every run above is `signoff sim signoff/magvane.toml BENCH --corner X` on the commit named. The
@@ -67,12 +67,15 @@ whole transistor loop (`make full-loop CORNER=tt`, schematic, 48d2f17) locked at
 with 16.63 ps peak to peak, its mean moving -1.9 ps over its last 16 cycles (settled), and the
 lock output high in all of them. Supply pushing at 800 MHz is
 102.8 %/V at tt (dco bench, schematic, 2435a07). The transistor runs of the loop bench are step
-responses in a held gear, not lock runs: read cycle by cycle they drift at tt and ss and swing
-by 56.9 ps about a settled mean at ff, so none is called locked.
-The loop rows are from d8b1e26, with the 7.1 fF band unit, the slip-based lock and the replay of the
-transistor run's codes. Lock is asserted after two
+responses in a held gear, not lock runs: read cycle by cycle they start in the held gear's limit
+cycle at the lock code, settle within 30% of the step 36, 31 and 31 cycles after it, and end in the
+limit cycle again, so none is called locked.
+The loop rows are from 5ff5061, with the transistor run started at the lock code and its step
+scaled to the held gear's proportional step. Lock is asserted after two
 count windows without a cycle slip in tracking, and any slip or a railed code is a loss of lock
-(Registers, Lock and loss of lock).
+(Registers, Lock and loss of lock). The tracking step adapts to the ring's noise from the
+decisions (Registers, Tracking step), and over the two million noisy cycles after lock it held 14
+to 24, 17 to 27 and 12 to 23 sixteenths of an LSB at tt, ss and ff (model bench, 02daae9).
 
 The Magvane datasheet gives every row with its corner figures and runs.
 
