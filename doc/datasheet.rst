@@ -87,7 +87,7 @@ Transistor run wrong signs               0               0        0        0    
 Model against transistors, settling (%)  at most 20      13.89    3.23     3.23     met
 Model against transistors, peak (%)      at most 20      23.82    7.07     4.71     missed
 Replay, largest phase difference (ps)                    3.64     3.20     5.39
-Power at 800 MHz (mW)                    at most 20      11.80                      met
+Power at 800 MHz (mW)                    at most 20      11.98                      met
 Logic bench failed checks                0               0                          met
 Unknown logic outputs after reset        0               0                          met
 =======================================  ==============  =======  =======  =======  ========
@@ -144,7 +144,9 @@ the dual-inverter tuning equation.
 The loop bench's figures in the table are from 5ff5061, with the slip-based lock and the 7.1 fF
 band unit. There the settling runs locked 91, 104 and 88 cycles in at tt, ss and ff and read
 settled over their last 16 cycles (the mean moving -0.4, 1.4 and -0.3 ps), and the power at tt was
-11.038 mW analog and 0.763 mW logic. The transistor run starts at the lock code of the table about
+11.038 mW analog and 0.763 mW logic. The same bench on 0d783b9, with the tracking step's
+adaptation in the logic, gave every loop figure at tt unchanged but the logic's power, 0.940 mW, so
+the power row reads 11.978 mW from that run. The transistor run starts at the lock code of the table about
 the target (fine 939.15, 1486.21 and 1114.87), with the preset at that code rounded and the held
 gear's integrator at its fraction plus 3.5 eighths (5, 5 and 2), since the gear's code averages
 floor(I/8) over its limit cycle. Its reference step at edge 14 is 22 of the held gear's

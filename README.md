@@ -57,7 +57,7 @@ signoff/pending, which CI prints.
 | model_settling (%) | at most 20 | 13.89 | 3.23 | 3.23 | loop bench, schematic and model, 5ff5061 |
 | model_peak (%) | at most 20 | 23.82 (missed) | 7.07 | 4.71 | loop bench, schematic and model, 5ff5061 |
 | replay, largest phase difference (ps) | | 3.64 | 3.20 | 5.39 | loop bench, schematic and model, 5ff5061 |
-| power at 800 MHz (mW) | at most 20 | 11.80 | | | loop bench, schematic, with OpenSTA for the logic, 5ff5061 |
+| power at 800 MHz (mW) | at most 20 | 11.98 | | | loop bench, schematic, with OpenSTA for the logic, 0d783b9 (with the tracking step's adaptation) |
 | logic_bench, failed checks | 0 | 0 | | | logic bench, 0d783b9 |
 | logic_reset, unknown outputs | 0 | 0 | | | logic bench (Icarus), 0d783b9 |
 | phase_spacing, flow rows | | not built | | | phases and flow benches |
