@@ -347,7 +347,8 @@ LOWER_BELOW      96      long decisions per 512 below which the step falls
 ===============  ======  ===================================================
 
 The parameters are localparams of the tracking_step module. They were set in the loop model at
-every corner (design review, R7-2). A share of 0.22 long decisions gave a noisy bandwidth of 4.2 to
+every corner, by the tracking study of the design review (R7-2, study tool at 969abd6 on the 8ef3b13
+parameter files, schematic, model estimates). A share of 0.22 long decisions gave a noisy bandwidth of 4.2 to
 4.4 MHz at every code and corner, so the thresholds hold the share between 0.19 and 0.25. The
 step settles at 14 to 30 sixteenths over the band's codes and the three corners, and the reset
 bounds of 12 and 40 leave room on both sides. The seed's s of 1.9 ps lies at the low end of the
