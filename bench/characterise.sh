@@ -147,22 +147,22 @@ frequency_at() {
     point="$band $fine $hertz"
 }
 
-# tuning of every other band, in the open static deck
-tuning() {
-    local first=$1 out=$2 band fine guess steps_per_cycle=$read_steps_per_cycle
-    declare -A previous
+# one chain of the band table: every other band at one code, in the open static deck, each
+# point guessed from the band two below. the chain's file is replaced whole after each point, so
+# that the band and the start can be taken from the table's first bands without a torn line.
+chain() {
+    local first=$1 fine=$2 out=$3 band guess=600e6 steps_per_cycle=$read_steps_per_cycle
     ngspice_send "option reltol=$read_reltol"
     : > "$out.part"
     for band in $(seq "$first" 2 31); do
-        for fine in $tuning_codes; do
-            guess=${previous[$fine]:-600e6}
-            frequency_at "$band" "$fine" $tuning_cycles "$guess"
-            echo "$point" >> "$out.part"
-            # two bands up is slower by up to two band steps, so the guess runs a little long
-            previous[$fine]=$(echo "$point" | awk '{ print 0.85 * $3 }')
-        done
+        frequency_at "$band" "$fine" $tuning_cycles "$guess"
+        echo "$point" >> "$out.part"
+        cp "$out.part" "$out.copy"
+        mv "$out.copy" "$out"
+        # two bands up is slower by up to two band steps, so the guess runs a little long
+        guess=$(echo "$point" | awk '{ print 0.85 * $3 }')
     done
-    mv "$out.part" "$out"
+    rm -f "$out.part"
 }
 
 # the band that calibration keeps: nearest to the target at mid code, moved once toward the centre
@@ -181,6 +181,35 @@ choose_band() {
             code = t < middle ? 1024 * (t - low) / (middle - low) : 1024 + 1023 * (t - middle) / (high - middle)
             if (code > 1535 && b > 0) b--
             if (code < 512 && b < bands) b++
+            print b
+        }' "$1"
+}
+
+# choose_band's band from the table's first bands, or nothing (status 1) while they can't give it.
+# the mid codes must fall band by band over the bands read from band 0, and the last of them lie
+# below the target, so that every later band, being slower still, lies further from it. the band
+# is then checked against choose_band on the whole table.
+early_band() {
+    awk -v t=$target -v bands=31 '
+        NF != 3 || $3 !~ /^[0-9.]+([eE][-+]?[0-9]+)?$/ { garbled = 1; exit 1 }
+        { f[$1, $2] = $3 }
+        END {
+            if (garbled) exit 1
+            for (last = 0; (last, 1024) in f; last++)
+                if (last > 0 && f[last, 1024] >= f[last - 1, 1024]) exit 1
+            last--
+            if (last < 0 || f[last, 1024] >= t) exit 1
+            for (b = 0; b <= last; b++) {
+                d = f[b, 1024] - t; d = d < 0 ? -d : d
+                if (b == 0 || d < nearest) { best = b; nearest = d }
+            }
+            b = best
+            if (!((b, 0) in f) || !((b, 2047) in f)) exit 1
+            low = f[b, 0]; middle = f[b, 1024]; high = f[b, 2047]
+            code = t < middle ? 1024 * (t - low) / (middle - low) : 1024 + 1023 * (t - middle) / (high - middle)
+            if (code > 1535 && b > 0) b--
+            if (code < 512 && b < bands) b++
+            if (!((b, 0) in f) || !((b, 1024) in f) || !((b, 2047) in f)) exit 1
             print b
         }' "$1"
 }
@@ -666,13 +695,22 @@ divider() {
         }' "$work/clock_edges.txt" "$work/div_rises.txt" "$work/div_falls.txt" > "$out" || fail "no divider figures"
 }
 
-# two workers, the step, the start and the noise run, one core each. the workers share the bands,
-# and the table about the target runs in a session of its own, so that no option of the band
-# table stays.
-worker_even() {
-    static_deck "$work/static_0.sp"
-    ngspice_start "$work/static_0.sp" "$work/static_0.log"
+# the workers take a core each: the band table's six chains (two band parities at three codes),
+# the table about the target, the step, the start, the detector and the noise run. the table
+# about the target runs in a session of its own, so that no option of the band table stays.
+worker_chain() {
+    local first=$1 fine=$2 name=chain_$1_$2
+    static_deck "$work/$name.sp"
+    ngspice_start "$work/$name.sp" "$work/$name.log"
+    chain "$first" "$fine" "$work/$name.txt"
+    ngspice_stop
+    touch "$work/$name.done"
+}
+
+worker_target() {
     if [ -n "$target_step" ]; then
+        static_deck "$work/static_0.sp"
+        ngspice_start "$work/static_0.sp" "$work/static_0.log"
         ngspice_send "option reltol=$read_reltol"
         : > "$work/tuning.txt.part"
         search_band
@@ -680,11 +718,7 @@ worker_even() {
         sort -k1,1n -k2,2n "$work/tuning.txt.part" > "$work/tuning.txt"
         rm -f "$work/tuning.txt.part"
     else
-        tuning 0 "$work/tuning_even.txt"
-        ngspice_stop
-        wait_for "$work/tuning_odd.txt"
-        cat "$work/tuning_even.txt" "$work/tuning_odd.txt" | sort -k1,1n -k2,2n > "$work/tuning.txt"
-        band=$(choose_band "$work/tuning.txt")
+        band_from_chains
     fi
     echo "$band" > "$work/band.txt.part"
     mv "$work/band.txt.part" "$work/band.txt"
@@ -694,6 +728,27 @@ worker_even() {
     target_table "$band" "$work/target.txt"
     ngspice_stop
 }
+
+# the band as soon as the chains' first bands give it, or from the whole table. tuning.txt holds
+# the points read by then, and the whole table is checked against it once every chain ends.
+band_from_chains() {
+    local done
+    while true; do
+        [ ! -f "$work/failed" ] || exit 1
+        done=$(chains_done)
+        sort -k1,1n -k2,2n "$work"/chain_*.txt > "$work/tuning.txt.part"
+        band=$(early_band "$work/tuning.txt.part") && break
+        if [ "$done" = "$chains" ]; then
+            band=$(choose_band "$work/tuning.txt.part")
+            break
+        fi
+        sleep 1
+    done
+    mv "$work/tuning.txt.part" "$work/tuning.txt"
+    echo "characterise: band $band from $(wc -l < "$work/tuning.txt") of $((chains * 16)) points" >&2
+}
+
+chains_done() { find "$work" -maxdepth 1 -name 'chain_*.done' | wc -l; }
 
 # the code step about the 800 MHz code of the band table's three codes, beside the table about
 # the target: the model takes the step's settling as a fraction of the step, which a few tens
@@ -722,14 +777,7 @@ worker_step() {
     step_response "$band" $low $high "$target" "$work/step.out"
 }
 
-worker_odd() {
-    if [ -z "$target_step" ]; then
-        static_deck "$work/static_1.sp"
-        ngspice_start "$work/static_1.sp" "$work/static_1.log"
-        tuning 1 "$work/tuning_odd.txt"
-        ngspice_stop
-    fi
-
+worker_detector() {
     detector_step=$(awk -v f=$clock_frequency -v n=$steps_per_cycle 'BEGIN { printf "%.4e", 1 / f / n }')
     detector_deck "$work/detector.sp"
     ngspice_start "$work/detector.sp" "$work/detector.log"
@@ -738,15 +786,22 @@ worker_odd() {
     ngspice_stop
 }
 
-# the start at the reset codes, once both halves of the band table are read
+# the start at the reset codes, as soon as their chain has read them
 worker_start() {
-    wait_for "$work/tuning_odd.txt"
-    wait_for "$work/tuning_even.txt"
-    start_response "$(reset_frequency)" "$work/start.out"
+    local settled="" done
+    while true; do
+        [ ! -f "$work/failed" ] || exit 1
+        done=$(chains_done)
+        settled=$(reset_frequency)
+        [ -z "$settled" ] || break
+        [ "$done" != "$chains" ] || fail "the band table has no band $reset_band at fine $reset_fine"
+        sleep 1
+    done
+    start_response "$settled" "$work/start.out"
 }
 
 reset_frequency() {
-    awk -v b=$reset_band -v c=$reset_fine '$1 == b && $2 == c { print $3 }' "$work/tuning_odd.txt" "$work/tuning_even.txt"
+    awk -v b=$reset_band -v c=$reset_fine '$1 == b && $2 == c { print $3 }' "$work"/chain_*.txt
 }
 
 # the noise run takes its 800 MHz code from the band table, 35 LSB from the table about the
@@ -775,14 +830,24 @@ wait_for() {
 
 row() { tr '\n' ' ' | sed 's/ *$//; s/ \+/, /g'; }
 
-# one band of the band table at the tuning codes, as a toml row
+# one band of a band table at the tuning codes, as a toml row
 band_row() {
     local fine
-    for fine in $tuning_codes; do awk -v b="$1" -v c="$fine" '$1 == b && $2 == c { print $3 }' "$work/tuning.txt"; done | row
+    for fine in $tuning_codes; do awk -v b="$1" -v c="$fine" '$1 == b && $2 == c { print $3 }' "${2:-$work/tuning.txt}"; done | row
 }
 
-workers=(worker_even worker_odd worker_step)
-[ -n "$target_step" ] || workers+=(worker_start)
+workers=(worker_target worker_detector worker_step)
+chains=0
+if [ -z "$target_step" ]; then
+    for first in 0 1; do
+        for fine in $tuning_codes; do
+            : > "$work/chain_${first}_$fine.txt"
+            workers+=("worker_chain $first $fine")
+            chains=$((chains + 1))
+        done
+    done
+    workers+=(worker_start)
+fi
 [ "$noise" = 0 ] || workers+=(worker_noise)
 pids=()
 for worker in "${workers[@]}"; do
@@ -798,6 +863,13 @@ done
 # parameter file
 if grep -q '^\* ring_core$' "$SIGNOFF_NETLIST"; then netlist=schematic; else netlist=extracted; fi
 band=$(cat "$work/band.txt")
+table=$work/tuning.txt
+if [ -z "$target_step" ]; then
+    table=$work/band_table.txt
+    sort -k1,1n -k2,2n "$work"/chain_*.txt > "$table"
+    whole=$(choose_band "$table")
+    [ "$whole" = "$band" ] || fail "the whole band table keeps band $whole, not band $band from its first bands, as its mid codes do not fall band by band"
+fi
 
 [ -z "$target_step" ] || [ -s "$work/target_near.txt" ] || fail "no codes about the target's code"
 
@@ -817,7 +889,7 @@ table_bands=$(seq 0 31)
     echo "fine = [$(echo $tuning_codes | row)]"
     echo "hz = ["
     for b in $table_bands; do
-        echo "  [$(band_row "$b")],"
+        echo "  [$(band_row "$b" "$table")],"
     done
     echo "]"
     echo

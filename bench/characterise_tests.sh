@@ -148,8 +148,8 @@ functions() {
         sed -n "/^$name() {/,/^}/p" bench/characterise.sh
     done
 }
-source <(functions choose_band search_band read_once faster cell_skew bisect_flips)
-for name in choose_band search_band read_once faster cell_skew bisect_flips; do
+source <(functions choose_band early_band search_band read_once faster cell_skew bisect_flips)
+for name in choose_band early_band search_band read_once faster cell_skew bisect_flips; do
     declare -F "$name" > /dev/null || { echo "failed: bench/characterise.sh has no $name"; failures=$((failures + 1)); }
 done
 
@@ -215,6 +215,63 @@ check "band search: at most 11 points, each read once" \
     bash -c "[ \$(wc -l < $work/reads.txt) -le 11 ] && [ \$(sort -u $work/reads.txt | wc -l) = \$(wc -l < $work/reads.txt) ]"
 check "band search: the final band's three codes are read" \
     bash -c "[ \$(grep -c '^12 ' $work/reads.txt) = 3 ]"
+target=800e6
+
+# early band: the chains read k bands of each parity at every code (mid codes ahead by "ahead"
+# bands), and the band taken from that part of the table must be the whole table's or none
+part() { awk -v k="$1" -v ahead="${2:-0}" '$1 < 2 * k + ($2 == 1024 ? ahead : 0)' "$work/bands.txt"; }
+first_answer() {
+    local k found
+    for k in $(seq 1 16); do
+        part "$k" "${2:-0}" > "$work/part.txt"
+        if found=$(target=$1 early_band "$work/part.txt"); then echo "$k $found"; return 0; fi
+    done
+    return 1
+}
+early_agrees() {
+    local k found whole
+    whole=$(target=$1 choose_band "$work/bands.txt")
+    for k in $(seq 0 16); do
+        for ahead in 0 2 6; do
+            part "$k" "$ahead" > "$work/part.txt"
+            found=$(target=$1 early_band "$work/part.txt") || continue
+            [ "$found" = "$whole" ] || { echo "target $1, $k bands a chain: $found against $whole"; return 1; }
+        done
+    done
+}
+no_answer() { local found; ! found=$(target=$1 early_band "$2" 2> /dev/null) && [ -z "$found" ]; }
+cp "$work/gentle.txt" "$work/bands.txt"
+check "early band: just above the midpoint of bands 5 and 6, once band 6 is read" \
+    [ "$(first_answer "$(between 5 6 0.48)")" = "4 5" ]
+check "early band: just below the midpoint, band 6 once band 6 is read" \
+    [ "$(first_answer "$(between 5 6 0.52)")" = "4 6" ]
+check "early band: the fastest band from band 0 and 1 alone" [ "$(first_answer 1.3e9)" = "1 0" ]
+check "early band: none below the slowest band, left to the whole table" no_answer 1e8 "$work/bands.txt"
+check "early band: mid codes read ahead wait for the band's ends" \
+    [ "$(first_answer "$(between 12 13 0.3)" 6)" = "7 12" ]
+early_failures=0
+for w in $(seq 0.05 0.1 0.95); do
+    for b in 0 3 14 27 30; do
+        early_agrees "$(between $b $((b + 1)) "$w")" > /dev/null || early_failures=$((early_failures + 1))
+    done
+done
+check "early band: the whole table's band over a sweep of targets and parts" [ $early_failures = 0 ]
+cp "$work/steep.txt" "$work/bands.txt"
+check "early band: a code below 512 waits for the slower band's row" \
+    [ "$(first_answer "$(mid 9 | awk '{ printf "%.0f", 0.928 * $1 }')")" = "6 10" ]
+check "early band: the slower band's ends read after its mid code" \
+    [ "$(first_answer "$(mid 9 | awk '{ printf "%.0f", 0.928 * $1 }')" 2)" = "6 10" ]
+check "early band: a code above 1535 moves to the faster band" \
+    [ "$(first_answer "$(mid 9 | awk '{ printf "%.0f", 1.056 * $1 }')")" = "5 8" ]
+cp "$work/gentle.txt" "$work/bands.txt"
+part 6 > "$work/part.txt"
+awk '$1 == 3 && $2 == 1024 { $3 = 1.5e9 } { print }' "$work/part.txt" > "$work/rising.txt"
+check "early band: none where a mid code rises with the band" no_answer "$(between 5 6 0.48)" "$work/rising.txt"
+sed '$s/.*/11 2047 garbled/' "$work/part.txt" > "$work/garbled_part.txt"
+check "early band: a garbled line fails" no_answer "$(between 5 6 0.48)" "$work/garbled_part.txt"
+check "early band: a missing file fails" no_answer 8e8 "$work/none.txt"
+: > "$work/empty.txt"
+check "early band: an empty table fails" no_answer 8e8 "$work/empty.txt"
 target=800e6
 
 # detector bisection: a decision early below the flip, with the pin skew 3 ps past the placement
