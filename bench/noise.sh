@@ -170,13 +170,29 @@ isf_deck=$dir/dco_noise.sp
 # 1, as at the truncation error's own step under a fiftieth, and the frequency 0.07% slow, where
 # that read 0.13% slow in 1.4 times the time (one code at tt)
 measure_tuning() {
-    local fine=$1 tag=$2 guess=$3 step stop base vn_step vp_step
+    measure_base "$@"
+    measure_gains "$@"
+}
+
+measure_base() {
+    local fine=$1 tag=$2 guess=$3 step stop
     step=$(calc "$guess / $steps_frequency")
     stop=$(calc "($settle_cycles + $gain_cycles) * $guess")
     apply_code "$fine"
     ngspice_send "option trtol=1000"
     ngspice_send "tran $step $stop 0 $step" "wrdata $dir/base_$tag.txt v(xdco.p0) v(xdco.vn) v(xdco.vp)" "destroy all"
-    base=$(cycle_of "$dir/base_$tag.txt" "$guess")
+    tuning[$tag]=$(tuning_of "$(cycle_of "$dir/base_$tag.txt" "$guess")")
+    ngspice_send "option trtol=7"
+    rm -f "$dir/base_$tag.txt"
+}
+
+# against the base run's tuning at the same code
+measure_gains() {
+    local fine=$1 tag=$2 guess=$3 step stop vn_step vp_step
+    step=$(calc "$guess / $steps_frequency")
+    stop=$(calc "($settle_cycles + $gain_cycles) * $guess")
+    apply_code "$fine"
+    ngspice_send "option trtol=1000"
     ngspice_send "alter vinject_vn dc=$injection" "tran $step $stop 0 $step" \
         "wrdata $dir/vn_$tag.txt v(xdco.p0) v(xdco.vn) v(xdco.vp)" "destroy all" "alter vinject_vn dc=0"
     vn_step=$(cycle_of "$dir/vn_$tag.txt" "$guess")
@@ -184,9 +200,8 @@ measure_tuning() {
         "wrdata $dir/vp_$tag.txt v(xdco.p0) v(xdco.vn) v(xdco.vp)" "destroy all" "alter vinject_vp dc=0"
     vp_step=$(cycle_of "$dir/vp_$tag.txt" "$guess")
     ngspice_send "option trtol=7"
-    rm -f "$dir/base_$tag.txt" "$dir/vn_$tag.txt" "$dir/vp_$tag.txt"
+    rm -f "$dir/vn_$tag.txt" "$dir/vp_$tag.txt"
 
-    tuning[$tag]=$(tuning_of "$base")
     gain[$tag]=$("$tool" sensitivity --base "${tuning[$tag]}" --vn-step "$(tuning_of "$vn_step")" \
         --vp-step "$(tuning_of "$vp_step")") || fail "no control gain at fine $fine"
     echo "noise: fine $fine: f, vn, vp = ${tuning[$tag]}; $(echo "${gain[$tag]}" | tr '\n' ' ')" >&2
@@ -207,12 +222,13 @@ kick_deck() {
     } > "$isf_deck"
 }
 
-# a short probe sets the period that places the kicks
+# a short probe sets the period that places the kicks. its gains wait for the kicked run's core,
+# in a probe session of their own.
 probe_period=$period
 { cat "$isf_deck.head"; for group in "${groups[@]}"; do echo "vshape_$group shape_$group 0 0"; done
   echo ".end"; } > "$dir/probe.sp"
 ngspice_start "$dir/probe.sp" "$log"
-measure_tuning "$code800" 0 "$probe_period"
+measure_base "$code800" 0 "$probe_period"
 ngspice_stop
 period=$(calc "1 / $(echo "${tuning[0]}" | cut -d, -f1)")
 
@@ -228,6 +244,11 @@ kicked_run() {
     apply_code "$code800"
     ngspice_send "alter vkick_scale dc=1" "tran $step $stop 0 $step" "wrdata $dir/kicked.txt v(xdco.p0) v(xdco.p4)" "destroy all"
     ngspice_stop
+
+    ngspice_start "$dir/probe.sp" "$dir/kicked.log"
+    measure_gains "$code800" 0 "$probe_period"
+    ngspice_stop
+    echo "${gain[0]}" > "$dir/gain_0.txt"
 }
 
 # the other codes: gains, then one cycle of bias points at the jitter step
@@ -261,6 +282,7 @@ apply_code "$code800"
 ngspice_send "tran $step $stop 0 $step" "wrdata $dir/unkicked.txt $bias_vectors" "destroy all"
 ngspice_stop
 wait $kicked_pid || fail "the kicked run failed (see $dir/kicked.log)"
+gain[0]=$(cat "$dir/gain_0.txt") || fail "no control gain at fine $code800"
 isf_summary=$("$tool" isf --kicked "$dir/kicked.txt" --unkicked "$dir/unkicked.txt" --kicks "$schedule" \
     --signals "v(xdco.p0),v(xdco.p4)" --threshold "$half" --guard "$(calc "$kick_edge * 2 + $kick_flat")" \
     --fold railn,railp --table "$dir/isf.txt") || fail "no ISF from the kicks"
