@@ -749,18 +749,39 @@ void parse_step_rule(const std::string& text, FigureSizes& sizes)
     sizes.step_rule_value = number;
 }
 
+void parse_families(const std::string& text, FigureSizes& sizes)
+{
+    using Families = FigureSizes::Families;
+    if (text == "all")
+        sizes.families = Families::all;
+    else if (text == "tracking")
+        sizes.families = Families::tracking;
+    else if (text == "starts")
+        sizes.families = Families::starts;
+    else
+        throw std::runtime_error("families " + text + ": not all, tracking or starts");
+}
+
 Figures compute_figures(const Params& params, const FigureSizes& sizes, std::ostream& log)
 {
     // jitter, bandwidth and the noisy starts all need the noise table, so none is run without it
     noise_table(params);
 
+    using Families = FigureSizes::Families;
+    if (sizes.families == Families::starts && sizes.step_rule != FigureSizes::StepRule::adapt)
+        throw std::runtime_error("the cold starts run with the adapting step alone");
+
     FigureRun run(params, sizes, log);
-    run.timed("phase noise", phase_noise_figures);
-    run.timed("lock range", lock_range_figures);
-    run.timed("jitter", jitter_figures);
-    run.timed("limit cycle", limit_cycle_figures);
-    run.timed("bandwidth", bandwidth_figures);
-    if (sizes.step_rule == FigureSizes::StepRule::adapt) {
+    if (sizes.families != Families::starts) {
+        run.timed("phase noise", phase_noise_figures);
+        run.timed("lock range", lock_range_figures);
+        run.timed("jitter", jitter_figures);
+        run.timed("limit cycle", limit_cycle_figures);
+        run.timed("bandwidth", bandwidth_figures);
+    }
+    if (sizes.families == Families::tracking) {
+        log << "noisy statistics and lock time not run: the tracking families alone were asked for\n";
+    } else if (sizes.step_rule == FigureSizes::StepRule::adapt) {
         run.timed("noisy statistics", statistics_figures);
         run.timed("lock time", lock_time_figures);
     } else {

@@ -52,10 +52,18 @@ struct FigureSizes {
     enum class StepRule { adapt, seed, fixed, phase };
     StepRule step_rule = StepRule::adapt;
     double step_rule_value = 0;
+
+    // the tracking families (phase noise to bandwidth) and the cold starts (noisy statistics and
+    // lock time) share no result, so the two can run as processes of their own
+    enum class Families { all, tracking, starts };
+    Families families = Families::all;
 };
 
 // a step rule from its name: adapt, seed, fixed:K or phase:S
 void parse_step_rule(const std::string& text, FigureSizes& sizes);
+
+// the families to run: all, tracking or starts. the starts need the adapting step.
+void parse_families(const std::string& text, FigureSizes& sizes);
 
 struct NoiseCode {
     int band = 0;

@@ -21,7 +21,7 @@ namespace {
 
 const char* usage =
     "usage:\n"
-    "  magvane_model figures PARAMS [--step-rule adapt|seed|fixed:K|phase:S]\n"
+    "  magvane_model figures PARAMS [--step-rule adapt|seed|fixed:K|phase:S] [--families all|tracking|starts]\n"
     "  magvane_model step PARAMS --fine F --integral I --gear G --band B --ratio N --step-ps S --cycles K\n"
     "                --table OUT [--early 0|1] [--pending 0|1] [--before P]\n"
     "                [--error-ps E] [--decisions D1,D2,...] [--scale centre|table]\n"
@@ -98,6 +98,8 @@ int run_figures(const Arguments& arguments)
     magvane::FigureSizes sizes;
     if (auto rule = arguments.options.find("step-rule"); rule != arguments.options.end())
         magvane::parse_step_rule(rule->second, sizes);
+    if (auto families = arguments.options.find("families"); families != arguments.options.end())
+        magvane::parse_families(families->second, sizes);
     auto figures = magvane::compute_figures(params, sizes, std::cerr);
 
     std::cout.precision(6);
@@ -257,7 +259,7 @@ int main(int argc, char** argv)
             throw UsageError("no command");
         std::string command = argv[1];
         if (command == "figures")
-            return run_figures(parse(argc, argv, {"step-rule"}));
+            return run_figures(parse(argc, argv, {"step-rule", "families"}));
         if (command == "step")
             return run_step(parse(argc, argv, {"fine", "integral", "gear", "band", "ratio", "step-ps", "cycles", "table",
                                                "early", "pending", "before", "error-ps", "decisions", "scale"}));

@@ -511,6 +511,72 @@ TEST_CASE("step rule: adapt, seed, fixed and phase parse, and garbled rules fail
         CHECK_THROWS(magvane::parse_step_rule(garbled, sizes));
 }
 
+TEST_CASE("families: all, tracking and starts parse, and a garbled name or held starts fail")
+{
+    using Families = magvane::FigureSizes::Families;
+    magvane::FigureSizes sizes;
+    magvane::parse_families("tracking", sizes);
+    CHECK(sizes.families == Families::tracking);
+    magvane::parse_families("starts", sizes);
+    CHECK(sizes.families == Families::starts);
+    magvane::parse_families("all", sizes);
+    CHECK(sizes.families == Families::all);
+    for (const char* garbled : {"", "Tracking", "start", "tracking,starts"})
+        CHECK_THROWS(magvane::parse_families(garbled, sizes));
+
+    auto params = magvane::load_params(typical);
+    std::ostringstream log;
+    magvane::parse_families("starts", sizes);
+    magvane::parse_step_rule("seed", sizes);
+    CHECK_THROWS(magvane::compute_figures(params, sizes, log));
+}
+
+TEST_CASE("families: the tracking families and the starts apart print what one run prints")
+{
+    auto params = magvane::load_params(typical);
+    magvane::FigureSizes sizes;
+    sizes.residual_steps = 2;
+    sizes.start_phases = 2;
+    sizes.noisy_residual_steps = 2;
+    sizes.noisy_start_phases = 1;
+    sizes.statistics_cycles = 20000;
+    sizes.coarse_step = 1024;
+    sizes.finest_step = 512;
+    sizes.range_resolution = 256;
+    sizes.fractions = 4;
+    sizes.jitter_seeds = 1;
+    sizes.jitter_segments = 1;
+    sizes.transfer_cycles = 4096;
+    sizes.corner_cycles = 4096;
+    std::ostringstream log;
+    auto whole = magvane::compute_figures(params, sizes, log);
+    magvane::parse_families("tracking", sizes);
+    auto tracking = magvane::compute_figures(params, sizes, log);
+    magvane::parse_families("starts", sizes);
+    auto starts = magvane::compute_figures(params, sizes, log);
+
+    auto names = [](const magvane::Figures& figures) {
+        std::vector<std::string> list;
+        for (const auto& value : figures.values)
+            list.push_back(value.first);
+        return list;
+    };
+    auto joined = tracking.values;
+    joined.insert(joined.end(), starts.values.begin(), starts.values.end());
+    CHECK(whole.failures.size() == tracking.failures.size() + starts.failures.size());
+    REQUIRE(names(magvane::Figures{joined, {}}) == names(whole));
+    for (std::size_t k = 0; k < joined.size(); ++k)
+        CHECK_MESSAGE(joined[k].second == whole.values[k].second, joined[k].first);
+    auto has = [&](const magvane::Figures& figures, const std::string& name) {
+        auto list = names(figures);
+        return std::find(list.begin(), list.end(), name) != list.end();
+    };
+    CHECK(has(tracking, "jitter_rms_ps"));
+    CHECK_FALSE(has(tracking, "lock_time_us"));
+    CHECK(has(starts, "lock_time_us"));
+    CHECK_FALSE(has(starts, "jitter_rms_ps"));
+}
+
 TEST_CASE("settling: the first cycle inside the final range")
 {
     std::vector<double> errors;
