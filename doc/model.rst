@@ -136,6 +136,11 @@ lock) prints none of the figures it names and says why, the other families still
 command exits with status 1. A family that needs another's result (the code search needs the lock
 range) fails with the same message when that result is missing.
 
+The tracking families (phase noise, lock range, jitter, limit cycle and bandwidth) and the cold
+starts (noisy statistics and lock time) take no result from each other. ``--families tracking``
+and ``--families starts`` run one group alone, and the two together print exactly the lines of
+one whole run, in the same order. The model bench runs them as two processes side by side.
+
 Tracking runs
 ~~~~~~~~~~~~~
 
