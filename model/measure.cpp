@@ -1,5 +1,6 @@
 #include "edges.hpp"
 #include "measures.hpp"
+#include "phases.hpp"
 #include "waveform.hpp"
 
 #include <cctype>
@@ -25,6 +26,8 @@ const char* usage =
     "  measure freq FILE --signal NAME [--threshold V] [--from S] [--to S]\n"
     "  measure phase FILE --ref NAME --div NAME [--threshold V] [--last K] [--table PATH]\n"
     "  measure edges FILE --signal NAME [--threshold V]\n"
+    "  measure phases FILE --vdd V --from S --cycles N [--signals NAME,NAME,...]\n"
+    "  measure phase-summary FILE... --samples N [--phases K]\n"
     "\n"
     "FILE is an ngspice wrdata file written with wr_singlescale and wr_vecnames. Edges are rising\n"
     "crossings of the threshold, linearly interpolated. The threshold defaults to half of the signal's\n"
@@ -32,7 +35,15 @@ const char* usage =
     "div for every reference edge that lies within the span of the divided edges, prints the\n"
     "peak-to-peak over the last K cycles (default 16) and writes one row a cycle to --table, with\n"
     "cycles numbered by reference edge from 0. edges lists the rising edges of a signal, one time\n"
-    "in seconds a line under the header time_s.\n";
+    "in seconds a line under the header time_s.\n"
+    "\n"
+    "phases takes the outputs in the order given (default v(out0) to v(out7)) over N cycles of the first\n"
+    "output from its first rising edge after S, and prints each output's mean delay after the first's\n"
+    "rising edge (in 0 to one period) with its ideal, its duty and its 20 to 80% rise and fall, each\n"
+    "adjacent gap's error against a period over the number of outputs (the last gap runs to the first\n"
+    "output's next edge), and the largest absolute gap error. phase-summary reads the figures that phases\n"
+    "printed for each of N samples, one file a sample, and prints each gap's mean, sigma and\n"
+    "abs(mean) + 3 sigma, the worst of those, and each output's figures with their sigma.\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -65,6 +76,7 @@ std::optional<double> spice_number(const std::string& text)
 struct Arguments {
     std::string command;
     std::string file;
+    std::vector<std::string> files;
     std::map<std::string, std::string> options;
 
     std::optional<std::string> text(const std::string& name) const
@@ -108,7 +120,7 @@ struct Arguments {
     }
 };
 
-Arguments parse(int argc, char** argv, const std::set<std::string>& allowed)
+Arguments parse(int argc, char** argv, const std::set<std::string>& allowed, bool many_files = false)
 {
     Arguments arguments;
     arguments.command = argv[1];
@@ -124,8 +136,10 @@ Arguments parse(int argc, char** argv, const std::set<std::string>& allowed)
             if (arguments.options.count(name))
                 throw UsageError(word + " given twice");
             arguments.options[name] = argv[++i];
-        } else if (arguments.file.empty()) {
-            arguments.file = word;
+        } else if (arguments.file.empty() || many_files) {
+            if (arguments.file.empty())
+                arguments.file = word;
+            arguments.files.push_back(word);
         } else {
             throw UsageError("unexpected argument '" + word + "'");
         }
@@ -216,6 +230,69 @@ int run_edges(const Arguments& arguments)
     return 0;
 }
 
+std::vector<std::string> split_names(const std::string& text)
+{
+    std::vector<std::string> names;
+    std::size_t position = 0;
+    while (true) {
+        auto comma = text.find(',', position);
+        names.push_back(text.substr(position, comma == std::string::npos ? std::string::npos : comma - position));
+        if (names.back().empty())
+            throw UsageError("--signals has an empty name");
+        if (comma == std::string::npos)
+            return names;
+        position = comma + 1;
+    }
+}
+
+int run_phases(const Arguments& arguments)
+{
+    auto vdd = arguments.number("vdd");
+    auto from = arguments.number("from");
+    auto cycles = arguments.count("cycles");
+    if (!vdd || !from || !cycles)
+        throw UsageError("phases needs --vdd, --from and --cycles");
+    if (!(*vdd > 0))
+        throw UsageError("--vdd must be positive");
+    if (*cycles < 1)
+        throw UsageError("--cycles must be at least 1");
+
+    std::vector<std::string> names;
+    if (auto text = arguments.text("signals"))
+        names = split_names(*text);
+    else
+        for (int k = 0; k < 8; ++k)
+            names.push_back("v(out" + std::to_string(k) + ")");
+    if (names.size() < 2)
+        throw UsageError("--signals needs at least two names");
+
+    auto waveform = magvane::read_wrdata(arguments.file);
+    std::vector<magvane::PhaseTrace> outputs;
+    for (const auto& name : names)
+        outputs.push_back({name, &waveform.column(name)});
+
+    auto figures = magvane::measure_phases(waveform.time(), outputs, *vdd, *from, *cycles);
+    magvane::write_phase_figures(std::cout, figures);
+    return 0;
+}
+
+int run_phase_summary(const Arguments& arguments)
+{
+    auto samples = arguments.count("samples");
+    if (!samples)
+        throw UsageError("phase-summary needs --samples");
+    std::size_t phases = arguments.count("phases").value_or(8);
+    if (arguments.files.size() != *samples)
+        throw std::runtime_error(std::to_string(arguments.files.size()) + " sample files, " +
+                                 std::to_string(*samples) + " expected");
+
+    std::vector<magvane::SampleFigures> figures;
+    for (const auto& path : arguments.files)
+        figures.push_back(magvane::read_sample_figures(path));
+    magvane::write_phase_summary(std::cout, magvane::summarise_phases(figures, phases));
+    return 0;
+}
+
 }
 
 int main(int argc, char** argv)
@@ -236,6 +313,10 @@ int main(int argc, char** argv)
             return run_phase(parse(argc, argv, {"ref", "div", "threshold", "last", "table"}));
         if (command == "edges")
             return run_edges(parse(argc, argv, {"signal", "threshold"}));
+        if (command == "phases")
+            return run_phases(parse(argc, argv, {"vdd", "from", "cycles", "signals"}));
+        if (command == "phase-summary")
+            return run_phase_summary(parse(argc, argv, {"samples", "phases"}, true));
         throw UsageError("unknown command '" + command + "'");
     } catch (const UsageError& error) {
         std::cerr << "measure: " << error.what() << "\n\n" << usage;

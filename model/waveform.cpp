@@ -77,11 +77,14 @@ Waveform read_wrdata(std::istream& input, const std::string& source)
     std::string line;
     std::size_t line_number = 0;
 
-    // header
+    // header, after any comment lines of a generated test case
     std::vector<std::string> names;
     while (names.empty() && std::getline(input, line)) {
         ++line_number;
-        for (auto field : split(line))
+        auto fields = split(line);
+        if (!fields.empty() && fields.front().front() == '#')
+            continue;
+        for (auto field : fields)
             names.emplace_back(field);
     }
     if (names.empty())

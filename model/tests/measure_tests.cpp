@@ -3,12 +3,14 @@
 
 #include "edges.hpp"
 #include "measures.hpp"
+#include "phases.hpp"
 #include "waveform.hpp"
 
 #include <cmath>
 #include <random>
 #include <sstream>
 #include <string>
+#include <tuple>
 #include <vector>
 
 using namespace magvane;
@@ -277,4 +279,211 @@ TEST_CASE("phase table")
     CHECK(table.str() == "cycle time_s error_ps\n"
                          "1 2.510000000000e-08 100.000000\n"
                          "2 4.510000000000e-08 -3.250000\n");
+}
+
+namespace {
+
+// phase figures of a generated case, over its six cycles from 0.2 ns
+PhaseFigures phases_of(const std::string& name)
+{
+    auto waveform = read_wrdata(cases + "/" + name);
+    std::vector<PhaseTrace> outputs;
+    for (int k = 0; k < 8; ++k) {
+        std::string column = "v(out" + std::to_string(k) + ")";
+        outputs.push_back({column, &waveform.column(column)});
+    }
+    return measure_phases(waveform.time(), outputs, 1.8, 0.2e-9, 6);
+}
+
+std::vector<double> in_ps(const std::vector<double>& seconds)
+{
+    std::vector<double> result;
+    for (double value : seconds)
+        result.push_back(value * 1e12);
+    return result;
+}
+
+void check_close(const std::vector<double>& measured, const std::vector<double>& expected, double margin)
+{
+    REQUIRE(measured.size() == expected.size());
+    for (std::size_t k = 0; k < expected.size(); ++k) {
+        CAPTURE(k);
+        CHECK(std::abs(measured[k] - expected[k]) < margin);
+    }
+}
+
+}
+
+TEST_CASE("eight ideal phases")
+{
+    auto figures = phases_of("phases_ideal.txt");
+    CHECK(figures.cycles == 6);
+    CHECK(figures.period * 1e12 == doctest::Approx(1250));
+    check_close(in_ps(figures.delay), {0, 156.25, 312.5, 468.75, 625, 781.25, 937.5, 1093.75}, 0.01);
+    check_close(in_ps(figures.ideal), {0, 156.25, 312.5, 468.75, 625, 781.25, 937.5, 1093.75}, 0.01);
+    check_close(in_ps(figures.gap_error), std::vector<double>(8, 0), 0.01);
+    CHECK(figures.spacing_error * 1e12 < 0.01);
+
+    // 20 to 80% of a 40 ps rise and a 60 ps fall
+    check_close(in_ps(figures.rise), std::vector<double>(8, 24), 0.01);
+    check_close(in_ps(figures.fall), std::vector<double>(8, 36), 0.01);
+    check_close(figures.duty, std::vector<double>(8, 0.5), 1e-5);
+}
+
+TEST_CASE("the worst gap is taken in either order")
+{
+    auto late = phases_of("phases_worst_late.txt");
+    check_close(in_ps(late.gap_error), {0, 6, 0, 0, 0, -9, 0, 3}, 0.01);
+    CHECK(late.spacing_error * 1e12 == doctest::Approx(9).epsilon(1e-4));
+
+    auto early = phases_of("phases_worst_early.txt");
+    check_close(in_ps(early.gap_error), {0, -9, 0, 0, 0, 6, 0, 3}, 0.01);
+    CHECK(early.spacing_error * 1e12 == doctest::Approx(9).epsilon(1e-4));
+
+    auto last = phases_of("phases_worst_last_gap.txt");
+    check_close(in_ps(last.gap_error), {4, -10, 0, -5, 0, 0, 0, 11}, 0.01);
+    CHECK(last.spacing_error * 1e12 == doctest::Approx(11).epsilon(1e-4));
+    check_close(in_ps(last.delay), {0, 160.25, 306.5, 462.75, 614, 770.25, 926.5, 1082.75}, 0.01);
+}
+
+TEST_CASE("a swapped pair of outputs shows as gap errors of a period's eighth")
+{
+    auto swapped = phases_of("phases_swapped.txt");
+    check_close(in_ps(swapped.delay), {0, 156.25, 468.75, 312.5, 625, 781.25, 937.5, 1093.75}, 0.01);
+    check_close(in_ps(swapped.gap_error), {0, 156.25, -312.5, 156.25, 0, 0, 0, 0}, 0.01);
+    CHECK(swapped.spacing_error * 1e12 == doctest::Approx(312.5).epsilon(1e-4));
+}
+
+TEST_CASE("each output's own rise, fall and duty")
+{
+    auto shaped = phases_of("phases_shaped.txt");
+    std::vector<double> rise, fall, duty;
+    for (int k = 0; k < 8; ++k) {
+        rise.push_back(0.6 * (30 + 10 * k));
+        fall.push_back(0.6 * (80 - 5 * k));
+        duty.push_back(0.40 + 0.02 * k);
+    }
+    check_close(in_ps(shaped.rise), rise, 0.01);
+    check_close(in_ps(shaped.fall), fall, 0.01);
+    check_close(shaped.duty, duty, 1e-5);
+    check_close(in_ps(shaped.gap_error), std::vector<double>(8, 0), 0.01);
+}
+
+TEST_CASE("phases sampled unevenly")
+{
+    // two outputs 400 ps apart at 1 GHz, from 0.5 ns, sampled every 2 to 8 ps
+    auto times = uneven_times(25e-9, 5e-12, 23);
+    Pulses first{periodic_starts(0.5e-9, 1e-9, 24), 50e-12, 450e-12, 50e-12};
+    Pulses second{periodic_starts(0.9e-9, 1e-9, 24), 50e-12, 350e-12, 50e-12};
+    auto a = sample(first, times);
+    auto b = sample(second, times);
+
+    auto figures = measure_phases(times, {{"a", &a.value}, {"b", &b.value}}, 1.8, 1e-9, 20);
+    CHECK(figures.delay[1] * 1e12 == doctest::Approx(400).epsilon(1e-5));
+    CHECK(figures.gap_error[0] * 1e12 == doctest::Approx(-100).epsilon(1e-5));
+    CHECK(figures.gap_error[1] * 1e12 == doctest::Approx(100).epsilon(1e-5));
+    CHECK(figures.duty[0] == doctest::Approx(0.5).epsilon(1e-5));
+    CHECK(figures.duty[1] == doctest::Approx(0.4).epsilon(1e-5));
+    CHECK(figures.rise[0] * 1e12 == doctest::Approx(30).epsilon(1e-5));
+}
+
+TEST_CASE("bad phase records fail")
+{
+    CHECK_THROWS_WITH(phases_of("phases_garbled.txt"), doctest::Contains("not a finite number"));
+    CHECK_THROWS_WITH(phases_of("phases_missing_out5.txt"), doctest::Contains("no column 'v(out5)'"));
+    CHECK_THROWS_WITH(phases_of("phases_stuck_out4.txt"), doctest::Contains("v(out4): no rising crossing"));
+
+    auto waveform = read_wrdata(cases + "/phases_ideal.txt");
+    std::vector<PhaseTrace> outputs;
+    for (int k = 0; k < 8; ++k) {
+        std::string column = "v(out" + std::to_string(k) + ")";
+        outputs.push_back({column, &waveform.column(column)});
+    }
+    CHECK_THROWS_WITH(measure_phases(waveform.time(), outputs, 1.8, 0.2e-9, 7), doctest::Contains("6 cycles"));
+    CHECK_THROWS_WITH(measure_phases(waveform.time(), outputs, 1.8, 5e-9, 6), doctest::Contains("needed"));
+
+    // an output at twice the frequency, and one that stops early
+    std::vector<double> times;
+    for (int i = 0; i <= 2000; ++i)
+        times.push_back(i * 5e-12);
+    Pulses slow{periodic_starts(0.5e-9, 1e-9, 10), 50e-12, 450e-12, 50e-12};
+    Pulses fast{periodic_starts(0.7e-9, 0.5e-9, 20), 50e-12, 200e-12, 50e-12};
+    Pulses short_run{periodic_starts(0.7e-9, 1e-9, 4), 50e-12, 450e-12, 50e-12};
+    auto a = sample(slow, times);
+    auto b = sample(fast, times);
+    auto c = sample(short_run, times);
+    CHECK_THROWS_WITH(measure_phases(times, {{"a", &a.value}, {"b", &b.value}}, 1.8, 0.1e-9, 6),
+                      doctest::Contains("b: 12 rising edges in the 6 cycles of a"));
+    CHECK_THROWS_WITH(measure_phases(times, {{"a", &a.value}, {"c", &c.value}}, 1.8, 0.1e-9, 6),
+                      doctest::Contains("c: 4 rising edges"));
+}
+
+TEST_CASE("phase summary over samples")
+{
+    std::vector<SampleFigures> samples;
+    for (int i = 1; i <= 3; ++i)
+        samples.push_back(read_sample_figures(cases + "/phase_sample" + std::to_string(i) + ".txt"));
+    auto summary = summarise_phases(samples, 8);
+
+    CHECK(summary.samples == 3);
+    CHECK(summary.gaps[2].error.mean == doctest::Approx(2));
+    CHECK(summary.gaps[2].error.sigma == doctest::Approx(1));
+    CHECK(summary.gaps[2].bound == doctest::Approx(5));
+    CHECK(summary.gaps[5].error.mean == doctest::Approx(-5));
+    CHECK(summary.gaps[5].error.sigma == doctest::Approx(std::sqrt(3.0)));
+    CHECK(summary.gaps[5].bound == doctest::Approx(5 + 3 * std::sqrt(3.0)));
+    CHECK(summary.worst_gap == 5);
+    CHECK(summary.worst_bound == doctest::Approx(5 + 3 * std::sqrt(3.0)));
+    CHECK(summary.delay[7].mean == doctest::Approx(1093.75));
+    CHECK(summary.delay[7].sigma == doctest::Approx(0.7));
+    CHECK(summary.duty[3].sigma == doctest::Approx(1));
+    CHECK(summary.rise[4].mean == doctest::Approx(24));
+    CHECK(summary.rise[4].sigma == doctest::Approx(2));
+    CHECK(summary.fall[6].sigma == doctest::Approx(0));
+}
+
+TEST_CASE("the summary's worst gap in either order")
+{
+    // bounds of 14 (mean -2, sigma 4), 11 (mean 8, sigma 1) and 13.5 (mean 0, sigma 4.5), so that a worst
+    // by mean, by sigma or by a signed mean plus 3 sigma picks another gap
+    auto samples_with = [](int worst, int by_mean, int by_sigma) {
+        std::vector<SampleFigures> samples;
+        for (double step : {-1.0, 0.0, 1.0}) {
+            SampleFigures sample{{"spacing_error_ps", 1}};
+            for (int k = 0; k < 4; ++k) {
+                std::string phase = "out" + std::to_string(k);
+                for (const char* name : {"_delay_ps", "_duty_pct", "_rise_ps", "_fall_ps"})
+                    sample[phase + name] = 1;
+                sample["gap" + std::to_string(k) + "_error_ps"] = 0;
+            }
+            sample["gap" + std::to_string(worst) + "_error_ps"] = -2 + 4 * step;
+            sample["gap" + std::to_string(by_mean) + "_error_ps"] = 8 + step;
+            sample["gap" + std::to_string(by_sigma) + "_error_ps"] = 4.5 * step;
+            samples.push_back(sample);
+        }
+        return summarise_phases(samples, 4);
+    };
+
+    for (auto [worst, by_mean, by_sigma] : {std::tuple{1, 3, 0}, std::tuple{3, 0, 2}, std::tuple{2, 1, 3}}) {
+        CAPTURE(worst);
+        auto summary = samples_with(worst, by_mean, by_sigma);
+        CHECK(summary.worst_gap == static_cast<std::size_t>(worst));
+        CHECK(summary.worst_bound == doctest::Approx(14));
+        CHECK(summary.gaps[by_mean].bound == doctest::Approx(11));
+        CHECK(summary.gaps[by_sigma].bound == doctest::Approx(13.5));
+    }
+}
+
+TEST_CASE("bad samples fail")
+{
+    CHECK_THROWS_WITH(read_sample_figures(cases + "/phase_sample_garbled.txt"), doctest::Contains("garbled"));
+    CHECK_THROWS_WITH(read_sample_figures(cases + "/does_not_exist.txt"), doctest::Contains("cannot open"));
+
+    std::vector<SampleFigures> samples;
+    for (int i = 1; i <= 2; ++i)
+        samples.push_back(read_sample_figures(cases + "/phase_sample" + std::to_string(i) + ".txt"));
+    samples.push_back(read_sample_figures(cases + "/phase_sample_no_fall.txt"));
+    CHECK_THROWS_WITH(summarise_phases(samples, 8), doctest::Contains("sample 3 has no out6_fall_ps"));
+    CHECK_THROWS_WITH(summarise_phases({samples[0]}, 8), doctest::Contains("at least two samples"));
+    CHECK_THROWS_WITH(summarise_phases({samples[0], samples[1]}, 7), doctest::Contains("more than 7 gaps"));
 }
