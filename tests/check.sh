@@ -26,6 +26,7 @@ step loop-figures-tests bash tests/loop_figures.sh
 step loop-harness-tests bash tests/loop_harness_rows.sh
 step replay-deck-tests bash tests/replay_deck.sh
 step characterisation-tests bash bench/characterise_tests.sh
+step phases-bench-tests bash tests/phases_bench.sh
 
 # every configuration, whole
 for config in signoff/*.toml; do
