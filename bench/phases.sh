@@ -82,7 +82,7 @@ deck=$dir/phases.sp
 
 # one transient at a fixed step of 125 a cycle
 # trtol=1000 keeps the truncation-error control from cutting the step. Halving it moved no gap error
-# by more than 0.005 ps on a tt sample.
+# by more than 0.01 ps on an ss sample.
 waveform=$dir/phases.txt
 ngspice_start "$deck" "$dir/phases.log"
 ngspice_send "option reltol=1e-4 trtol=1000" "tran $step $stop 0 $step" "wrdata $waveform $outputs"
