@@ -60,7 +60,8 @@ signoff/pending, which CI prints.
 | power at 800 MHz (mW) | at most 20 | 11.98 | | | loop bench, schematic, with OpenSTA for the logic, 0d783b9 (with the tracking step's adaptation) |
 | logic_bench, failed checks | 0 | 0 | | | logic bench, 0d783b9 |
 | logic_reset, unknown outputs | 0 | 0 | | | logic bench (Icarus), 0d783b9 |
-| phase_spacing, flow rows | | not built | | | phases and flow benches |
+| phase_spacing, 20 samples, mean + 3 sigma of the worst gap (ps) | at most 12 | 35.95 (missed) | 47.27 (missed) | 29.18 (missed) | phases bench, schematic, a31a79d (worst gap's abs(mean) + 3 sigma 42.24, 56.40 and 34.02 ps, from `make phase-summary`) |
+| flow rows | | not built | | | flow bench |
 
 Every run above is `signoff sim signoff/magvane.toml BENCH --corner X` on the commit named. The
 whole transistor loop (`make full-loop CORNER=tt`, schematic, 48d2f17) locked at edge 150 of 176
