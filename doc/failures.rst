@@ -1003,3 +1003,31 @@ The replay deck stopped at its first code change, and then read code 1440 275 pp
    the code in the table.
    Fix: every b source's table ends in a flat point at 1 s, and a test reads the bits' tables from
    a deck written without a run.
+
+The eight phases missed the phase-spacing row by three to four times (schematic)
+   Cause: each buffer's first stage (0.65/0.15 um nfet, 1.3/0.15 um pfet) sits on a ring node whose
+   edge rises at about 2 V/ns, and the kit gives that nfet near 32 mV of sigma Vt, since its delvto
+   carries factors in l, w and w*l (about three times Pelgrom's figure alone). The phases bench
+   read 35.9, 47.3 and 29.2 ps at tt, ss and ff against 12 ps (mean plus 3 sigma of each sample's
+   worst gap, 20 samples, `signoff sim signoff/magvane.toml phases --corner C` on a31a79d), and
+   the worst gap's abs(mean) + 3 sigma over the samples was 42.2, 56.4 and 34.0 ps (gap 4 at each
+   corner). Study decks at ss with mult= on every multi-finger device put the ring's own part
+   near 4.7 ps and the buffers' near 53 ps, and a first stage of 3.6/7.2 um at 0.3 um gave about
+   7 to 9 ps alone but slowed the ring by 7 to 20%.
+   Fix: not built yet. The first stage grows and lengthens for matching, and the ring and its
+   band capacitors scale with it so that ss holds 890 MHz and ff 465 MHz.
+
+The phases bench's top found no operating point with the divider counting (ss)
+   Cause: with the divider free from time zero, 3 of 20 ss samples failed gmin and source stepping
+   and then ran past the bench's time-out in the transient's operating-point search, from the
+   divider's bistable state.
+   Fix: div_rst is held asserted, which keeps out0's load as in operation, since the divider's
+   clock buffer sits before its reset logic. At tt the 20 samples read 35.94802 ps held and
+   35.94805 ps counting.
+
+A frequency bound could not show a stale 800 MHz code under mismatch
+   Cause: mismatch alone moves a sample's frequency at a fixed code by about 2% (785 to 844 MHz at
+   tt), so a 2% bound failed good samples, and the dco bench's code is an interpolation that lands
+   1.7% high with mismatch off at tt.
+   Fix: the code table records a digest of the files that set the code and the bench refuses a
+   table whose digest differs, while a 15% bound catches a wrong code.
