@@ -8,8 +8,10 @@ codes=$root/bench/phase_codes.txt
 target=800e6
 spread=0.15
 ratio=16
-skip_cycles=8
-cycles=16
+# 4 cycles skipped and 8 measured: against 8 and 16, three ss samples moved their spacing error by
+# 0.006 ps at most and out4's delay by 0.04 ps, at two thirds of the time
+skip_cycles=4
+cycles=8
 step=10p
 
 fail() { echo "phases: $*" >&2; exit 1; }
