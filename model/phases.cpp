@@ -228,22 +228,33 @@ PhaseSummary summarise_phases(const std::vector<SampleFigures>& samples, std::si
         throw std::invalid_argument("at least two phases are needed");
 
     // sample sigma, with n - 1
-    auto spread = [&](const std::string& name) {
-        std::vector<double> values;
-        for (std::size_t i = 0; i < samples.size(); ++i) {
-            auto found = samples[i].find(name);
-            if (found == samples[i].end())
-                throw std::runtime_error("sample " + std::to_string(i + 1) + " has no " + name);
-            values.push_back(found->second);
-        }
+    auto value_of = [&](std::size_t i, const std::string& name) {
+        auto found = samples[i].find(name);
+        if (found == samples[i].end())
+            throw std::runtime_error("sample " + std::to_string(i + 1) + " has no " + name);
+        return found->second;
+    };
+    auto spread_of = [](const std::vector<double>& values) {
         double average = mean(values);
         double sum = 0;
         for (double value : values)
             sum += (value - average) * (value - average);
         return Spread{average, std::sqrt(sum / static_cast<double>(values.size() - 1))};
     };
+    auto spread = [&](const std::string& name) {
+        std::vector<double> values;
+        for (std::size_t i = 0; i < samples.size(); ++i)
+            values.push_back(value_of(i, name));
+        return spread_of(values);
+    };
+    auto offset = [&](const std::string& phase) {
+        std::vector<double> values;
+        for (std::size_t i = 0; i < samples.size(); ++i)
+            values.push_back(value_of(i, phase + "_delay_ps") - value_of(i, phase + "_ideal_ps"));
+        return spread_of(values);
+    };
 
-    PhaseSummary summary{samples.size(), phases, {}, 0, 0, {}, {}, {}, {}};
+    PhaseSummary summary{samples.size(), phases, {}, 0, 0, {}, {}, {}, {}, {}};
     for (std::size_t k = 0; k < phases; ++k) {
         auto error = spread("gap" + std::to_string(k) + "_error_ps");
         double bound = std::abs(error.mean) + 3 * error.sigma;
@@ -255,6 +266,7 @@ PhaseSummary summarise_phases(const std::vector<SampleFigures>& samples, std::si
 
         std::string phase = "out" + std::to_string(k);
         summary.delay.push_back(spread(phase + "_delay_ps"));
+        summary.offset.push_back(offset(phase));
         summary.duty.push_back(spread(phase + "_duty_pct"));
         summary.rise.push_back(spread(phase + "_rise_ps"));
         summary.fall.push_back(spread(phase + "_fall_ps"));
@@ -286,6 +298,7 @@ void write_phase_summary(std::ostream& output, const PhaseSummary& summary)
     for (std::size_t k = 0; k < summary.delay.size(); ++k) {
         std::string phase = "out" + std::to_string(k);
         line(phase + "_delay", summary.delay[k], "ps");
+        line(phase + "_offset", summary.offset[k], "ps");
         line(phase + "_duty", summary.duty[k], "pct");
         line(phase + "_rise", summary.rise[k], "ps");
         line(phase + "_fall", summary.fall[k], "ps");

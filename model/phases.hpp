@@ -48,6 +48,7 @@ struct PhaseSummary {
     std::size_t worst_gap;
     double worst_bound;
     std::vector<Spread> delay;
+    std::vector<Spread> offset;  // delay less its ideal, sample by sample
     std::vector<Spread> duty;
     std::vector<Spread> rise;
     std::vector<Spread> fall;

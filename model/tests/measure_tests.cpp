@@ -440,6 +440,29 @@ TEST_CASE("phase summary over samples")
     CHECK(summary.rise[4].mean == doctest::Approx(24));
     CHECK(summary.rise[4].sigma == doctest::Approx(2));
     CHECK(summary.fall[6].sigma == doctest::Approx(0));
+    CHECK(summary.offset[7].mean == doctest::Approx(0));
+    CHECK(summary.offset[7].sigma == doctest::Approx(0.7));
+}
+
+TEST_CASE("a phase's offset is its delay less its own sample's ideal")
+{
+    std::vector<SampleFigures> samples;
+    for (int i = 1; i <= 3; ++i)
+        samples.push_back(read_sample_figures(cases + "/phase_sample" + std::to_string(i) + ".txt"));
+    // the samples run at different frequencies, so out1's ideal differs; its offsets are 3, 1 and 2 ps
+    const double ideal[] = {150, 156.25, 160};
+    const double offset[] = {3, 1, 2};
+    for (int i = 0; i < 3; ++i) {
+        samples[i]["out1_ideal_ps"] = ideal[i];
+        samples[i]["out1_delay_ps"] = ideal[i] + offset[i];
+    }
+    auto summary = summarise_phases(samples, 8);
+    CHECK(summary.offset[1].mean == doctest::Approx(2));
+    CHECK(summary.offset[1].sigma == doctest::Approx(1));
+    CHECK(summary.delay[1].sigma > 4);
+
+    samples[1].erase("out1_ideal_ps");
+    CHECK_THROWS_WITH(summarise_phases(samples, 8), doctest::Contains("sample 2 has no out1_ideal_ps"));
 }
 
 TEST_CASE("the summary's worst gap in either order")
@@ -452,7 +475,7 @@ TEST_CASE("the summary's worst gap in either order")
             SampleFigures sample{{"spacing_error_ps", 1}};
             for (int k = 0; k < 4; ++k) {
                 std::string phase = "out" + std::to_string(k);
-                for (const char* name : {"_delay_ps", "_duty_pct", "_rise_ps", "_fall_ps"})
+                for (const char* name : {"_delay_ps", "_ideal_ps", "_duty_pct", "_rise_ps", "_fall_ps"})
                     sample[phase + name] = 1;
                 sample["gap" + std::to_string(k) + "_error_ps"] = 0;
             }
