@@ -547,14 +547,15 @@ value_at() {
 
 # in the open detector deck
 # At the loop bench's fixed step the flip moves by a few ps with the edges' place on the step's
-# grid, which the transistor run does not control, so it is read at four places a quarter step
-# apart. The offset is the mean flip, and the aperture spans every flip.
+# grid, which the transistor run does not control, so it is read at eight places an eighth of a step
+# apart. The offset is the mean flip, and the aperture spans every flip. Four places a quarter step
+# apart left a flip of the ss transistor run 0.35 ps beyond the span they read.
 detector() {
     local out=$1 rises r middle1 middle0 side open
     local t1 t2 t3 t4 q2 q4 refs divs skew1 skew0 fall rise clock_start flips=()
     local centre=() span=() low=() high=() middle=() moving=() pin_low=() pin_high=() q=() pin=()
     local places="1e-9"
-    [ -z "$target_step" ] || places=$(awk -v s="$target_step" 'BEGIN { for (i = 0; i < 4; i++) printf "%.6e ", 1e-9 + i * s / 4 }')
+    [ -z "$target_step" ] || places=$(awk -v s="$target_step" 'BEGIN { for (i = 0; i < 8; i++) printf "%.6e ", 1e-9 + i * s / 8 }')
 
     for clock_start in $places; do
         # divided edges, and the reference buffer's delay from an edge placed before them
