@@ -47,6 +47,10 @@ target=800e6
 reference_period=20e-9
 clock_frequency=800e6
 step_codes=64
+# the divider's ratio while the detector is read: the loop bench's transistor run divides by 16, and
+# the model's own detector stays at the divider's test ratio of 4
+detector_ratio=4
+[ -z "$target_step" ] || detector_ratio=16
 reset_band=16
 reset_fine=1024
 target_codes="0 256 512 768 1024 1280 1536 1792 2047"
@@ -528,7 +532,7 @@ detector_deck() {
 detector_run() {
     local stop=$1 step=${target_step:-$detector_step}
     shift
-    [ -z "$target_step" ] || set -- "alterparam clock_start=${clock_start:-1e-9}" "$@"
+    [ -z "$target_step" ] || set -- "alterparam clock_start=${clock_start:-1e-9}" "alterparam ratio=$detector_ratio" "$@"
     ngspice_send "$@" "reset" "tran $step $stop 0 $step" "wrdata $work/detector.txt v(out0) v(div) v(ref) v(early)" "destroy all"
 }
 
@@ -550,6 +554,9 @@ value_at() {
 # grid, which the transistor run does not control, so it is read at eight places an eighth of a step
 # apart. The offset is the mean flip, and the aperture spans every flip. Four places a quarter step
 # apart left a flip of the ss transistor run 0.35 ps beyond the span they read.
+# For the loop bench the divider runs at the transistor run's ratio of 16: at ratio 4 the flip at
+# ss read about 1.1 ps earlier (23.2 to 23.4 ps against 24.4 to 24.5 at two places), and the ss
+# transistor run on 26b4bc0 decided early 23.95 ps after the reference.
 detector() {
     local out=$1 rises r middle1 middle0 side open
     local t1 t2 t3 t4 q2 q4 refs divs skew1 skew0 fall rise clock_start flips=()
@@ -559,9 +566,13 @@ detector() {
 
     for clock_start in $places; do
         # divided edges, and the reference buffer's delay from an edge placed before them
-        detector_run 25n "alterparam edge1=3n" "alterparam edge2=70n" "alterparam edge3=80n" "alterparam edge4=90n"
+        if [ "$detector_ratio" = 4 ]; then
+            detector_run 25n "alterparam edge1=3n" "alterparam edge2=70n" "alterparam edge3=80n" "alterparam edge4=90n"
+        else
+            detector_run 90n "alterparam edge1=3n" "alterparam edge2=200n" "alterparam edge3=210n" "alterparam edge4=220n"
+        fi
         mapfile -t rises < <(crossings "$work/detector.txt" 3)
-        [ "${#rises[@]}" -ge 4 ] || fail "the divider gives ${#rises[@]} edges in 25 ns at ratio 4"
+        [ "${#rises[@]}" -ge 4 ] || fail "the divider gives ${#rises[@]} edges in the first run at ratio $detector_ratio"
         r=("${rises[@]:0:4}")
         ref_delay=$(crossings "$work/detector.txt" 4 | awk '{ printf "%.6e", $1 - 3e-9; exit }')
         [ -n "$ref_delay" ] || fail "no reference edge"
