@@ -59,63 +59,74 @@ block characterisation and simulated device noise at the corner.
 =======================================  ==============  =======  =======  =======  ========
 Parameter                                Limit           tt       ss       ff       Status
 =======================================  ==============  =======  =======  =======  ========
-Lowest frequency (MHz)                   at most 500     303.0    215.7    460.1    met
-Highest frequency (MHz)                  at least 800    1156.2   885.7    1621.1   met
-Highest frequency, ss at -40 C (MHz)     at least 800             902.0             met
-Lowest frequency, ff at 110 C (MHz)      at most 500                       419.1    met
-Adjacent band overlap (%)                at least 10     66.21    60.98    68.39    met
-Largest band step (%)                                    6.75     7.58     6.47
-Fine step near 800 MHz (kHz)             at most 150     76.93    72.41    78.78    met
-Settling from 20 ns after a step (LSB)   at most 0.5     0.044    0.129    0.057    met
-Supply pushing at 800 MHz (%/V)                          102.8    101.9    98.6
+Lowest frequency (MHz)                   at most 500     295.6    210.7    454.0    met
+Highest frequency (MHz)                  at least 800    1178.1   898.8    1679.0   met
+Highest frequency, ss at -40 C (MHz)     at least 800             924.7             met
+Lowest frequency, ff at 110 C (MHz)      at most 500                       411.6    met
+Adjacent band overlap (%)                at least 10     59.71    53.36    64.40    met
+Largest band step (%)                                    7.27     8.07     6.60
+Fine step near 800 MHz (kHz)             at most 150     68.37    64.60    75.40    met
+Settling from 20 ns after a step (LSB)   at most 0.5     0.100    0.091    0.067    met
+Supply pushing at 800 MHz (%/V)                          101.3    101.5    96.7
 Divider count errors                     0               0        0        0        met
-Limit cycle (ps)                         at most 30      24.88    28.79    23.22    met
-Limit cycle at the largest step (ps)                     28.37    31.41    26.75
-Bandwidth, noise on (MHz)                at most 5       4.35     4.26     4.36     met
-Bandwidth, noiseless (MHz)                               5.45     5.45     5.46
-Jitter, 10 kHz to 25 MHz (ps rms)        at most 15      11.48    12.81    10.62    met
-Tracking step, 2 million cycles (1/16)                   14-24    17-27    12-23
-Lock time (us)                           at most 15      10.86    12.62    10.86    met
-Lock time, noiseless (us)                                10.12    11.28    9.82
+Limit cycle (ps)                         at most 30      22.40    23.80    20.06    met
+Limit cycle at the largest step (ps)                     26.26    28.60    24.74
+Bandwidth, noise on (MHz)                at most 5       4.28     4.25     4.29     met
+Bandwidth, noiseless (MHz)                               5.52     5.75     5.53
+Jitter, 10 kHz to 25 MHz (ps rms)        at most 15      10.21    11.28    9.24     met
+Tracking step, 2 million cycles (1/16)                   14-24    16-30    12-20
+Lock time (us)                           at most 15      10.82    12.58    10.46    met
+Lock time, noiseless (us)                                10.30    11.50    10.22
 Loss-of-lock events, 2 million cycles    0               0        0        0        met
 Cycles with lock low, the same           0               0        0        0        met
-Ring phase noise at 1 MHz (dBc/Hz)       at most -90     -98.30   -97.66   -98.41   met
-Lock, peak to peak (ps)                  at most 30      15.37    10.46    11.34    met
+Ring phase noise at 1 MHz (dBc/Hz)       at most -90     -101.19  -100.44  -100.99  met
+Lock, peak to peak (ps)                  at most 30      12.91    10.86    9.72     met
 Locked cycles of the last 16             at least 16     16       16       16       met
 Transistor run count errors              0               0        0        0        met
 Transistor run wrong signs               0               0        0        0        met
-Model against transistors, settling (%)  at most 20      13.89    3.23     3.23     met
-Model against transistors, peak (%)      at most 20      23.82    7.07     4.71     missed
-Replay, largest phase difference (ps)                    3.64     3.20     5.39
-Power at 800 MHz (mW)                    at most 20      11.98                      met
+Model against transistors, settling (%)  at most 20      3.12     0.00     0.00     met
+Model against transistors, peak (%)      at most 20      4.88     1.24     4.12     met
+Replay, largest phase difference (ps)                    2.55     1.88     7.58
+Power at 800 MHz (mW)                    at most 20      14.15                      met
+Phase spacing, mean + 3 sigma (ps)       at most 12      6.43     7.34     5.74     met
 Logic bench failed checks                0               0                          met
 Unknown logic outputs after reset        0               0                          met
 =======================================  ==============  =======  =======  =======  ========
 
-The dco figures are from 2435a07, whose band capacitor unit of 7.1 fF puts the slowest code at ff
-8% under 500 MHz and the fastest at ss 2.5% over 864 MHz, so the range holds a 6% error in the
-tuning table at both ends. At the crossings the fine step is 80.88 kHz (ss at -40 C) and
-67.09 kHz (ff at 110 C), the settling 0.077 and 0.074 LSB, the supply pushing 145 and 74.0 %/V,
-the overlap 60.19 and 63.53%, and the largest band step 8.35% (band 0 to 1) and 6.15%. The band
-step is the ratio of adjacent bands at either fine extreme, read from the bench's band table, and
-the re-centring window of 512 to 1535 holds steps up to 9%. The tuning curves at tt
-(doc/plots/tuning_tt.png) are drawn from the same run at tt. The divider figures are from 1b79b1e. The model figures are from `signoff sim
-signoff/magvane.toml model` at tt, ss and ff on 02daae9, with the tracking step adapting. The limit
-cycle, jitter and bandwidth are each the worst over every code that the loop holds lock at in the
-800 MHz band (fine 16 to 2031 at tt and ff, 16 to 2027 at ss) and over the code's fraction in 1/32
-LSB steps, each jitter point from seeds 1 to 3. The worst jitter lies at fine 16 at every corner
-(fractions 0.563, 0 and 0, seeds 1, 2 and 1), the worst limit cycle at fine 256, 64 and 96
-(fractions 0.875, 0.063 and 0.844, at the operating steps of 18, 20 and 15 sixteenths), and the
-worst bandwidth at fine 512, 16 and 16 (fractions 0.625, 0.563 and 0). The limit cycle is taken
-with the noise off at the mean step of the noisy runs at the code, rounded up, and the row below it
-at the largest step those runs reached, which the adaptation's dither holds for one window of 256
-decisions at a time. The tracking step's row is its range over the two million noisy cycles after
-the first lock at ratios 10 and 16 (means 18.98, 22.49 and 16.87). The lock time is the worst over 1400 noiseless and
-364 noisy starts on a grid of ratio 10 to 16, table shift within 6% either way and release phase,
-and about 4300 noisy starts at ratios 10 and 16 with the shift and phase drawn at random. Every
-start locked. The worst start at ss took 0.90 us of bias wait, 3.24 us of band search, 1.66 us of
-gain windows, 6.80 us in the gears and 0.02 us from tracking to lock. The loss-of-lock rows count
-over a million noisy cycles after the first lock at each of ratios 10 and 16, with auto_relock on.
+The dco figures are from the netlists of 26b4bc0, whose ring is sized for phase spacing (Eight
+phases): the band capacitor unit of about 11.9 fF puts the slowest code at ff 9.2% under 500 MHz
+and the fastest at ss 4.0% over 864 MHz, so the range holds a 6% error in the tuning table at both
+ends, with ss 1.0% over the 890 MHz that leaves room for the extraction. At the crossings the fine
+step is 69.50 kHz (ss at -40 C) and 63.52 kHz (ff at 110 C), the settling 0.083 and 0.123 LSB, the
+supply pushing 144.4 and 74.0 %/V, the overlap 52.28 and 59.36%, and the largest band step 9.09%
+(band 0 to 1) and 6.26% (band 3 to 4). The band step is the ratio of adjacent bands at either fine
+extreme, read from the bench's band table. At ss and -40 C band 1's re-centring window of 512 to
+1535 spans 8.8% (761.5 to 828.7 MHz), under the 9.09% step to band 0, so a code that left that
+window upwards would land below band 0's window; 800 MHz lies at fine 1274 of band 1 there, and band
+0 is needed only above about 829 MHz. The oscillator's gain at the 800 MHz band, from fine 0 to
+2047, is 66.3, 60.2 and 69.6 kHz an LSB at tt, ss and ff, falling from 68.4, 64.6 and 75.4 kHz at
+fine 512 to 51.4, 44.3 and 52.7 kHz at fine 1535. The tuning curves at tt (doc/plots/tuning_tt.png)
+are drawn from the same run at tt. The divider figures are from 326b23e (the netlists of 26b4bc0). The model figures are
+from `signoff sim signoff/magvane.toml model` at tt, ss and ff on 26b4bc0, with the tracking step
+adapting. The limit cycle, jitter and bandwidth are each the worst over every code that the loop
+holds lock at in the 800 MHz band (fine 12 to 2031 at tt and ff, 16 to 2031 at ss) and over the
+code's fraction in 1/32 LSB steps, each jitter point from seeds 1 to 3. The worst jitter lies at
+fine 256, 256 and 192 (fractions 0.75, 0.25 and 0, seeds 2, 3 and 1), the worst limit cycle at fine
+140, 512 and 256 (fractions 0.031, 0.125 and 0.875, at the operating steps of 16, 21 and 15
+sixteenths), and the worst bandwidth at fine 224, 16 and 320 (fractions 0, 0.813 and 0.188). The
+limit cycle is taken with the noise off at the mean step of the noisy runs at the code, rounded
+up, and the row below it at the largest step those runs reached, which the adaptation's dither
+holds for one window of 256 decisions at a time. The tracking step's row is its range over the two
+million noisy cycles after the first lock at ratios 10 and 16 (means 18.66, 22.55 and 16.02). The
+lock time is the worst over 1400 noiseless and 364 noisy starts on a grid of ratio 10 to 16, table
+shift within 6% either way and release phase, and about 4200 noisy starts at ratios 10 and 16 with
+the shift and phase drawn at random (2080 and 2144 at tt). Every start locked. The worst start at ss took 0.90 us of bias wait, 3.24 us
+of band search, 3.32 us of gain windows, 5.10 us in the gears and 0.02 us from tracking to lock.
+The loss-of-lock rows count over a million noisy cycles after the first lock at each of ratios 10
+and 16, with auto_relock on. The earlier figures on the first ring (2435a07 for the dco bench,
+02daae9 for the model) are kept in the project's history; the larger ring lowered the ring's own
+phase noise at 1 MHz from -98.30, -97.66 and -98.41 to -101.19, -100.44 and -100.99 dBc/Hz, and
+with it the worst jitter from 11.48, 12.81 and 10.62 to 10.21, 11.28 and 9.24 ps.
 
 The logic rows are from `signoff sim signoff/magvane.toml logic` on 0d783b9, whose self-checking
 bench passes all 119 checks around the loop model on the tt parameter file. Among them, frequency
@@ -129,20 +140,40 @@ between 12 and 23 sixteenths, and lol follows one cycle after the code reaches 2
 starts at ratios 10 to 16 seed the step at 15 to 18 sixteenths, 1.72 to 1.96 ps a cycle at their
 lock codes.
 
-The DAC and bias noise on vn and vp is -95.2, -94.3 and -96.2 dBc/Hz at 1 MHz at tt, ss and ff
-(a .noise run of the DAC and bias alone at the 800 MHz code), 2 to 4 dB below the ring's own.
-The static references behind the base current and the unit and cascode feeds sit behind 5 kHz RC
-filters with a start-up bypass, and the vp branch runs at twice and the vn replica at four times
-the first cut's current. The DAC and bias draw 4.6 mW at tt, above the architecture's 1.5 mW, as
-only current lowers the remaining replica and base mirror noise. The phase noise at 1 MHz by
-source against the fine code of the 800 MHz band at tt (doc/plots/phase_noise_tt.png, drawn from
-`signoff sim signoff/magvane.toml model --corner tt` on a1313f8, schematic netlists, ngspice
-estimates) puts the DAC first at -94.6 to -96.7 dBc/Hz, then the main inverters near -100 and the
-vn branch near -105. The dashed lines carry each ring source's flicker from the 800 MHz code by
+The DAC and bias noise on vn and vp was -95.2, -94.3 and -96.2 dBc/Hz at 1 MHz at tt, ss and ff
+(a .noise run of the DAC and bias alone at the 800 MHz code on 49e71c0, on the first ring, not
+rerun since). The static references behind the base current and the unit and cascode feeds sit
+behind 5 kHz RC filters with a start-up bypass, and the vp branch runs at twice and the vn replica
+at four times the first cut's current. The DAC and bias draw 4.6 mW at tt, above the
+architecture's 1.5 mW, as only current lowers the remaining replica and base mirror noise. The
+phase noise at 1 MHz by source against the fine code of the 800 MHz band at tt
+(doc/plots/phase_noise_tt.png, drawn from `signoff sim signoff/magvane.toml model --corner tt` on
+26b4bc0, schematic netlists, ngspice estimates) puts the DAC first at -95.2 to -97.8 dBc/Hz, then
+the main inverters near -102.8 and the vn branch near -108. The larger ring lowered its own sources
+by about 3 dB against the first ring (main inverters near -100 on a1313f8), so the DAC now leads
+the ring by about 6 dB. The dashed lines carry each ring source's flicker from the 800 MHz code by
 the dual-inverter tuning equation.
 
-The loop bench's figures in the table are from 5ff5061, with the slip-based lock and the 7.1 fF
-band unit. There the settling runs locked 91, 104 and 88 cycles in at tt, ss and ff and read
+The loop bench's figures in the table are from c87560c, on the netlists of 26b4bc0 (the ring and
+buffers sized for phase spacing), with the detector read with the divider at 16 for the loop.
+The settling runs read settled at tt and ss (the mean moving -0.6 and 1.2 ps over the last 16
+cycles) and swinging about a settled mean at ff (0.7 ps), with lock high in all 16 cycles at
+every corner, and the power at tt is 13.214 mW analog and 0.937 mW logic (14.151 mW), against
+11.978 mW on the first ring. The transistor run starts at the lock code of the table about the
+target (fine 916.59, 1297.03 and 866.58 at tt, ss and ff), before its first decision within 3, 4
+and 16 ppm of that table, and its reference step at edge 14 is 22 of the held gear's proportional
+steps (75.5, 58.4 and 79.3 ps). The transistor response settled within 30% of the step 32, 31
+and 31 cycles after it and the model's 31, 31 and 31 cycles, with overshoots of 37.62, 23.10 and
+42.68 ps against the model's 35.79, 23.38 and 40.92 ps, so model_peak is met at every corner
+(4.88, 1.24 and 4.12%); on the first ring it missed at tt (23.82%). The replay of the
+transistor run's codes parted from the model's oscillator by 2.55, 1.88 and 7.58 ps at most; at
+ff that is 5.4 ps more than on the first ring (2.22 ps on 26b4bc0 with the detector at ratio 4),
+which is not a row and was not looked into. The detector's offset and aperture read for the loop
+are 18.51 and 1.61 ps at tt, 23.53 and 2.36 ps at ss and 16.15 and 3.81 ps at ff. The bench took
+38.4, 34.4 and 48.3 CPU-minutes at tt, ss and ff (29.6, 26.7 and 39.5 minutes wall, the three
+at once on 8 cores beside other runs).
+
+On 5ff5061, the first ring, with the slip-based lock and the 7.1 fF band unit: There the settling runs locked 91, 104 and 88 cycles in at tt, ss and ff and read
 settled over their last 16 cycles (the mean moving -0.4, 1.4 and -0.3 ps), and the power at tt was
 11.038 mW analog and 0.763 mW logic. The same bench on 0d783b9, with the tracking step's
 adaptation in the logic, gave every loop figure at tt unchanged but the logic's power, 0.940 mW, so
@@ -196,6 +227,75 @@ bench took 29.0, 29.0 and 30.6 CPU-minutes at tt, ss and ff (19.9, 21.0 and 22.3
 corner at a time on a machine on which the same transistor runs took 17, 18 and 19 minutes
 against 11, 12 and 14 on 37618e6, so these times are not comparable with the 16.2 CPU-minutes
 (12.2 wall) at tt alone on db273c6.
+
+Eight phases
+------------
+
+The eight phases are measured at the buffers' outputs by `signoff sim signoff/magvane.toml phases
+--corner X` (schematic netlists of 26b4bc0, ss on a second run of the same commit after two samples
+of the first ran past the bench's time-out under a load of about 40 processes on 8 cores). The bench
+instantiates the top cell, so out0 drives the divider's input and out1 to out7 its dummies, with
+100 fF MIM loads on every output, the divider held in reset and ref low. The corner's 800 MHz code
+(band 5 fine 1095 at tt, band 1 fine 1461 at ss, band 14 fine 1032 at ff, from the dco bench's
+logs by `make phase-codes`) is held from time zero, and each of 20 fixed-seed mismatch samples is
+one transient at a 10 ps step, 4 cycles skipped and 8 measured. A phase's offset is its delay from
+out0 less k T/8 at the sample's own period; the gap error is the error of each adjacent gap against
+T/8, and a sample's spacing error is its largest gap error. The row phase_spacing is the mean plus
+3 sigma of the 20 spacing errors. The samples ran at 809 to 812 MHz on average (799 to 828 MHz), as
+mismatch moves the frequency at a fixed code. Figures in ps unless marked; offset as mean and sigma
+over the samples; duty, rise (20 to 80%) and fall as means (their sigmas are under 0.4% and 0.8
+ps).
+
+==========  ========================  ========================  ========================
+Output      tt: offset, duty, r/f     ss: offset, duty, r/f     ff: offset, duty, r/f
+==========  ========================  ========================  ========================
+out0        0, 53.66%, 83.7/64.5      0, 53.64%, 110.6/88.9     0, 52.72%, 62.4/46.7
+out1        0.43±1.93, 53.63%         0.59±2.23, 53.60%         0.33±1.76, 52.70%
+out2        0.20±1.48, 53.61%         0.20±1.75, 53.58%         0.19±1.30, 52.67%
+out3        0.41±1.99, 53.63%         0.57±2.31, 53.59%         0.27±1.74, 52.71%
+out4        0.45±1.81, 53.65%         0.57±2.19, 53.64%         0.38±1.52, 52.71%
+out5        0.12±1.38, 53.66%         0.23±1.59, 53.62%         0.03±1.23, 52.73%
+out6        0.80±1.61, 53.57%         0.98±1.91, 53.53%         0.64±1.32, 52.64%
+out7        0.27±1.56, 53.64%         0.38±1.76, 53.60%         0.19±1.42, 52.72%
+==========  ========================  ========================  ========================
+
+The rise and fall of out1 to out7 lie within 0.3 ps of out0's at every corner. The mean delays
+from out0 are 154.3 ps a phase at tt, 155.1 at ss and 154.2 at ff (out7 at 1077.5, 1081.9 and
+1077.4 ps).
+
+=====================================  =======  =======  =======
+Spacing (ps)                           tt       ss       ff
+=====================================  =======  =======  =======
+Spacing error, mean of the samples     2.90     3.44     2.53
+Spacing error, sigma of the samples    1.18     1.30     1.07
+phase_spacing, mean + 3 sigma          6.43     7.34     5.74
+Worst gap, abs(mean) + 3 sigma         6.56     7.58     5.74
+=====================================  =======  =======  =======
+
+The worst gap is gap 6 (out6 to out7) at every corner. 200 samples at ss (`make phases-ss-200`,
+326b23e, whose netlists are those of 26b4bc0): met, 6.65 ps (mean 3.37 ps and sigma 1.10 ps of the 200 spacing errors, the largest 7.28 ps; worst gap, gap 3, at 6.35 ps), 62 CPU-minutes (20 minutes wall at 4 cores).
+
+The figures name the schematic: ring_core is not drawn yet, and the extracted ring's wiring will
+move them. The ring and buffers were sized for this row as below (the first ring's figures were
+35.95, 47.27 and 29.18 ps on a31a79d).
+
+- Taken: a larger, longer first stage in each buffer (2.6/5.2 um at 0.3 um, from 0.65/1.3 um at
+  0.15 um), with the ring stage 1.5 times as wide and the band unit and starving devices 1.67
+  times, so that the ring carries the larger gate at the same frequency. The first stage's
+  threshold mismatch over the slope of the ring's edge set most of the error: the kit's delvto
+  falls with length, width and area, so eight times the area at twice the length cuts a pair's
+  delay sigma at ss from 13.6 to 2.6 ps (two buffers alone driven by a sine, as run by the
+  design review). The cost is
+  the ring's current: the power at tt rose from 11.98 to 14.15 mW.
+- Weighed and not taken: a first stage that senses p_k against p_k+4 differentially. It doubles
+  the slope and rejects the ring's common mode, but its pair and load add their own mismatch,
+  a differential pair draws static current at every phase, and a rail-to-rail output needs a
+  further stage. It was not built or simulated.
+- Larger ring devices alone: with the first stage resized, study decks outside the project (20
+  seeds at ss, the worst gap's abs(mean) + 3 sigma, mismatch on one group of devices at a time)
+  put the buffers' part near 6.1 ps and the ring's own near 3.6 ps, so the ring's 1.5 times
+  scale-up is kept and no further growth was taken, as it costs the bottom of the range at ff and
+  power.
 
 Whole transistor loop
 ---------------------

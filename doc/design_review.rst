@@ -472,7 +472,23 @@ rules, on the same files. The loop runs are `signoff sim signoff/magvane.toml lo
        68, 54 cycles after the step.
      - model_settling met at every corner (13.9, 3.2 and 3.2%), and model_peak measured at every
        corner (23.8% at tt, missed, 7.1% at ss and 4.7% at ff), with the transistor responses
-       settled within 30% after 36, 31 and 31 of the 54 cycles. model_peak stays in signoff/pending.
+       settled within 30% after 36, 31 and 31 of the 54 cycles (5ff5061). On the ring sized for phase
+       spacing (c87560c) model_peak is met at every corner (4.88, 1.24 and 4.12%) and has left
+       signoff/pending; model_settling reads 3.12, 0 and 0%.
+   * - R7-4
+     - Phase spacing missed by four times on the schematic: the worst adjacent gap's abs(mean) +
+       3 sigma was 54.4 ps at ss and 41.7 ps at tt against 12 ps, from the buffers' first stage
+       (0.65/1.3 um at 0.15 um), whose Vt mismatch the kit scales up for small devices. A first
+       stage four times as wide slowed the ring by about 6% at the same code.
+     - Serious
+     - The phases bench on the schematic (the top cell, 100 fF loads, 20 fixed-seed samples a
+       corner at the corner's 800 MHz code), and the first stage 2.6/5.2 um at 0.3 um with the ring
+       stage 1.5 times and the band unit 1.67 times, so that the range holds (Phase spacing in
+       the datasheet).
+     - phase_spacing at every corner on 26b4bc0: 6.43, 7.34 and 5.74 ps at tt, ss and ff (mean plus
+       3 sigma of each sample's worst gap; the worst gap's abs(mean) + 3 sigma 6.56, 7.58 and
+       5.74 ps). The 200-sample run at ss (make phases-ss-200 on 326b23e): met, 6.65 ps (mean 3.37 ps and sigma 1.10 ps of the 200 spacing errors, the largest 7.28 ps; worst gap, gap 3, at 6.35 ps), 62 CPU-minutes (20 minutes wall at 4 cores). The range on the same netlists: 898.79 MHz
+       at ss and 454.02 MHz at ff. On the extraction: not run, as ring_core is not drawn.
 
 Tracking step
 ~~~~~~~~~~~~~
@@ -514,3 +530,37 @@ every corner and follows the code as temperature moves it, so it is the rule bui
 limit cycle at ss: 28.79 ps at the operating step (the noisy runs' mean, rounded up), and 31.41 ps
 at the largest step that the noisy runs reached there, which the dither holds for one window of 256
 decisions at a time. The jitter misses its 12.75 ps aim at ss by 0.06 ps.
+
+Review of the plan for the drawn ring
+-------------------------------------
+
+One reviewer, who had no part in the plan, estimated from the netlists and the kit's mismatch and
+capacitance figures, with no simulation. The finding below is the one that the schematic's sizes
+answer; the findings on the extraction, the noise bench on a flat ring, the layout fault and CI's
+time with the drawn ring wait for ring_core's layout, which signoff/pending lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8-2
+     - The buffers' first stage nearly spends the phase-spacing row alone: its 0.65/0.15 um nfet and
+       1.3/0.15 um pfet give an adjacent pair's 3 sigma of 11.5 to 15 ps at ss before the ring and
+       the worst of eight pairs (measured later as four times over, R7-4). Twenty samples bound
+       sigma only within 1.37 times, the kit scales mismatch with mult and not m, and the dco bench
+       loaded out0 alone.
+     - Serious
+     - Eight times the first stage's gate area, beyond the four times planned (2.6/5.2 um at
+       0.3 um: four times the width and twice the length),
+       mult= beside m= on every kit device of several fingers (ring_core, buffer, dac, bias), a
+       design aim of mean plus 3 sigma of 8.8 ps on 20 samples, a 200-sample make target at ss
+       (make phases-ss-200), and the phases bench with the divider's input on out0 and its dummies
+       on out1 to out7 through the top cell.
+     - phase_spacing at every corner on 26b4bc0 (6.43, 7.34 and 5.74 ps at tt, ss and ff, each
+       under 8.8 ps) and the 200-sample run at ss on 326b23e: met, 6.65 ps (mean 3.37 ps and sigma 1.10 ps of the 200 spacing errors, the largest 7.28 ps; worst gap, gap 3, at 6.35 ps), 62 CPU-minutes (20 minutes wall at 4 cores).
+

@@ -1014,8 +1014,40 @@ The eight phases missed the phase-spacing row by three to four times (schematic)
    corner). Study decks at ss with mult= on every multi-finger device put the ring's own part
    near 4.7 ps and the buffers' near 53 ps, and a first stage of 3.6/7.2 um at 0.3 um gave about
    7 to 9 ps alone but slowed the ring by 7 to 20%.
-   Fix: not built yet. The first stage grows and lengthens for matching, and the ring and its
-   band capacitors scale with it so that ss holds 890 MHz and ff 465 MHz.
+   Fix: the first stage is 2.6/5.2 um at 0.3 um (four times the width, twice the length), its
+   second stage 1.5 times, and the ring stage 1.5 times with the band unit 1.67 times (about
+   11.9 fF) and the starving devices 1.67 times, so that the ring carries the larger gate at the
+   same frequency. mult= stands beside m= on every kit device of several fingers. On the netlists
+   of 26b4bc0 the phases bench reads 6.43, 7.34 and 5.74 ps at tt, ss and ff (20 samples; the
+   worst gap's abs(mean) + 3 sigma 6.56, 7.58 and 5.74 ps, gap 6), and the dco bench 898.79 MHz
+   at the top at ss and 454.02 MHz at the bottom at ff.
+
+The band step's settling missed at ss once the band bank grew (26b4bc0 before its keeper fix)
+   Cause: the band bank scaled up with the ring (switches 1.5 times, capacitors 1.67 times) grew
+   bit 4's bottom plate by about 1.6 times while its minimum keeper stayed, so the plate's level
+   after the band step of 16 settled more slowly: the dco bench read 0.987 LSB at ss and 1.138
+   LSB at ss and -40 C in the first window 20 ns after the step, against 0.5 (0.129 and 0.077
+   before the scale-up), with the later windows within 0.2 LSB.
+   Fix: bit 4's keeper is twice minimum (0.84/0.15 um). The dco bench then read 0.091 LSB at ss
+   and 0.083 at ss and -40 C, with the top at ss moving from 903.39 to 898.79 MHz.
+
+A wrong sign in the ss transistor run from a detector flip outside the span read (26b4bc0)
+   Cause: the characterisation read the detector's flip at four places of the edges on the loop's
+   20 ps step grid, a quarter step apart, and took the aperture as the span of those flips (21.31
+   to 23.59 ps at ss). On the new sizes the ss transistor run decided early at edge 63 with the
+   divided edge 23.95 ps after the reference, 1.60 ps beyond the offset against a half aperture of
+   1.14 ps, so lock_sign read 1 at ss (0 at tt and ff). The flip depends on where both edges fall
+   on the step's grid, and four places sample that dependence coarsely.
+   First fix, not enough: the flip read at eight places an eighth of a step apart (326b23e), of
+   which the four earlier places are every other one, spanned 21.07 to 23.64 ps, and the rerun at
+   ss decided the same way at edge 63, still a wrong sign.
+   Cause, found next: the characterisation ran the divider at its test ratio of 4, and the
+   transistor run divides by 16. A study deck outside the project (the detector deck of that run,
+   three late decisions before the test) read the flip at ss at 23.2 to 23.4 ps at ratio 4 and
+   24.4 to 24.5 ps at ratio 16, at two of the eight places.
+   Fix: for the loop bench the detector is read with the divider at 16 (c87560c). The offset
+   at ss moved from 22.35 to 23.53 ps with an aperture of 2.36 ps, and the loop bench read no
+   wrong sign at tt, ss and ff.
 
 The phases bench's top found no operating point with the divider counting (ss)
    Cause: with the divider free from time zero, 3 of 20 ss samples failed gmin and source stepping
