@@ -795,6 +795,15 @@ The divider count stopped at ss and ff with "timestep too small"
    Fix: the count run integrates with gear, and the clock source takes the period at full
    precision. The frequency run that sets the clock stays on trap.
 
+CI took about 80 minutes against its 45 (f8d50ea)
+   Cause: with the benches in the rows' order, the loop bench started 960 s in, after the dco
+   bench's five conditions (805 s, each four ngspice runs beside the three model benches'
+   characterisations) and the 60 phases samples. Its detector, now read at eight places with the
+   divider at 16, took 12 to 18 minutes, and the transistor run waits for its offset at its first
+   decision, so the spec part took 3654 s and the faults followed.
+   Fix: not built yet. The eight places are independent and can run on cores of their own, which
+   takes the detector off the transistor run's path.
+
 CI took 67 minutes against its 45 (ca67600)
    Cause: the model bench took 16.9 minutes and 24.2 CPU-minutes at tt on an idle machine
    (43d3b62). One worker read the fast bands and the other the slow, so the band table took 4.3
