@@ -241,17 +241,17 @@ PhaseSummary summarise_phases(const std::vector<SampleFigures>& samples, std::si
             sum += (value - average) * (value - average);
         return Spread{average, std::sqrt(sum / static_cast<double>(values.size() - 1))};
     };
-    auto spread = [&](const std::string& name) {
+    auto spread_by = [&](const auto& sample_value) {
         std::vector<double> values;
         for (std::size_t i = 0; i < samples.size(); ++i)
-            values.push_back(value_of(i, name));
+            values.push_back(sample_value(i));
         return spread_of(values);
     };
+    auto spread = [&](const std::string& name) {
+        return spread_by([&](std::size_t i) { return value_of(i, name); });
+    };
     auto offset = [&](const std::string& phase) {
-        std::vector<double> values;
-        for (std::size_t i = 0; i < samples.size(); ++i)
-            values.push_back(value_of(i, phase + "_delay_ps") - value_of(i, phase + "_ideal_ps"));
-        return spread_of(values);
+        return spread_by([&](std::size_t i) { return value_of(i, phase + "_delay_ps") - value_of(i, phase + "_ideal_ps"); });
     };
 
     PhaseSummary summary{samples.size(), phases, {}, 0, 0, {}, {}, {}, {}, {}};
