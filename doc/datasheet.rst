@@ -158,7 +158,10 @@ The loop bench's figures in the table are from c87560c, on the netlists of 26b4b
 buffers sized for phase spacing), with the detector read with the divider at 16 for the loop.
 The settling runs read settled at tt and ss (the mean moving -0.6 and 1.2 ps over the last 16
 cycles) and swinging about a settled mean at ff (0.7 ps), with lock high in all 16 cycles at
-every corner, and the power at tt is 13.214 mW analog and 0.937 mW logic (14.151 mW), against
+every corner. The transistor runs are step responses in a held gear: read cycle by cycle over their
+last 16 cycles they were drifting (the mean moving -19.9, -18.4 and -18.2 ps, the end of the
+overshoot and the held gear's limit cycle), so none is called locked. The power at tt is 13.214 mW
+analog and 0.937 mW logic (14.151 mW), against
 11.978 mW on the first ring. The transistor run starts at the lock code of the table about the
 target (fine 916.59, 1297.03 and 866.58 at tt, ss and ff), before its first decision within 3, 4
 and 16 ppm of that table, and its reference step at edge 14 is 22 of the held gear's proportional
