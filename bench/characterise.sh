@@ -42,6 +42,8 @@ source "$root/bench/dco_instance.sh"
 work=$SIGNOFF_DIR/characterise
 rm -rf "$work"
 mkdir -p "$work"
+# the detector deck's waveform, one file a session
+wave=$work/detector.txt
 
 target=800e6
 reference_period=20e-9
@@ -533,7 +535,7 @@ detector_run() {
     local stop=$1 step=${target_step:-$detector_step}
     shift
     [ -z "$target_step" ] || set -- "alterparam clock_start=${clock_start:-1e-9}" "alterparam ratio=$detector_ratio" "$@"
-    ngspice_send "$@" "reset" "tran $step $stop 0 $step" "wrdata $work/detector.txt v(out0) v(div) v(ref) v(early)" "destroy all"
+    ngspice_send "$@" "reset" "tran $step $stop 0 $step" "wrdata $wave v(out0) v(div) v(ref) v(early)" "destroy all"
 }
 
 # crossings of a column at half vdd
@@ -557,47 +559,82 @@ value_at() {
 # For the loop bench the divider runs at the transistor run's ratio of 16: at ratio 4 the flip at
 # ss read about 1.1 ps earlier (23.2 to 23.4 ps against 24.4 to 24.5 at two places), and the ss
 # transistor run on 26b4bc0 decided early 23.95 ps after the reference.
+# The first place bisects the whole grid in the worker's session. The other seven start from its
+# flips, each in a session and wave file of its own on a core of its own, since the transistor run
+# waits at its first decision for the offset; run one after another they took 12 to 18 minutes.
+# Each session resets before every run, so a place reads the same flip in either order.
 detector() {
-    local out=$1 rises r middle1 middle0 side open
-    local t1 t2 t3 t4 q2 q4 refs divs skew1 skew0 fall rise clock_start flips=()
-    local centre=() span=() low=() high=() middle=() moving=() pin_low=() pin_high=() q=() pin=()
-    local places="1e-9"
-    [ -z "$target_step" ] || places=$(awk -v s="$target_step" 'BEGIN { for (i = 0; i < 8; i++) printf "%.6e ", 1e-9 + i * s / 8 }')
-
-    for clock_start in $places; do
-        # divided edges, and the reference buffer's delay from an edge placed before them
-        if [ "$detector_ratio" = 4 ]; then
-            detector_run 25n "alterparam edge1=3n" "alterparam edge2=70n" "alterparam edge3=80n" "alterparam edge4=90n"
-        else
-            detector_run 90n "alterparam edge1=3n" "alterparam edge2=200n" "alterparam edge3=210n" "alterparam edge4=220n"
-        fi
-        mapfile -t rises < <(crossings "$work/detector.txt" 3)
-        [ "${#rises[@]}" -ge 4 ] || fail "the divider gives ${#rises[@]} edges in the first run at ratio $detector_ratio"
-        r=("${rises[@]:0:4}")
-        ref_delay=$(crossings "$work/detector.txt" 4 | awk '{ printf "%.6e", $1 - 3e-9; exit }')
-        [ -n "$ref_delay" ] || fail "no reference edge"
-
-        bisect_flips
-        middle1=$(awk -v a="$(cell_skew "${low[1]}")" -v b="$(cell_skew "${high[1]}")" 'BEGIN { printf "%.6e", (a + b) / 2 }')
-        middle0=$(awk -v a="$(cell_skew "${low[0]}")" -v b="$(cell_skew "${high[0]}")" 'BEGIN { printf "%.6e", (a + b) / 2 }')
-        skew1=$(awk -v a="${pin_low[1]}" -v b="${pin_high[1]}" 'BEGIN { printf "%.6e", (a + b) / 2 }')
-        skew0=$(awk -v a="${pin_low[0]}" -v b="${pin_high[0]}" 'BEGIN { printf "%.6e", (a + b) / 2 }')
-        flips+=("$skew1" "$skew0")
-        echo "detector: clock from $clock_start, skew at the flip after early $skew1, after late $skew0" >&2
+    local out=$1 place places=() pids=() status=0 file fall rise
+    flips=()
+    if [ -n "$target_step" ]; then
+        mapfile -t places < <(awk -v s="$target_step" 'BEGIN { for (i = 0; i < 8; i++) printf "%.6e\n", 1e-9 + i * s / 8 }')
+    else
+        places=(1e-9)
+    fi
+    detector_place "${places[0]}" "$work/place_0.txt" "$([ ${#places[@]} = 1 ] && echo "$work/clock_to_q.txt")"
+    read -r -a flips < "$work/place_0.txt"
+    ngspice_stop
+    for place in $(seq 1 $((${#places[@]} - 1))); do
+        ( ngspice_start "$work/detector.sp" "$work/detector_$place.log"
+          wave=$work/detector_$place.txt
+          detector_place "${places[place]}" "$work/place_$place.txt" \
+              "$([ $place = $((${#places[@]} - 1)) ] && echo "$work/clock_to_q.txt")"
+          ngspice_stop ) &
+        pids+=($!)
     done
-
-    # clock to q 50 ps either side: falling after early, rising after late
-    placed_run "$(awk -v m="$middle1" 'BEGIN { print m + 50e-12 }')" "$(awk -v m="$middle0" 'BEGIN { print m - 50e-12 }')"
-    [ "$q2" = 0 ] && [ "$q4" = 1 ] || fail "the detector decides wrongly 50 ps from its offset"
-    fall=$(crossings "$work/detector.txt" 5 fall | awk -v t="$t2" '$1 > t { print $1 - t; exit }')
-    rise=$(crossings "$work/detector.txt" 5 rise | awk -v t="$t4" '$1 > t { print $1 - t; exit }')
-    [ -n "$fall" ] && [ -n "$rise" ] || fail "no detector output edge"
+    # the caller's divider run takes a session of its own, as it did the first place's
+    ngspice_start "$work/detector.sp" "$work/detector.log"
+    for place in "${pids[@]}"; do
+        wait "$place" || status=1
+    done
+    [ "$status" = 0 ] || fail "a place of the detector failed (see $work/detector_*.log)"
+    for place in $(seq 1 $((${#places[@]} - 1))); do
+        read -r -a file < "$work/place_$place.txt" && [ ${#file[@]} = 2 ] || fail "no flips from place $place"
+        flips+=("${file[@]}")
+    done
+    read -r fall rise < "$work/clock_to_q.txt" || fail "no clock to q"
     {
         printf '%s\n' "${flips[@]}" | awk '{ s += $1; if (NR == 1 || $1 < low) low = $1; if (NR == 1 || $1 > high) high = $1 }
             END { printf "offset_ps = %.3f\naperture_ps = %.3f\n", 1e12 * s / NR, 1e12 * (high - low) }'
         echo "clk_to_q_ps = $(awk -v a="$fall" -v b="$rise" 'BEGIN { printf "%.1f", 1e12 * (a > b ? a : b) }')"
     } > "$out"
     echo "detector: q falls $fall, rises $rise" >&2
+}
+
+# the skews at the flips after early and after late with the clock from clock_start, as a line
+# "skew1 skew0" in a file, and with a third argument, the clock to q 50 ps either side of the
+# flips (falling after early, rising after late) as "fall rise" in that file
+detector_place() {
+    local clock_start=$1 out=$2 q_out=${3:-} rises r middle1 middle0 skew1 skew0 fall rise
+    local t1 t2 t3 t4 q2 q4 side open
+    local span=() low=() high=() middle=() moving=() pin_low=() pin_high=() q=() pin=()
+    # divided edges, and the reference buffer's delay from an edge placed before them
+    if [ "$detector_ratio" = 4 ]; then
+        detector_run 25n "alterparam edge1=3n" "alterparam edge2=70n" "alterparam edge3=80n" "alterparam edge4=90n"
+    else
+        detector_run 90n "alterparam edge1=3n" "alterparam edge2=200n" "alterparam edge3=210n" "alterparam edge4=220n"
+    fi
+    mapfile -t rises < <(crossings "$wave" 3)
+    [ "${#rises[@]}" -ge 4 ] || fail "the divider gives ${#rises[@]} edges in the first run at ratio $detector_ratio"
+    r=("${rises[@]:0:4}")
+    ref_delay=$(crossings "$wave" 4 | awk '{ printf "%.6e", $1 - 3e-9; exit }')
+    [ -n "$ref_delay" ] || fail "no reference edge"
+
+    bisect_flips
+    middle1=$(awk -v a="$(cell_skew "${low[1]}")" -v b="$(cell_skew "${high[1]}")" 'BEGIN { printf "%.6e", (a + b) / 2 }')
+    middle0=$(awk -v a="$(cell_skew "${low[0]}")" -v b="$(cell_skew "${high[0]}")" 'BEGIN { printf "%.6e", (a + b) / 2 }')
+    skew1=$(awk -v a="${pin_low[1]}" -v b="${pin_high[1]}" 'BEGIN { printf "%.6e", (a + b) / 2 }')
+    skew0=$(awk -v a="${pin_low[0]}" -v b="${pin_high[0]}" 'BEGIN { printf "%.6e", (a + b) / 2 }')
+    echo "$skew1 $skew0" > "$out"
+    echo "detector: clock from $clock_start, skew at the flip after early $skew1, after late $skew0" >&2
+    [ -n "$q_out" ] || return 0
+
+    placed_run "$(awk -v m="$middle1" 'BEGIN { print m + 50e-12 }')" "$(awk -v m="$middle0" 'BEGIN { print m - 50e-12 }')"
+    [ "$q2" = 0 ] && [ "$q4" = 1 ] || fail "the detector decides wrongly 50 ps from its offset"
+    fall=$(crossings "$wave" 5 fall | awk -v t="$t2" '$1 > t { print $1 - t; exit }')
+    rise=$(crossings "$wave" 5 rise | awk -v t="$t4" '$1 > t { print $1 - t; exit }')
+    [ -n "$fall" ] && [ -n "$rise" ] || fail "no detector output edge"
+    echo "$fall $rise" > "$q_out"
 }
 
 # bisect the skew t_div - t_ref after an early (side 1) and after a late decision (side 0) on a
@@ -665,16 +702,16 @@ placed_run() {
     t4=$(awk -v r="${r[3]}" -v d="$ref_delay" -v s="$s0" 'BEGIN { printf "%.6e", r - s - d }')
     detector_run "$(awk -v t="$t4" 'BEGIN { printf "%.6e", t + 2.2e-9 }')" \
         "alterparam edge1=$t1" "alterparam edge2=$t2" "alterparam edge3=$t3" "alterparam edge4=$t4"
-    mapfile -t refs < <(crossings "$work/detector.txt" 4)
+    mapfile -t refs < <(crossings "$wave" 4)
     [ "${#refs[@]}" = 4 ] || fail "the reference gives ${#refs[@]} edges, not 4"
     t2=${refs[1]}
     t4=${refs[3]}
-    q2=$(value_at "$work/detector.txt" 5 "$(awk -v t="$t2" 'BEGIN { print t + 1.2e-9 }')" | awk -v h="$(level 0.5)" '{ print ($1 > h) }')
-    q4=$(value_at "$work/detector.txt" 5 "$(awk -v t="$t4" 'BEGIN { print t + 1.2e-9 }')" | awk -v h="$(level 0.5)" '{ print ($1 > h) }')
-    q1=$(value_at "$work/detector.txt" 5 "$(awk -v t="${refs[0]}" 'BEGIN { print t + 1.2e-9 }')" | awk -v h="$(level 0.5)" '{ print ($1 > h) }')
-    q3=$(value_at "$work/detector.txt" 5 "$(awk -v t="${refs[2]}" 'BEGIN { print t + 1.2e-9 }')" | awk -v h="$(level 0.5)" '{ print ($1 > h) }')
+    q2=$(value_at "$wave" 5 "$(awk -v t="$t2" 'BEGIN { print t + 1.2e-9 }')" | awk -v h="$(level 0.5)" '{ print ($1 > h) }')
+    q4=$(value_at "$wave" 5 "$(awk -v t="$t4" 'BEGIN { print t + 1.2e-9 }')" | awk -v h="$(level 0.5)" '{ print ($1 > h) }')
+    q1=$(value_at "$wave" 5 "$(awk -v t="${refs[0]}" 'BEGIN { print t + 1.2e-9 }')" | awk -v h="$(level 0.5)" '{ print ($1 > h) }')
+    q3=$(value_at "$wave" 5 "$(awk -v t="${refs[2]}" 'BEGIN { print t + 1.2e-9 }')" | awk -v h="$(level 0.5)" '{ print ($1 > h) }')
     [ "$q1" = 1 ] && [ "$q3" = 0 ] || fail "the detector misses a decision 1.25 ns from a divided edge"
-    mapfile -t divs < <(crossings "$work/detector.txt" 3)
+    mapfile -t divs < <(crossings "$wave" 3)
     pin_skew1=$(printf '%s\n' "${divs[@]}" | awk -v t="$t2" '{ d = $1 - t; if (best == "" || d * d < best * best) best = d } END { printf "%.6e", best }')
     pin_skew0=$(printf '%s\n' "${divs[@]}" | awk -v t="$t4" '{ d = $1 - t; if (best == "" || d * d < best * best) best = d } END { printf "%.6e", best }')
 }
@@ -684,9 +721,9 @@ divider() {
     local out=$1 stop
     stop=$(awk -v f=$clock_frequency 'BEGIN { printf "%.6e", 3e-9 + 26 / f }')
     detector_run "$stop" "alterparam ratio=16" "alterparam edge1=200n" "alterparam edge2=210n" "alterparam edge3=220n" "alterparam edge4=230n"
-    crossings "$work/detector.txt" 2 > "$work/clock_edges.txt"
-    crossings "$work/detector.txt" 3 > "$work/div_rises.txt"
-    crossings "$work/detector.txt" 3 fall > "$work/div_falls.txt"
+    crossings "$wave" 2 > "$work/clock_edges.txt"
+    crossings "$wave" 3 > "$work/div_rises.txt"
+    crossings "$wave" 3 fall > "$work/div_falls.txt"
     awk -v f=$clock_frequency -v n=16 '
         FILENAME ~ /clock_edges/ { clock[c++] = $1; next }
         FILENAME ~ /div_rises/ { rise[r++] = $1; next }
