@@ -560,35 +560,40 @@ value_at() {
 # ss read about 1.1 ps earlier (23.2 to 23.4 ps against 24.4 to 24.5 at two places), and the ss
 # transistor run on 26b4bc0 decided early 23.95 ps after the reference.
 # The first place bisects the whole grid in the worker's session. The other seven start from its
-# flips, each in a session and wave file of its own on a core of its own, since the transistor run
+# flips in four sessions of their own beside it, places k and k + 4 in one, since the transistor run
 # waits at its first decision for the offset; run one after another they took 12 to 18 minutes.
-# Each session resets before every run, so a place reads the same flip in either order.
+# Each session of the kit's models takes about 360 MB, so seven at each of three corners beside
+# the model bench's characterisations came within 5 GB of the machine's 24. Each session resets
+# before every run, so a place reads the same flip in any session and order.
+detector_sessions=4
 detector() {
-    local out=$1 place places=() pids=() status=0 file fall rise
+    local out=$1 place places=() pids=() status=0 file fall rise session last
     flips=()
     if [ -n "$target_step" ]; then
         mapfile -t places < <(awk -v s="$target_step" 'BEGIN { for (i = 0; i < 8; i++) printf "%.6e\n", 1e-9 + i * s / 8 }')
     else
         places=(1e-9)
     fi
-    detector_place "${places[0]}" "$work/place_0.txt" "$([ ${#places[@]} = 1 ] && echo "$work/clock_to_q.txt")"
+    last=$((${#places[@]} - 1))
+    detector_place "${places[0]}" "$work/place_0.txt" "$([ $last = 0 ] && echo "$work/clock_to_q.txt")"
     read -r -a flips < "$work/place_0.txt"
     ngspice_stop
-    for place in $(seq 1 $((${#places[@]} - 1))); do
-        ( ngspice_start "$work/detector.sp" "$work/detector_$place.log"
-          wave=$work/detector_$place.txt
-          detector_place "${places[place]}" "$work/place_$place.txt" \
-              "$([ $place = $((${#places[@]} - 1)) ] && echo "$work/clock_to_q.txt")"
+    for session in $(seq 1 $((last < detector_sessions ? last : detector_sessions))); do
+        ( ngspice_start "$work/detector.sp" "$work/detector_$session.log"
+          wave=$work/detector_$session.txt
+          for place in $(seq "$session" "$detector_sessions" "$last"); do
+              detector_place "${places[place]}" "$work/place_$place.txt" "$([ "$place" = $last ] && echo "$work/clock_to_q.txt")"
+          done
           ngspice_stop ) &
         pids+=($!)
     done
-    # the caller's divider run takes a session of its own, as it did the first place's
-    ngspice_start "$work/detector.sp" "$work/detector.log"
     for place in "${pids[@]}"; do
         wait "$place" || status=1
     done
     [ "$status" = 0 ] || fail "a place of the detector failed (see $work/detector_*.log)"
-    for place in $(seq 1 $((${#places[@]} - 1))); do
+    # the caller's divider run takes a session of its own, as it did the first place's
+    ngspice_start "$work/detector.sp" "$work/detector.log"
+    for place in $(seq 1 "$last"); do
         read -r -a file < "$work/place_$place.txt" && [ ${#file[@]} = 2 ] || fail "no flips from place $place"
         flips+=("${file[@]}")
     done
