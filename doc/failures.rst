@@ -801,8 +801,61 @@ CI took about 80 minutes against its 45 (f8d50ea)
    characterisations) and the 60 phases samples. Its detector, now read at eight places with the
    divider at 16, took 12 to 18 minutes, and the transistor run waits for its offset at its first
    decision, so the spec part took 3654 s and the faults followed.
-   Fix: not built yet. The eight places are independent and can run on cores of their own, which
-   takes the detector off the transistor run's path.
+   Fix: the first place bisects the whole grid, and the other seven start from its flips in
+   sessions of their own beside it (56178fd, four sessions from 4bda7bb). At tt on 56178fd, with
+   the model bench beside it, the detector took 5.4 minutes wall against about 15, and its offset,
+   aperture and clock to q (18.509 ps, 1.612 ps, 269.7 ps) and every flip were those of the serial
+   reading on c87560c, as were every figure of the loop bench (lock 12.91 ps, power 14.151 mW,
+   replay 2.5479 ps). The loop bench took 47.2 CPU-minutes and 27.2 minutes wall there. The CI run
+   on 0e021e8 below shows what this left.
+
+The dco bench passed its 15-minute key in a CI run of 3a630b8
+   Cause: at nice 10, the dco bench's five conditions (5.1 CPU-minutes each on an idle machine,
+   4bda7bb, two sessions apiece) shared the eight cores with the three model benches'
+   characterisations (twelve sessions a corner, also at nice 10). The conditions took 805 to 834 s on f8d50ea here, and
+   passed 900 s at tt and at ff 110 C on 3a630b8 in a CI run elsewhere, so dac_settle and
+   range_low_hot had no figure and the band fault could catch nothing.
+   Fix: the dco and phases benches run at the normal priority (0e021e8), and their keys are 30
+   and 10 minutes (4bda7bb). On 0e021e8 the five conditions took 433 to 465 s.
+
+The divider bench passed its 10-minute key at tt and ss (0e021e8)
+   Cause: the divider bench, at nice 10, starts with the loop bench, whose three
+   characterisations then ran eleven sessions each once the detector's places ran beside one
+   another; its 2.7 CPU-minutes a corner did not fit in 10 minutes of wall time.
+   Fix: every bench but the model runs at the normal priority, and the divider's key is 30
+   minutes (4bda7bb).
+
+CI took 66 minutes against its 45 and failed at the divider's key (0e021e8)
+   Cause: the whole run took 369 CPU-minutes (user time of the whole of .ci/run), which on eight
+   cores is 46 minutes even with every core busy throughout. signoff started the dco bench's five
+   conditions and the model's three corners first, then the sixty phases samples five at a time
+   beside the model, so the loop bench started 861 s in (960 on f8d50ea). Its characterisations
+   then ran three at once with the detector's places (about 33 sessions on 8 cores, 19.2 GB of the
+   machine's 24 in use with seven place sessions a corner), the detector ended 10 to 12 minutes
+   after the bench began, and the ff bench, whose transistor run takes about 24 CPU-minutes alone,
+   ended 36 minutes after it began. The spec part took 3048 s, and the faults 735 s: the model fault now runs the dco bench
+   (dac_settle, 14.1 LSB against 0.5 on a patched copy at tt), in place of three model benches,
+   but signoff gives each fault two cores, so the two dco faults ran two corners and then the
+   third.
+   On 4bda7bb (every bench but the model at the normal priority, the detector's later places in
+   four sessions for memory, at most 16.7 GB in use) CI passed in 68.6 minutes (378 CPU-minutes):
+   the dco conditions took 355 to 398 s, the loop bench started 792 to 806 s in, its detector
+   ended 13.5 to 16.4 minutes after the bench began, its transistor runs 21 to 24 minutes after
+   that, and the ff bench 41.8 minutes after it began; the spec part took 3314 s and the faults
+   643 s. Each figure of its table, read row by row, was the one that the datasheet gives from
+   26b4bc0 and c87560c, and the detector's offsets and apertures those of c87560c.
+   Fix: not found within the budget. The loop bench takes about 47 CPU-minutes a corner against
+   its 20 (transistor run about 24, detector at eight places 14.3, table about the target 2.5,
+   code step 2.3, settling run 1.9, replay 1.8), the model bench about 24 against 10, and the dco
+   bench 5.1 a condition against 5, run eleven times in a CI run (five conditions, six under the
+   two dco faults). A CI run within 45 minutes needs these near their budgets; the largest single
+   parts are the detector's runs, each of which counts the divider from reset to its fourth
+   divided edge at ratio 16 (about 15 s of analysis a run, 53 runs a corner), and the transistor
+   run itself. Two study decks at tt (not committed) put the kit cells aside as a cause there:
+   dropping the detector deck's five static ratio drivers cut a run's analysis from 14.9 to
+   12.8 s, but the transistor deck's first 30 ns took 25.9 s of analysis with its 22 code, ratio
+   and pd drivers as kit cells and 26.9 s with them as behavioural sources, so its time is the
+   analog blocks' own.
 
 CI took 67 minutes against its 45 (ca67600)
    Cause: the model bench took 16.9 minutes and 24.2 CPU-minutes at tt on an idle machine
