@@ -175,8 +175,10 @@ which is not a row and was not looked into. The detector's offset and aperture r
 are 18.51 and 1.61 ps at tt, 23.53 and 2.36 ps at ss and 16.15 and 3.81 ps at ff. The bench took
 38.4, 34.4 and 48.3 CPU-minutes at tt, ss and ff (29.6, 26.7 and 39.5 minutes wall, the three
 at once on 8 cores beside other runs). On 56178fd, with the detector's later places read beside
-one another, the bench at tt gave the same detector reading and every figure above unchanged, in
-47.2 CPU-minutes (27.2 wall, beside the model bench at tt and a dco run).
+one another, the bench at tt (schematic) gave the same detector reading and every figure above
+unchanged, in 47.2 CPU-minutes (27.2 wall, beside the model bench at tt and a dco run); read
+cycle by cycle, its settling run settled and its transistor run drifted over their last 16
+cycles, as on c87560c, so the transistor run is not called locked.
 
 On 5ff5061, the first ring, with the slip-based lock and the 7.1 fF band unit: There the settling runs locked 91, 104 and 88 cycles in at tt, ss and ff and read
 settled over their last 16 cycles (the mean moving -0.4, 1.4 and -0.3 ps), and the power at tt was
