@@ -317,4 +317,5 @@ logic's lock output rose at edge 150 and stayed high, and over the last 16 cycle
 16.63 ps peak to peak with its mean moving -1.9 ps (settled), so lock_pp_ps and locked_cycles (16
 of 16) are met in this run. The lock plot (doc/plots/lock_tt.png) is drawn from it. An earlier run
 on 0604452, before the div route, locked at edge 150 with 15.44 ps. The whole loop has not been
-run at ss or ff.
+run at ss or ff, and it has not been rerun on the ring and buffers sized for phase spacing
+(26b4bc0), so its figures are those of the first ring.

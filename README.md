@@ -64,7 +64,8 @@ signoff/pending, which CI prints.
 | flow rows | | not built | | | flow bench |
 
 Every run above is `signoff sim signoff/magvane.toml BENCH --corner X` on the commit named. The
-whole transistor loop (`make full-loop CORNER=tt`, schematic, 48d2f17) locked at edge 150 of 176
+whole transistor loop (`make full-loop CORNER=tt`, schematic, 48d2f17, on the first ring, before
+the ring and buffers were sized for phase spacing on 26b4bc0) locked at edge 150 of 176
 with 16.63 ps peak to peak, its mean moving -1.9 ps over its last 16 cycles (settled), and the
 lock output high in all of them. Supply pushing at 800 MHz is
 101.3 %/V at tt (dco bench, schematic, 26b4bc0). The transistor runs of the loop bench are step
