@@ -2,17 +2,27 @@ SHELL := bash
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all model cosim test loop check signoff pending plots clean
+.PHONY: all model logic-bench cosim test loop check signoff pending plots clean
 
 all: model cosim
 
 # a build folder copied from another place keeps that place in its cache, and CMake refuses it
-model:
+define configure_model
 	@cache=$(BUILD)/model/CMakeCache.txt; \
 	if [ -f $$cache ] && ! grep -qx "CMAKE_CACHEFILE_DIR:INTERNAL=$(abspath $(BUILD)/model)" $$cache; then \
 	    echo "removing $(BUILD)/model, built in another folder"; rm -rf $(BUILD)/model; fi
 	cmake -S model -B $(BUILD)/model -DCMAKE_BUILD_TYPE=Release >/dev/null
+endef
+
+model:
+	$(configure_model)
 	cmake --build $(BUILD)/model -j $(JOBS)
+
+# the logic faults' build: a patched copy needs only the logic bench, not the model's tools or the
+# co-simulation library
+logic-bench:
+	$(configure_model)
+	cmake --build $(BUILD)/model --target logic_bench -j $(JOBS)
 
 include rtl/rtl.mk
 
