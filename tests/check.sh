@@ -9,7 +9,8 @@ step() {
   local name=$1
   shift
   echo "== $name"
-  if "$@"; then
+  TIMEFORMAT="time: $name: %R s wall, %U s user, %S s sys"
+  if time "$@"; then
     passed=$((passed + 1))
     echo "ok: $name"
   else
