@@ -18,6 +18,35 @@ final_skip=30e-9
 supply_delta=0.05
 
 fail() { echo "dco: $*" >&2; exit 1; }
+
+# fine step figures from a table of band, from, to and step_hz
+# A carry (to = from + 1) whose step does not rise gives the bang-bang loop a local wrong sign, so
+# it is counted, while fine_step_khz takes the largest step of either sign.
+step_figures() {
+    awk 'NR == 1 { if ($0 != "band from to step_hz") { print "dco: no steps header in " FILENAME > "/dev/stderr"; bad = 1; exit 1 } next }
+        {
+            if (NF != 4 || $1 !~ /^[0-9]+$/ || $2 !~ /^[0-9]+$/ || $3 !~ /^[0-9]+$/ || $4 !~ /^-?[0-9]+(\.[0-9]+)?$/) {
+                print "dco: unparsed steps line " NR ": " $0 > "/dev/stderr"; bad = 1; exit 1
+            }
+            step = $4 < 0 ? -$4 : $4
+            if (worst == "" || step > worst) worst = step
+            if ($3 == $2 + 1) {
+                carries++
+                if ($4 <= 0) { reversals++; print "dco: no rise from fine " $2 " to " $3 > "/dev/stderr" }
+            }
+        }
+        END {
+            if (bad) exit 1
+            if (carries == 0) { print "dco: no carry in the steps table" > "/dev/stderr"; exit 1 }
+            printf "fine_step_khz = %.2f\ncarry_reversals = %d\n", worst / 1e3, reversals
+        }' "$1"
+}
+if [ "${1:-}" = --steps ]; then
+    [ $# = 2 ] || fail "usage: dco.sh --steps FILE"
+    step_figures "$2"
+    exit
+fi
+
 for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD; do
     [ -n "${!name:-}" ] || fail "$name is not set"
 done
@@ -325,8 +354,7 @@ done
 echo "$chosen 0 2047 $(awk -v a="${frequency[$chosen,0,$short_cycles]}" -v b="${frequency[$chosen,2047,$short_cycles]}" 'BEGIN { printf "%.1f", (b - a) / 2047 }')" >> "$steps"
 cat "$steps" >&2
 
-awk 'NR > 1 { step = $4 < 0 ? -$4 : $4; if (worst == "" || step > worst) worst = step; if ($4 <= 0) print "dco: no rise from fine " $2 " to " $3 > "/dev/stderr" }
-    END { printf "fine_step_khz = %.2f\n", worst / 1e3 }' "$steps"
+step_figures "$steps"
 
 settle=$dir/settle.txt
 echo "from_band from_fine to_band to_fine worst_lsb" > "$settle"
