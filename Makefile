@@ -17,7 +17,7 @@ model:
 include rtl/rtl.mk
 
 test: model rtl-tests
-	ctest --test-dir $(BUILD)/model --output-on-failure
+	ctest --test-dir $(BUILD)/model --no-tests=error --output-on-failure
 
 loop: all
 	signoff sim signoff/magvane.toml loop --corner tt

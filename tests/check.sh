@@ -19,7 +19,7 @@ step() {
 }
 
 step build make all
-step unit-tests ctest --test-dir build/model --output-on-failure
+step unit-tests ctest --test-dir build/model --no-tests=error --output-on-failure
 step logic-tests make rtl-tests
 step logic-power-tests bash bench/logic_power/test.sh
 step loop-figures-tests bash tests/loop_figures.sh
