@@ -42,8 +42,8 @@ module calibration_test;
   int passed = 0;
   int failed = 0;
 
-  task automatic check(input string name, input int value, input int expected);
-    if (value == expected)
+  task automatic check(input string name, input integer value, input integer expected);
+    if (value === expected)
       passed++;
     else begin
       failed++;
@@ -51,8 +51,8 @@ module calibration_test;
     end
   endtask
 
-  task automatic check_range(input string name, input int value, input int low, input int high);
-    if (value >= low && value <= high)
+  task automatic check_range(input string name, input integer value, input int low, input int high);
+    if (!$isunknown(value) && value >= low && value <= high)
       passed++;
     else begin
       failed++;

@@ -22,8 +22,8 @@ module clock_gate_test;
   int passed = 0;
   int failed = 0;
 
-  task automatic check(input string name, input int value, input int expected);
-    if (value == expected)
+  task automatic check(input string name, input integer value, input integer expected);
+    if (value === expected)
       passed++;
     else begin
       failed++;

@@ -43,8 +43,8 @@ module closed_loop_test;
   int passed = 0;
   int failed = 0;
 
-  task automatic check(input string name, input int value, input int expected);
-    if (value == expected)
+  task automatic check(input string name, input integer value, input integer expected);
+    if (value === expected)
       passed++;
     else begin
       failed++;
@@ -52,8 +52,8 @@ module closed_loop_test;
     end
   endtask
 
-  task automatic check_below(input string name, input int value, input int limit);
-    if (value >= 0 && value < limit)
+  task automatic check_below(input string name, input integer value, input int limit);
+    if (!$isunknown(value) && value >= 0 && value < limit)
       passed++;
     else begin
       failed++;

@@ -42,8 +42,8 @@ module filter_test;
   int passed = 0;
   int failed = 0;
 
-  task automatic check(input string name, input int value, input int expected);
-    if (value == expected)
+  task automatic check(input string name, input integer value, input integer expected);
+    if (value === expected)
       passed++;
     else begin
       failed++;
@@ -518,7 +518,7 @@ module filter_test;
     check("tracking second", fine_after[1], 500 + 2);
     check("tracking third", fine_after[2], 500 + 3);
     check("tracking reversal", fine_after[4], 500 - 1);
-    check("tracking integrator", int'(dut.filter.integral) * 16 + int'(dut.filter.integral_low), 32);
+    check("tracking integrator", integer'(dut.filter.integral) * 16 + integer'(dut.filter.integral_low), 32);
 
     // a fractional step of 24 sixteenths: over a run of equal decisions the code's mean, less the
     // integrator's share, is Kp = 1.5 lsb, and the integrator moves 3/16 lsb a decision

@@ -67,11 +67,18 @@ module tracking_step_test;
 
   always #10 clock = !clock;
 
+  // the design's constants, pinned so that a change to them fails here. the thresholds count long
+  // decisions per 512.
+  localparam int TARGET_STEP_FS = 1900;
+  localparam int LONG_RUN       = 8;
+  localparam int RAISE_ABOVE    = 128;
+  localparam int LOWER_BELOW    = 96;
+
   int passed = 0;
   int failed = 0;
 
-  task automatic check(input string name, input int value, input int expected);
-    if (value == expected)
+  task automatic check(input string name, input integer value, input integer expected);
+    if (value === expected)
       passed++;
     else begin
       failed++;
@@ -149,7 +156,7 @@ module tracking_step_test;
   // long_decisions, then alternation
   task automatic decisions_with(input int count, input int long_decisions);
     int length;
-    length = dut.LONG_RUN + long_decisions;
+    length = LONG_RUN + long_decisions;
     level = !level;
     for (int k = 0; k < count; k++) begin
       if (k >= length)
@@ -173,14 +180,14 @@ module tracking_step_test;
   int held_step;
 
   initial begin
-    raising_64 = dut.RAISE_ABOVE / 8 + 1;
+    raising_64 = RAISE_ABOVE / 8 + 1;
     repeat (2) @(posedge clock);
     #3 reset_n = 1'b1;
     repeat (2) @(posedge clock);
     check("reset step", step, 16);
 
     // seeds against s W N 4096 / (dC T_ref) at s = 1.9 ps, rounded half up
-    check("target step", int'(dut.TARGET_STEP_FS), 1900);
+    check("target step", int'(dut.TARGET_STEP_FS), TARGET_STEP_FS);
     check_seed("W 32, N 16, dC 12", 32, 16, 12, 17);
     check("code first, after 13 cycles", code_cycles, 13);
     check("seed 13 cycles after the code", seed_cycles, 26);
@@ -284,32 +291,32 @@ module tracking_step_test;
     // a run holding RAISE_ABOVE long decisions, it decides whether the window raises the step
     adapt_window = 2'd3;
     enter_tracking();
-    runs(dut.LONG_RUN, 512);
+    runs(LONG_RUN, 512);
     check("runs of LONG_RUN lower", step, 28);
-    runs(dut.LONG_RUN + dut.RAISE_ABOVE, dut.LONG_RUN + dut.RAISE_ABOVE);
-    runs(dut.LONG_RUN, dut.LONG_RUN);
-    runs(1, 512 - 2 * dut.LONG_RUN - dut.RAISE_ABOVE);
+    runs(LONG_RUN + RAISE_ABOVE, LONG_RUN + RAISE_ABOVE);
+    runs(LONG_RUN, LONG_RUN);
+    runs(1, 512 - 2 * LONG_RUN - RAISE_ABOVE);
     check("RAISE_ABOVE and a run of LONG_RUN hold", step, 28);
-    runs(dut.LONG_RUN + dut.RAISE_ABOVE, dut.LONG_RUN + dut.RAISE_ABOVE);
-    runs(dut.LONG_RUN + 1, dut.LONG_RUN + 1);
-    runs(1, 512 - 2 * dut.LONG_RUN - dut.RAISE_ABOVE - 1);
+    runs(LONG_RUN + RAISE_ABOVE, LONG_RUN + RAISE_ABOVE);
+    runs(LONG_RUN + 1, LONG_RUN + 1);
+    runs(1, 512 - 2 * LONG_RUN - RAISE_ABOVE - 1);
     check("RAISE_ABOVE and a run of LONG_RUN + 1 raise", step, 29);
 
     // thresholds over a window of 512: above RAISE_ABOVE raises, below LOWER_BELOW lowers
     leave_tracking();
     enter_tracking();
-    window_with(dut.RAISE_ABOVE + 1);
+    window_with(RAISE_ABOVE + 1);
     check("RAISE_ABOVE + 1 raises", step, 30);
-    window_with(dut.RAISE_ABOVE);
+    window_with(RAISE_ABOVE);
     check("RAISE_ABOVE holds", step, 30);
-    window_with(dut.LOWER_BELOW);
+    window_with(LOWER_BELOW);
     check("LOWER_BELOW holds", step, 30);
-    window_with(dut.LOWER_BELOW - 1);
+    window_with(LOWER_BELOW - 1);
     check("LOWER_BELOW - 1 lowers", step, 29);
-    window_with((dut.LOWER_BELOW + dut.RAISE_ABOVE) / 2);
+    window_with((LOWER_BELOW + RAISE_ABOVE) / 2);
     check("between the thresholds holds", step, 29);
     runs(512, 511);
-    check("long count saturated", dut.long_count, dut.RAISE_ABOVE + 1);
+    check("long count saturated", dut.long_count, RAISE_ABOVE + 1);
     decide(level);
     check("a saturated long count raises", step, 30);
 
@@ -319,7 +326,7 @@ module tracking_step_test;
     enter_tracking();
     level = !level;
     for (int k = 0; k < 64; k++) begin
-      if (k >= dut.LONG_RUN + dut.RAISE_ABOVE / 8 + 1)
+      if (k >= LONG_RUN + RAISE_ABOVE / 8 + 1)
         level = !level;
       decide(level);
     end
