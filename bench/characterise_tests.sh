@@ -228,13 +228,19 @@ first_answer() {
     done
     return 1
 }
+# a part may give no band, but 16 bands a chain are the whole table, which must give its band
 early_agrees() {
     local k found whole
     whole=$(target=$1 choose_band "$work/bands.txt")
+    [ -n "$whole" ] || { echo "target $1: no band from the whole table"; return 1; }
     for k in $(seq 0 16); do
         for ahead in 0 2 6; do
             part "$k" "$ahead" > "$work/part.txt"
-            found=$(target=$1 early_band "$work/part.txt") || continue
+            if ! found=$(target=$1 early_band "$work/part.txt"); then
+                [ "$k" -lt 16 ] && continue
+                echo "target $1: no early band from the whole table, which gives $whole"
+                return 1
+            fi
             [ "$found" = "$whole" ] || { echo "target $1, $k bands a chain: $found against $whole"; return 1; }
         done
     done
@@ -252,7 +258,7 @@ check "early band: mid codes read ahead wait for the band's ends" \
 early_failures=0
 for w in $(seq 0.05 0.1 0.95); do
     for b in 0 3 14 27 30; do
-        early_agrees "$(between $b $((b + 1)) "$w")" > /dev/null || early_failures=$((early_failures + 1))
+        early_agrees "$(between $b $((b + 1)) "$w")" || early_failures=$((early_failures + 1))
     done
 done
 check "early band: the whole table's band over a sweep of targets and parts" [ $early_failures = 0 ]
