@@ -113,9 +113,11 @@ activity=$cases/logic_activity_locked.txt
 if bash "$root/bench/logic_power.sh" "$activity" --from 16 --dir "$work/run" > "$work/run.txt" 2> "$work/run_err.txt"; then
     power=$(figure logic_power_mw "$work/run.txt")
     cells=$(figure logic_cells "$work/run.txt")
-    # the logic changes, so only a unit slip of a factor of ten or more is caught here
-    if awk -v p="$power" 'BEGIN { exit !(p > 0.1 && p < 10) }' && [ "${cells:-0}" -gt 100 ]; then pass "example run: $power mW, $cells cells"
-    else miss "example run: '$power' mW, '$cells' cells"; fi
+    # the example read 1.104 mW on the logic of 061f2ae (0.733 mW on its first commit). the band
+    # of 35% lets the logic grow while a factor of 2 either way fails. a change to the logic that
+    # takes it outside must update the figure here once its cause is understood.
+    if within "$power" 1.104 0.35 && [ "${cells:-0}" -gt 100 ]; then pass "example run: $power mW, $cells cells"
+    else miss "example run: '$power' mW, '$cells' cells, not 1.104 mW within 35%"; fi
     expected=$(awk '/^[0-9]/ { if ($1 >= 16) { early += ($3 != last_early); div += 2 * $7; clock += 2 } last_early = $3 }
         END { print clock, early, div }' "$activity")
     counted=$(awk '
