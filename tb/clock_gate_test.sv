@@ -58,7 +58,7 @@ module clock_gate_test;
   always @(negedge gated_clock) begin
     if ($realtime - risen != 10.0)
       short_pulses++;
-    if (sampled != 8'(count - 8'd1))
+    if (sampled !== 8'(count - 8'd1))
       stale_samples++;
   end
 
