@@ -1125,3 +1125,68 @@ A frequency bound could not show a stale 800 MHz code under mismatch
    1.7% high with mismatch off at tt.
    Fix: the code table records a digest of the files that set the code and the bench refuses a
    table whose digest differs, while a 15% bound catches a wrong code.
+
+The dco bench called a carry that stepped backwards met
+   Cause: the fine step was read as an absolute value, and a carry whose step did not rise was
+   only printed. A steps table with -120 kHz from 511 to 512 read fine_step_khz = 120.00 and
+   failed nothing, while a non-monotonic carry gives the bang-bang loop a local wrong sign.
+   Fix: the bench counts the carries whose step does not rise as carry_reversals, and the row
+   fine_monotonic holds it at 0. The same table now reads carry_reversals = 2 (its zero step
+   from 1535 to 1536 counts too). On a copy of a33cb68 that counted only steps below -1 GHz, the
+   test dco_steps_reversed failed with "stdout was fine_step_khz = 120.00 carry_reversals = 0".
+   At tt on 64b3b76 the bench read carry_reversals = 0 at 27, -40 and 110 C, and at 27 C its
+   other figures were those of 26b4bc0 (dco bench, schematic).
+
+The Icarus tests passed on unknown values
+   Cause: the check task of seven testbenches took its value as int, which turns an unknown into
+   0, so every check that expects 0 passed on X.
+   Fix: the checks take integer and compare with ===, the range checks refuse an unknown, and
+   the filter test's integrator sum and the clock gate test's sampled count are 4-state. On copies
+   of a33cb68 the testbenches before the fix passed every check, and after it:
+
+   ======================================== ================== ===========================================
+   Copy                                     Test, failed       First message
+   ======================================== ================== ===========================================
+   cal_fail reset and cleared to X          calibration, 3/136 nearer band: no cal_fail: X, expected 0
+   cal_fail reset and cleared to X          filter, 1/1700     status reset, step 16: X, expected 16384
+   lol cleared to X                         lock, 2/32         ratio write: lol clears: X, expected 0
+   lol cleared to X                         closed loop, 2/85  cold start: no lol: X, expected 0
+   no_gain X where the gain is positive     fine solver, 1/14  half way: gain: X, expected 0
+   ======================================== ================== ===========================================
+
+   The lock and closed-loop tests read no cal_fail, hence the copy with lol. The clock gate test
+   checks its own counters, which cannot be unknown, and no copy was run for it.
+
+The tracking step's test followed the design's thresholds
+   Cause: tracking_step_test built its stimulus and its expectations from the design's LONG_RUN,
+   RAISE_ABOVE and LOWER_BELOW, so copies with other thresholds passed 53 of 53.
+   Fix: the test pins them (8, 128 and 96) beside TARGET_STEP_FS. On copies of a33cb68, RAISE_ABOVE
+   64 and LOWER_BELOW 40 failed 8 of 53 ("RAISE_ABOVE holds: 31, expected 30"), and LONG_RUN 5
+   failed 8 of 53 ("runs of LONG_RUN lower: 30, expected 28").
+
+An early band that never answered passed the characterisation tests
+   Cause: the early-band sweep skipped every part of the table that gave no band, the whole table
+   among them.
+   Fix: the whole table (16 bands a chain) must give the whole table's band at every target of
+   the sweep. A copy of a33cb68 whose early band gave no answer from 300 to 400 MHz passed every
+   check before, and now fails the sweep alone at 20 targets ("target 388775417: no early band
+   from the whole table, which gives 27").
+
+CTest cases passed on any failure and on a wrong exit code
+   Cause: eight cases marked WILL_FAIL passed on any non-zero exit whatever they printed, the two
+   phase_noise output checks matched their output with PASS_REGULAR_EXPRESSION, which ignores the
+   exit code, and ctest passed when it found no tests.
+   Fix: those cases run through the measurement test runner, which now requires a failure's
+   message where one is given, and the output checks compare the whole output and the exit code.
+   ctest runs with --no-tests=error (in a folder without tests it exits 0 without the option and 8
+   with it). On a copy of a33cb68 whose phase_noise worst exited 1 after its figures and whose
+   logic_bench refused every file with its usage (exit 2), phase_noise_worst failed with "exit
+   '1'", and the three logic_bench cases with "the failure printed usage: logic_bench PARAMS
+   without" their message.
+
+The logic power example passed from 0.1 to 10 mW
+   Cause: the band allowed a factor of ten either way, since the logic changes.
+   Fix: the example is held within 35% of 1.104 mW, its figure on 061f2ae, so a factor of 2
+   either way fails. A copy of a33cb68 whose report read twice the power failed with "example
+   run: '2.207432' mW, '3336' cells, not 1.104 mW within 35%", beside the report total and the
+   flops, where the old band held 2.2 mW.
