@@ -95,6 +95,7 @@ figures=$dir/figures.txt
 "$measure" phases "$waveform" --vdd "$vdd" --from "$skip" --cycles $cycles > "$figures" \
     || fail "measure failed on $waveform"
 rm -f "$waveform"
+grep -q '^duty_error_pct = ' "$figures" || fail "no duty error in $figures"
 
 # Mismatch alone moves a sample's frequency by several percent at the table's code, so this bound
 # catches a wrong code, and the digest above a stale table.

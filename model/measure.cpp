@@ -41,9 +41,10 @@ const char* usage =
     "output from its first rising edge after S, and prints each output's mean delay after the first's\n"
     "rising edge (in 0 to one period) with its ideal, its duty and its 20 to 80% rise and fall, each\n"
     "adjacent gap's error against a period over the number of outputs (the last gap runs to the first\n"
-    "output's next edge), and the largest absolute gap error. phase-summary reads the figures that phases\n"
-    "printed for each of N samples, one file a sample, and prints each gap's mean, sigma and\n"
-    "abs(mean) + 3 sigma, the worst of those, and each output's figures with their sigma.\n";
+    "output's next edge), the largest absolute gap error, and the largest abs(duty - 50%) over the\n"
+    "outputs. phase-summary reads the figures that phases printed for each of N samples, one file a\n"
+    "sample, and prints each gap's mean, sigma and abs(mean) + 3 sigma, the worst of those, the duty\n"
+    "error's mean, sigma and mean + 3 sigma, and each output's figures with their sigma.\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;

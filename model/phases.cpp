@@ -93,7 +93,7 @@ PhaseFigures measure_phases(const std::vector<double>& time, const std::vector<P
     std::vector<double> edges0(start, start + static_cast<std::ptrdiff_t>(cycles + 1));
     double period = (edges0.back() - edges0.front()) / static_cast<double>(cycles);
 
-    PhaseFigures figures{period, cycles, {}, {}, {}, {}, {}, {}, 0};
+    PhaseFigures figures{period, cycles, {}, {}, {}, {}, {}, {}, 0, 0};
     std::size_t count = outputs.size();
 
     for (std::size_t k = 0; k < count; ++k) {
@@ -145,6 +145,7 @@ PhaseFigures measure_phases(const std::vector<double>& time, const std::vector<P
         figures.delay.push_back(mean(delays));
         figures.ideal.push_back(period * static_cast<double>(k) / static_cast<double>(count));
         figures.duty.push_back(mean(highs) / period);
+        figures.duty_error = std::max(figures.duty_error, std::abs(figures.duty.back() - 0.5));
         figures.rise.push_back(mean(rises));
         figures.fall.push_back(mean(falls));
     }
@@ -174,7 +175,8 @@ void write_phase_figures(std::ostream& output, const PhaseFigures& figures)
     }
     for (std::size_t k = 0; k < figures.gap_error.size(); ++k)
         output << "gap" << k << "_error_ps = " << format("%.4f", figures.gap_error[k] * 1e12) << "\n";
-    output << "spacing_error_ps = " << format("%.4f", figures.spacing_error * 1e12) << "\n";
+    output << "spacing_error_ps = " << format("%.4f", figures.spacing_error * 1e12) << "\n"
+           << "duty_error_pct = " << format("%.4f", figures.duty_error * 100) << "\n";
 }
 
 SampleFigures read_sample_figures(const std::string& path)
@@ -254,7 +256,7 @@ PhaseSummary summarise_phases(const std::vector<SampleFigures>& samples, std::si
         return spread_by([&](std::size_t i) { return value_of(i, phase + "_delay_ps") - value_of(i, phase + "_ideal_ps"); });
     };
 
-    PhaseSummary summary{samples.size(), phases, {}, 0, 0, {}, {}, {}, {}, {}};
+    PhaseSummary summary{samples.size(), phases, {}, 0, 0, {}, {}, {}, {}, {}, {}};
     for (std::size_t k = 0; k < phases; ++k) {
         auto error = spread("gap" + std::to_string(k) + "_error_ps");
         double bound = std::abs(error.mean) + 3 * error.sigma;
@@ -271,6 +273,9 @@ PhaseSummary summarise_phases(const std::vector<SampleFigures>& samples, std::si
         summary.rise.push_back(spread(phase + "_rise_ps"));
         summary.fall.push_back(spread(phase + "_fall_ps"));
     }
+
+    auto duty_error = spread("duty_error_pct");
+    summary.duty_error = {duty_error, duty_error.mean + 3 * duty_error.sigma};
 
     for (const auto& sample : samples)
         if (sample.count("gap" + std::to_string(phases) + "_error_ps"))
@@ -289,7 +294,10 @@ void write_phase_summary(std::ostream& output, const PhaseSummary& summary)
                << gap << "_bound_ps = " << format("%.4f", figures.bound) << "\n";
     }
     output << "worst_gap = " << summary.worst_gap << "\n"
-           << "worst_gap_bound_ps = " << format("%.4f", summary.worst_bound) << "\n";
+           << "worst_gap_bound_ps = " << format("%.4f", summary.worst_bound) << "\n"
+           << "duty_error_mean_pct = " << format("%.4f", summary.duty_error.error.mean) << "\n"
+           << "duty_error_sigma_pct = " << format("%.4f", summary.duty_error.error.sigma) << "\n"
+           << "duty_error_bound_pct = " << format("%.4f", summary.duty_error.bound) << "\n";
 
     auto line = [&](const std::string& name, const Spread& spread, const char* unit) {
         output << name << "_mean_" << unit << " = " << format("%.4f", spread.mean) << "\n"

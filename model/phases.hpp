@@ -18,6 +18,7 @@ struct PhaseFigures {
     std::vector<double> fall;
     std::vector<double> gap_error;
     double spacing_error;
+    double duty_error;  // largest abs(duty - 0.5) over the outputs
 };
 
 // outputs in phase order, each with its name for messages
@@ -52,6 +53,7 @@ struct PhaseSummary {
     std::vector<Spread> duty;
     std::vector<Spread> rise;
     std::vector<Spread> fall;
+    GapSpread duty_error;  // in percent
 };
 
 // the figures of one sample, as name = value

@@ -328,6 +328,7 @@ TEST_CASE("eight ideal phases")
     check_close(in_ps(figures.rise), std::vector<double>(8, 24), 0.01);
     check_close(in_ps(figures.fall), std::vector<double>(8, 36), 0.01);
     check_close(figures.duty, std::vector<double>(8, 0.5), 1e-5);
+    CHECK(figures.duty_error < 1e-5);
 }
 
 TEST_CASE("the worst gap is taken in either order")
@@ -367,6 +368,26 @@ TEST_CASE("each output's own rise, fall and duty")
     check_close(in_ps(shaped.fall), fall, 0.01);
     check_close(shaped.duty, duty, 1e-5);
     check_close(in_ps(shaped.gap_error), std::vector<double>(8, 0), 0.01);
+    CHECK(shaped.duty_error == doctest::Approx(0.10).epsilon(1e-4));
+}
+
+TEST_CASE("the largest duty error in either sign and order")
+{
+    // 2 points at one end of the list and 1 point of the other sign at the other end
+    for (std::string name : {"high_first", "high_last", "low_first", "low_last"}) {
+        CAPTURE(name);
+        auto figures = phases_of("phases_duty_" + name + ".txt");
+        CHECK(figures.duty_error == doctest::Approx(0.02).epsilon(1e-3));
+        check_close(in_ps(figures.gap_error), std::vector<double>(8, 0), 0.01);
+    }
+    auto high_first = phases_of("phases_duty_high_first.txt");
+    CHECK(high_first.duty[0] == doctest::Approx(0.52).epsilon(1e-4));
+    CHECK(high_first.duty[7] == doctest::Approx(0.49).epsilon(1e-4));
+    auto low_last = phases_of("phases_duty_low_last.txt");
+    CHECK(low_last.duty[0] == doctest::Approx(0.51).epsilon(1e-4));
+    CHECK(low_last.duty[7] == doctest::Approx(0.48).epsilon(1e-4));
+
+    CHECK_THROWS_WITH(phases_of("phases_duty_garbled.txt"), doctest::Contains("not a finite number"));
 }
 
 TEST_CASE("phases sampled unevenly")
@@ -442,6 +463,11 @@ TEST_CASE("phase summary over samples")
     CHECK(summary.fall[6].sigma == doctest::Approx(0));
     CHECK(summary.offset[7].mean == doctest::Approx(0));
     CHECK(summary.offset[7].sigma == doctest::Approx(0.7));
+
+    // duty errors of 1, 0 and 1 points
+    CHECK(summary.duty_error.error.mean == doctest::Approx(2.0 / 3));
+    CHECK(summary.duty_error.error.sigma == doctest::Approx(std::sqrt(1.0 / 3)));
+    CHECK(summary.duty_error.bound == doctest::Approx(2.0 / 3 + 3 * std::sqrt(1.0 / 3)));
 }
 
 TEST_CASE("a phase's offset is its delay less its own sample's ideal")
@@ -472,7 +498,7 @@ TEST_CASE("the summary's worst gap in either order")
     auto samples_with = [](int worst, int by_mean, int by_sigma) {
         std::vector<SampleFigures> samples;
         for (double step : {-1.0, 0.0, 1.0}) {
-            SampleFigures sample{{"spacing_error_ps", 1}};
+            SampleFigures sample{{"spacing_error_ps", 1}, {"duty_error_pct", 1}};
             for (int k = 0; k < 4; ++k) {
                 std::string phase = "out" + std::to_string(k);
                 for (const char* name : {"_delay_ps", "_ideal_ps", "_duty_pct", "_rise_ps", "_fall_ps"})
@@ -507,6 +533,8 @@ TEST_CASE("bad samples fail")
         samples.push_back(read_sample_figures(cases + "/phase_sample" + std::to_string(i) + ".txt"));
     samples.push_back(read_sample_figures(cases + "/phase_sample_no_fall.txt"));
     CHECK_THROWS_WITH(summarise_phases(samples, 8), doctest::Contains("sample 3 has no out6_fall_ps"));
+    samples[2] = read_sample_figures(cases + "/phase_sample_no_duty_error.txt");
+    CHECK_THROWS_WITH(summarise_phases(samples, 8), doctest::Contains("sample 3 has no duty_error_pct"));
     CHECK_THROWS_WITH(summarise_phases({samples[0]}, 8), doctest::Contains("at least two samples"));
     CHECK_THROWS_WITH(summarise_phases({samples[0], samples[1]}, 7), doctest::Contains("more than 7 gaps"));
 }

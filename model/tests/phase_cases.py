@@ -45,7 +45,7 @@ def delays_of(gaps):
     return errors
 
 
-def write(path, note, signals, names=None, garble=None):
+def write(path, note, signals, names=None, garble=None, garble_column=3):
     names = names or ["v(out{})".format(k) for k in range(len(signals))]
     times = sorted({t for points in signals for t, _ in points})
     with open(path, "w") as f:
@@ -54,7 +54,8 @@ def write(path, note, signals, names=None, garble=None):
         for row, t in enumerate(times):
             fields = ["{:.12e}".format(t * 1e-12)] + ["{:.9g}".format(value(points, t)) for points in signals]
             if garble is not None and row == garble:
-                fields[3] = fields[3].replace(".", "O", 1) if "." in fields[3] else fields[3] + "O"
+                field = fields[garble_column]
+                fields[garble_column] = field.replace(".", "O", 1) if "." in field else field + "O"
             f.write(" " + " ".join(fields) + "\n")
 
 
@@ -73,6 +74,7 @@ def write_sample(path, note, sample, drop=None, garble=None):
                   "out{}_fall_ps = {:.4f}".format(k, 36.0)]
     lines += ["gap{}_error_ps = {:.4f}".format(k, gaps.get(k, 0)) for k in range(PHASES)]
     lines.append("spacing_error_ps = {:.4f}".format(max(abs(g) for g in gaps.values())))
+    lines.append("duty_error_pct = {:.4f}".format(abs(step)))
     lines = [line for line in lines if not (drop and line.startswith(drop + " "))]
     if garble:
         lines = [line.replace("= ", "= x", 1) if line.startswith(garble + " ") else line for line in lines]
@@ -87,6 +89,7 @@ def main():
         write_sample(out + "/phase_sample{}.txt".format(sample + 1), "sample {} of three".format(sample + 1), sample)
     write_sample(out + "/phase_sample_garbled.txt", "sample 3 with a garbled gap 4", 2, garble="gap4_error_ps")
     write_sample(out + "/phase_sample_no_fall.txt", "sample 3 without out6's fall", 2, drop="out6_fall_ps")
+    write_sample(out + "/phase_sample_no_duty_error.txt", "sample 3 without its duty error", 2, drop="duty_error_pct")
     write(out + "/phases_ideal.txt", "eight phases at 800 MHz, 40 ps rise and 60 ps fall, 50% duty", outputs())
     write(out + "/phases_worst_late.txt", "gap errors +6 ps at gap 1, -9 ps at gap 5, +3 ps at gap 7",
           outputs(errors=delays_of([0, 6, 0, 0, 0, -9, 0, 3])))
@@ -102,6 +105,15 @@ def main():
           outputs(rise=[30.0 + 10 * k for k in range(PHASES)], fall=[80.0 - 5 * k for k in range(PHASES)],
                   duty=[0.40 + 0.02 * k for k in range(PHASES)]))
     write(out + "/phases_garbled.txt", "eight ideal phases, one value garbled", ideal, garble=100)
+
+    # duty errors of 2 points at out0 or out7, high or low, with 1 point of the other sign at the other end
+    for name, first, last in [("high_first", 0.52, 0.49), ("high_last", 0.49, 0.52),
+                              ("low_first", 0.48, 0.51), ("low_last", 0.51, 0.48)]:
+        duty = [first] + [0.5] * (PHASES - 2) + [last]
+        write(out + "/phases_duty_{}.txt".format(name), "ideal delays, out0 at {:g}% and out7 at {:g}% duty".format(
+            100 * first, 100 * last), outputs(duty=duty))
+    write(out + "/phases_duty_garbled.txt", "ideal delays, out7 at 48% duty, one value of out7 garbled",
+          outputs(duty=[0.5] * (PHASES - 1) + [0.48]), garble=60, garble_column=8)
     write(out + "/phases_missing_out5.txt", "seven ideal phases, out5 left out", ideal[:5] + ideal[6:],
           names=["v(out{})".format(k) for k in range(PHASES) if k != 5])
     stuck = [[(0.0, 0.0), (STOP, 0.0)]]
