@@ -1125,3 +1125,30 @@ A frequency bound could not show a stale 800 MHz code under mismatch
    1.7% high with mismatch off at tt.
    Fix: the code table records a digest of the files that set the code and the bench refuses a
    table whose digest differs, while a 15% bound catches a wrong code.
+
+The eight phases ran at 53.6% duty, outside what a DDR clock may have (schematic)
+   Cause: the buffers' first stage (2.6/5.2 um at 0.3 um) has its threshold below mid-supply on the
+   ring's slow edge, so with the ring node near 49% duty its output was low, and the buffer's
+   output high, for about 53.7% of the period. The phases bench read 53.66, 53.64 and 52.72% mean
+   duty at tt, ss and ff (20 samples, `signoff sim signoff/magvane.toml phases --corner C` on
+   26b4bc0), against the 0.47 to 0.53 of the period that the JEDEC DDR3 SDRAM standard allows for
+   the average clock high time.
+   Fix: the second stage's pfet is 2 x 3.6 um (from 2 x 5.4), so each output rises later and falls
+   sooner. On ec74a01 the bench reads 50.58 to 50.68%, 49.75 to 49.87% and 50.32 to 50.42% mean
+   duty over the eight outputs at tt, ss and ff, and the new row duty_error (each sample's largest
+   abs(duty - 50%), mean plus 3 sigma) 1.24, 0.89 and 0.99%. phase_spacing moved from 6.43, 7.34
+   and 5.74 to 6.83, 7.96 and 5.89 ps. A 3:1 first stage at the same gate area also centred the
+   duty, but study decks at ss (the same 12 seeds) put its spacing about 1.4 ps above the old
+   buffer's, against about 0.5 ps for the second-stage skew.
+
+The dco bench at tt stopped at the end of a transient on the centred buffers (ec74a01)
+   Cause: each held-code run of the bench stops at the settle time plus 1.1 times its cycles at the
+   guessed period, which is not a whole number of fixed steps. At tt on ec74a01 the carries
+   worker's run at fine 511 reached its stop time less a rounding residue and ngspice failed with
+   Timestep too small (1.95e-23 s, at vlevel_band4's branch), so the bench gave no figures at tt.
+   The same runs passed at ss and ff, and on the buffers before, whose periods gave other stop
+   times.
+   Fix, not yet made in the bench: the stop time rounded up to a whole number of steps. A copy of
+   the bench with that change, outside the project, ran through at tt on the same netlists (295.5 to
+   1177.4 MHz, fine step 70.65 kHz, settling 0.067 LSB, the 800 MHz code band 5 fine 1097 as in the
+   bench's own band table).
