@@ -9,7 +9,7 @@ xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.3 ad=0.754 as=0.754 pd=5.78
 
 * fanout of about four into 100 fF, 1.5 times the first cut with the first stage's drive
 * The pfet is 7.2 um against the nfet's 5.4 (twice as wide before), so the output rises later and
-* falls sooner. That takes out the 3.6 points of duty at tt that the first stage adds with its
+* falls sooner. That takes out 2.3 to 3.8 points of the duty that the first stage adds with its
 * threshold below mid-supply. The skew sits here because this stage loads no ring node, and the
 * spacing is read on rising edges, whose mismatch the first stage sets: a 3:1 first stage at the
 * same gate area did as much for duty but added about 1.4 ps of spacing at ss.
