@@ -117,8 +117,11 @@ apply() {
 }
 
 # one transient, written for the measurement tool
+# The stop is rounded up to a whole number of steps: a stop a rounding residue past the last step
+# ended one run at tt in "Timestep too small".
 transient() {
     local step=$1 stop=$2 file=$3
+    stop=$(awk -v s="$step" -v t="$stop" 'BEGIN { n = int(t / s); if (n * s < t * (1 - 1e-9)) n++; printf "%.9e", n * s }')
     ngspice_send "tran $step $stop 0 $step" "wrdata $file v(out0)" "destroy all"
     [ -s "$file" ] || fail "no waveform in $file"
 }
