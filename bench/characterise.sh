@@ -64,6 +64,14 @@ settle_cycles=3
 tuning_cycles=2
 target_cycles=8
 
+# a band whose chain read the band two above it below 70% of the target lies at least 20% below
+# the target at mid code, where calibration never keeps it, so it is read for one cycle after two.
+# at tt those bands moved by at most 270 ppm, inside the 400 ppm of the read's own numerics. the
+# fast bands start more slowly in cycles, and read that way bands 0 and 5 came 870 and 365 ppm fast.
+far_fraction=0.7
+far_settle_cycles=2
+far_cycles=1
+
 # the band table, the code step and the start read within 400 ppm of a converged step at
 # reltol 1e-3 and a hundredth of a period, in two thirds of the time that the header's
 # reltol takes at a fiftieth, which reads 550 ppm slow. the step and the start are read
@@ -158,10 +166,21 @@ frequency_at() {
 # that the band and the start can be taken from the table's first bands without a torn line.
 chain() {
     local first=$1 fine=$2 out=$3 band guess=600e6 steps_per_cycle=$read_steps_per_cycle
+    local whole_settle=$settle_cycles settle_cycles cycles previous="" status
     ngspice_send "option reltol=$read_reltol"
     : > "$out.part"
     for band in $(seq "$first" 2 31); do
-        frequency_at "$band" "$fine" $tuning_cycles "$guess"
+        settle_cycles=$whole_settle
+        cycles=$tuning_cycles
+        status=0
+        far_band "$previous" "$band" "$fine" || status=$?
+        [ $status != 2 ] || fail "band $band fine $fine follows a garbled frequency $previous"
+        if [ $status = 0 ]; then
+            settle_cycles=$far_settle_cycles
+            cycles=$far_cycles
+        fi
+        frequency_at "$band" "$fine" $cycles "$guess"
+        previous=${point##* }
         echo "$point" >> "$out.part"
         cp "$out.part" "$out.copy"
         mv "$out.copy" "$out"
@@ -169,6 +188,17 @@ chain() {
         guess=$(echo "$point" | awk '{ print 0.85 * $3 }')
     done
     rm -f "$out.part"
+}
+
+# whether a chain reads BAND at FINE short, from the frequency of the band two above it (none for
+# the chain's first band): status 0 short, 1 whole, 2 for a frequency that is not a number. the
+# start is read against the reset codes, so they are read whole.
+far_band() {
+    [ -n "$1" ] || return 1
+    [ "$2 $3" != "$reset_band $reset_fine" ] || return 1
+    awk -v f="$1" -v t=$target -v r=$far_fraction 'BEGIN {
+        if (f !~ /^[0-9.]+([eE][-+]?[0-9]+)?$/) exit 2
+        exit !(f < r * t) }'
 }
 
 # the band that calibration keeps: nearest to the target at mid code, moved once toward the centre

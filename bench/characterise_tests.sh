@@ -140,6 +140,19 @@ check "noise split: a row off the offset fails" bash -c "! awk -v groups='dac=xd
 printf 'source low high\ndac 5e12 2.08e12\n' > "$work/fm_groups_short.txt"
 check "noise split: a missing group fails" bash -c "! awk -v groups='dac=xdco.xdac. bias=xdco.xbias.' -v offset=1e6 -v fm_high=30e6 -v scale=1e12 -f bench/noise_split.awk $work/fm_noise.txt $work/fm_groups_short.txt > /dev/null 2>&1"
 
+# short reads of the band table: below 70% of 800 MHz two bands up, except the reset codes
+source <(sed -n "/^far_band() {/,/^}/p" bench/characterise.sh)
+declare -F far_band > /dev/null || { echo "failed: bench/characterise.sh has no far_band"; failures=$((failures + 1)); }
+short() { target=800e6 far_fraction=0.7 reset_band=16 reset_fine=1024 far_band "$@"; }
+status_of() { local status=0; short "$@" || status=$?; echo $status; }
+check "short read: 550 MHz two bands up" [ "$(status_of 550e6 20 1024)" = 0 ]
+check "short read: 570 MHz two bands up is read whole" [ "$(status_of 570e6 20 1024)" = 1 ]
+check "short read: the chain's first band is read whole" [ "$(status_of "" 0 1024)" = 1 ]
+check "short read: the reset codes are read whole" [ "$(status_of 300e6 16 1024)" = 1 ]
+check "short read: band 16 at fine 0 is short" [ "$(status_of 300e6 16 0)" = 0 ]
+check "short read: band and fine of the reset codes taken in order" [ "$(status_of 300e6 1024 16)" = 0 ]
+check "short read: a garbled frequency fails" [ "$(status_of 5x0e6 20 1024)" = 2 ]
+
 # band choice: the loop bench's search against the whole table's choice, on a synthetic band table
 # with unequal band steps (the characterisation's functions, taken from it as they stand)
 functions() {

@@ -222,14 +222,27 @@ kick_deck() {
     } > "$isf_deck"
 }
 
-# a short probe sets the period that places the kicks. its gains wait for the kicked run's core,
-# in a probe session of their own.
+# a short probe sets the period that places the kicks, and its session then takes the gains at
+# that code beside the kicked run
 probe_period=$period
 { cat "$isf_deck.head"; for group in "${groups[@]}"; do echo "vshape_$group shape_$group 0 0"; done
   echo ".end"; } > "$dir/probe.sp"
-ngspice_start "$dir/probe.sp" "$log"
-measure_base "$code800" 0 "$probe_period"
-ngspice_stop
+probe_run() {
+    ngspice_start "$dir/probe.sp" "$dir/probe.log"
+    measure_base "$code800" 0 "$probe_period"
+    echo "${tuning[0]}" > "$dir/tuning_0.txt.part"
+    mv "$dir/tuning_0.txt.part" "$dir/tuning_0.txt"
+    measure_gains "$code800" 0 "$probe_period"
+    ngspice_stop
+    echo "${gain[0]}" > "$dir/gain_0.txt"
+}
+probe_run &
+probe_pid=$!
+while [ ! -f "$dir/tuning_0.txt" ]; do
+    kill -0 $probe_pid 2> /dev/null || { wait $probe_pid || true; fail "the probe failed (see $dir/probe.log)"; }
+    sleep 0.2
+done
+tuning[0]=$(cat "$dir/tuning_0.txt")
 period=$(calc "1 / $(echo "${tuning[0]}" | cut -d, -f1)")
 
 kick_deck "$period"
@@ -244,11 +257,6 @@ kicked_run() {
     apply_code "$code800"
     ngspice_send "alter vkick_scale dc=1" "tran $step $stop 0 $step" "wrdata $dir/kicked.txt v(xdco.p0) v(xdco.p4)" "destroy all"
     ngspice_stop
-
-    ngspice_start "$dir/probe.sp" "$dir/kicked.log"
-    measure_gains "$code800" 0 "$probe_period"
-    ngspice_stop
-    echo "${gain[0]}" > "$dir/gain_0.txt"
 }
 
 # the other codes: gains, then one cycle of bias points at the jitter step
@@ -282,6 +290,7 @@ apply_code "$code800"
 ngspice_send "tran $step $stop 0 $step" "wrdata $dir/unkicked.txt $bias_vectors" "destroy all"
 ngspice_stop
 wait $kicked_pid || fail "the kicked run failed (see $dir/kicked.log)"
+wait $probe_pid || fail "the gains at fine $code800 failed (see $dir/probe.log)"
 gain[0]=$(cat "$dir/gain_0.txt") || fail "no control gain at fine $code800"
 isf_summary=$("$tool" isf --kicked "$dir/kicked.txt" --unkicked "$dir/unkicked.txt" --kicks "$schedule" \
     --signals "v(xdco.p0),v(xdco.p4)" --threshold "$half" --guard "$(calc "$kick_edge * 2 + $kick_flat")" \
