@@ -1125,3 +1125,32 @@ A frequency bound could not show a stale 800 MHz code under mismatch
    1.7% high with mismatch off at tt.
    Fix: the code table records a digest of the files that set the code and the bench refuses a
    table whose digest differs, while a 15% bound catches a wrong code.
+
+The model's figures follow any change of its parameter file (tt, 061f2ae)
+   Cause: the figures are worst cases and means over seeded runs of a bang-bang loop, and a run
+   parts from its earlier course at the first decision that a change of the file flips. On the
+   file that the model bench wrote at tt on 061f2ae, every band but the target band scaled by
+   1 + 1e-9 moved track_step_mean from 18.6607 to 18.6717, and scaled by 1 + 1e-6 moved
+   lock_time_us from 10.82 to 11.08 and lock_time_noiseless_us from 10.3 to 10.18. The main
+   inverters' thermal entry at fine 256 raised by 0.01 dB moved jitter_rms_ps from 10.2094 to
+   10.1297, bandwidth_mhz from 4.28188 to 4.30408, limit_cycle_pp_ps from 22.3995 to 22.3888 and
+   lock_fine_low from 12 to 16. No figure can therefore keep its printed digits through a change
+   of the characterisation that moves any value of the file.
+   Fix: a shorter characterisation is judged by its parameter file, value by value against the
+   resolution of its own read, and its figures against the scatter above. On dcddafa
+   (`signoff sim signoff/magvane.toml model --corner tt`, schematic, model estimates) only the
+   band table's slow bands moved, by at most 270 ppm, and every figure of model.txt kept its
+   printed value but track_step_mean (18.6607 to 18.687): lock_time_us 10.82, jitter_rms_ps
+   10.2094, limit_cycle_pp_ps 22.3995, bandwidth_mhz 4.28188, ring_pn_dbc -101.189, lol_events 0
+   and lock_low_cycles 0 before and after.
+
+The noise run's kicks could not be packed closer (tt, 061f2ae)
+   Cause: in noise runs alone on the inputs of the model bench's tt run on 061f2ae, dropping the empty kick slot between kick groups, which cut the ISF runs from 89 to 80
+   cycles, moved the vn_branch parts of the [noise] table by 0.16 dB and the vp_branch parts by
+   0.1 dB, because a rail kick read 2.1 cycles after the output group's last kick sees that kick
+   still recovering. Ending the ISF runs at 86 cycles instead of 89, and the other codes' bias
+   runs a cycle sooner, moved entries by 0.01 to 0.02 dB, most likely because the controls still
+   drift over the run and the last cycle is the one sampled.
+   Fix: the kick schedule and the run lengths stay. The probe session takes the gains at the
+   800 MHz code beside the kicked run, which saves a session and left the [noise] table
+   unchanged to the last digit.

@@ -414,6 +414,68 @@ ahead). The command prints replay_phase_ps (the largest difference, unsigned), r
 replay_last_ps and replay_start_hz, and writes one row a reference edge to OUT (edge, time_s, fine,
 deck_cycles, model_cycles, difference_ps).
 
+Characterisation
+----------------
+
+The characterisation bench reads the band table in six chains, one session each for the even and
+the odd bands at fine codes 0, 1024 and 2047. A point is read after three cycles from the ring's
+initial condition and averaged over two more, at reltol 1e-3 and a hundredth of a period. A band
+whose chain read the band two above it below 70% of the target lies at least 20% below the target
+at mid code, where calibration never keeps it, and is read for one cycle after two. The reset
+codes (band 16, fine 1024) are always read whole, because the bias start is taken against them.
+The noise run's probe session reads the 800 MHz code's frequency and then its control gains beside
+the kicked run.
+
+A change to these reads is judged by the parameter file and not by the figures' printed digits.
+The figures are worst cases and means over seeded runs of a bang-bang loop, so any change of the
+file moves some of them (Design failures, the model's figures follow any change of its parameter
+file). On the file of the tt run on 061f2ae, these changes gave:
+
+=======================================  ==================  ==================================
+Change of the tt file                    Largest change      Figures moved
+=======================================  ==================  ==================================
+bands other than the target, × (1+1e-9)  1e-9 of each value  track_step_mean 18.6607 to 18.6717
+the same, × (1+1e-6)                     1 ppm               lock_time_us 10.82 to 11.08
+main thermal at fine 256, +0.01 dB       0.01 dB             jitter_rms_ps 10.2094 to 10.1297,
+                                                             bandwidth_mhz 4.28188 to 4.30408
+=======================================  ==================  ==================================
+
+The short reads and the probe's gains were compared at tt with ``signoff sim
+signoff/magvane.toml model --corner tt`` on 061f2ae and on dcddafa (schematic, model estimates).
+Of the band table's 96 points 50 were read short, and they moved by at most 270 ppm (band 13 at
+fine 0), inside the 400 ppm of the read's own numerics. Every other value of the file, the
+[noise] table included, stayed to the last digit, and every figure of model.txt kept its printed
+value but track_step_mean, which moved from 18.6607 to 18.687.
+
+=====================  ========  ========
+Figure                 061f2ae   dcddafa
+=====================  ========  ========
+lock_time_us           10.82     10.82
+jitter_rms_ps          10.2094   10.2094
+limit_cycle_pp_ps      22.3995   22.3995
+bandwidth_mhz          4.28188   4.28188
+ring_pn_dbc            -101.189  -101.189
+lol_events             0         0
+lock_low_cycles        0         0
+track_step_mean        18.6607   18.687
+=====================  ========  ========
+
+The two runs took these CPU seconds, each beside other runs on the 8-core host (load 3 to 8),
+the whole bench as user and system time of all its processes and each part as its sessions' own,
+sampled every half second:
+
+=====================================  ========  ========
+Part                                   061f2ae   dcddafa
+=====================================  ========  ========
+band table, six chains                 231       194
+noise run                              190       189
+detector and divider                   100       99
+code step                              83        83
+table about the target                 63        63
+start                                  59        59
+whole bench, with the model's figures  874       831
+=====================================  ========  ========
+
 Parameter file
 --------------
 
