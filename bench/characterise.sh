@@ -66,8 +66,9 @@ target_cycles=8
 
 # a band whose chain read the band two above it below 70% of the target lies at least 20% below
 # the target at mid code, where calibration never keeps it, so it is read for one cycle after two.
-# at tt those bands moved by at most 270 ppm, inside the 400 ppm of the read's own numerics. the
-# fast bands start more slowly in cycles, and read that way bands 0 and 5 came 870 and 365 ppm fast.
+# those bands moved by at most 270 ppm at tt and 320 at ss, inside the 400 ppm of the read's own
+# numerics. the fast bands start more slowly in cycles, and read that way bands 0 and 5 came 870 and
+# 365 ppm fast at tt.
 far_fraction=0.7
 far_settle_cycles=2
 far_cycles=1

@@ -1142,7 +1142,9 @@ The model's figures follow any change of its parameter file (tt, 061f2ae)
    band table's slow bands moved, by at most 270 ppm, and every figure of model.txt kept its
    printed value but track_step_mean (18.6607 to 18.687): lock_time_us 10.82, jitter_rms_ps
    10.2094, limit_cycle_pp_ps 22.3995, bandwidth_mhz 4.28188, ring_pn_dbc -101.189, lol_events 0
-   and lock_low_cycles 0 before and after.
+   and lock_low_cycles 0 before and after. At ss only track_step_mean moved (22.55 to 22.5505),
+   and at ff lock_time_us moved by one reference cycle (10.46 to 10.44) and track_step_mean from
+   16.0222 to 16.0216.
 
 The noise run's kicks could not be packed closer (tt, 061f2ae)
    Cause: in noise runs alone on the inputs of the model bench's tt run on 061f2ae, dropping the empty kick slot between kick groups, which cut the ISF runs from 89 to 80

@@ -445,7 +445,12 @@ signoff/magvane.toml model --corner tt`` on 061f2ae and on dcddafa (schematic, m
 Of the band table's 96 points 50 were read short, and they moved by at most 270 ppm (band 13 at
 fine 0), inside the 400 ppm of the read's own numerics. Every other value of the file, the
 [noise] table included, stayed to the last digit, and every figure of model.txt kept its printed
-value but track_step_mean, which moved from 18.6607 to 18.687.
+value but track_step_mean, which moved from 18.6607 to 18.687. The same two commits were run at ss
+and ff. At ss 69 points were read short, by at most 320 ppm (band 10 at fine 2047), and again only
+track_step_mean moved (22.55 to 22.5505). At ff, where the ring is fast and few bands fall below
+70% of the target, 10 points were read short, by at most 93 ppm, and lock_time_us moved from 10.46
+to 10.44 (its gears part from 4.64 to 4.62 us), one reference cycle, with track_step_mean from
+16.0222 to 16.0216. In all three the rest of the file stayed to the last digit.
 
 =====================  ========  ========
 Figure                 061f2ae   dcddafa
@@ -475,6 +480,10 @@ table about the target                 63        63
 start                                  59        59
 whole bench, with the model's figures  874       831
 =====================================  ========  ========
+
+The whole bench took 770 and 726 CPU seconds at ss and 1090 and 1043 at ff, beside other runs
+(load up to 12), and the band table's simulated time points fell by 17% at tt, 23% at ss and 3.5%
+at ff.
 
 Parameter file
 --------------
