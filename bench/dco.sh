@@ -117,11 +117,8 @@ apply() {
 }
 
 # one transient, written for the measurement tool
-# The stop is rounded up to a whole number of steps: a stop a rounding residue past the last step
-# ended one run at tt in "Timestep too small".
 transient() {
     local step=$1 stop=$2 file=$3
-    stop=$(awk -v s="$step" -v t="$stop" 'BEGIN { n = int(t / s); if (n * s < t * (1 - 1e-9)) n++; printf "%.9e", n * s }')
     ngspice_send "tran $step $stop 0 $step" "wrdata $file v(out0)" "destroy all"
     [ -s "$file" ] || fail "no waveform in $file"
 }
@@ -151,7 +148,10 @@ run() {
         period=$(awk -v f="$guess" 'BEGIN { printf "%.6e", 1 / f }')
         step=${fixed:-$(awk -v p="$period" -v n=$steps_per_cycle 'BEGIN { printf "%.4e", p / n }')}
         start=${skip:-$(awk -v p="$period" -v n=$settle_cycles 'BEGIN { printf "%.6e", p * n }')}
-        stop=$(awk -v s="$start" -v p="$period" -v m="$cycles" 'BEGIN { printf "%.6e", s + p * (m * 1.1 + 1) }')
+        # on a whole number of steps: a stop a rounding residue past the last step ended one run at
+        # tt in "Timestep too small"
+        stop=$(awk -v s="$start" -v p="$period" -v m="$cycles" -v h="$step" \
+            'BEGIN { n = int((s + p * (m * 1.1 + 1)) / h) + 1; printf "%.9e", n * h }')
         transient "$step" "$stop" "$file"
         measured=$(frequency_of "$file" "$start" "$stop")
         read -r hertz count <<< "$measured"
