@@ -502,10 +502,15 @@ detector_deck() {
         echo "xdivider vdd 0 out0 ratio0 ratio1 ratio2 ratio3 ratio4 div_rst div divider"
         echo
         if [ -n "$target_step" ]; then
+            # a fifth edge at the node edge_at (in ns), which can be altered while a run is stopped, and
+            # time as a node, to stop on without a breakpoint
+            echo "vedge edge_at 0 1e6"
+            echo "btime time_ns 0 v = time * 1e9"
             echo "bref ref_source 0 v = {vdd} * (0"
             for k in 1 2 3 4; do
                 echo "+ + max(0, min(1, (time - ({edge$k-50p})) / 100p)) - max(0, min(1, (time - ({edge$k+1.45n})) / 100p))"
             done
+            echo "+ + max(0, min(1, (time - (v(edge_at) * 1n - 50p)) / 100p)) - max(0, min(1, (time - (v(edge_at) * 1n + 1.45n)) / 100p))"
             echo "+ )"
         else
             echo "vref ref_source 0 pwl(0 0"
@@ -525,7 +530,11 @@ detector_deck() {
         echo
         echo "* the sr latch has a metastable point, so it starts at early=0"
         echo ".nodeset v(early)=0"
-        echo ".save v(out0) v(div) v(ref) v(early)"
+        if [ -n "$target_step" ]; then
+            echo ".save v(out0) v(div) v(ref) v(early) v(time_ns)"
+        else
+            echo ".save v(out0) v(div) v(ref) v(early)"
+        fi
         echo ".end"
     } > "$deck"
 }
@@ -561,10 +570,10 @@ value_at() {
 # transistor run on 26b4bc0 decided early 23.95 ps after the reference.
 # The first place bisects the whole grid in the worker's session. The other seven start from its
 # flips in four sessions of their own beside it, places k and k + 4 in one, since the transistor run
-# waits at its first decision for the offset; run one after another they took 12 to 18 minutes.
-# Each session of the kit's models takes about 360 MB, so seven at each of three corners beside
-# the model bench's characterisations came within 5 GB of the machine's 24. Each session resets
-# before every run, so a place reads the same flip in any session and order.
+# waits at its first decision for the offset. Each session of the kit's models takes about 360 MB,
+# so seven at each of three corners beside the model bench's characterisations came within 5 GB of
+# the machine's 24. Each place starts its own run from reset, so it reads the same flip in any
+# session and order.
 detector_sessions=4
 detector() {
     local out=$1 place places=() pids=() status=0 file fall rise session last
@@ -611,19 +620,22 @@ detector() {
 # flips (falling after early, rising after late) as "fall rise" in that file
 detector_place() {
     local clock_start=$1 out=$2 q_out=${3:-} rises r middle1 middle0 skew1 skew0 fall rise
-    local t1 t2 t3 t4 q2 q4 side open
+    local t1 t2 t3 t4 q2 q4 side open decide decided=()
     local span=() low=() high=() middle=() moving=() pin_low=() pin_high=() q=() pin=()
-    # divided edges, and the reference buffer's delay from an edge placed before them
-    if [ "$detector_ratio" = 4 ]; then
-        detector_run 25n "alterparam edge1=3n" "alterparam edge2=70n" "alterparam edge3=80n" "alterparam edge4=90n"
+    if [ -n "$target_step" ]; then
+        decide=cycle_decision
+        cycles_begin "$clock_start"
     else
-        detector_run 90n "alterparam edge1=3n" "alterparam edge2=200n" "alterparam edge3=210n" "alterparam edge4=220n"
+        decide=serial_decisions
+
+        # divided edges, and the reference buffer's delay from an edge placed before them
+        detector_run 25n "alterparam edge1=3n" "alterparam edge2=70n" "alterparam edge3=80n" "alterparam edge4=90n"
+        mapfile -t rises < <(crossings "$wave" 3)
+        [ "${#rises[@]}" -ge 4 ] || fail "the divider gives ${#rises[@]} edges in the first run at ratio $detector_ratio"
+        r=("${rises[@]:0:4}")
+        ref_delay=$(crossings "$wave" 4 | awk '{ printf "%.6e", $1 - 3e-9; exit }')
+        [ -n "$ref_delay" ] || fail "no reference edge"
     fi
-    mapfile -t rises < <(crossings "$wave" 3)
-    [ "${#rises[@]}" -ge 4 ] || fail "the divider gives ${#rises[@]} edges in the first run at ratio $detector_ratio"
-    r=("${rises[@]:0:4}")
-    ref_delay=$(crossings "$wave" 4 | awk '{ printf "%.6e", $1 - 3e-9; exit }')
-    [ -n "$ref_delay" ] || fail "no reference edge"
 
     bisect_flips
     middle1=$(awk -v a="$(cell_skew "${low[1]}")" -v b="$(cell_skew "${high[1]}")" 'BEGIN { printf "%.6e", (a + b) / 2 }')
@@ -631,10 +643,20 @@ detector_place() {
     skew1=$(awk -v a="${pin_low[1]}" -v b="${pin_high[1]}" 'BEGIN { printf "%.6e", (a + b) / 2 }')
     skew0=$(awk -v a="${pin_low[0]}" -v b="${pin_high[0]}" 'BEGIN { printf "%.6e", (a + b) / 2 }')
     echo "$skew1 $skew0" > "$out"
-    echo "detector: clock from $clock_start, skew at the flip after early $skew1, after late $skew0" >&2
+    echo "detector: clock from $clock_start, skew at the flip after early $skew1, after late $skew0${cycle:+, $cycle divided cycles}" >&2
     [ -n "$q_out" ] || return 0
 
-    placed_run "$(awk -v m="$middle1" 'BEGIN { print m + 50e-12 }')" "$(awk -v m="$middle0" 'BEGIN { print m - 50e-12 }')"
+    if [ -n "$target_step" ]; then
+        [ "$state" = 1 ] || force_cycle 1
+        detector_cycle "$(awk -v m="$middle1" 'BEGIN { print m + 50e-12 }')"
+        t2=$cycle_ref
+        q2=$state
+        detector_cycle "$(awk -v m="$middle0" 'BEGIN { print m - 50e-12 }')"
+        t4=$cycle_ref
+        q4=$state
+    else
+        placed_run "$(awk -v m="$middle1" 'BEGIN { print m + 50e-12 }')" "$(awk -v m="$middle0" 'BEGIN { print m - 50e-12 }')"
+    fi
     [ "$q2" = 0 ] && [ "$q4" = 1 ] || fail "the detector decides wrongly 50 ps from its offset"
     fall=$(crossings "$wave" 5 fall | awk -v t="$t2" '$1 > t { print $1 - t; exit }')
     rise=$(crossings "$wave" 5 rise | awk -v t="$t4" '$1 > t { print $1 - t; exit }')
@@ -647,6 +669,7 @@ detector_place() {
 # each flip. the first place bisects the whole grid, and later places 32 cells about its flip.
 # a side that closes on an untested end of its bracket has its flip outside, and continues in
 # twice the span beyond that end, so every place ends in the cell that the whole grid gives.
+# $decide tests the middle of one or both open sides, and names them in decided.
 bisect_flips() {
     for side in 1 0; do
         if [ ${#flips[@]} = 0 ]; then
@@ -680,11 +703,10 @@ bisect_flips() {
             fi
         done
         [ $open = 1 ] || break
-        placed_run "$(cell_skew "${middle[1]}")" "$(cell_skew "${middle[0]}")"
-        q=("$q4" "$q2")
-        pin=("$pin_skew0" "$pin_skew1")
-        for side in 1 0; do
-            [ "${moving[side]}" = 1 ] || continue
+        decided=()
+        ${decide:-serial_decisions}
+        [ ${#decided[@]} != 0 ] || fail "no side of the detector was decided"
+        for side in "${decided[@]}"; do
             if [ "${q[side]}" = 1 ]; then
                 low[side]=${middle[side]}; pin_low[side]=${pin[side]}
             else
@@ -697,6 +719,17 @@ bisect_flips() {
 
 # a cell's edge as a skew in seconds
 cell_skew() { awk -v k="$1" 'BEGIN { printf "%.6e", (-20 + k * 0.15625) * 1e-12 }'; }
+
+# both open sides from one run of four reference edges
+serial_decisions() {
+    placed_run "$(cell_skew "${middle[1]}")" "$(cell_skew "${middle[0]}")"
+    q=("$q4" "$q2")
+    pin=("$pin_skew0" "$pin_skew1")
+    decided=()
+    for side in 1 0; do
+        [ "${moving[side]}" = 0 ] || decided+=("$side")
+    done
+}
 
 # one run with the reference at skew s1 after an early decision and s0 after a late one
 placed_run() {
@@ -719,6 +752,86 @@ placed_run() {
     mapfile -t divs < <(crossings "$wave" 3)
     pin_skew1=$(printf '%s\n' "${divs[@]}" | awk -v t="$t2" '{ d = $1 - t; if (best == "" || d * d < best * best) best = d } END { printf "%.6e", best }')
     pin_skew0=$(printf '%s\n' "${divs[@]}" | awk -v t="$t4" '{ d = $1 - t; if (best == "" || d * d < best * best) best = d } END { printf "%.6e", best }')
+}
+
+# For the loop bench a place is read from one run that carries a decision every divided cycle.
+# The run stops after each reference edge, and the next edge is placed from the decisions read so
+# far, so a side is tested whenever the decision before leaves the latch on that side, and a
+# forced decision 1.25 ns from the divided edge comes only where the open side is the other.
+# The run stops on the node time_ns, since a stop on time sets a breakpoint, and a breakpoint
+# moves the fixed step's grid.
+# The divided edges from the second on repeat every 16 clock periods to within a femtosecond, so
+# each is placed from the second. Cycle 1 holds a forced early decision and cycle 0 none.
+cycle_limit=64
+cycles_begin() {
+    local divs refs stop
+    cycle=0
+    stop=$(awk -v n=$cycle_limit -v f=$clock_frequency 'BEGIN { printf "%.6e", 10e-9 + (n + 1) * 16 / f }')
+    ngspice_send "alterparam clock_start=$1" "alterparam ratio=$detector_ratio" "alterparam edge1=1" "alterparam edge2=1" \
+        "alterparam edge3=1" "alterparam edge4=1" "reset" "alter vedge dc=3" "delete all" "stop when v(time_ns) > 8" \
+        "tran $target_step $stop 0 $target_step" "wrdata $wave v(out0) v(div) v(ref) v(early)"
+    mapfile -t divs < <(crossings "$wave" 3)
+    mapfile -t refs < <(crossings "$wave" 4)
+    [ "${#divs[@]}" = 1 ] && [ "${#refs[@]}" = 1 ] || fail "${#divs[@]} divided and ${#refs[@]} reference edges in the first 8 ns, not one each"
+    ref_delay=$(awk -v t="${refs[0]}" 'BEGIN { printf "%.6e", t - 3e-9 }')
+    divided=${divs[0]}
+    divided_cycle=0
+    force_cycle 1
+    divided=$(awk -v t="$cycle_ref" -v p="$cycle_pin" 'BEGIN { printf "%.9e", t + p }')
+    divided_cycle=1
+}
+
+cycle_decision() {
+    local side=$state
+    [ "${moving[side]}" = 1 ] || side=$((1 - state))
+    [ "$side" = "$state" ] || force_cycle "$side"
+    detector_cycle "$(cell_skew "${middle[side]}")"
+    decided=("$side")
+    q[side]=$state
+    pin[side]=$cycle_pin
+}
+
+# a decision 1.25 ns from the divided edge, to leave the latch on the given side
+force_cycle() {
+    detector_cycle "$([ "$1" = 1 ] && echo -1.25e-9 || echo 1.25e-9)"
+    [ "$state" = "$1" ] || fail "the detector misses a decision 1.25 ns from a divided edge"
+}
+
+# the next divided cycle with the reference at the skew given, its decision left in state
+detector_cycle() {
+    local skew=$1 edge
+    cycle=$((cycle + 1))
+    [ $cycle -le $cycle_limit ] || fail "no flips within $cycle_limit divided cycles"
+    edge=$(awk -v r="$divided" -v k=$((cycle - divided_cycle)) -v f=$clock_frequency -v s="$skew" -v d="$ref_delay" \
+        'BEGIN { printf "%.9f", 1e9 * (r + k * 16 / f - s - d) }')
+    ngspice_send "alter vedge dc=$edge" "delete all" "stop when v(time_ns) > $(awk -v e="$edge" 'BEGIN { print e + 2 }')" \
+        "resume" "wrdata $wave v(out0) v(div) v(ref) v(early)"
+    cycle_reading "$wave" "$edge"
+    awk -v s="$skew" -v p="$cycle_pin" 'BEGIN { exit !((s - p) ^ 2 < 25e-24) }' \
+        || fail "cycle $cycle reads a skew of $cycle_pin at the pins, placed at $skew"
+    state=$cycle_q
+}
+
+# the reference edge after edge_ns in a waveform "time out0 div ref early", its decision 1.2 ns
+# later, and the skew to the nearest divided edge, as cycle_ref, cycle_q and cycle_pin
+cycle_reading() {
+    local reading
+    reading=$(awk -v edge="$2" -v h="$(level 0.5)" '
+        NR == 1 { next }
+        NF != 5 || $0 !~ /^[-+0-9.eE \t]+$/ { exit 1 }
+        {
+            t = $1
+            if (NR > 2 && pdiv < h && $3 >= h) div[n++] = pt + (h - pdiv) * (t - pt) / ($3 - pdiv)
+            if (NR > 2 && ref == "" && t > 1e-9 * edge - 50e-12 && pref < h && $4 >= h) ref = pt + (h - pref) * (t - pt) / ($4 - pref)
+            if (ref != "" && q == "" && t >= ref + 1.2e-9) q = $5 > h
+            pt = t; pdiv = $3; pref = $4
+        }
+        END {
+            if (ref == "" || q == "" || n == 0) exit 1
+            for (i = 0; i < n; i++) { d = div[i] - ref; if (i == 0 || d * d < best * best) best = d }
+            printf "%.9e %d %.6e\n", ref, q, best
+        }' "$1") || fail "no decision after the reference edge at $2 ns in $1"
+    read -r cycle_ref cycle_q cycle_pin <<< "$reading"
 }
 
 # divider delay from the out0 edge that ends a count, and duty, at N = 16, in the open detector deck

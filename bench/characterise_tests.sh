@@ -148,8 +148,10 @@ functions() {
         sed -n "/^$name() {/,/^}/p" bench/characterise.sh
     done
 }
-source <(functions choose_band early_band search_band read_once faster cell_skew bisect_flips)
-for name in choose_band early_band search_band read_once faster cell_skew bisect_flips; do
+source <(functions choose_band early_band search_band read_once faster cell_skew bisect_flips serial_decisions \
+    cycle_decision force_cycle cycle_reading)
+for name in choose_band early_band search_band read_once faster cell_skew bisect_flips serial_decisions cycle_decision \
+    force_cycle cycle_reading; do
     declare -F "$name" > /dev/null || { echo "failed: bench/characterise.sh has no $name"; failures=$((failures + 1)); }
 done
 
@@ -312,7 +314,84 @@ check "bisection: flips 7 ps either side of the first found beyond the bracket" 
     [ "$(sed -n 5p "$work/places.txt" | cut -d ' ' -f 1-4)" = "$(cell 10.07) $(cell 25.07)" ]
 check "bisection: the retry beyond the bracket in 11 runs" \
     [ "$(sed -n 5p "$work/places.txt" | cut -d ' ' -f 5)" = 11 ]
-check "bisection: a flip outside -20 to 60 ps fails" bash -c "! ( $(declare -f bisect_places bisect_flips cell_skew placed_run fail); bisect_places '70 17' ) > /dev/null 2>&1"
+check "bisection: a flip outside -20 to 60 ps fails" bash -c "! ( $(declare -f bisect_places bisect_flips cell_skew serial_decisions placed_run fail); bisect_places '70 17' ) > /dev/null 2>&1"
+
+# the same places read one decision a cycle: the fake latch decides against the flip of the side
+# that its last decision left, so a test made on the other side reads the other flip
+detector_cycle() {
+    local skew=$1
+    cycle=$((cycle + 1))
+    cycle_pin=$(awk -v s="$skew" 'BEGIN { printf "%.6e", s + 3e-12 }')
+    state=$(awk -v s="$skew" -v f="${flip_at[state]}" 'BEGIN { print (s * 1e12 < f) }')
+}
+cycle_places() {
+    local flips=() centre=() span=() low=() high=() middle=() moving=() pin_low=() pin_high=() q=() pin=() decided=()
+    local side open place decide=cycle_decision cycle state
+    for place in "$@"; do
+        read -r -a flip_at <<< "$place"
+        cycle=0
+        state=1
+        bisect_flips
+        flips+=("${pin_low[1]}" "${pin_low[0]}")
+        echo "${low[1]} ${high[1]} ${low[0]} ${high[0]} $cycle ${pin_low[1]} ${pin_high[1]}"
+    done
+}
+without_counts() { cut -d ' ' -f 1-4,6-7 "$@"; }
+places="17.9 17.3|18.6 18.2|16.1 16.0|17.9 17.3|25.07 10.07|10.07 25.07|16.4 17.9"
+IFS='|' read -r -a place_list <<< "$places"
+( bisect_places "${place_list[@]}" ) > "$work/serial_places.txt" 2> /dev/null
+( cycle_places "${place_list[@]}" ) > "$work/cycle_places.txt" 2> /dev/null
+check "cycles: the serial reading's cells and pins at every place, flips in both orders" \
+    [ "$(without_counts "$work/cycle_places.txt")" = "$(without_counts "$work/serial_places.txt")" \
+    -a "$(wc -l < "$work/serial_places.txt")" = 7 -a "$(cut -d ' ' -f 1 "$work/serial_places.txt" | sort -u | wc -l)" -ge 5 ]
+check "cycles: the whole grid in 18 to 22 cycles" \
+    awk 'NR == 1 { exit !($5 >= 18 && $5 <= 22) }' "$work/cycle_places.txt"
+check "cycles: a later place near the first in 10 to 12 cycles" \
+    awk 'NR == 2 { exit !($5 >= 10 && $5 <= 12) }' "$work/cycle_places.txt"
+check "cycles: a flip outside -20 to 60 ps fails" \
+    bash -c "! ( $(declare -f cycle_places bisect_flips cell_skew cycle_decision force_cycle detector_cycle fail); cycle_places '17 70' ) > /dev/null 2>&1"
+detector_cycle() { cycle=$((cycle + 1)); cycle_pin=0; state=0; }
+check "cycles: a forced decision that goes the other way fails" \
+    bash -c "! ( $(declare -f cycle_places bisect_flips cell_skew cycle_decision force_cycle detector_cycle fail); cycle_places '17.9 17.3' ) > /dev/null 2>&1"
+
+# reading a cycle: 100 ps ramps sampled every 20 ps, ref at 5.1 and 25.1 ns, div at 5.43 and
+# 25.1 ns plus the skew, early at 25.6 ns to the level given
+cycle_wave() {
+    awk -v skew="$1" -v early="$2" 'function ramp(t, at) { return 1.8 * (t < at - 50e-12 ? 0 : t > at + 50e-12 ? 1 : (t - at + 50e-12) / 100e-12) }
+        BEGIN {
+            print "time v(out0) v(div) v(ref) v(early)"
+            for (k = 0; k <= 1400; k++) {
+                t = k * 20e-12
+                div = ramp(t, 5.43e-9) - ramp(t, 15.43e-9) + ramp(t, 25.1e-9 + skew)
+                ref = ramp(t, 5.1e-9) - ramp(t, 6.6e-9) + ramp(t, 25.1e-9)
+                printf "%.8e %.8e %.8e %.8e %.8e\n", t, 0.9, div, ref, early * ramp(t, 25.6e-9)
+            }
+        }'
+}
+vdd=1.8
+level() { awk -v b="$1" -v v="$vdd" 'BEGIN { print b * v }'; }
+reads() {
+    local cycle_ref cycle_q cycle_pin
+    cycle_reading "$1" "$2" || return 1
+    awk -v r="$cycle_ref" -v q="$cycle_q" -v p="$cycle_pin" -v er="$3" -v eq="$4" -v ep="$5" \
+        'BEGIN { exit !((r - er) ^ 2 < 1e-30 && q == eq && (p - ep) ^ 2 < 1e-30) }'
+}
+cycle_wave 17.7e-12 1 > "$work/cycle_early.txt"
+cycle_wave -20e-12 0 > "$work/cycle_late.txt"
+check "cycle reading: div 17.7 ps after ref, early" reads "$work/cycle_early.txt" 24.95 25.1e-9 1 17.7e-12
+check "cycle reading: div 20 ps before ref, late" reads "$work/cycle_late.txt" 24.95 25.1e-9 0 -20e-12
+check "cycle reading: the reference edge after the one asked for is not taken" \
+    bash -c "! ( $(declare -f reads cycle_reading level fail); vdd=1.8; reads $work/cycle_early.txt 4.9 25.1e-9 1 17.7e-12 ) 2> /dev/null"
+sed '900s/.*/1.798e-08 0.9 garbled 1.8 0/' "$work/cycle_early.txt" > "$work/cycle_garbled.txt"
+check "cycle reading: a garbled line fails" \
+    bash -c "! ( $(declare -f cycle_reading level fail); vdd=1.8; cycle_reading $work/cycle_garbled.txt 24.95 ) 2> /dev/null"
+cut -d ' ' -f 1-4 "$work/cycle_early.txt" > "$work/cycle_columns.txt"
+check "cycle reading: a missing column fails" \
+    bash -c "! ( $(declare -f cycle_reading level fail); vdd=1.8; cycle_reading $work/cycle_columns.txt 24.95 ) 2> /dev/null"
+check "cycle reading: no reference edge after the one asked for fails" \
+    bash -c "! ( $(declare -f cycle_reading level fail); vdd=1.8; cycle_reading $work/cycle_early.txt 26.5 ) 2> /dev/null"
+check "cycle reading: a missing file fails" \
+    bash -c "! ( $(declare -f cycle_reading level fail); vdd=1.8; cycle_reading $work/none.txt 24.95 ) 2> /dev/null"
 
 echo "$failures failed"
 [ "$failures" -eq 0 ]
