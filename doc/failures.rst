@@ -1125,3 +1125,55 @@ A frequency bound could not show a stale 800 MHz code under mismatch
    1.7% high with mismatch off at tt.
    Fix: the code table records a digest of the files that set the code and the bench refuses a
    table whose digest differs, while a 15% bound catches a wrong code.
+
+The loop bench's detector took 53 runs from reset, 14.3 CPU-minutes a corner beside other runs (061f2ae)
+   Cause: each of the eight places bisected its two flips with runs of four reference edges (a
+   decision forced early, a test, a decision forced late and a test), and each run counted the
+   divider from reset to its fourth divided edge, about 68 ns at the fixed 20 ps step. Only two of
+   its four decisions were tests, and its first 25 ns held none. The transistor run waits at its
+   first decision for the offset, and at tt under CI load the parameter file was written 12.9
+   minutes after the bench began.
+   Fix: each place is read from one run in which every divided cycle carries a decision. The run
+   stops after each reference edge on a node that carries time, because a stop on time sets a
+   breakpoint and a breakpoint moves the fixed step's grid. The next edge is then placed through a
+   source altered while the run is stopped. A side is tested whenever the decision before it has
+   left the latch on that side, and a decision is forced only where the open side is the other,
+   so the first place takes 21 or 22 cycles and the others 11 to 14. Each side's bisection is
+   unchanged, and the model bench keeps the serial runs at ratio 4 (320096e).
+   The flip after a late decision depends on that decision by up to one cell of the grid. At place
+   2 at tt, a test at 17.34 ps (placed) read early after a decision forced 1.25 ns away and late
+   after a late test near the flip, so that flip moved by 0.195 ps. One flip of sixteen moved so at
+   tt and three at ss. In the transistor run every decision follows one near the flip, as in the
+   new reading.
+
+   ===== ================= ================= ================= =================
+   Place tt, serial (ps)   tt, cycles (ps)   ss, serial (ps)   ss, cycles (ps)
+   ===== ================= ================= ================= =================
+   0     17.745 / 17.748   17.746 / 17.747   22.476 / 22.481   22.476 / 22.478
+   1     17.981 / 17.983   17.981 / 17.982   23.082 / 23.241   23.086 / 23.086
+   2     18.468 / 18.663   18.468 / 18.468   23.828 / 23.832   23.832 / 23.834
+   3     19.077 / 19.079   19.077 / 19.078   24.429 / 24.433   24.431 / 24.431
+   4     19.355 / 19.358   19.357 / 19.358   24.529 / 24.533   24.532 / 24.533
+   5     19.026 / 19.192   19.030 / 19.189   23.669 / 23.822   23.822 / 23.823
+   6     18.447 / 18.444   18.447 / 18.448   22.766 / 22.932   22.930 / 22.931
+   7     17.792 / 17.790   17.792 / 17.792   22.230 / 22.388   22.229 / 22.387
+   ===== ================= ================= ================= =================
+
+   Each entry gives the flip after early and after late, as the skew at the pins (schematic). The
+   tt columns are from `signoff sim signoff/magvane.toml loop --corner tt` on 061f2ae and on
+   320096e. The ss columns are from the characterisation's detector and divider functions of the
+   same commits, run alone by a study script outside the project on the header and cells that
+   signoff writes for ss. The offset, aperture and clock to q read 18.509, 1.612 and 269.7 ps
+   serially and 18.497, 1.612 and 269.7 ps by cycles at tt, and 23.417, 2.303 and 385.2 ps against
+   23.428, 2.304 and 385.2 ps at ss. In the same study script the detector and divider took 11.3
+   and 6.8 CPU-minutes at tt (6.1 and 4.7 minutes of wall time with three place sessions) and 11.4
+   and 6.1 at ss (7.0 and 3.8 minutes), each beside a loop bench, which inflates them by up to
+   about a quarter.
+   At tt the loop bench on 320096e shifted the transistor run's reference by 12 fs more, with the
+   offset, and every code and decision of both loop runs was that of 061f2ae. The transistor run's
+   error moved by at most 0.012 ps, so transistor_peak_ps read 37.618 against 37.619 and
+   peak_error_pct 4.8747 against 4.8753%. Every other figure was identical (lock 12.91 ps, 16
+   locked cycles, no count error or wrong sign, power 14.151 mW, replay 2.5479 ps, settling error
+   3.125%). The bench took 29.6 CPU-minutes and 19.7 minutes of wall time against 38.3 and 29.1,
+   the parameter file was written 4.2 minutes in against 12.9, and the first run had more load
+   beside it (a load average near 23 against 6 to 10).
