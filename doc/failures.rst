@@ -1143,32 +1143,33 @@ The loop bench's detector took 53 runs from reset, 14.3 CPU-minutes a corner bes
    The flip after a late decision depends on that decision by up to one cell of the grid. At place
    2 at tt, a test at 17.34 ps (placed) read early after a decision forced 1.25 ns away and late
    after a late test near the flip, so that flip moved by 0.195 ps. One flip of sixteen moved so at
-   tt and three at ss. In the transistor run every decision follows one near the flip, as in the
+   tt and four at ss. In the transistor run every decision follows one near the flip, as in the
    new reading.
 
    ===== ================= ================= ================= =================
    Place tt, serial (ps)   tt, cycles (ps)   ss, serial (ps)   ss, cycles (ps)
    ===== ================= ================= ================= =================
-   0     17.745 / 17.748   17.746 / 17.747   22.476 / 22.481   22.476 / 22.478
-   1     17.981 / 17.983   17.981 / 17.982   23.082 / 23.241   23.086 / 23.086
-   2     18.468 / 18.663   18.468 / 18.468   23.828 / 23.832   23.832 / 23.834
-   3     19.077 / 19.079   19.077 / 19.078   24.429 / 24.433   24.431 / 24.431
-   4     19.355 / 19.358   19.357 / 19.358   24.529 / 24.533   24.532 / 24.533
-   5     19.026 / 19.192   19.030 / 19.189   23.669 / 23.822   23.822 / 23.823
-   6     18.447 / 18.444   18.447 / 18.448   22.766 / 22.932   22.930 / 22.931
-   7     17.792 / 17.790   17.792 / 17.792   22.230 / 22.388   22.229 / 22.387
+   0     17.745 / 17.748   17.746 / 17.747   22.462 / 22.618   22.460 / 22.616
+   1     17.981 / 17.983   17.981 / 17.982   23.216 / 23.221   23.216 / 23.217
+   2     18.468 / 18.663   18.468 / 18.468   23.952 / 23.956   23.953 / 23.955
+   3     19.077 / 19.079   19.077 / 19.078   24.455 / 24.459   24.456 / 24.456
+   4     19.355 / 19.358   19.357 / 19.358   24.547 / 24.740   24.742 / 24.742
+   5     19.026 / 19.192   19.030 / 19.189   23.850 / 24.004   24.006 / 24.007
+   6     18.447 / 18.444   18.447 / 18.448   22.928 / 23.094   23.094 / 23.095
+   7     17.792 / 17.790   17.792 / 17.792   22.376 / 22.535   22.535 / 22.535
    ===== ================= ================= ================= =================
 
-   Each entry gives the flip after early and after late, as the skew at the pins (schematic). The
-   tt columns are from `signoff sim signoff/magvane.toml loop --corner tt` on 061f2ae and on
-   320096e. The ss columns are from the characterisation's detector and divider functions of the
-   same commits, run alone by a study script outside the project on the header and cells that
-   signoff writes for ss. The offset, aperture and clock to q read 18.509, 1.612 and 269.7 ps
-   serially and 18.497, 1.612 and 269.7 ps by cycles at tt, and 23.417, 2.303 and 385.2 ps against
-   23.428, 2.304 and 385.2 ps at ss. In the same study script the detector and divider took 11.3
-   and 6.8 CPU-minutes at tt (6.1 and 4.7 minutes of wall time with three place sessions) and 11.4
-   and 6.1 at ss (7.0 and 3.8 minutes), each beside a loop bench, which inflates them by up to
-   about a quarter.
+   Each entry gives the flip after early and after late, as the skew at the pins (schematic),
+   from `signoff sim signoff/magvane.toml loop --corner tt` and `--corner ss` on 061f2ae (serial)
+   and on 320096e (cycles). The offset, aperture and clock to q read 18.509, 1.612 and 269.7 ps
+   serially and 18.497, 1.612 and 269.7 ps by cycles at tt, and 23.526, 2.364 and 385.7 ps against
+   23.568, 2.282 and 385.6 ps at ss. At ss the serial reading's flip after early lay one cell
+   below its flip after late at places 4 to 7, and the cycles read both alike, so the aperture
+   narrowed by 0.082 ps. The detector and divider alone, from the characterisation's functions in
+   a study script outside the project (without signoff's ngspice settings, which move single ss
+   flips by up to 0.31 ps but gave the same flips at tt), took 11.3 and 6.8 CPU-minutes at tt
+   (6.1 and 4.7 minutes of wall time with three place sessions) and 11.4 and 6.1 at ss (7.0 and
+   3.8 minutes), each beside a loop bench, which inflates them by up to about a quarter.
    At tt the loop bench on 320096e shifted the transistor run's reference by 12 fs more, with the
    offset, and every code and decision of both loop runs was that of 061f2ae. The transistor run's
    error moved by at most 0.012 ps, so transistor_peak_ps read 37.618 against 37.619 and
@@ -1177,3 +1178,9 @@ The loop bench's detector took 53 runs from reset, 14.3 CPU-minutes a corner bes
    3.125%). The bench took 29.6 CPU-minutes and 19.7 minutes of wall time against 38.3 and 29.1,
    the parameter file was written 4.2 minutes in against 12.9, and the first run had more load
    beside it (a load average near 23 against 6 to 10).
+   At ss the two commits' benches ran beside each other. Every code and decision of both loop runs
+   was again the same, with the transistor run's error at most 0.058 ps apart, so transistor_peak_ps
+   read 23.085 against 23.096 and peak_error_pct 1.2848 against 1.2366%, and every other figure was
+   identical (lock 10.864 ps, 16 locked cycles, no count error or wrong sign, replay 1.8773 ps,
+   settling error 0%). The bench took 23.9 CPU-minutes and 15.4 minutes of wall time against 27.3
+   and 17.1, and the parameter file was written 2.8 minutes in against 4.4.
