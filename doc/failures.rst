@@ -1183,4 +1183,7 @@ The loop bench's detector took 53 runs from reset, 14.3 CPU-minutes a corner bes
    read 23.085 against 23.096 and peak_error_pct 1.2848 against 1.2366%, and every other figure was
    identical (lock 10.864 ps, 16 locked cycles, no count error or wrong sign, replay 1.8773 ps,
    settling error 0%). The bench took 23.9 CPU-minutes and 15.4 minutes of wall time against 27.3
-   and 17.1, and the parameter file was written 2.8 minutes in against 4.4.
+   and 17.1, and the parameter file was written 2.8 minutes in against 4.4. At ff, run the same
+   way, the offset, aperture and clock to q read 16.149, 3.809 and 195.0 ps serially and 16.148,
+   3.811 and 195.0 ps by cycles, every loop figure was identical (peak_error_pct 4.1172%), and the
+   bench took 33.6 CPU-minutes and 23.6 minutes of wall time against 40.3 and 26.3.
