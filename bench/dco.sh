@@ -5,8 +5,10 @@ root=$PWD
 measure=$root/build/model/measure
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 target=800e6
-short_cycles=4
-long_cycles=40
+# 3 and 32 cycles against 4 and 40 moved the range by 0.02%, the fine step by 0.58 kHz and the 800 MHz
+# code not at all (tt, 27 C), for a sixth less CPU
+short_cycles=3
+long_cycles=32
 settle_cycles=2
 window_cycles=20
 steps_per_cycle=55
@@ -300,7 +302,7 @@ settle_step() {
     rm -f "$file"
 }
 
-# unary segment boundaries over 40 cycles, and the 1024-code steps between them
+# unary segment boundaries over 32 cycles, and the 1024-code steps between them
 # 512 and 1536 also end the 1024-code steps, so they and their neighbours skip the start as those
 # finals do.
 carries_worker() {
