@@ -60,14 +60,14 @@ block characterisation and simulated device noise at the corner.
 Parameter                                Limit           tt       ss       ff       Status
 =======================================  ==============  =======  =======  =======  ========
 Lowest frequency (MHz)                   at most 500     295.6    210.7    454.0    met
-Highest frequency (MHz)                  at least 800    1178.1   898.2    1677.8   met
+Highest frequency (MHz)                  at least 800    1178.1   898.8    1679.0   met
 Highest frequency, ss at -40 C (MHz)     at least 800             924.7             met
 Lowest frequency, ff at 110 C (MHz)      at most 500                       411.6    met
-Adjacent band overlap (%)                at least 10     59.71    53.37    64.41    met
-Largest band step (%)                                    7.27     8.07     6.61
-Fine step near 800 MHz (kHz)             at most 150     68.37    64.47    77.36    met
-Settling from 20 ns after a step (LSB)   at most 0.5     0.100    0.070    0.108    met
-Supply pushing at 800 MHz (%/V)                          101.3    101.4    96.6
+Adjacent band overlap (%)                at least 10     59.71    53.36    64.40    met
+Largest band step (%)                                    7.27     8.07     6.60
+Fine step near 800 MHz (kHz)             at most 150     68.37    64.60    75.40    met
+Settling from 20 ns after a step (LSB)   at most 0.5     0.100    0.091    0.067    met
+Supply pushing at 800 MHz (%/V)                          101.3    101.5    96.7
 Divider count errors                     0               0        0        0        met
 Limit cycle (ps)                         at most 30      22.40    23.80    20.06    met
 Limit cycle at the largest step (ps)                     26.26    28.60    24.74
@@ -88,22 +88,16 @@ Model against transistors, settling (%)  at most 20      3.12     0.00     0.00 
 Model against transistors, peak (%)      at most 20      4.88     1.24     4.12     met
 Replay, largest phase difference (ps)                    2.55     1.88     7.58
 Power at 800 MHz (mW)                    at most 20      14.15                      met
-Phase spacing, mean + 3 sigma (ps)       at most 12      6.83     7.96     5.89     met
-Duty error, mean + 3 sigma (%)           at most 2       1.24     0.89     0.99     met
+Phase spacing, mean + 3 sigma (ps)       at most 12      6.43     7.34     5.74     met
 Logic bench failed checks                0               0                          met
 Unknown logic outputs after reset        0               0                          met
 =======================================  ==============  =======  =======  =======  ========
 
-The dco figures at tt and at the two crossings are from the netlists of 26b4bc0, whose ring is
-sized for phase spacing (Eight phases), and those at ss and ff from ec74a01, whose buffers are
-centred for duty (the dco bench at each corner's temperature, run by `make phase-codes`). On
-ec74a01 the dco bench at tt stopped in its carries worker (Timestep too small at the end of a
-transient) and gave no figures; a copy of the bench with its stop times on whole steps, outside the
-project, read 295.5 to 1177.4 MHz and a fine step of 70.65 kHz there. The band capacitor unit of
-about 11.9 fF puts the slowest code at ff 9.2% under 500 MHz and the fastest at ss 4.0% over 864
-MHz, so the range holds a 6% error in the tuning table at both ends, with ss 0.9% over the 890 MHz
-that leaves room for the extraction. At the crossings the fine step is 69.50 kHz (ss at -40 C)
-and 63.52 kHz (ff at 110 C), the settling 0.083 and 0.123 LSB, the
+The dco figures are from the netlists of 26b4bc0, whose ring is sized for phase spacing (Eight
+phases): the band capacitor unit of about 11.9 fF puts the slowest code at ff 9.2% under 500 MHz
+and the fastest at ss 4.0% over 864 MHz, so the range holds a 6% error in the tuning table at both
+ends, with ss 1.0% over the 890 MHz that leaves room for the extraction. At the crossings the fine
+step is 69.50 kHz (ss at -40 C) and 63.52 kHz (ff at 110 C), the settling 0.083 and 0.123 LSB, the
 supply pushing 144.4 and 74.0 %/V, the overlap 52.28 and 59.36%, and the largest band step 9.09%
 (band 0 to 1) and 6.26% (band 3 to 4). The band step is the ratio of adjacent bands at either fine
 extreme, read from the bench's band table. At ss and -40 C band 1's re-centring window of 512 to
@@ -245,56 +239,57 @@ Eight phases
 ------------
 
 The eight phases are measured at the buffers' outputs by `signoff sim signoff/magvane.toml phases
---corner X -j 3` (schematic netlists of ec74a01, whose buffers are centred for duty). The bench
+--corner X` (schematic netlists of 26b4bc0, ss on a second run of the same commit after two samples
+of the first ran past the bench's time-out under a load of about 40 processes on 8 cores). The bench
 instantiates the top cell, so out0 drives the divider's input and out1 to out7 its dummies, with
 100 fF MIM loads on every output, the divider held in reset and ref low. The corner's 800 MHz code
-(band 5 fine 1097 at tt, band 1 fine 1467 at ss, band 14 fine 1047 at ff, from the dco bench's
-logs by `make phase-codes` on ec74a01) is held from time zero, and each of 20 fixed-seed mismatch
-samples is one transient at a 10 ps step, 4 cycles skipped and 8 measured. A phase's offset is its
-delay from out0 less k T/8 at the sample's own period; the gap error is the error of each adjacent
-gap against T/8, and a sample's spacing error is its largest gap error. A sample's duty error is
-the largest abs(duty - 50%) of its eight outputs. The rows phase_spacing and duty_error are the
-mean plus 3 sigma of the 20 samples' figures. The samples ran at 809 to 813 MHz on average (800 to
-829 MHz), as mismatch moves the frequency at a fixed code. Figures in ps unless marked; offset as
-mean and sigma over the samples; duty, rise (20 to 80%) and fall as means (the duty's sigmas are
-0.15 to 0.27%, the rise's under 1.4 ps and the fall's under 0.6 ps).
+(band 5 fine 1095 at tt, band 1 fine 1461 at ss, band 14 fine 1032 at ff, from the dco bench's
+logs by `make phase-codes`) is held from time zero, and each of 20 fixed-seed mismatch samples is
+one transient at a 10 ps step, 4 cycles skipped and 8 measured. A phase's offset is its delay from
+out0 less k T/8 at the sample's own period; the gap error is the error of each adjacent gap against
+T/8, and a sample's spacing error is its largest gap error. The row phase_spacing is the mean plus
+3 sigma of the 20 spacing errors. The samples ran at 809 to 812 MHz on average (799 to 828 MHz), as
+mismatch moves the frequency at a fixed code. Figures in ps unless marked; offset as mean and sigma
+over the samples; duty, rise (20 to 80%) and fall as means (their sigmas are under 0.4% and 0.8
+ps).
 
 ==========  ========================  ========================  ========================
 Output      tt: offset, duty, r/f     ss: offset, duty, r/f     ff: offset, duty, r/f
 ==========  ========================  ========================  ========================
-out0        0, 50.68%, 121.9/62.3     0, 49.87%, 160.0/86.2     0, 50.40%, 92.3/44.7
-out1        0.55±1.96, 50.65%         0.75±2.29, 49.82%         0.42±1.76, 50.39%
-out2        0.23±1.48, 50.63%         0.25±1.77, 49.81%         0.22±1.27, 50.35%
-out3        0.49±2.03, 50.65%         0.68±2.38, 49.81%         0.34±1.75, 50.39%
-out4        0.45±2.15, 50.68%         0.58±2.63, 49.87%         0.38±1.74, 50.39%
-out5        0.17±1.38, 50.68%         0.29±1.62, 49.85%         0.08±1.20, 50.42%
-out6        0.91±1.89, 50.58%         1.14±2.28, 49.75%         0.72±1.50, 50.32%
-out7        0.26±1.63, 50.67%         0.36±1.87, 49.83%         0.19±1.44, 50.41%
+out0        0, 53.66%, 83.7/64.5      0, 53.64%, 110.6/88.9     0, 52.72%, 62.4/46.7
+out1        0.43±1.93, 53.63%         0.59±2.23, 53.60%         0.33±1.76, 52.70%
+out2        0.20±1.48, 53.61%         0.20±1.75, 53.58%         0.19±1.30, 52.67%
+out3        0.41±1.99, 53.63%         0.57±2.31, 53.59%         0.27±1.74, 52.71%
+out4        0.45±1.81, 53.65%         0.57±2.19, 53.64%         0.38±1.52, 52.71%
+out5        0.12±1.38, 53.66%         0.23±1.59, 53.62%         0.03±1.23, 52.73%
+out6        0.80±1.61, 53.57%         0.98±1.91, 53.53%         0.64±1.32, 52.64%
+out7        0.27±1.56, 53.64%         0.38±1.76, 53.60%         0.19±1.42, 52.72%
 ==========  ========================  ========================  ========================
 
-The rise and fall of out1 to out7 lie within 0.6 ps of out0's at every corner. The mean delays
-from out0 are 154.0 ps a phase at tt, 154.6 at ss and 153.8 at ff (out7 at 1077.9, 1082.1 and
-1076.4 ps).
+The rise and fall of out1 to out7 lie within 0.3 ps of out0's at every corner. The mean delays
+from out0 are 154.3 ps a phase at tt, 155.1 at ss and 154.2 at ff (out7 at 1077.5, 1081.9 and
+1077.4 ps).
 
 =====================================  =======  =======  =======
-Spacing and duty                       tt       ss       ff
+Spacing (ps)                           tt       ss       ff
 =====================================  =======  =======  =======
-Spacing error, mean of the samples     3.15     3.79     2.68
-Spacing error, sigma of the samples    1.22     1.39     1.07
-phase_spacing, mean + 3 sigma (ps)     6.83     7.96     5.89
-Worst gap, abs(mean) + 3 sigma (ps)    7.29     8.58     6.20
-Duty error, mean of the samples (%)    0.92     0.52     0.62
-Duty error, sigma of the samples (%)   0.11     0.12     0.12
-duty_error, mean + 3 sigma (%)         1.24     0.89     0.99
+Spacing error, mean of the samples     2.90     3.44     2.53
+Spacing error, sigma of the samples    1.18     1.30     1.07
+phase_spacing, mean + 3 sigma          6.43     7.34     5.74
+Worst gap, abs(mean) + 3 sigma         6.56     7.58     5.74
 =====================================  =======  =======  =======
 
-The worst gap is gap 6 (out6 to out7) at every corner. The bench took 6.0, 5.4 and 5.6
-CPU-minutes at tt, ss and ff (user and system time of all its processes, measured beside other
-runs, which inflates it by up to about a quarter). Before the buffers were centred (26b4bc0) the
-outputs ran at 53.66, 53.64 and 52.72% duty and phase_spacing read 6.43, 7.34 and 5.74 ps. The
-200-sample run at ss (`make phases-ss-200`) was made on 326b23e, before the centring: met, 6.65
-ps (mean 3.37 ps and sigma 1.10 ps of the 200 spacing errors, the largest 7.28 ps; worst gap, gap
-3, at 6.35 ps), 62 CPU-minutes (20 minutes wall at 4 cores). It has not been rerun on ec74a01.
+The worst gap is gap 6 (out6 to out7) at every corner. 200 samples at ss (`make phases-ss-200`,
+326b23e, whose netlists are those of 26b4bc0): met, 6.65 ps (mean 3.37 ps and sigma 1.10 ps of the 200 spacing errors, the largest 7.28 ps; worst gap, gap 3, at 6.35 ps), 62 CPU-minutes (20 minutes wall at 4 cores).
+
+The outputs' duty is outside what a DDR clock may have: 53.66, 53.64 and 52.72% at tt, ss and ff
+against the 0.47 to 0.53 of the period that the JEDEC DDR3 SDRAM standard allows for the average
+clock high time, so the row duty_error (each sample's largest abs(duty - 50%) over the eight
+outputs, mean plus 3 sigma over the 20 samples, at most 2%) is printed and stands on the pending
+list. A second stage with its pfet at 2 x 3.6 um (from 2 x 5.4) centred it on ec74a01 (mean duty
+50.58 to 50.68, 49.75 to 49.87 and 50.32 to 50.42%, duty_error 1.24, 0.89 and 0.99%, phase_spacing
+6.83, 7.96 and 5.89 ps), but in CI on 3de20fb it moved the loop bench's model_peak at ss to 35.39%
+(Design failures), so it is not in the product.
 
 The figures name the schematic: ring_core is not drawn yet, and the extracted ring's wiring will
 move them. The ring and buffers were sized for this row as below (the first ring's figures were
@@ -308,15 +303,6 @@ move them. The ring and buffers were sized for this row as below (the first ring
   delay sigma at ss from 13.6 to 2.6 ps (two buffers alone driven by a sine, as run by the
   design review). The cost is
   the ring's current: the power at tt rose from 11.98 to 14.15 mW.
-- Taken for duty: the second stage's pfet narrowed from 2 x 5.4 to 2 x 3.6 um, so each output rises
-  later and falls sooner by 29 to 47 ps of high time in all at 800 MHz. The first stage's threshold
-  lies below mid-supply on the ring's slow edge, and with the ring node near 49% duty it put the
-  outputs near 53.6%. The second stage loads no ring node, so the range moved by under 0.1%, and it
-  cost 0.40, 0.62 and 0.15 ps of phase_spacing at tt, ss and ff, most likely because the slower
-  rising edge carries more of the second stage's own mismatch. A 3:1 first stage at the same gate
-  area (5.85/1.95 um) centred the duty as well but cost about 1.4 ps at ss (study decks outside the
-  project, the same 12 seeds), and a wider first-stage pfet at the same nfet slowed the ring at ss
-  by 1.3% for each 1.3 um.
 - Weighed and not taken: a first stage that senses p_k against p_k+4 differentially. It doubles
   the slope and rejects the ring's common mode, but its pair and load add their own mismatch,
   a differential pair draws static current at every phase, and a rail-to-rail output needs a

@@ -564,3 +564,85 @@ time with the drawn ring wait for ring_core's layout, which signoff/pending list
      - phase_spacing at every corner on 26b4bc0 (6.43, 7.34 and 5.74 ps at tt, ss and ff, each
        under 8.8 ps) and the 200-sample run at ss on 326b23e: met, 6.65 ps (mean 3.37 ps and sigma 1.10 ps of the 200 spacing errors, the largest 7.28 ps; worst gap, gap 3, at 6.35 ps), 62 CPU-minutes (20 minutes wall at 4 cores).
 
+
+Review of the sized ring and the CPU budget
+-------------------------------------------
+
+This review read a clean-clone CI run of ecffe5a (green, 25 of 28 specification items, 6 of 6
+faults, 56.9 minutes and 312 CPU-minutes), timed the loop and model benches alone at tt, ran the
+project's model on CI's parameter files, ran its own mismatch samples of the eight phases, and timed
+the logic's placed database. R9-7 (the logic's slack at the slow corner) goes with the flow, which
+signoff/pending lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9-1
+     - CI took 56.9 to 68.6 minutes against its 45, because the loop bench, the longest path, started
+       13 minutes in behind the dco, model and phases rows, and its detector counted the divider
+       from reset in 53 runs.
+     - Serious
+     - The locked limits list the loop's rows first. The detector reads each place from one run of
+       many decisions. The model bench reads far bands for fewer cycles and takes the noise gains in
+       the probe's session. The divider's count run uses KLU. The logic faults rebuild the logic
+       bench alone. Each bench's CPU budget stands beside it in the configuration.
+     - Each bench's CPU-minutes measured alone, and CI's wall time on a clean clone (@CI@).
+   * - R9-2
+     - No circuit fault moved a row of the model: the DAC unit fault was caught at dac_settle.
+     - Serious
+     - dac_unit_diode_quarter is aimed at limit_cycle again, and the model bench's cost is
+       budgeted for the fault's three corners.
+     - The fault in CI (@FAULTS@); a patched copy at tt on 061f2ae read limit_cycle_pp_ps 58.48
+       against 30.
+   * - R9-3
+     - The buffers' outputs ran at 53.66, 53.64 and 52.72% duty at tt, ss and ff, outside the
+       0.47 to 0.53 of the period that the JEDEC DDR3 SDRAM standard allows for the average clock
+       high time.
+     - Serious
+     - A second stage with its pfet at 2 x 3.6 um (from 2 x 5.4) centred every output's mean duty
+       near 50%, where a 3:1 first stage at the same gate area cost about 1.4 ps of spacing at ss.
+       It moved model_peak at ss to 35.39% in CI (a decision inside the detector's aperture taken
+       the other way by the model), so it is not in the product. The phases bench prints
+       duty_error_pct.
+     - Row duty_error, on the pending list: 53.66, 53.64 and 52.72% mean duty as built; 1.24, 0.89
+       and 0.99% (mean plus 3 sigma of 20 samples, at most 2) with the centred buffers on ec74a01.
+   * - R9-4
+     - The drawn ring's range allowances were still the first ring's. MIM bottom plates add 4 to
+       7.5 fF a node, and capacitance-only extraction reads fast.
+     - Serious
+     - Waits for the layout of ring_core (signoff/pending, ring_core_layout).
+     - Not yet run.
+   * - R9-5
+     - The phase-spacing room at ss (1.46 ps to the 8.8 ps aim) was claimed by both the layout and
+       the duty fix.
+     - Moderate
+     - The centred buffers took 0.62 ps at ss (7.34 to 7.96 ps), which would leave 0.84 ps for the
+       layout against about 1 ps planned. The layout's share is checked by the eight nodes'
+       extracted capacitances agreeing within 1.5 fF, once ring_core is drawn.
+     - phase_spacing on ec74a01 with the centred buffers: 6.83, 7.96 and 5.89 ps at tt, ss and ff
+       (schematic), against 6.43, 7.34 and 5.74 as built. The layout's part is not yet run.
+   * - R9-6
+     - The ring's supply pushing (101%/V at tt, 144%/V at ss and -40 C) turns supply ripple above
+       the loop's bandwidth into jitter, and no row covers it.
+     - Moderate
+     - None inside the specification's rows. A regulated ring supply is the first mode after the
+       specification stands.
+     - No run covers it. The dco bench prints supply_pushing_pct_per_v at every corner and the
+       datasheet gives it.
+   * - R9-8
+     - Some of the project's own tests could not fail: Icarus checks that read an unknown as 0, a
+       tracking-step test built from the design's own thresholds, a fine step read as an absolute
+       value, an early-band sweep that skipped targets without an answer, WILL_FAIL cases passing
+       on any exit, ctest passing with no tests, and a logic-power band of 0.1 to 10 mW.
+     - Moderate
+     - 4-state compares, pinned thresholds, carry_reversals with the row fine_monotonic at 0, the
+       whole table's answer required, the failure cases through the project's failure runner with
+       their messages, ctest --no-tests=error, and the example held within 35% of 1.104 mW.
+     - Each test failing on a patched copy (Design failures, the notes on tests that could not
+       fail).

@@ -1197,8 +1197,8 @@ The eight phases ran at 53.6% duty, outside what a DDR clock may have (schematic
    duty at tt, ss and ff (20 samples, `signoff sim signoff/magvane.toml phases --corner C` on
    26b4bc0), against the 0.47 to 0.53 of the period that the JEDEC DDR3 SDRAM standard allows for
    the average clock high time.
-   Fix: the second stage's pfet is 2 x 3.6 um (from 2 x 5.4), so each output rises later and falls
-   sooner. On ec74a01 the bench reads 50.58 to 50.68%, 49.75 to 49.87% and 50.32 to 50.42% mean
+   Attempt (ec74a01, not in the product, see the note below): the second stage's pfet at 2 x 3.6 um
+   (from 2 x 5.4), so each output rises later and falls sooner. On ec74a01 the bench reads 50.58 to 50.68%, 49.75 to 49.87% and 50.32 to 50.42% mean
    duty over the eight outputs at tt, ss and ff, and the new row duty_error (each sample's largest
    abs(duty - 50%), mean plus 3 sigma) 1.24, 0.89 and 0.99%. phase_spacing moved from 6.43, 7.34
    and 5.74 to 6.83, 7.96 and 5.89 ps. A 3:1 first stage at the same gate area also centred the
@@ -1212,10 +1212,10 @@ The dco bench at tt stopped at the end of a transient on the centred buffers (ec
    Timestep too small (1.95e-23 s, at vlevel_band4's branch), so the bench gave no figures at tt.
    The same runs passed at ss and ff, and on the buffers before, whose periods gave other stop
    times.
-   Fix, not yet made in the bench: the stop time rounded up to a whole number of steps. A copy of
-   the bench with that change, outside the project, ran through at tt on the same netlists (295.5 to
-   1177.4 MHz, fine step 70.65 kHz, settling 0.067 LSB, the 800 MHz code band 5 fine 1097 as in the
-   bench's own band table).
+   Fix: a held-code run stops on a whole number of steps (64a287f and its correction 6c59849,
+   since the first form also rounded the probe's stop, written as 20n, which awk reads as 20 s,
+   and that run hung). `make phase-codes` then ran through at tt, ss and ff, with 295.475 to 1177.368 MHz, fine
+   step 70.65 kHz and settling 0.067 LSB at tt, and the same 800 MHz codes.
 
 The model's figures follow any change of its parameter file (tt, 061f2ae)
    Cause: the figures are worst cases and means over seeded runs of a bang-bang loop, and a run
@@ -1238,8 +1238,8 @@ The model's figures follow any change of its parameter file (tt, 061f2ae)
    16.0222 to 16.0216.
 
 The noise run's kicks could not be packed closer (tt, 061f2ae)
-   Cause: in noise runs alone on the inputs of the model bench's tt run on 061f2ae, dropping the empty kick slot between kick groups, which cut the ISF runs from 89 to 80
-   cycles, moved the vn_branch parts of the [noise] table by 0.16 dB and the vp_branch parts by
+   Cause: in noise runs alone on the inputs of the model bench's tt run on 061f2ae, dropping the
+   empty kick slot between kick groups, which cut the ISF runs from 89 to 80 cycles, moved the vn_branch parts of the [noise] table by 0.16 dB and the vp_branch parts by
    0.1 dB, because a rail kick read 2.1 cycles after the output group's last kick sees that kick
    still recovering. Ending the ISF runs at 86 cycles instead of 89, and the other codes' bias
    runs a cycle sooner, moved entries by 0.01 to 0.02 dB, most likely because the controls still
@@ -1309,3 +1309,38 @@ The loop bench's detector took 53 runs from reset, 14.3 CPU-minutes a corner bes
    way, the offset, aperture and clock to q read 16.149, 3.809 and 195.0 ps serially and 16.148,
    3.811 and 195.0 ps by cycles, every loop figure was identical (peak_error_pct 4.1172%), and the
    bench took 33.6 CPU-minutes and 23.6 minutes of wall time against 40.3 and 26.3.
+
+The divider bench took 2.3 CPU-minutes at tt against its 2 (061f2ae)
+   Cause: the count run, every ratio in one gear transient at a 25th of the top period, takes
+   about 95% of the bench (133 of 140 s at tt), and it solved without KLU.
+   Fix: the count run uses KLU, which cut a study copy's CPU by about a sixth with the same count.
+   At tt the bench then read no count error in 1.96 CPU-minutes (fddf314, with only the loop's
+   transistor run beside it), and 1.8 to 2.0 at tt, ss and ff beside other runs. The divider fault
+   still fails it (12 count errors at tt on a patched copy).
+
+The dco bench took 5.8 CPU-minutes a condition against its 5 (fddf314)
+   Cause: at tt, 27 C, the two band workers took 77 s each for 64 runs of four cycles, and the
+   carries and steps workers 106 and 78 s, 5.75 CPU-minutes in all with only the loop's
+   transistor run beside it.
+   Fix: the band sweep reads three cycles a run and the carries 32 (from 4 and 40). The 32-cycle
+   period still resolves about 12 ppm against the 88 ppm of one fine step. On 287b978 the
+   condition took 4.77 CPU-minutes, with the range at 295.411 to 1177.561 MHz against 295.475 to
+   1177.368, the overlap at 59.65 against 59.68%, the fine step at 70.07 against 70.65 kHz,
+   dac_settle at 0.070 against 0.067 LSB and the 800 MHz code unchanged (band 5, fine 1097). The
+   phase code table made on it moved the codes at ss and ff by one LSB (1466 and 1046).
+
+The centred buffers moved model_peak at ss to 35.39% (CI on 3de20fb)
+   Cause: with the second stage's pfet at 2 x 3.6 um the loop bench's transistor run at ss locked
+   at band 1 fine 1305 and stepped the reference by 58.4 ps at edge 14. Fourteen cycles after the
+   step the transistors read an error of 24.619 ps and the model, started from the same state,
+   24.465 ps, both inside the detector's aperture (offset 23.576 ps, aperture 2.186 ps, flips a
+   0.156 ps grid cell apart). The transistors decided late and the model early, so the model's
+   code turned one cycle later and its response peaked at 39.57 ps against 29.23 (model_peak
+   35.39%, model_settling 16.13%). Every earlier cycle agreed within 1 ps. tt read 0.99% on the
+   same buffers (loop bench on fddf314). The comparison is met only where no decision of the
+   response falls inside the aperture, or where the model takes such a decision the transistors'
+   way, and neither is built.
+   Fix: the buffers are back to the 2 x 5.4 um pfet, on which model_peak read 1.24 to 1.28% at ss,
+   and duty_error stands on the pending list with the centred buffers' figures. A duty fix that
+   keeps the row needs the model's decisions inside the aperture to follow the transistors', or a
+   response that stays clear of it, before the buffers change again.
