@@ -89,6 +89,7 @@ Model against transistors, peak (%)      at most 20      4.88     1.24     4.12 
 Replay, largest phase difference (ps)                    2.55     1.88     7.58
 Power at 800 MHz (mW)                    at most 20      14.15                      met
 Phase spacing, mean + 3 sigma (ps)       at most 12      6.43     7.34     5.74     met
+Duty error, mean + 3 sigma (%)           at most 2       4.21     4.25     3.27     not met
 Logic bench failed checks                0               0                          met
 Unknown logic outputs after reset        0               0                          met
 =======================================  ==============  =======  =======  =======  ========
@@ -285,8 +286,8 @@ The worst gap is gap 6 (out6 to out7) at every corner. 200 samples at ss (`make 
 The outputs' duty is outside what a DDR clock may have: 53.66, 53.64 and 52.72% at tt, ss and ff
 against the 0.47 to 0.53 of the period that the JEDEC DDR3 SDRAM standard allows for the average
 clock high time, so the row duty_error (each sample's largest abs(duty - 50%) over the eight
-outputs, mean plus 3 sigma over the 20 samples, at most 2%) is printed and stands on the pending
-list. A second stage with its pfet at 2 x 3.6 um (from 2 x 5.4) centred it on ec74a01 (mean duty
+outputs, mean plus 3 sigma over the 20 samples, at most 2%) reads 4.21, 4.25 and 3.27% (phases
+bench in a clean-clone CI run of ad393dd) and stands on the pending list. A second stage with its pfet at 2 x 3.6 um (from 2 x 5.4) centred it on ec74a01 (mean duty
 50.58 to 50.68, 49.75 to 49.87 and 50.32 to 50.42%, duty_error 1.24, 0.89 and 0.99%, phase_spacing
 6.83, 7.96 and 5.89 ps), but in CI on 3de20fb it moved the loop bench's model_peak at ss to 35.39%
 (Design failures), so it is not in the product.
