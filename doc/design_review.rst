@@ -592,13 +592,14 @@ signoff/pending lists.
        many decisions. The model bench reads far bands for fewer cycles and takes the noise gains in
        the probe's session. The divider's count run uses KLU. The logic faults rebuild the logic
        bench alone. Each bench's CPU budget stands beside it in the configuration.
-     - Each bench's CPU-minutes measured alone, and CI's wall time on a clean clone (@CI@).
+     - Each bench's CPU-minutes measured alone, and CI's wall time on a clean clone of ad393dd: green, 70.4 minutes and about 438 CPU-minutes (spec
+       2947 s, faults 1123 s), still over the 45 minutes, so bench_budgets stays on the pending list.
    * - R9-2
      - No circuit fault moved a row of the model: the DAC unit fault was caught at dac_settle.
      - Serious
      - dac_unit_diode_quarter is aimed at limit_cycle again, and the model bench's cost is
        budgeted for the fault's three corners.
-     - The fault in CI (@FAULTS@); a patched copy at tt on 061f2ae read limit_cycle_pp_ps 58.48
+     - The fault in CI on ad393dd: limit_cycle 53.59 to 60.29 ps at the three corners; a patched copy at tt on 061f2ae read limit_cycle_pp_ps 58.48
        against 30.
    * - R9-3
      - The buffers' outputs ran at 53.66, 53.64 and 52.72% duty at tt, ss and ff, outside the
