@@ -155,8 +155,9 @@ cat "$dir/replay/replay_phase.txt" "$dir/replay_figures.txt" >&2
 grep -E '^replay_phase_ps = ' "$dir/replay_figures.txt" || fail "no replay figure"
 
 # comparison with the model from the transistor run's own state at the first baseline cycle,
-# with the transistor run's decisions until the step, since the model draws a decision inside
-# the aperture at random.
+# with the transistor run's decisions until the step, since the transistors' threshold moves
+# within the aperture from place to place. after the step the model takes a decision inside the
+# aperture on the level at the offset, as a noiseless latch takes it, and its log lists them.
 # logic row k holds the decision at edge k and the code after it, which the decision at edge
 # k - 2 set, and the decision at edge k - 1 is still in the pipeline.
 [ -x "$model" ] || fail "$model is missing, run make all first"
@@ -179,6 +180,7 @@ awk -v k=$transistor_step_edge -v b=$baseline_cycles 'NR == 1 { print "cycle err
     --decisions "$decisions" --scale table \
     --table "$dir/model_step.txt" > "$dir/model_step.log" 2>&1 \
     || fail "the model's step run failed (see $dir/model_step.log)"
+cat "$dir/model_step.log" >&2
 # a response that does not settle within the run leaves both comparison rows without a figure,
 # so they fail as not measured while the rows above are judged
 status=0

@@ -271,7 +271,8 @@ struct LoopModel::State {
         for (double rise : rises)
             if (std::fabs(rise - sample) < half_aperture)
                 random = true;
-        bool early = random ? std::bernoulli_distribution(0.5)(detector_random) : divided_level_at(sample);
+        bool early = random && options.aperture_random ? std::bernoulli_distribution(0.5)(detector_random)
+                                                       : divided_level_at(sample);
         auto held = forced.find(current.cycle);
         if (open && held != forced.end()) {
             early = held->second;

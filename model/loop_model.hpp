@@ -46,6 +46,10 @@ struct CycleRecord {
 struct LoopOptions {
     bool noise = false;
     std::uint64_t seed = 1;
+    // a decision inside the detector's aperture is drawn at random, as noise and metastability
+    // take it. a noiseless run set against a noiseless transistor run takes it instead on the
+    // divided level at the offset, the aperture's centre, as the latch takes it at its threshold.
+    bool aperture_random = true;
     double reference_hz = 50e6;
     // multiplies the whole tuning table, to move the target between bands
     double tuning_scale = 1;

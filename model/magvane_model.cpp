@@ -163,6 +163,12 @@ int run_step(const Arguments& arguments)
     magvane::write_step_table(table, rows);
     if (!table.flush())
         throw std::runtime_error(path + ": write failed");
+    std::string inside;
+    for (const auto& row : rows)
+        if (row.in_aperture)
+            inside += " " + std::to_string(row.cycle);
+    std::cerr << "step: decisions inside the aperture, taken on the level at the offset, at cycles:"
+              << (inside.empty() ? " none" : inside) << '\n';
     return 0;
 }
 

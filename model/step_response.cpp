@@ -75,6 +75,9 @@ std::vector<StepRow> step_response(const Params& params, const StepStart& start)
     LoopOptions options;
     options.noise = false;
     options.seed = 1;
+    // the transistor run is noiseless, so its latch takes an edge inside the aperture by its
+    // threshold, and the model takes it by the offset, the aperture's centre, not by a coin
+    options.aperture_random = false;
     LoopModel model(local, options);
     // the transistor run starts from the operating point, where the bias has fully settled, so
     // the last fraction of the start table (0.9991 at ss) is taken out of the scale
@@ -125,8 +128,9 @@ std::vector<StepRow> step_response(const Params& params, const StepStart& start)
     if (start.pending)
         model.force_decision(first - 1, *start.pending);
 
-    // a decision inside the aperture is random in the model, so the decisions before the step
-    // may be the transistor run's own, and both runs then meet the step with the same codes
+    // the transistors' threshold moves within the aperture from one place in the divided cycle to
+    // the next, so the decisions before the step may be the transistor run's own, and both runs
+    // then meet the step with the same codes
     for (std::size_t i = 0; i < start.decisions.size(); ++i)
         model.force_decision(first + static_cast<long>(i), start.decisions[i]);
     model.run(first - model.last().cycle);
@@ -143,7 +147,7 @@ std::vector<StepRow> step_response(const Params& params, const StepStart& start)
             continue;
         if (std::isnan(record.error_ps))
             throw std::runtime_error("step: no divided edge near reference edge " + std::to_string(record.cycle));
-        rows.push_back({record.cycle - step_cycle, record.error_ps, record.fine});
+        rows.push_back({record.cycle - step_cycle, record.error_ps, record.fine, record.random});
     }
     return rows;
 }

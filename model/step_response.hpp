@@ -30,6 +30,7 @@ struct StepRow {
     long cycle;                      // 0 at the first reference edge after the step
     double error_ps;                 // t_div - t_ref at the detector
     int fine;
+    bool in_aperture = false;        // the decision at this edge fell inside the aperture (not in the table)
 };
 
 std::vector<StepRow> step_response(const Params& params, const StepStart& start);

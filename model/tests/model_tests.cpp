@@ -718,6 +718,32 @@ TEST_CASE("step: the decisions given before the step set the codes, and a wrong 
     CHECK_THROWS_WITH(magvane::step_response(params, start), doctest::Contains("4 decisions for 5 rows"));
 }
 
+TEST_CASE("step: a decision inside the aperture follows the level at the offset, on either side of it")
+{
+    // the synthetic detector: offset 20 ps, aperture 2 ps. a coin of the fixed seed would take
+    // both starts the same way, so one of the two signs below would fail
+    auto params = magvane::load_params(synthetic);
+    auto start = held_start();
+    start.pending = false;
+    for (double error : {20.6, 19.4, 19.6, 20.4}) {
+        start.error_ps = error;
+        auto rows = magvane::step_response(params, start);
+        REQUIRE(rows.size() == 45);
+        CHECK(rows[0].in_aperture);
+        // an edge after the sampling instant is late and raises the code two edges on, one before
+        // it is early and lowers it
+        if (error > 20)
+            CHECK(rows[2].fine > rows[1].fine);
+        else
+            CHECK(rows[2].fine < rows[1].fine);
+    }
+    // outside the aperture the same rule holds, without the flag
+    start.error_ps = 23;
+    auto late = magvane::step_response(params, start);
+    CHECK_FALSE(late[0].in_aperture);
+    CHECK(late[2].fine > late[1].fine);
+}
+
 TEST_CASE("step: on the target table's own frequency the error moves by its distance from N f_ref each cycle")
 {
     auto params = magvane::load_params(synthetic);
