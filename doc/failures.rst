@@ -1344,3 +1344,18 @@ The centred buffers moved model_peak at ss to 35.39% (CI on 3de20fb)
    and duty_error stands on the pending list with the centred buffers' figures. A duty fix that
    keeps the row needs the model's decisions inside the aperture to follow the transistors', or a
    response that stays clear of it, before the buffers change again.
+
+The loop model drew a noiseless run's decision inside the aperture by a coin (second attempt at duty)
+   Cause: the model takes a decision inside the detector's aperture at random, which stands for
+   noise and metastability in the noisy runs. The step run set against the transistor run is
+   noiseless on both sides, and a noiseless latch takes such an edge by its own threshold, which
+   lies within the aperture about the offset. The coin took the ss edge of the note above, 0.89 ps
+   after the offset, as early, against the transistors' late.
+   Fix: in the step run alone (LoopOptions aperture_random off) a decision inside the aperture
+   follows the divided level at the offset, and the run's log lists the cycles where that
+   happened. A model test starts the step inside the aperture on either side of the offset, and
+   fails with the coin. With the buffers centred again (second-stage pfet 2 x 3.6 um), the loop
+   bench on the sources of 7c7e778 read model_peak 0.99, 2.09 and 10.31% and model_settling 0,
+   0 and 3.45% at tt, ss and ff; the step run took decisions inside the aperture at cycles 38, 47
+   and 54 after the step at tt, 14 and 50 at ss, and 33, 44 and 52 at ff. lock_pp_ps read 15.94,
+   10.59 and 15.24 ps, power 14.04 mW at tt.
