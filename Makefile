@@ -2,7 +2,7 @@ SHELL := bash
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all model logic-bench cosim test loop check signoff pending plots clean
+.PHONY: all model logic-bench cosim test loop check signoff pending plots clean layout layout-caps
 
 all: model cosim
 
@@ -46,6 +46,23 @@ check:
 
 clean:
 	rm -rf $(BUILD)
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/ring_core.gds
+
+$(BUILD)/layout/ring_core.gds: layout/ring_core.tcl
+	LAYOUT_DIR=$(BUILD)/layout $(MAGIC) layout/ring_core.tcl </dev/null >$(BUILD)/layout.log 2>&1 || { tail -20 $(BUILD)/layout.log; exit 1; }
+	@test -s $@ && test -s $(BUILD)/layout/ring_core.mag
+
+# the ring nodes' capacitances (ext2spice cthresh 0), the nodes and banks alone and then the whole
+# block; the eight nodes must agree within 1.5 fF before the phases bench runs on the extraction
+layout-caps: layout
+	LAYOUT_DIR=$(BUILD)/layout/nodes LAYOUT_PART=nodes $(MAGIC) layout/ring_core.tcl </dev/null >$(BUILD)/layout_nodes.log 2>&1
+	CAPS_DIR=$(BUILD)/layout/nodes CAPS_CELL=ring_core $(MAGIC) layout/extract_caps.tcl </dev/null >/dev/null 2>&1
+	CAPS_DIR=$(BUILD)/layout CAPS_CELL=ring_core $(MAGIC) layout/extract_caps.tcl </dev/null >/dev/null 2>&1
+	@echo "nodes and banks alone"; awk -v limit=1.5 -f layout/node_caps.awk $(BUILD)/layout/nodes/ring_core.caps.spice
+	@echo "whole block"; awk -v limit=1.5 -f layout/node_caps.awk $(BUILD)/layout/ring_core.caps.spice
 
 # the whole transistor loop at one corner, outside CI, in a configuration of its own
 CORNER ?= tt

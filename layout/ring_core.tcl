@@ -1,0 +1,460 @@
+snap internal
+
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set part [expr {[info exists env(LAYOUT_PART)] ? $env(LAYOUT_PART) : "all"}]
+file mkdir $out_dir
+set out_dir [file normalize $out_dir]
+
+# geometry helpers, in um
+
+proc um {x} { return [expr {round($x * 200)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc via23 {x y} {
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    via2 $x $y
+    via3 $x $y
+}
+
+proc hwire {layer x1 x2 y width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+proc tap_strip {kind x1 x2 yc} {
+    if {$kind eq "p"} { set diff psubdiff; set cont psubdiffcont } else { set diff nsubdiff; set cont nsubdiffcont }
+    rect $diff $x1 [expr {$yc - 0.4}] $x2 [expr {$yc + 0.4}]
+    rect locali [expr {$x1 + 0.04}] [expr {$yc - 0.33}] [expr {$x2 - 0.04}] [expr {$yc + 0.3}]
+    rect $cont [expr {$x1 + 0.12}] [expr {$yc - 0.28}] [expr {$x2 - 0.12}] [expr {$yc - 0.1}]
+    rect metal1 $x1 [expr {$yc - 0.2}] $x2 [expr {$yc + 0.3}]
+    rect mcon [expr {$x1 + 0.12}] [expr {$yc + 0.05}] [expr {$x2 - 0.12}] [expr {$yc + 0.23}]
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
+proc net_label {name layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+}
+
+# kit devices
+# A device is placed by its centre x and by its diffusion edge on the gate side: the top edge,
+# or the bottom edge when flipped. The record gives its stripes and gate landing.
+
+proc mos {name type w l nf cx yedge {flip 0}} {
+    set params [sky130::sky130_fd_pr__${type}_01v8_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params nf $nf
+    dict set params guard 0
+    dict set params botc 0
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name {*}$params
+    select cell $name
+    if {$flip} { upsidedown }
+    lassign [box values] llx lly urx ury
+    set width [expr {($urx - $llx) / 200.0}]
+    set height [expr {($ury - $lly) / 200.0}]
+    if {$type eq "nfet"} { set inset 0.46; set pad {0.16 0.39}; set bar {0.11 0.44} } \
+        else { set inset 0.505; set pad {0.205 0.435}; set bar {0.11 0.485} }
+    if {$flip} {
+        set bottom $yedge
+        set top [expr {$yedge + $w}]
+        set y0 [expr {$bottom - $inset}]
+        set pad_y [list [expr {$bottom - [lindex $pad 1]}] [expr {$bottom - [lindex $pad 0]}]]
+        set bar_y [list [expr {$bottom - [lindex $bar 1]}] [expr {$bottom - [lindex $bar 0]}]]
+        set far_y [list [expr {$top + [lindex $pad 0]}] [expr {$top + [lindex $pad 1]}]]
+    } else {
+        set top $yedge
+        set bottom [expr {$yedge - $w}]
+        set y0 [expr {$top + $inset - $height}]
+        set pad_y [list [expr {$top + [lindex $pad 0]}] [expr {$top + [lindex $pad 1]}]]
+        set bar_y [list [expr {$top + [lindex $bar 0]}] [expr {$top + [lindex $bar 1]}]]
+        set far_y [list [expr {$bottom - [lindex $pad 1]}] [expr {$bottom - [lindex $pad 0]}]]
+    }
+    move to [um [expr {$cx - $width / 2.0}]] [um $y0]
+    select clear
+    set pitch [expr {$nf == 1 ? $l + 0.29 : ($l < 0.2 ? 0.48 : 0.59)}]
+    set stripes {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend stripes [expr {$cx + ($i - $nf / 2.0) * $pitch}] }
+    set reach [expr {($nf - 1) * $pitch / 2.0}]
+
+    # join the fingers' gates on the landing side
+    # At l = 0.15 the kit alternates gate contacts top and bottom; the far ones get a bar too,
+    # since a lone contact pad is under metal1's minimum area.
+    if {$nf > 1 && $l < 0.2} {
+        rect poly [expr {$cx - $reach - 0.165}] [lindex $bar_y 0] [expr {$cx + $reach + 0.165}] [lindex $bar_y 1]
+        rect metal1 [expr {$cx - $reach - 0.145}] [lindex $far_y 0] [expr {$cx + $reach + 0.145}] [lindex $far_y 1]
+    }
+    rect metal1 [expr {$cx - $reach - 0.145}] [lindex $pad_y 0] [expr {$cx + $reach + 0.145}] [lindex $pad_y 1]
+    return [dict create stripes $stripes bottom $bottom top $top pad $pad_y cx $cx]
+}
+
+# a via from stripe i of a device to metal2 at height y, stretching the stripe where needed
+proc tie {device i y} {
+    set x [lindex [dict get $device stripes] $i]
+    set lo [expr {min([dict get $device bottom], $y - 0.16)}]
+    set hi [expr {max([dict get $device top], $y + 0.16)}]
+    rect metal1 [expr {$x - 0.115}] $lo [expr {$x + 0.115}] $hi
+    via1 $x $y
+}
+
+proc stripes_of {device parity} {
+    set picked {}
+    set i 0
+    foreach x [dict get $device stripes] {
+        if {$i % 2 == $parity} { lappend picked $i }
+        incr i
+    }
+    return $picked
+}
+
+proc tie_all {device parity y} {
+    foreach i [stripes_of $device $parity] { tie $device $i $y }
+}
+
+# floorplan
+
+set x0 4.5
+set column 30.0
+set bank 15.0
+set width [expr {2 * $x0 + 4 * $column}]
+set nodes {p0 p1 p2 p3 p4 p5 p6 p7}
+
+set well_tie_y 24.3
+set vp_y 25.385
+set starve_p_bottom 25.705
+set starve_p_drain_y 29.0
+set vdd_y 34.4
+set channel_y0 36.8
+set channel_pitch 0.7
+set channel_top [expr {$channel_y0 + 16 * $channel_pitch + 0.175}]
+set track_order {p0 p4 p1 p5 p2 p6 p3 p7}
+foreach node $track_order n {1 3 5 7 9 11 13 15} {
+    set track($node) [expr {$channel_y0 + $n * $channel_pitch}]
+}
+
+set tap_low 12.2
+set tap_high [expr {$channel_top + 0.4}]
+
+proc column_x {k} { global x0 column; return [expr {$x0 + $k * $column}] }
+proc node_of {k slot} {
+    switch $slot {
+        outp { return "p$k" }
+        outn { return "p[expr {$k + 4}]" }
+        inp { return [expr {$k == 0 ? "p7" : "p[expr {$k - 1}]"}] }
+        inn { return [expr {$k == 0 ? "p3" : "p[expr {$k + 3}]"}] }
+    }
+}
+array set slot_x {inp 3.0 outn 7.5 outp 22.5 inn 27.0}
+
+load ring_core -silent
+
+# channel: one full-width trunk a node between vss shields
+set trunk_x1 [expr {$x0 - 1.0}]
+set trunk_x2 [expr {$width - $x0 + 1.0}]
+for {set n 0} {$n <= 16} {incr n} {
+    set y [expr {$channel_y0 + $n * $channel_pitch}]
+    if {$n % 2 == 0} {
+        hwire metal2 [expr {$x0 - 1.7}] [expr {$width - $x0 + 1.7}] $y 0.35
+    } else {
+        hwire metal2 $trunk_x1 $trunk_x2 $y 0.35
+    }
+}
+
+# taps: every slot spans the channel, so each node carries one output and one input tap of
+# equal length, and stage 0's crossed inputs differ from the others only in where their vias land
+for {set k 0} {$k < 4} {incr k} {
+    foreach slot {inp outn outp inn} {
+        set x [expr {[column_x $k] + $slot_x($slot)}]
+        vwire metal3 $x $tap_low $tap_high 0.4
+        via2 $x $track([node_of $k $slot])
+    }
+}
+foreach {x edge} [list [expr {$x0 - 3.0}] [expr {$x0 - 1.7}] [expr {$width - $x0 + 3.0}] [expr {$width - $x0 + 1.7}]] {
+    vwire metal3 $x $tap_low $tap_high 0.4
+    via2 $x $channel_y0
+    hwire metal2 $x $edge $channel_y0 0.35
+}
+
+# bank levels, from the top of the capacitor stack
+# The capacitors stand 1.3 um apart and 1.5 um above the taps, since a MIM's top plate must keep
+# 1.34 um from any unrelated metal3.
+set mim_cx 8.2
+set mim_rows {4 9.61 9.61 4.6 3 4.73 9.61 2.3 2 4.73 4.73 2.9 1 2.29 4.73 1.0 0 2.29 2.29 1.6}
+array set mim_height {4 10.01 3 10.01 2 5.13 1 5.13 0 2.69}
+set mim_gap 1.3
+set stack_top [expr {$tap_high + 1.5 - $mim_gap}]
+foreach {bit w l edge} $mim_rows {
+    set mim_y($bit) [expr {$stack_top + $mim_gap + $mim_height($bit) / 2.0}]
+    set stack_top [expr {$stack_top + $mim_gap + $mim_height($bit)}]
+}
+array set device_x {1 2.0 0 4.4 3 6.4 2 9.6 4 12.2}
+foreach bit {1 0 3 2 4} n {0 1 2 3 4} { set jog_y($bit) [expr {$stack_top + 0.9 + 0.6 * $n}] }
+array set switch_w {0 0.63 1 1.26 2 2.52 3 2.52 4 3.36}
+array set switch_nf {0 1 1 1 2 1 3 2 4 3}
+array set keeper_w {0 0.42 1 0.42 2 0.42 3 0.42 4 0.84}
+set substrate_tie_y [expr {$stack_top + 2.0}]
+set drain_y [expr {$stack_top + 5.6}]
+set vss_bar_y [expr {$stack_top + 6.35}]
+set switch_top [expr {$stack_top + 6.6}]
+set gate_zone_y [expr {$stack_top + 7.23}]
+set keeper_bottom [expr {$stack_top + 7.9}]
+set keeper_drain_y [expr {$stack_top + 8.9}]
+set node_bar_y [expr {$stack_top + 9.7}]
+set band_y0 [expr {$stack_top + 10.6}]
+set bank_tie_y [expr {$stack_top + 14.6}]
+set height [expr {$bank_tie_y + 1.0}]
+
+for {set j 0} {$j < 8} {incr j} {
+    set bx [expr {$x0 + $j * $bank}]
+    set k [expr {$j / 2}]
+    set node [node_of $k [expr {$j % 2 ? "outp" : "outn"}]]
+    set spine [expr {$bx + 7.5}]
+
+    # spine from the output tap through the capacitors' top plates to the keepers
+    via3 $spine $tap_high
+    vwire metal4 $spine $tap_high $node_bar_y 0.6
+
+    # binary capacitors, bottom plates dropped to metal2 at their free edge
+    foreach {bit w l edge} $mim_rows {
+        set cy $mim_y($bit)
+        set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+        dict set params w $w
+        dict set params l $l
+        dict set params bconnect 0
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c${bit}_$j {*}$params
+        select cell c${bit}_$j
+        lassign [box values] llx lly urx ury
+        move to [um [expr {$bx + $mim_cx - ($urx - $llx) / 400.0}]] [um [expr {$cy - ($ury - $lly) / 400.0}]]
+        select clear
+        set line_x [expr {$bx + $mim_cx + $edge}]
+        set device_cx [expr {$bx + $device_x($bit)}]
+        set strap_x [expr {$device_cx + 0.24}]
+        via2 $line_x $cy
+        vwire metal2 $line_x $cy $jog_y($bit) 0.3
+        hwire metal2 $line_x $strap_x $jog_y($bit) 0.3
+        vwire metal2 $strap_x $jog_y($bit) $drain_y 0.3
+    }
+
+    # switches and keepers, one column a bit, gates joined between them
+    foreach bit {0 1 2 3 4} {
+        set cx [expr {$bx + $device_x($bit)}]
+        set nf $switch_nf($bit)
+        set switch [mos s${bit}_$j nfet $switch_w($bit) 0.15 $nf $cx $switch_top]
+        set keeper [mos h${bit}_$j pfet $keeper_w($bit) 0.15 1 $cx $keeper_bottom 1]
+        tie_all $switch 0 $vss_bar_y
+        tie_all $switch 1 $drain_y
+        set drains [lmap i [stripes_of $switch 1] {lindex [dict get $switch stripes] $i}]
+        hwire metal2 [tcl::mathfunc::min {*}$drains [expr {$cx + 0.24}]] \
+            [tcl::mathfunc::max {*}$drains [expr {$cx + 0.24}]] $drain_y 0.26
+        tie $keeper 1 $keeper_drain_y
+        tie $keeper 0 $node_bar_y
+        via2 [expr {$cx + 0.24}] $drain_y
+        via2 [expr {$cx + 0.24}] $keeper_drain_y
+        vwire metal3 [expr {$cx + 0.24}] $drain_y $keeper_drain_y 0.3
+        rect metal1 [expr {$cx - 0.65}] [lindex [dict get $switch pad] 0] [expr {$cx + 0.15}] [lindex [dict get $keeper pad] 1]
+        via1 [expr {$cx - 0.5}] $gate_zone_y
+        via2 [expr {$cx - 0.5}] $gate_zone_y
+        set band_line [expr {$band_y0 + 0.6 * $bit}]
+        vwire metal3 [expr {$cx - 0.5}] $gate_zone_y $band_line 0.3
+        via2 [expr {$cx - 0.5}] $band_line
+    }
+    hwire metal2 [expr {$bx + 1.4}] [expr {$bx + 12.9}] $node_bar_y 0.3
+    via23 $spine $node_bar_y
+}
+
+# edge buses: vss on metal2 joins the shields and straps, vdd on metal4
+foreach x [list [expr {$x0 - 1.7}] [expr {$width - $x0 + 1.7}]] {
+    vwire metal2 $x 1.0 $vss_bar_y 0.6
+}
+foreach x [list 0.6 [expr {$width - 0.6}]] {
+    vwire metal4 $x $well_tie_y $bank_tie_y 0.8
+}
+
+# bank supplies: switch sources, substrate ties under the switches, keeper well and its strap
+hwire metal2 [expr {$x0 - 1.7}] [expr {$width - $x0 + 1.7}] $vss_bar_y 0.3
+tap_strip p [expr {$x0 - 2.0}] [expr {$width - $x0 + 2.0}] $substrate_tie_y
+foreach x [list [expr {$x0 - 1.7}] [expr {$width - $x0 + 1.7}]] { via1 $x $substrate_tie_y }
+rect nwell 0 [expr {$switch_top + 0.6}] $width $height
+tap_strip n 0.2 [expr {$width - 0.2}] $bank_tie_y
+foreach x [list 0.6 [expr {$width - 0.6}]] {
+    via1 $x $bank_tie_y
+    via23 $x $bank_tie_y
+}
+
+# band lines
+for {set bit 0} {$bit < 5} {incr bit} {
+    hwire metal2 [expr {$x0 - 0.5}] [expr {$width - $x0 + 0.5}] [expr {$band_y0 + 0.6 * $bit}] 0.3
+}
+
+# supply straps with substrate and well ties along them
+rect metal1 0 0 $width 2.0
+tap_strip p 0.3 [expr {$width - 0.3}] 1.0
+rect nwell 0 16.0 $width [expr {$vdd_y + 1.8}]
+rect metal1 0 [expr {$vdd_y - 1.0}] $width [expr {$vdd_y + 1.0}]
+tap_strip n 0.3 [expr {$width - 0.3}] $vdd_y
+foreach x [list [expr {$x0 - 1.7}] [expr {$width - $x0 + 1.7}]] { via1 $x 1.0 }
+
+# The pfets' lower edge lies over 15 um from the strap's tie, so a second tie runs above them,
+# fed from the strap through the vdd edge buses.
+tap_strip n 0.3 [expr {$width - 0.3}] $well_tie_y
+foreach x [list 0.6 [expr {$width - 0.6}]] {
+    foreach y [list $well_tie_y $vdd_y] {
+        via1 $x $y
+        via23 $x $y
+    }
+}
+
+# ports in the schematic's order
+set band_labels {}
+port_label vdd metal1 0 [expr {$vdd_y - 1.0}] 2.0 [expr {$vdd_y + 1.0}]
+port_label vss metal1 0 0 2.0 2.0
+port_label vn metal1 0 7.36 2.0 7.59
+port_label vp metal1 0 [expr {$vp_y - 0.115}] 2.0 [expr {$vp_y + 0.115}]
+for {set bit 0} {$bit < 5} {incr bit} {
+    set y [expr {$band_y0 + 0.6 * $bit}]
+    port_label band$bit metal2 [expr {$x0 - 0.5}] [expr {$y - 0.15}] [expr {$x0 + 0.5}] [expr {$y + 0.15}]
+}
+foreach node $nodes {
+    port_label $node metal2 $trunk_x1 [expr {$track($node) - 0.175}] [expr {$trunk_x1 + 1.0}] [expr {$track($node) + 0.175}]
+}
+
+# control lines
+hwire metal1 0 $width 7.475 0.23
+hwire metal1 0 $width $vp_y 0.23
+
+proc save_views {} {
+    global out_dir
+    select top cell
+    cd $out_dir
+    writeall force
+    gds write ring_core.gds
+}
+
+if {$part eq "nodes"} {
+    save_views
+    quit -noprompt
+}
+
+# stages: halves mirrored about the column centre
+set n_top 14.5
+set p_bottom 17.0
+set rail_n_y 10.45
+set out_n_y 12.5
+set out_p_y 18.0
+set rail_p_y 20.5
+set link_low 15.3
+set link_high 16.1
+set in_y 15.73
+
+for {set k 0} {$k < 4} {incr k} {
+    set cx0 [expr {[column_x $k] + 15.0}]
+
+    set starve_n [mos xsn_$k nfet 4.4 0.3 10 $cx0 7.2]
+    tie_all $starve_n 1 4.9
+    foreach i [stripes_of $starve_n 0] {
+        set x [lindex [dict get $starve_n stripes] $i]
+        rect metal1 [expr {$x - 0.115}] 1.0 [expr {$x + 0.115}] [dict get $starve_n top]
+    }
+    hwire metal2 [lindex [dict get $starve_n stripes] 1] [lindex [dict get $starve_n stripes] end-1] 4.9 0.3
+
+    set starve_p [mos xsp_$k pfet 6.6 0.3 20 $cx0 $starve_p_bottom 1]
+    tie_all $starve_p 1 $starve_p_drain_y
+    foreach i [stripes_of $starve_p 0] {
+        set x [lindex [dict get $starve_p stripes] $i]
+        rect metal1 [expr {$x - 0.115}] [dict get $starve_p bottom] [expr {$x + 0.115}] $vdd_y
+    }
+    hwire metal2 [lindex [dict get $starve_p stripes] 1] [lindex [dict get $starve_p stripes] end-1] $starve_p_drain_y 0.3
+
+    foreach side {-1 1} {
+        set half [expr {$side < 0 ? 1 : 2}]
+        set main_x [expr {$cx0 + $side * 9.75}]
+        set latch_x [expr {$cx0 + $side * 4.5}]
+        set out_x [expr {$cx0 + $side * 7.5}]
+        set in_x [expr {$cx0 + $side * 12.0}]
+        set other_out_x [expr {$cx0 - $side * 7.5}]
+        set other_latch_x [expr {$cx0 - $side * 4.5}]
+
+        set mn [mos xmn${half}_$k nfet 4.5 0.15 2 $main_x $n_top]
+        set ln [mos xln${half}_$k nfet 5.25 0.15 1 $latch_x $n_top]
+        set mp [mos xmp${half}_$k pfet 6 0.15 3 $main_x $p_bottom 1]
+        set lp [mos xlp${half}_$k pfet 5.25 0.15 2 $latch_x $p_bottom 1]
+
+        foreach device [list $mn $ln] {
+            tie_all $device 0 $rail_n_y
+            tie_all $device 1 $out_n_y
+        }
+        foreach device [list $mp $lp] {
+            tie_all $device 0 $rail_p_y
+            tie_all $device 1 $out_p_y
+        }
+        foreach row [list [list $mn $ln $out_n_y] [list $mp $lp $out_p_y]] {
+            lassign $row first second y
+            set xs [concat [dict get $first stripes] [dict get $second stripes]]
+            hwire metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y 0.3
+            via2 $out_x $y
+        }
+
+        # gates: main pair from the input tap, latch pair from the other half's output
+        foreach {device_n device_p x} [list $mn $mp $main_x $ln $lp $latch_x] {
+            rect metal1 [expr {$x - 0.15}] [lindex [dict get $device_n pad] 0] [expr {$x + 0.15}] [lindex [dict get $device_p pad] 1]
+        }
+        hwire metal1 $in_x $main_x $in_y 0.3
+        via1 $in_x $in_y
+        via2 $in_x $in_y
+
+        # The two latch links cross, so they sit at two heights, and the heights swap from
+        # column to column so that no node keeps the upper one.
+        set low [expr {($k + $half) % 2 == 0}]
+        set y [expr {$low ? $link_low : $link_high}]
+        hwire metal2 $latch_x $other_out_x $y 0.3
+        via1 $latch_x $y
+        via2 $other_out_x $y
+    }
+
+    # rails across the column, joined to the starving devices at the centre
+    hwire metal2 [expr {$cx0 - 10.8}] [expr {$cx0 + 10.8}] $rail_n_y 0.3
+    hwire metal2 [expr {$cx0 - 10.8}] [expr {$cx0 + 10.8}] $rail_p_y 0.3
+    vwire metal2 $cx0 4.9 $rail_n_y 0.4
+    vwire metal2 $cx0 $rail_p_y $starve_p_drain_y 0.4
+    if {$k == 0} {
+        net_label xstage0_railn metal2 [expr {$cx0 - 0.2}] 6.0 [expr {$cx0 + 0.2}] 6.4
+        net_label xstage0_railp metal2 [expr {$cx0 - 0.2}] 26.0 [expr {$cx0 + 0.2}] 26.4
+    }
+}
+
+save_views
+quit -noprompt
