@@ -2,7 +2,7 @@ $1 ~ /^X/ && /cap_mim/ { plate_node[$3] = $2 }
 
 $1 ~ /^C/ {
     value = $4
-    scale = value ~ /p$/ ? 1000 : value ~ /a$/ ? 0.001 : 1
+    scale = value ~ /f$/ ? 1 : value ~ /p$/ ? 1000 : value ~ /a$/ ? 0.001 : 1e15
     sub(/[fpa]$/, "", value)
     value *= scale
     cap[$2, $3] += value

@@ -72,7 +72,7 @@ proc net_label {name layer x1 y1 x2 y2} {
 # A device is placed by its centre x and by its diffusion edge on the gate side: the top edge,
 # or the bottom edge when flipped. The record gives its stripes and gate landing.
 
-proc mos {name type w l nf cx yedge {flip 0}} {
+proc mos {name type w l nf cx yedge {flip 0} {mirror 0}} {
     set params [sky130::sky130_fd_pr__${type}_01v8_defaults]
     dict set params w $w
     dict set params l $l
@@ -83,6 +83,7 @@ proc mos {name type w l nf cx yedge {flip 0}} {
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name {*}$params
     select cell $name
     if {$flip} { upsidedown }
+    if {$mirror} { sideways }
     lassign [box values] llx lly urx ury
     set width [expr {($urx - $llx) / 200.0}]
     set height [expr {($ury - $lly) / 200.0}]
@@ -107,7 +108,8 @@ proc mos {name type w l nf cx yedge {flip 0}} {
     select clear
     set pitch [expr {$nf == 1 ? $l + 0.29 : ($l < 0.2 ? 0.48 : 0.59)}]
     set stripes {}
-    for {set i 0} {$i <= $nf} {incr i} { lappend stripes [expr {$cx + ($i - $nf / 2.0) * $pitch}] }
+    set side [expr {$mirror ? -1 : 1}]
+    for {set i 0} {$i <= $nf} {incr i} { lappend stripes [expr {$cx + $side * ($i - $nf / 2.0) * $pitch}] }
     set reach [expr {($nf - 1) * $pitch / 2.0}]
 
     # join the fingers' gates on the landing side
@@ -158,8 +160,8 @@ set starve_p_bottom 25.705
 set starve_p_drain_y 29.0
 set vdd_y 34.4
 set channel_y0 36.8
-set channel_pitch 0.7
-set channel_top [expr {$channel_y0 + 16 * $channel_pitch + 0.175}]
+set channel_pitch 1.0
+set channel_top [expr {$channel_y0 + 16 * $channel_pitch + 0.15}]
 set track_order {p0 p4 p1 p5 p2 p6 p3 p7}
 foreach node $track_order n {1 3 5 7 9 11 13 15} {
     set track($node) [expr {$channel_y0 + $n * $channel_pitch}]
@@ -187,9 +189,9 @@ set trunk_x2 [expr {$width - $x0 + 1.0}]
 for {set n 0} {$n <= 16} {incr n} {
     set y [expr {$channel_y0 + $n * $channel_pitch}]
     if {$n % 2 == 0} {
-        hwire metal2 [expr {$x0 - 1.7}] [expr {$width - $x0 + 1.7}] $y 0.35
+        hwire metal2 [expr {$x0 - 1.7}] [expr {$width - $x0 + 1.7}] $y 0.3
     } else {
-        hwire metal2 $trunk_x1 $trunk_x2 $y 0.35
+        hwire metal2 $trunk_x1 $trunk_x2 $y 0.3
     }
 }
 
@@ -205,17 +207,18 @@ for {set k 0} {$k < 4} {incr k} {
 foreach {x edge} [list [expr {$x0 - 3.0}] [expr {$x0 - 1.7}] [expr {$width - $x0 + 3.0}] [expr {$width - $x0 + 1.7}]] {
     vwire metal3 $x $tap_low $tap_high 0.4
     via2 $x $channel_y0
-    hwire metal2 $x $edge $channel_y0 0.35
+    hwire metal2 $x $edge $channel_y0 0.3
 }
 
 # bank levels, from the top of the capacitor stack
-# The capacitors stand 1.3 um apart and 1.5 um above the taps, since a MIM's top plate must keep
-# 1.34 um from any unrelated metal3.
+# The capacitors stand 1.3 um apart, since a MIM's top plate must keep 1.34 um from any unrelated
+# metal3. They stand 4 um above the taps: at 1.5 um the lowest plates took up to 1.7 fF from the
+# upper trunks, which the lower trunks kept.
 set mim_cx 8.2
 set mim_rows {4 9.61 9.61 4.6 3 4.73 9.61 2.3 2 4.73 4.73 2.9 1 2.29 4.73 1.0 0 2.29 2.29 1.6}
 array set mim_height {4 10.01 3 10.01 2 5.13 1 5.13 0 2.69}
 set mim_gap 1.3
-set stack_top [expr {$tap_high + 1.5 - $mim_gap}]
+set stack_top [expr {$tap_high + 4.0 - $mim_gap}]
 foreach {bit w l edge} $mim_rows {
     set mim_y($bit) [expr {$stack_top + $mim_gap + $mim_height($bit) / 2.0}]
     set stack_top [expr {$stack_top + $mim_gap + $mim_height($bit)}]
@@ -349,7 +352,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     port_label band$bit metal2 [expr {$x0 - 0.5}] [expr {$y - 0.15}] [expr {$x0 + 0.5}] [expr {$y + 0.15}]
 }
 foreach node $nodes {
-    port_label $node metal2 $trunk_x1 [expr {$track($node) - 0.175}] [expr {$trunk_x1 + 1.0}] [expr {$track($node) + 0.175}]
+    port_label $node metal2 $trunk_x1 [expr {$track($node) - 0.15}] [expr {$trunk_x1 + 1.0}] [expr {$track($node) + 0.15}]
 }
 
 # control lines
@@ -408,10 +411,11 @@ for {set k 0} {$k < 4} {incr k} {
         set other_out_x [expr {$cx0 - $side * 7.5}]
         set other_latch_x [expr {$cx0 - $side * 4.5}]
 
-        set mn [mos xmn${half}_$k nfet 4.5 0.15 2 $main_x $n_top]
-        set ln [mos xln${half}_$k nfet 5.25 0.15 1 $latch_x $n_top]
-        set mp [mos xmp${half}_$k pfet 6 0.15 3 $main_x $p_bottom 1]
-        set lp [mos xlp${half}_$k pfet 5.25 0.15 2 $latch_x $p_bottom 1]
+        set mirror [expr {$side > 0}]
+        set mn [mos xmn${half}_$k nfet 4.5 0.15 2 $main_x $n_top 0 $mirror]
+        set ln [mos xln${half}_$k nfet 5.25 0.15 1 $latch_x $n_top 0 $mirror]
+        set mp [mos xmp${half}_$k pfet 6 0.15 3 $main_x $p_bottom 1 $mirror]
+        set lp [mos xlp${half}_$k pfet 5.25 0.15 2 $latch_x $p_bottom 1 $mirror]
 
         foreach device [list $mn $ln] {
             tie_all $device 0 $rail_n_y
