@@ -2,7 +2,7 @@ SHELL := bash
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all model logic-bench cosim test loop check signoff pending plots clean layout layout-caps
+.PHONY: all model logic-bench cosim test loop check signoff pending plots clean layout layout-caps layout-plot
 
 all: model cosim
 
@@ -63,6 +63,9 @@ layout-caps: layout
 	CAPS_DIR=$(BUILD)/layout CAPS_CELL=ring_core $(MAGIC) layout/extract_caps.tcl </dev/null >/dev/null 2>&1
 	@echo "nodes and banks alone"; awk -v limit=1.5 -f layout/node_caps.awk $(BUILD)/layout/nodes/ring_core.caps.spice
 	@echo "whole block"; awk -v limit=1.5 -f layout/node_caps.awk $(BUILD)/layout/ring_core.caps.spice
+
+layout-plot: layout
+	$(PYTHON_EXE) doc/plots/ring_core_layout.py $(BUILD)/layout/ring_core.gds doc/plots/ring_core_layout.png
 
 # the whole transistor loop at one corner, outside CI, in a configuration of its own
 CORNER ?= tt

@@ -57,6 +57,19 @@ proc tap_strip {kind x1 x2 yc} {
     rect mcon [expr {$x1 + 0.12}] [expr {$yc + 0.05}] [expr {$x2 - 0.12}] [expr {$yc + 0.23}]
 }
 
+# a small tie under a supply line; the n kind stays on local interconnect, fed through its well
+proc tie_patch {kind x y with_metal} {
+    if {$kind eq "p"} { set diff psubdiff; set cont psubdiffcont } else { set diff nsubdiff; set cont nsubdiffcont }
+    rect $diff [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect locali [expr {$x - 0.25}] [expr {$y - 0.26}] [expr {$x + 0.25}] [expr {$y + 0.26}]
+    rect $cont [expr {$x - 0.09}] [expr {$y - 0.09}] [expr {$x + 0.09}] [expr {$y + 0.09}]
+    if {$with_metal} {
+        rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect mcon [expr {$x - 0.09}] [expr {$y - 0.09}] [expr {$x + 0.09}] [expr {$y + 0.09}]
+        via1 $x $y
+    }
+}
+
 proc port_label {name layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
@@ -160,7 +173,7 @@ set starve_p_bottom 25.705
 set starve_p_drain_y 29.0
 set vdd_y 34.4
 set channel_y0 36.8
-set channel_pitch 1.0
+set channel_pitch 1.3
 set channel_top [expr {$channel_y0 + 16 * $channel_pitch + 0.15}]
 set track_order {p0 p4 p1 p5 p2 p6 p3 p7}
 foreach node $track_order n {1 3 5 7 9 11 13 15} {
@@ -210,24 +223,42 @@ foreach {x edge} [list [expr {$x0 - 3.0}] [expr {$x0 - 1.7}] [expr {$width - $x0
     hwire metal2 $x $edge $channel_y0 0.3
 }
 
-# bank levels, from the top of the capacitor stack
+# bank levels
 # The capacitors stand 1.3 um apart, since a MIM's top plate must keep 1.34 um from any unrelated
 # metal3. They stand 4 um above the taps: at 1.5 um the lowest plates took up to 1.7 fF from the
 # upper trunks, which the lower trunks kept.
 set mim_cx 8.2
-set mim_rows {4 9.61 9.61 4.6 3 4.73 9.61 2.3 2 4.73 4.73 2.9 1 2.29 4.73 1.0 0 2.29 2.29 1.6}
+set mim_order {3 2 1 0 4}
+array set mim_size {4 {9.61 9.61} 3 {4.73 9.61} 2 {4.73 4.73} 1 {2.29 4.73} 0 {2.29 2.29}}
 array set mim_height {4 10.01 3 10.01 2 5.13 1 5.13 0 2.69}
+array set plate_x {4 12.8 3 10.75 2 10.75 1 9.5 0 9.5}
 set mim_gap 1.3
-set stack_top [expr {$tap_high + 4.0 - $mim_gap}]
-foreach {bit w l edge} $mim_rows {
-    set mim_y($bit) [expr {$stack_top + $mim_gap + $mim_height($bit) / 2.0}]
-    set stack_top [expr {$stack_top + $mim_gap + $mim_height($bit)}]
+set y [expr {$tap_high + 4.0}]
+foreach bit $mim_order {
+    set mim_bottom($bit) $y
+    set mim_y($bit) [expr {$y + $mim_height($bit) / 2.0}]
+    set y [expr {$y + $mim_height($bit) + $mim_gap}]
 }
-array set device_x {1 2.0 0 4.4 3 6.4 2 9.6 4 12.2}
-foreach bit {1 0 3 2 4} n {0 1 2 3 4} { set jog_y($bit) [expr {$stack_top + 0.9 + 0.6 * $n}] }
+set stack_top [expr {$y - $mim_gap}]
+
+# Bits 0 to 3 keep their switch and keeper beside their own capacitor, on the right, so that a
+# bottom plate reaches its devices in 2 to 4 um: the first drawing ran every plate up the stack to
+# one row of devices, and those lines doubled the plates' 8 fF to the substrate. Their band lines
+# run across the block in the gap under each row, since metal3 can't pass beside the largest
+# capacitor, and rise at the block's edges.
+set margin_switch 12.5
+set margin_keeper 14.3
+set margin_node 12.5
+set margin_vss 16.35
+set margin_well {13.55 15.05}
+array set riser_x [list 0 0.6 1 1.5 2 [expr {$width - 1.5}] 3 [expr {$width - 0.6}]]
 array set switch_w {0 0.63 1 1.26 2 2.52 3 2.52 4 3.36}
 array set switch_nf {0 1 1 1 2 1 3 2 4 3}
 array set keeper_w {0 0.42 1 0.42 2 0.42 3 0.42 4 0.84}
+
+# bit 4 sits on top of the stack with its devices above it
+set device_x 12.2
+set jog_y [expr {$stack_top + 0.9}]
 set substrate_tie_y [expr {$stack_top + 2.0}]
 set drain_y [expr {$stack_top + 5.6}]
 set vss_bar_y [expr {$stack_top + 6.35}]
@@ -239,6 +270,7 @@ set node_bar_y [expr {$stack_top + 9.7}]
 set band_y0 [expr {$stack_top + 10.6}]
 set bank_tie_y [expr {$stack_top + 14.6}]
 set height [expr {$bank_tie_y + 1.0}]
+proc band_y {bit} { global band_y0; return [expr {$band_y0 + 0.6 * $bit}] }
 
 for {set j 0} {$j < 8} {incr j} {
     set bx [expr {$x0 + $j * $bank}]
@@ -250,9 +282,9 @@ for {set j 0} {$j < 8} {incr j} {
     via3 $spine $tap_high
     vwire metal4 $spine $tap_high $node_bar_y 0.6
 
-    # binary capacitors, bottom plates dropped to metal2 at their free edge
-    foreach {bit w l edge} $mim_rows {
-        set cy $mim_y($bit)
+    # binary capacitors
+    foreach bit {0 1 2 3 4} {
+        lassign $mim_size($bit) w l
         set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
         dict set params w $w
         dict set params l $l
@@ -261,41 +293,68 @@ for {set j 0} {$j < 8} {incr j} {
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c${bit}_$j {*}$params
         select cell c${bit}_$j
         lassign [box values] llx lly urx ury
-        move to [um [expr {$bx + $mim_cx - ($urx - $llx) / 400.0}]] [um [expr {$cy - ($ury - $lly) / 400.0}]]
+        move to [um [expr {$bx + $mim_cx - ($urx - $llx) / 400.0}]] [um $mim_bottom($bit)]
         select clear
-        set line_x [expr {$bx + $mim_cx + $edge}]
-        set device_cx [expr {$bx + $device_x($bit)}]
-        set strap_x [expr {$device_cx + 0.24}]
-        via2 $line_x $cy
-        vwire metal2 $line_x $cy $jog_y($bit) 0.3
-        hwire metal2 $line_x $strap_x $jog_y($bit) 0.3
-        vwire metal2 $strap_x $jog_y($bit) $drain_y 0.3
     }
 
-    # switches and keepers, one column a bit, gates joined between them
-    foreach bit {0 1 2 3 4} {
-        set cx [expr {$bx + $device_x($bit)}]
-        set nf $switch_nf($bit)
-        set switch [mos s${bit}_$j nfet $switch_w($bit) 0.15 $nf $cx $switch_top]
-        set keeper [mos h${bit}_$j pfet $keeper_w($bit) 0.15 1 $cx $keeper_bottom 1]
-        tie_all $switch 0 $vss_bar_y
-        tie_all $switch 1 $drain_y
-        set drains [lmap i [stripes_of $switch 1] {lindex [dict get $switch stripes] $i}]
-        hwire metal2 [tcl::mathfunc::min {*}$drains [expr {$cx + 0.24}]] \
-            [tcl::mathfunc::max {*}$drains [expr {$cx + 0.24}]] $drain_y 0.26
-        tie $keeper 1 $keeper_drain_y
-        tie $keeper 0 $node_bar_y
-        via2 [expr {$cx + 0.24}] $drain_y
-        via2 [expr {$cx + 0.24}] $keeper_drain_y
-        vwire metal3 [expr {$cx + 0.24}] $drain_y $keeper_drain_y 0.3
-        rect metal1 [expr {$cx - 0.65}] [lindex [dict get $switch pad] 0] [expr {$cx + 0.15}] [lindex [dict get $keeper pad] 1]
-        via1 [expr {$cx - 0.5}] $gate_zone_y
-        via2 [expr {$cx - 0.5}] $gate_zone_y
-        set band_line [expr {$band_y0 + 0.6 * $bit}]
-        vwire metal3 [expr {$cx - 0.5}] $gate_zone_y $band_line 0.3
-        via2 [expr {$cx - 0.5}] $band_line
+    # bits 0 to 3: switch, keeper, plate and gate on one row
+    foreach bit {0 1 2 3} {
+        set d [expr {$mim_bottom($bit) + 0.2}]
+        set switch [mos s${bit}_$j nfet $switch_w($bit) 0.15 $switch_nf($bit) [expr {$bx + $margin_switch}] $d 1]
+        set keeper [mos h${bit}_$j pfet $keeper_w($bit) 0.15 1 [expr {$bx + $margin_keeper}] $d 1]
+        set node_y [expr {$d + 0.25}]
+        set vss_y [expr {$d + 0.85}]
+        set bottom_y [expr {$d + 1.45}]
+        tie_all $switch 0 $vss_y
+        tie_all $switch 1 $bottom_y
+        tie $keeper 0 $node_y
+        tie $keeper 1 $bottom_y
+
+        via2 [expr {$bx + $plate_x($bit)}] $bottom_y
+        hwire metal2 [expr {$bx + $plate_x($bit)}] [lindex [dict get $keeper stripes] 1] $bottom_y 0.26
+        hwire metal2 [lindex [dict get $switch stripes] 0] [expr {$bx + $margin_vss}] $vss_y 0.26
+
+        set gap_y [expr {$mim_bottom($bit) - $mim_gap / 2.0}]
+        hwire metal4 $spine [expr {$bx + $margin_node}] $gap_y 0.6
+        via23 [expr {$bx + $margin_node}] $gap_y
+        vwire metal2 [expr {$bx + $margin_node}] $gap_y $node_y 0.26
+        hwire metal2 [expr {$bx + $margin_node}] [lindex [dict get $keeper stripes] 0] $node_y 0.26
+
+        rect metal1 [expr {$bx + $margin_switch - 0.4}] [expr {$d - 0.435}] [expr {$bx + $margin_keeper + 0.3}] [expr {$d - 0.16}]
+        vwire metal1 [expr {$bx + $margin_keeper}] $gap_y [expr {$d - 0.3}] 0.3
+
+        tie_patch p [expr {$bx + $margin_vss}] $vss_y 1
+        tie_patch p [expr {$bx + $margin_switch - 1.3}] $vss_y 0
+        tie_patch n [expr {$bx + $margin_keeper}] [expr {$d + 2.1}] 0
     }
-    hwire metal2 [expr {$bx + 1.4}] [expr {$bx + 12.9}] $node_bar_y 0.3
+    vwire metal2 [expr {$bx + $margin_vss}] [expr {$mim_bottom(3) + 1.05}] $vss_bar_y 0.3
+    rect nwell [expr {$bx + [lindex $margin_well 0]}] [expr {$mim_bottom(3) - 0.8}] \
+        [expr {$bx + [lindex $margin_well 1]}] [expr {$switch_top + 1.0}]
+
+    # bit 4: plate up to its devices above the stack, gates joined between them
+    set cx [expr {$bx + $device_x}]
+    set strap_x [expr {$cx + 0.24}]
+    via2 [expr {$bx + $plate_x(4)}] $mim_y(4)
+    vwire metal2 [expr {$bx + $plate_x(4)}] $mim_y(4) $jog_y 0.3
+    hwire metal2 [expr {$bx + $plate_x(4)}] $strap_x $jog_y 0.3
+    vwire metal2 $strap_x $jog_y $drain_y 0.3
+    set switch [mos s4_$j nfet $switch_w(4) 0.15 $switch_nf(4) $cx $switch_top]
+    set keeper [mos h4_$j pfet $keeper_w(4) 0.15 1 $cx $keeper_bottom 1]
+    tie_all $switch 0 $vss_bar_y
+    tie_all $switch 1 $drain_y
+    set drains [lmap i [stripes_of $switch 1] {lindex [dict get $switch stripes] $i}]
+    hwire metal2 [tcl::mathfunc::min {*}$drains $strap_x] [tcl::mathfunc::max {*}$drains $strap_x] $drain_y 0.26
+    tie $keeper 1 $keeper_drain_y
+    tie $keeper 0 $node_bar_y
+    via2 $strap_x $drain_y
+    via2 $strap_x $keeper_drain_y
+    vwire metal3 $strap_x $drain_y $keeper_drain_y 0.3
+    rect metal1 [expr {$cx - 0.65}] [lindex [dict get $switch pad] 0] [expr {$cx + 0.15}] [lindex [dict get $keeper pad] 1]
+    via1 [expr {$cx - 0.5}] $gate_zone_y
+    via2 [expr {$cx - 0.5}] $gate_zone_y
+    vwire metal3 [expr {$cx - 0.5}] $gate_zone_y [band_y 4] 0.3
+    via2 [expr {$cx - 0.5}] [band_y 4]
+    hwire metal2 [expr {$spine - 0.3}] [expr {$cx + 0.1}] $node_bar_y 0.3
     via23 $spine $node_bar_y
 }
 
@@ -309,8 +368,16 @@ foreach x [list 0.6 [expr {$width - 0.6}]] {
 
 # bank supplies: switch sources, substrate ties under the switches, keeper well and its strap
 hwire metal2 [expr {$x0 - 1.7}] [expr {$width - $x0 + 1.7}] $vss_bar_y 0.3
-tap_strip p [expr {$x0 - 2.0}] [expr {$width - $x0 + 2.0}] $substrate_tie_y
-foreach x [list [expr {$x0 - 1.7}] [expr {$width - $x0 + 1.7}]] { via1 $x $substrate_tie_y }
+# the substrate tie breaks around each keeper well and joins the bank's vss line
+set from [expr {$x0 - 2.0}]
+for {set j 0} {$j < 8} {incr j} {
+    set bx [expr {$x0 + $j * $bank}]
+    tap_strip p $from [expr {$bx + [lindex $margin_well 0] - 0.4}] $substrate_tie_y
+    set from [expr {$bx + [lindex $margin_well 1] + 0.4}]
+    via1 [expr {$bx + $margin_vss}] $substrate_tie_y
+}
+tap_strip p $from [expr {$width - $x0 + 2.0}] $substrate_tie_y
+via1 [expr {$x0 - 1.7}] $substrate_tie_y
 rect nwell 0 [expr {$switch_top + 0.6}] $width $height
 tap_strip n 0.2 [expr {$width - 0.2}] $bank_tie_y
 foreach x [list 0.6 [expr {$width - 0.6}]] {
@@ -318,9 +385,18 @@ foreach x [list 0.6 [expr {$width - 0.6}]] {
     via23 $x $bank_tie_y
 }
 
-# band lines
+# band lines: the bus above the banks, and rails under the rows of bits 0 to 3
 for {set bit 0} {$bit < 5} {incr bit} {
-    hwire metal2 [expr {$x0 - 0.5}] [expr {$width - $x0 + 0.5}] [expr {$band_y0 + 0.6 * $bit}] 0.3
+    hwire metal2 0.45 [expr {$width - 0.45}] [band_y $bit] 0.3
+}
+foreach bit {0 1 2 3} {
+    set y [expr {$mim_bottom($bit) - $mim_gap / 2.0}]
+    hwire metal1 $riser_x($bit) [expr {$width - 0.6}] $y 0.3
+    hwire metal1 0.6 $riser_x($bit) $y 0.3
+    via1 $riser_x($bit) $y
+    via2 $riser_x($bit) $y
+    vwire metal3 $riser_x($bit) $y [band_y $bit] 0.3
+    via2 $riser_x($bit) [band_y $bit]
 }
 
 # supply straps with substrate and well ties along them
