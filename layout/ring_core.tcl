@@ -183,7 +183,18 @@ foreach node $track_order n {1 3 5 7 9 11 13 15} {
 set tap_low 12.2
 set tap_high [expr {$channel_top + 0.4}]
 
-proc column_x {k} { global x0 column; return [expr {$x0 + $k * $column}] }
+# Columns run stage 0, 1, 3, 2 from the left, with stage 2's halves swapped: every node's two taps
+# then lie within 64.5 um, where a straight row's wrap from stage 3 to stage 0 spans 109.5 um.
+array set column_pos {0 0 1 1 2 3 3 2}
+array set column_flip {0 0 1 0 2 1 3 0}
+
+proc column_x {k} { global x0 column column_pos; return [expr {$x0 + $column_pos($k) * $column}] }
+proc slot_at {k slot} {
+    global slot_x column column_flip
+    set x $slot_x($slot)
+    if {$column_flip($k)} { set x [expr {$column - $x}] }
+    return [expr {[column_x $k] + $x}]
+}
 proc node_of {k slot} {
     switch $slot {
         outp { return "p$k" }
@@ -196,23 +207,29 @@ array set slot_x {inp 3.0 outn 7.5 outp 22.5 inn 27.0}
 
 load ring_core -silent
 
-# channel: one full-width trunk a node between vss shields
-set trunk_x1 [expr {$x0 - 1.0}]
-set trunk_x2 [expr {$width - $x0 + 1.0}]
-for {set n 0} {$n <= 16} {incr n} {
-    set y [expr {$channel_y0 + $n * $channel_pitch}]
-    if {$n % 2 == 0} {
-        hwire metal2 [expr {$x0 - 1.7}] [expr {$width - $x0 + 1.7}] $y 0.3
-    } else {
-        hwire metal2 $trunk_x1 $trunk_x2 $y 0.3
-    }
+# channel: one trunk a node between full-width vss shields, all trunks of one length
+for {set k 0} {$k < 4} {incr k} {
+    foreach slot {inp outn outp inn} { lappend taps([node_of $k $slot]) [slot_at $k $slot] }
+}
+set reach 0
+foreach node $nodes {
+    set reach [expr {max($reach, [tcl::mathfunc::max {*}$taps($node)] - [tcl::mathfunc::min {*}$taps($node)])}]
+}
+set trunk_length [expr {$reach + 1.0}]
+foreach node $nodes {
+    set start [expr {min([tcl::mathfunc::min {*}$taps($node)] - 0.5, $width - $x0 + 1.0 - $trunk_length)}]
+    set trunk($node) $start
+    hwire metal2 $start [expr {$start + $trunk_length}] $track($node) 0.3
+}
+for {set n 0} {$n <= 16} {incr n 2} {
+    hwire metal2 [expr {$x0 - 1.7}] [expr {$width - $x0 + 1.7}] [expr {$channel_y0 + $n * $channel_pitch}] 0.3
 }
 
 # taps: every slot spans the channel, so each node carries one output and one input tap of
 # equal length, and stage 0's crossed inputs differ from the others only in where their vias land
 for {set k 0} {$k < 4} {incr k} {
     foreach slot {inp outn outp inn} {
-        set x [expr {[column_x $k] + $slot_x($slot)}]
+        set x [slot_at $k $slot]
         vwire metal3 $x $tap_low $tap_high 0.4
         via2 $x $track([node_of $k $slot])
     }
@@ -274,8 +291,6 @@ proc band_y {bit} { global band_y0; return [expr {$band_y0 + 0.6 * $bit}] }
 
 for {set j 0} {$j < 8} {incr j} {
     set bx [expr {$x0 + $j * $bank}]
-    set k [expr {$j / 2}]
-    set node [node_of $k [expr {$j % 2 ? "outp" : "outn"}]]
     set spine [expr {$bx + 7.5}]
 
     # spine from the output tap through the capacitors' top plates to the keepers
@@ -428,7 +443,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     port_label band$bit metal2 [expr {$x0 - 0.5}] [expr {$y - 0.15}] [expr {$x0 + 0.5}] [expr {$y + 0.15}]
 }
 foreach node $nodes {
-    port_label $node metal2 $trunk_x1 [expr {$track($node) - 0.15}] [expr {$trunk_x1 + 1.0}] [expr {$track($node) + 0.15}]
+    port_label $node metal2 $trunk($node) [expr {$track($node) - 0.15}] [expr {$trunk($node) + 1.0}] [expr {$track($node) + 0.15}]
 }
 
 # control lines
@@ -479,7 +494,7 @@ for {set k 0} {$k < 4} {incr k} {
     hwire metal2 [lindex [dict get $starve_p stripes] 1] [lindex [dict get $starve_p stripes] end-1] $starve_p_drain_y 0.3
 
     foreach side {-1 1} {
-        set half [expr {$side < 0 ? 1 : 2}]
+        set half [expr {$side * ($column_flip($k) ? -1 : 1) < 0 ? 1 : 2}]
         set main_x [expr {$cx0 + $side * 9.75}]
         set latch_x [expr {$cx0 + $side * 4.5}]
         set out_x [expr {$cx0 + $side * 7.5}]
