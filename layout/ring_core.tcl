@@ -82,7 +82,7 @@ proc net_label {name layer x1 y1 x2 y2} {
 }
 
 # kit devices
-# A device is placed by its centre x and by its diffusion edge on the gate side: the top edge,
+# a device is placed by its centre x and by its diffusion edge on the gate side: the top edge,
 # or the bottom edge when flipped. The record gives its stripes and gate landing.
 
 proc mos {name type w l nf cx yedge {flip 0} {mirror 0}} {
@@ -126,14 +126,14 @@ proc mos {name type w l nf cx yedge {flip 0} {mirror 0}} {
     set reach [expr {($nf - 1) * $pitch / 2.0}]
 
     # join the fingers' gates on the landing side
-    # At l = 0.15 the kit alternates gate contacts top and bottom; the far ones get a bar too,
+    # at l = 0.15 the kit alternates gate contacts top and bottom; the far ones get a bar too,
     # since a lone contact pad is under metal1's minimum area.
     if {$nf > 1 && $l < 0.2} {
         rect poly [expr {$cx - $reach - 0.165}] [lindex $bar_y 0] [expr {$cx + $reach + 0.165}] [lindex $bar_y 1]
         rect metal1 [expr {$cx - $reach - 0.145}] [lindex $far_y 0] [expr {$cx + $reach + 0.145}] [lindex $far_y 1]
     }
     rect metal1 [expr {$cx - $reach - 0.145}] [lindex $pad_y 0] [expr {$cx + $reach + 0.145}] [lindex $pad_y 1]
-    return [dict create stripes $stripes bottom $bottom top $top pad $pad_y cx $cx]
+    return [dict create stripes $stripes bottom $bottom top $top pad $pad_y]
 }
 
 # a via from stripe i of a device to metal2 at height y, stretching the stripe where needed
@@ -167,6 +167,7 @@ set bank 15.0
 set width [expr {2 * $x0 + 4 * $column}]
 set nodes {p0 p1 p2 p3 p4 p5 p6 p7}
 
+set vn_y 7.475
 set well_tie_y 24.3
 set vp_y 25.385
 set starve_p_bottom 25.705
@@ -183,7 +184,7 @@ foreach node $track_order n {1 3 5 7 9 11 13 15} {
 set tap_low 12.2
 set tap_high [expr {$channel_top + 0.4}]
 
-# Columns run stage 0, 1, 3, 2 from the left, with stage 2's halves swapped: every node's two taps
+# columns run stage 0, 1, 3, 2 from the left, with stage 2's halves swapped: every node's two taps
 # then lie within 64.5 um, where a straight row's wrap from stage 3 to stage 0 spans 109.5 um.
 array set column_pos {0 0 1 1 2 3 3 2}
 array set column_flip {0 0 1 0 2 1 3 0}
@@ -207,7 +208,7 @@ array set slot_x {inp 3.0 outn 7.5 outp 22.5 inn 27.0}
 
 load ring_core -silent
 
-# channel: one trunk a node between full-width vss shields, all trunks of one length
+# channel: equal trunks between vss shields
 for {set k 0} {$k < 4} {incr k} {
     foreach slot {inp outn outp inn} { lappend taps([node_of $k $slot]) [slot_at $k $slot] }
 }
@@ -225,7 +226,7 @@ for {set n 0} {$n <= 16} {incr n 2} {
     hwire metal2 [expr {$x0 - 1.7}] [expr {$width - $x0 + 1.7}] [expr {$channel_y0 + $n * $channel_pitch}] 0.3
 }
 
-# taps: every slot spans the channel, so each node carries one output and one input tap of
+# every slot's tap spans the channel, so each node carries one output and one input tap of
 # equal length, and stage 0's crossed inputs differ from the others only in where their vias land
 for {set k 0} {$k < 4} {incr k} {
     foreach slot {inp outn outp inn} {
@@ -241,7 +242,7 @@ foreach {x edge} [list [expr {$x0 - 3.0}] [expr {$x0 - 1.7}] [expr {$width - $x0
 }
 
 # bank levels
-# The capacitors stand 1.3 um apart, since a MIM's top plate must keep 1.34 um from any unrelated
+# the capacitors stand 1.3 um apart, since a MIM's top plate must keep 1.34 um from any unrelated
 # metal3. They stand 4 um above the taps: at 1.5 um the lowest plates took up to 1.7 fF from the
 # upper trunks, which the lower trunks kept.
 set mim_cx 8.2
@@ -258,11 +259,9 @@ foreach bit $mim_order {
 }
 set stack_top [expr {$y - $mim_gap}]
 
-# Bits 0 to 3 keep their switch and keeper beside their own capacitor, on the right, so that a
-# bottom plate reaches its devices in 2 to 4 um: the first drawing ran every plate up the stack to
-# one row of devices, and those lines doubled the plates' 8 fF to the substrate. Their band lines
-# run across the block in the gap under each row, since metal3 can't pass beside the largest
-# capacitor, and rise at the block's edges.
+# bits 0 to 3 keep their switch and keeper beside their capacitor, since lines up the stack to one
+# row of devices doubled the plates' 8 fF to the substrate. Their band rails run under each row and
+# rise at the block's edges, because metal3 can't pass beside the largest capacitor.
 set margin_switch 12.5
 set margin_keeper 14.3
 set margin_node 12.5
@@ -273,7 +272,7 @@ array set switch_w {0 0.63 1 1.26 2 2.52 3 2.52 4 3.36}
 array set switch_nf {0 1 1 1 2 1 3 2 4 3}
 array set keeper_w {0 0.42 1 0.42 2 0.42 3 0.42 4 0.84}
 
-# bit 4 sits on top of the stack with its devices above it
+# bit 4 levels, above the stack
 set device_x 12.2
 set jog_y [expr {$stack_top + 0.9}]
 set substrate_tie_y [expr {$stack_top + 2.0}]
@@ -293,7 +292,7 @@ for {set j 0} {$j < 8} {incr j} {
     set bx [expr {$x0 + $j * $bank}]
     set spine [expr {$bx + 7.5}]
 
-    # spine from the output tap through the capacitors' top plates to the keepers
+    # spine through the top plates
     via3 $spine $tap_high
     vwire metal4 $spine $tap_high $node_bar_y 0.6
 
@@ -312,7 +311,7 @@ for {set j 0} {$j < 8} {incr j} {
         select clear
     }
 
-    # bits 0 to 3: switch, keeper, plate and gate on one row
+    # bits 0 to 3 beside their plates
     foreach bit {0 1 2 3} {
         set d [expr {$mim_bottom($bit) + 0.2}]
         set switch [mos s${bit}_$j nfet $switch_w($bit) 0.15 $switch_nf($bit) [expr {$bx + $margin_switch}] $d 1]
@@ -346,7 +345,7 @@ for {set j 0} {$j < 8} {incr j} {
     rect nwell [expr {$bx + [lindex $margin_well 0]}] [expr {$mim_bottom(3) - 0.8}] \
         [expr {$bx + [lindex $margin_well 1]}] [expr {$switch_top + 1.0}]
 
-    # bit 4: plate up to its devices above the stack, gates joined between them
+    # bit 4 above the stack
     set cx [expr {$bx + $device_x}]
     set strap_x [expr {$cx + 0.24}]
     via2 [expr {$bx + $plate_x(4)}] $mim_y(4)
@@ -373,7 +372,7 @@ for {set j 0} {$j < 8} {incr j} {
     via23 $spine $node_bar_y
 }
 
-# edge buses: vss on metal2 joins the shields and straps, vdd on metal4
+# vss and vdd edge buses
 foreach x [list [expr {$x0 - 1.7}] [expr {$width - $x0 + 1.7}]] {
     vwire metal2 $x 1.0 $vss_bar_y 0.6
 }
@@ -381,7 +380,7 @@ foreach x [list 0.6 [expr {$width - 0.6}]] {
     vwire metal4 $x $well_tie_y $bank_tie_y 0.8
 }
 
-# bank supplies: switch sources, substrate ties under the switches, keeper well and its strap
+# bank supplies
 hwire metal2 [expr {$x0 - 1.7}] [expr {$width - $x0 + 1.7}] $vss_bar_y 0.3
 # the substrate tie breaks around each keeper well and joins the bank's vss line
 set from [expr {$x0 - 2.0}]
@@ -400,7 +399,7 @@ foreach x [list 0.6 [expr {$width - 0.6}]] {
     via23 $x $bank_tie_y
 }
 
-# band lines: the bus above the banks, and rails under the rows of bits 0 to 3
+# band bus and rails
 for {set bit 0} {$bit < 5} {incr bit} {
     hwire metal2 0.45 [expr {$width - 0.45}] [band_y $bit] 0.3
 }
@@ -414,7 +413,7 @@ foreach bit {0 1 2 3} {
     via2 $riser_x($bit) [band_y $bit]
 }
 
-# supply straps with substrate and well ties along them
+# supply straps and ties
 rect metal1 0 0 $width 2.0
 tap_strip p 0.3 [expr {$width - 0.3}] 1.0
 rect nwell 0 16.0 $width [expr {$vdd_y + 1.8}]
@@ -422,7 +421,7 @@ rect metal1 0 [expr {$vdd_y - 1.0}] $width [expr {$vdd_y + 1.0}]
 tap_strip n 0.3 [expr {$width - 0.3}] $vdd_y
 foreach x [list [expr {$x0 - 1.7}] [expr {$width - $x0 + 1.7}]] { via1 $x 1.0 }
 
-# The pfets' lower edge lies over 15 um from the strap's tie, so a second tie runs above them,
+# the pfets' lower edge lies over 15 um from the strap's tie, so a second tie runs above them,
 # fed from the strap through the vdd edge buses.
 tap_strip n 0.3 [expr {$width - 0.3}] $well_tie_y
 foreach x [list 0.6 [expr {$width - 0.6}]] {
@@ -433,13 +432,12 @@ foreach x [list 0.6 [expr {$width - 0.6}]] {
 }
 
 # ports in the schematic's order
-set band_labels {}
 port_label vdd metal1 0 [expr {$vdd_y - 1.0}] 2.0 [expr {$vdd_y + 1.0}]
 port_label vss metal1 0 0 2.0 2.0
-port_label vn metal1 0 7.36 2.0 7.59
+port_label vn metal1 0 [expr {$vn_y - 0.115}] 2.0 [expr {$vn_y + 0.115}]
 port_label vp metal1 0 [expr {$vp_y - 0.115}] 2.0 [expr {$vp_y + 0.115}]
 for {set bit 0} {$bit < 5} {incr bit} {
-    set y [expr {$band_y0 + 0.6 * $bit}]
+    set y [band_y $bit]
     port_label band$bit metal2 [expr {$x0 - 0.5}] [expr {$y - 0.15}] [expr {$x0 + 0.5}] [expr {$y + 0.15}]
 }
 foreach node $nodes {
@@ -447,8 +445,8 @@ foreach node $nodes {
 }
 
 # control lines
-hwire metal1 0 $width 7.475 0.23
-hwire metal1 0 $width $vp_y 0.23
+hwire metal1 0.115 [expr {$width - 0.115}] $vn_y 0.23
+hwire metal1 0.115 [expr {$width - 0.115}] $vp_y 0.23
 
 proc save_views {} {
     global out_dir
@@ -463,7 +461,7 @@ if {$part eq "nodes"} {
     quit -noprompt
 }
 
-# stages: halves mirrored about the column centre
+# stages, halves mirrored
 set n_top 14.5
 set p_bottom 17.0
 set rail_n_y 10.45
@@ -500,7 +498,6 @@ for {set k 0} {$k < 4} {incr k} {
         set out_x [expr {$cx0 + $side * 7.5}]
         set in_x [expr {$cx0 + $side * 12.0}]
         set other_out_x [expr {$cx0 - $side * 7.5}]
-        set other_latch_x [expr {$cx0 - $side * 4.5}]
 
         set mirror [expr {$side > 0}]
         set mn [mos xmn${half}_$k nfet 4.5 0.15 2 $main_x $n_top 0 $mirror]
@@ -523,7 +520,7 @@ for {set k 0} {$k < 4} {incr k} {
             via2 $out_x $y
         }
 
-        # gates: main pair from the input tap, latch pair from the other half's output
+        # gates
         foreach {device_n device_p x} [list $mn $mp $main_x $ln $lp $latch_x] {
             rect metal1 [expr {$x - 0.15}] [lindex [dict get $device_n pad] 0] [expr {$x + 0.15}] [lindex [dict get $device_p pad] 1]
         }
@@ -531,7 +528,7 @@ for {set k 0} {$k < 4} {incr k} {
         via1 $in_x $in_y
         via2 $in_x $in_y
 
-        # The two latch links cross, so they sit at two heights, and the heights swap from
+        # the two latch links cross, so they sit at two heights, and the heights swap from
         # column to column so that no node keeps the upper one.
         set low [expr {($k + $half) % 2 == 0}]
         set y [expr {$low ? $link_low : $link_high}]
@@ -540,7 +537,7 @@ for {set k 0} {$k < 4} {incr k} {
         via2 $other_out_x $y
     }
 
-    # rails across the column, joined to the starving devices at the centre
+    # rails to the starving devices
     hwire metal2 [expr {$cx0 - 10.8}] [expr {$cx0 + 10.8}] $rail_n_y 0.3
     hwire metal2 [expr {$cx0 - 10.8}] [expr {$cx0 + 10.8}] $rail_p_y 0.3
     vwire metal2 $cx0 4.9 $rail_n_y 0.4
