@@ -52,6 +52,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 layout: $(BUILD)/layout/ring_core.gds
 
 $(BUILD)/layout/ring_core.gds: layout/ring_core.tcl
+	@mkdir -p $(BUILD)/layout
 	LAYOUT_DIR=$(BUILD)/layout $(MAGIC) layout/ring_core.tcl </dev/null >$(BUILD)/layout.log 2>&1 || { tail -20 $(BUILD)/layout.log; exit 1; }
 	@test -s $@ && test -s $(BUILD)/layout/ring_core.mag
 
