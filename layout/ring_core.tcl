@@ -254,7 +254,6 @@ set mim_gap 1.3
 set y [expr {$tap_high + 4.0}]
 foreach bit $mim_order {
     set mim_bottom($bit) $y
-    set mim_y($bit) [expr {$y + $mim_height($bit) / 2.0}]
     set y [expr {$y + $mim_height($bit) + $mim_gap}]
 }
 set stack_top [expr {$y - $mim_gap}]
@@ -348,8 +347,9 @@ for {set j 0} {$j < 8} {incr j} {
     # bit 4 above the stack
     set cx [expr {$bx + $device_x}]
     set strap_x [expr {$cx + 0.24}]
-    via2 [expr {$bx + $plate_x(4)}] $mim_y(4)
-    vwire metal2 [expr {$bx + $plate_x(4)}] $mim_y(4) $jog_y 0.3
+    set plate_y [expr {$stack_top - 0.5}]
+    via2 [expr {$bx + $plate_x(4)}] $plate_y
+    vwire metal2 [expr {$bx + $plate_x(4)}] $plate_y $jog_y 0.3
     hwire metal2 [expr {$bx + $plate_x(4)}] $strap_x $jog_y 0.3
     vwire metal2 $strap_x $jog_y $drain_y 0.3
     set switch [mos s4_$j nfet $switch_w(4) 0.15 $switch_nf(4) $cx $switch_top]
