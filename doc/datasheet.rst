@@ -51,7 +51,9 @@ Performance
 -----------
 
 Every figure is from the schematic netlists with estimated wire loads, since no block is drawn
-yet. Each comes from `signoff sim signoff/magvane.toml BENCH --corner X` on the commit named. The
+yet. The table below is from `signoff run signoff/magvane.toml` in a clean clone of 8976ed2 (CI's
+own run), and the paragraphs after it name their own runs, each `signoff sim
+signoff/magvane.toml BENCH --corner X` on the commit named. The
 corners are tt (1.8 V, 27 C), ss (1.71 V, 110 C, passives high) and ff (1.89 V, -40 C, passives
 low), and the two crossings ss at -40 C and ff at 110 C. The model's figures are estimates from
 block characterisation and simulated device noise at the corner.
@@ -59,37 +61,37 @@ block characterisation and simulated device noise at the corner.
 =======================================  ==============  =======  =======  =======  ========
 Parameter                                Limit           tt       ss       ff       Status
 =======================================  ==============  =======  =======  =======  ========
-Lowest frequency (MHz)                   at most 500     295.6    210.7    454.0    met
-Highest frequency (MHz)                  at least 800    1178.1   898.8    1679.0   met
-Highest frequency, ss at -40 C (MHz)     at least 800             924.7             met
-Lowest frequency, ff at 110 C (MHz)      at most 500                       411.6    met
-Adjacent band overlap (%)                at least 10     59.71    53.36    64.40    met
-Largest band step (%)                                    7.27     8.07     6.60
-Fine step near 800 MHz (kHz)             at most 150     68.37    64.60    75.40    met
-Settling from 20 ns after a step (LSB)   at most 0.5     0.100    0.091    0.067    met
-Supply pushing at 800 MHz (%/V)                          101.3    101.5    96.7
+Lowest frequency (MHz)                   at most 500     295.4    210.7    453.9    met
+Highest frequency (MHz)                  at least 800    1177.6   898.4    1678.1   met
+Highest frequency, ss at -40 C (MHz)     at least 800             924.0             met
+Lowest frequency, ff at 110 C (MHz)      at most 500                       411.5    met
+Adjacent band overlap (%)                at least 10     59.65    53.36    64.36    met
+Largest band step (%)                                    7.29     8.07     6.62
+Fine step near 800 MHz (kHz)             at most 150     70.07    63.29    72.96    met
+Settling from 20 ns after a step (LSB)   at most 0.5     0.070    0.060    0.113    met
+Supply pushing at 800 MHz (%/V)                          101.2    101.5    96.6
 Divider count errors                     0               0        0        0        met
-Limit cycle (ps)                         at most 30      22.40    23.80    20.06    met
-Limit cycle at the largest step (ps)                     26.26    28.60    24.74
-Bandwidth, noise on (MHz)                at most 5       4.28     4.25     4.29     met
-Bandwidth, noiseless (MHz)                               5.52     5.75     5.53
-Jitter, 10 kHz to 25 MHz (ps rms)        at most 15      10.21    11.28    9.24     met
+Limit cycle (ps)                         at most 30      22.47    24.91    20.92    met
+Limit cycle at the largest step (ps)                     24.70    28.75    24.46
+Bandwidth, noise on (MHz)                at most 5       4.29     4.23     4.32     met
+Bandwidth, noiseless (MHz)                               5.44     5.72     5.78
+Jitter, 10 kHz to 25 MHz (ps rms)        at most 15      10.23    11.29    9.10     met
 Tracking step, 2 million cycles (1/16)                   14-24    16-30    12-20
-Lock time (us)                           at most 15      10.82    12.58    10.46    met
-Lock time, noiseless (us)                                10.30    11.50    10.22
+Lock time (us)                           at most 15      11.24    13.34    10.52    met
+Lock time, noiseless (us)                                10.26    11.38    10.00
 Loss-of-lock events, 2 million cycles    0               0        0        0        met
 Cycles with lock low, the same           0               0        0        0        met
-Ring phase noise at 1 MHz (dBc/Hz)       at most -90     -101.19  -100.44  -100.99  met
-Lock, peak to peak (ps)                  at most 30      12.91    10.86    9.72     met
+Ring phase noise at 1 MHz (dBc/Hz)       at most -90     -101.19  -100.46  -101.00  met
+Lock, peak to peak (ps)                  at most 30      15.94    10.59    15.24    met
 Locked cycles of the last 16             at least 16     16       16       16       met
 Transistor run count errors              0               0        0        0        met
 Transistor run wrong signs               0               0        0        0        met
-Model against transistors, settling (%)  at most 20      3.12     0.00     0.00     met
-Model against transistors, peak (%)      at most 20      4.88     1.24     4.12     met
-Replay, largest phase difference (ps)                    2.55     1.88     7.58
-Power at 800 MHz (mW)                    at most 20      14.15                      met
-Phase spacing, mean + 3 sigma (ps)       at most 12      6.43     7.34     5.74     met
-Duty error, mean + 3 sigma (%)           at most 2       4.21     4.25     3.27     not met
+Model against transistors, settling (%)  at most 20      0.00     0.00     3.45     met
+Model against transistors, peak (%)      at most 20      0.99     2.09     10.30    met
+Replay, largest phase difference (ps)                    0.95     1.91     8.87
+Power at 800 MHz (mW)                    at most 20      14.04                      met
+Phase spacing, mean + 3 sigma (ps)       at most 12      6.83     7.96     5.90     met
+Duty error, mean + 3 sigma (%)           at most 2       1.24     0.89     0.99     met
 Logic bench failed checks                0               0                          met
 Unknown logic outputs after reset        0               0                          met
 =======================================  ==============  =======  =======  =======  ========
@@ -239,58 +241,62 @@ against 11, 12 and 14 on 37618e6, so these times are not comparable with the 16.
 Eight phases
 ------------
 
-The eight phases are measured at the buffers' outputs by `signoff sim signoff/magvane.toml phases
---corner X` (schematic netlists of 26b4bc0, ss on a second run of the same commit after two samples
-of the first ran past the bench's time-out under a load of about 40 processes on 8 cores). The bench
-instantiates the top cell, so out0 drives the divider's input and out1 to out7 its dummies, with
-100 fF MIM loads on every output, the divider held in reset and ref low. The corner's 800 MHz code
-(band 5 fine 1095 at tt, band 1 fine 1461 at ss, band 14 fine 1032 at ff, from the dco bench's
-logs by `make phase-codes`) is held from time zero, and each of 20 fixed-seed mismatch samples is
-one transient at a 10 ps step, 4 cycles skipped and 8 measured. A phase's offset is its delay from
-out0 less k T/8 at the sample's own period; the gap error is the error of each adjacent gap against
-T/8, and a sample's spacing error is its largest gap error. The row phase_spacing is the mean plus
-3 sigma of the 20 spacing errors. The samples ran at 809 to 812 MHz on average (799 to 828 MHz), as
-mismatch moves the frequency at a fixed code. Figures in ps unless marked; offset as mean and sigma
-over the samples; duty, rise (20 to 80%) and fall as means (their sigmas are under 0.4% and 0.8
-ps).
+The eight phases are measured at the buffers' outputs by the phases bench in `signoff run
+signoff/magvane.toml` on a clean clone of 8976ed2 (CI's own run), summed by `make phase-summary`.
+The bench instantiates the top cell, so out0 drives the divider's input and out1 to out7 its
+dummies, with 100 fF MIM loads on every output, the divider held in reset and ref low. The corner's
+800 MHz code (band 5 fine 1097 at tt, band 1 fine 1466 at ss, band 14 fine 1046 at ff, from the
+dco bench's logs by `make phase-codes`) is held from time zero, and each of 20 fixed-seed mismatch
+samples is one transient at a 10 ps step, 4 cycles skipped and 8 measured. A phase's offset is its
+delay from out0 less k T/8 at the sample's own period; the gap error is the error of each adjacent
+gap against T/8, and a sample's spacing error is its largest gap error. The row phase_spacing is
+the mean plus 3 sigma of the 20 spacing errors. Figures in ps unless marked; offset and duty as
+mean and sigma over the samples; rise (20 to 80%) and fall as means (their sigmas are under 1 ps).
 
-==========  ========================  ========================  ========================
-Output      tt: offset, duty, r/f     ss: offset, duty, r/f     ff: offset, duty, r/f
-==========  ========================  ========================  ========================
-out0        0, 53.66%, 83.7/64.5      0, 53.64%, 110.6/88.9     0, 52.72%, 62.4/46.7
-out1        0.43±1.93, 53.63%         0.59±2.23, 53.60%         0.33±1.76, 52.70%
-out2        0.20±1.48, 53.61%         0.20±1.75, 53.58%         0.19±1.30, 52.67%
-out3        0.41±1.99, 53.63%         0.57±2.31, 53.59%         0.27±1.74, 52.71%
-out4        0.45±1.81, 53.65%         0.57±2.19, 53.64%         0.38±1.52, 52.71%
-out5        0.12±1.38, 53.66%         0.23±1.59, 53.62%         0.03±1.23, 52.73%
-out6        0.80±1.61, 53.57%         0.98±1.91, 53.53%         0.64±1.32, 52.64%
-out7        0.27±1.56, 53.64%         0.38±1.76, 53.60%         0.19±1.42, 52.72%
-==========  ========================  ========================  ========================
+==========  ===========================  ===========================  ===========================
+Output      tt: offset, duty, r/f        ss: offset, duty, r/f        ff: offset, duty, r/f
+==========  ===========================  ===========================  ===========================
+out0        0, 50.68±0.18%, 121.9/62.3   0, 49.87±0.19%, 160.0/86.2   0, 50.40±0.18%, 92.3/44.7
+out1        0.55±1.96, 50.65±0.23%       0.75±2.29, 49.82±0.27%       0.42±1.76, 50.39±0.21%
+out2        0.23±1.48, 50.63±0.22%       0.25±1.77, 49.81±0.25%       0.22±1.27, 50.35±0.20%
+out3        0.49±2.03, 50.65±0.20%       0.68±2.38, 49.81±0.23%       0.34±1.75, 50.39±0.18%
+out4        0.45±2.15, 50.68±0.24%       0.58±2.63, 49.87±0.26%       0.38±1.74, 50.39±0.23%
+out5        0.17±1.38, 50.68±0.16%       0.30±1.62, 49.85±0.17%       0.08±1.20, 50.42±0.15%
+out6        0.91±1.89, 50.58±0.21%       1.14±2.28, 49.75±0.25%       0.72±1.50, 50.32±0.20%
+out7        0.26±1.63, 50.67±0.22%       0.36±1.87, 49.83±0.25%       0.19±1.44, 50.41±0.21%
+==========  ===========================  ===========================  ===========================
 
-The rise and fall of out1 to out7 lie within 0.3 ps of out0's at every corner. The mean delays
-from out0 are 154.3 ps a phase at tt, 155.1 at ss and 154.2 at ff (out7 at 1077.5, 1081.9 and
-1077.4 ps).
+The rise and fall of out1 to out7 lie within 0.5 ps of out0's at every corner. The mean delays
+from out0 are 154.0 ps a phase at tt, 154.6 at ss and 153.8 at ff (out7 at 1077.9, 1082.2 and
+1076.5 ps).
 
 =====================================  =======  =======  =======
-Spacing (ps)                           tt       ss       ff
+Spacing and duty                       tt       ss       ff
 =====================================  =======  =======  =======
-Spacing error, mean of the samples     2.90     3.44     2.53
-Spacing error, sigma of the samples    1.18     1.30     1.07
-phase_spacing, mean + 3 sigma          6.43     7.34     5.74
-Worst gap, abs(mean) + 3 sigma         6.56     7.58     5.74
+Spacing error, mean of the samples     3.15     3.79     2.68
+Spacing error, sigma of the samples    1.22     1.39     1.07
+phase_spacing, mean + 3 sigma          6.83     7.96     5.90
+Worst gap, abs(mean) + 3 sigma         7.29     8.58     6.21
+Duty error, mean of the samples (%)    0.92     0.52     0.62
+Duty error, sigma of the samples (%)   0.11     0.12     0.12
+duty_error, mean + 3 sigma (%)         1.24     0.89     0.99
 =====================================  =======  =======  =======
 
 The worst gap is gap 6 (out6 to out7) at every corner. 200 samples at ss (`make phases-ss-200`,
-326b23e, whose netlists are those of 26b4bc0): met, 6.65 ps (mean 3.37 ps and sigma 1.10 ps of the 200 spacing errors, the largest 7.28 ps; worst gap, gap 3, at 6.35 ps), 62 CPU-minutes (20 minutes wall at 4 cores).
+326b23e, on the buffers before they were centred for duty): met, 6.65 ps (mean 3.37 ps and sigma
+1.10 ps of the 200 spacing errors, the largest 7.28 ps; worst gap, gap 3, at 6.35 ps), 62
+CPU-minutes (20 minutes wall at 4 cores). It has not been run on the centred buffers.
 
-The outputs' duty is outside what a DDR clock may have: 53.66, 53.64 and 52.72% at tt, ss and ff
-against the 0.47 to 0.53 of the period that the JEDEC DDR3 SDRAM standard allows for the average
-clock high time, so the row duty_error (each sample's largest abs(duty - 50%) over the eight
-outputs, mean plus 3 sigma over the 20 samples, at most 2%) reads 4.21, 4.25 and 3.27% (phases
-bench in a clean-clone CI run of ad393dd) and stands on the pending list. A second stage with its pfet at 2 x 3.6 um (from 2 x 5.4) centred it on ec74a01 (mean duty
-50.58 to 50.68, 49.75 to 49.87 and 50.32 to 50.42%, duty_error 1.24, 0.89 and 0.99%, phase_spacing
-6.83, 7.96 and 5.89 ps), but in CI on 3de20fb it moved the loop bench's model_peak at ss to 35.39%
-(Design failures), so it is not in the product.
+Every output's mean duty lies within 49.75 to 50.68% at every corner, inside the 0.47 to 0.53 of
+the period that the JEDEC DDR3 SDRAM standard allows for the average clock high time. The buffers'
+second stage takes its pfet at 2 x 3.6 um against the nfet's 5.4 um, so its output rises later and
+falls sooner, which takes out the 3 to 4 points of duty that the first stage adds with its
+threshold below mid-supply (53.66, 53.64 and 52.72% with the pfet at 2 x 5.4 um, ad393dd). The
+skew sits in the second stage because it loads no ring node, and the spacing is read on rising
+edges, whose mismatch the first stage sets. The slower rise costs 0.62 ps of phase_spacing at ss
+(7.34 to 7.96 ps) and 38 ps of 20 to 80% rise at tt. The oscillator's gain at the 800 MHz code
+on these buffers is 68.6, 53.1 and 72.2 kHz an LSB at tt, ss and ff (the loop bench's table about
+the target, 8976ed2).
 
 The figures name the schematic: ring_core is not drawn yet, and the extracted ring's wiring will
 move them. The ring and buffers were sized for this row as below (the first ring's figures were

@@ -591,9 +591,12 @@ signoff/pending lists.
      - The locked limits list the loop's rows first. The detector reads each place from one run of
        many decisions. The model bench reads far bands for fewer cycles and takes the noise gains in
        the probe's session. The divider's count run uses KLU. The logic faults rebuild the logic
-       bench alone. Each bench's CPU budget stands beside it in the configuration.
-     - Each bench's CPU-minutes measured alone, and CI's wall time on a clean clone of ad393dd: green, 70.4 minutes and about 438 CPU-minutes (spec
-       2947 s, faults 1123 s), still over the 45 minutes, so bench_budgets stays on the pending list.
+       bench alone. Each bench's CPU budget stands beside it in the configuration. On ad393dd CI
+       still took 70.4 minutes, as the loop's transistor run at ff took 40.6 minutes beside runs of
+       its own priority, so every bench but the loop now runs at nice 10.
+     - Each bench's CPU-minutes measured alone (Configuration, beside each bench), and CI on a
+       clean clone of 8976ed2: green in 42.5 minutes and about 295 CPU-minutes (spec 1724 s,
+       faults 692 s), against 70.4 minutes on ad393dd.
    * - R9-2
      - No circuit fault moved a row of the model: the DAC unit fault was caught at dac_settle.
      - Serious
@@ -606,13 +609,15 @@ signoff/pending lists.
        0.47 to 0.53 of the period that the JEDEC DDR3 SDRAM standard allows for the average clock
        high time.
      - Serious
-     - A second stage with its pfet at 2 x 3.6 um (from 2 x 5.4) centred every output's mean duty
+     - A second stage with its pfet at 2 x 3.6 um (from 2 x 5.4) centres every output's mean duty
        near 50%, where a 3:1 first stage at the same gate area cost about 1.4 ps of spacing at ss.
-       It moved model_peak at ss to 35.39% in CI (a decision inside the detector's aperture taken
-       the other way by the model), so it is not in the product. The phases bench prints
-       duty_error_pct.
-     - Row duty_error, on the pending list: 53.66, 53.64 and 52.72% mean duty as built; 1.24, 0.89
-       and 0.99% (mean plus 3 sigma of 20 samples, at most 2) with the centred buffers on ec74a01.
+       On its first try it moved model_peak at ss to 35.39%, because the model drew a decision
+       inside the detector's aperture by a coin. The model's noiseless step run now takes such a
+       decision on the divided level at the offset, as the noiseless latch does. The phases bench
+       prints duty_error_pct.
+     - Row duty_error in CI on 8976ed2: 1.24, 0.89 and 0.99% (mean plus 3 sigma of 20 samples, at
+       most 2), every output's mean duty within 49.75 to 50.68%; model_peak 0.99, 2.09 and
+       10.30% on the same run.
    * - R9-4
      - The drawn ring's range allowances were still the first ring's. MIM bottom plates add 4 to
        7.5 fF a node, and capacitance-only extraction reads fast.
@@ -623,11 +628,12 @@ signoff/pending lists.
      - The phase-spacing room at ss (1.46 ps to the 8.8 ps aim) was claimed by both the layout and
        the duty fix.
      - Moderate
-     - The centred buffers took 0.62 ps at ss (7.34 to 7.96 ps), which would leave 0.84 ps for the
+     - The centred buffers took 0.62 ps at ss (7.34 to 7.96 ps), which leaves 0.84 ps for the
        layout against about 1 ps planned. The layout's share is checked by the eight nodes'
        extracted capacitances agreeing within 1.5 fF, once ring_core is drawn.
-     - phase_spacing on ec74a01 with the centred buffers: 6.83, 7.96 and 5.89 ps at tt, ss and ff
-       (schematic), against 6.43, 7.34 and 5.74 as built. The layout's part is not yet run.
+     - phase_spacing in CI on 8976ed2 with the centred buffers: 6.83, 7.96 and 5.90 ps at tt, ss
+       and ff (schematic), against 6.43, 7.34 and 5.74 before on ad393dd. The layout's part is not
+       yet run.
    * - R9-6
      - The ring's supply pushing (101%/V at tt, 144%/V at ss and -40 C) turns supply ripple above
        the loop's bandwidth into jitter, and no row covers it.

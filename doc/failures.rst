@@ -1359,3 +1359,17 @@ The loop model drew a noiseless run's decision inside the aperture by a coin (se
    0 and 3.45% at tt, ss and ff; the step run took decisions inside the aperture at cycles 38, 47
    and 54 after the step at tt, 14 and 50 at ss, and 33, 44 and 52 at ff. lock_pp_ps read 15.94,
    10.59 and 15.24 ps, power 14.04 mW at tt.
+
+CI took 70.4 minutes on a clean clone of ad393dd against its 45
+   Cause: signoff starts eight benches at once, and the loop's three corners, the dco conditions,
+   the phases samples and the divider all ran at the same priority, each with several ngspice
+   sessions of its own (the loop's characterisation up to six a corner, the dco bench two). The
+   loop's transistor run, single-threaded and the longest path, started 6.7 minutes in at ff and
+   took 40.6 minutes against about 16 alone, so the spec part took 2947 s. The model bench, already
+   at nice 10, was starved behind the others and took 25 minutes a corner against 3 alone, and the
+   DAC fault's three model runs again behind the band fault's dco runs (faults 1123 s).
+   Fix: every bench but the loop runs at nice 10, so the loop's three corners take the cores they
+   need and the rest fill what is left, and the faults share the cores equally. CI on a clean clone
+   of 8976ed2 took 42.5 minutes and about 295 CPU-minutes: the loop's transistor runs started 1.7
+   to 2.3 minutes in and ended 20 to 25 minutes in, the spec part took 1724 s and the faults 692 s.
+   No figure moved, as priority changes no run.

@@ -236,22 +236,21 @@ noise drawn. One seed's figure scatters by about 1.3 ps, which is why each point
 Limit cycle
 ~~~~~~~~~~~
 
-==========================  ======  ==================================================================
-Name                        Unit    Definition
-==========================  ======  ==================================================================
-limit_cycle_pp_ps           ps      noise off, peak-to-peak phase error over the last 256 cycles of
-                                    640, the worst over the code search with every fraction in
-                                    1/32 LSB at each code
-limit_cycle_fine,           code,   the lock code and fraction of that worst run
-limit_cycle_fraction        LSB
-limit_cycle_track_step      1/16    the tracking step held in that run
-                            LSB
-limit_cycle_largest_step_   ps      the same at the largest step of the noisy runs at each code
-pp_ps
-tracking_settle_cycles      cycles  the worst over the same runs of the cycles from the start until
-                                    every error stays within the range of the last 256 cycles
-                                    widened by a tenth of it (at least 0.5 ps)
-==========================  ======  ==================================================================
+================================  ======  ============================================================
+Name                              Unit    Definition
+================================  ======  ============================================================
+limit_cycle_pp_ps                 ps      noise off, peak-to-peak phase error over the last 256
+                                          cycles of 640, the worst over the code search with every
+                                          fraction in 1/32 LSB at each code
+limit_cycle_fine,                 code,   the lock code and fraction of that worst run
+limit_cycle_fraction              LSB
+limit_cycle_track_step            1/16    the tracking step held in that run
+                                  LSB
+limit_cycle_largest_step_pp_ps    ps      the same at the largest step of the noisy runs at each code
+tracking_settle_cycles            cycles  the worst over the same runs of the cycles from the start
+                                          until every error stays within the range of the last 256
+                                          cycles widened by a tenth of it (at least 0.5 ps)
+================================  ======  ============================================================
 
 Each limit-cycle run holds the tracking step at the operating step of its code, the mean step of
 the noisy runs at that code over their measured cycles, rounded up, so the figure is the

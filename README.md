@@ -35,52 +35,52 @@ signoff/pending, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency (MHz) | at most 500 | 295.6 | 210.6 | 454.0 | dco bench, schematic, ad393dd |
-| range_high, highest frequency (MHz) | at least 800 | 1178.3 | 898.9 | 1679.3 | dco bench, schematic, ad393dd |
-| range_high_cold, ss at -40 C (MHz) | at least 800 | | 924.8 | | dco bench, schematic, ad393dd |
-| range_low_hot, ff at 110 C (MHz) | at most 500 | | | 411.6 | dco bench, schematic, ad393dd |
-| band_overlap, worst pair (%) | at least 10 | 59.66 | 53.34 | 64.37 | dco bench, schematic, ad393dd |
-| fine_step near 800 MHz (kHz) | at most 150 | 70.86 | 65.18 | 73.14 | dco bench, schematic, ad393dd |
-| dac_settle from 20 ns (LSB) | at most 0.5 | 0.094 | 0.103 | 0.069 | dco bench, schematic, ad393dd |
-| fine_monotonic, carries that do not rise | 0 | 0 | 0 | 0 | dco bench, schematic, ad393dd |
-| divider_count, ratios 4 and 10 to 16 | 0 | 0 | 0 | 0 | divider bench, schematic, ad393dd |
-| limit_cycle (ps) | at most 30 | 22.40 | 23.80 | 20.06 | model bench, estimate, worst over every lock code and fraction, ad393dd, at the operating tracking step (28.60 ps at ss at the largest step reached) |
-| bandwidth, noise on (MHz) | at most 5 | 4.28 | 4.25 | 4.29 | model bench, estimate, worst over every lock code and fraction, ad393dd |
-| jitter, 10 kHz to 25 MHz (ps rms) | at most 15 | 10.21 | 11.28 | 9.24 | model bench, estimate, worst over every lock code and fraction, ad393dd, seeds 1 to 3 |
-| lock_time, worst noisy start (us) | at most 15 | 10.82 | 12.58 | 10.44 | model bench, ad393dd |
-| lol_events, 2 million noisy cycles after lock | 0 | 0 | 0 | 0 | model bench, ad393dd |
-| lock_low_cycles, the same cycles | 0 | 0 | 0 | 0 | model bench, ad393dd |
-| ring_pn, stretch (dBc/Hz at 1 MHz) | at most -90 | -101.19 | -100.44 | -100.99 | model bench, estimate, ad393dd |
-| lock and lock_tt, settling run (ps) | at most 30 | 12.91 | 10.86 | 9.72 | loop bench, schematic, ad393dd |
-| locked_cycles of the last 16 | at least 16 | 16 | 16 | 16 | loop bench, schematic, ad393dd |
-| lock_count, transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, ad393dd |
-| lock_sign, wrong signs in the transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, ad393dd |
-| model_settling (%) | at most 20 | 3.12 | 0.00 | 0.00 | loop bench, schematic and model, ad393dd |
-| model_peak (%) | at most 20 | 4.87 | 1.28 | 4.12 | loop bench, schematic and model, ad393dd |
-| replay, largest phase difference (ps) | | 2.55 | 1.88 | 7.58 | loop bench, schematic and model, ad393dd |
-| power at 800 MHz (mW) | at most 20 | 14.15 | | | loop bench, schematic, with OpenSTA for the logic, ad393dd |
-| logic_bench, failed checks | 0 | 0 | | | logic bench, ad393dd |
-| logic_reset, unknown outputs | 0 | 0 | | | logic bench (Icarus), ad393dd |
-| phase_spacing, 20 samples, mean + 3 sigma of the worst gap (ps) | at most 12 | 6.43 | 7.34 | 5.74 | phases bench, schematic, ad393dd (worst gap's abs(mean) + 3 sigma 6.56, 7.58 and 5.74 ps on 26b4bc0, from `make phase-summary`; 200 samples at ss on 326b23e: 6.65 ps) |
-| duty_error, 20 samples, mean + 3 sigma of the largest abs(duty - 50%) (%) | at most 2 | 4.21 | 4.25 | 3.27 | phases bench, schematic, ad393dd: not met, on the pending list |
+| range_low, lowest frequency (MHz) | at most 500 | 295.4 | 210.7 | 453.9 | dco bench, schematic, 8976ed2 |
+| range_high, highest frequency (MHz) | at least 800 | 1177.6 | 898.4 | 1678.1 | dco bench, schematic, 8976ed2 |
+| range_high_cold, ss at -40 C (MHz) | at least 800 | | 924.0 | | dco bench, schematic, 8976ed2 |
+| range_low_hot, ff at 110 C (MHz) | at most 500 | | | 411.5 | dco bench, schematic, 8976ed2 |
+| band_overlap, worst pair (%) | at least 10 | 59.65 | 53.36 | 64.36 | dco bench, schematic, 8976ed2 |
+| fine_step near 800 MHz (kHz) | at most 150 | 70.07 | 63.29 | 72.96 | dco bench, schematic, 8976ed2 |
+| dac_settle from 20 ns (LSB) | at most 0.5 | 0.070 | 0.060 | 0.113 | dco bench, schematic, 8976ed2 |
+| fine_monotonic, carries that do not rise | 0 | 0 | 0 | 0 | dco bench, schematic, 8976ed2 |
+| divider_count, ratios 4 and 10 to 16 | 0 | 0 | 0 | 0 | divider bench, schematic, 8976ed2 |
+| limit_cycle (ps) | at most 30 | 22.47 | 24.91 | 20.92 | model bench, estimate, worst over every lock code and fraction, 8976ed2, at the operating tracking step (28.75 ps at ss at the largest step reached) |
+| bandwidth, noise on (MHz) | at most 5 | 4.29 | 4.23 | 4.32 | model bench, estimate, worst over every lock code and fraction, 8976ed2 |
+| jitter, 10 kHz to 25 MHz (ps rms) | at most 15 | 10.23 | 11.29 | 9.10 | model bench, estimate, worst over every lock code and fraction, 8976ed2, seeds 1 to 3 |
+| lock_time, worst noisy start (us) | at most 15 | 11.24 | 13.34 | 10.52 | model bench, 8976ed2 |
+| lol_events, 2 million noisy cycles after lock | 0 | 0 | 0 | 0 | model bench, 8976ed2 |
+| lock_low_cycles, the same cycles | 0 | 0 | 0 | 0 | model bench, 8976ed2 |
+| ring_pn, stretch (dBc/Hz at 1 MHz) | at most -90 | -101.19 | -100.46 | -101.00 | model bench, estimate, 8976ed2 |
+| lock and lock_tt, settling run (ps) | at most 30 | 15.94 | 10.59 | 15.24 | loop bench, schematic, 8976ed2 |
+| locked_cycles of the last 16 | at least 16 | 16 | 16 | 16 | loop bench, schematic, 8976ed2 |
+| lock_count, transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, 8976ed2 |
+| lock_sign, wrong signs in the transistor run | 0 | 0 | 0 | 0 | loop bench, schematic, 8976ed2 |
+| model_settling (%) | at most 20 | 0.00 | 0.00 | 3.45 | loop bench, schematic and model, 8976ed2 |
+| model_peak (%) | at most 20 | 0.99 | 2.09 | 10.30 | loop bench, schematic and model, 8976ed2 |
+| replay, largest phase difference (ps) | | 0.95 | 1.91 | 8.87 | loop bench, schematic and model, 8976ed2 |
+| power at 800 MHz (mW) | at most 20 | 14.04 | | | loop bench, schematic, with OpenSTA for the logic, 8976ed2 |
+| logic_bench, failed checks | 0 | 0 | | | logic bench, 8976ed2 |
+| logic_reset, unknown outputs | 0 | 0 | | | logic bench (Icarus), 8976ed2 |
+| phase_spacing, 20 samples, mean + 3 sigma of the worst gap (ps) | at most 12 | 6.83 | 7.96 | 5.90 | phases bench, schematic, 8976ed2 (worst gap's abs(mean) + 3 sigma 7.29, 8.58 and 6.21 ps, from `make phase-summary` on the same run) |
+| duty_error, 20 samples, mean + 3 sigma of the largest abs(duty - 50%) (%) | at most 2 | 1.24 | 0.89 | 0.99 | phases bench, schematic, 8976ed2 |
 | flow rows | | not built | | | flow bench |
 
-Every figure above is from `signoff run signoff/magvane.toml` in a clean clone of ad393dd (CI's
-layout, empty HOME), read from each bench's log. The
-whole transistor loop (`make full-loop CORNER=tt`, schematic, 48d2f17, on the first ring, before
-the ring and buffers were sized for phase spacing on 26b4bc0) locked at edge 150 of 176
-with 16.63 ps peak to peak, its mean moving -1.9 ps over its last 16 cycles (settled), and the
-lock output high in all of them. Supply pushing at 800 MHz is
-101.3 %/V at tt (dco bench, schematic, ad393dd). The transistor runs of the loop bench are step
-responses in a held gear, not lock runs: read cycle by cycle they start in the held gear's limit
-cycle at the lock code, settle within 30% of the step 32, 31 and 31 cycles after it, and end in the
-limit cycle again, so none is called locked.
-The loop rows are from ad393dd, on the ring and buffers sized for phase spacing, with the
-transistor run started at the lock code and its step scaled to the held gear's proportional step. Lock is asserted after two
-count windows without a cycle slip in tracking, and any slip or a railed code is a loss of lock
-(Registers, Lock and loss of lock). The tracking step adapts to the ring's noise from the
-decisions (Registers, Tracking step), and over the two million noisy cycles after lock it held 14
-to 24, 16 to 30 and 12 to 20 sixteenths of an LSB at tt, ss and ff (model bench, ad393dd).
+Every figure above is from `signoff run signoff/magvane.toml` in a clean clone of 8976ed2 (CI's
+layout, empty HOME, 42.5 minutes in all), read from each bench's log. The whole transistor loop
+(`make full-loop CORNER=tt`, schematic, 48d2f17, on the first ring, before the ring and buffers
+were sized for phase spacing on 26b4bc0 and before the buffers were centred for duty on 7c7e778)
+locked at edge 150 of 176 with 16.63 ps peak to peak, its mean moving -1.9 ps over its last 16
+cycles (settled), and the lock output high in all of them. Supply pushing at 800 MHz is 101.2 %/V
+at tt (dco bench, schematic, 8976ed2). The transistor runs of the loop bench are step responses in
+a held gear, not lock runs: read cycle by cycle they start in the held gear's limit cycle at the
+lock code, settle within 30% of the step 35, 31 and 29 cycles after it, and end in the limit cycle
+again, so none is called locked. The model's step run takes a decision inside the detector's
+aperture on the divided level at the offset, as the noiseless latch does, and did so 2 or 3 times
+a corner after the step. Lock is asserted after two count windows without a cycle slip in
+tracking, and any slip or a railed code is a loss of lock (Registers, Lock and loss of lock). The
+tracking step adapts to the ring's noise from the decisions (Registers, Tracking step), and over
+the two million noisy cycles after lock it held 14 to 24, 16 to 30 and 12 to 20 sixteenths of an
+LSB at tt, ss and ff (model bench, 8976ed2).
 
 The Magvane datasheet gives every row with its corner figures and runs.
 
