@@ -17,7 +17,7 @@ source "$root/bench/ngspice.sh"
 
 ratios="4 10 11 12 13 14 15 16"
 cycles=4
-held=4e-9
+held=3e-9
 
 level() { awk -v b="$1" -v v="$vdd" 'BEGIN { print b * v }'; }
 bit() { echo $(( ($1 >> $2) & 1 )); }

@@ -1373,3 +1373,11 @@ CI took 70.4 minutes on a clean clone of ad393dd against its 45
    of 8976ed2 took 42.5 minutes and about 295 CPU-minutes: the loop's transistor runs started 1.7
    to 2.3 minutes in and ended 20 to 25 minutes in, the spec part took 1724 s and the faults 692 s.
    No figure moved, as priority changes no run.
+
+The divider bench took 2.01 CPU-minutes at ff against its 2 (59220a4)
+   Cause: measured alone at ss and ff once the budgets were read at every corner, the count run at
+   ff, clocked at the ring's top of 1678 MHz, took 119 s of the 121. Its eight windows each held
+   reset for 4 ns, about a tenth of the run.
+   Fix: the reset is held 3 ns, which still leaves the ratio bits 1.9 ns to settle after they
+   change 1 ns into the hold. The bench took 1.97 CPU-minutes at ff alone with count_errors 0,
+   and divider_ratio_swap on a patched copy still read 12 errors at tt.
