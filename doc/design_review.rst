@@ -535,9 +535,10 @@ Review of the plan for the drawn ring
 -------------------------------------
 
 One reviewer, who had no part in the plan, estimated from the netlists and the kit's mismatch and
-capacitance figures, with no simulation. The finding below is the one that the schematic's sizes
-answer; the findings on the extraction, the noise bench on a flat ring, the layout fault and CI's
-time with the drawn ring wait for ring_core's layout, which signoff/pending lists.
+capacitance figures, with no simulation. R8-2 is answered by the schematic's sizes and R8-1 by the
+first drawing of ring_core; the noise bench on a flat ring (R8-3), the layout fault (R8-4) and
+CI's time with the drawn ring (R8-5) wait for the extracted ring to hold the range, which
+signoff/pending lists.
 
 .. list-table::
    :header-rows: 1
@@ -548,6 +549,21 @@ time with the drawn ring wait for ring_core's layout, which signoff/pending list
      - Severity
      - Fix
      - Covered by
+   * - R8-1
+     - At band 0 a ring node carried about 105 fF with 2.7 fF of margin to 864 MHz at ss, and the
+       MIM bottom plates add 3 to 4.5 fF a node through the off switches, so the drawn ring would
+       run near 849 to 861 MHz at ss, while ff's bottom had 1.1% of room. The plan held the cold
+       crossing, not ss at 110 C.
+     - Serious
+     - ring_core is drawn by layout/ring_core.tcl and extracted, and its range is read on the
+       extraction before the rest of the project takes it. The first drawing misses, so the ring's
+       sizes and floorplan are being reworked (signoff/pending).
+     - The first drawing (DRC clean, LVS matched against the schematic without its wire
+       estimates): the dco bench on its extraction read 788.0 MHz at the top at ss and 426.8 MHz
+       at the bottom at ff, a ratio of 1.846 against 1.858, and bench core 789.09 MHz at ss
+       against 800. Each node carries about 58 fF at band 0 (17 fF of wire to vss, 8 fF to the
+       stage rails, 5 fF to vdd, 7 fF to other nodes, 14.8 fF of plates to the substrate), against
+       31 fF of wire and 4 to 7.5 fF of plates allowed.
    * - R8-2
      - The buffers' first stage nearly spends the phase-spacing row alone: its 0.65/0.15 um nfet and
        1.3/0.15 um pfet give an adjacent pair's 3 sigma of 11.5 to 15 ps at ss before the ring and

@@ -1381,3 +1381,19 @@ The divider bench took 2.01 CPU-minutes at ff against its 2 (59220a4)
    Fix: the reset is held 3 ns, which still leaves the ratio bits 1.9 ns to settle after they
    change 1 ns into the hold. The bench took 1.97 CPU-minutes at ff alone with count_errors 0,
    and divider_ratio_swap on a patched copy still read 12 errors at tt.
+
+The first drawing of ring_core misses the range on its extraction
+   Cause: the ring's schematic carried 31 fF of estimated wire a node and the plan allowed 4 to
+   7.5 fF for the MIM bottom plates. The drawing, with each node on an equal 65.5 um trunk between
+   vss shields, a tap of equal length from each of its two stages across the trunk channel and a
+   spine through its bank, carries about 58 fF a node at band 0: 17 fF of wire to vss, 8 fF to
+   the stage rails, 5 fF to vdd, 7 fF to other nodes and 14.8 fF from the plates to the substrate
+   (7.9 fF of it from the bare plates), read by `make layout-caps`. The dco bench on the
+   extraction read 788.0 MHz at the top at ss (898.4 on the schematic) and 426.8 MHz at the bottom
+   at ff (453.9), a ratio of 1.846 against the 1.858 that both ends need, and bench core read
+   789.09 MHz at ss against core_fmax's 800.
+   Fix: not yet made. The extracted ring is not simulated by the magvane benches, and
+   core_fmax at ss, the ring's LVS (its schematic keeps the wire estimates while those benches
+   use it) and the range on the extraction stand on the pending list. Less fixed capacitance in
+   the floorplan and the band unit and starving devices sized together for the extraction come
+   next.

@@ -29,10 +29,33 @@ step replay-deck-tests bash tests/replay_deck.sh
 step characterisation-tests bash bench/characterise_tests.sh
 step phases-bench-tests bash tests/phases_bench.sh
 
-# every configuration, whole
+step layout make layout
+
+# every configuration, whole and side by side, each printed when all have ended
+configs=()
 for config in signoff/*.toml; do
   case $config in *.limits.toml) continue ;; esac
-  step "signoff run $config" signoff run "$config"
+  configs+=("$config")
+done
+mkdir -p build/check
+for config in "${configs[@]}"; do
+  name=$(basename "$config" .toml)
+  rm -f "build/check/$name.count"
+  ( passed=0 failed=0
+    step "signoff run $config" signoff run "$config"
+    echo "$passed $failed" > "build/check/$name.count" ) > "build/check/$name.log" 2>&1 &
+done
+wait
+for config in "${configs[@]}"; do
+  name=$(basename "$config" .toml)
+  cat "build/check/$name.log"
+  if read -r own_passed own_failed < "build/check/$name.count"; then
+    passed=$((passed + own_passed))
+    failed=$((failed + own_failed))
+  else
+    echo "failed: signoff run $config left no count"
+    failed=$((failed + 1))
+  fi
 done
 
 echo "== open items (signoff/pending)"

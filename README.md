@@ -28,10 +28,11 @@ loop, and eight inverter-chain buffers drive the phases out.
 
 ## Results
 
-Each figure names its run. Every block is simulated from its schematic netlist with estimated wire
-loads, since no block is drawn yet. The model's figures are estimates from simulated device noise
-and block characterisation at the corner. Rows not met, and rows whose bench is not built, stand in
-signoff/pending, which CI prints.
+Each figure names its run. The magvane benches simulate every block from its schematic netlist with estimated wire
+loads. ring_core is drawn, and bench core reads its extraction, but its first drawing misses the
+top of the range at ss, so the other benches keep its schematic. The model's figures are estimates
+from simulated device noise and block characterisation at the corner. Rows not met, and rows whose
+bench is not built, stand in signoff/pending, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -63,6 +64,8 @@ signoff/pending, which CI prints.
 | logic_reset, unknown outputs | 0 | 0 | | | logic bench (Icarus), 8976ed2 |
 | phase_spacing, 20 samples, mean + 3 sigma of the worst gap (ps) | at most 12 | 6.83 | 7.96 | 5.90 | phases bench, schematic, 8976ed2 (worst gap's abs(mean) + 3 sigma 7.29, 8.58 and 6.21 ps, from `make phase-summary` on the same run) |
 | duty_error, 20 samples, mean + 3 sigma of the largest abs(duty - 50%) (%) | at most 2 | 1.24 | 0.89 | 0.99 | phases bench, schematic, 8976ed2 |
+| core_fmax, drawn ring at band 0 and fine 2047 (MHz) | at least 800 | 1023.92 | 789.09 | 1442.16 | core bench, extracted ring_core, first drawing: not met at ss, on the pending list |
+| core_fmax_cold, ss at -40 C (MHz) | at least 800 | | 802.36 | | core bench, extracted ring_core, first drawing |
 | flow rows | | not built | | | flow bench |
 
 Every figure above is from `signoff run signoff/magvane.toml` in a clean clone of 8976ed2 (CI's
@@ -96,6 +99,13 @@ minutes at tt):
 
     make full-loop CORNER=tt
 
+ring_core's layout, drawn by a Magic script from the kit's device generators, and its node
+capacitances (each node's total, to vss and from its plates, with the eight nodes held within
+1.5 fF):
+
+    make layout
+    make layout-caps
+
 The tests, as CI runs them (build, unit tests, logic tests, measurement tests, `signoff run` on every
 configuration, and the open items):
 
@@ -108,10 +118,12 @@ configuration, and the open items):
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator 5 with ngspice's vlnggen, Icarus
 Verilog 12 or later, CMake and a C++17 compiler, Debian's doctest, toml++ and FFTW for the model,
-Yosys, OpenROAD and OpenSTA for the logic's power, gnuplot for the plots, the
+Yosys, OpenROAD and OpenSTA for the logic's power, Magic for ring_core's layout and KLayout for
+its picture, gnuplot for the plots, the
 sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design
-machines. signoff runs every bench at the corners of signoff/magvane.limits.toml and holds each
-figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+machines. signoff runs every bench at the corners of signoff/magvane.limits.toml, and ring_core's
+DRC, LVS, extraction and bench core under signoff/ring_core.limits.toml, and holds each figure to
+its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in signoff/pending.
 
 No package named by the specification has been replaced so far.
@@ -121,6 +133,7 @@ No package named by the specification has been replaced so far.
 | Folder | Contents |
 |---|---|
 | netlist/ | one SPICE subcircuit a block, and the top level (magvane.spice) |
+| layout/ | the Magic script that draws ring_core, and its capacitance readout |
 | rtl/, tb/ | SystemVerilog logic, and its Icarus reset and filter tests |
 | model/ | C++ measurement code and its tests |
 | bench/ | ngspice benches and bench scripts |
