@@ -28,11 +28,11 @@ loop, and eight inverter-chain buffers drive the phases out.
 
 ## Results
 
-Each figure names its run. The magvane benches simulate every block from its schematic netlist with estimated wire
-loads. ring_core is drawn, and bench core reads its extraction, but its first drawing misses the
-top of the range at ss, so the other benches keep its schematic. The model's figures are estimates
-from simulated device noise and block characterisation at the corner. Rows not met, and rows whose
-bench is not built, stand in signoff/pending, which CI prints.
+Each figure names its run. The magvane benches simulate every block from its schematic netlist
+with estimated wire loads. ring_core is drawn, and bench core reads its extraction, but its first
+drawing misses the top of the range at ss, so the other benches keep its schematic. The model's
+figures are estimates from simulated device noise and block characterisation at the corner. Rows
+not met, and rows whose bench is not built, stand in signoff/pending, which CI prints.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -64,8 +64,8 @@ bench is not built, stand in signoff/pending, which CI prints.
 | logic_reset, unknown outputs | 0 | 0 | | | logic bench (Icarus), 8976ed2 |
 | phase_spacing, 20 samples, mean + 3 sigma of the worst gap (ps) | at most 12 | 6.83 | 7.96 | 5.90 | phases bench, schematic, 8976ed2 (worst gap's abs(mean) + 3 sigma 7.29, 8.58 and 6.21 ps, from `make phase-summary` on the same run) |
 | duty_error, 20 samples, mean + 3 sigma of the largest abs(duty - 50%) (%) | at most 2 | 1.24 | 0.89 | 0.99 | phases bench, schematic, 8976ed2 |
-| core_fmax, drawn ring at band 0 and fine 2047 (MHz) | at least 800 | 1023.92 | 789.09 | 1442.16 | core bench, extracted ring_core, first drawing: not met at ss, on the pending list |
-| core_fmax_cold, ss at -40 C (MHz) | at least 800 | | 802.36 | | core bench, extracted ring_core, first drawing |
+| core_fmax, drawn ring at band 0 and fine 2047 (MHz) | at least 800 | 1023.92 | 789.09 | 1442.16 | core bench, extracted ring_core, first drawing (a50dcbe), 4151562: not met at ss, on the pending list |
+| core_fmax_cold, ss at -40 C (MHz) | at least 800 | | 802.36 | | core bench, extracted ring_core, first drawing (a50dcbe), 4151562 |
 | flow rows | | not built | | | flow bench |
 
 Every figure above is from `signoff run signoff/magvane.toml` in a clean clone of 8976ed2 (CI's
