@@ -563,7 +563,9 @@ signoff/pending lists.
        at the bottom at ff, a ratio of 1.846 against 1.858, and bench core 789.09 MHz at ss
        against 800. Each node carries about 58 fF at band 0 (17 fF of wire to vss, 8 fF to the
        stage rails, 5 fF to vdd, 7 fF to other nodes, 14.8 fF of plates to the substrate), against
-       31 fF of wire and 4 to 7.5 fF of plates allowed.
+       31 fF of wire and 4 to 7.5 fF of plates allowed. A resizing (starving devices 36% wider,
+       band unit 14% larger) read 882.5 and 449.9 MHz there with the dco bench alone, and is not
+       yet in the product (Design failures).
    * - R8-2
      - The buffers' first stage nearly spends the phase-spacing row alone: its 0.65/0.15 um nfet and
        1.3/0.15 um pfet give an adjacent pair's 3 sigma of 11.5 to 15 ps at ss before the ring and

@@ -1392,8 +1392,26 @@ The first drawing of ring_core misses the range on its extraction
    extraction read 788.0 MHz at the top at ss (898.4 on the schematic) and 426.8 MHz at the bottom
    at ff (453.9), a ratio of 1.846 against the 1.858 that both ends need, and bench core read
    789.09 MHz at ss against core_fmax's 800.
-   Fix: not yet made. The extracted ring is not simulated by the magvane benches, and
+   Fix: not yet in the product. The extracted ring is not simulated by the magvane benches, and
    core_fmax at ss, the ring's LVS (its schematic keeps the wire estimates while those benches
-   use it) and the range on the extraction stand on the pending list. Less fixed capacitance in
-   the floorplan and the band unit and starving devices sized together for the extraction come
-   next.
+   use it) and the range on the extraction stand on the pending list. Two resizings were run on
+   the extraction with the dco bench alone (schematic and layout script changed together, DRC
+   and LVS clean), kept apart from the product until the other benches are run on them:
+
+   - Starving devices 7.5 um (pfet, 20 fingers) and 5 um (nfet, 10 fingers), 13.6% wider, the
+     band unit's sides 2.45 um (about 13.6 fF, 14% more) and node taps 0.3 um wide: 827.0 MHz at
+     the top at ss and 409.0 MHz at the bottom at ff, a miss at ss.
+   - The same with 24 and 12 fingers (36% wider): 882.5 MHz at ss and 449.9 MHz at ff, a ratio
+     of 1.961, with the eight nodes within 0.88 fF and about 59.3 fF a node at band 0. Band
+     overlap 36.8 and 44.5%, dac_settle and fine_monotonic met at ss and ff.
+
+   Width is a weak lever on this ring: the top at ss rose only as about the 0.36th to 0.42nd
+   power of the starving width and the bottom at ff as about the 0.52nd, so only the band unit
+   and less fixed capacitance widen the ratio. Narrower spines, a wider trunk pitch, removing
+   the shields or stopping the input taps at their own track saved at most 2.4 fF a node, and
+   the last two broke the 1.5 fF match between nodes. The extraction also puts Magic's
+   metal4-over-metal3 area capacitance (84 aF/um2) between each MIM's top and bottom plate,
+   through the top plate that shields them, about 4 to 5% of band capacitance that the kit's
+   MIM model (area and perimeter terms) does not leave room for: taking those capacitors out of
+   the extracted netlist raised the bottom at ff from 450.6 to 471.2 MHz on the second resizing,
+   so the unit must grow to about 2.52 um sides to hold 465 MHz without them.
