@@ -614,7 +614,8 @@ signoff/pending lists.
        its own priority, so every bench but the loop now runs at nice 10.
      - Each bench's CPU-minutes measured alone (Configuration, beside each bench), and CI on a
        clean clone of 8976ed2: green in 42.5 minutes and about 295 CPU-minutes (spec 1724 s,
-       faults 692 s), against 70.4 minutes on ad393dd.
+       faults 692 s), against 70.4 minutes on ad393dd; on 30afc94, with ring_core's configuration
+       beside magvane's, 42.0 minutes and about 291 CPU-minutes (spec 1650 s, faults 745 s).
    * - R9-2
      - No circuit fault moved a row of the model: the DAC unit fault was caught at dac_settle.
      - Serious
