@@ -14,6 +14,7 @@ for file in "$measure" "$cells" "$root/bench/ngspice.sh" "$root/bench/count.awk"
     [ -f "$file" ] || fail "$file is missing"
 done
 source "$root/bench/ngspice.sh"
+source "$root/bench/ring_top.sh"
 
 ratios="4 10 11 12 13 14 15 16"
 cycles=4
@@ -39,33 +40,17 @@ deck=$dir/top.sp
 {
     preamble "magvane divider bench, top of the ring" trap
     echo
-    for name in pd band0 band1 band2 band3 band4; do
-        echo "vlevel_$name level_$name 0 0"
-        echo "xdrive_$name level_$name 0 0 vdd_logic vdd_logic $name sky130_fd_sc_hd__buf_2"
-    done
-    for i in $(seq 0 10); do
-        echo "vlevel_fine$i level_fine$i 0 {vdd}"
-        echo "xdrive_fine$i level_fine$i 0 0 vdd_logic vdd_logic fine$i sky130_fd_sc_hd__buf_2"
-    done
-    echo "xdco vdd 0 pd fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10"
-    echo "+ band0 band1 band2 band3 band4 out0 out1 out2 out3 out4 out5 out6 out7 dco"
+    full_code_dco
     for i in $(seq 0 7); do
         echo "xload$i out$i 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92"
     done
     echo "xdivider_clock1 out0 clock1 vdd 0 divider_inv wn=0.42 wp=0.84"
     echo "xdivider_clock2 clock1 clock2 vdd 0 divider_inv wn=0.84 wp=1.68"
-    echo "* a noiseless ring rests at its metastable point, so one pair starts apart"
-    echo ".ic v(xdco.p0)=$vdd v(xdco.p4)=0"
+    ring_start
     echo ".save v(out0)"
     echo ".end"
 } > "$deck"
-ngspice_start "$deck" "$dir/top.log"
-ngspice_send "tran 16p 8n 0 16p" "wrdata $dir/top.txt v(out0)" "destroy all"
-ngspice_stop
-top=$("$measure" freq "$dir/top.txt" --signal "v(out0)" --threshold "$(level 0.5)" --from 3n \
-    | awk '$1 == "frequency_hz" { print $3 }') || fail "no frequency at band 0 fine 2047"
-[ -n "$top" ] || fail "no frequency at band 0 fine 2047"
-rm -f "$dir/top.txt"
+top=$(ring_top_hz "$deck")
 echo "top of the ring: $top Hz" >&2
 
 # one window a ratio: rst rises, the ratio bits change, and rst falls after the hold, at a phase of
