@@ -157,31 +157,23 @@ by about 3 dB against the first ring (main inverters near -100 on a1313f8), so t
 the ring by about 6 dB. The dashed lines carry each ring source's flicker from the 800 MHz code by
 the dual-inverter tuning equation.
 
-The loop bench's figures in the table are from c87560c, on the netlists of 26b4bc0 (the ring and
-buffers sized for phase spacing), with the detector read with the divider at 16 for the loop.
-The settling runs read settled at tt and ss (the mean moving -0.6 and 1.2 ps over the last 16
-cycles) and swinging about a settled mean at ff (0.7 ps), with lock high in all 16 cycles at
-every corner. The transistor runs are step responses in a held gear: read cycle by cycle over their
-last 16 cycles they were drifting (the mean moving -19.9, -18.4 and -18.2 ps, the end of the
-overshoot and the held gear's limit cycle), so none is called locked. The power at tt is 13.214 mW
-analog and 0.937 mW logic (14.151 mW), against
-11.978 mW on the first ring. The transistor run starts at the lock code of the table about the
-target (fine 916.59, 1297.03 and 866.58 at tt, ss and ff), before its first decision within 3, 4
-and 16 ppm of that table, and its reference step at edge 14 is 22 of the held gear's proportional
-steps (75.5, 58.4 and 79.3 ps). The transistor response settled within 30% of the step 32, 31
-and 31 cycles after it and the model's 31, 31 and 31 cycles, with overshoots of 37.62, 23.10 and
-42.68 ps against the model's 35.79, 23.38 and 40.92 ps, so model_peak is met at every corner
-(4.88, 1.24 and 4.12%); on the first ring it missed at tt (23.82%). The replay of the
-transistor run's codes parted from the model's oscillator by 2.55, 1.88 and 7.58 ps at most; at
-ff that is 5.4 ps more than on the first ring (2.22 ps on 26b4bc0 with the detector at ratio 4),
-which is not a row and was not looked into. The detector's offset and aperture read for the loop
-are 18.51 and 1.61 ps at tt, 23.53 and 2.36 ps at ss and 16.15 and 3.81 ps at ff. The bench took
-38.4, 34.4 and 48.3 CPU-minutes at tt, ss and ff (29.6, 26.7 and 39.5 minutes wall, the three
-at once on 8 cores beside other runs). On 56178fd, with the detector's later places read beside
-one another, the bench at tt (schematic) gave the same detector reading and every figure above
-unchanged, in 47.2 CPU-minutes (27.2 wall, beside the model bench at tt and a dco run); read
-cycle by cycle, its settling run settled and its transistor run drifted over their last 16
-cycles, as on c87560c, so the transistor run is not called locked.
+The loop bench's figures in the table are from CI's run of 8976ed2 (schematic), with the
+buffers centred for duty and the detector read with the divider at 16; CI's run of 30afc94 gave
+the same figures, and its cycle tables are the ones read here. Read cycle by cycle, the
+settling runs hold a limit cycle of 15.9, 10.6 and 15.2 ps peak to peak at tt, ss and ff about a
+mean that moved 0.2, -0.9 and 1.5 ps over their last 16 cycles (settled), with lock high from edge
+100, 91 and 97 to the end. The transistor runs are step responses in a held gear: they start at
+the lock code of the table about the target (fine 922.38, 1305.09 and 870.61), within 7, 3 and
+7 ppm of that table before their first decision, and the reference steps by 22 of the held gear's
+proportional steps at edge 14 (75.5, 58.4 and 79.4 ps). The response overshoots by 45.10, 29.23
+and 38.68 ps against the model's 45.55, 28.62 and 42.66 ps, and comes back within 30% of the step
+35, 31 and 29 cycles after it (the model 35, 31 and 30). Over their last 16 cycles the transistor
+runs still swing 25.0, 19.3 and 24.4 ps peak to peak with the mean moving -30.0, -12.4 and -6.2
+ps, which the bench reads as drifting, so none is called locked. The power at tt is 13.082 mW
+analog and 0.954 mW logic (14.036 mW). The replay of the transistor run's codes parted from the
+model's oscillator by 0.95, 1.91 and 8.87 ps at most. The detector's offset and aperture read
+for the loop are 18.50 and 1.72 ps at tt, 23.58 and 2.19 ps at ss and 16.26 and 3.79 ps at ff.
+The bench's CPU-minutes stand beside it in the configuration.
 
 On 5ff5061, the first ring, with the slip-based lock and the 7.1 fF band unit: There the settling runs locked 91, 104 and 88 cycles in at tt, ss and ff and read
 settled over their last 16 cycles (the mean moving -0.4, 1.4 and -0.3 ps), and the power at tt was
@@ -296,7 +288,7 @@ skew sits in the second stage because it loads no ring node, and the spacing is 
 edges, whose mismatch the first stage sets. The slower rise costs 0.62 ps of phase_spacing at ss
 (7.34 to 7.96 ps) and 38 ps of 20 to 80% rise at tt. The oscillator's gain at the 800 MHz code
 on these buffers is 68.6, 53.1 and 72.2 kHz an LSB at tt, ss and ff (the loop bench's table about
-the target, 8976ed2).
+the target, schematic, in CI's run of 8976ed2).
 
 The figures name the schematic: ring_core is not drawn yet, and the extracted ring's wiring will
 move them. The ring and buffers were sized for this row as below (the first ring's figures were

@@ -559,8 +559,8 @@ signoff/pending lists.
        extraction before the rest of the project takes it. The first drawing misses, so the ring's
        sizes and floorplan are being reworked (signoff/pending).
      - The first drawing (DRC clean, LVS matched against the schematic without its wire
-       estimates): the dco bench on its extraction read 788.0 MHz at the top at ss and 426.8 MHz
-       at the bottom at ff, a ratio of 1.846 against 1.858, and bench core 789.09 MHz at ss
+       estimates): `signoff sim` of the dco bench on its extraction (branch extract-trial) read
+       788.0 MHz at the top at ss and 426.8 MHz at the bottom at ff, a ratio of 1.846 against 1.858, and bench core 789.09 MHz at ss
        against 800. Each node carries about 58 fF at band 0 (17 fF of wire to vss, 8 fF to the
        stage rails, 5 fF to vdd, 7 fF to other nodes, 14.8 fF of plates to the substrate), against
        31 fF of wire and 4 to 7.5 fF of plates allowed. A resizing (starving devices 36% wider,

@@ -1389,14 +1389,17 @@ The first drawing of ring_core misses the range on its extraction
    spine through its bank, carries about 58 fF a node at band 0: 17 fF of wire to vss, 8 fF to
    the stage rails, 5 fF to vdd, 7 fF to other nodes and 14.8 fF from the plates to the substrate
    (7.9 fF of it from the bare plates), read by `make layout-caps`. The dco bench on the
-   extraction read 788.0 MHz at the top at ss (898.4 on the schematic) and 426.8 MHz at the bottom
-   at ff (453.9), a ratio of 1.846 against the 1.858 that both ends need, and bench core read
-   789.09 MHz at ss against core_fmax's 800.
+   extraction (`signoff sim signoff/magvane.toml dco` at ss 110 C and ff -40 C, with ring_core's
+   layout key and without the wire estimates, on the unmerged branch extract-trial, 0a32f30) read
+   788.0 MHz at the top at ss (898.4 on the schematic) and 426.8 MHz at the bottom at ff (453.9), a
+   ratio of 1.846 against the 1.858 that both ends need, and bench core read 789.09 MHz at ss
+   against core_fmax's 800.
    Fix: not yet in the product. The extracted ring is not simulated by the magvane benches, and
    core_fmax at ss, the ring's LVS (its schematic keeps the wire estimates while those benches
    use it) and the range on the extraction stand on the pending list. Two resizings were run on
-   the extraction with the dco bench alone (schematic and layout script changed together, DRC
-   and LVS clean), kept apart from the product until the other benches are run on them:
+   the extraction with the dco bench alone in the same way (schematic and layout script changed
+   together, DRC and LVS clean, on the unmerged branch ring2, the second at 3afe727), kept apart
+   from the product until the other benches are run on them:
 
    - Starving devices 7.5 um (pfet, 20 fingers) and 5 um (nfet, 10 fingers), 13.6% wider, the
      band unit's sides 2.45 um (about 13.6 fF, 14% more) and node taps 0.3 um wide: 827.0 MHz at

@@ -64,20 +64,25 @@ not met, and rows whose bench is not built, stand in signoff/pending, which CI p
 | logic_reset, unknown outputs | 0 | 0 | | | logic bench (Icarus), 8976ed2 |
 | phase_spacing, 20 samples, mean + 3 sigma of the worst gap (ps) | at most 12 | 6.83 | 7.96 | 5.90 | phases bench, schematic, 8976ed2 (worst gap's abs(mean) + 3 sigma 7.29, 8.58 and 6.21 ps, from `make phase-summary` on the same run) |
 | duty_error, 20 samples, mean + 3 sigma of the largest abs(duty - 50%) (%) | at most 2 | 1.24 | 0.89 | 0.99 | phases bench, schematic, 8976ed2 |
-| core_fmax, drawn ring at band 0 and fine 2047 (MHz) | at least 800 | 1023.92 | 789.09 | 1442.16 | core bench, extracted ring_core, first drawing (a50dcbe), 4151562: not met at ss, on the pending list |
-| core_fmax_cold, ss at -40 C (MHz) | at least 800 | | 802.36 | | core bench, extracted ring_core, first drawing (a50dcbe), 4151562 |
+| core_fmax, drawn ring at band 0 and fine 2047 (MHz) | at least 800 | 1023.92 | 789.09 | 1442.16 | core bench, extracted ring_core, first drawing (a50dcbe), 30afc94: not met at ss, on the pending list |
+| core_fmax_cold, ss at -40 C (MHz) | at least 800 | | 802.36 | | core bench, extracted ring_core, first drawing (a50dcbe), 30afc94 |
 | flow rows | | not built | | | flow bench |
 
 Every figure above is from `signoff run signoff/magvane.toml` in a clean clone of 8976ed2 (CI's
-layout, empty HOME, 42.5 minutes in all), read from each bench's log. The whole transistor loop
+layout, empty HOME, 42.5 minutes in all), and the core rows from `signoff run
+signoff/ring_core.toml` in the clean-clone CI run of 30afc94 (extracted), read from each bench's
+log. The magvane figures on 30afc94 are the same. The whole transistor loop
 (`make full-loop CORNER=tt`, schematic, 48d2f17, on the first ring, before the ring and buffers
 were sized for phase spacing on 26b4bc0 and before the buffers were centred for duty on 7c7e778)
 locked at edge 150 of 176 with 16.63 ps peak to peak, its mean moving -1.9 ps over its last 16
 cycles (settled), and the lock output high in all of them. Supply pushing at 800 MHz is 101.2 %/V
 at tt (dco bench, schematic, 8976ed2). The transistor runs of the loop bench are step responses in
 a held gear, not lock runs: read cycle by cycle they start in the held gear's limit cycle at the
-lock code, settle within 30% of the step 35, 31 and 29 cycles after it, and end in the limit cycle
-again, so none is called locked. The model's step run takes a decision inside the detector's
+lock code, overshoot by 45.1, 29.2 and 38.7 ps, come back within 30% of the step 35, 31 and 29
+cycles after it, and over their last 16 cycles still swing 25.0, 19.3 and 24.4 ps peak to peak
+with the mean moving -30.0, -12.4 and -6.2 ps (drifting), so none is called locked. The settling
+runs hold a limit cycle of 15.9, 10.6 and 15.2 ps about a mean that moved 0.2, -0.9 and 1.5 ps
+over their last 16 cycles (settled), with lock high from edge 100, 91 and 97 to the end. The model's step run takes a decision inside the detector's
 aperture on the divided level at the offset, as the noiseless latch does, and did so 2 or 3 times
 a corner after the step. Lock is asserted after two count windows without a cycle slip in
 tracking, and any slip or a railed code is a loss of lock (Registers, Lock and loss of lock). The
