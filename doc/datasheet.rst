@@ -28,6 +28,12 @@ slip or the fine code at a rail is a loss of lock, which sets lol and, with auto
 new calibration. The loop's own noise does not cause slips, so lock holds while the output is
 locked, and a frequency step of 1% or more in tracking shows as loss of lock within about 1 us.
 
+The band is set by calibration and then held, and only the fine code follows later changes. With
+the supply pushing near 100 %/V, a change of supply of a few percent after calibration, or of
+temperature over much of its range at the fast corner, can move the oscillator further than the
+fine code reaches, which is a loss of lock. A fall from 1.8 to 1.71 V after calibration at tt does
+so. Set auto_relock, or start a new run, after such a change.
+
 Pins
 ----
 
@@ -50,19 +56,25 @@ cal_fail         output     calibration failed
 Performance
 -----------
 
-Every figure is from the schematic netlists with estimated wire loads, since no block is drawn
-yet. The table below is from `signoff run signoff/magvane.toml` in a clean clone of 8976ed2 (CI's
-own run), and the paragraphs after it name their own runs, each `signoff sim
-signoff/magvane.toml BENCH --corner X` on the commit named. The
-corners are tt (1.8 V, 27 C), ss (1.71 V, 110 C, passives high) and ff (1.89 V, -40 C, passives
-low), and the two crossings ss at -40 C and ff at 110 C. The model's figures are estimates from
-block characterisation and simulated device noise at the corner.
+The figures below are from the schematic netlists with estimated wire loads, so the oscillator's
+figures are of the schematic ring. ring_core is drawn, and its extraction at band 0 and fine 2047,
+loaded by its buffers, the divider's input and its dummies, reaches 1023.92, 789.09 and 1442.16 MHz
+at tt, ss and ff, and 802.36 MHz at ss and -40 C (core bench, `signoff run signoff/ring_core.toml`
+in CI's clean-clone run of 30afc94). The highest frequency therefore fails at ss on the drawn ring
+and stands on the pending list. The same full-code deck on the schematic ring reads 1179.77 MHz at
+tt (divider bench, 9487ca1), so the drawn ring's top lies about 13% below the schematic's. The
+table below is from `signoff run signoff/magvane.toml` in a clean clone of 8976ed2 (CI's own run),
+and the paragraphs after it name their own runs, each `signoff sim signoff/magvane.toml BENCH
+--corner X` on the commit named. The corners are tt (1.8 V, 27 C), ss (1.71 V, 110 C, passives
+high) and ff (1.89 V, -40 C, passives low), and the two crossings ss at -40 C and ff at 110 C. The
+model's figures are estimates from block characterisation and simulated device noise at the
+corner.
 
-=======================================  ==============  =======  =======  =======  ========
+=======================================  ==============  =======  =======  =======  ====================================================
 Parameter                                Limit           tt       ss       ff       Status
-=======================================  ==============  =======  =======  =======  ========
+=======================================  ==============  =======  =======  =======  ====================================================
 Lowest frequency (MHz)                   at most 500     295.4    210.7    453.9    met
-Highest frequency (MHz)                  at least 800    1177.6   898.4    1678.1   met
+Highest frequency (MHz)                  at least 800    1177.6   898.4    1678.1   not met on the drawn ring at ss (789.09, core bench)
 Highest frequency, ss at -40 C (MHz)     at least 800             924.0             met
 Lowest frequency, ff at 110 C (MHz)      at most 500                       411.5    met
 Adjacent band overlap (%)                at least 10     59.65    53.36    64.36    met
@@ -94,7 +106,7 @@ Phase spacing, mean + 3 sigma (ps)       at most 12      6.83     7.96     5.90 
 Duty error, mean + 3 sigma (%)           at most 2       1.24     0.89     0.99     met
 Logic bench failed checks                0               0                          met
 Unknown logic outputs after reset        0               0                          met
-=======================================  ==============  =======  =======  =======  ========
+=======================================  ==============  =======  =======  =======  ====================================================
 
 The dco figures are from the netlists of 26b4bc0, whose ring is sized for phase spacing (Eight
 phases): the band capacitor unit of about 11.9 fF puts the slowest code at ff 9.2% under 500 MHz
@@ -290,9 +302,9 @@ edges, whose mismatch the first stage sets. The slower rise costs 0.62 ps of pha
 on these buffers is 68.6, 53.1 and 72.2 kHz an LSB at tt, ss and ff (the loop bench's table about
 the target, schematic, in CI's run of 8976ed2).
 
-The figures name the schematic: ring_core is not drawn yet, and the extracted ring's wiring will
-move them. The ring and buffers were sized for this row as below (the first ring's figures were
-35.95, 47.27 and 29.18 ps on a31a79d).
+The figures are of the schematic ring, and the extracted ring's wiring will move them. The ring
+and buffers were sized for this row as below (the first ring's figures were 35.95, 47.27 and
+29.18 ps on a31a79d).
 
 - Taken: a larger, longer first stage in each buffer (2.6/5.2 um at 0.3 um, from 0.65/1.3 um at
   0.15 um), with the ring stage 1.5 times as wide and the band unit and starving devices 1.67

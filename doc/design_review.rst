@@ -121,8 +121,9 @@ A second review worked two further cases through the plan by reading, without si
      - Once ring_core is drawn, its extracted netlist replaces the schematic in the dco, model, loop
        and phases benches, and the ring_core configuration gets a core_fmax row at the slow process,
        1.71 V and -40 C.
-     - Not yet built, because ring_core is not drawn. Listed in signoff/pending under
-       ring_core_layout and core_fmax_cold.
+     - core_fmax_cold in ring_core's configuration: 802.36 MHz (core bench, 30afc94). The
+       extraction has not replaced the schematic in the other benches, because the first drawing
+       misses the range. Listed in signoff/pending under ring_core_layout.
 
 Review of the first closed loop
 -------------------------------
@@ -488,7 +489,8 @@ rules, on the same files. The loop runs are `signoff sim signoff/magvane.toml lo
      - phase_spacing at every corner on 26b4bc0: 6.43, 7.34 and 5.74 ps at tt, ss and ff (mean plus
        3 sigma of each sample's worst gap; the worst gap's abs(mean) + 3 sigma 6.56, 7.58 and
        5.74 ps). The 200-sample run at ss (make phases-ss-200 on 326b23e): met, 6.65 ps (mean 3.37 ps and sigma 1.10 ps of the 200 spacing errors, the largest 7.28 ps; worst gap, gap 3, at 6.35 ps), 62 CPU-minutes (20 minutes wall at 4 cores). The range on the same netlists: 898.79 MHz
-       at ss and 454.02 MHz at ff. On the extraction: not run, as ring_core is not drawn.
+       at ss and 454.02 MHz at ff. On the extraction: not run, as the first drawing misses the
+       range.
 
 Tracking step
 ~~~~~~~~~~~~~

@@ -86,7 +86,8 @@ over their last 16 cycles (settled), with lock high from edge 100, 91 and 97 to 
 aperture on the divided level at the offset, as the noiseless latch does, and did so 2 or 3 times
 a corner after the step. Lock is asserted after two count windows without a cycle slip in
 tracking, and any slip or a railed code is a loss of lock (Registers, Lock and loss of lock). The
-tracking step adapts to the ring's noise from the decisions (Registers, Tracking step), and over
+band is held after calibration, so a later change of supply or temperature can rail the fine code
+(Magvane datasheet, Operation). The tracking step adapts to the ring's noise from the decisions (Registers, Tracking step), and over
 the two million noisy cycles after lock it held 14 to 24, 16 to 30 and 12 to 20 sixteenths of an
 LSB at tt, ss and ff (model bench, 8976ed2).
 
