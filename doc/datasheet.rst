@@ -29,10 +29,12 @@ new calibration. The loop's own noise does not cause slips, so lock holds while 
 locked, and a frequency step of 1% or more in tracking shows as loss of lock within about 1 us.
 
 The band is set by calibration and then held, and only the fine code follows later changes. With
-the supply pushing near 100 %/V, a change of supply of a few percent after calibration, or of
-temperature over much of its range at the fast corner, can move the oscillator further than the
-fine code reaches, which is a loss of lock. A fall from 1.8 to 1.71 V after calibration at tt does
-so. Set auto_relock, or start a new run, after such a change.
+the supply pushing near 100 %/V (Performance), a change of supply of a few percent after
+calibration, or of temperature over much of its range at the fast corner, can move the oscillator
+further than the fine code reaches, which is a loss of lock. A fall from 1.8 to 1.71 V after
+calibration at tt does so on the extracted ring (the full-code dco deck with the band held, run
+outside signoff, as no bench of the project changes conditions after calibration). Set
+auto_relock, or start a new run, after such a change.
 
 Pins
 ----
@@ -61,8 +63,9 @@ figures are of the schematic ring. ring_core is drawn, and its extraction at ban
 loaded by its buffers, the divider's input and its dummies, reaches 1023.92, 789.09 and 1442.16 MHz
 at tt, ss and ff, and 802.36 MHz at ss and -40 C (core bench, `signoff run signoff/ring_core.toml`
 in CI's clean-clone run of 30afc94). The highest frequency therefore fails at ss on the drawn ring
-and stands on the pending list. The same full-code deck on the schematic ring reads 1179.77 MHz at
-tt (divider bench, 9487ca1), so the drawn ring's top lies about 13% below the schematic's. The
+and stands on the pending list. The same full-code deck on the schematic ring reads 1179.77 and
+900.15 MHz at tt and ss (divider bench, schematic, `signoff run signoff/magvane.toml` in CI's
+clean-clone run of b0858a4), so the drawn ring's top lies 12 to 13% below the schematic's. The
 table below is from `signoff run signoff/magvane.toml` in a clean clone of 8976ed2 (CI's own run),
 and the paragraphs after it name their own runs, each `signoff sim signoff/magvane.toml BENCH
 --corner X` on the commit named. The corners are tt (1.8 V, 27 C), ss (1.71 V, 110 C, passives

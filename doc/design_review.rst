@@ -121,8 +121,8 @@ A second review worked two further cases through the plan by reading, without si
      - Once ring_core is drawn, its extracted netlist replaces the schematic in the dco, model, loop
        and phases benches, and the ring_core configuration gets a core_fmax row at the slow process,
        1.71 V and -40 C.
-     - core_fmax_cold in ring_core's configuration: 802.36 MHz (core bench, 30afc94). The
-       extraction has not replaced the schematic in the other benches, because the first drawing
+     - core_fmax_cold in ring_core's configuration: 802.36 MHz (core bench, extracted, 30afc94).
+       The extraction has not replaced the schematic in the other benches, because the first drawing
        misses the range. Listed in signoff/pending under ring_core_layout.
 
 Review of the first closed loop

@@ -87,9 +87,9 @@ aperture on the divided level at the offset, as the noiseless latch does, and di
 a corner after the step. Lock is asserted after two count windows without a cycle slip in
 tracking, and any slip or a railed code is a loss of lock (Registers, Lock and loss of lock). The
 band is held after calibration, so a later change of supply or temperature can rail the fine code
-(Magvane datasheet, Operation). The tracking step adapts to the ring's noise from the decisions (Registers, Tracking step), and over
-the two million noisy cycles after lock it held 14 to 24, 16 to 30 and 12 to 20 sixteenths of an
-LSB at tt, ss and ff (model bench, 8976ed2).
+(Magvane datasheet, Operation). The tracking step adapts to the ring's noise from the decisions
+(Registers, Tracking step), and over the two million noisy cycles after lock it held 14 to 24, 16
+to 30 and 12 to 20 sixteenths of an LSB at tt, ss and ff (model bench, 8976ed2).
 
 The Magvane datasheet gives every row with its corner figures and runs.
 
